@@ -1,0 +1,561 @@
+# ----------------------------------------------------------------------------
+# ilfd.tcl   divider locking range and VCO band tracking
+# ----------------------------------------------------------------------------
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root lib measure.tcl]
+source [file join $root lib vco.tcl]
+source [file join $root lib ilfd.tcl]
+source [file join $root lib ilfd_map.tcl]
+
+# With the argument map the bench measures every divider code and fits the
+# band map instead of judging the corner. A second and third argument set
+# the chirp rate and the time step, for the check at half of each.
+set mode [expr {[llength $argv] > 0 ? [lindex $argv 0] : "corner"}]
+set rate [expr {[llength $argv] > 1 ? [lindex $argv 1] : 3e15}]
+set step [expr {[llength $argv] > 2 ? [lindex $argv 2] : "5p"}]
+if {$mode ni {corner map}} {
+    puts stderr "ilfd: unknown mode '$mode', expected corner or map"
+    exit 1
+}
+if {![string is double -strict $rate] || $rate <= 0} {
+    puts stderr "ilfd: chirp rate '$rate' is not a positive number"
+    exit 1
+}
+
+# A map run outside signoff writes its own typical-corner header and
+# netlist under build/ilfd_map.
+if {$mode eq "map" && ![info exists env(SIGNOFF_DIR)]} {
+    set env(SIGNOFF_DIR) [file join $root build ilfd_map]
+    set env(SIGNOFF_VDD) 1.20
+    file mkdir $env(SIGNOFF_DIR)
+    set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    set env(SIGNOFF_HEADER) [file join $env(SIGNOFF_DIR) header.spice]
+    set channel [open $env(SIGNOFF_HEADER) w]
+    puts $channel "* typ
+.lib $models/cornerMOSlv.lib mos_tt
+.lib $models/cornerRES.lib res_typ
+.lib $models/cornerCAP.lib cap_typ
+.lib $models/cornerHBT.lib hbt_typ
+.temp 27
+.param vdd=1.20
+.include [file join $root models coil_pi.sp]"
+    close $channel
+    set env(SIGNOFF_NETLIST) [file join $env(SIGNOFF_DIR) cells.spice]
+    set channel [open $env(SIGNOFF_NETLIST) w]
+    puts $channel ".include [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]"
+    foreach cell {bias vco ilfd div2} {
+        puts $channel ".include [file join $root blocks $cell.sp]"
+    }
+    close $channel
+}
+
+# ---------------------------------------------------------------- settings
+set directory    $env(SIGNOFF_DIR)
+set supply       $env(SIGNOFF_VDD)
+set tune_low     0.3
+set tune_high    [expr {$supply - 0.3}]
+set target_low   3.45e9
+set target_high  3.62e9
+set vco_bands    32
+set ilfd_codes   16
+set vco_stop     3.6n
+set vco_settle   2.2n
+set free_stop    30n
+set free_settle  20e-9
+set dwell        30e-9
+set span         0.09
+set cpu          0.0
+
+# Each chirp runs span of its start frequency beyond the start, at rate
+# (Hz/s), after dwell at the start frequency. The default step of 5 ps
+# gives 50 points a cycle at 4 GHz.
+
+# ---------------------------------------------------------------- ngspice
+proc simulate {deck} {
+    global directory cpu
+    set timing [file rootname $deck].cpu
+    set log [file rootname $deck].log
+    if {[catch {exec /usr/bin/time -f "%U %S" -o $timing ngspice -b $deck >& $log} message]} {
+        puts stderr "ilfd: ngspice failed on [file tail $deck]: $message"
+        exit 1
+    }
+    set channel [open $timing r]
+    set words [regexp -all -inline {\S+} [lindex [split [string trim [read $channel]] "\n"] end]]
+    close $channel
+    if {[llength $words] != 2} {
+        puts stderr "ilfd: no CPU time in $timing"
+        exit 1
+    }
+    set cpu [expr {$cpu + [lindex $words 0] + [lindex $words 1]}]
+    return $log
+}
+
+proc write_deck {name title body} {
+    global directory
+    set deck [file join $directory $name.sp]
+    set channel [open $deck w]
+    puts $channel "$title
+* ----------------------------------------------------------------------------
+* $name.sp   [string range $title 5 end]
+* ----------------------------------------------------------------------------
+.include $::env(SIGNOFF_HEADER)
+.include $::env(SIGNOFF_NETLIST)
+.options method=trap
+$body
+.end"
+    close $channel
+    return $deck
+}
+
+# Static control bits come from 50 ohm sources with 5 fF wire loads.
+proc bit_sources {prefix count value} {
+    set text ""
+    for {set bit 0} {$bit < $count} {incr bit} {
+        set level [expr {($value >> $bit) & 1 ? "{vdd}" : 0}]
+        append text "V$prefix$bit  ${prefix}${bit}_source 0 dc $level\n"
+        append text "R$prefix$bit  ${prefix}${bit}_source $prefix$bit 50\n"
+        append text "C$prefix$bit  $prefix$bit 0 5f\n"
+    }
+    return $text
+}
+
+proc bit_alters {prefix count value} {
+    set text ""
+    for {set bit 0} {$bit < $count} {incr bit} {
+        set level [expr {($value >> $bit) & 1 ? $::supply : 0}]
+        append text "alter v$prefix$bit dc=$level\n"
+    }
+    return $text
+}
+
+# The bias block's output current at the corner is copied into each ib pin
+# by a mirror of the bias block's own output devices.
+proc bias_copies {pins} {
+    set text "Ibias    bias_ref 0 $::bias_current
+XMbias   bias_ref bias_ref vdd vdd sg13_lv_pmos w=14u l=1u ng=2\n"
+    foreach pin $pins {
+        append text "XM$pin  $pin bias_ref vdd vdd sg13_lv_pmos w=14u l=1u ng=2
+C$pin   $pin 0 20f\n"
+    }
+    return $text
+}
+
+# Divider under test with its coils. Variant nofb leaves out L3, and
+# common_node is the capacitance added at node a.
+proc divider {code variant common_node} {
+    set text "* ---------------------------------------------------------------- divider
+Vcore    vdd_ilfd 0 {vdd}
+[bit_sources iband 4 $code]
+Xilfd    vdd_ilfd 0 injp injn outp outn vdd_ilfd a b iband0 iband1 iband2 iband3 ib_ilfd ilfd
+Xtankp   outp     vdd_ilfd 0 coil_pi l=6n q=10 f=1.18g cp=70f
+Xtankn   vdd_ilfd outn     0 coil_pi l=6n q=10 f=1.18g cp=70f
+Coutp    outp     0    10f
+Coutn    outn     0    10f\n"
+    if {$variant ne "nofb"} {
+        append text "XL3      a        b    0 coil_pi l=27n q=10 f=2.36g cp=30f\n"
+    }
+    if {$common_node > 0} {
+        append text "Ccommon  a        0    $common_node\n"
+    }
+    return $text
+}
+
+# The divide-by-2 is the divider's load, with its own outputs loaded by the
+# wires to four lane buffers and the dual-modulus divider.
+proc load {} {
+    return "* ---------------------------------------------------------------- load
+Xdiv2    vdd 0 outp outn ip in qp qn ib_div2 div2
+Cip      ip 0 175f
+Cin      in 0 175f
+Cqp      qp 0 175f
+Cqn      qn 0 175f\n"
+}
+
+file copy -force [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $directory
+set env(PDK) ihp-sg13g2
+cd $directory
+
+# ---------------------------------------------------------------- bias current
+set deck [write_deck ilfd_bias "ilfd bias block output into the divider" "
+Vsupply  vdd 0 {vdd}
+Venable  enable_source 0 {vdd}
+Renable  enable_source enable 50
+Cenable  enable 0 5f
+Xbias    vdd 0 enable bias_out vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd bias
+Vprobe   bias_out ib_ilfd 0
+Vinjp    injp 0 0.5
+Vinjn    injn 0 0.5
+[divider 0 fb 0]
+.control
+set num_threads=1
+op
+let bias_current = i(vprobe)
+print bias_current
+.endc"]
+set log [simulate $deck]
+set channel [open $log r]
+set text [read $channel]
+close $channel
+if {![regexp {bias_current\s*=\s*(\S+)} $text -> bias_current]
+        || ![string is double -strict $bias_current]
+        || $bias_current < 5e-6 || $bias_current > 60e-6} {
+    puts stderr "ilfd: no valid bias current in [file tail $log]"
+    exit 1
+}
+
+# ---------------------------------------------------------------- VCO bands
+# The VCO runs load it with the divider alone, because the divide-by-2
+# does not reach the VCO. Each band sets its own divider code.
+proc vco_runs {name runs} {
+    global tune_low tune_high step vco_stop vco_settle directory
+    set body "
+Vsupply  vdd 0 {vdd}
+Vtuning  tune_source 0 dc $tune_low
+Rtune    tune_source vtune 1k
+XCtune   vtune 0 cap_cmim w=24.5u l=24.5u
+Cvtune   vtune 0 20f
+[bit_sources vband 5 0]
+Xvco     vdd 0 vtune vband0 vband1 vband2 vband3 vband4 injp injn ctap ib_vco vco
+Xcoilp   injp ctap 0 coil_pi l=1n q=10 f=3.5g cp=40f
+Xcoiln   ctap injn 0 coil_pi l=1n q=10 f=3.5g cp=40f
+Cinjp    injp 0 15f
+Cinjn    injn 0 15f
+[bias_copies {ib_vco ib_ilfd}]
+[divider 0 fb 0]
+.ic v(injp)=0.62 v(injn)=0.58 v(outp)=1.25 v(outn)=1.15
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+"
+    foreach run $runs {
+        lassign $run band end
+        set path [file join $directory vco_${band}_$end.dat]
+        file delete -force $path
+        append body [bit_alters vband 5 $band]
+        append body [bit_alters iband 4 [ilfd_map::code $band]]
+        append body "alter vtuning dc=[expr {$end eq "low" ? $tune_low : $tune_high}]
+tran $step $vco_stop $vco_settle $step
+wrdata $path v(injp) v(injn)
+destroy all\n"
+    }
+    append body ".endc"
+    simulate [write_deck $name "ilfd VCO bands loaded by the divider" $body]
+}
+
+# Frequency, single-ended swing and mean level of one run
+proc vco_figures {band end} {
+    global directory
+    set table [measure::read_table [file join $directory vco_${band}_$end.dat]]
+    set times [dict get $table time]
+    set positive [dict get $table v(injp)]
+    set difference [lmap p $positive n [dict get $table v(injn)] {expr {$p - $n}}]
+    set edges [measure::crossings $times $difference 0 rise]
+    if {[llength $edges] < 4} {
+        puts stderr "ilfd: VCO band $band at the $end end gives [llength $edges] edges"
+        exit 1
+    }
+    lassign [vco::cycle_extremes $times $positive $edges] low high
+    return [list [measure::frequency $edges] [expr {($high - $low) / 2.0}] \
+        [vco::cycle_mean $times $positive $edges]]
+}
+
+# The top of every band comes first. A corner run then takes the bottom
+# only of bands whose top lies in the window or less than widest above it,
+# and checks afterwards that no measured band is that wide.
+set widest 0.03
+set runs {}
+for {set band 0} {$band < $vco_bands} {incr band} {
+    lappend runs [list $band high]
+}
+vco_runs ilfd_vco_high $runs
+
+set tops {}
+set runs {}
+for {set band 0} {$band < $vco_bands} {incr band} {
+    lassign [vco_figures $band high] frequency swing level
+    dict set tops $band $frequency
+    dict set swings $band,high $swing
+    dict set levels $band,high $level
+    if {$mode eq "map" || ($frequency >= $target_low && $frequency <= (1 + $widest) * $target_high)} {
+        lappend runs [list $band low]
+    }
+}
+vco_runs ilfd_vco_low $runs
+
+set spans {}
+foreach run $runs {
+    set band [lindex $run 0]
+    lassign [vco_figures $band low] frequency swing level
+    set top [dict get $tops $band]
+    if {$top - $frequency > $widest * $top || $top <= $frequency} {
+        puts stderr "ilfd: VCO band $band spans [expr {$frequency / 1e9}] to [expr {$top / 1e9}] GHz"
+        exit 1
+    }
+    dict set spans $band [list $frequency $top]
+    dict set swings $band,low $swing
+    dict set levels $band,low $level
+}
+
+# ---------------------------------------------------------------- runs
+# Free-running divider, injection pair held at the VCO's level.
+proc free_run {name code variant common_node level} {
+    global step free_stop free_settle directory
+    set deck [write_deck ilfd_free_$name "ilfd free-running divider, $name" "
+Vsupply  vdd 0 {vdd}
+Vinjp    inject_p 0 $level
+Vinjn    inject_n 0 $level
+Rinjp    inject_p injp 100
+Rinjn    inject_n injn 100
+Cinjp    injp 0 15f
+Cinjn    injn 0 15f
+[bias_copies {ib_ilfd ib_div2}]
+[divider $code $variant $common_node]
+[load]
+.ic v(outp)=1.25 v(outn)=1.15
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran $step $free_stop 0 $step
+wrdata [file join $directory free_$name.dat] v(outp,outn)
+.endc"]
+    file delete -force [file join $directory free_$name.dat]
+    simulate $deck
+    set table [measure::read_table [file join $directory free_$name.dat]]
+    set edges {}
+    foreach edge [measure::crossings [dict get $table time] [dict get $table v(outp,outn)] 0 rise] {
+        if {$edge > $free_settle} {
+            lappend edges $edge
+        }
+    }
+    if {[llength $edges] < 4} {
+        puts stderr "ilfd: the divider does not oscillate in run $name"
+        exit 1
+    }
+    return [measure::frequency $edges]
+}
+
+# One chirp of the injection from start, up or down. The source is a
+# sine of the VCO's swing behind 100 ohm per side, which loses under 1 %
+# into the divider's input. Returns the lock edge, or "" when the divider
+# is not locked at the start.
+proc chirp {name code variant common_node start direction swing level} {
+    global step dwell rate span directory
+    set signed [expr {$direction eq "up" ? $rate : -$rate}]
+    set stop [expr {$dwell + $span * $start / $rate}]
+    set phase "6.283185307*($start*time + 0.5*($signed)*(time > $dwell ? (time - $dwell)*(time - $dwell) : 0))"
+    set run ${name}_$direction
+    set deck [write_deck ilfd_chirp_$run "ilfd injection chirp, $run" "
+Vsupply  vdd 0 {vdd}
+Binjp    inject_p 0 V = $level + $swing*sin($phase)
+Binjn    inject_n 0 V = $level - $swing*sin($phase)
+Rinjp    inject_p injp 100
+Rinjn    inject_n injn 100
+Cinjp    injp 0 15f
+Cinjn    injn 0 15f
+[bias_copies {ib_ilfd ib_div2}]
+[divider $code $variant $common_node]
+[load]
+.ic v(outp)=1.25 v(outn)=1.15
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran $step [format %.4g $stop] 0 $step
+wrdata [file join $directory chirp_$run.dat] v(injp,injn) v(outp,outn) i(vcore)
+.endc"]
+    file delete -force [file join $directory chirp_$run.dat]
+    simulate $deck
+    set path [file join $directory chirp_$run.dat]
+    set track [ilfd::read_track $path v(injp,injn) v(outp,outn)]
+    try {
+        set edge [ilfd::chirp_edge $track $dwell $start $signed]
+    } trap {ILFD NOLOCK} {} {
+        return ""
+    } trap {ILFD NOSLIP} {} {
+        puts stderr "ilfd: run $run stays locked to the end of its chirp"
+        exit 1
+    }
+    return $edge
+}
+
+# Both lock edges of one setting, as {low high}, or {} when it never locks.
+proc lock_edges {name code variant common_node start swing level} {
+    set high [chirp $name $code $variant $common_node $start up $swing $level]
+    if {$high eq ""} {
+        return {}
+    }
+    set low [chirp $name $code $variant $common_node $start down $swing $level]
+    if {$low eq ""} {
+        return {}
+    }
+    return [list $low $high]
+}
+
+proc range_pct {edges} {
+    if {![llength $edges]} {
+        return 0.0
+    }
+    return [ilfd::locking_range {*}$edges]
+}
+
+# Mean supply power of the divider over the last half of the dwell.
+proc power_mw {name} {
+    global dwell directory supply
+    set table [measure::read_table [file join $directory chirp_${name}_up.dat]]
+    set sum 0.0
+    set weight 0.0
+    set previous ""
+    foreach time [dict get $table time] current [dict get $table i(vcore)] {
+        if {$time >= 0.5 * $dwell && $time <= $dwell && $previous ne ""} {
+            set sum [expr {$sum + $current * ($time - $previous)}]
+            set weight [expr {$weight + $time - $previous}]
+        }
+        set previous $time
+    }
+    if {$weight <= 0} {
+        error "ilfd: no samples in the dwell of run $name"
+    }
+    return [expr {-1e3 * $supply * $sum / $weight}]
+}
+
+# ---------------------------------------------------------------- band map fit
+if {$mode eq "map"} {
+    set swing [tcl::mathfunc::min {*}[dict values $swings]]
+    set level [expr {[tcl::mathop::+ {*}[dict values $levels]] / [dict size $levels]}]
+    set centres {}
+    set report [open [file join $directory map.txt] w]
+    puts $report [format "%4s  %10s  %10s  %10s  %8s" code free_ghz low_ghz high_ghz range]
+    set lowest [tcl::mathfunc::min {*}[concat {*}[dict values $spans]]]
+    set highest [tcl::mathfunc::max {*}[concat {*}[dict values $spans]]]
+    for {set code 0} {$code < $ilfd_codes} {incr code} {
+        set free [free_run code$code $code fb 0 $level]
+        if {3 * $free < 0.9 * $lowest || 3 * $free > 1.1 * $highest} {
+            puts $report [format "%4d  %10.4f  %10s  %10s  %8s" $code [expr {$free / 1e9}] - - -]
+            continue
+        }
+        set edges [lock_edges code$code $code fb 0 [expr {3 * $free}] $swing $level]
+        if {![llength $edges]} {
+            puts $report [format "%4d  %10.4f  %10s  %10s  %8s" $code [expr {$free / 1e9}] unlocked - -]
+            continue
+        }
+        dict set centres $code [expr {0.5 * ([lindex $edges 0] + [lindex $edges 1])}]
+        puts $report [format "%4d  %10.4f  %10.4f  %10.4f  %8.2f" $code [expr {$free / 1e9}] \
+            [expr {[lindex $edges 0] / 1e9}] [expr {[lindex $edges 1] / 1e9}] [range_pct $edges]]
+    }
+    set points {}
+    dict for {band span_here} $spans {
+        set middle [expr {0.5 * ([lindex $span_here 0] + [lindex $span_here 1])}]
+        set fraction [ilfd::fractional_code $centres $middle]
+        if {$fraction ne ""} {
+            lappend points $band $fraction
+        }
+    }
+    close $report
+    lassign [ilfd::line_fit $points] slope offset
+    puts [format "slope = %.4f" $slope]
+    puts [format "offset = %.4f" $offset]
+    puts [format "fitted_bands = %d" [expr {[llength $points] / 2}]]
+    puts [format "cpu_s = %.1f" $cpu]
+    exit 0
+}
+
+# ---------------------------------------------------------------- bands in use
+set in_use [ilfd::bands_in_use $spans $target_low $target_high]
+set swing ""
+set level_sum 0.0
+foreach band $in_use {
+    foreach end {low high} {
+        set here [dict get $swings $band,$end]
+        if {$swing eq "" || $here < $swing} {
+            set swing $here
+        }
+        set level_sum [expr {$level_sum + [dict get $levels $band,$end]}]
+    }
+}
+set level [expr {$level_sum / (2 * [llength $in_use])}]
+
+# Codes in use and the VCO bands each one serves
+set served {}
+foreach band $in_use {
+    dict lappend served [ilfd_map::code $band] $band
+}
+
+set middle_target [expr {0.5 * ($target_low + $target_high)}]
+set centre_band ""
+foreach band $in_use {
+    set distance [expr {abs([tcl::mathop::+ {*}[dict get $spans $band]] / 2 - $middle_target)}]
+    if {$centre_band eq "" || $distance < $best} {
+        set centre_band $band
+        set best $distance
+    }
+}
+set centre_code [ilfd_map::code $centre_band]
+
+# ---------------------------------------------------------------- codes in use
+# Each chirp starts in the middle of the bands that its code serves.
+set ranges {}
+set starts {}
+set cases {}
+set report [open [file join $directory edges.txt] w]
+puts $report [format "%4s  %-18s  %10s  %10s  %10s  %8s" code bands start_ghz low_ghz high_ghz range]
+foreach code [lsort -integer [dict keys $served]] {
+    set bands [dict get $served $code]
+    set lowest ""
+    set highest ""
+    foreach band $bands {
+        lassign [dict get $spans $band] low high
+        if {$lowest eq "" || $low < $lowest} {
+            set lowest $low
+        }
+        if {$highest eq "" || $high > $highest} {
+            set highest $high
+        }
+    }
+    set start [expr {0.5 * ($lowest + $highest)}]
+    dict set starts $code $start
+    set edges [lock_edges code$code $code fb 0 $start $swing $level]
+    dict set ranges $code [range_pct $edges]
+    foreach band $bands {
+        lassign [dict get $spans $band] low high
+        if {[llength $edges]} {
+            lappend cases [list $low $high {*}$edges]
+        } else {
+            lappend cases [list $low $high {} {}]
+        }
+    }
+    set shown [expr {[llength $edges] ? [lmap edge $edges {format %.4f [expr {$edge / 1e9}]}] : {- -}}]
+    puts $report [format "%4d  %-18s  %10.4f  %10s  %10s  %8.2f" $code [join $bands ,] \
+        [expr {$start / 1e9}] {*}$shown [dict get $ranges $code]]
+}
+
+# ---------------------------------------------------------------- feedback cases
+# The centre code again with 20 fF at node a, from the same start, and with
+# L3 removed. Removing the feedback moves the lock range, so those two
+# chirps start from three times the free-running frequency without L3.
+set centre_start [dict get $starts $centre_code]
+set cs20 [lock_edges centre_cs20 $centre_code fb 20e-15 $centre_start $swing $level]
+set nofb_start [expr {3 * [free_run centre_nofb $centre_code nofb 0 $level]}]
+set nofb_cs0 [lock_edges centre_nofb_cs0 $centre_code nofb 0 $nofb_start $swing $level]
+set nofb_cs20 [lock_edges centre_nofb_cs20 $centre_code nofb 20e-15 $nofb_start $swing $level]
+foreach name {cs20 nofb_cs0 nofb_cs20} {
+    set edges [set $name]
+    set shown [expr {[llength $edges] ? [lmap edge $edges {format %.4f [expr {$edge / 1e9}]}] : {- -}}]
+    puts $report [format "%4d  %-18s  %10s  %10s  %10s  %8.2f" $centre_code $name - {*}$shown [range_pct $edges]]
+}
+close $report
+
+# ---------------------------------------------------------------- figures
+puts [format "range_min_pct = %.2f" [tcl::mathfunc::min {*}[dict values $ranges]]]
+puts [format "track_margin_pct = %.2f" [expr {100 * [ilfd::track_margin $cases]}]]
+puts [format "range_cs0_pct = %.2f" [dict get $ranges $centre_code]]
+puts [format "range_cs20_pct = %.2f" [range_pct $cs20]]
+puts [format "range_nofb_cs0_pct = %.2f" [range_pct $nofb_cs0]]
+puts [format "range_nofb_cs20_pct = %.2f" [range_pct $nofb_cs20]]
+puts [format "codes_in_use = %d" [dict size $served]]
+puts [format "bands_in_use = %d" [llength $in_use]]
+puts [format "swing_single_v = %.3f" $swing]
+puts [format "power_mw = %.2f" [power_mw code$centre_code]]
+puts [format "cpu_s = %.1f" $cpu]

@@ -1,0 +1,385 @@
+# ----------------------------------------------------------------------------
+# ldo.tcl   regulators, bandgap and bias over corners
+# ----------------------------------------------------------------------------
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root lib ldo.tcl]
+
+# ---------------------------------------------------------------- settings
+#            process  passives  vdd    temp
+set corner_table {
+    typ      {tt      typ       1.20   27}
+    slow     {ss      wcs       1.14   125}
+    fast     {ff      bcs       1.26   -40}
+    slowcold {ss      wcs       1.14   -40}
+    fasthot  {ff      bcs       1.14   125}
+}
+set corners     [expr {[llength $argv] ? $argv : {typ slow fast}}]
+set nominal     1.00
+set tolerance   3.0
+set frequencies {0.5e6 1e6 2e6 3e6 10e6 20e6}
+set margin_min  45.0
+
+# Rails with their load: name, resistor, length of the w=10u rppd that
+# gives it, switched extra load and its rppd length.
+#         rail   load   length  step     length
+set rails {
+    vddt  {278   10.5u  1.8e-3  21u}
+    vddl  {125   4.7u   4e-3    9.5u}
+}
+
+# Rejection each rail must reach: up to a frequency, at least this many dB.
+set targets {
+    vddt {2e6 34 10e6 20}
+    vddl {20e6 20}
+}
+
+set model_path [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+set spiceinit  [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+set ::env(PDK) ihp-sg13g2
+
+# ---------------------------------------------------------------- decks
+
+proc header {corner} {
+    global corner_table model_path root
+    lassign [dict get $corner_table $corner] process passives supply temperature
+    return "* corner $corner
+.lib $model_path/cornerMOSlv.lib mos_$process
+.lib $model_path/cornerRES.lib res_$passives
+.lib $model_path/cornerCAP.lib cap_$passives
+.lib $model_path/cornerHBT.lib hbt_$passives
+.include $root/blocks/bandgap.sp
+.include $root/blocks/bias.sp
+.temp $temperature
+.param supply=$supply
+.options method=trap"
+}
+
+# Bandgap and bias with every bias line loaded; lines 0 and 1 feed the two
+# regulators, the rest end in diode-connected stand-ins.
+proc references {} {
+    set text "
+* ---------------------------------------------------------------- references
+Vbandgap vdd_bandgap 0    dc {supply} ac 1
+Vbias    vdd_bias    0    dc {supply} ac 1
+Venable  en_source   0    dc {supply}
+Renable  en_source   en   50
+Cenable  en          0    5f
+Xbandgap vdd_bandgap 0 en vbg bandgap
+Cvbg     vbg         0    40f
+Xbias    vdd_bias 0 en ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 bias
+"
+    for {set k 0} {$k < 12} {incr k} {
+        append text "Vsense$k ib$k ib${k}_user 0\nCib$k ib$k 0 20f\n"
+        if {$k >= 2} {
+            append text "XMuser$k ib${k}_user ib${k}_user 0 0 sg13_lv_nmos w=2u l=1u\n"
+        }
+    }
+    return $text
+}
+
+# Resistive load and a kit NMOS that switches extra load in at 0.5 us and
+# out at 1.5 us. The supplied blocks hold no decoupling of their own, and
+# their few pF of gate and wire capacitance are left out beside the
+# regulator's own decoupling.
+proc load {rail resistor_length step_length} {
+    return "
+* ---------------------------------------------------------------- $rail load
+Vload_$rail   $rail       ${rail}_load 0
+XRload_$rail  ${rail}_load 0 0 rppd w=10u l=$resistor_length
+Vstep_$rail   ${rail}_step_source 0 dc 0 pulse(0 {supply} 0.5u 50p 50p 1u 10u)
+Rstep_$rail   ${rail}_step_source ${rail}_step_gate 50
+XMstep_$rail  ${rail}_switch ${rail}_step_gate 0 0 sg13_lv_nmos w=40u l=0.13u
+XRstep_$rail  $rail ${rail}_switch 0 rppd w=10u l=$step_length
+"
+}
+
+proc write_main {path corner} {
+    global rails
+    set channel [open $path w]
+    puts $channel "ldo bench, corner $corner"
+    puts $channel [header $corner]
+    puts $channel ".include [file join $::root blocks ldo.sp]"
+    puts $channel [references]
+    puts $channel "
+* ---------------------------------------------------------------- regulators
+Vtiming  vdd_timing  0    dc {supply} ac 1
+Vlane    vdd_lane    0    dc {supply} ac 1
+Xtiming  vdd_timing 0 en vbg ib0_user vddt ldo
+Xlane    vdd_lane   0 en vbg ib1_user vddl ldo"
+    dict for {rail setting} $rails {
+        lassign $setting resistance resistor_length step step_length
+        puts $channel [load $rail $resistor_length $step_length]
+    }
+    set currents [lmap k {0 1 2 3 4 5 6 7 8 9 10 11} {format "i(vsense%d)" $k}]
+    puts $channel "
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+print v(vbg) v(vddt) v(vddl)
+print i(vbandgap) i(vbias) i(vtiming) i(vlane) i(vload_vddt) i(vload_vddl)
+print $currents
+ac dec 40 1e5 1e8
+let mag_vddt = mag(v(vddt))
+let mag_vddl = mag(v(vddl))
+let mag_vbg  = mag(v(vbg))
+wrdata rejection.dat mag_vddt mag_vddl mag_vbg
+tran 0.1n 2u 0 0.2n
+wrdata step.dat v(vddt) v(vddl)
+.endc
+.end"
+    close $channel
+}
+
+# The regulator with its feedback input cut: the one transistor whose gate
+# is fb gets its gate from loop_in instead, and both become ports.
+proc open_loop_subckt {} {
+    set channel [open [file join $::root blocks ldo.sp] r]
+    set text [read $channel]
+    close $channel
+
+    set header {.subckt ldo vdd vss en vbg ib vout}
+    if {[string first $header $text] < 0} {
+        error "ldo: blocks/ldo.sp has no line '$header'"
+    }
+    set result {}
+    set cut 0
+    foreach line [split $text "\n"] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {$line eq $header} {
+            set line "$header fb loop_in"
+            set line [string map {".subckt ldo " ".subckt ldo_open "} $line]
+        } elseif {[regexp {^\.ends} $line]} {
+            set line ".ends ldo_open"
+        } elseif {[regexp -nocase {^x} $line] && [llength $fields] >= 6 && [lindex $fields 2] eq "fb"
+                  && [regexp {sg13_lv_[np]mos} [lindex $fields 5]]} {
+            set line [join [lreplace $fields 2 2 loop_in] " "]
+            incr cut
+        }
+        lappend result $line
+    }
+    if {$cut != 1} {
+        error "ldo: $cut transistors take their gate from fb, the loop cannot be cut"
+    }
+    return [join $result "\n"]
+}
+
+# Loop gain through a 1 GH inductor that holds the operating point and a 1 F
+# capacitor that carries the stimulus, at the error amplifier's gate.
+proc write_loop {path corner} {
+    global rails
+    set channel [open $path w]
+    puts $channel "ldo loop gain, corner $corner"
+    puts $channel [header $corner]
+    puts $channel [open_loop_subckt]
+    puts $channel [references]
+    puts $channel "
+* ---------------------------------------------------------------- regulators, loop cut
+Vtiming  vdd_timing  0    dc {supply}
+Vlane    vdd_lane    0    dc {supply}
+Vinject  inject      0    dc 0 ac 1
+Xtiming  vdd_timing 0 en vbg ib0_user vddt fb_vddt in_vddt ldo_open
+Xlane    vdd_lane   0 en vbg ib1_user vddl fb_vddl in_vddl ldo_open"
+    dict for {rail setting} $rails {
+        lassign $setting resistance resistor_length step step_length
+        puts $channel "Lbreak_$rail fb_$rail in_$rail 1e9
+Cinject_$rail in_$rail inject 1"
+        puts $channel [load $rail $resistor_length $step_length]
+    }
+    puts $channel "
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+ac dec 40 1e4 1e10
+let loop_vddt = -v(fb_vddt)/v(in_vddt)
+let loop_vddl = -v(fb_vddl)/v(in_vddl)
+let gain_vddt  = db(loop_vddt)
+let gain_vddl  = db(loop_vddl)
+let phase_vddt = 180/pi*cph(loop_vddt)
+let phase_vddl = 180/pi*cph(loop_vddl)
+wrdata loop.dat gain_vddt phase_vddt gain_vddl phase_vddl
+.endc
+.end"
+    close $channel
+}
+
+# ---------------------------------------------------------------- run
+
+# Runs one deck in its folder and returns the log text and CPU seconds.
+# Any sign of a failed run stops the bench.
+proc simulate {directory name} {
+    set log [file join $directory $name.log]
+    set timing [file join $directory $name.cpu]
+    set here [pwd]
+    cd $directory
+    set status [catch {exec /usr/bin/time -f "%U %S" -o $timing ngspice -b $name.sp >& $log} message]
+    cd $here
+    if {$status} {
+        error "ngspice failed on $name: $message (see $log)"
+    }
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    foreach pattern {{timestep too small} {singular matrix} {Error} {no convergence}} {
+        if {[string first $pattern $text] >= 0} {
+            error "$name: '$pattern' in $log"
+        }
+    }
+    set channel [open $timing r]
+    lassign [read $channel] user system
+    close $channel
+    return [list $text [expr {$user + $system}]]
+}
+
+# Value printed by ngspice as 'name = value', or an error.
+proc printed {text name} {
+    set pattern "\n[string map {( \\( ) \\) . \\.} $name] = (\[-+0-9.eE\]+)"
+    if {![regexp $pattern $text -> value]} {
+        error "ldo: the log has no value for $name"
+    }
+    return $value
+}
+
+# Mean of a waveform over a window, and its largest distance from a level.
+proc window {times values from to} {
+    set selected {}
+    foreach time $times value $values {
+        if {$time >= $from && $time <= $to} {
+            lappend selected $value
+        }
+    }
+    if {![llength $selected]} {
+        error "ldo: no samples between $from and $to s"
+    }
+    return $selected
+}
+
+proc mean {values} {
+    expr {[tcl::mathop::+ {*}$values] / double([llength $values])}
+}
+
+# ---------------------------------------------------------------- corners
+set failures {}
+set cpu_total 0.0
+set currents_all {}
+
+foreach corner $corners {
+    if {![dict exists $corner_table $corner]} {
+        puts stderr "ldo: unknown corner '$corner' (known: [dict keys $corner_table])"
+        exit 2
+    }
+    lassign [dict get $corner_table $corner] process passives supply temperature
+    set directory [file join $root build ldo $corner]
+    file delete -force $directory
+    file mkdir $directory
+    file copy -force $spiceinit [file join $directory .spiceinit]
+
+    write_main [file join $directory main.sp] $corner
+    write_loop [file join $directory loop.sp] $corner
+    lassign [simulate $directory main] text cpu_main
+    lassign [simulate $directory loop] loop_text cpu_loop
+    set cpu_total [expr {$cpu_total + $cpu_main + $cpu_loop}]
+
+    puts [format "\ncorner %s (%s, %.2f V, %d C, passives %s)" $corner $process $supply $temperature $passives]
+
+    # output levels
+    set vbg [printed $text v(vbg)]
+    puts [format "  vbg_v              = %.4f" $vbg]
+    foreach rail {vddt vddl} {
+        set level [printed $text v($rail)]
+        set verdict [expr {[ldo::within $level $nominal $tolerance] ? "pass" : "FAIL"}]
+        puts [format "  %s_v             = %.4f   %s (%.2f V +-%.0f %%)" $rail $level $verdict $nominal $tolerance]
+        if {$verdict eq "FAIL"} {
+            lappend failures "$corner $rail at $level V"
+        }
+    }
+
+    # bias outputs
+    set currents {}
+    for {set k 0} {$k < 12} {incr k} {
+        lappend currents [expr {1e6 * [printed $text i(vsense$k)]}]
+    }
+    lappend currents_all {*}$currents
+    puts [format "  bias_ua            = %s" [join [lmap current $currents {format %.2f $current}] " "]]
+    puts [format "  bias_spread_ua     = %.2f" [measure::spread $currents]]
+
+    # power
+    set bandgap_uw [expr {-1e6 * $supply * [printed $text i(vbandgap)]}]
+    set bias_uw    [expr {-1e6 * $supply * [printed $text i(vbias)]}]
+    puts [format "  bandgap_uw         = %.1f" $bandgap_uw]
+    puts [format "  bias_uw            = %.1f" $bias_uw]
+    foreach rail {vddt vddl} source {vtiming vlane} {
+        set drawn [expr {-[printed $text i($source)]}]
+        set delivered [printed $text i(vload_$rail)]
+        puts [format "  %s_quiescent_uw = %.1f   (load %.2f mA)" $rail \
+            [expr {1e6 * $supply * ($drawn - $delivered)}] [expr {1e3 * $delivered}]]
+    }
+
+    # rejection from the AC run, vdd sources carrying the stimulus
+    set table [measure::read_table [file join $directory rejection.dat]]
+    set axis [ldo::column $table frequency]
+    puts [format "  rejection_db (AC)  %s" [join [lmap f $frequencies {format "%7.1f" [expr {$f / 1e6}]}] ""]]
+    foreach name {vddt vddl vbg} {
+        set magnitudes [ldo::column $table mag_$name]
+        set row {}
+        set misses {}
+        foreach f $frequencies {
+            set rejection [ldo::rejection_db $axis $magnitudes $f]
+            lappend row [format "%7.1f" $rejection]
+            if {[dict exists $targets $name]} {
+                foreach {upto required} [dict get $targets $name] {
+                    if {$f <= $upto} {
+                        if {$rejection < $required} {
+                            lappend misses [format "%.1f dB at %g MHz against %d" $rejection [expr {$f / 1e6}] $required]
+                        }
+                        break
+                    }
+                }
+            }
+        }
+        puts [format "  %-18s %s" $name [join $row ""]]
+        foreach miss $misses {
+            puts "    miss: $name $miss"
+        }
+    }
+
+    # loop gain
+    set table [measure::read_table [file join $directory loop.dat]]
+    set axis [ldo::column $table frequency]
+    foreach rail {vddt vddl} {
+        lassign [ldo::loop_margin $axis [ldo::column $table gain_$rail] [ldo::column $table phase_$rail]] unity margin
+        set low_gain [lindex [ldo::column $table gain_$rail] 0]
+        puts [format "  %s_loop           dc %.1f dB, unity %.1f MHz, margin %.1f deg%s" $rail $low_gain \
+            [expr {$unity / 1e6}] $margin [expr {$margin < $margin_min ? "   miss (below $margin_min)" : ""}]]
+    }
+
+    # load step
+    set table [measure::read_table [file join $directory step.dat]]
+    set times [ldo::column $table time]
+    foreach rail {vddt vddl} {
+        set values [ldo::column $table v($rail)]
+        set before [mean [window $times $values 0.4e-6 0.5e-6]]
+        set loaded [window $times $values 0.5e-6 1.5e-6]
+        set released [window $times $values 1.5e-6 2.0e-6]
+        set settled [mean [window $times $values 1.4e-6 1.5e-6]]
+        set droop [expr {1e3 * ($before - [tcl::mathfunc::min {*}$loaded])}]
+        set overshoot [expr {1e3 * ([tcl::mathfunc::max {*}$released] - $before)}]
+        set step [lindex [dict get $rails $rail] 2]
+        puts [format "  %s_step           +%.1f mA: droop %.1f mV, overshoot on release %.1f mV, shift %.2f mV" \
+            $rail [expr {1e3 * $step}] $droop $overshoot [expr {1e3 * ($before - $settled)}]]
+    }
+    puts [format "  cpu_s              = %.1f" [expr {$cpu_main + $cpu_loop}]]
+}
+
+puts [format "\nbias outputs over the corners run: %.2f to %.2f uA" \
+    [tcl::mathfunc::min {*}$currents_all] [tcl::mathfunc::max {*}$currents_all]]
+puts [format "cpu_s = %.1f" $cpu_total]
+
+if {[llength $failures]} {
+    puts stderr "ldo: output outside $nominal V +-$tolerance %: [join $failures {, }]"
+    exit 1
+}

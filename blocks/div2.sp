@@ -1,0 +1,42 @@
+* ----------------------------------------------------------------------------
+* div2.sp   CML divide-by-2 with quadrature outputs
+* ----------------------------------------------------------------------------
+
+* The clock arrives at about vdd from the ILFD tank, so it is coupled through
+* MIM capacitors onto gates biased from the ib diode. The clock transistors
+* carry each latch's whole current, with no tail device under them, so the
+* current grows with the clock amplitude: 2.4 mA at 0.3 V, 2.7 mA at 0.4 V
+* and 2.9 mA at 0.5 V at the typical corner.
+.subckt div2 vdd vss ckp ckn ip in qp qn ib
+
+* ---------------------------------------------------------------- clock bias
+XMdiode   ib           ib           vss          vss sg13_lv_nmos w=1u   l=0.13u ; 0.6 V at 20 uA
+XRbiasp   ib           clock_p      vss              rppd         w=0.5u l=10u   ; 5.4 kOhm, 1.4 ns with the coupling cap
+XRbiasn   ib           clock_n      vss              rppd         w=0.5u l=10u
+XCclockp  ckp          clock_p                       cap_cmim     w=12u  l=12u   ; 215 fF against 50 fF of gates
+XCclockn  ckn          clock_n                       cap_cmim     w=12u  l=12u
+
+* ---------------------------------------------------------------- master latch, I
+* The clock transistors set the I/Q timing, so they are drawn at 0.2 um,
+* where the length spread of the kit moves the current ten times less than
+* at 0.13 um.
+XMmtrack  master_track clock_p      vss          vss sg13_lv_nmos w=10u  l=0.2u  ; 1.3 mA mean, class AB
+XMmhold   master_hold  clock_n      vss          vss sg13_lv_nmos w=10u  l=0.2u
+XMmtp     in           qn           master_track vss sg13_lv_nmos w=10u  l=0.13u ; samples Q inverted
+XMmtn     ip           qp           master_track vss sg13_lv_nmos w=10u  l=0.13u
+XMmhp     in           ip           master_hold  vss sg13_lv_nmos w=12u  l=0.13u ; full swing at the slow corner
+XMmhn     ip           in           master_hold  vss sg13_lv_nmos w=12u  l=0.13u
+XRmp      vdd          ip           vss              rppd         w=4u   l=6.4u  ; 445 Ohm, 0.6 V swing
+XRmn      vdd          in           vss              rppd         w=4u   l=6.4u
+
+* ---------------------------------------------------------------- slave latch, Q
+XMstrack  slave_track  clock_n      vss          vss sg13_lv_nmos w=10u  l=0.2u
+XMshold   slave_hold   clock_p      vss          vss sg13_lv_nmos w=10u  l=0.2u
+XMstp     qn           ip           slave_track  vss sg13_lv_nmos w=10u  l=0.13u
+XMstn     qp           in           slave_track  vss sg13_lv_nmos w=10u  l=0.13u
+XMshp     qn           qp           slave_hold   vss sg13_lv_nmos w=12u  l=0.13u
+XMshn     qp           qn           slave_hold   vss sg13_lv_nmos w=12u  l=0.13u
+XRsp      vdd          qp           vss              rppd         w=4u   l=6.4u
+XRsn      vdd          qn           vss              rppd         w=4u   l=6.4u
+
+.ends div2

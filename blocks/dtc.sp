@@ -1,0 +1,256 @@
+* ----------------------------------------------------------------------------
+* dtc.sp   segmented digital-to-time converter on the reference
+* ----------------------------------------------------------------------------
+
+.subckt dtc vddt vss ref cc0 cc1 cc2 cc3 cf0 cf1 cf2 cf3 cf4 cf5 refd
+
+* ---------------------------------------------------------------- input and pulse shaper
+* The reference edge is differentiated, so the chain carries a low pulse of
+* about 1.5 ns (0.69 x 20 kOhm x 96 fF) whatever the duty cycle of ref.
+XCdiff    ref        spike                            cap_cmim      w=8u l=8u           ; 96 fF, ten times the receiver gate
+XRdiff    spike      vss        vss                   rppd          w=0.5u l=40u        ; 21 kOhm, sets the pulse width
+XMnin     da0        spike      vss        vss        sg13_lv_nmos  w=0.8u l=0.13u      ; half a chain stage, so ra0 sees a chain-like edge
+XMpin     da0        spike      vddt       vddt       sg13_lv_pmos  w=1.6u l=0.13u
+XRa0      da0        ra0        vss                   rppd          w=0.5u l=11u        ; twice the chain resistor for the half-size driver
+
+* ---------------------------------------------------------------- section A, taps every stage
+* Each stage is a minimum-length inverter into 2.9 kOhm of rppd and the next
+* gate, so about half of the 150 ps stage is rppd x gate capacitance. That
+* keeps the slow-to-fast spread near 1.5 and the supply pushing low.
+XMna1     da1        ra0        vss        vss        sg13_lv_nmos  w=1.6u l=0.13u      ; drives the fine node ra1
+XMpa1     da1        ra0        vddt       vddt       sg13_lv_pmos  w=3.2u l=0.13u
+XRa1      da1        ra1        vss                   rppd          w=0.5u l=5.5u       ; 2.9 kOhm
+XMna2     da2        ra1        vss        vss        sg13_lv_nmos  w=1.6u l=0.13u
+XMpa2     da2        ra1        vddt       vddt       sg13_lv_pmos  w=3.2u l=0.13u
+XRa2      da2        ra2        vss                   rppd          w=0.5u l=5.5u
+XMna3     da3        ra2        vss        vss        sg13_lv_nmos  w=1.6u l=0.13u
+XMpa3     da3        ra2        vddt       vddt       sg13_lv_pmos  w=3.2u l=0.13u
+XRa3      da3        ra3        vss                   rppd          w=0.5u l=5.5u
+XMna4     da4        ra3        vss        vss        sg13_lv_nmos  w=1.6u l=0.13u      ; da4, da6, da8, da10 are taps 0 to 3
+XMpa4     da4        ra3        vddt       vddt       sg13_lv_pmos  w=3.2u l=0.13u
+XRa4      da4        ra4        vss                   rppd          w=0.5u l=5.5u
+XMna5     da5        ra4        vss        vss        sg13_lv_nmos  w=1.6u l=0.13u
+XMpa5     da5        ra4        vddt       vddt       sg13_lv_pmos  w=3.2u l=0.13u
+XRa5      da5        ra5        vss                   rppd          w=0.5u l=5.5u
+XMna6     da6        ra5        vss        vss        sg13_lv_nmos  w=1.6u l=0.13u
+XMpa6     da6        ra5        vddt       vddt       sg13_lv_pmos  w=3.2u l=0.13u
+XRa6      da6        ra6        vss                   rppd          w=0.5u l=5.5u
+XMna7     da7        ra6        vss        vss        sg13_lv_nmos  w=1.6u l=0.13u
+XMpa7     da7        ra6        vddt       vddt       sg13_lv_pmos  w=3.2u l=0.13u
+XRa7      da7        ra7        vss                   rppd          w=0.5u l=5.5u
+XMna8     da8        ra7        vss        vss        sg13_lv_nmos  w=1.6u l=0.13u
+XMpa8     da8        ra7        vddt       vddt       sg13_lv_pmos  w=3.2u l=0.13u
+XRa8      da8        ra8        vss                   rppd          w=0.5u l=5.5u
+XMna9     da9        ra8        vss        vss        sg13_lv_nmos  w=1.6u l=0.13u
+XMpa9     da9        ra8        vddt       vddt       sg13_lv_pmos  w=3.2u l=0.13u
+XRa9      da9        ra9        vss                   rppd          w=0.5u l=5.5u
+XMna10    da10       ra9        vss        vss        sg13_lv_nmos  w=1.6u l=0.13u
+XMpa10    da10       ra9        vddt       vddt       sg13_lv_pmos  w=3.2u l=0.13u
+XRa10     da10       ra10       vss                   rppd          w=0.5u l=5.5u
+XCenda    ra10       vss                              cap_cmim      w=2.6u l=2.6u       ; 10 fF, stands in for the next gate
+
+* ---------------------------------------------------------------- fine stage
+* Each bit switches a PMOS gate capacitor onto the rising node ra1. The switch
+* gate is written by the strobe and floats between strobes. Its MIM cap keeps
+* the bootstrap of the rising edge below the junction clamp, or the gate
+* would lose charge and the first edge after a code change would differ.
+* Switch and capacitor widths double with the bit, from the minimum switch.
+XMnfw0    cf0        strobe     gate0      vss        sg13_lv_nmos  w=0.3u l=0.13u
+XMpfw0    cf0        strobe_n   gate0      vddt       sg13_lv_pmos  w=0.3u l=0.13u
+XCg0      gate0      vss                              cap_cmim      w=1.14u l=1.14u
+XMs0      ra1        gate0      load0      vss        sg13_lv_nmos  w=0.15u l=0.13u
+XMc0      vddt       load0      vddt       vddt       sg13_lv_pmos  w=0.345u l=0.13u    ; 0.7 fF of gate, 2.4 ps at typical
+XMnfw1    cf1        strobe     gate1      vss        sg13_lv_nmos  w=0.3u l=0.13u
+XMpfw1    cf1        strobe_n   gate1      vddt       sg13_lv_pmos  w=0.3u l=0.13u
+XCg1      gate1      vss                              cap_cmim      w=1.14u l=1.14u
+XMs1      ra1        gate1      load1      vss        sg13_lv_nmos  w=0.23u l=0.13u
+XMc1      vddt       load1      vddt       vddt       sg13_lv_pmos  w=0.69u l=0.13u
+XMnfw2    cf2        strobe     gate2      vss        sg13_lv_nmos  w=0.3u l=0.13u
+XMpfw2    cf2        strobe_n   gate2      vddt       sg13_lv_pmos  w=0.3u l=0.13u
+XCg2      gate2      vss                              cap_cmim      w=1.14u l=1.14u
+XMs2      ra1        gate2      load2      vss        sg13_lv_nmos  w=0.46u l=0.13u
+XMc2      vddt       load2      vddt       vddt       sg13_lv_pmos  w=1.38u l=0.13u
+XMnfw3    cf3        strobe     gate3      vss        sg13_lv_nmos  w=1u l=0.13u
+XMpfw3    cf3        strobe_n   gate3      vddt       sg13_lv_pmos  w=1u l=0.13u
+XCg3      gate3      vss                              cap_cmim      w=1.14u l=1.14u
+XMs3      ra1        gate3      load3      vss        sg13_lv_nmos  w=0.92u l=0.13u
+XMc3      vddt       load3      vddt       vddt       sg13_lv_pmos  w=2.76u l=0.13u
+XMnfw4    cf4        strobe     gate4      vss        sg13_lv_nmos  w=1u l=0.13u
+XMpfw4    cf4        strobe_n   gate4      vddt       sg13_lv_pmos  w=1u l=0.13u
+XCg4      gate4      vss                              cap_cmim      w=1.26u l=1.26u
+XMs4      ra1        gate4      load4      vss        sg13_lv_nmos  w=1.84u l=0.13u
+XMc4      vddt       load4      vddt       vddt       sg13_lv_pmos  w=5.52u l=0.13u
+XMnfw5    cf5        strobe     gate5      vss        sg13_lv_nmos  w=1u l=0.13u
+XMpfw5    cf5        strobe_n   gate5      vddt       sg13_lv_pmos  w=1u l=0.13u
+XCg5      gate5      vss                              cap_cmim      w=1.79u l=1.79u
+XMs5      ra1        gate5      load5      vss        sg13_lv_nmos  w=3.68u l=0.13u
+XMc5      vddt       load5      vddt       vddt       sg13_lv_pmos  w=11.04u l=0.13u
+
+* ---------------------------------------------------------------- coarse code latch
+* The strobe writes each coarse bit to a gate, and two PMOS stages with rppd
+* loads give both select lines. A line that is high is driven by its PMOS,
+* which the mux gates need, and a low line only has to hold its switches off.
+XMncw0    cc0        strobe     store0     vss        sg13_lv_nmos  w=0.3u l=0.13u
+XMpcw0    cc0        strobe_n   store0     vddt       sg13_lv_pmos  w=0.3u l=0.13u
+XMl0      coarse0_n  store0     vddt       vddt       sg13_lv_pmos  w=4u l=0.13u        ; 1 kOhm against 31 kOhm
+XRl0      coarse0_n  vss        vss                   rppd          w=0.5u l=60u
+XMh0      coarse0    coarse0_n  vddt       vddt       sg13_lv_pmos  w=4u l=0.13u
+XRh0      coarse0    vss        vss                   rppd          w=0.5u l=60u
+XMncw1    cc1        strobe     store1     vss        sg13_lv_nmos  w=0.3u l=0.13u
+XMpcw1    cc1        strobe_n   store1     vddt       sg13_lv_pmos  w=0.3u l=0.13u
+XMl1      coarse1_n  store1     vddt       vddt       sg13_lv_pmos  w=4u l=0.13u
+XRl1      coarse1_n  vss        vss                   rppd          w=0.5u l=60u
+XMh1      coarse1    coarse1_n  vddt       vddt       sg13_lv_pmos  w=4u l=0.13u
+XRh1      coarse1    vss        vss                   rppd          w=0.5u l=60u
+XMncw2    cc2        strobe     store2     vss        sg13_lv_nmos  w=0.3u l=0.13u
+XMpcw2    cc2        strobe_n   store2     vddt       sg13_lv_pmos  w=0.3u l=0.13u
+XMl2      coarse2_n  store2     vddt       vddt       sg13_lv_pmos  w=4u l=0.13u
+XRl2      coarse2_n  vss        vss                   rppd          w=0.5u l=60u
+XMh2      coarse2    coarse2_n  vddt       vddt       sg13_lv_pmos  w=4u l=0.13u
+XRh2      coarse2    vss        vss                   rppd          w=0.5u l=60u
+XMncw3    cc3        strobe     store3     vss        sg13_lv_nmos  w=0.3u l=0.13u
+XMpcw3    cc3        strobe_n   store3     vddt       sg13_lv_pmos  w=0.3u l=0.13u
+XMl3      coarse3_n  store3     vddt       vddt       sg13_lv_pmos  w=4u l=0.13u
+XRl3      coarse3_n  vss        vss                   rppd          w=0.5u l=60u
+XMh3      coarse3    coarse3_n  vddt       vddt       sg13_lv_pmos  w=4u l=0.13u
+XRh3      coarse3    vss        vss                   rppd          w=0.5u l=60u
+
+* ---------------------------------------------------------------- mux A, one stage apart
+XMnma0    da4        coarse0_n  ma0        vss        sg13_lv_nmos  w=0.6u l=0.13u      ; small leaves, the taps carry them
+XMpma0    da4        coarse0    ma0        vddt       sg13_lv_pmos  w=0.6u l=0.13u
+XMnma1    da6        coarse0    ma0        vss        sg13_lv_nmos  w=0.6u l=0.13u
+XMpma1    da6        coarse0_n  ma0        vddt       sg13_lv_pmos  w=0.6u l=0.13u
+XMnma2    da8        coarse0_n  ma1        vss        sg13_lv_nmos  w=0.6u l=0.13u
+XMpma2    da8        coarse0    ma1        vddt       sg13_lv_pmos  w=0.6u l=0.13u
+XMnma3    da10       coarse0    ma1        vss        sg13_lv_nmos  w=0.6u l=0.13u
+XMpma3    da10       coarse0_n  ma1        vddt       sg13_lv_pmos  w=0.6u l=0.13u
+XMnma4    ma0        coarse1_n  ma         vss        sg13_lv_nmos  w=0.6u l=0.13u
+XMpma4    ma0        coarse1    ma         vddt       sg13_lv_pmos  w=0.6u l=0.13u
+XMnma5    ma1        coarse1    ma         vss        sg13_lv_nmos  w=0.6u l=0.13u
+XMpma5    ma1        coarse1_n  ma         vddt       sg13_lv_pmos  w=0.6u l=0.13u
+
+* ---------------------------------------------------------------- section B, taps every four stages
+* One buffer stage restores the mux output, so db1 is a chain tap like the
+* others. Untapped stages carry a MIM leaf of the size of a mux leaf, so a
+* stage of section B is as long as a stage of section A.
+XMnb0     db0        ma         vss        vss        sg13_lv_nmos  w=1.6u l=0.13u
+XMpb0     db0        ma         vddt       vddt       sg13_lv_pmos  w=3.2u l=0.13u
+XRb0      db0        rb0        vss                   rppd          w=0.5u l=5.5u
+XMnb1     db1        rb0        vss        vss        sg13_lv_nmos  w=1.6u l=0.13u      ; db1, db9, db17, db25 are taps 0 to 3
+XMpb1     db1        rb0        vddt       vddt       sg13_lv_pmos  w=3.2u l=0.13u
+XRb1      db1        rb1        vss                   rppd          w=0.5u l=5.5u
+XMnb2     db2        rb1        vss        vss        sg13_lv_nmos  w=1.6u l=0.13u
+XMpb2     db2        rb1        vddt       vddt       sg13_lv_pmos  w=3.2u l=0.13u
+XRb2      db2        rb2        vss                   rppd          w=0.5u l=5.5u
+XMnb3     db3        rb2        vss        vss        sg13_lv_nmos  w=1.6u l=0.13u
+XMpb3     db3        rb2        vddt       vddt       sg13_lv_pmos  w=3.2u l=0.13u
+XRb3      db3        rb3        vss                   rppd          w=0.5u l=5.5u
+XMnb4     db4        rb3        vss        vss        sg13_lv_nmos  w=1.6u l=0.13u
+XMpb4     db4        rb3        vddt       vddt       sg13_lv_pmos  w=3.2u l=0.13u
+XRb4      db4        rb4        vss                   rppd          w=0.5u l=5.5u
+XMnb5     db5        rb4        vss        vss        sg13_lv_nmos  w=1.6u l=0.13u
+XMpb5     db5        rb4        vddt       vddt       sg13_lv_pmos  w=3.2u l=0.13u
+XRb5      db5        rb5        vss                   rppd          w=0.5u l=5.5u
+XMnb6     db6        rb5        vss        vss        sg13_lv_nmos  w=1.6u l=0.13u
+XMpb6     db6        rb5        vddt       vddt       sg13_lv_pmos  w=3.2u l=0.13u
+XRb6      db6        rb6        vss                   rppd          w=0.5u l=5.5u
+XMnb7     db7        rb6        vss        vss        sg13_lv_nmos  w=1.6u l=0.13u
+XMpb7     db7        rb6        vddt       vddt       sg13_lv_pmos  w=3.2u l=0.13u
+XRb7      db7        rb7        vss                   rppd          w=0.5u l=5.5u
+XMnb8     db8        rb7        vss        vss        sg13_lv_nmos  w=1.6u l=0.13u
+XMpb8     db8        rb7        vddt       vddt       sg13_lv_pmos  w=3.2u l=0.13u
+XRb8      db8        rb8        vss                   rppd          w=0.5u l=5.5u
+XMnb9     db9        rb8        vss        vss        sg13_lv_nmos  w=1.6u l=0.13u
+XMpb9     db9        rb8        vddt       vddt       sg13_lv_pmos  w=3.2u l=0.13u
+XRb9      db9        rb9        vss                   rppd          w=0.5u l=5.5u
+XMnb10    db10       rb9        vss        vss        sg13_lv_nmos  w=1.6u l=0.13u
+XMpb10    db10       rb9        vddt       vddt       sg13_lv_pmos  w=3.2u l=0.13u
+XRb10     db10       rb10       vss                   rppd          w=0.5u l=5.5u
+XMnb11    db11       rb10       vss        vss        sg13_lv_nmos  w=1.6u l=0.13u
+XMpb11    db11       rb10       vddt       vddt       sg13_lv_pmos  w=3.2u l=0.13u
+XRb11     db11       rb11       vss                   rppd          w=0.5u l=5.5u
+XMnb12    db12       rb11       vss        vss        sg13_lv_nmos  w=1.6u l=0.13u
+XMpb12    db12       rb11       vddt       vddt       sg13_lv_pmos  w=3.2u l=0.13u
+XRb12     db12       rb12       vss                   rppd          w=0.5u l=5.5u
+XMnb13    db13       rb12       vss        vss        sg13_lv_nmos  w=1.6u l=0.13u
+XMpb13    db13       rb12       vddt       vddt       sg13_lv_pmos  w=3.2u l=0.13u
+XRb13     db13       rb13       vss                   rppd          w=0.5u l=5.5u
+XMnb14    db14       rb13       vss        vss        sg13_lv_nmos  w=1.6u l=0.13u
+XMpb14    db14       rb13       vddt       vddt       sg13_lv_pmos  w=3.2u l=0.13u
+XRb14     db14       rb14       vss                   rppd          w=0.5u l=5.5u
+XMnb15    db15       rb14       vss        vss        sg13_lv_nmos  w=1.6u l=0.13u
+XMpb15    db15       rb14       vddt       vddt       sg13_lv_pmos  w=3.2u l=0.13u
+XRb15     db15       rb15       vss                   rppd          w=0.5u l=5.5u
+XMnb16    db16       rb15       vss        vss        sg13_lv_nmos  w=1.6u l=0.13u
+XMpb16    db16       rb15       vddt       vddt       sg13_lv_pmos  w=3.2u l=0.13u
+XRb16     db16       rb16       vss                   rppd          w=0.5u l=5.5u
+XMnb17    db17       rb16       vss        vss        sg13_lv_nmos  w=1.6u l=0.13u
+XMpb17    db17       rb16       vddt       vddt       sg13_lv_pmos  w=3.2u l=0.13u
+XRb17     db17       rb17       vss                   rppd          w=0.5u l=5.5u
+XMnb18    db18       rb17       vss        vss        sg13_lv_nmos  w=1.6u l=0.13u
+XMpb18    db18       rb17       vddt       vddt       sg13_lv_pmos  w=3.2u l=0.13u
+XRb18     db18       rb18       vss                   rppd          w=0.5u l=5.5u
+XMnb19    db19       rb18       vss        vss        sg13_lv_nmos  w=1.6u l=0.13u
+XMpb19    db19       rb18       vddt       vddt       sg13_lv_pmos  w=3.2u l=0.13u
+XRb19     db19       rb19       vss                   rppd          w=0.5u l=5.5u
+XMnb20    db20       rb19       vss        vss        sg13_lv_nmos  w=1.6u l=0.13u
+XMpb20    db20       rb19       vddt       vddt       sg13_lv_pmos  w=3.2u l=0.13u
+XRb20     db20       rb20       vss                   rppd          w=0.5u l=5.5u
+XMnb21    db21       rb20       vss        vss        sg13_lv_nmos  w=1.6u l=0.13u
+XMpb21    db21       rb20       vddt       vddt       sg13_lv_pmos  w=3.2u l=0.13u
+XRb21     db21       rb21       vss                   rppd          w=0.5u l=5.5u
+XMnb22    db22       rb21       vss        vss        sg13_lv_nmos  w=1.6u l=0.13u
+XMpb22    db22       rb21       vddt       vddt       sg13_lv_pmos  w=3.2u l=0.13u
+XRb22     db22       rb22       vss                   rppd          w=0.5u l=5.5u
+XMnb23    db23       rb22       vss        vss        sg13_lv_nmos  w=1.6u l=0.13u
+XMpb23    db23       rb22       vddt       vddt       sg13_lv_pmos  w=3.2u l=0.13u
+XRb23     db23       rb23       vss                   rppd          w=0.5u l=5.5u
+XMnb24    db24       rb23       vss        vss        sg13_lv_nmos  w=1.6u l=0.13u
+XMpb24    db24       rb23       vddt       vddt       sg13_lv_pmos  w=3.2u l=0.13u
+XRb24     db24       rb24       vss                   rppd          w=0.5u l=5.5u
+XMnb25    db25       rb24       vss        vss        sg13_lv_nmos  w=1.6u l=0.13u
+XMpb25    db25       rb24       vddt       vddt       sg13_lv_pmos  w=3.2u l=0.13u
+XRb25     db25       rb25       vss                   rppd          w=0.5u l=5.5u
+XCl3      db3        vss                              cap_cmim      w=1.14u l=1.14u     ; 2 fF
+XCl5      db5        vss                              cap_cmim      w=1.14u l=1.14u
+XCl7      db7        vss                              cap_cmim      w=1.14u l=1.14u
+XCl11     db11       vss                              cap_cmim      w=1.14u l=1.14u
+XCl13     db13       vss                              cap_cmim      w=1.14u l=1.14u
+XCl15     db15       vss                              cap_cmim      w=1.14u l=1.14u
+XCl19     db19       vss                              cap_cmim      w=1.14u l=1.14u
+XCl21     db21       vss                              cap_cmim      w=1.14u l=1.14u
+XCl23     db23       vss                              cap_cmim      w=1.14u l=1.14u
+
+* ---------------------------------------------------------------- mux B, four stages apart
+XMnmb0    db1        coarse2_n  mb0        vss        sg13_lv_nmos  w=0.6u l=0.13u
+XMpmb0    db1        coarse2    mb0        vddt       sg13_lv_pmos  w=0.6u l=0.13u
+XMnmb1    db9        coarse2    mb0        vss        sg13_lv_nmos  w=0.6u l=0.13u
+XMpmb1    db9        coarse2_n  mb0        vddt       sg13_lv_pmos  w=0.6u l=0.13u
+XMnmb2    db17       coarse2_n  mb1        vss        sg13_lv_nmos  w=0.6u l=0.13u
+XMpmb2    db17       coarse2    mb1        vddt       sg13_lv_pmos  w=0.6u l=0.13u
+XMnmb3    db25       coarse2    mb1        vss        sg13_lv_nmos  w=0.6u l=0.13u
+XMpmb3    db25       coarse2_n  mb1        vddt       sg13_lv_pmos  w=0.6u l=0.13u
+XMnmb4    mb0        coarse3_n  mb         vss        sg13_lv_nmos  w=0.6u l=0.13u
+XMpmb4    mb0        coarse3    mb         vddt       sg13_lv_pmos  w=0.6u l=0.13u
+XMnmb5    mb1        coarse3    mb         vss        sg13_lv_nmos  w=0.6u l=0.13u
+XMpmb5    mb1        coarse3_n  mb         vddt       sg13_lv_pmos  w=0.6u l=0.13u
+
+* ---------------------------------------------------------------- output
+XMnout    refd       mb         vss        vss        sg13_lv_nmos  w=1u l=0.13u        ; two flip-flop clocks and 5 fF
+XMpout    refd       mb         vddt       vddt       sg13_lv_pmos  w=2u l=0.13u
+
+* ---------------------------------------------------------------- strobe
+* The strobe opens when the pulse leaves the last stage of section B and
+* closes when the slow fall of late reaches the stack threshold, about 1 ns
+* later at typical and 1.6 ns at slow. It must close before the next
+* reference edge, which holds for every code at 125 MHz.
+XMnlate   late       rb25       vss        vss        sg13_lv_nmos  w=0.3u l=1.4u       ; slow fall sets the strobe length
+XMplate   late       rb25       vddt       vddt       sg13_lv_pmos  w=3.2u l=0.13u      ; gate area of a chain inverter
+XClate    late       vss                              cap_cmim      w=4u l=4u           ; 24 fF
+XMsa      strobe_n   rb25       stack      vss        sg13_lv_nmos  w=2u l=0.13u
+XMsb      stack      late       vss        vss        sg13_lv_nmos  w=2u l=0.13u
+XRs       vddt       strobe_n   vss                   rppd          w=0.5u l=40u        ; 21 kOhm pull-up in place of a PMOS
+XMnstrobe strobe     strobe_n   vss        vss        sg13_lv_nmos  w=1u l=0.13u
+XMpstrobe strobe     strobe_n   vddt       vddt       sg13_lv_pmos  w=2u l=0.13u
+
+.ends dtc

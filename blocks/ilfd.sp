@@ -1,0 +1,87 @@
+* ----------------------------------------------------------------------------
+* ilfd.sp   divide-by-3 injection-locked divider, 2f0 feedback
+* ----------------------------------------------------------------------------
+
+* The tank coil (6 nH each half, outp-ctap-outn) and L3 (27 nH, a to b) are
+* placed outside the block. ctap must be tied to vdd outside, and XCctap
+* returns the tank current locally.
+*
+* The tank capacitors go from each output to vss, not across the outputs.
+* With the coil halves uncoupled, a capacitor across the outputs leaves the
+* common mode resonating near 2f0, and that loop through M1-M2, L3 and M3
+* oscillated on its own at the fast corner (2.9 GHz common mode, divider
+* pulled to half of it).
+*
+* L3 with C1 and the M3 gate resonates at 2.6 GHz at the bias point, above
+* 2f0, where the gain from a to the M3 gate is about 3. With C1 at 1.2 pF
+* (resonance at 2.33 GHz) the lock phase wandered by up to 30 degrees peak
+* to peak at about 100 MHz in the lower codes, and with this C1 and 33 nH
+* it still wandered by 6 degrees.
+.subckt ilfd vdd vss injp injn outp outn ctap a b band0 band1 band2 band3 ib
+
+* ---------------------------------------------------------------- bias
+XMref     ib          ib          vss         vss  sg13_lv_nmos w=1u   l=0.26u         ; 20 uA diode, 0.53 V
+XMtail    a           ib          vss         vss  sg13_lv_nmos w=50u  l=0.26u  ng=10  ; 1.3 mA, high impedance at 2f0
+XRgm      ib          gm_gate     vss              rppd         w=0.5u l=40u           ; 21 kOhm, keeps M3 biased without L3
+XRtop     vdd         switch_bias vss              rppd         w=0.5u l=23u           ; 12 kOhm
+XRbottom  switch_bias vss         vss              rppd         w=0.5u l=92u           ; 48 kOhm, 0.96 V at 1.2 V
+XCbias    switch_bias vss                          cap_cmim     w=20u  l=20u           ; 0.6 pF
+
+* ---------------------------------------------------------------- core
+XM1       outp        outn        a           vss  sg13_lv_nmos w=20u  l=0.13u  ng=4   ; gm 5.5 mS, 2.4 times the coil loss
+XM2       outn        outp        a           vss  sg13_lv_nmos w=20u  l=0.13u  ng=4
+XC1       b           gm_gate                      cap_cmim     w=14u  l=14u           ; 0.29 pF, L3 resonance at 2.6 GHz
+XM3       mixer       gm_gate     vss         vss  sg13_lv_nmos w=60u  l=0.26u  ng=8   ; 1.5 mA at rest, gm 13 mS
+
+* ---------------------------------------------------------------- injection
+* The VCO outputs sit near 0.52 V, so the switching pair is AC coupled and
+* biased at 0.96 V, which leaves M3 0.38 V of drain voltage.
+XCinjp    injp        switch_p                     cap_cmim     w=15u  l=15u           ; 340 fF
+XCinjn    injn        switch_n                     cap_cmim     w=15u  l=15u
+XRinjp    switch_bias switch_p    vss              rppd         w=0.5u l=20u           ; 10 kOhm, corner at 46 MHz
+XRinjn    switch_bias switch_n    vss              rppd         w=0.5u l=20u
+XM4       outp        switch_p    mixer       vss  sg13_lv_nmos w=40u  l=0.13u  ng=4   ; steers all of M3 at 0.4 V swing
+XM5       outn        switch_n    mixer       vss  sg13_lv_nmos w=40u  l=0.13u  ng=4
+
+* ---------------------------------------------------------------- tank
+XCtankp   outp        vss                          cap_cmim     w=39u  l=39u           ; 2.3 pF
+XCtankn   outn        vss                          cap_cmim     w=39u  l=39u
+XCctap    ctap        vss                          cap_cmim     w=36u  l=36u           ; 1.9 pF
+
+* ---------------------------------------------------------------- band bank
+* Each bit switches a capacitor pair across the outputs. When a bit is low
+* the 47 kOhm pull-ups hold the plates at vdd, so the switch stays off
+* through the whole output swing.
+XCb0p     outp        bank0_p                      cap_cmim     w=7.42u l=7.42u        ; 83 fF, 1.3 % step at mid code
+XCb0n     outn        bank0_n                      cap_cmim     w=7.42u l=7.42u
+XMs0      bank0_p     band0       bank0_n     vss  sg13_lv_nmos w=6u   l=0.13u
+XMd0p     bank0_p     band0       vss         vss  sg13_lv_nmos w=1u   l=0.13u
+XMd0n     bank0_n     band0       vss         vss  sg13_lv_nmos w=1u   l=0.13u
+XRu0p     vdd         bank0_p     vss              rppd         w=0.5u l=90u
+XRu0n     vdd         bank0_n     vss              rppd         w=0.5u l=90u
+
+XCb1p     outp        bank1_p                      cap_cmim     w=10.5u l=10.5u        ; 165 fF
+XCb1n     outn        bank1_n                      cap_cmim     w=10.5u l=10.5u
+XMs1      bank1_p     band1       bank1_n     vss  sg13_lv_nmos w=12u  l=0.13u  ng=2
+XMd1p     bank1_p     band1       vss         vss  sg13_lv_nmos w=1u   l=0.13u
+XMd1n     bank1_n     band1       vss         vss  sg13_lv_nmos w=1u   l=0.13u
+XRu1p     vdd         bank1_p     vss              rppd         w=0.5u l=90u
+XRu1n     vdd         bank1_n     vss              rppd         w=0.5u l=90u
+
+XCb2p     outp        bank2_p                      cap_cmim     w=14.8u l=14.8u        ; 330 fF
+XCb2n     outn        bank2_n                      cap_cmim     w=14.8u l=14.8u
+XMs2      bank2_p     band2       bank2_n     vss  sg13_lv_nmos w=24u  l=0.13u  ng=4
+XMd2p     bank2_p     band2       vss         vss  sg13_lv_nmos w=1u   l=0.13u
+XMd2n     bank2_n     band2       vss         vss  sg13_lv_nmos w=1u   l=0.13u
+XRu2p     vdd         bank2_p     vss              rppd         w=0.5u l=90u
+XRu2n     vdd         bank2_n     vss              rppd         w=0.5u l=90u
+
+XCb3p     outp        bank3_p                      cap_cmim     w=21u  l=21u           ; 660 fF
+XCb3n     outn        bank3_n                      cap_cmim     w=21u  l=21u
+XMs3      bank3_p     band3       bank3_n     vss  sg13_lv_nmos w=48u  l=0.13u  ng=8   ; 13 Ohm on, Q near 30 like XMs0
+XMd3p     bank3_p     band3       vss         vss  sg13_lv_nmos w=1u   l=0.13u
+XMd3n     bank3_n     band3       vss         vss  sg13_lv_nmos w=1u   l=0.13u
+XRu3p     vdd         bank3_p     vss              rppd         w=0.5u l=90u
+XRu3n     vdd         bank3_n     vss              rppd         w=0.5u l=90u
+
+.ends ilfd

@@ -1,0 +1,113 @@
+# ----------------------------------------------------------------------------
+# ldo.tcl   regulator figures from small-signal tables
+# ----------------------------------------------------------------------------
+
+source [file join [file dirname [info script]] measure.tcl]
+
+namespace eval ldo {
+    namespace export column at_frequency rejection_db worst_rejection_db \
+        loop_margin within
+}
+
+# ---------------------------------------------------------------- tables
+
+# One column of a table from measure::read_table, or an error if it is absent.
+proc ldo::column {table name} {
+    if {![dict exists $table $name]} {
+        error "ldo: no column '$name' in table ([join [dict keys $table] {, }])"
+    }
+    return [dict get $table $name]
+}
+
+# Value at one frequency, interpolated linearly against log frequency.
+proc ldo::at_frequency {frequencies values frequency} {
+    if {[llength $frequencies] != [llength $values]} {
+        error "ldo: [llength $frequencies] frequencies for [llength $values] values"
+    }
+    if {[llength $frequencies] < 2} {
+        error "ldo: fewer than two points"
+    }
+    set previous_frequency [lindex $frequencies 0]
+    foreach next [lrange $frequencies 1 end] {
+        if {$next <= $previous_frequency} {
+            error "ldo: frequencies do not rise at $next"
+        }
+        set previous_frequency $next
+    }
+    if {$frequency < [lindex $frequencies 0] || $frequency > [lindex $frequencies end]} {
+        error "ldo: $frequency Hz lies outside [lindex $frequencies 0] to [lindex $frequencies end] Hz"
+    }
+
+    set index 0
+    while {[lindex $frequencies $index+1] < $frequency} {
+        incr index
+    }
+    set f0 [lindex $frequencies $index]
+    set f1 [lindex $frequencies $index+1]
+    set v0 [lindex $values $index]
+    set v1 [lindex $values $index+1]
+    set share [expr {log($frequency / $f0) / log($f1 / $f0)}]
+    return [expr {$v0 + $share * ($v1 - $v0)}]
+}
+
+# ---------------------------------------------------------------- rejection
+
+# Supply rejection in dB from the magnitude of vout per volt of vdd,
+# interpolated in dB between points.
+proc ldo::rejection_db {frequencies magnitudes frequency} {
+    set rejections {}
+    foreach magnitude $magnitudes {
+        if {$magnitude <= 0} {
+            error "ldo: magnitude $magnitude is not positive"
+        }
+        lappend rejections [expr {-20.0 * log10($magnitude)}]
+    }
+    return [ldo::at_frequency $frequencies $rejections $frequency]
+}
+
+# Smallest rejection from low to high, both ends included.
+proc ldo::worst_rejection_db {frequencies magnitudes low high} {
+    if {$low >= $high} {
+        error "ldo: band $low to $high Hz is empty"
+    }
+    set result [ldo::rejection_db $frequencies $magnitudes $low]
+    foreach frequency [concat $frequencies [list $high]] {
+        if {$frequency < $low || $frequency > $high} {
+            continue
+        }
+        set rejection [ldo::rejection_db $frequencies $magnitudes $frequency]
+        if {$rejection < $result} {
+            set result $rejection
+        }
+    }
+    return $result
+}
+
+# ---------------------------------------------------------------- loop
+
+# Unity-gain frequency and phase margin of a loop gain given in dB and
+# degrees, with the phase near 0 well below crossover. The first crossing
+# of 0 dB from above is taken.
+proc ldo::loop_margin {frequencies gain_db phase_deg} {
+    if {[llength $frequencies] != [llength $gain_db] || [llength $frequencies] != [llength $phase_deg]} {
+        error "ldo: frequency, gain and phase lists differ in length"
+    }
+    if {[lindex $gain_db 0] <= 0} {
+        error "ldo: loop gain [lindex $gain_db 0] dB at the lowest frequency, no crossover to find"
+    }
+    set decades [lmap f $frequencies {expr {log10($f)}}]
+    set edges [measure::crossings $decades $gain_db 0 fall]
+    if {![llength $edges]} {
+        error "ldo: loop gain never falls through 0 dB"
+    }
+    set unity [expr {10.0 ** [lindex $edges 0]}]
+    set phase [ldo::at_frequency $frequencies $phase_deg $unity]
+    return [list $unity [expr {180.0 + $phase}]]
+}
+
+# ---------------------------------------------------------------- limits
+
+# 1 when value lies within percent of nominal.
+proc ldo::within {value nominal percent} {
+    expr {abs($value - $nominal) <= abs($nominal) * $percent / 100.0}
+}

@@ -1,0 +1,17 @@
+# ----------------------------------------------------------------------------
+# bias_open.tcl   bias map that leaves one output unconnected
+# ----------------------------------------------------------------------------
+
+set bias_map {
+    ib0   xldo_t
+    ib1   xldo_l
+    ib2   xvco
+    ib3   xilfd
+    ib4   xdiv2
+    ib5   xlane0
+    ib6   xlane1
+    ib7   xlane2
+    ib8   xlane3
+    ib9   spare
+    ib10  spare
+}

@@ -1,0 +1,286 @@
+# ----------------------------------------------------------------------------
+# ilfd.test   known-answer tests of the divider lock measurements
+# ----------------------------------------------------------------------------
+
+package require tcltest
+namespace import tcltest::*
+source [file join [file dirname [info script]] .. lib measure.tcl]
+source [file join [file dirname [info script]] .. lib ilfd.tcl]
+source [file join [file dirname [info script]] .. lib ilfd_map.tcl]
+set cases [file join [file dirname [info script]] cases]
+
+# ---------------------------------------------------------------- signals
+
+# Input phase in cycles of a chirp that holds start_frequency until
+# start_time and then moves at rate.
+proc input_cycles {time start_frequency start_time rate} {
+    set late [expr {max(0.0, $time - $start_time)}]
+    expr {$start_frequency * $time + 0.5 * $rate * $late * $late}
+}
+
+# Time at which the input phase reaches cycles, by bisection on time.
+proc input_time {cycles start_frequency start_time rate} {
+    set low 0.0
+    set high [expr {2.0 * $cycles / $start_frequency + 1e-9}]
+    for {set step 0} {$step < 80} {incr step} {
+        set middle [expr {0.5 * ($low + $high)}]
+        if {[input_cycles $middle $start_frequency $start_time $rate] < $cycles} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    expr {0.5 * ($low + $high)}
+}
+
+# Rising input edges up to duration.
+proc input_edges {start_frequency start_time rate duration} {
+    set edges {}
+    for {set n 0} {$n < 100000} {incr n} {
+        set time [input_time $n $start_frequency $start_time $rate]
+        if {$time > $duration} {
+            break
+        }
+        lappend edges $time
+    }
+    return $edges
+}
+
+# Output edges locked at a third of the input, a quarter cycle late, until
+# unlock_time, then free-running at free_frequency.
+proc output_edges {start_frequency start_time rate duration unlock_time free_frequency} {
+    set edges {}
+    for {set m 0} {$m < 100000} {incr m} {
+        set time [input_time [expr {3 * ($m + 0.25)}] $start_frequency $start_time $rate]
+        if {$time > $unlock_time || $time > $duration} {
+            break
+        }
+        lappend edges $time
+    }
+    set time [lindex $edges end]
+    while {$time + 1.0 / $free_frequency <= $duration} {
+        set time [expr {$time + 1.0 / $free_frequency}]
+        lappend edges $time
+    }
+    return $edges
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+proc phases {track} {
+    set result {}
+    foreach {time phase} $track {
+        lappend result $phase
+    }
+    return $result
+}
+
+# ---------------------------------------------------------------- phase
+
+test track-locked {a locked third of the input holds three quarters of a cycle} -body {
+    set input [input_edges 3.6e9 0 0 20e-9]
+    set output [output_edges 3.6e9 0 0 20e-9 1 1]
+    set values [phases [ilfd::phase_track $input $output]]
+    list [near [lindex $values 0] 0.75 1e-6] [near [lindex $values end] 0.75 1e-6] \
+        [expr {[measure::spread $values] < 1e-6}]
+} -result {1 1 1}
+
+test track-slipping {an output 1 % fast gains a hundredth of a cycle each cycle} -body {
+    set input [input_edges 3.6e9 0 0 20e-9]
+    set output {}
+    for {set m 0} {$m < 20} {incr m} {
+        lappend output [expr {($m + 0.25) / 1.212e9}]
+    }
+    set values [phases [ilfd::phase_track $input $output]]
+    near [expr {[lindex $values 11] - [lindex $values 10]}] [expr {1 - 1.2 / 1.212}] 1e-6
+} -result 1
+
+test track-ratio {a halved input is not locked at a ratio of 3} -body {
+    set input [input_edges 3.6e9 0 0 20e-9]
+    set output {}
+    for {set m 0} {$m < 30} {incr m} {
+        lappend output [expr {($m + 0.25) / 1.8e9}]
+    }
+    set track [ilfd::phase_track $input $output]
+    list [ilfd::locked $track 2e-9 15e-9] [ilfd::locked [ilfd::phase_track $input $output 2] 2e-9 15e-9]
+} -result {0 1}
+
+test track-order {edges out of time order are refused} -body {
+    ilfd::phase_track {1e-9 3e-9 2e-9} {1.5e-9 2.5e-9}
+} -returnCodes error -match glob -result {*not in time order*}
+
+test track-garbled {a non-numeric edge is refused} -body {
+    ilfd::phase_track {1e-9 2e-9 3e-9} {1.5e-9 x}
+} -returnCodes error -match glob -result {*not a number*}
+
+test track-empty {a silent output gives no track} -body {
+    ilfd::phase_track [input_edges 3.6e9 0 0 5e-9] {}
+} -returnCodes error -match glob -result {*fewer than two output edges*}
+
+test track-file {a locked pair of sines read from a table} -body {
+    set track [ilfd::read_track [file join $cases ilfd_locked.dat] v(injp,injn) v(outp,outn)]
+    list [ilfd::locked $track 0 5e-9 1e-3] [near [lindex $track 1] 0.7659 1e-3]
+} -result {1 1}
+
+test track-file-column {a table without the named column fails} -body {
+    ilfd::read_track [file join $cases ilfd_locked.dat] v(injp,injn) v(out)
+} -returnCodes error -match glob -result {*no column v(out)*}
+
+test track-file-missing {a missing table fails} -body {
+    ilfd::read_track [file join $cases no_such_table.dat] v(injp,injn) v(outp,outn)
+} -returnCodes error -match glob -result {*no table at*}
+
+test track-file-garbled {a garbled table fails} -body {
+    ilfd::read_track [file join $cases table_garbled.dat] v(outp) v(outn)
+} -returnCodes error -match glob -result {*not a number*}
+
+# ---------------------------------------------------------------- lock
+
+test locked-window {too few edges in the window is an error, not a lock} -body {
+    set input [input_edges 3.6e9 0 0 20e-9]
+    set output [output_edges 3.6e9 0 0 20e-9 1 1]
+    ilfd::locked [ilfd::phase_track $input $output] 30e-9 40e-9
+} -returnCodes error -match glob -result {*0 output edges*}
+
+test edge-up {an upward chirp that unlocks at 3.7 GHz} -body {
+    set input [input_edges 3.6e9 10e-9 2e15 90e-9]
+    set output [output_edges 3.6e9 10e-9 2e15 90e-9 60e-9 1.15e9]
+    near [ilfd::chirp_edge [ilfd::phase_track $input $output] 10e-9 3.6e9 2e15] 3.7e9 4e6
+} -result 1
+
+test edge-down {a downward chirp that unlocks at 3.5 GHz} -body {
+    set input [input_edges 3.6e9 10e-9 -2e15 90e-9]
+    set output [output_edges 3.6e9 10e-9 -2e15 90e-9 60e-9 1.25e9]
+    near [ilfd::chirp_edge [ilfd::phase_track $input $output] 10e-9 3.6e9 -2e15] 3.5e9 4e6
+} -result 1
+
+test edge-wander {a phase wander of 0.06 cycles ends the range without a slip} -body {
+    set input [input_edges 3.6e9 10e-9 2e15 90e-9]
+    set output {}
+    set pi [expr {acos(-1)}]
+    foreach edge [output_edges 3.6e9 10e-9 2e15 90e-9 1 1] {
+        if {$edge > 60e-9} {
+            set wander [expr {0.06 * sin(2 * $pi * ($edge - 60e-9) / 10e-9)}]
+            set edge [expr {$edge + $wander * 3 / (3.6e9 + 2e15 * ($edge - 10e-9))}]
+        }
+        lappend output $edge
+    }
+    set edge [ilfd::chirp_edge [ilfd::phase_track $input $output] 10e-9 3.6e9 2e15]
+    near $edge 3.7e9 3e6
+} -result 1
+
+test edge-nolock {an output slipping at the start of the chirp} -body {
+    set input [input_edges 3.6e9 10e-9 2e15 90e-9]
+    set output [output_edges 3.6e9 10e-9 2e15 90e-9 1e-9 1.15e9]
+    ilfd::chirp_edge [ilfd::phase_track $input $output] 10e-9 3.6e9 2e15
+} -returnCodes error -errorCode {ILFD NOLOCK} -match glob -result {*not locked*}
+
+test edge-noslip {a chirp that ends still locked} -body {
+    set input [input_edges 3.6e9 10e-9 2e15 90e-9]
+    set output [output_edges 3.6e9 10e-9 2e15 90e-9 1 1]
+    ilfd::chirp_edge [ilfd::phase_track $input $output] 10e-9 3.6e9 2e15
+} -returnCodes error -errorCode {ILFD NOSLIP} -match glob -result {*without a slip*}
+
+test edge-garbled {a non-numeric chirp rate is refused} -body {
+    ilfd::chirp_edge {1e-9 0.1 2e-9 0.1} 1e-9 3.6e9 fast
+} -returnCodes error -match glob -result {*not a number*}
+
+test range-known {3.7 to 3.9 GHz is 5.263 % of 3.8 GHz} -body {
+    near [ilfd::locking_range 3.7e9 3.9e9] 5.263158 1e-5
+} -result 1
+
+test range-swapped {edges in the wrong order are refused} -body {
+    ilfd::locking_range 3.9e9 3.7e9
+} -returnCodes error -match glob -result {*not above*}
+
+# ---------------------------------------------------------------- tracking
+
+test margin-inside {a band inside the lock range} -body {
+    near [ilfd::track_margin {{3.70e9 3.74e9 3.6e9 3.9e9}}] [expr {0.10 / 3.70}] 1e-9
+} -result 1
+
+test margin-outside {a band wholly above the lock range is negative} -body {
+    near [ilfd::track_margin {{3.95e9 3.99e9 3.6e9 3.9e9}}] [expr {-0.09 / 3.99}] 1e-9
+} -result 1
+
+test margin-below {a band wholly below the lock range is negative} -body {
+    near [ilfd::track_margin {{3.50e9 3.55e9 3.6e9 3.9e9}}] [expr {-0.10 / 3.50}] 1e-9
+} -result 1
+
+test margin-straddle {a band across the upper edge is negative} -body {
+    near [ilfd::track_margin {{3.88e9 3.92e9 3.6e9 3.9e9}}] [expr {-0.02 / 3.92}] 1e-9
+} -result 1
+
+test margin-order {the worst band wins in either order} -body {
+    set good {3.70e9 3.74e9 3.6e9 3.9e9}
+    set poor {3.62e9 3.66e9 3.6e9 3.9e9}
+    list [near [ilfd::track_margin [list $good $poor]] [expr {0.02 / 3.62}] 1e-9] \
+        [near [ilfd::track_margin [list $poor $good]] [expr {0.02 / 3.62}] 1e-9]
+} -result {1 1}
+
+test margin-nolock {a code that never locks gives -1} -body {
+    ilfd::track_margin {{3.70e9 3.74e9 3.6e9 3.9e9} {3.70e9 3.74e9 {} {}}}
+} -result -1.0
+
+test margin-garbled {a garbled case is refused} -body {
+    ilfd::track_margin {{3.70e9 3.74e9 3.6e9}}
+} -returnCodes error -match glob -result {*is not*}
+
+test margin-text {a lock edge that is text is refused} -body {
+    ilfd::track_margin {{3.70e9 3.74e9 low 3.9e9}}
+} -returnCodes error -match glob -result {*not a number*}
+
+test margin-empty {no band is an error} -body {
+    ilfd::track_margin {}
+} -returnCodes error -match glob -result {*no band*}
+
+test bands-known {bands that reach into 3.45 to 3.62 GHz} -body {
+    ilfd::bands_in_use {0 {3.70e9 3.74e9} 1 {3.66e9 3.70e9} 2 {3.60e9 3.66e9} 3 {3.40e9 3.46e9} 4 {3.30e9 3.44e9}} 3.45e9 3.62e9
+} -result {2 3}
+
+test bands-none {no band in the window is an error} -body {
+    ilfd::bands_in_use {0 {3.70e9 3.74e9}} 3.45e9 3.62e9
+} -returnCodes error -match glob -result {*no band*}
+
+test bands-garbled {a span with one frequency is refused} -body {
+    ilfd::bands_in_use {0 {3.70e9}} 3.45e9 3.62e9
+} -returnCodes error -match glob -result {*not two*}
+
+# ---------------------------------------------------------------- band map
+
+test fraction-known {halfway between two code centres} -body {
+    ilfd::fractional_code {0 3.9e9 1 3.8e9 2 3.7e9} 3.75e9
+} -result 1.5
+
+test fraction-outside {a target above every code has no code} -body {
+    ilfd::fractional_code {0 3.9e9 1 3.8e9 2 3.7e9} 4.0e9
+} -result {}
+
+test fraction-order {centres that rise with the code are refused} -body {
+    ilfd::fractional_code {0 3.7e9 1 3.8e9} 3.75e9
+} -returnCodes error -match glob -result {*not below*}
+
+test fit-line {a line through exact points} -body {
+    lassign [ilfd::line_fit {0 2 4 4 10 7}] slope offset
+    list [near $slope 0.5 1e-12] [near $offset 2 1e-12]
+} -result {1 1}
+
+test fit-few {one point gives no line} -body {
+    ilfd::line_fit {1 2}
+} -returnCodes error -match glob -result {*at least two points*}
+
+test map-clamp {the map rounds and stays within 0 to 15} -body {
+    set codes {}
+    foreach band {-100 100} {
+        lappend codes [ilfd_map::code $band]
+    }
+    lsort -integer $codes
+} -result {0 15}
+
+test map-integer {a band that is not an integer is refused} -body {
+    ilfd_map::code 2.5
+} -returnCodes error -match glob -result {*not a band*}
+
+cleanupTests

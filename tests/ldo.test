@@ -1,0 +1,146 @@
+# ----------------------------------------------------------------------------
+# ldo.test   known-answer tests of the regulator figures
+# ----------------------------------------------------------------------------
+
+package require tcltest
+namespace import tcltest::*
+source [file join [file dirname [info script]] .. lib ldo.tcl]
+set cases [file join [file dirname [info script]] cases]
+
+# ---------------------------------------------------------------- signals
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+proc decades {low high points} {
+    set result {}
+    for {set k 0} {$k <= $points} {incr k} {
+        lappend result [expr {$low * ($high / double($low)) ** ($k / double($points))}]
+    }
+    return $result
+}
+
+# Loop gain a0 / ((1 + s/p1)(1 + s/p2)) in dB and degrees.
+proc two_pole {frequencies a0 f1 f2} {
+    set gain {}
+    set phase {}
+    foreach f $frequencies {
+        set x1 [expr {$f / $f1}]
+        set x2 [expr {$f / $f2}]
+        lappend gain [expr {20 * log10($a0 / sqrt((1 + $x1 * $x1) * (1 + $x2 * $x2)))}]
+        lappend phase [expr {-(atan($x1) + atan($x2)) * 180 / acos(-1)}]
+    }
+    return [list $gain $phase]
+}
+
+# Unity-gain frequency and margin of two_pole, solved in closed form.
+proc two_pole_answer {a0 f1 f2} {
+    set b [expr {$f1 * $f1 + $f2 * $f2}]
+    set c [expr {(1 - $a0 * $a0) * $f1 * $f1 * $f2 * $f2}]
+    set unity [expr {sqrt((-$b + sqrt($b * $b - 4 * $c)) / 2)}]
+    set margin [expr {180 - (atan($unity / $f1) + atan($unity / $f2)) * 180 / acos(-1)}]
+    return [list $unity $margin]
+}
+
+# ---------------------------------------------------------------- rejection
+
+test rejection-corner {a first-order low-pass rejects 3.01 dB at its corner} -body {
+    set table [measure::read_table [file join $cases ldo_lowpass.dat]]
+    set rejection [ldo::rejection_db [ldo::column $table frequency] [ldo::column $table m] 1e6]
+    near $rejection 3.0103 0.03
+} -result 1
+
+test rejection-decade {and 20.04 dB a decade above} -body {
+    set table [measure::read_table [file join $cases ldo_lowpass.dat]]
+    set rejection [ldo::rejection_db [ldo::column $table frequency] [ldo::column $table m] 1e7]
+    near $rejection 20.043 0.2
+} -result 1
+
+test rejection-between {mid-decade between 20 and 40 dB gives 30 dB} -body {
+    set rejection [ldo::rejection_db {1e6 1e7} {0.1 0.01} 3.16227766e6]
+    near $rejection 30.0 0.3
+} -result 1
+
+test rejection-half {a magnitude of one half is 6.02 dB, not 3 or 12} -body {
+    near [ldo::rejection_db {1e5 1e8} {0.5 0.5} 2e6] 6.0206 0.06
+} -result 1
+
+test worst-falling {worst rejection of a falling curve is at the top of the band} -body {
+    set worst [ldo::worst_rejection_db {1e5 1e6 1e7 1e8} {0.01 0.02 0.1 0.3} 5e5 2e6]
+    set expected [ldo::rejection_db {1e5 1e6 1e7 1e8} {0.01 0.02 0.1 0.3} 2e6]
+    near $worst $expected 1e-9
+} -result 1
+
+test worst-rising {and of a rising curve at the bottom} -body {
+    set worst [ldo::worst_rejection_db {1e5 1e6 1e7 1e8} {0.3 0.1 0.02 0.01} 5e5 2e6]
+    set expected [ldo::rejection_db {1e5 1e6 1e7 1e8} {0.3 0.1 0.02 0.01} 5e5]
+    near $worst $expected 1e-9
+} -result 1
+
+test worst-inside {a dip inside the band is found} -body {
+    near [ldo::worst_rejection_db {1e5 1e6 1e7 1e8} {0.01 0.2 0.02 0.01} 5e5 2e7] 13.979 0.14
+} -result 1
+
+# ---------------------------------------------------------------- loop
+
+test margin-two-pole {unity-gain frequency and margin of a two-pole loop} -body {
+    set frequencies [decades 1e3 1e10 700]
+    lassign [two_pole $frequencies 1000 1e5 1e8] gain phase
+    lassign [ldo::loop_margin $frequencies $gain $phase] unity margin
+    lassign [two_pole_answer 1000 1e5 1e8] unity_expected margin_expected
+    list [near $unity $unity_expected [expr {0.01 * $unity_expected}]] \
+         [near $margin $margin_expected [expr {0.01 * $margin_expected}]]
+} -result {1 1}
+
+test margin-low {a second pole near crossover leaves a small margin} -body {
+    set frequencies [decades 1e3 1e10 700]
+    lassign [two_pole $frequencies 1000 1e5 1e7] gain phase
+    lassign [ldo::loop_margin $frequencies $gain $phase] unity margin
+    lassign [two_pole_answer 1000 1e5 1e7] unity_expected margin_expected
+    list [near $unity $unity_expected [expr {0.01 * $unity_expected}]] \
+         [near $margin $margin_expected [expr {0.01 * $margin_expected}]] [expr {$margin < 60}]
+} -result {1 1 1}
+
+test margin-inverted {a gain that rises through 0 dB is refused} -body {
+    ldo::loop_margin {1e3 1e6 1e9} {-10 0.5 20} {0 -45 -90}
+} -returnCodes error -match glob -result {*no crossover*}
+
+test margin-no-crossing {a gain that stays above 0 dB is refused} -body {
+    ldo::loop_margin {1e3 1e6 1e9} {60 40 20} {0 -45 -90}
+} -returnCodes error -match glob -result {*never falls*}
+
+# ---------------------------------------------------------------- limits
+
+test within-edges {3 % of 1.00 V accepts 0.975 and 1.029, refuses 0.969 and 1.031} -body {
+    list [ldo::within 0.975 1.0 3] [ldo::within 1.029 1.0 3] [ldo::within 0.969 1.0 3] [ldo::within 1.031 1.0 3]
+} -result {1 1 0 0}
+
+# ---------------------------------------------------------------- bad input
+
+test column-missing {a table without the magnitude column fails} -body {
+    set table [measure::read_table [file join $cases ldo_no_magnitude.dat]]
+    ldo::column $table m
+} -returnCodes error -match glob -result {*no column 'm'*}
+
+test table-garbled {a garbled table fails to read} -body {
+    measure::read_table [file join $cases table_garbled.dat]
+} -returnCodes error -match glob -result {*not a number*}
+
+test frequency-outside {a frequency outside the table fails} -body {
+    ldo::rejection_db {1e5 1e6} {0.1 0.01} 2e7
+} -returnCodes error -match glob -result {*outside*}
+
+test frequency-order {frequencies that do not rise fail} -body {
+    ldo::rejection_db {1e5 1e7 1e6} {0.1 0.01 0.02} 2e6
+} -returnCodes error -match glob -result {*do not rise*}
+
+test length-mismatch {unequal lists fail} -body {
+    ldo::rejection_db {1e5 1e6 1e7} {0.1 0.01} 2e6
+} -returnCodes error -match glob -result {*3 frequencies for 2 values*}
+
+test magnitude-zero {a zero magnitude fails instead of giving infinite rejection} -body {
+    ldo::rejection_db {1e5 1e6} {0 0} 2e5
+} -returnCodes error -match glob -result {*not positive*}
+
+cleanupTests

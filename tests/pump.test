@@ -1,0 +1,215 @@
+# ----------------------------------------------------------------------------
+# pump.test   known-answer tests of the pump bench figures
+# ----------------------------------------------------------------------------
+
+package require tcltest
+namespace import tcltest::*
+source [file join [file dirname [info script]] .. lib pump.tcl]
+set cases [file join [file dirname [info script]] cases]
+
+# ---------------------------------------------------------------- signals
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# Sine on a ramp, sampled at steps that alternate between short and long.
+proc ramp_sine {frequency amplitude slope duration} {
+    set pi [expr {acos(-1)}]
+    set times {}
+    set values {}
+    set time 0.0
+    set short 1
+    while {$time <= $duration} {
+        lappend times $time
+        lappend values [expr {0.6 + $slope * $time + $amplitude * sin(2 * $pi * $frequency * $time + 0.7)}]
+        set time [expr {$time + ($short ? 7e-12 : 23e-12)}]
+        set short [expr {!$short}]
+    }
+    return [list $times $values]
+}
+
+# Line through zero at crossing, sampled at the offsets.
+proc line {offsets slope crossing} {
+    lmap offset $offsets {expr {$slope * ($offset - $crossing)}}
+}
+
+# Impedance of R1 in series with C1, with C2 across both.
+proc filter {frequency resistance series shunt} {
+    set omega [expr {2 * acos(-1) * $frequency}]
+    set branch_real [expr {$resistance / ($resistance ** 2 + 1.0 / ($omega * $series) ** 2)}]
+    set branch_imaginary [expr {(1.0 / ($omega * $series)) / ($resistance ** 2 + 1.0 / ($omega * $series) ** 2)}]
+    set conductance $branch_real
+    set susceptance [expr {$branch_imaginary + $omega * $shunt}]
+    set magnitude [expr {$conductance ** 2 + $susceptance ** 2}]
+    return [list $frequency [expr {$conductance / $magnitude}] [expr {-$susceptance / $magnitude}]]
+}
+
+# ---------------------------------------------------------------- charge
+
+test charges-constant {1 mA over two halves of 1 ns gives 0.5 pC each} -body {
+    set result [pump::charges {0 0.3e-9 1e-9} {1e-3 1e-3 1e-3} {0 0.5e-9 1e-9}]
+    list [near [lindex $result 0] 0.5e-12 1e-18] [near [lindex $result 1] 0.5e-12 1e-18]
+} -result {1 1}
+
+test charges-pulses {an up pulse and a down pulse keep their signs} -body {
+    # 200 uA for 100 ps in the first interval, -100 uA for 100 ps in the second
+    set times    {0 1e-9 1.001e-9 1.1e-9 1.101e-9 5e-9 5.001e-9 5.1e-9 5.101e-9 8e-9}
+    set currents {0 0    200e-6   200e-6 0        0    -100e-6  -100e-6 0       0}
+    lassign [pump::charges $times $currents {0 4e-9 8e-9}] first second
+    list [near $first 2.0e-14 0.02e-14] [near $second -1.0e-14 0.01e-14]
+} -result {1 1}
+
+test charges-order {times out of order are refused} -body {
+    pump::charges {0 2e-9 1e-9} {0 0 0} {0 1e-9}
+} -returnCodes error -match glob -result {*not strictly rising*}
+
+test charges-outside {a boundary beyond the waveform is refused} -body {
+    pump::charges {0 1e-9} {0 0} {0 2e-9}
+} -returnCodes error -match glob -result {*outside the waveform*}
+
+test charges-garbled {a value that is no number is refused} -body {
+    pump::charges {0 1e-9} {0 nan} {0 1e-9}
+} -returnCodes error -match glob -result {*not a number*}
+
+# ---------------------------------------------------------------- balance
+
+test fit-line {slope and intercept of an exact line} -body {
+    lassign [pump::line_fit {-2 0 3} {-3 1 7}] slope intercept
+    list [near $slope 2 1e-12] [near $intercept 1 1e-12]
+} -result {1 1}
+
+test fit-single {one point gives no line} -body {
+    pump::line_fit {1} {2}
+} -returnCodes error -match glob -result {*give no line*}
+
+test zero-negative {a crossing at -13 ps keeps its sign} -body {
+    set offsets {-40e-12 -20e-12 0 20e-12 40e-12}
+    near [pump::zero_crossing $offsets [line $offsets 2e-4 -13e-12]] -13e-12 1e-16
+} -result 1
+
+test zero-falling {a falling line crosses at the same offset} -body {
+    set offsets {-40e-12 -20e-12 0 20e-12 40e-12}
+    near [pump::zero_crossing $offsets [line $offsets -4e-4 27e-12]] 27e-12 1e-16
+} -result 1
+
+test zero-none {values of one sign have no crossing} -body {
+    pump::zero_crossing {0 1 2} {1 2 3}
+} -returnCodes error -match glob -result {*do not cross zero*}
+
+test zero-twice {two crossings are refused} -body {
+    pump::zero_crossing {0 1 2 3} {-1 1 -1 -2}
+} -returnCodes error -match glob -result {*cross zero 2 times*}
+
+test zero-order {offsets out of order are refused} -body {
+    pump::zero_crossing {0 2 1} {-1 1 2}
+} -returnCodes error -match glob -result {*not strictly rising*}
+
+test zero-length {offsets and values of unequal length are refused} -body {
+    pump::zero_crossing {0 1 2} {-1 1}
+} -returnCodes error -match glob -result {*3 offsets for 2 values*}
+
+# ---------------------------------------------------------------- sampler
+
+test flip-falling {a decision that falls from 1 to 0} -body {
+    pump::flip_offset {-40 -30 -20 -10 0} {1 1 1 0 0}
+} -result {-15.0 1}
+
+test flip-rising {a decision that rises from 0 to 1} -body {
+    pump::flip_offset {-40 -30 -20 -10 0} {0 1 1 1 1}
+} -result {-35.0 0}
+
+test flip-none {a decision that never changes is refused} -body {
+    pump::flip_offset {0 1 2} {1 1 1}
+} -returnCodes error -match glob -result {*does not change*}
+
+test flip-twice {a decision that changes twice is refused} -body {
+    pump::flip_offset {0 1 2 3} {1 0 1 1}
+} -returnCodes error -match glob -result {*changes 2 times*}
+
+test flip-garbled {a decision other than 0 or 1 is refused} -body {
+    pump::flip_offset {0 1 2} {1 0.5 0}
+} -returnCodes error -match glob -result {*not 0 or 1*}
+
+# ---------------------------------------------------------------- spur
+
+test tone-ramp {2 mV at 125 MHz on a 1 V/us ramp reads back within 1 %} -body {
+    lassign [ramp_sine 125e6 2e-3 1e6 40e-9] times values
+    near [pump::tone $times $values 125e6 5e-9 4] 2e-3 2e-5
+} -result 1
+
+test tone-double {twice the amplitude reads twice} -body {
+    lassign [ramp_sine 125e6 4e-3 1e6 40e-9] times values
+    near [pump::tone $times $values 125e6 5e-9 4] 4e-3 4e-5
+} -result 1
+
+test tone-harmonic {a tone at twice the frequency stays out} -body {
+    lassign [ramp_sine 250e6 5e-3 1e6 40e-9] times values
+    expr {[pump::tone $times $values 125e6 5e-9 4] < 5e-5}
+} -result 1
+
+test tone-outside {cycles beyond the waveform are refused} -body {
+    lassign [ramp_sine 125e6 2e-3 1e6 20e-9] times values
+    pump::tone $times $values 125e6 5e-9 4
+} -returnCodes error -match glob -result {*outside the waveform*}
+
+test tone-single {a single cycle cannot hold a drift} -body {
+    lassign [ramp_sine 125e6 2e-3 1e6 20e-9] times values
+    pump::tone $times $values 125e6 5e-9 1
+} -returnCodes error -match glob -result {*two whole cycles*}
+
+test tone-sparse {too few samples are refused} -body {
+    pump::tone {0 10e-9 20e-9 30e-9 40e-9} {0 0 0 0 0} 125e6 5e-9 2
+} -returnCodes error -match glob -result {*too few*}
+
+test spur-known {60 MHz/V and 33.4 mV at 125 MHz give -41.9 dBc} -body {
+    near [pump::spur_dbc 60e6 33.4e-3 125e6] -41.92 0.01
+} -result 1
+
+test spur-double {twice the ripple adds 6 dB} -body {
+    set one [pump::spur_dbc 60e6 1e-3 125e6]
+    set two [pump::spur_dbc 60e6 2e-3 125e6]
+    near [expr {$two - $one}] 6.02 0.01
+} -result 1
+
+test spur-zero {a ripple of zero has no spur in dB} -body {
+    pump::spur_dbc 60e6 0 125e6
+} -returnCodes error -match glob -result {*positive number*}
+
+# ---------------------------------------------------------------- filter
+
+test filter-known {22 kOhm, 18 pF and 0.9 pF are read back} -body {
+    lassign [pump::series_rc {*}[filter 200e3 22e3 18e-12 0.9e-12] {*}[filter 5e6 22e3 18e-12 0.9e-12]] \
+        resistance series shunt
+    list [near $resistance 22e3 1] [near $series 18e-12 1e-15] [near $shunt 0.9e-12 1e-16]
+} -result {1 1 1}
+
+test filter-double {twice the resistor reads twice} -body {
+    lassign [pump::series_rc {*}[filter 200e3 44e3 18e-12 0.9e-12] {*}[filter 5e6 44e3 18e-12 0.9e-12]] \
+        resistance
+    near $resistance 44e3 2
+} -result 1
+
+test filter-frequencies {one frequency twice is refused} -body {
+    pump::series_rc 1e6 100 -100 1e6 100 -100
+} -returnCodes error -match glob -result {*must be positive and differ*}
+
+test filter-capacitor {a pure capacitor is refused} -body {
+    pump::series_rc 1e6 0 -1000 2e6 0 -500
+} -returnCodes error -match glob -result {*no resistive part*}
+
+# ---------------------------------------------------------------- CPU time
+
+test cpu-good {user and system seconds are added} -body {
+    pump::read_cpu [file join $cases pump_time_good.txt]
+} -result 1.75
+
+test cpu-garbled {a line without two numbers is refused} -body {
+    pump::read_cpu [file join $cases pump_time_garbled.txt]
+} -returnCodes error -match glob -result {*not user and system seconds*}
+
+test cpu-missing {a missing file is refused} -body {
+    pump::read_cpu [file join $cases no_such_time.txt]
+} -returnCodes error -match glob -result {*no timing*}
+
+cleanupTests
