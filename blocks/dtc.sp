@@ -51,40 +51,35 @@ XCenda    ra10       vss                              cap_cmim      w=2.6u l=2.6
 
 * ---------------------------------------------------------------- fine stage
 * Each bit switches a PMOS gate capacitor onto the rising node ra1. The switch
-* gate is written by the strobe and floats between strobes. Its MIM cap keeps
-* the bootstrap of the rising edge below the junction clamp, or the gate
-* would lose charge and the first edge after a code change would differ.
-* Switch and capacitor widths double with the bit, from the minimum switch.
+* gate is written by the strobe and floats between strobes, so it is lifted
+* by the rising edge through the switch's own overlap. Write switch, load
+* switch and capacitor all double with the bit, from the minimum switch, so
+* that every floating gate is lifted by the same share and the bits keep
+* their binary weights.
 XMnfw0    cf0        strobe     gate0      vss        sg13_lv_nmos  w=0.3u l=0.13u
 XMpfw0    cf0        strobe_n   gate0      vddt       sg13_lv_pmos  w=0.3u l=0.13u
-XCg0      gate0      vss                              cap_cmim      w=1.14u l=1.14u
 XMs0      ra1        gate0      load0      vss        sg13_lv_nmos  w=0.15u l=0.13u
 XMc0      vddt       load0      vddt       vddt       sg13_lv_pmos  w=0.345u l=0.13u    ; 0.7 fF of gate, 2.4 ps at typical
-XMnfw1    cf1        strobe     gate1      vss        sg13_lv_nmos  w=0.3u l=0.13u
-XMpfw1    cf1        strobe_n   gate1      vddt       sg13_lv_pmos  w=0.3u l=0.13u
-XCg1      gate1      vss                              cap_cmim      w=1.14u l=1.14u
-XMs1      ra1        gate1      load1      vss        sg13_lv_nmos  w=0.23u l=0.13u
+XMnfw1    cf1        strobe     gate1      vss        sg13_lv_nmos  w=0.6u l=0.13u
+XMpfw1    cf1        strobe_n   gate1      vddt       sg13_lv_pmos  w=0.6u l=0.13u
+XMs1      ra1        gate1      load1      vss        sg13_lv_nmos  w=0.3u l=0.13u
 XMc1      vddt       load1      vddt       vddt       sg13_lv_pmos  w=0.69u l=0.13u
-XMnfw2    cf2        strobe     gate2      vss        sg13_lv_nmos  w=0.3u l=0.13u
-XMpfw2    cf2        strobe_n   gate2      vddt       sg13_lv_pmos  w=0.3u l=0.13u
-XCg2      gate2      vss                              cap_cmim      w=1.14u l=1.14u
-XMs2      ra1        gate2      load2      vss        sg13_lv_nmos  w=0.46u l=0.13u
+XMnfw2    cf2        strobe     gate2      vss        sg13_lv_nmos  w=1.2u l=0.13u
+XMpfw2    cf2        strobe_n   gate2      vddt       sg13_lv_pmos  w=1.2u l=0.13u
+XMs2      ra1        gate2      load2      vss        sg13_lv_nmos  w=0.6u l=0.13u
 XMc2      vddt       load2      vddt       vddt       sg13_lv_pmos  w=1.38u l=0.13u
-XMnfw3    cf3        strobe     gate3      vss        sg13_lv_nmos  w=1u l=0.13u
-XMpfw3    cf3        strobe_n   gate3      vddt       sg13_lv_pmos  w=1u l=0.13u
-XCg3      gate3      vss                              cap_cmim      w=1.14u l=1.14u
-XMs3      ra1        gate3      load3      vss        sg13_lv_nmos  w=0.92u l=0.13u
+XMnfw3    cf3        strobe     gate3      vss        sg13_lv_nmos  w=2.4u l=0.13u
+XMpfw3    cf3        strobe_n   gate3      vddt       sg13_lv_pmos  w=2.4u l=0.13u
+XMs3      ra1        gate3      load3      vss        sg13_lv_nmos  w=1.2u l=0.13u
 XMc3      vddt       load3      vddt       vddt       sg13_lv_pmos  w=2.76u l=0.13u
-XMnfw4    cf4        strobe     gate4      vss        sg13_lv_nmos  w=1u l=0.13u
-XMpfw4    cf4        strobe_n   gate4      vddt       sg13_lv_pmos  w=1u l=0.13u
-XCg4      gate4      vss                              cap_cmim      w=1.26u l=1.26u
-XMs4      ra1        gate4      load4      vss        sg13_lv_nmos  w=1.84u l=0.13u
-XMc4      vddt       load4      vddt       vddt       sg13_lv_pmos  w=5.52u l=0.13u
-XMnfw5    cf5        strobe     gate5      vss        sg13_lv_nmos  w=1u l=0.13u
-XMpfw5    cf5        strobe_n   gate5      vddt       sg13_lv_pmos  w=1u l=0.13u
-XCg5      gate5      vss                              cap_cmim      w=1.79u l=1.79u
-XMs5      ra1        gate5      load5      vss        sg13_lv_nmos  w=3.68u l=0.13u
-XMc5      vddt       load5      vddt       vddt       sg13_lv_pmos  w=11.04u l=0.13u
+XMnfw4    cf4        strobe     gate4      vss        sg13_lv_nmos  w=4.8u l=0.13u
+XMpfw4    cf4        strobe_n   gate4      vddt       sg13_lv_pmos  w=4.8u l=0.13u
+XMs4      ra1        gate4      load4      vss        sg13_lv_nmos  w=2.4u l=0.13u
+XMc4      vddt       load4      vddt       vddt       sg13_lv_pmos  w=5.36u l=0.13u
+XMnfw5    cf5        strobe     gate5      vss        sg13_lv_nmos  w=9.6u l=0.13u
+XMpfw5    cf5        strobe_n   gate5      vddt       sg13_lv_pmos  w=9.6u l=0.13u
+XMs5      ra1        gate5      load5      vss        sg13_lv_nmos  w=4.8u l=0.13u
+XMc5      vddt       load5      vddt       vddt       sg13_lv_pmos  w=10.25u l=0.13u
 
 * ---------------------------------------------------------------- coarse code latch
 * The strobe writes each coarse bit to a gate, and two PMOS stages with rppd
@@ -236,8 +231,19 @@ XMnmb5    mb1        coarse3    mb         vss        sg13_lv_nmos  w=0.6u l=0.1
 XMpmb5    mb1        coarse3_n  mb         vddt       sg13_lv_pmos  w=0.6u l=0.13u
 
 * ---------------------------------------------------------------- output
-XMnout    refd       mb         vss        vss        sg13_lv_nmos  w=1u l=0.13u        ; two flip-flop clocks and 5 fF
-XMpout    refd       mb         vddt       vddt       sg13_lv_pmos  w=2u l=0.13u
+* The phase detector's input buffers answer to the whole shape of an
+* edge, not to its 10 to 90 % rise alone: at 1.3 um refd rose faster than
+* fb (56 against 61 ps, 20 to 80 %) but had a slower top, and the up clock
+* came 5 ps after the dn clock. The last stage is sized for the same buffer
+* delay from refd as from fb (103.3 against 102.9 ps at typical, fb taken
+* from the whole loop). Two inverters first keep the mux output, which is
+* slow, off the last stage.
+XMnpre    out_a      mb         vss        vss        sg13_lv_nmos  w=1u l=0.13u
+XMppre    out_a      mb         vddt       vddt       sg13_lv_pmos  w=2u l=0.13u
+XMnmid    out_b      out_a      vss        vss        sg13_lv_nmos  w=1u l=0.13u
+XMpmid    out_b      out_a      vddt       vddt       sg13_lv_pmos  w=2u l=0.13u
+XMnout    refd       out_b      vss        vss        sg13_lv_nmos  w=0.65u l=0.13u
+XMpout    refd       out_b      vddt       vddt       sg13_lv_pmos  w=1.5u l=0.13u   ; equal buffer delay from refd and fb
 
 * ---------------------------------------------------------------- strobe
 * The strobe opens when the pulse leaves the last stage of section B and

@@ -35,13 +35,18 @@ XCref   ref    vss    cap_cmim      w=72u    l=72u                    ; 7.8 pF
 XRtop   vout   fb     vss    rppd   w=0.5u   l=40u                    ; vout = 1.667 vbg
 XRbot   fb     vss    vss    rppd   w=0.5u   l=60u
 
+* XCfeed bypasses XRtop from about 15 MHz, which cancels the pole of the
+* divider against the input gate and gives phase lead near crossover.
+XCfeed  vout   fb     cap_cmim      w=18u    l=18u                    ; 0.5 pF
+
 * ---------------------------------------------------------------- compensation
-* The output decoupling sets the dominant pole. Above 11 MHz XRzero loads the
-* pass gate, which holds the loop gain near 3 there and the gate pole above
-* 100 MHz. Below that the amplifier's full gain returns for rejection. The
-* branch goes to vdd so that the gate follows supply ripple.
-XRzero  gate   zero   vss    rppd   w=2u     l=8.5u                   ; 1.1 kOhm
-XCzero  zero   vdd    cap_cmim      w=90u    l=90u                    ; 12 pF, zero at 11 MHz
+* The output decoupling sets the dominant pole. Above 9 MHz XRzero loads the
+* pass gate, which holds the amplifier's gain near 3.5 and keeps the gate
+* pole well above the 30 to 70 MHz crossover. Below that the full gain
+* returns for rejection. The branch goes to vdd so that the gate follows
+* supply ripple.
+XRzero  gate   zero   vss    rppd   w=2u     l=11u                    ; 1.5 kOhm
+XCzero  zero   vdd    cap_cmim      w=90u    l=90u                    ; 12 pF, zero at 9 MHz
 
 * ---------------------------------------------------------------- decoupling
 * One NMOS in inversion, 40000 um2. Fingers of 10 um by 2 um keep its

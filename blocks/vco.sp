@@ -24,14 +24,35 @@ XM1      outp  outn  vss   vss   sg13_lv_nmos  w=40u   l=0.13u ng=10  ; 13 mS, 2
 XM2      outn  outp  vss   vss   sg13_lv_nmos  w=40u   l=0.13u ng=10
 
 * ---------------------------------------------------------------- varactors
-* Gate on the tank and channel on vtune, so the capacitance falls and the
-* frequency rises as vtune rises.
-XMvarp   vtune outp  vtune vss   sg13_lv_nmos  w=70u   l=0.25u ng=35 rfmode=1  ; 57 MHz/V at 3.55 GHz, typical
-XMvarn   vtune outn  vtune vss   sg13_lv_nmos  w=70u   l=0.25u ng=35 rfmode=1
+* Gate on the tank through XCv and channel on vtune, so the capacitance falls
+* and the frequency rises as vtune rises. With the gates at the tank's own
+* 0.54 V the transition sat near vtune 0.3 V, and the gain fell from
+* 150 MHz/V there to 10 MHz/V above 0.6 V. The gates are therefore AC
+* coupled and held at vvar, two NMOS diodes high (1.04 V at typical), which
+* puts the transition at mid-window and makes it follow the threshold over
+* corners.
+XMvb     vvar_raw pb  vdd   vdd   sg13_lv_pmos  w=3u    l=0.4u  ng=1   ; about 10 uA from the tail mirror
+XMd1     vvar_raw vvar_raw vmid vss sg13_lv_nmos w=1u   l=1u    ng=1
+XMd2     vmid  vmid  vss   vss   sg13_lv_nmos  w=1u    l=1u    ng=1
+XRvvar   vvar_raw vvar vss rppd  w=0.5u  l=200u  b=0                  ; 104 kOhm, 140 ns with XCvvar
+XCvvar   vvar  vss   cap_cmim    w=30u   l=30u                        ; 1.35 pF
+XCvp     outp  gvarp cap_cmim    w=30u   l=30u                        ; 1.35 pF, 17 times the varactor
+XCvn     outn  gvarn cap_cmim    w=30u   l=30u
+XRvp     vvar  gvarp vss   rppd  w=0.5u  l=40u   b=0                  ; 21 kOhm, 2 % of the tank's Q
+XRvn     vvar  gvarn vss   rppd  w=0.5u  l=40u   b=0
+XMvarp   vvar_tune gvarp vvar_tune vss sg13_lv_nmos w=24u l=0.25u ng=12 rfmode=1  ; 66 MHz/V at 0.6 V, typical
+XMvarn   vvar_tune gvarn vvar_tune vss sg13_lv_nmos w=24u l=0.25u ng=12 rfmode=1
+
+* The varactors' channels carry 2f0 in common mode, which put 12 to 16 mV
+* of ripple on vtune at the pump. XRtune and XCtune keep it inside the
+* block, with the pole at 80 MHz (1 degree at 1.5 MHz). XCtune adds to the
+* filter's C2 at the loop's frequencies, so the filter's own C2 is smaller.
+XRtune   vtune vvar_tune vss   rppd  w=1u    l=38.5u b=0                  ; 10 kOhm
+XCtune   vvar_tune vss   cap_cmim    w=11.5u l=11.5u                      ; 0.2 pF, 115 Ohm at 7 GHz
 
 * ---------------------------------------------------------------- fixed tank
-XCfixp   outp  outn  cap_cmim    w=20u   l=11.29u                     ; top band 3.83 GHz at typical
-XCfixn   outn  outp  cap_cmim    w=20u   l=11.29u
+XCfixp   outp  outn  cap_cmim    w=20u   l=11.6u                      ; top band 3.84 GHz at typical
+XCfixn   outn  outp  cap_cmim    w=20u   l=11.6u
 
 * ---------------------------------------------------------------- band bank
 * Each bit is a MIM pair with an NMOS switch between the bottom plates, whose

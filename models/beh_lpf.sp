@@ -5,7 +5,7 @@
 * Needs build/osdi/preset_switch.osdi, loaded by pre_osdi in the deck.
 * While pre is high, vtune and the R1-C1 node are pulled to vdd/2.
 .subckt beh_lpf vdd vss vtune pre
-+ r1=22k c1=18p c2=0.9p r_on=100
++ r1=26k c1=108p c2=0.7p r_on=100
 
 .model switch_core preset_switch r_on={r_on}
 
