@@ -317,6 +317,37 @@ proc assembly::write {path} {
     close $channel
 }
 
+# ---------------------------------------------------------------- kit cells
+
+# Writes to path the kit cells that the top level places itself and that the
+# cells file of a run does not hold already.
+proc assembly::kit_cells {path cells_file} {
+    set channel [open $cells_file r]
+    set held [split [read $channel] "\n"]
+    close $channel
+    set kit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+    set channel [open $kit r]
+    set library [split [read $channel] "\n"]
+    close $channel
+
+    set output [open $path w]
+    puts $output "* kit cells of the synth top level, written by assembly/assemble.tcl"
+    foreach cell {sg13g2_buf_1} {
+        if {[lsearch -regexp $held "^\\.subckt\\s+$cell\\s"] >= 0
+                || [lsearch -glob $held "*sg13g2_stdcell.spice*"] >= 0} {
+            continue
+        }
+        set first [lsearch -regexp $library "^\\.subckt\\s+$cell\\s"]
+        if {$first < 0} {
+            close $output
+            error "assembly: the kit has no $cell"
+        }
+        set last [lsearch -start $first -regexp $library {^\.ends}]
+        puts $output [join [lrange $library $first $last] "\n"]
+    }
+    close $output
+}
+
 # ---------------------------------------------------------------- command line
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -38,7 +38,7 @@ set edge      50e-12
 set step      20e-12
 set supply_mv 10.0
 
-set codes {{0 0} {0 0}}
+set codes {{0 0} {0 0} {0 0} {0 0}}
 set table_first [llength $codes]
 for {set fine 0} {$fine < 64} {incr fine} {
     lappend codes [list 0 $fine]
@@ -137,6 +137,8 @@ foreach bit $bits {
         "C$bit    $bit 0 5f"
 }
 
+# The phase detector is only refd's load here, so its preset holds it clear.
+# With its flip-flops free the operating point was not always found.
 lappend lines "\n* ---------------------------------------------------------------- DTC and its load"
 lappend lines "Xdtc     vddt_dtc 0 ref [join $bits] refd dtc" "Crefd    refd 0 5f"
 set nets {}
@@ -146,7 +148,7 @@ foreach port [regexp -all -inline {\S+} $pfd_ports] {
         vss     { lappend nets 0 }
         refd    { lappend nets refd }
         fb      { lappend nets fb }
-        pre     { lappend nets 0 }
+        pre     { lappend nets vddt }
         up - upb - dn - dnb - early {
             lappend nets $port
             lappend lines "C$port    $port 0 10f"
@@ -205,7 +207,6 @@ if {[catch {
     set code_table [dtc::table $table_codes $table_delays]
 
     set coarse_steps [lsort -real [dtc::coarse_steps $code_table]]
-    set fine_all [concat [dtc::steps $code_table 0] [dtc::steps $code_table 14]]
     set coarse_mean [expr {[dtc::delay_of $code_table 15 0] - [dtc::delay_of $code_table 0 0]}]
     set coarse_mean [expr {$coarse_mean / 15.0}]
     set fine_mean [expr {([dtc::delay_of $code_table 0 63] - [dtc::delay_of $code_table 0 0] \
@@ -213,10 +214,10 @@ if {[catch {
     set shares [list [dtc::fine_share $code_table 0] [dtc::fine_share $code_table 14]]
 
     # the strobe opens when the pulse leaves the last tap of section B
+    set pulse_ends [measure::crossings $times [dict get $waves v(xdtc.db25)] $level rise]
     set latches {}
     foreach reference [lrange $ref_edges $table_first $table_last] {
-        set end [measure::nearest_after [measure::crossings $times [dict get $waves v(xdtc.db25)] $level rise] $reference]
-        lappend latches [expr {$end - $reference}]
+        lappend latches [expr {[measure::nearest_after $pulse_ends $reference] - $reference}]
     }
     set latches [lsort -real $latches]
 

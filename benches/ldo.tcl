@@ -106,7 +106,9 @@ proc write_main {path corner} {
 Vtiming  vdd_timing  0    dc {supply} ac 1
 Vlane    vdd_lane    0    dc {supply} ac 1
 Xtiming  vdd_timing 0 en vbg ib0_user vddt ldo
-Xlane    vdd_lane   0 en vbg ib1_user vddl ldo"
+Xlane    vdd_lane   0 en vbg ib1_user vddl ldo
+Iprobe_vddt 0    vddt 0 ac 0
+Iprobe_vddl 0    vddl 0 ac 0"
     dict for {rail setting} $rails {
         lassign $setting resistance resistor_length step step_length
         puts $channel [load $rail $resistor_length $step_length]
@@ -126,6 +128,19 @@ let mag_vddt = mag(v(vddt))
 let mag_vddl = mag(v(vddl))
 let mag_vbg  = mag(v(vbg))
 wrdata rejection.dat mag_vddt mag_vddl mag_vbg
+alter vbandgap acmag=0
+alter vbias acmag=0
+alter vtiming acmag=0
+alter vlane acmag=0
+alter iprobe_vddt acmag=1
+ac dec 40 1e5 3e9
+let impedance_vddt = mag(v(vddt))
+wrdata impedance_vddt.dat impedance_vddt
+alter iprobe_vddt acmag=0
+alter iprobe_vddl acmag=1
+ac dec 40 1e5 3e9
+let impedance_vddl = mag(v(vddl))
+wrdata impedance_vddl.dat impedance_vddl
 tran 0.1n 2u 0 0.2n
 wrdata step.dat v(vddt) v(vddl)
 .endc
@@ -345,6 +360,17 @@ foreach corner $corners {
         foreach miss $misses {
             puts "    miss: $name $miss"
         }
+    }
+
+    # rail impedance, a 1 A probe into each rail in turn
+    foreach rail {vddt vddl} {
+        set table [measure::read_table [file join $directory impedance_$rail.dat]]
+        set axis [ldo::column $table frequency]
+        set impedance [ldo::column $table impedance_$rail]
+        lassign [ldo::peak $axis $impedance] peak_frequency peak
+        puts [format "  %s_impedance       %.2f Ohm at 125 MHz, %.2f Ohm at 585 MHz, peak %.1f Ohm at %.1f MHz" $rail \
+            [ldo::at_frequency $axis $impedance 125e6] [ldo::at_frequency $axis $impedance 585e6] \
+            $peak [expr {$peak_frequency / 1e6}]]
     }
 
     # loop gain

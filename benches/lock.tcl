@@ -5,11 +5,14 @@
 # Under signoff: a command bench with every block as its cell. By hand:
 #   tclsh benches/lock.tcl -dir DIR -header FILE -netlist FILE ?option value ...?
 # where -model BLOCK=SUBCKT puts a behavioural block in place (repeatable).
+# Under signoff sim, --at settle_ns=N and --at step_ps=N set the run length
+# after the close and the time step.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root lib measure.tcl]
 source [file join $root lib loop.tcl]
 source [file join $root lib lock.tcl]
+source [file join $root assembly assemble.tcl]
 
 # ---------------------------------------------------------------- settings
 set options [dict create \
@@ -17,8 +20,8 @@ set options [dict create \
     -header    [expr {[info exists env(SIGNOFF_HEADER)] ? $env(SIGNOFF_HEADER) : ""}] \
     -netlist   [expr {[info exists env(SIGNOFF_NETLIST)] ? $env(SIGNOFF_NETLIST) : ""}] \
     -vdd       [expr {[info exists env(SIGNOFF_VDD)] ? $env(SIGNOFF_VDD) : 1.2}] \
-    -settle_ns 450 \
-    -step_ps   5 \
+    -settle_ns [expr {[info exists env(SIGNOFF_SETTLE_NS)] ? $env(SIGNOFF_SETTLE_NS) : 450}] \
+    -step_ps   [expr {[info exists env(SIGNOFF_STEP_PS)] ? $env(SIGNOFF_STEP_PS) : 5}] \
     -error_ps  100 \
     -vco_band  14 \
     -models    {}]
@@ -116,11 +119,16 @@ proc osdi_lines {} {
 set cpu 0.0
 
 # ---------------------------------------------------------------- top level
-set assemble [list tclsh [file join $root assembly assemble.tcl] -out [file join $directory synth.sp]]
 foreach model [dict get $options -models] {
-    lappend assemble -model $model
+    lassign [split $model =] block cell
+    set assembly::models($block) $cell
 }
-if {[catch {exec {*}$assemble} message]} {
+if {[catch {
+    source [file join $root assembly bias_map.tcl]
+    assembly::build $bias_map
+    assembly::write [file join $directory synth.sp]
+    assembly::kit_cells [file join $directory kit_cells.sp] [dict get $options -netlist]
+} message]} {
     puts stderr "lock: assembly failed: $message"
     exit 1
 }
@@ -143,6 +151,7 @@ puts $channel "lock bench, whole loop"
 puts $channel [osdi_lines]
 puts $channel ".include [dict get $options -header]"
 puts $channel ".include [dict get $options -netlist]"
+puts $channel ".include [file join $directory kit_cells.sp]"
 puts $channel ".include [file join $directory synth.sp]"
 foreach model [dict get $options -models] {
     lassign [split $model =] block cell
@@ -198,10 +207,15 @@ foreach net $lanes {
 # An unbalanced start lets the oscillators grow from the first step.
 puts $channel "\n* ---------------------------------------------------------------- start"
 puts $channel ".ic v(xsynth.vco_p)=0.56 v(xsynth.vco_n)=0.52 v(xsynth.ilfd_p)=1.25 v(xsynth.ilfd_n)=1.15"
-puts $channel ".ic v(xsynth.ip)=1.05 v(xsynth.in)=0.95"
+puts $channel ".ic v(xsynth.qp)=1.03 v(xsynth.qn)=0.97"
+
+# The phase detector's flip-flops start clear, as the preset leaves them
+# after its first edges. Left to the operating point, a set flip-flop pulls
+# vtune far off the preset for a filter time constant.
+puts $channel ".ic v(xsynth.up)=0 v(xsynth.dn)=0"
 # A whole-loop point costs about 8 ms of Newton iteration, so the run is
-# held to the 5 ps step by a looser reltol and the KLU solver; the step was
-# halved once to check the figures.
+# held to the 5 ps step by a looser reltol and the KLU solver. make
+# lock-half-step repeats the run at 2.5 ps to check the figures.
 puts $channel ".options method=trap klu reltol=1e-2"
 
 puts $channel "\n* ---------------------------------------------------------------- run"
@@ -220,7 +234,7 @@ puts $channel "alter vswitch dc = \$&switch"
 puts $channel "alter vrelease dc = \$&release"
 puts $channel "setplot \$lockplot"
 puts $channel "resume"
-puts $channel "wrdata [file join $directory closed.dat] v(ref) v(xsynth.refd) v(fb) v(xsynth.vtune) i(vsupply)"
+puts $channel "wrdata [file join $directory closed.dat] v(ref) v(xsynth.refd) v(fb) v(xsynth.vtune) i(vsupply) v(xsynth.vddt) v(xsynth.xlpf.zero)"
 puts $channel ".endc"
 puts $channel ".end"
 close $channel
@@ -247,6 +261,24 @@ if {[catch {
         error "the placement failed: $placement"
     }
     set release [lindex [regexp -inline -line {^release (\S+)} $placement] 1]
+
+    # The logic must have run with the placed settings. ngspice lowers the
+    # case of the image path in sim_args, so a run folder under a path with
+    # capitals runs without logic and must not give a figure.
+    set settings {}
+    foreach name {word gain ratio} {
+        if {![regexp -line "^$name (\\S+)" $placement -> value]} {
+            error "the placement gave no $name"
+        }
+        lappend settings $value
+    }
+    set channel [open [file join $directory lock.log] r]
+    set text [read $channel]
+    close $channel
+    lassign $settings word gain ratio
+    if {![regexp "synth_ctrl_cosim: word $word gain $gain ratio $ratio from settings.txt" $text]} {
+        error "the logic did not take the settings word $word gain $gain ratio $ratio (see lock.log)"
+    }
 
     set table [measure::read_table [file join $directory closed.dat]]
     set times [dict get $table time]
@@ -288,12 +320,12 @@ puts [format "cycles = %d" [llength $errors]]
 puts [format "cpu_s = %.0f" $cpu]
 set channel [open [file join $directory cycles.txt] w]
 foreach cycle $errors {
-    puts $channel [format "%.3f %.3f" [expr {[lindex $cycle 0] * 1e9}] [expr {-[lindex $cycle 1] * 1e12}]]
+    puts $channel [format "%.3f %.3f" [expr {([lindex $cycle 0] - $release) * 1e9}] \
+        [expr {-[lindex $cycle 1] * 1e12}]]
 }
 close $channel
 
-if {abs($start - $error) > $tolerance} {
-    puts stderr [format "lock: the measured start error %.1f ps is more than %.0f ps from the intended %.0f ps" \
-        [expr {$start * 1e12}] [expr {$tolerance * 1e12}] [expr {$error * 1e12}]]
+if {[catch {lock::check_start $start $error $tolerance} message]} {
+    puts stderr "lock: $message"
     exit 1
 }

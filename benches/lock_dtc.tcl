@@ -5,8 +5,6 @@
 # Sourced by benches/lock.tcl, whose globals (root, options, vdd, vddt,
 # f_ref, step, run_ngspice, osdi_lines) it uses.
 
-source [file join [file dirname [file normalize [info script]]] .. assembly assemble.tcl]
-
 namespace eval lock_dtc {
     # coarse and fine codes, one for each reference edge after the first
     variable codes {{0 0} {15 0} {0 0} {7 0} {7 63} {7 0} {15 0}}
@@ -37,6 +35,7 @@ proc lock_dtc::measure {directory} {
     puts $channel [osdi_lines]
     puts $channel ".include [dict get $options -header]"
     puts $channel ".include [dict get $options -netlist]"
+    puts $channel ".include [file join $directory kit_cells.sp]"
     foreach {block cell} $blocks {
         if {$cell ne $block} {
             puts $channel ".include [file join $root models $cell.sp]"
@@ -82,12 +81,12 @@ proc lock_dtc::measure {directory} {
     puts $channel "\n* ---------------------------------------------------------------- DTC and load"
     puts $channel "Xdtc vddt 0 ref [join $names] refd [dict get $blocks dtc]"
 
-    # pfd load with fb and pre held low, connected by port name
+    # pfd load with fb low and its preset holding it clear, connected by port name
     set cell [dict get $blocks pfd]
     set path [file join $root [expr {$cell eq "pfd" ? "blocks" : "models"}] $cell.sp]
     set nets {}
     foreach port [assembly::ports $path $cell] {
-        lappend nets [dict get {vddt vddt vss 0 refd refd fb 0 pre 0 up up upb upb dn dn dnb dnb
+        lappend nets [dict get {vddt vddt vss 0 refd refd fb 0 pre vddt up up upb upb dn dn dnb dnb
             early early} $port]
     }
     puts $channel "Xpfd [join $nets] $cell"

@@ -8,13 +8,15 @@ source [file join $root lib rail.tcl]
 # ---------------------------------------------------------------- settings
 # Pairs on the command line override these, e.g. corners "slow" or steps 400.
 # steps counts time steps per period of the divider clock, and settle_ns is
-# the start-up left out before the cycles are measured.
+# the start-up left out before the cycles are measured. The loads draw more
+# while switching than at the operating point, and the regulator takes about
+# 80 ns to settle from that step, so the first cycles are not measured.
 set settings [dict create \
     corners   {typ slow fast} \
     codes     {{0 0} {8 32}} \
     pattern   {0 1 1 0 1} \
     steps     200 \
-    settle_ns 20 \
+    settle_ns 100 \
     cycles    7 \
     directory [file join $root build rail]]
 foreach {key value} $argv {

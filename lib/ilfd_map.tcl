@@ -5,8 +5,8 @@
 # Fitted at the typical corner by make ilfd-map. Both banks add capacitance
 # as their band number rises, so the slope is positive.
 namespace eval ilfd_map {
-    variable slope  0.1717
-    variable offset 3.9027
+    variable slope  0.3492
+    variable offset 2.0495
     variable top    15
 }
 

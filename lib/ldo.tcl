@@ -6,7 +6,7 @@ source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval ldo {
     namespace export column at_frequency rejection_db worst_rejection_db \
-        loop_margin within
+        loop_margin within peak
 }
 
 # ---------------------------------------------------------------- tables
@@ -81,6 +81,30 @@ proc ldo::worst_rejection_db {frequencies magnitudes low high} {
         }
     }
     return $result
+}
+
+# ---------------------------------------------------------------- impedance
+
+# Frequency and value of the largest value, the first one on a tie.
+proc ldo::peak {frequencies values} {
+    if {[llength $frequencies] != [llength $values]} {
+        error "ldo: [llength $frequencies] frequencies for [llength $values] values"
+    }
+    if {![llength $values]} {
+        error "ldo: no values to find a peak in"
+    }
+    set best 0
+    set index 0
+    foreach value $values {
+        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+            error "ldo: '$value' is not a number"
+        }
+        if {$value > [lindex $values $best]} {
+            set best $index
+        }
+        incr index
+    }
+    return [list [lindex $frequencies $best] [lindex $values $best]]
 }
 
 # ---------------------------------------------------------------- loop

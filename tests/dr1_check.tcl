@@ -9,7 +9,7 @@
 
 set root      [file normalize [file join [file dirname [info script]] ..]]
 set words     {0.600 0.703}
-set settle_us 1.8
+set settle_us 5.0
 set base      [file join $root build dr1]
 
 # ---------------------------------------------------------------- runs

@@ -82,6 +82,36 @@ test worst-inside {a dip inside the band is found} -body {
     near [ldo::worst_rejection_db {1e5 1e6 1e7 1e8} {0.01 0.2 0.02 0.01} 5e5 2e7] 13.979 0.14
 } -result 1
 
+# ---------------------------------------------------------------- impedance
+
+# |Z| of a parallel RLC, 10 Ohm at 10 MHz with Q = 2, on a log axis.
+proc resonance {frequencies} {
+    set result {}
+    foreach f $frequencies {
+        set x [expr {2.0 * ($f / 1e7 - 1e7 / $f)}]
+        lappend result [expr {10.0 / sqrt(1 + $x * $x)}]
+    }
+    return $result
+}
+
+test peak-resonance {a 10 Ohm resonance at 10 MHz is found} -body {
+    set frequencies [decades 1e5 1e9 400]
+    lassign [ldo::peak $frequencies [resonance $frequencies]] frequency value
+    list [near $frequency 1e7 [expr {0.03e7}]] [near $value 10.0 0.01]
+} -result {1 1}
+
+test peak-order {the larger of two values wins in either order} -body {
+    list [ldo::peak {1e6 1e7} {2.0 5.0}] [ldo::peak {1e6 1e7} {5.0 2.0}]
+} -result {{1e7 5.0} {1e6 5.0}}
+
+test peak-garbled {a value that is not a number fails} -body {
+    ldo::peak {1e6 1e7} {2.0 nan}
+} -returnCodes error -match glob -result {*not a number*}
+
+test peak-length {unequal lists fail} -body {
+    ldo::peak {1e6 1e7 1e8} {2.0 5.0}
+} -returnCodes error -match glob -result {*3 frequencies for 2 values*}
+
 # ---------------------------------------------------------------- loop
 
 test margin-two-pole {unity-gain frequency and margin of a two-pole loop} -body {

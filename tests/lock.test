@@ -14,7 +14,7 @@ proc near {value expected tolerance} {
 }
 
 # Checks every constraint of a placement and returns the faults found.
-proc faults {plan now last_fb t_out old_phase t_ref t_high t0 error} {
+proc faults {plan now last_fb t_out old_phase t_ref t_high t0 error {lead 2}} {
     dict with plan {}
     set found {}
     if {abs(($edge + $t0) - ($feedback + $error)) > 1e-15} { lappend found error }
@@ -24,11 +24,13 @@ proc faults {plan now last_fb t_out old_phase t_ref t_high t0 error} {
     # old reference low at the switch
     set old_position [expr {fmod($switch - $old_phase, $t_ref)}]
     if {$old_position < $t_high} { lappend found old_high }
-    # new reference low at the switch and the edge after it
-    if {$switch >= $edge || $edge - $switch > $t_ref - $t_high} { lappend found new_high }
+    # new reference low at the switch, with lead of its edges before the edge
+    set first_new [expr {$edge - $lead * $t_ref}]
+    if {$switch >= $first_new || $first_new - $switch > $t_ref - $t_high} { lappend found new_high }
     if {$switch < $now || $release < $now} { lappend found past }
     if {$release >= $feedback || $release >= $edge} { lappend found late_release }
     if {$release <= $feedback - 4 * $t_out} { lappend found early_release }
+    if {$release <= $edge - $t_ref + $t0} { lappend found before_last_refd }
     if {abs(fmod($edge - $phase, $t_ref)) > 1e-15 && abs(fmod($edge - $phase, $t_ref) - $t_ref) > 1e-15} {
         lappend found phase
     }
@@ -61,10 +63,22 @@ test place-sweep {placements over every phase of the old reference meet every co
     set bad
 } -result 0
 
-test place-rest {the new edge leaves the DTC its rest after the last old edge} -body {
+test place-rest {the first new edge leaves the DTC its rest after the last old edge} -body {
     set plan [lock::place 60e-9 59.9e-9 1.72e-9 55e-9 8e-9 4e-9 0.5e-9 100e-12]
-    expr {[dict get $plan edge] - 55e-9 >= 5.5e-9}
+    expr {[dict get $plan edge] - 2 * 8e-9 - 55e-9 >= 5.5e-9}
 } -result 1
+
+test place-lead {two new-phase edges precede the closed-loop edge, three when asked} -body {
+    set two [lock::place 60e-9 59.2e-9 1.7e-9 0.3e-9 8e-9 4e-9 0.6e-9 100e-12]
+    set three [lock::place 60e-9 59.2e-9 1.7e-9 0.3e-9 8e-9 4e-9 0.6e-9 100e-12 3]
+    list [faults $two 60e-9 59.2e-9 1.7e-9 0.3e-9 8e-9 4e-9 0.6e-9 100e-12 2] \
+        [faults $three 60e-9 59.2e-9 1.7e-9 0.3e-9 8e-9 4e-9 0.6e-9 100e-12 3] \
+        [faults $two 60e-9 59.2e-9 1.7e-9 0.3e-9 8e-9 4e-9 0.6e-9 100e-12 3]
+} -result {{} {} new_high}
+
+test place-no-lead {a placement without a leading edge is refused} -body {
+    lock::place 60e-9 59.2e-9 1.7e-9 0.3e-9 8e-9 4e-9 0.6e-9 100e-12 0
+} -returnCodes error -match glob -result {*at least one new-phase edge*}
 
 test place-bad-period {a period of zero is refused} -body {
     lock::place 60e-9 59e-9 0 0 8e-9 4e-9 0.5e-9 100e-12
@@ -106,5 +120,23 @@ test drift-flat {a settled sawtooth has no drift} -body {
 test drift-short {too few cycles fail} -body {
     lock::drift [cycles {1 2 3}]
 } -returnCodes error -match glob -result {*fewer than 32*}
+
+# ---------------------------------------------------------------- start check
+
+test start-within {a start 5 ps off the intended 100 ps passes} -body {
+    near [lock::check_start 105e-12 100e-12 10e-12] 5e-12 1e-18
+} -result 1
+
+test start-late {a start 11 ps late fails} -body {
+    lock::check_start 111e-12 100e-12 10e-12
+} -returnCodes error -match glob -result {*111.0 ps is more than 10 ps from the intended 100 ps*}
+
+test start-early {a start 11 ps early fails too} -body {
+    lock::check_start 89e-12 100e-12 10e-12
+} -returnCodes error -match glob -result {*89.0 ps*}
+
+test start-sign {a start of the wrong sign fails} -body {
+    lock::check_start -100e-12 100e-12 10e-12
+} -returnCodes error -match glob -result {*-100.0 ps*}
 
 cleanupTests
