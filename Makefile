@@ -3,15 +3,38 @@
 # ----------------------------------------------------------------------------
 
 SHELL := /bin/bash
-export PDK ?= ihp-sg13g2
+export PDK := ihp-sg13g2
 export TMPDIR := /tmp
 
-.PHONY: all test check clean
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-all:
+.PHONY: all test check lock clean
 
-test:
+all: rtl models
+
+# ---------------------------------------------------------------- tests
+test: rtl models
 	tclsh tests/all.tcl
+	$(MAKE) rtl-test
+
+# The whole sign-off of every configuration, after the project's own tests.
+# The pending list and each bench's CPU time are printed after each run.
+check: test
+	@[ -n "$(CONFIGS)" ] || { echo "check: no configuration in signoff/" >&2; exit 1; }
+	@for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    signoff run $$config; status=$$?; \
+	    echo "---- pending list"; cat signoff/pending; \
+	    echo "---- CPU time of each bench ($$name)"; \
+	    tclsh tools/cpu_times.tcl build/signoff/$$name || echo "(CPU times incomplete)"; \
+	    [ $$status -eq 0 ] || exit $$status; \
+	done
+
+# ---------------------------------------------------------------- main job
+# The whole transistor loop settling at the typical corner, with its plot.
+lock: rtl models
+	signoff sim signoff/synth.toml lock --corner typ
+	tclsh tools/lock_plot.tcl build/signoff/synth.sim.lock/spec/lock/typ doc/lock_transient.png
 
 clean:
 	rm -rf build
