@@ -40,7 +40,7 @@ the covering test exists and what it showed in the last run.
      - ``make dr1-check``: behavioural loop at alpha 0.600 and 0.703, g = 1,
        error within one fine step; the same check on a copy with the old
        sign patched in must fail.
-     - STATUS_DR1
+     - built; passed at 0.600 (0.93 ps) and 0.703 (1.34 ps), the old sign is the fault ``dtc_old_sign``
    * - DR-2
      - LMS correlated with the unsigned residue carries no gain information,
        and a 5 ps sampler offset walks the gain to a limit.
@@ -56,7 +56,7 @@ the covering test exists and what it showed in the last run.
        matched to the taps, fine steps of 6 ps or less at slow.
      - ``dtc`` bench prints the fine span in coarse steps at every corner;
        model spur and jitter rows on words near j/5, j/10, j/11, j/16.
-     - STATUS_DR3
+     - part built: the ``dtc`` bench prints ``fine_span_coarse``; no LMS or model yet
    * - DR-4
      - A constant-gm current through rppd as regulator reference asks for
        1.33 to 1.77 V at slow and drops out.
@@ -64,20 +64,21 @@ the covering test exists and what it showed in the last run.
      - Bandgap on npn13G2 as reference, scaled by an rppd ratio.
      - ``make ldo`` at typical, slow and fast (and the two crossings):
        output within 1.00 V ±3 %.
-     - STATUS_DR4
+     - built; vddt 1.002, 1.010 and 0.996 V at typical, slow and fast; crossings not run
    * - DR-5
      - Pump current mirrored from the constant-gm bias moves Icp x R1 by
        0.6 to 1.8 times over corners.
      - high
-     - Icp = vbg over an rppd matched to R1, filter 22 kOhm, 18 pF, 0.9 pF.
+     - Icp = vbg over an rppd matched to R1, filter 22 kOhm, 18 pF, 0.9 pF
+       (now 26 kOhm, 108 pF, 0.9 pF).
      - ``pump`` bench prints Icp x R1 at every corner.
-     - STATUS_DR5
+     - built; Icp x R1 4.07, 3.84 and 4.15 V at typical, slow and fast
    * - DR-6
      - Lane buffers on the shared rail move 0.14 to 0.39 ps per mV.
      - high
      - The lane buffers' CMOS stages run from their own regulator, vddl.
      - ``make lanebuf-push`` prints ps/mV at typical and slow.
-     - STATUS_DR6
+     - built; -0.058 ps/mV of vddl at typical, -0.089 at slow
    * - DR-7
      - The ripple table left out loop peaking, and its 38 dB of regulator
        rejection at 3 MHz was out of reach.
@@ -85,7 +86,7 @@ the covering test exists and what it showed in the last run.
      - Timing regulator rejects 34 dB to 2 MHz and 20 dB at 10 MHz.
      - ``make ldo`` prints the rejection at 0.5, 1, 2, 3, 10 and 20 MHz;
        the model's ripple row.
-     - STATUS_DR7
+     - part built: vddt rejects 42.2, 36.0 and 39.0 dB at 2 MHz and 39.3, 31.0 and 36.5 dB at 10 MHz; no ripple row yet
    * - DR-8
      - A binary band search ends on one side of the crossing and lands up to
        25 MHz low.
@@ -107,7 +108,8 @@ the covering test exists and what it showed in the last run.
        placed 100 ps from the measured feedback edge.
      - ``lock`` bench measures the starting error and fails when it is more
        than 10 ps from the intended one.
-     - STATUS_DR10
+     - built; the lock bench measured a start error of 97.2 ps against the
+       intended 100 ps at typical (schematic, lock runs of this revision)
    * - DR-11
      - Relock after a 1 % step needs a new band search, over 8 us.
      - medium
@@ -121,20 +123,20 @@ the covering test exists and what it showed in the last run.
      - About 600 transistors in the loop, one chirp per ILFD code, short
        characterisation in the model.
      - CI prints each bench's CPU time.
-     - STATUS_DR12
+     - built; each bench's CPU time is printed after the run
    * - DR-13
      - The DMD's converter loads I only and delays it by 4.7 to 7.5 ps.
      - medium
      - Equal dummy converter on Q inside the dmd.
      - ``iq`` bench loads div2 with the dmd.
-     - STATUS_DR13
+     - built
    * - DR-14
      - Eight bias outputs for nine users.
      - medium
      - One output for each user, counted at assembly.
      - ``tests/assembly.test`` feeds the assembly a doubly connected and an
        unconnected output, and both must fail.
-     - STATUS_DR14
+     - built; both cases fail as they must
 
 3. Findings of the second review
 ================================
@@ -154,43 +156,55 @@ exists.
      - Test or run
      - Status
    * - SR-1
-     - The sampler decides at its own threshold, away from the pump's zero,
-       so a constant ``early`` gives the gain LMS no information or drives
-       it one way.
+     - The sampler decides at its own threshold, away from the pump's
+       balance, so a constant ``early`` gives the gain LMS no information
+       or drives it one way.
      - high
-     - A trimmable delay at the sampler, steered until ``early`` averages
-       zero, and the measured offsets in the model at each corner.
-     - ``pump`` bench prints both offsets (STATUS_SR1_FIGURES).
-     - STATUS_SR1
+     - A sense-amplifier sampler with aperture and hysteresis under 1 ps
+       behind a 4-bit trimmed clock delay, and a slow third loop that steps
+       the trim until ``early`` is high half the time.
+     - ``pump`` bench prints ``static_offset_ps``, ``early_offset_ps`` and ``early_hysteresis_ps`` at every corner; the model
+       and the logic bench must converge from ±30 ps of sampler offset.
+     - still open and listed: the pump balances at -2.6 ps and the sampler decides at -10 ps with 25 ps of hysteresis at typical
    * - SR-2
      - Frequency-word steps smaller than half a band keep the band, and two
        steps of 11 MHz walk vtune out of its window.
      - high
-     - Each new band is chosen from the absolute target and the measured
-       band frequencies, with the stored landing error.
-     - Logic bench around the model with repeated small word steps.
+     - Each new band is b0 + round((f_new - f0) / s), from the landing
+       band b0, its measured mid-rail frequency f0 and the measured band
+       step s, never from the last increment alone.
+     - Logic bench at slow: two steps of +11 MHz and two of -11 MHz from a
+       landing 13 MHz low, vtune inside the window after each.
      - not built (no band search yet)
    * - SR-3
      - Words just beside alpha = 2/3 put a DTC error harmonic in band, and
        the word set of the spur and jitter rows misses them.
      - high
-     - Words on both sides of 2/3 in the set, and the jitter figure taken as
-       the worst over the same set.
-     - Model spur and jitter rows.
+     - Words beside every j/k with k up to 5 in range, offset so that the
+       tone falls at 0.3 and 1.2 MHz on both sides, and the jitter figure
+       taken as the worst over the same set.
+     - Model spur and jitter rows at every corner.
      - not built (no model bench yet)
    * - SR-4
      - An unsigned tracking margin passes a band that lies wholly outside the
        lock range of its tracked code.
      - high
      - The margin is min(f - f_low, f_high - f) / f, negative outside the
-       range, minimum over every band point.
+       range and -100 % for a code that never locks, minimum over every
+       band point.
      - ``ilfd`` bench and ``tests/ilfd.test``.
-     - STATUS_SR4
+     - built; tests with bands above, below and across the lock range give negative margins
    * - SR-5
      - The transistor lock run ends at the loop's overshoot and passes before
        the integral path has settled.
      - high
-     - Judge the 32 cycles after settling and require that the error no
-       longer drifts, with a run long enough to settle.
-     - ``lock`` bench prints the drift over its last 32 cycles.
-     - STATUS_SR5
+     - The settled error is judged on the fitted model, which must settle
+       or give no figure; the transistor run goes at least 0.3 us past the
+       close and is held to the model over its whole trajectory; the full
+       settle on transistors is a make target run before a release.
+     - ``lock`` bench, ``make lock-full``, and the model's
+       ``lock_settling`` and ``model_agreement_lock`` rows.
+     - in part: the lock bench runs 0.45 us past the close and ``make
+       lock-full`` to 1.25 us; the model's ``lock_settling`` and
+       ``model_agreement_lock`` rows are not built and stand on the pending
+       list

@@ -1,3 +1,7 @@
+.. ---------------------------------------------------------------------------
+.. dmd.rst   4/5 dual-modulus divider on the I clock
+.. ---------------------------------------------------------------------------
+
 dmd: 4/5 dual-modulus divider
 =============================
 

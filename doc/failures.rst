@@ -71,12 +71,52 @@ to the transistor loop, come last.
 2.6 Supply cascode without headroom
    An NMOS cascode on the tail sink, meant to cut supply pushing, put both
    devices in triode at 1.14 V and was taken out again. The pushing stays
-   open (section 9).
+   open and is on the pending list.
+
+2.7 Tuning gain collapsed above mid-rail
+   With the varactor gates at the tank's own 0.54 V, band 14 at typical
+   gained 148 MHz/V between 0.3 and 0.4 V and 14 MHz/V between 0.6 and
+   0.7 V (a sweep of the vco and ilfd cells by hand). The loop is preset to
+   mid-rail, so it ran near lock with about a third of its planned gain, and
+   the whole-loop lock run overshot to -45.6 ps and was still drifting at
+   0.45 us. The gates are now AC coupled and held two NMOS diodes high
+   (1.04 V at typical), which moves the transition to mid-window and lets
+   it follow the threshold over corners. The same sweep then gave 57, 66,
+   67, 66, 60 and 44 MHz/V over the 0.1 V steps from 0.3 to 0.9 V, and the
+   varactor was narrowed from 70 to 24 um for that gain.
+
+2.8 Varactor ripple on vtune
+   The varactors' channels carry the 2f0 common mode, which put 12 to
+   16 mV of ripple on vtune at the pump's output. The channels now reach
+   vtune through 10 kOhm with 0.2 pF to vss inside the block (a pole at
+   80 MHz). A first try with 2 kOhm and 1 pF doubled the loop's effective
+   C2, cost phase margin and made the lock run overshoot to -35 ps, so the
+   capacitor is small and the filter's own C2 is 0.2 pF smaller.
 
 3. ILFD
 =======
 
-ILFD_NOTES
+3.1 Common-mode oscillation at the fast corner
+   With the tank capacitors across the outputs and the coil halves
+   uncoupled, the common mode resonated near 2f0. The loop through M1-M2,
+   L3 and M3 then oscillated on its own at 2.9 GHz and pulled the divider
+   to half of it. The tank capacitors now go from each output to vss.
+
+3.2 Lock phase wander
+   With C1 at 1.2 pF (L3 resonance at 2.33 GHz) the lock phase wandered by
+   up to 30 degrees peak-to-peak at about 100 MHz in the lower codes. C1 is
+   0.29 pF, which puts the resonance at 2.6 GHz, above 2f0, where the gain
+   from node a to the M3 gate is about 3.
+
+3.3 Lock edges read inside the slip
+   The bench takes a lock edge where the divider's phase has moved 60
+   degrees from its value at the start of the chirp. A chirp that starts
+   near one edge of the true range therefore reads a narrow window, and a
+   chirp still locked at the end of its span stopped the bench at the fast
+   corner in an earlier run. The band map was fitted again at typical
+   (slope 0.3492, offset 2.0495), and every corner now gives its figures
+   (README, Results). The edge at the slip itself, with chirps started at each
+   code's free-running centre, is still to be built.
 
 4. Divider and lane buffers
 ===========================
@@ -128,7 +168,36 @@ ILFD_NOTES
    full swing, and the fb delay crept for 20 ns. Bench clocks start from the
    common mode.
 
-DTC_NOTES
+6. DTC
+======
+
+6.1 Binary carry in the fine stage
+   The first fine stage gave a mean step of 2.77 ps but 11.86 ps at the
+   major carry. Its switch gates float between strobes and are lifted by
+   the rising edge, and the upper bits had equal write switches and hold
+   capacitors, so the bits were not lifted by the same share. Write
+   switches, load switches and load capacitors now all double with the bit
+   from the minimum switch, and the hold capacitors are gone. The largest
+   step is 3.1 ps at typical and 6.5 ps at slow (README, Results).
+
+6.2 Supply sensitivity of the fine loads
+   The NMOS load switches pass the rising edge only up to vddt less a
+   threshold, so the fine loads follow a difference of thresholds rather
+   than the tap gates, and the delay moves 4.2 ps per mV of vddt at typical
+   and 6.4 at slow. The timing regulator's rejection (39 to 42 dB up to
+   2 MHz) holds this for now. A fine bank whose loads see the full swing is
+   still to be built.
+
+6.3 Delay that remembers the reference's low time
+   The input differentiator's node starts each edge from what is left of
+   the previous falling edge. After a low time of 5.67 ns in place of
+   4 ns it starts 75 mV higher, and the first stages switch 46 ps sooner
+   at typical (DTC on its regulator, run by hand). With a steady reference
+   this is a constant, but the lock run's phase switch made its first
+   closed-loop edge 48 ps early, and the start check failed at 52.5 ps.
+   The lock run now gives the DTC two edges of the new phase before the
+   loop closes. A shaper whose start level does not depend on the
+   reference's duty cycle is still to be built.
 
 7. Phase detector, pump and filter
 ==================================
@@ -156,8 +225,39 @@ DTC_NOTES
 7.5 Reset pulse and sampler offset
    A 55 fF capacitor on the reset net gave 0.98 ns pulses and was removed,
    since the kit clear is slow enough. The sampler decided 100 ps away from
-   the pump balance through its flip-flop's setup time; an RC delay on its
-   clock cancels most of it.
+   the pump balance through its flip-flop's setup time; a delayed clock
+   cancels most of it (now a buffer loaded by 4.5 fF, see 7.7).
+
+7.6 Overshoot past the lock run's window
+   With R1 22 kOhm, C1 18 pF and C2 0.9 pF the linear loop overshoots a
+   100 ps start by 17 to 20 ps between 0.25 and 0.5 us, so the worst error
+   of the last 32 cycles of a 0.45 us run sits at the 20 ps limit before
+   any static or pattern error is added. C1 is now 54 pF, which brings the
+   overshoot near 0.45 us to about 7 ps at the same bandwidth and raises
+   the phase margin to about 75 degrees. The price is a slower, smaller
+   tail: the behavioural loop takes about 1.9 us to come within 2 ps, so
+   the DR-1 check ran for 3 us. R1 was later raised to 26 kOhm and C1 to
+   108 pF (9.6); with 108 pF the behavioural loop at alpha 0.703 was still
+   2.2 ps off at 3 us, and the DR-1 check now runs for 5 us.
+
+7.7 Static phase error from the phase detector's clocks
+   In the whole loop the error settled near -42 ps, of which 28 ps was the
+   up flip-flop's clock-to-output delay exceeding the dn one's. refd drove
+   the up clock and the sampler's RC delay, and that RC held the clock's
+   last 15 % back for 300 ps, while the pump bench drove both inputs from
+   ideal sources and saw no skew. Each input now has its own buffer with
+   one flip-flop clock on it, and the sampler has a third buffer. A buffer
+   still moves 0.3 ps for each ps of difference in its input's rise time,
+   and refd rose in 108 ps against fb's 91 ps. Widening the DTC's output
+   inverter slowed the mux node before it and made refd slower (119 ps),
+   so the DTC now ends in three inverters, the last one sized for 91 ps
+   (and later for equal buffer delay, 9.6).
+
+7.8 No operating point with free flip-flops
+   With the input buffers in place neither the DTC bench nor the whole
+   loop found an operating point (gmin and source stepping failed at the
+   up flip-flop). The reset loop through two free flip-flops has no single
+   DC state. The preset now also holds both flip-flops clear.
 
 8. Logic and behavioural models
 ===============================
@@ -186,4 +286,85 @@ DTC_NOTES
    expression. The wrapper takes ``+settings=1`` and reads a fixed file name
    in the run folder.
 
-LOOP_NOTES
+8.6 Image path in capitals
+   ngspice lowers the case of the paths in ``sim_args``, so a copy of the
+   project under a folder with capitals ran the lock bench with no logic:
+   Icarus could not open its image, and the run went on with the DTC and
+   the divider's control held. The lock bench now fails unless the log
+   shows the logic taking the placed word, gain and ratio, as the
+   behavioural loop bench already did.
+
+9. Whole loop
+=============
+
+These notes follow the whole transistor loop at typical (the ``lock``
+bench), from its first run on a clean clone to the present one.
+
+9.1 Control buffers missing from the run's netlist
+   The netlist that signoff writes for a bench holds only the kit cells of
+   the listed blocks, so the ``sg13g2_buf_1`` that the assembly places on
+   each control line was unknown. The assembly now writes the kit cells
+   that it places into the run folder.
+
+9.2 Operating point
+   With the flip-flops of the phase detector free, the operating point was
+   found only by luck, and after the detector gained its input buffers it
+   was not found at all (7.8). The preset now holds the detector clear, and
+   the run also starts up and dn at 0, because a detector left set pulls
+   vtune off the preset for a filter time constant.
+
+9.3 Start error of 52.5 ps
+   The run measured 52.5 ps against the intended 100 ps and stopped. The
+   first closed-loop edge came 48 ps early out of the DTC, after the longer
+   low time that the reference's phase switch gave it (6.3). Two edges of
+   the new phase now precede the loop's close.
+
+9.4 Slow loop and drift
+   Near the mid-rail preset the VCO gained about 14 MHz/V (2.7), and the
+   error was still drifting at -45.6 ps when the run ended. The varactor
+   was rebiased.
+
+9.5 Static error of -42 ps
+   With the VCO mended the error settled about a constant -42 ps, of which
+   28 ps came from unequal clocks in the phase detector (7.7). With buffers
+   in the detector it settled near -21 ps (worst 25.6 ps over the last 32
+   cycles), of which about 5 ps is left of the same skew and about 10 ps is
+   the loop's own overshoot (7.6). The slower ``refd`` edge (7.7), the
+   ripple on vtune (2.8) and C1 (7.6) were then mended together.
+
+9.6 Error of 25.3 ps: detector skew and the integral path's tail
+   With the varactor rebiased and R1 at 26 kOhm the error settled near
+   +21 ps (fb after refd) with a pattern of about 4 ps either way, and
+   the worst of the last 32 cycles was 25.3 ps. Two causes were found.
+
+   The up clock came 5 ps after the dn clock for the same 50 % crossing
+   of refd and fb (108.0 against 102.9 ps through the input buffers). The
+   loop's refd and fb waveforms, replayed into the detector alone,
+   reproduced both delays, and swapping them swapped the delays: refd
+   rose faster than fb (56 against 61 ps, 20 to 80 %) but had a slower
+   top, which the buffer follows. The DTC's last PMOS went from 1.3 to
+   1.5 um, which gave 103.3 ps against fb's 102.9 ps on the same replay
+   of the DTC alone, and 0.8 ps of skew in the whole loop.
+
+   The C1 node was still 6.5 mV below the tuning voltage that holds the
+   frequency, so 0.25 uA still flowed into C1 at 0.45 us, which the pump
+   draws from about 10 ps of error. About 3.9 mV of it is the charge that
+   the step's approach took off C1, and 3.4 mV is a tuning voltage in
+   lock above the one at which the open-loop run measured the frequency;
+   the cause of that shift was not found. Stretching the open-loop part
+   from 44 to 100 ns moved the frequency that it measured by only 43 kHz
+   (0.6 mV), in a pair of runs that were stopped after their open-loop
+   part because the logic had not loaded (8.6). A larger C1 takes the
+   first part down in proportion. With the DTC stage mended, four lock
+   runs were started at typical: C1 54 pF gave 20.72 ps and C1 108 pF
+   gave 18.04 ps; the two with C2 at 1.2 pF (C1 54 and 108 pF) were
+   stopped unfinished to give the others the cores, and gave no figure.
+   C1 is now 108 pF.
+
+   A replay of the loop's detector edges into the pump with vtune held
+   by a source put the pump's balance near -5 ps, against about +10 ps
+   in the loop, where vtune swings by 28 mV peak to peak around each
+   pulse. How the pump's output moves with vtune during the pulse is
+   left for the pump's polish.
+
+LOCK_RESULT
