@@ -72,7 +72,8 @@ the covering test exists and what it showed in the last run.
      - Icp = vbg over an rppd matched to R1, filter 22 kOhm, 18 pF, 0.9 pF
        (now 26 kOhm, 108 pF, 0.9 pF).
      - ``pump`` bench prints Icp x R1 at every corner.
-     - built; Icp x R1 4.07, 3.84 and 4.15 V at typical, slow and fast
+     - built; Icp x R1 4.76, 4.47 and 5.08 V at typical, slow and fast
+       (``pump`` bench of this revision's sign-off run, schematic)
    * - DR-6
      - Lane buffers on the shared rail move 0.14 to 0.39 ps per mV.
      - high
@@ -165,7 +166,9 @@ exists.
        the trim until ``early`` is high half the time.
      - ``pump`` bench prints ``static_offset_ps``, ``early_offset_ps`` and ``early_hysteresis_ps`` at every corner; the model
        and the logic bench must converge from ±30 ps of sampler offset.
-     - still open and listed: the pump balances at -2.6 ps and the sampler decides at -10 ps with 25 ps of hysteresis at typical
+     - still open and listed (``sign_lms``): the pump balances at 2.25 ps and
+       the sampler decides at -20 ps with 25 ps of hysteresis at typical
+       (``pump`` bench of this revision's sign-off run, schematic)
    * - SR-2
      - Frequency-word steps smaller than half a band keep the band, and two
        steps of 11 MHz walk vtune out of its window.

@@ -367,4 +367,12 @@ bench), from its first run on a clean clone to the present one.
    pulse. How the pump's output moves with vtune during the pulse is
    left for the pump's polish.
 
-LOCK_RESULT
+9.7 Present state
+   With the DTC stage and C1 mended, the sign-off run of this revision
+   gives 18.038 ps at typical (schematic, start error 97.212 ps, drift
+   0.566 ps over the last 32 cycles), against the 20 ps limit. The error
+   settles near -13 ps (refd after fb) with a pattern of about 4 ps
+   either way from the DTC without calibration, and the integral path's
+   tail is still in it at 0.45 us. The margin is 2 ps, so the pump's
+   balance with a moving vtune (9.6) and the shift of the tuning voltage
+   in lock are the first things to mend when the pump is polished.
