@@ -59,7 +59,7 @@ The lock bench measured a start error of 97.212 ps against the intended 100 ps, 
 | ilfd_range_nofb_cs0 (%) | 2.31 | 2.36 | 2.43 |
 | ilfd_range_nofb_cs20 (%) | 2.23 | 2.28 | 2.42 |
 
-These runs were made on the same revision outside CI, on the schematic:
+These runs were made outside CI on the circuits of this revision, on the schematic:
 
 | Run | Command | Result |
 | --- | --- | --- |
