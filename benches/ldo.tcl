@@ -13,6 +13,8 @@ set corner_table {
     fast     {ff      bcs       1.26   -40}
     slowcold {ss      wcs       1.14   -40}
     fasthot  {ff      bcs       1.14   125}
+    slowbcs  {ss      bcs       1.20   27}
+    fastwcs  {ff      wcs       1.20   27}
 }
 set corners     [expr {[llength $argv] ? $argv : {typ slow fast}}]
 set nominal     1.00
@@ -26,6 +28,14 @@ set margin_min  45.0
 set rails {
     vddt  {278   10.5u  1.8e-3  21u}
     vddl  {125   4.7u   4e-3    9.5u}
+}
+
+# Loads for the loop gain besides the rail's own: current at 1.00 V and the
+# width of the rppd that draws it.
+#              current  width
+set loop_loads {
+    1ma        {1e-3    10u}
+    10ma       {10e-3   40u}
 }
 
 # Rejection each rail must reach: up to a frequency, at least this many dB.
@@ -181,9 +191,22 @@ proc open_loop_subckt {} {
     return [join $result "\n"]
 }
 
+# Fixed load for the loop gain, sized from the corner's sheet resistance.
+# The kit's rppd adds 35e-6/w ohm at each head, which is taken off.
+proc fixed_load {rail current width} {
+    set width_m [expr {[string map {u e-6} $width]}]
+    set resistance [expr {1.0 / $current - 2 * 35e-6 / $width_m}]
+    return "
+* ---------------------------------------------------------------- $rail load
+Vload_$rail   $rail       ${rail}_load 0
+XRload_$rail  ${rail}_load 0 0 rppd w=$width l={$width_m*$resistance/rsh_rppd}
+"
+}
+
 # Loop gain through a 1 GH inductor that holds the operating point and a 1 F
-# capacitor that carries the stimulus, at the error amplifier's gate.
-proc write_loop {path corner} {
+# capacitor that carries the stimulus, at the error amplifier's gate. With no
+# fixed load given, each rail carries its own load and the idle step switch.
+proc write_loop {path corner {fixed {}}} {
     global rails
     set channel [open $path w]
     puts $channel "ldo loop gain, corner $corner"
@@ -201,7 +224,11 @@ Xlane    vdd_lane   0 en vbg ib1_user vddl fb_vddl in_vddl ldo_open"
         lassign $setting resistance resistor_length step step_length
         puts $channel "Lbreak_$rail fb_$rail in_$rail 1e9
 Cinject_$rail in_$rail inject 1"
-        puts $channel [load $rail $resistor_length $step_length]
+        if {[llength $fixed]} {
+            puts $channel [fixed_load $rail {*}$fixed]
+        } else {
+            puts $channel [load $rail $resistor_length $step_length]
+        }
     }
     puts $channel "
 .control
@@ -209,6 +236,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
+print i(vload_vddt) i(vload_vddl)
 ac dec 40 1e4 1e10
 let loop_vddt = -v(fb_vddt)/v(in_vddt)
 let loop_vddl = -v(fb_vddl)/v(in_vddl)
@@ -216,7 +244,7 @@ let gain_vddt  = db(loop_vddt)
 let gain_vddl  = db(loop_vddl)
 let phase_vddt = 180/pi*cph(loop_vddt)
 let phase_vddl = 180/pi*cph(loop_vddl)
-wrdata loop.dat gain_vddt phase_vddt gain_vddl phase_vddl
+wrdata [file rootname [file tail $path]].dat gain_vddt phase_vddt gain_vddl phase_vddl
 .endc
 .end"
     close $channel
@@ -239,10 +267,9 @@ proc simulate {directory name} {
     set channel [open $log r]
     set text [read $channel]
     close $channel
-    foreach pattern {{timestep too small} {singular matrix} {Error} {no convergence}} {
-        if {[string first $pattern $text] >= 0} {
-            error "$name: '$pattern' in $log"
-        }
+    set fault [ldo::log_fault $text]
+    if {$fault ne ""} {
+        error "$name: $fault in $log"
     }
     set channel [open $timing r]
     lassign [read $channel] user system
@@ -279,6 +306,7 @@ proc mean {values} {
 
 # ---------------------------------------------------------------- corners
 set failures {}
+set margin_failures {}
 set cpu_total 0.0
 set currents_all {}
 
@@ -295,8 +323,17 @@ foreach corner $corners {
 
     write_main [file join $directory main.sp] $corner
     write_loop [file join $directory loop.sp] $corner
+    dict for {name setting} $loop_loads {
+        write_loop [file join $directory loop_$name.sp] $corner $setting
+    }
     lassign [simulate $directory main] text cpu_main
-    lassign [simulate $directory loop] loop_text cpu_loop
+    set loop_logs {}
+    set cpu_loop 0.0
+    foreach name [concat loop [lmap name [dict keys $loop_loads] {string cat loop_ $name}]] {
+        lassign [simulate $directory $name] loop_text cpu
+        dict set loop_logs $name $loop_text
+        set cpu_loop [expr {$cpu_loop + $cpu}]
+    }
     set cpu_total [expr {$cpu_total + $cpu_main + $cpu_loop}]
 
     puts [format "\ncorner %s (%s, %.2f V, %d C, passives %s)" $corner $process $supply $temperature $passives]
@@ -373,14 +410,28 @@ foreach corner $corners {
             $peak [expr {$peak_frequency / 1e6}]]
     }
 
-    # loop gain
-    set table [measure::read_table [file join $directory loop.dat]]
-    set axis [ldo::column $table frequency]
+    # loop gain at each load
+    set corner_margins {}
     foreach rail {vddt vddl} {
-        lassign [ldo::loop_margin $axis [ldo::column $table gain_$rail] [ldo::column $table phase_$rail]] unity margin
-        set low_gain [lindex [ldo::column $table gain_$rail] 0]
-        puts [format "  %s_loop           dc %.1f dB, unity %.1f MHz, margin %.1f deg%s" $rail $low_gain \
-            [expr {$unity / 1e6}] $margin [expr {$margin < $margin_min ? "   miss (below $margin_min)" : ""}]]
+        dict for {name loop_text} $loop_logs {
+            set load_ma [expr {1e3 * [printed $loop_text i(vload_$rail)]}]
+            set table [measure::read_table [file join $directory $name.dat]]
+            set axis [ldo::column $table frequency]
+            set gain [ldo::column $table gain_$rail]
+            lassign [ldo::loop_margin $axis $gain [ldo::column $table phase_$rail]] unity margin
+            dict set corner_margins [format "%s at %.2f mA" $rail $load_ma] $margin
+            puts [format "  %s_loop           load %5.2f mA: dc %.1f dB, unity %.1f MHz, margin %.1f deg%s" \
+                $rail $load_ma [lindex $gain 0] [expr {$unity / 1e6}] $margin \
+                [expr {$margin < $margin_min ? "   MISS (below $margin_min deg)" : ""}]]
+        }
+    }
+    lassign [ldo::worst_margin $corner_margins] worst_case worst_margin
+    puts [format "  margin_min_deg     = %.1f   (%s)%s" $worst_margin $worst_case \
+        [expr {$worst_margin < $margin_min ? "   MISS" : ""}]]
+    dict for {case margin} $corner_margins {
+        if {$margin < $margin_min} {
+            lappend margin_failures [format "%s %s margin %.1f deg" $corner $case $margin]
+        }
     }
 
     # load step
@@ -405,7 +456,13 @@ puts [format "\nbias outputs over the corners run: %.2f to %.2f uA" \
     [tcl::mathfunc::min {*}$currents_all] [tcl::mathfunc::max {*}$currents_all]]
 puts [format "cpu_s = %.1f" $cpu_total]
 
+set status 0
 if {[llength $failures]} {
     puts stderr "ldo: output outside $nominal V +-$tolerance %: [join $failures {, }]"
-    exit 1
+    set status 1
 }
+if {[llength $margin_failures]} {
+    puts stderr "ldo: phase margin below $margin_min deg: [join $margin_failures {, }]"
+    set status 1
+}
+exit $status

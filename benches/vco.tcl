@@ -18,6 +18,9 @@ set codes       32
 set step        5e-12
 set stop        3.6e-9
 set settle      2.2e-9
+set pull_group  3
+set local_tune  {0.3 0.6 0.9}
+set local_half  0.05
 set cpu         0.0
 
 # ---------------------------------------------------------------- ngspice
@@ -133,17 +136,18 @@ if {![regexp {bias_current\s*=\s*(\S+)} $text -> bias_current]
     exit 1
 }
 
-# ---------------------------------------------------------------- band runs
+# ---------------------------------------------------------------- oscillator runs
 # Band bits come from 50 ohm sources with 5 fF wire loads, because they stay
-# static within each run.
-set deck [file join $directory vco_bands.sp]
-set channel [open $deck w]
-puts $channel "vco bands
+# static within each run. Each run is {name code vtune}.
+proc write_runs {deck title runs} {
+    global directory bias_current supply step stop settle
+    set channel [open $deck w]
+    puts $channel "[string map {_ " "} [file rootname [file tail $deck]]]
 * ----------------------------------------------------------------------------
-* vco_bands.sp   every band at both ends of the tuning window
+* [file tail $deck]   $title
 * ----------------------------------------------------------------------------"
-common_circuit $channel
-puts $channel "* ---------------------------------------------------------------- bias
+    common_circuit $channel
+    puts $channel "* ---------------------------------------------------------------- bias
 Ibias    bias_ref 0    $bias_current
 XMbias   bias_ref bias_ref vdd vdd sg13_lv_pmos w=14u l=1u ng=2
 XMout    ib       bias_ref vdd vdd sg13_lv_pmos w=14u l=1u ng=2
@@ -156,31 +160,59 @@ XMilfd   ib_ilfd  bias_ref vdd vdd sg13_lv_pmos w=14u l=1u ng=2
 set num_threads=1
 set wr_singlescale
 set wr_vecnames"
-for {set code 0} {$code < $codes} {incr code} {
-    for {set bit 0} {$bit < 5} {incr bit} {
-        set level [expr {($code >> $bit) & 1 ? $supply : 0}]
-        puts $channel "alter vband$bit dc=$level"
-    }
-    set divider_code [ilfd_map::code $code]
-    for {set bit 0} {$bit < 4} {incr bit} {
-        set level [expr {($divider_code >> $bit) & 1 ? $supply : 0}]
-        puts $channel "alter viband$bit dc=$level"
-    }
-    foreach end {low high} voltage [list $tune_low $tune_high] {
+    foreach run $runs {
+        lassign $run name code voltage
+        for {set bit 0} {$bit < 5} {incr bit} {
+            set level [expr {($code >> $bit) & 1 ? $supply : 0}]
+            puts $channel "alter vband$bit dc=$level"
+        }
+        set divider_code [ilfd_map::code $code]
+        for {set bit 0} {$bit < 4} {incr bit} {
+            set level [expr {($divider_code >> $bit) & 1 ? $supply : 0}]
+            puts $channel "alter viband$bit dc=$level"
+        }
         puts $channel "alter vtuning dc=$voltage"
         puts $channel "tran $step $stop $settle $step"
-        puts $channel "wrdata [file join $directory run_${code}_$end.dat] v(outp) v(outn) i(vcore)"
+        puts $channel "wrdata [file join $directory $name.dat] v(outp) v(outn) i(vcore)"
         puts $channel "destroy all"
     }
-}
-puts $channel ".endc
+    puts $channel ".endc
 .end"
-close $channel
+    close $channel
+}
 
-foreach stale [glob -nocomplain [file join $directory run_*.dat]] {
+# Edges of the differential output after the settling time
+# The divide-by-3 pulls the oscillator, so its periods repeat short, long,
+# long by about 0.6 ps. Frequencies are therefore taken over whole groups of
+# three periods, because a run with one edge more than its neighbour read
+# up to 10 MHz/V off in a 0.1 V difference.
+proc run_edges {name} {
+    global directory stop
+    set table [measure::read_table [file join $directory $name.dat]]
+    set times [dict get $table time]
+    if {[lindex $times end] < 0.999 * $stop} {
+        puts stderr "vco: run $name stops at [lindex $times end] s"
+        exit 1
+    }
+    set difference [lmap p [dict get $table v(outp)] n [dict get $table v(outn)] {expr {$p - $n}}]
+    set edges [measure::crossings $times $difference 0 rise]
+    if {[llength $edges] < 4} {
+        puts stderr "vco: run $name gives [llength $edges] edges, the oscillator is not running"
+        exit 1
+    }
+    return [list $table $difference $edges]
+}
+
+# ---------------------------------------------------------------- band runs
+set runs {}
+for {set code 0} {$code < $codes} {incr code} {
+    lappend runs [list run_${code}_low $code $tune_low] [list run_${code}_high $code $tune_high]
+}
+foreach stale [glob -nocomplain [file join $directory run_*.dat] [file join $directory local_*.dat]] {
     file delete $stale
 }
-simulate $deck
+write_runs [file join $directory vco_bands.sp] "every band at both ends of the tuning window" $runs
+simulate [file join $directory vco_bands.sp]
 
 # ---------------------------------------------------------------- figures
 # Swings are zero-to-peak and the smallest over every run. The tuning gain
@@ -198,21 +230,10 @@ for {set code 0} {$code < $codes} {incr code} {
     set band_swings {}
     set band_levels {}
     foreach end {low high} {
-        set table [measure::read_table [file join $directory run_${code}_$end.dat]]
+        lassign [run_edges run_${code}_$end] table difference edges
         set times [dict get $table time]
-        if {[lindex $times end] < 0.999 * $stop} {
-            puts stderr "vco: code $code at the $end end stops at [lindex $times end] s"
-            exit 1
-        }
         set positive [dict get $table v(outp)]
-        set negative [dict get $table v(outn)]
-        set difference [lmap p $positive n $negative {expr {$p - $n}}]
-        set edges [measure::crossings $times $difference 0 rise]
-        if {[llength $edges] < 4} {
-            puts stderr "vco: code $code at the $end end gives [llength $edges] edges, the oscillator is not running"
-            exit 1
-        }
-        lappend band [measure::frequency $edges]
+        lappend band [vco::group_frequency $edges $pull_group]
 
         lassign [vco::cycle_extremes $times $difference $edges] low high
         set swing [expr {($high - $low) / 2.0}]
@@ -243,6 +264,41 @@ if {![llength $in_use]} {
 }
 set gains_in_use [lmap code $in_use {lindex $gains $code}]
 
+# ---------------------------------------------------------------- local gain
+# Two runs a point, half a step either side, in every band in use. Their
+# frequencies come from the same edges as the band ends.
+set runs {}
+foreach code $in_use {
+    foreach centre $local_tune {
+        foreach side {below above} sign {-1 1} {
+            set voltage [format %.4f [expr {$centre + $sign * $local_half}]]
+            lappend runs [list local_${code}_${voltage}_$side $code $voltage]
+        }
+    }
+}
+write_runs [file join $directory vco_local.sp] "local tuning gain of the bands in use" $runs
+simulate [file join $directory vco_local.sp]
+
+set local_all {}
+set local_bands {}
+set report [open [file join $directory local_gain.txt] w]
+puts $report [format "%4s%s   (MHz/V at vtune)" code [join [lmap centre $local_tune {format "  %8s" [format "%.2f_v" $centre]}] ""]]
+foreach code $in_use {
+    set points {}
+    foreach run $runs {
+        lassign $run name run_code voltage
+        if {$run_code == $code} {
+            lappend points [list $voltage [vco::group_frequency [lindex [run_edges $name] 2] $pull_group]]
+        }
+    }
+    set local [lmap gain [vco::local_gains $points $local_tune $local_half] {expr {$gain / 1e6}}]
+    lappend local_bands $local
+    lappend local_all {*}$local
+    puts $report [format "%4d%s" $code [join [lmap gain $local {format "  %8.1f" $gain}] ""]]
+}
+close $report
+lassign [vco::gain_ratio $local_bands] local_ratio worst_index
+
 puts [format "fmin_ghz = %.4f" [expr {$fmin / 1e9}]]
 puts [format "fmax_ghz = %.4f" [expr {$fmax / 1e9}]]
 puts [format "overlap_min_pct = %.1f" [tcl::mathfunc::min {*}$overlaps]]
@@ -251,6 +307,10 @@ puts [format "kvco_min_mhz_v = %.1f" [tcl::mathfunc::min {*}$gains_in_use]]
 puts [format "kvco_max_mhz_v = %.1f" [tcl::mathfunc::max {*}$gains_in_use]]
 puts [format "kvco_all_min_mhz_v = %.1f" [tcl::mathfunc::min {*}$gains]]
 puts [format "kvco_all_max_mhz_v = %.1f" [tcl::mathfunc::max {*}$gains]]
+puts [format "kvco_local_min_mhz_v = %.1f" [tcl::mathfunc::min {*}$local_all]]
+puts [format "kvco_local_max_mhz_v = %.1f" [tcl::mathfunc::max {*}$local_all]]
+puts [format "kvco_local_ratio = %.3f" $local_ratio]
+puts [format "kvco_local_ratio_band = %d" [lindex $in_use $worst_index]]
 puts [format "swing_diff_v = %.3f" [tcl::mathfunc::min {*}$swings_diff]]
 puts [format "swing_diff_max_v = %.3f" [tcl::mathfunc::max {*}$swings_diff]]
 puts [format "swing_single_v = %.3f" [tcl::mathfunc::min {*}$swings_single]]

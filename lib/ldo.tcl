@@ -6,7 +6,7 @@ source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval ldo {
     namespace export column at_frequency rejection_db worst_rejection_db \
-        loop_margin within peak
+        loop_margin worst_margin within peak log_fault
 }
 
 # ---------------------------------------------------------------- tables
@@ -127,6 +127,57 @@ proc ldo::loop_margin {frequencies gain_db phase_deg} {
     set unity [expr {10.0 ** [lindex $edges 0]}]
     set phase [ldo::at_frequency $frequencies $phase_deg $unity]
     return [list $unity [expr {180.0 + $phase}]]
+}
+
+# Smallest margin over cases given as a dict of case to margin in degrees.
+# Returns the case and its margin, the first one on a tie.
+proc ldo::worst_margin {margins} {
+    if {![dict size $margins]} {
+        error "ldo: no margin to take the worst of"
+    }
+    set worst {}
+    dict for {case margin} $margins {
+        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $margin]} {
+            error "ldo: margin '$margin' of $case is not a number"
+        }
+        if {![llength $worst] || $margin < [lindex $worst 1]} {
+            set worst [list $case $margin]
+        }
+    }
+    return $worst
+}
+
+# ---------------------------------------------------------------- logs
+
+# First sign of a failed run in an ngspice log, or an empty string.
+# A singular matrix or a failed stepping method is harmless when a stepping
+# method after it completes, so only an unresolved one counts.
+proc ldo::log_fault {text} {
+    if {![string length [string trim $text]]} {
+        return "empty log"
+    }
+    set unresolved {}
+    set number 0
+    foreach line [split $text "\n"] {
+        incr number
+        if {[string first Error $line] >= 0} {
+            return "'Error' on line $number"
+        }
+        foreach pattern {{timestep too small} {no convergence} {aborted} {iteration limit}} {
+            if {[string match -nocase "*$pattern*" $line]} {
+                return "'$pattern' on line $number"
+            }
+        }
+        if {[regexp {singular matrix|stepping failed} $line warning]} {
+            set unresolved [list $warning $number]
+        } elseif {[regexp {stepping completed} $line]} {
+            set unresolved {}
+        }
+    }
+    if {[llength $unresolved]} {
+        return "'[lindex $unresolved 0]' on line [lindex $unresolved 1], not resolved by stepping"
+    }
+    return ""
 }
 
 # ---------------------------------------------------------------- limits

@@ -4,7 +4,8 @@
 
 namespace eval vco {
     namespace export cycle_mean cycle_extremes check_bands overlap_pct \
-        reversed_steps coverage bands_touching gains
+        reversed_steps coverage bands_touching gains local_gains gain_ratio \
+        group_frequency
 }
 
 # ---------------------------------------------------------------- waveforms
@@ -81,6 +82,30 @@ proc vco::cycle_extremes {times values edges} {
     }
     set sorted [lsort -real $inside]
     return [list [lindex $sorted 0] [lindex $sorted end]]
+}
+
+# Frequency over whole groups of periods
+# The mean is taken from the first edge over the largest whole number of
+# groups that the edges hold, so that a pattern repeating every group
+# periods cancels.
+proc vco::group_frequency {edges group} {
+    if {![string is integer -strict $group] || $group < 1} {
+        error "vco: group '$group' is not a whole number of periods"
+    }
+    set periods [expr {(([llength $edges] - 1) / $group) * $group}]
+    if {$periods < $group} {
+        error "vco: [llength $edges] edges hold no group of $group periods"
+    }
+    foreach edge $edges {
+        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $edge]} {
+            error "vco: edge '$edge' is not a time"
+        }
+    }
+    set span [expr {[lindex $edges $periods] - [lindex $edges 0]}]
+    if {$span <= 0} {
+        error "vco: edges are not in time order"
+    }
+    return [expr {$periods / $span}]
 }
 
 # ---------------------------------------------------------------- bands
@@ -177,4 +202,78 @@ proc vco::gains {bands v_low v_high} {
         lappend result [expr {([lindex $band 1] - [lindex $band 0]) / ($v_high - $v_low)}]
     }
     return $result
+}
+
+# ---------------------------------------------------------------- local gain
+
+# Centred differences
+# points holds {vtune frequency} pairs in any order. Every centre needs one
+# point at centre - half and one at centre + half, matched within 1 uV.
+proc vco::local_gains {points centres half} {
+    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    if {![regexp $number $half] || $half <= 0} {
+        error "vco: half step '$half' is not a positive voltage"
+    }
+    foreach point $points {
+        if {[llength $point] != 2} {
+            error "vco: point '$point' is not a voltage and a frequency"
+        }
+        lassign $point voltage frequency
+        if {![regexp $number $voltage]} {
+            error "vco: '$voltage' is not a voltage"
+        }
+        if {![regexp $number $frequency] || $frequency <= 0} {
+            error "vco: point at $voltage V has '$frequency', not a frequency"
+        }
+    }
+
+    set result {}
+    foreach centre $centres {
+        set pair {}
+        foreach voltage [list [expr {$centre - $half}] [expr {$centre + $half}]] {
+            set found {}
+            foreach point $points {
+                if {abs([lindex $point 0] - $voltage) < 1e-6} {
+                    lappend found [lindex $point 1]
+                }
+            }
+            if {[llength $found] != 1} {
+                error [format "vco: %d points at %.4g V around %.4g V, one is needed" [llength $found] $voltage $centre]
+            }
+            lappend pair [lindex $found 0]
+        }
+        lappend result [expr {([lindex $pair 1] - [lindex $pair 0]) / (2.0 * $half)}]
+    }
+    return $result
+}
+
+# Largest ratio within one band
+# bands holds one list of local gains a band. Returns the worst ratio of
+# largest to smallest gain and the index of its band. A gain at or below
+# zero has no ratio and is refused.
+proc vco::gain_ratio {bands} {
+    if {![llength $bands]} {
+        error "vco: no band to take a gain ratio of"
+    }
+    set worst 0.0
+    set worst_index -1
+    set index 0
+    foreach gains $bands {
+        if {[llength $gains] < 2} {
+            error "vco: band $index has [llength $gains] local gains, at least two are needed"
+        }
+        foreach gain $gains {
+            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $gain] || $gain <= 0} {
+                error "vco: band $index has local gain '$gain', not a positive gain"
+            }
+        }
+        set sorted [lsort -real $gains]
+        set ratio [expr {double([lindex $sorted end]) / [lindex $sorted 0]}]
+        if {$ratio > $worst} {
+            set worst $ratio
+            set worst_index $index
+        }
+        incr index
+    }
+    return [list $worst $worst_index]
 }

@@ -140,6 +140,56 @@ test margin-no-crossing {a gain that stays above 0 dB is refused} -body {
     ldo::loop_margin {1e3 1e6 1e9} {60 40 20} {0 -45 -90}
 } -returnCodes error -match glob -result {*never falls*}
 
+test worst-margin-order {the smallest margin is found in either order} -body {
+    list [ldo::worst_margin {{vddt at 1 mA} 62.5 {vddl at 10 mA} 44.0 {vddt at 10 mA} 51.0}] \
+         [ldo::worst_margin {{vddt at 10 mA} 51.0 {vddl at 10 mA} 44.0 {vddt at 1 mA} 62.5}]
+} -result {{{vddl at 10 mA} 44.0} {{vddl at 10 mA} 44.0}}
+
+test worst-margin-negative {a negative margin is the worst} -body {
+    ldo::worst_margin {a 12.0 b -3.5 c 0.0}
+} -result {b -3.5}
+
+test worst-margin-empty {no margin fails} -body {
+    ldo::worst_margin {}
+} -returnCodes error -match glob -result {*no margin*}
+
+test worst-margin-garbled {a margin that is not a number fails} -body {
+    ldo::worst_margin {a 50.0 b nan}
+} -returnCodes error -match glob -result {*margin 'nan' of b*}
+
+# ---------------------------------------------------------------- logs
+
+proc log_text {name} {
+    set channel [open [file join $::cases $name] r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+test log-resolved {a singular matrix that gmin stepping resolves passes} -body {
+    ldo::log_fault [log_text ldo_log_resolved.txt]
+} -result {}
+
+test log-source {a failed gmin stepping that source stepping resolves passes} -body {
+    ldo::log_fault [log_text ldo_log_source.txt]
+} -result {}
+
+test log-unresolved {a singular matrix left unresolved fails} -body {
+    ldo::log_fault [log_text ldo_log_unresolved.txt]
+} -match glob -result {'stepping failed' on line 4, not resolved*}
+
+test log-aborted {an aborted operating point fails} -body {
+    ldo::log_fault [log_text ldo_log_aborted.txt]
+} -match glob -result {'iteration limit' on line 5}
+
+test log-timestep {a transient that stops on its time step fails} -body {
+    ldo::log_fault "tran started\ndoAnalyses: TRAN:  Timestep too small; time = 1e-07\n"
+} -result {'timestep too small' on line 2}
+
+test log-empty {an empty log fails} -body {
+    ldo::log_fault "  \n"
+} -result {empty log}
+
 # ---------------------------------------------------------------- limits
 
 test within-edges {3 % of 1.00 V accepts 0.975 and 1.029, refuses 0.969 and 1.031} -body {

@@ -60,6 +60,46 @@ test extremes-sine {extremes of a sine are offset plus and minus amplitude} -bod
     list [near $low 0.10 1e-4] [near $high 1.00 1e-4]
 } -result {1 1}
 
+# ---------------------------------------------------------------- whole groups
+
+# Edges whose periods repeat short, long, long, as when the divide-by-3
+# pulls the oscillator. The mean period is 286 ps.
+proc pulled_edges {count} {
+    set edges {0.0}
+    for {set n 1} {$n < $count} {incr n} {
+        set period [expr {$n % 3 == 1 ? 285.4e-12 : 286.3e-12}]
+        lappend edges [expr {[lindex $edges end] + $period}]
+    }
+    return $edges
+}
+
+test group-pattern {whole groups give the mean period however many edges follow} -body {
+    lmap count {4 5 6 7} {
+        format %.6f [expr {[vco::group_frequency [pulled_edges $count] 3] / 1e9}]
+    }
+} -result {3.496503 3.496503 3.496503 3.496503}
+
+test group-plain {the plain mean of four periods is off by the pattern} -body {
+    expr {abs([measure::frequency [pulled_edges 5]] - 1 / 286e-12) > 1e5}
+} -result 1
+
+test group-one {a group of one is the plain mean} -body {
+    set edges [pulled_edges 5]
+    expr {abs([vco::group_frequency $edges 1] - [measure::frequency $edges]) < 1}
+} -result 1
+
+test group-short {edges that hold no whole group are refused} -body {
+    vco::group_frequency [pulled_edges 3] 3
+} -returnCodes error -match glob -result {*3 edges hold no group*}
+
+test group-garbled {an edge that is text is refused} -body {
+    vco::group_frequency {0 1e-10 x 3e-10} 3
+} -returnCodes error -match glob -result {*not a time*}
+
+test group-size {a group that is not a whole number is refused} -body {
+    vco::group_frequency [pulled_edges 7] 1.5
+} -returnCodes error -match glob -result {*not a whole number*}
+
 # ---------------------------------------------------------------- bands
 
 test overlap-known {half-shifted equal bands overlap by half} -body {
@@ -140,5 +180,86 @@ test table-run {a bench table gives a frequency and a mean} -body {
 test table-run-garbled {a truncated bench table is refused} -body {
     measure::read_table [file join $cases vco_run_truncated.dat]
 } -returnCodes error -match glob -result {*values for 3 names*}
+
+# ---------------------------------------------------------------- local gain
+
+# Frequencies of f0 + k1 (v - 0.6) + k2 (v - 0.6)^2, whose centred
+# difference is exactly k1 + 2 k2 (v - 0.6).
+proc quadratic_points {voltages f0 k1 k2} {
+    lmap voltage $voltages {
+        list $voltage [expr {$f0 + $k1 * ($voltage - 0.6) + $k2 * ($voltage - 0.6) ** 2}]
+    }
+}
+
+test local-known {centred differences give the known slope at each point} -body {
+    set points [quadratic_points {0.25 0.35 0.55 0.65 0.85 0.95} 3.5e9 60e6 -50e6]
+    lmap gain [vco::local_gains $points {0.3 0.6 0.9} 0.05] {format %.3f [expr {$gain / 1e6}]}
+} -result {90.000 60.000 30.000}
+
+test local-order {points may come in any order} -body {
+    set points [quadratic_points {0.95 0.25 0.65 0.35 0.85 0.55} 3.5e9 60e6 -50e6]
+    lmap gain [vco::local_gains $points {0.9 0.3 0.6} 0.05] {format %.3f [expr {$gain / 1e6}]}
+} -result {30.000 90.000 60.000}
+
+test local-sign {a falling band gives a negative gain} -body {
+    set points [quadratic_points {0.55 0.65} 3.5e9 -40e6 0]
+    format %.3f [expr {[vco::local_gains $points {0.6} 0.05] / 1e6}]
+} -result -40.000
+
+test local-edges {frequencies from sine edges give the known slope} -body {
+    set points {}
+    foreach voltage {0.55 0.65} frequency {3.497e9 3.503e9} {
+        lassign [offset_sine $frequency 0 0.4 3e-9 2e-12] times values
+        set edges [measure::crossings $times $values 0 rise]
+        lappend points [list $voltage [measure::frequency $edges]]
+    }
+    near [expr {[vco::local_gains $points {0.6} 0.05] / 1e6}] 60.0 0.5
+} -result 1
+
+test local-missing {a missing point is refused} -body {
+    vco::local_gains {{0.25 3.49e9} {0.35 3.50e9} {0.55 3.51e9}} {0.3 0.6} 0.05
+} -returnCodes error -match glob -result {*0 points at 0.65*}
+
+test local-twice {two points at one voltage are refused} -body {
+    vco::local_gains {{0.55 3.50e9} {0.55 3.51e9} {0.65 3.52e9}} {0.6} 0.05
+} -returnCodes error -match glob -result {*2 points at 0.55*}
+
+test local-garbled {a frequency that is text is refused} -body {
+    vco::local_gains {{0.55 3.50e9} {0.65 nan}} {0.6} 0.05
+} -returnCodes error -match glob -result {*not a frequency*}
+
+test local-short {a point without its frequency is refused} -body {
+    vco::local_gains {{0.55 3.50e9} {0.65}} {0.6} 0.05
+} -returnCodes error -match glob -result {*not a voltage and a frequency*}
+
+test local-half {a half step of zero is refused} -body {
+    vco::local_gains {{0.6 3.50e9}} {0.6} 0
+} -returnCodes error -match glob -result {*not a positive voltage*}
+
+test ratio-worst {the worst ratio and its band are found in either order} -body {
+    set first [vco::gain_ratio {{60 50 40} {70 70 35} {55 60 58}}]
+    set second [vco::gain_ratio {{58 60 55} {35 70 70} {40 50 60}}]
+    list [format "%.3f %d" {*}$first] [format "%.3f %d" {*}$second]
+} -result {{2.000 1} {2.000 1}}
+
+test ratio-flat {equal gains give a ratio of one} -body {
+    format %.3f [lindex [vco::gain_ratio {{60 60 60}}] 0]
+} -result 1.000
+
+test ratio-negative {a negative local gain has no ratio} -body {
+    vco::gain_ratio {{60 50 40} {60 -10 30}}
+} -returnCodes error -match glob -result {*band 1 has local gain '-10'*}
+
+test ratio-garbled {a gain that is text is refused} -body {
+    vco::gain_ratio {{60 abc 40}}
+} -returnCodes error -match glob -result {*not a positive gain*}
+
+test ratio-empty {no band is refused} -body {
+    vco::gain_ratio {}
+} -returnCodes error -match glob -result {*no band*}
+
+test ratio-single {a band with one gain is refused} -body {
+    vco::gain_ratio {{60}}
+} -returnCodes error -match glob -result {*at least two*}
 
 cleanupTests
