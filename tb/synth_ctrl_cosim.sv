@@ -18,16 +18,33 @@ module synth_ctrl_cosim (
     logic [15:0] gain;
     logic [15:0] ratio;
 
+    // The logic runs in its manual state (no start, so no search, lock or
+    // calibration), and the settings are forced onto its word and
+    // coefficient registers, so that they hold through reset and apply from
+    // the first reference edge after it, which no bus write could do.
     synth_ctrl synth_ctrl (
-        .ref_clk (ref_clk),
-        .rst_n   (rst_n),
-        .word    (word),
-        .gain    (gain),
-        .ratio   (ratio),
-        .mc      (mc),
-        .cc      (cc),
-        .cf      (cf)
+        .ref_clk        (ref_clk),
+        .rst_n          (rst_n),
+        .fb             (1'b0),
+        .early          (1'b0),
+        .bus_address    (4'd0),
+        .bus_write_data (16'd0),
+        .bus_write      (1'b0),
+        .bus_read_data  (),
+        .mc             (mc),
+        .cc             (cc),
+        .cf             (cf),
+        .vco_band       (),
+        .ilfd_band      (),
+        .pre            (),
+        .trim           ()
     );
+
+    initial begin
+        force synth_ctrl.registers.word    = word;
+        force synth_ctrl.calibration.gain  = gain;
+        force synth_ctrl.calibration.ratio = ratio;
+    end
 
     // With +settings=1 the settings are read again from settings.txt in the
     // working folder (word, gain and ratio as decimal numbers) at every

@@ -1,0 +1,304 @@
+.. ---------------------------------------------------------------------------
+.. registers.rst   control logic and its register map
+.. ---------------------------------------------------------------------------
+
+synth_ctrl: control logic and registers
+=======================================
+
+1. Design
+---------
+
+``synth_ctrl`` is the synthesiser's control logic. It is clocked by the raw
+125 MHz reference on ``ref_clk`` and reset asynchronously by ``rst_n``. A
+first-order accumulator of the 24-bit frequency word sets the modulus
+control ``mc``, and its residue r gives the DTC code, a delay of
+(1 - r) x gain coarse steps split into a coarse code ``cc`` and a fine code
+``cf`` by the fine-to-coarse ratio. The carry and the code of one sum leave
+on the same reference edge.
+
+A sequencer brings the loop up from reset. It presets the filter and clears
+the phase detector through ``pre`` with the DTC at code 0, searches the VCO
+band, releases the preset, waits for lock and then runs the calibration.
+The ILFD band follows the VCO band through a linear map held in registers,
+and both bands change on the same reference edge. Feedback edges on ``fb``
+are counted in their own clock domain and cross to the reference domain as
+Gray code through two flip-flops.
+
+The logic is split into one module a file under ``rtl/``.
+
+.. table:: Modules of the control logic.
+
+   ==================  =========================================================
+   Module              Function
+   ==================  =========================================================
+   ``accumulator``     24-bit accumulator of the frequency word
+   ``dtc_code``        coarse and fine DTC code from the residue
+   ``fb_counter``      feedback edge count, Gray-coded into the reference domain
+   ``band_search``     binary band search and the 4096-cycle comparison
+   ``band_step``       VCO band for a new word from the landing
+   ``band_map``        ILFD band from the VCO band
+   ``lock_detect``     lock and loss of lock from 256-cycle windows
+   ``calibration``     sign-LMS of gain and ratio, sampler trim, failure
+   ``registers``       register block on the parallel bus
+   ``sequencer``       start-up and relock sequence
+   ``synth_ctrl``      top level
+   ==================  =========================================================
+
+2. Ports
+--------
+
+The ports of ``synth_ctrl`` are listed below. Every output except
+``bus_read_data`` is registered on the rising edge of ``ref_clk``.
+
+===================  =========  ==================================================
+Port                 Direction  Function
+===================  =========  ==================================================
+``ref_clk``          input      125 MHz reference
+``rst_n``            input      asynchronous reset, active low
+``fb``               input      feedback edges from the DMD, asynchronous
+``early``            input      sampler decision, high when ``fb`` rose first
+``bus_address``      input      register address, 4 bits
+``bus_write_data``   input      write data, 16 bits
+``bus_write``        input      write strobe, sampled on the rising reference edge
+``bus_read_data``    output     contents of the addressed register
+``mc``               output     modulus control of the DMD
+``cc``               output     DTC coarse code, 4 bits
+``cf``               output     DTC fine code, 6 bits
+``vco_band``         output     VCO band, 5 bits
+``ilfd_band``        output     ILFD band, 4 bits
+``pre``              output     filter preset and phase detector clear
+``trim``             output     sampler clock trim, 4 bits
+===================  =========  ==================================================
+
+3. Bus
+------
+
+The bus is synchronous to ``ref_clk``. A write takes place on the rising
+edge on which ``bus_write`` is high, and ``bus_read_data`` shows the
+addressed register without a strobe. Reads have no side effects.
+
+A write that the block cannot take is refused. It sets the sticky refused
+bit of ``STATUS`` and changes nothing else. Writes to an address with no
+writable register (12 to 15), words outside alpha 0.600 to 0.824, and codes
+beyond their field are refused, as listed in section 6.
+
+4. Register map
+---------------
+
+The registers are listed below with their reset values.
+
+=======  ==================  ======  =========  ===========================================
+Address  Name                Access  Reset      Contents
+=======  ==================  ======  =========  ===========================================
+0        ``WORD_LOW``        rw      0xF7CF     word bits 15:0, held until ``WORD_HIGH`` is written
+1        ``WORD_HIGH``       rw      0x00B3     word bits 23:16 in bits 7:0; a write applies the word
+2        ``CONTROL``         rw      0x0040     control bits, table below
+3        ``STATUS``          r, w1c  0x0000     status bits, table below
+4        ``MANUAL_BANDS``    rw      0x0810     manual VCO band in bits 4:0, manual ILFD band in bits 11:8
+5        ``MAP_SLOPE``       rw      0x0596     ILFD map slope, unsigned, 12 fractional bits (0.34912)
+6        ``MAP_OFFSET``      rw      0x20CB     ILFD map offset, unsigned, 12 fractional bits (2.04956)
+7        ``GAIN``            rw      0x0F00     DTC gain in coarse steps per output period, 8 fractional bits (15.0)
+8        ``RATIO``           rw      0x3900     fine codes per coarse step, 8 fractional bits (57.0)
+9        ``TRIM``            rw      0x0008     sampler clock trim in bits 3:0
+10       ``STEPS``           rw      0x1010     LMS step of the gain in bits 7:0, of the ratio in bits 15:8
+11       ``TRIM_TOLERANCE``  rw      0x0040     allowed distance of the early count from 512, bits 8:0
+12       ``BANDS``           r       0x0810     VCO band in bits 4:0, ILFD band in bits 11:8
+13       ``LANDING_COUNT``   r       0x0000     feedback count of the landing band over 4096 cycles, bits 12:0
+14       ``LANDING``         r       0x8000     landing band in bits 15:11, band step count (signed) in bits 9:0
+=======  ==================  ======  =========  ===========================================
+
+Reads of ``WORD_LOW`` and ``WORD_HIGH`` return the word in use, not a
+lower half waiting for its upper half. A write to ``GAIN``, ``RATIO`` or
+``TRIM`` loads the value that the loops start from, and a read returns the
+value in use. The reset word is alpha 0.703.
+
+The LMS steps are in sixteenths of the coefficient's least significant bit,
+so the reset step is one LSB an update. The band step count is the change of
+the 4096-cycle count from a band to the next higher band number, and is
+negative because a higher band number gives a lower frequency.
+
+The control bits are given below. Bits 15:7 must be written as zero.
+
+===  =======================  =========================================================
+Bit  Name                     Function when set
+===  =======================  =========================================================
+0    start                    run the start-up sequence; when clear the logic idles
+1    calibration enable       run the LMS and the trim loop while locked
+2    manual band              VCO band from ``MANUAL_BANDS``, no band search
+3    manual ILFD              ILFD band from ``MANUAL_BANDS`` instead of the map
+4    manual trim              trim held at ``TRIM``, trim loop off
+5    manual coefficients      gain and ratio held at ``GAIN`` and ``RATIO``, LMS off
+6    preset                   ``pre`` asserted while the logic idles
+===  =======================  =========================================================
+
+The status bits are given below. A write of one clears a sticky bit, and a
+write to any other bit is refused.
+
+=====  ==================  ==============================================================
+Bit    Name                Meaning
+=====  ==================  ==============================================================
+0      lock                lock declared (read only)
+1      calibration failed  sticky, a coefficient or the trim sat at a limit for 1024 updates
+2      refused write       sticky, a write was refused
+3      search done         a band search has landed since the last search began (read only)
+4      trim settled        the trim loop has settled (read only)
+10:8   state               sequencer state, table in section 5 (read only)
+=====  ==================  ==============================================================
+
+5. Start-up sequence
+--------------------
+
+While ``start`` is clear the logic idles. The accumulator and the DTC code
+run from the first reference edge after reset with the word, gain and ratio
+in the registers, ``pre`` follows the preset bit and the bands come from
+the registers or the map. This is the manual state for bring-up and for
+the transistor benches.
+
+Setting ``start`` runs the states below. Clearing it returns the logic to
+idle from any state.
+
+=====  =========  ====================  ===========  ====================================================
+Value  State      ``pre``               DTC code     Leaves
+=====  =========  ====================  ===========  ====================================================
+0      idle       preset bit            running      when ``start`` is set
+1      preset     high                  0            after 256 cycles, to acquire with a manual band, else to search
+2      search     high                  0            when the search lands, to acquire
+3      acquire    low                   running      on lock, or to preset after 64 windows without it
+4      locked     low                   running      to preset on the first slipped window
+5      step       low                   running      when the new band is set, to acquire
+=====  =========  ====================  ===========  ====================================================
+
+The band search sets each bit of the 5-bit band from the most significant
+down, after 32 settling cycles, and keeps it while the band counts 256 or
+more feedback edges in 256 reference cycles. The chosen band is then
+counted over 4096 cycles, and the count tells on which side of the target
+it lies. Its neighbour on the other side is counted too, and the nearer of
+the two is kept. Where the neighbour lies on the same side, the count
+walks on one band at a time until the target is bracketed, because the
+one-edge error of the 256-cycle count can leave the binary result two
+bands off when the band step is below 13.7 MHz at the VCO. The landing
+band, its count and the band step count are kept.
+
+Lock is declared after 16 consecutive windows of 256 reference cycles that
+each hold exactly 256 feedback edges, and dropped on the first window that
+does not. A loss of lock restarts the band search.
+
+A word written while locked or acquiring never starts a search. The new
+band is b0 + round((f_new - f0) / s) from the landing band b0, its
+frequency f0 from the 4096-cycle count and the band step s, all taken at
+the landing word. The quotient takes about 22 cycles, and the ILFD band
+follows through its map on the same edge. With a manual band, or before
+any search has landed, the word only restarts the lock wait. A word
+written during the preset or the search restarts the preset.
+
+The ILFD band is round(slope x VCO band + offset), limited to 0 to 15.
+
+6. Refused writes
+-----------------
+
+The writes below are refused. Every other write to addresses 0 to 11 is
+taken.
+
+=====================  ==============================================================
+Address                Refused data
+=====================  ==============================================================
+1 ``WORD_HIGH``        bits 15:8 not zero, or a word below 10066330 or above 13824426
+2 ``CONTROL``          any of bits 15:7 set
+3 ``STATUS``           bit 0, or any of bits 15:3, set
+4 ``MANUAL_BANDS``     any of bits 15:12 or 7:5 set
+7 ``GAIN``             below 0x0800 (8.0) or above 0x1000 (16.0)
+8 ``RATIO``            below 0x2000 (32.0) or above 0x4000 (64.0)
+9 ``TRIM``             any of bits 15:4 set
+11 ``TRIM_TOLERANCE``  any of bits 15:9 set
+12 to 15               every write
+=====================  ==============================================================
+
+The word limits are the words nearest alpha 0.600 and 0.824.
+
+7. Calibration
+--------------
+
+The calibration runs only while the loop is locked and calibration is
+enabled. The sampler decision ``early`` passes two synchroniser
+flip-flops, and the residue and code signs of the edge that it belongs to
+are delayed to meet it. This assumes that the decision arrives less than
+one reference period after its reference edge.
+
+The gain moves by +sign(early) x sign(r - 1/2) and the ratio by
+-sign(early) x sign(f - 1/2) on every update, where f is the fine part of
+the delay, taken as ``cf`` x 512 >= ``RATIO``. The signs follow from the
+feedback edge being early by r output periods while the DTC delays the
+reference by (1 - r) x T_out x gain, with ``early`` high when ``fb`` rose
+before the delayed reference. The polarity of ``early`` must be checked
+against the phase detector's own bench.
+
+The trim loop counts ``early`` over windows of 1024 updates. A count above
+512 plus the tolerance lowers the trim, and a count below 512 less the
+tolerance raises it, because a higher trim delays the sampler clock and
+makes ``early`` high more often. The trim is settled when the count lies
+within the tolerance, or when a step reverses the one before it. The LMS
+updates only while the trim is settled, and skips edges whose code is at
+full scale.
+
+Calibration fails when the gain or the ratio lies within 16 LSB of a limit
+for 1024 consecutive updates, or when the trim sits at 0 or 15 for 1024
+updates. Sign-LMS pressed against a limit still steps off it now and then,
+so the margin of 16 LSB stands for the limit itself. The failure sets the
+sticky status bit, and the counts clear while calibration is off.
+
+.. table:: Coefficient limits.
+
+   ===========  ========  ========  =============================
+   Coefficient  Minimum   Maximum   Unit
+   ===========  ========  ========  =============================
+   gain         8.0       16.0      coarse steps per output period
+   ratio        32.0      64.0      fine codes per coarse step
+   trim         0         15        trim steps
+   ===========  ========  ========  =============================
+
+8. Images for ngspice
+---------------------
+
+Two d_cosim images are built by ``make rtl``. ``build/rtl/synth_ctrl.vvp``
+(wrapper ``tb/synth_ctrl_cosim.sv``) has ports ``ref_clk``, ``rst_n``,
+``mc``, ``cc`` and ``cf``. It takes the word, gain and ratio from the
+plusargs ``+word``, ``+gain`` and ``+ratio`` and, with ``+settings=1``, from
+``settings.txt`` at every release of reset, and holds the logic in its idle
+state with these settings forced onto its registers.
+``build/rtl/synth_ctrl_full.vvp`` (wrapper ``tb/synth_ctrl_full_cosim.sv``)
+has ports ``ref_clk``, ``rst_n``, ``fb`` and ``early`` in and ``mc``,
+``cc``, ``cf``, ``vco_band``, ``ilfd_band``, ``pre`` and ``trim`` out. With
+``+registers=1`` it writes the pairs of hexadecimal address and data in
+``registers.txt`` to the bus, one a cycle after every release of reset.
+
+9. Verification
+---------------
+
+The testbenches below are Icarus runs. ``make rtl-test`` runs the first
+three, and ``tclsh benches/logic.tcl`` builds and runs the reset test and
+prints ``reset_unknown_outputs``. The loop stand-in of ``synth_ctrl_tb``
+is behavioural: a VCO band table with a tuning range of 16 MHz either side
+of mid-rail, feedback edges that follow the reference once a band can
+reach the target, and a DTC and sampler with their own steps, offset and
+noise.
+
+.. table:: Testbenches of the control logic.
+
+   ============================  ==============================================================
+   Testbench                     Checks
+   ============================  ==============================================================
+   ``synth_ctrl_tb``             registers and refused writes, accumulator and code, ILFD map,
+                                 band search landing, lock and loss of lock, word steps,
+                                 LMS convergence and the calibration failure
+   ``synth_ctrl_cosim_tb``       ``mc``, ``cc`` and ``cf`` of the d_cosim image on every edge
+                                 against the first fixed-setting logic, from plusargs and
+                                 from ``settings.txt``
+   ``synth_ctrl_full_cosim_tb``  register writes of the whole-logic image from ``registers.txt``
+   ``synth_ctrl_reset_tb``       output bits unknown after a reset held with unknown inputs
+   ============================  ==============================================================
+
+With the feedback 0.01 % off frequency a window slips only every 39
+windows, so 16 clean windows do occur and lock is declared. It is dropped
+on the next slip, at most 23 windows later, and the testbench checks that
+bound. Lock is never declared at 0.05 % and above, where every 16 windows
+hold a slip.

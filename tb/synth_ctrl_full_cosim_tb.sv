@@ -1,0 +1,64 @@
+// ----------------------------------------------------------------------------
+// synth_ctrl_full_cosim_tb.sv   register file of the whole-logic d_cosim image
+// ----------------------------------------------------------------------------
+
+`timescale 1ps / 1ps
+
+module synth_ctrl_full_cosim_tb;
+
+    localparam int PERIOD = 8000;
+
+    logic       ref_clk = 1'b0;
+    logic       rst_n   = 1'b0;
+    logic       fb      = 1'b0;
+    logic       early   = 1'b0;
+    logic       mc;
+    logic [3:0] cc;
+    logic [5:0] cf;
+    logic [4:0] vco_band;
+    logic [3:0] ilfd_band;
+    logic       pre;
+    logic [3:0] trim;
+
+    int failures = 0;
+    int checks   = 0;
+
+    synth_ctrl_full_cosim image (.*);
+
+    always #(PERIOD / 2) ref_clk = ~ref_clk;
+
+    task automatic check(input bit condition, input string message);
+        checks++;
+        if (!condition) begin
+            failures++;
+            $display("FAIL at %0t ps: %s", $time, message);
+        end
+    endtask
+
+    initial begin
+        int file;
+
+        // manual bands 7 and 11, trim 3, start with both bands manual
+        file = $fopen("registers.txt", "w");
+        $fdisplay(file, "4 0b07");
+        $fdisplay(file, "9 0003");
+        $fdisplay(file, "2 000d");
+        $fclose(file);
+
+        repeat (4) @(negedge ref_clk);
+        check(pre === 1'b1, "preset not asserted in reset");
+        rst_n = 1'b1;
+        repeat (8) @(negedge ref_clk);
+        check(vco_band == 5'd7 && ilfd_band == 4'd11 && trim == 4'd3,
+              $sformatf("bands %0d and %0d, trim %0d after the writes", vco_band, ilfd_band, trim));
+        check(pre === 1'b1 && cc == 4'd0 && cf == 6'd0, "preset or code 0 missing after start");
+        repeat (300) @(negedge ref_clk);
+        check(pre === 1'b0, "preset not released");
+
+        $display("synth_ctrl_full_cosim_tb: %0d checks, %0d failed", checks, failures);
+        if (failures != 0 || checks == 0)
+            $fatal(1, "synth_ctrl_full_cosim_tb: %0d of %0d checks failed", failures, checks);
+        $finish;
+    end
+
+endmodule
