@@ -163,7 +163,7 @@ Value  State      ``pre``               DTC code     Leaves
 0      idle       preset bit            running      when ``start`` is set
 1      preset     high                  0            after 256 cycles, to acquire with a manual band, else to search
 2      search     high                  0            when the search lands, to acquire
-3      acquire    low                   running      on lock, or to preset after 64 windows without it
+3      acquire    low                   running      on lock, or to preset after 128 windows without it
 4      locked     low                   running      to preset on the first slipped window
 5      step       low                   running      when the new band is set, to acquire
 =====  =========  ====================  ===========  ====================================================
@@ -179,9 +179,12 @@ one-edge error of the 256-cycle count can leave the binary result two
 bands off when the band step is below 13.7 MHz at the VCO. The landing
 band, its count and the band step count are kept.
 
-Lock is declared after 16 consecutive windows of 256 reference cycles that
+Lock is declared after 64 consecutive windows of 256 reference cycles that
 each hold exactly 256 feedback edges, and dropped on the first window that
-does not. A loss of lock restarts the band search.
+does not. A loss of lock restarts the band search. With the feedback 0.01 %
+off frequency a window slips once in 39, so 16 clean windows would still
+occur there, and the qualification is 64 windows (131 us) to keep lock off
+at that offset.
 
 A word written while locked or acquiring never starts a search. The new
 band is b0 + round((f_new - f0) / s) from the landing band b0, its
@@ -297,8 +300,5 @@ noise.
    ``synth_ctrl_reset_tb``       output bits unknown after a reset held with unknown inputs
    ============================  ==============================================================
 
-With the feedback 0.01 % off frequency a window slips only every 39
-windows, so 16 clean windows do occur and lock is declared. It is dropped
-on the next slip, at most 23 windows later, and the testbench checks that
-bound. Lock is never declared at 0.05 % and above, where every 16 windows
-hold a slip.
+The testbench holds the feedback 0.01, 0.05, 0.3 and 0.38 % off frequency
+for 200 windows each, and lock must never be declared.

@@ -5,7 +5,7 @@
 `timescale 1ps / 1ps
 
 module lock_detect #(
-    parameter int WINDOWS = 16
+    parameter int WINDOWS = 64
 ) (
     input  logic        ref_clk,
     input  logic        rst_n,
@@ -18,7 +18,7 @@ module lock_detect #(
     logic [7:0]  cycle;
     logic [15:0] window_start;
     logic [15:0] counted;
-    logic [4:0]  clean;
+    logic [6:0]  clean;
 
     assign counted    = fb_count - window_start;
     assign window_end = enable && cycle == 8'd255;
@@ -40,9 +40,9 @@ module lock_detect #(
             if (window_end) begin
                 window_start <= fb_count;
                 if (counted == 16'd256) begin
-                    if (clean < 5'(WINDOWS))
-                        clean <= clean + 5'd1;
-                    if (clean >= 5'(WINDOWS - 1))
+                    if (clean < 7'(WINDOWS))
+                        clean <= clean + 7'd1;
+                    if (clean >= 7'(WINDOWS - 1))
                         locked <= 1'b1;
                 end else begin
                     clean  <= '0;

@@ -6,7 +6,7 @@
 
 module sequencer #(
     parameter int PRESET_CYCLES   = 256,
-    parameter int ACQUIRE_WINDOWS = 64
+    parameter int ACQUIRE_WINDOWS = 128
 ) (
     input  logic       ref_clk,
     input  logic       rst_n,

@@ -501,20 +501,20 @@ module synth_ctrl_tb;
     task automatic test_lock();
         logic [15:0] value;
         int          windows, locks, longest;
-        real         offsets[4] = '{5.0e-4, -5.0e-4, 3.0e-3, -3.8e-3};
+        real         offsets[5] = '{1.0e-4, 5.0e-4, -5.0e-4, 3.0e-3, -3.8e-3};
 
-        // 16 clean windows, and no fewer
+        // 64 clean windows, and no fewer
         vco_step = 18.0e6;
         free_run = 1'b0;
         settle_manual(16'h0);
         windows = 0;
-        while (dut.state == ACQUIRE_STATE && windows < 18 * 256) begin
+        while (dut.state == ACQUIRE_STATE && windows < 66 * 256) begin
             @(posedge ref_clk);
             windows++;
         end
         check(dut.state == LOCKED_STATE, "no lock on a clean loop");
-        check(windows > 16 * 256 && windows <= 17 * 256 + 8,
-              $sformatf("lock after %0d cycles, wanted 16 windows of 256", windows));
+        check(windows > 64 * 256 && windows <= 65 * 256 + 8,
+              $sformatf("lock after %0d cycles, wanted 64 windows of 256", windows));
         read(STATUS, value);
         check(value[0] == 1'b1, "lock bit not set");
         cycles(64 * 256);
@@ -525,7 +525,7 @@ module synth_ctrl_tb;
         write_word(word_of(0.703));
         vco_top = target_hz() + 16 * vco_step;
         write(CONTROL, START);
-        wait_state(LOCKED_STATE, 40000, "lock after a search");
+        wait_state(LOCKED_STATE, 80000, "lock after a search");
         cycles(20 * 256);
         skip_edges = 1;
         windows = 0;
@@ -535,11 +535,11 @@ module synth_ctrl_tb;
         end
         check(dut.state == PRESET_STATE, "a slipped window kept lock");
         wait_state(SEARCH_STATE, 400, "search after a slip");
-        wait_state(LOCKED_STATE, 40000, "relock after a slip");
+        wait_state(LOCKED_STATE, 80000, "relock after a slip");
         check(vco_band == 16, $sformatf("relock on band %0d after a slip", vco_band));
 
-        // off frequency: lock never asserted where every 16 windows slip
-        for (int index = 0; index < 4; index++) begin
+        // off frequency: lock never asserted
+        for (int index = 0; index < 5; index++) begin
             free_offset = offsets[index];
             free_run    = 1'b1;
             settle_manual(16'h0);
@@ -552,28 +552,6 @@ module synth_ctrl_tb;
                                         locks, 100.0 * free_offset));
         end
 
-        // At 0.01 % a slip comes only every 39 windows, so 16 clean windows
-        // do occur. Lock must then drop on the next slip.
-        free_offset = 1.0e-4;
-        settle_manual(16'h0);
-        locks   = 0;
-        longest = 0;
-        windows = 0;
-        for (int n = 0; n < 400 * 256; n++) begin
-            @(posedge ref_clk);
-            if (dut.state == LOCKED_STATE)
-                windows++;
-            else begin
-                if (windows > 0)
-                    locks++;
-                longest = (windows > longest) ? windows : longest;
-                windows = 0;
-            end
-        end
-        check(longest <= 24 * 256 + 8,
-              $sformatf("lock held %0d cycles with the feedback 0.01 %% off", longest));
-        $display("lock at 0.01 %% off: declared %0d times in 400 windows, held %0d cycles at most",
-                 locks, longest);
         free_run    = 1'b0;
         free_offset = 0.0;
     endtask
@@ -596,7 +574,7 @@ module synth_ctrl_tb;
         write_word(word);
         vco_top = target_hz() - 13.0e6 + 10 * vco_step;
         write(CONTROL, START);
-        wait_state(LOCKED_STATE, 40000, "landing 13 MHz low");
+        wait_state(LOCKED_STATE, 80000, "landing 13 MHz low");
         check(vco_band == 10, $sformatf("landing band %0d, wanted 10", vco_band));
 
         read(LANDING, value);
@@ -613,7 +591,7 @@ module synth_ctrl_tb;
             word = (index < 2) ? word + 24'd246066 : word - 24'd246066;
             write_word(word);
             cycles(4);
-            wait_state(LOCKED_STATE, 40 * 256, $sformatf("relock after word step %0d", index));
+            wait_state(LOCKED_STATE, 100 * 256, $sformatf("relock after word step %0d", index));
             f_new  = target_hz();
             wanted = landing_band + $rtoi($floor((f_new - f0) / step + 0.5));
             landed = band_hz(vco_band);
@@ -639,7 +617,7 @@ module synth_ctrl_tb;
         settle_manual(16'h0);
         write(GAIN, 16'($rtoi(gain_start * 12.5 * 256.0)));
         write(RATIO, 16'($rtoi(ratio_start * 57.0 * 256.0)));
-        wait_state(LOCKED_STATE, 20 * 256, name);
+        wait_state(LOCKED_STATE, 100 * 256, name);
         write(CONTROL, START | MANUAL_BAND | CALIBRATE);
         cycles(60000);
         check(dut.state == LOCKED_STATE, $sformatf("%s: lock lost", name));
@@ -672,7 +650,7 @@ module synth_ctrl_tb;
         fine_ps        = coarse_ps / 57.0;
         settle_manual(16'h0);
         write(GAIN, 16'd4096);
-        wait_state(LOCKED_STATE, 20 * 256, "gain at its limit");
+        wait_state(LOCKED_STATE, 100 * 256, "gain at its limit");
         write(CONTROL, START | MANUAL_BAND | CALIBRATE | MANUAL_TRIM);
         cycles(900);
         read(STATUS, value);
