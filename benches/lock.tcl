@@ -12,6 +12,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root lib measure.tcl]
 source [file join $root lib loop.tcl]
 source [file join $root lib lock.tcl]
+source [file join $root lib model.tcl]
 source [file join $root assembly assemble.tcl]
 
 # ---------------------------------------------------------------- settings
@@ -317,13 +318,44 @@ puts [format "lock_err_ps = %.3f" [expr {abs($worst) * 1e12}]]
 puts [format "drift_ps = %.3f" [expr {$drift * 1e12}]]
 puts [format "power_mw = %.3f" [expr {$power * 1e3}]]
 puts [format "cycles = %d" [llength $errors]]
-puts [format "cpu_s = %.0f" $cpu]
 set channel [open [file join $directory cycles.txt] w]
 foreach cycle $errors {
     puts $channel [format "%.3f %.3f" [expr {([lindex $cycle 0] - $release) * 1e9}] \
         [expr {-[lindex $cycle 1] * 1e12}]]
 }
 close $channel
+
+# ---------------------------------------------------------------- model comparison
+# The fitted model runs from the measured start error with the run's word,
+# gain, ratio and DTC steps, and with the VCO gain, pump and filter
+# characterised here at the corner.
+set transistor {}
+foreach cycle $errors {
+    lappend transistor [list [expr {[lindex $cycle 0] - $release}] [expr {-[lindex $cycle 1]}]]
+}
+if {[catch {
+    set settings [dict create vdd $vdd vddt $vddt f_ref $f_ref word $word gain $gain ratio $ratio \
+        t_coarse $t_coarse t_fine $t_fine]
+    set comparison [model::lock_comparison [file join $directory model] [dict get $options -header] \
+        [dict get $options -netlist] $vdd $vco_band $settings $transistor]
+    set cpu [expr {$cpu + [dict get $comparison cpu]}]
+    set channel [open [file join $directory model_cycles.txt] w]
+    foreach cycle [dict get $comparison cycles] {
+        puts $channel [format "%.3f %.3f" [expr {[lindex $cycle 0] * 1e9}] [expr {[lindex $cycle 1] * 1e12}]]
+    }
+    close $channel
+} message]} {
+    puts [format "cpu_s = %.0f" $cpu]
+    puts stderr "lock: model comparison: $message"
+    exit 1
+}
+set fitted [dict get $comparison fitted]
+puts [format "step_error_pct = %.2f" [dict get $comparison step_error_pct]]
+puts [format "model_start_error_ps = %.3f" [expr {[dict get $comparison start] * 1e12}]]
+puts [format "model_kvco_mhz_v = %.2f" [expr {[dict get $fitted kvco] / 1e6}]]
+puts [format "model_icp_ua = %.2f" [expr {[dict get $fitted icp] * 1e6}]]
+puts [format "model_balance_ps = %.2f" [expr {[dict get $fitted offset] * 1e12}]]
+puts [format "cpu_s = %.0f" $cpu]
 
 if {[catch {lock::check_start $start $error $tolerance} message]} {
     puts stderr "lock: $message"

@@ -1,0 +1,801 @@
+# ----------------------------------------------------------------------------
+# model.tcl   fitted phase-domain loop and its figures
+# ----------------------------------------------------------------------------
+
+namespace eval model {
+    namespace export open_loop worst_bandwidth tuning_terms read_trajectory \
+        corrections step_error_pct settle ngspice table_edges loop_defaults \
+        loop_deck loop_cycles run_loop vco_frequencies pump filter \
+        characterise_lock lock_comparison
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+}
+source [file join $model::root lib measure.tcl]
+source [file join $model::root lib loop.tcl]
+source [file join $model::root lib pump.tcl]
+source [file join $model::root lib ilfd_map.tcl]
+
+# ---------------------------------------------------------------- checks
+
+proc model::is_number {value} {
+    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value
+}
+
+proc model::check_positive {names values} {
+    foreach name $names value $values {
+        if {![model::is_number $value] || $value <= 0} {
+            error "model: $name must be a positive number, not '$value'"
+        }
+    }
+}
+
+# ---------------------------------------------------------------- open loop
+
+# Unity-gain frequency and phase margin of
+#   G(s) = Icp Z(s) Kvco / (N s) exp(-s T / 2)
+# with Z the series R1-C1 beside C2, Kvco in Hz/V and T the reference
+# period. Icp / 2pi A/rad and 2pi Kvco rad/s/V give this form.
+proc model::open_loop {icp r1 c1 c2 kvco ratio f_ref} {
+    model::check_positive {Icp R1 C1 C2 Kvco N f_ref} [list $icp $r1 $c1 $c2 $kvco $ratio $f_ref]
+    set gain [expr {$icp * $kvco / ($ratio * ($c1 + $c2))}]
+    set zero [expr {$r1 * $c1}]
+    set pole [expr {$r1 * $c1 * $c2 / ($c1 + $c2)}]
+
+    # |G| falls steadily with frequency, so bisect on a log scale.
+    set low 1e2
+    set high 1e11
+    for {set k 0} {$k < 200} {incr k} {
+        set omega [expr {sqrt($low * $high)}]
+        set magnitude [expr {$gain / $omega ** 2 * hypot(1, $omega * $zero) / hypot(1, $omega * $pole)}]
+        if {$magnitude > 1} {
+            set low $omega
+        } else {
+            set high $omega
+        }
+    }
+    set omega [expr {sqrt($low * $high)}]
+    set margin [expr {atan($omega * $zero) - atan($omega * $pole) - 0.5 * $omega / $f_ref}]
+    set pi [expr {acos(-1)}]
+    return [dict create bw_hz [expr {$omega / (2 * $pi)}] pm_deg [expr {$margin * 180 / $pi}]]
+}
+
+# Value with the least margin to either limit of a range. A value outside
+# the range has a negative margin.
+proc model::worst_bandwidth {values low high} {
+    if {![llength $values]} {
+        error "model: no bandwidths to take the worst of"
+    }
+    if {$high <= $low} {
+        error "model: range $low to $high is empty"
+    }
+    set worst ""
+    foreach value $values {
+        if {![model::is_number $value]} {
+            error "model: bandwidth '$value' is not a number"
+        }
+        set margin [expr {min($value - $low, $high - $value)}]
+        if {$worst eq "" || $margin < $least} {
+            set worst $value
+            set least $margin
+        }
+    }
+    return $worst
+}
+
+# ---------------------------------------------------------------- tuning curve
+
+# Terms k2 and k3 of f = f_mid + k1 x + k2 x^2 + k3 x^3 (x = v - v_mid)
+# through the window ends at x = -h and x = +h, with the local gain k1 at
+# mid-rail kept as measured.
+proc model::tuning_terms {f_low f_mid f_high k1 h} {
+    model::check_positive {f_low f_mid f_high h} [list $f_low $f_mid $f_high $h]
+    set upper [expr {$f_high - $f_mid - $k1 * $h}]
+    set lower [expr {$f_low - $f_mid + $k1 * $h}]
+    set k2 [expr {($upper + $lower) / (2.0 * $h ** 2)}]
+    set k3 [expr {($upper - $lower) / (2.0 * $h ** 3)}]
+    return [list $k2 $k3]
+}
+
+# ---------------------------------------------------------------- trajectories
+
+# A trajectory file holds one reference cycle a line: time after the
+# release in ns and the PFD error in ps (refd less fb).
+proc model::read_trajectory {path} {
+    if {![file exists $path]} {
+        error "model: no trajectory at $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set result {}
+    set row 0
+    set previous ""
+    foreach line [split [string trim $text] "\n"] {
+        incr row
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 2 || ![model::is_number [lindex $fields 0]]
+                || ![model::is_number [lindex $fields 1]]} {
+            error "model: $path line $row is '$line', not a time and an error"
+        }
+        lassign $fields time value
+        if {$previous ne "" && $time <= $previous} {
+            error "model: $path line $row goes back in time"
+        }
+        set previous $time
+        lappend result [list $time $value]
+    }
+    if {[llength $result] < 2} {
+        error "model: $path holds [llength $result] cycles, too few for a trajectory"
+    }
+    return $result
+}
+
+# Correction after n cycles, c(n) = e(0) - e(n), from {time error} pairs.
+proc model::corrections {cycles} {
+    if {![llength $cycles]} {
+        error "model: no cycles to correct"
+    }
+    foreach cycle $cycles {
+        if {[llength $cycle] != 2 || ![model::is_number [lindex $cycle 1]]} {
+            error "model: cycle '$cycle' is not a time and an error"
+        }
+    }
+    set start [lindex $cycles 0 1]
+    set result {}
+    foreach cycle $cycles {
+        lappend result [expr {$start - [lindex $cycle 1]}]
+    }
+    return $result
+}
+
+# 100 x max |c_tr(n) - c_model(n)| / max |c_model(n)| over every cycle of
+# the transistor trajectory. The model must cover that many cycles.
+proc model::step_error_pct {transistor model} {
+    set count [llength $transistor]
+    if {$count < 2} {
+        error "model: the transistor trajectory holds $count cycles"
+    }
+    if {[llength $model] < $count} {
+        error "model: the model holds [llength $model] cycles, fewer than the transistors' $count"
+    }
+    set measured [model::corrections $transistor]
+    set fitted [lrange [model::corrections $model] 0 [expr {$count - 1}]]
+    set difference 0.0
+    set scale 0.0
+    foreach a $measured b $fitted {
+        set difference [expr {max($difference, abs($a - $b))}]
+        set scale [expr {max($scale, abs($b))}]
+    }
+    if {$scale == 0} {
+        error "model: the model makes no correction"
+    }
+    return [expr {100.0 * $difference / $scale}]
+}
+
+# ---------------------------------------------------------------- settling
+
+# The run has settled from the first cycle after which the mean of every
+# window of cycles stays within tolerance of the final mean (that of the
+# last count cycles). The final count cycles must not drift by more than
+# half the tolerance (mean of their last quarter less their first), and
+# count cycles must follow the settled one. Returns the settled cycle's
+# index and time, the final mean and the worst error, with its sign, over
+# the count cycles from the settled one.
+proc model::settle {cycles {window 8} {tolerance 2e-12} {count 32}} {
+    set total [llength $cycles]
+    if {$total < $count + $window} {
+        error "model: $total cycles are too few to judge settling"
+    }
+    set values {}
+    foreach cycle $cycles {
+        if {[llength $cycle] != 2 || ![model::is_number [lindex $cycle 1]]} {
+            error "model: cycle '$cycle' is not a time and an error"
+        }
+        lappend values [lindex $cycle 1]
+    }
+
+    set last [lrange $values end-[expr {$count - 1}] end]
+    set final [expr {[tcl::mathop::+ {*}$last] / double($count)}]
+    set quarter [expr {$count / 4}]
+    set head [expr {[tcl::mathop::+ {*}[lrange $last 0 $quarter-1]] / double($quarter)}]
+    set tail [expr {[tcl::mathop::+ {*}[lrange $last end-[expr {$quarter - 1}] end]] / double($quarter)}]
+    if {abs($tail - $head) > 0.5 * $tolerance} {
+        error [format "model: the error still drifts by %.2f ps at the end of the run" \
+            [expr {($tail - $head) * 1e12}]]
+    }
+
+    set settled ""
+    for {set k 0} {$k + $window <= $total} {incr k} {
+        set mean [expr {[tcl::mathop::+ {*}[lrange $values $k [expr {$k + $window - 1}]]] / double($window)}]
+        if {abs($mean - $final) > $tolerance} {
+            set settled ""
+        } elseif {$settled eq ""} {
+            set settled $k
+        }
+    }
+    if {$settled eq "" || $settled + $count > $total} {
+        error "model: the run never settles within [expr {$tolerance * 1e12}] ps of its final mean"
+    }
+    set worst [lindex $values $settled]
+    foreach value [lrange $values $settled [expr {$settled + $count - 1}]] {
+        if {abs($value) > abs($worst)} {
+            set worst $value
+        }
+    }
+    return [dict create index $settled time [lindex $cycles $settled 0] mean $final worst $worst]
+}
+
+# ---------------------------------------------------------------- ngspice
+
+# Runs a deck in its own folder and returns its CPU seconds. Any sign of a
+# failed run is an error.
+proc model::ngspice {deck log} {
+    global env
+    set env(PDK) ihp-sg13g2
+    set folder [file dirname $deck]
+    file copy -force [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
+    set timing $log.time
+    file delete -force $timing
+    set here [pwd]
+    cd $folder
+    set status [catch {exec /usr/bin/time -f "%U %S" -o $timing ngspice -b $deck > $log 2>@1} message]
+    cd $here
+    if {[catch {
+        set channel [open $timing r]
+        set fields [regexp -all -inline {\S+} [lindex [split [string trim [read $channel]] "\n"] end]]
+        close $channel
+    }] || [llength $fields] != 2 || ![model::is_number [lindex $fields 0]]} {
+        error "model: no CPU time was recorded for $deck"
+    }
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text "\n"] {
+        if {[regexp -nocase {^\s*error|simulation aborted|simulation interrupted|timestep too small|d_cosim failed} $line]} {
+            error "model: ngspice: $line (see $log)"
+        }
+    }
+    if {$status} {
+        error "model: ngspice: $message (see $log)"
+    }
+    return [expr {[lindex $fields 0] + [lindex $fields 1]}]
+}
+
+# Rising crossings of level by each column of a wrdata table, as a list of
+# edge lists in column order. The reader scans lines directly, because the
+# settling run writes hundreds of thousands of them.
+proc model::table_edges {path names level} {
+    if {![file exists $path]} {
+        error "model: no table at $path"
+    }
+    set channel [open $path r]
+    set header [regexp -all -inline {\S+} [gets $channel]]
+    if {$header ne [concat time $names]} {
+        close $channel
+        error "model: $path has columns '$header', not time $names"
+    }
+    set width [llength $header]
+    set edges [lrepeat [llength $names] {}]
+    set previous {}
+    set rows 0
+    while {[gets $channel line] >= 0} {
+        set values [regexp -all -inline {\S+} $line]
+        if {[llength $values] != $width} {
+            close $channel
+            error "model: $path row [expr {$rows + 2}] has [llength $values] values for $width names"
+        }
+        foreach value $values {
+            if {![string is double -strict $value]} {
+                close $channel
+                error "model: $path row [expr {$rows + 2}] has '$value', not a number"
+            }
+        }
+        if {[llength $previous]} {
+            set t0 [lindex $previous 0]
+            set t1 [lindex $values 0]
+            for {set k 1} {$k < $width} {incr k} {
+                set v0 [lindex $previous $k]
+                set v1 [lindex $values $k]
+                if {$v0 < $level && $v1 >= $level} {
+                    lset edges [expr {$k - 1}] end+1 [expr {$t0 + ($t1 - $t0) * ($level - $v0) / ($v1 - $v0)}]
+                }
+            }
+        }
+        set previous $values
+        incr rows
+    }
+    close $channel
+    if {$rows < 2} {
+        error "model: $path holds $rows rows"
+    }
+    return $edges
+}
+
+# ---------------------------------------------------------------- phase-domain loop
+
+# Default settings of the loop. Frequencies in Hz, times in s, currents in A.
+proc model::loop_defaults {} {
+    return [dict create \
+        f_ref 125e6  vdd 1.2  vddt 1.0  vbg 0.6 \
+        f_mid 3.5e9  v_mid 0.6  kvco 60e6  k2 0  k3 0 \
+        icp 200e-6  offset 0  r1 26e3  c1 108e-12  c2 0.9e-12 \
+        t_coarse 150e-12  t_fine 2.5e-12 \
+        word ""  gain ""  ratio "" \
+        start 100e-12  preset 10  cycles 60  step 10e-12]
+}
+
+# Writes the loop deck. The reference is delayed by delay, the logic
+# leaves reset half a period later, and the preset holds vtune, the C1 node
+# and the phase detector until release.
+proc model::loop_deck {path settings delay stop} {
+    variable root
+    dict with settings {}
+    set period [expr {1.0 / $f_ref}]
+    set reset [expr {$delay + 0.5 * $period}]
+    set release [expr {$delay + ($preset + 0.5) * $period}]
+    set high [expr {0.5 * $period - 50e-12}]
+    set osdi [file join $root build osdi]
+    set image [file join $root build rtl synth_ctrl.vvp]
+
+    # The pump's balance offset is a leak on vtune, which the loop meets
+    # with a constant phase error. A positive offset (fb after refd) needs
+    # net up charge, so the leak draws from vtune.
+    set leak [expr {$icp * $offset * $f_ref}]
+
+    set deck [open $path w]
+    puts $deck "model loop"
+    puts $deck ".control"
+    foreach library {phase_clock dtc_delay edge_gate charge_pump preset_switch pfd_steer} {
+        puts $deck "pre_osdi [file join $osdi $library.osdi]"
+    }
+    puts $deck ".endc"
+    foreach name {beh_dmd beh_dtc beh_pfd beh_cp beh_lpf synth_ctrl_logic} {
+        puts $deck ".include [file join $root models $name.sp]"
+    }
+    puts $deck ".model synth_ctrl_vvp d_cosim simulation=\"ivlng\" delay=300p"
+    puts $deck "+ sim_args=\[\"$image\" \"+word=$word\" \"+gain=$gain\" \"+ratio=$ratio\"\]"
+    puts $deck ".model clock_core phase_clock f_mid=$f_mid v_mid=$v_mid kvco=$kvco k2=$k2 k3=$k3"
+
+    puts $deck "\n* ---------------------------------------------------------------- supplies"
+    puts $deck "Vvdd   vdd  0 $vdd"
+    puts $deck "Vvddt  vddt 0 $vddt"
+    puts $deck "Vvbg   vbg  0 $vbg"
+
+    puts $deck "\n* ---------------------------------------------------------------- reference and controls"
+    puts $deck "Vref   ref_source 0 PULSE(0 $vddt $delay 50p 50p $high $period)"
+    puts $deck "Rref   ref_source ref 50"
+    puts $deck "Vrst   rst_source 0 PWL(0 0 $reset 0 [expr {$reset + 50e-12}] $vddt)"
+    puts $deck "Rrst   rst_source rst_n 50"
+    puts $deck "Vpre   pre_source 0 PWL(0 $vdd $release $vdd [expr {$release + 50e-12}] 0)"
+    puts $deck "Rpre   pre_source pre 50"
+
+    puts $deck "\n* ---------------------------------------------------------------- loop"
+    puts $deck "Xlogic 0 ref rst_n mc cc0 cc1 cc2 cc3 cf0 cf1 cf2 cf3 cf4 cf5 synth_ctrl_logic v_high=$vddt"
+    puts $deck "Xdtc   vddt 0 ref cc0 cc1 cc2 cc3 cf0 cf1 cf2 cf3 cf4 cf5 refd beh_dtc t_coarse=$t_coarse t_fine=$t_fine"
+    puts $deck "Xpfd   vddt 0 refd fb up upb dn dnb early pre beh_pfd v_high=$vddt"
+    puts $deck "Xcp    vdd 0 vbg up upb dn dnb vtune beh_cp r_set=[expr {$vbg / $icp}]"
+    puts $deck "Ileak  vtune 0 dc $leak"
+    puts $deck "Xlpf   vdd 0 vtune pre beh_lpf r1=$r1 c1=$c1 c2=$c2"
+    puts $deck "Nclock 0 vtune ip in clock_core"
+    puts $deck "Xdmd   vddt 0 ip in 0 0 mc fb beh_dmd"
+
+    puts $deck "\n* ---------------------------------------------------------------- wire loads"
+    foreach {node value} {ip 20f in 20f refd 5f fb 10f up 10f upb 10f dn 10f dnb 10f
+            early 5f ref 5f rst_n 5f pre 5f mc 5f cc0 5f cc1 5f cc2 5f cc3 5f
+            cf0 5f cf1 5f cf2 5f cf3 5f cf4 5f cf5 5f} {
+        puts $deck "Cwire_$node $node 0 $value"
+    }
+
+    puts $deck "\n.options method=trap"
+    puts $deck ".control"
+    puts $deck "set num_threads=1"
+    puts $deck "save v(refd) v(fb)"
+    puts $deck "tran 10p $stop 0 $step"
+    puts $deck "set wr_singlescale"
+    puts $deck "set wr_vecnames"
+    puts $deck "wrdata [file join [file dirname $path] loop.dat] v(refd) v(fb)"
+    puts $deck ".endc"
+    puts $deck ".end"
+    close $deck
+    return $release
+}
+
+# PFD error of each reference cycle after the release, as {time error}
+# pairs, the time after the release and the error refd less fb.
+proc model::loop_cycles {path release stop period} {
+    lassign [model::table_edges $path {v(refd) v(fb)} 0.5] refd fb
+
+    # A refd edge needs half a period of run after it for its fb partner.
+    set closed {}
+    foreach edge $refd {
+        if {$edge > $release && $edge + 0.5 * $period < $stop} {
+            lappend closed $edge
+        }
+    }
+    set result {}
+    foreach cycle [loop::phase_errors $closed $fb $period] {
+        lassign $cycle time error
+        lappend result [list [expr {$time - $release}] [expr {-$error}]]
+    }
+    return $result
+}
+
+# Runs the loop from a start error and returns a dict of its cycles, the
+# measured start error and the CPU seconds. Short preset runs first place
+# the reference so that the first refd edge after the release meets its
+# fb edge with the wanted error, then the run goes on for the given count
+# of reference cycles.
+proc model::run_loop {directory settings} {
+    set settings [dict merge [model::loop_defaults] $settings]
+    foreach name {word gain ratio} {
+        if {![string is integer -strict [dict get $settings $name]]} {
+            error "model: the loop needs an integer $name, not '[dict get $settings $name]'"
+        }
+    }
+    file mkdir $directory
+    set period [expr {1.0 / [dict get $settings f_ref]}]
+    set preset [dict get $settings preset]
+    set target [dict get $settings start]
+    set cpu 0.0
+
+    set delay 5e-9
+    set placed 0
+    for {set run 1} {$run <= 3} {incr run} {
+        set deck [file join $directory preset_$run.sp]
+        set stop [expr {$delay + ($preset + 2) * $period}]
+        set release [model::loop_deck $deck $settings $delay $stop]
+        set cpu [expr {$cpu + [model::ngspice $deck [file join $directory preset_$run.log]]}]
+        model::check_logic [file join $directory preset_$run.log] $settings
+        set start [lindex [model::loop_cycles [file join $directory loop.dat] $release $stop $period] 0 1]
+        if {abs($start - $target) < 0.2e-12} {
+            set placed 1
+            break
+        }
+        set delay [expr {$delay + $target - $start}]
+        set delay [expr {$delay - $period * floor(($delay - 1e-9) / $period)}]
+    }
+    if {!$placed} {
+        error [format "model: the start error is %.2f ps after three preset runs, not %.2f ps" \
+            [expr {$start * 1e12}] [expr {$target * 1e12}]]
+    }
+
+    set deck [file join $directory settle.sp]
+    set stop [expr {$delay + ($preset + 1.5 + [dict get $settings cycles]) * $period}]
+    set release [model::loop_deck $deck $settings $delay $stop]
+    set cpu [expr {$cpu + [model::ngspice $deck [file join $directory settle.log]]}]
+    model::check_logic [file join $directory settle.log] $settings
+    set cycles [model::loop_cycles [file join $directory loop.dat] $release $stop $period]
+    file rename -force [file join $directory loop.dat] [file join $directory settle.dat]
+    if {[llength $cycles] < [dict get $settings cycles]} {
+        error "model: the run gave [llength $cycles] cycles, not [dict get $settings cycles]"
+    }
+    set cycles [lrange $cycles 0 [dict get $settings cycles]-1]
+    return [dict create cycles $cycles start [lindex $cycles 0 1] cpu $cpu]
+}
+
+# The logic must have taken its settings, or the loop ran without it.
+proc model::check_logic {log settings} {
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    dict with settings {}
+    if {![regexp "synth_ctrl_cosim: word $word gain $gain ratio $ratio" $text]} {
+        error "model: the logic did not take word $word gain $gain ratio $ratio (see $log)"
+    }
+}
+
+# ---------------------------------------------------------------- characterisation
+
+# Bit levels of a code, least significant first.
+proc model::bits {value count high} {
+    set result {}
+    for {set bit 0} {$bit < $count} {incr bit} {
+        lappend result [expr {(($value >> $bit) & 1) ? $high : 0}]
+    }
+    return $result
+}
+
+# VCO frequency at each {band vtune} point, counted over the run after
+# settle. The VCO drives the ILFD on its mapped band, both with their
+# coils, and the bias block feeds both, so the oscillator sees its loads of
+# the loop. vtune comes through 1 kOhm onto the filter's C2, as in the VCO
+# bench. A local gain needs the long form: over 3 ns after 2.2 ns the gain
+# at 0.9 V read 9 % low against 20 ns after 20 ns, and 6 ns after 8 ns
+# came within 3 %.
+proc model::vco_frequencies {directory name header netlist vdd points {settle 8e-9} {stop 14e-9}} {
+    set deck [file join $directory $name.sp]
+    set channel [open $deck w]
+    puts $channel "model, VCO points"
+    puts $channel ".include $header"
+    puts $channel ".include $netlist"
+    puts $channel ".options method=trap"
+    puts $channel "
+* ---------------------------------------------------------------- supply and bias
+Vsupply  vdd      0    $vdd
+Venable  enable_source 0 $vdd
+Renable  enable_source enable 50
+Cenable  enable   0    5f
+Xbias    vdd 0 enable ib_vco ib_ilfd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd bias
+Cib      ib_vco   0    20f
+Cib_ilfd ib_ilfd  0    20f
+
+* ---------------------------------------------------------------- tuning
+Vtuning  tune_source 0 dc 0.6
+Rtune    tune_source vtune 1k
+XCtune   vtune    0    cap_cmim w=21.6u l=21.6u
+Cvtune   vtune    0    20f
+
+* ---------------------------------------------------------------- oscillator and divider
+Xvco     vdd 0 vtune band0 band1 band2 band3 band4 outp outn ctap ib_vco vco
+Xcoilp   outp     ctap 0 coil_pi l=1n q=10 f=3.5g cp=40f
+Xcoiln   ctap     outn 0 coil_pi l=1n q=10 f=3.5g cp=40f
+Coutp    outp     0    15f
+Coutn    outn     0    15f
+Xilfd     vdd 0 outp outn divider_p divider_n vdd divider_a divider_b iband0 iband1 iband2 iband3 ib_ilfd ilfd
+Xtankp    divider_p vdd       0 coil_pi l=6n  q=10 f=1.18g cp=100f
+Xtankn    vdd       divider_n 0 coil_pi l=6n  q=10 f=1.18g cp=100f
+XL3       divider_a divider_b 0 coil_pi l=27n q=10 f=2.36g cp=60f
+Cdividerp divider_p 0    10f
+Cdividern divider_n 0    10f"
+    for {set bit 0} {$bit < 5} {incr bit} {
+        puts $channel "Vband$bit   band${bit}_source 0 dc 0"
+        puts $channel "Rband$bit   band${bit}_source band$bit 50"
+        puts $channel "Cband$bit   band$bit 0 5f"
+    }
+    for {set bit 0} {$bit < 4} {incr bit} {
+        puts $channel "Viband$bit  iband${bit}_source 0 dc 0"
+        puts $channel "Riband$bit  iband${bit}_source iband$bit 50"
+        puts $channel "Ciband$bit  iband$bit 0 5f"
+    }
+    puts $channel ".ic v(outp)=0.62 v(outn)=0.58 v(divider_p)=1.25 v(divider_n)=1.15"
+    puts $channel ".control"
+    puts $channel "set num_threads=1"
+    puts $channel "set wr_singlescale"
+    puts $channel "set wr_vecnames"
+    set index 0
+    foreach point $points {
+        lassign $point band tune
+        foreach bit {0 1 2 3 4} level [model::bits $band 5 $vdd] {
+            puts $channel "alter vband$bit dc=$level"
+        }
+        foreach bit {0 1 2 3} level [model::bits [ilfd_map::code $band] 4 $vdd] {
+            puts $channel "alter viband$bit dc=$level"
+        }
+        puts $channel "alter vtuning dc=$tune"
+        puts $channel "tran 5p $stop $settle 5p"
+        puts $channel "wrdata [file join $directory ${name}_$index.dat] v(outp) v(outn)"
+        puts $channel "destroy all"
+        incr index
+    }
+    puts $channel ".endc"
+    puts $channel ".end"
+    close $channel
+
+    foreach stale [glob -nocomplain [file join $directory ${name}_*.dat]] {
+        file delete $stale
+    }
+    set cpu [model::ngspice $deck [file join $directory $name.log]]
+
+    set frequencies {}
+    for {set k 0} {$k < [llength $points]} {incr k} {
+        set table [measure::read_table [file join $directory ${name}_$k.dat]]
+        set difference [lmap p [dict get $table v(outp)] n [dict get $table v(outn)] {expr {$p - $n}}]
+        set edges [measure::crossings [dict get $table time] $difference 0 rise]
+        if {[llength $edges] < 8} {
+            error "model: the VCO gave [llength $edges] edges at band [lindex $points $k 0], vtune [lindex $points $k 1]"
+        }
+        lappend frequencies [measure::frequency $edges]
+    }
+    return [list $frequencies $cpu]
+}
+
+# Pump current and balance. The reference and feedback edges come from
+# 50 ohm sources with 50 ps edges, the phase detector drives the pump into
+# the filter with the VCO quiet on vtune, and after two cycles at zero each
+# cycle takes one offset (fb less refd). The slopes of charge against
+# offset above and below zero are the up and down currents, and the zero of
+# charge is the balance offset.
+proc model::pump {directory header netlist vdd {vddt 1.0} {f_ref 125e6}} {
+    set offsets {0 0 -30e-12 -15e-12 0 15e-12 30e-12}
+    set warm 2
+    set period [expr {1.0 / $f_ref}]
+    set first 5e-9
+    set pulse 1.5e-9
+    set edge 50e-12
+    set release 2.5e-9
+
+    set references {}
+    set feedbacks {}
+    set k 0
+    foreach offset $offsets {
+        lappend references [expr {$first + $k * $period}]
+        lappend feedbacks [expr {$first + $k * $period + $offset + 10e-15}]
+        incr k
+    }
+    set clocks {}
+    foreach times [list $references $feedbacks] width [list $pulse [expr {0.5 * $period}]] {
+        set points [list 0 0]
+        foreach time $times {
+            lappend points [expr {$time - $edge / 2}] 0 [expr {$time + $edge / 2}] $vddt \
+                [expr {$time + $width - $edge / 2}] $vddt [expr {$time + $width + $edge / 2}] 0
+        }
+        lappend clocks "pwl([join [lmap value $points {format %.10g $value}]])"
+    }
+    set stop [expr {$first + ([llength $offsets] - 1) * $period + 5.2e-9}]
+
+    set deck [file join $directory pump.sp]
+    set channel [open $deck w]
+    puts $channel "model, pump balance
+.include $header
+.include $netlist
+.options method=trap
+
+* ---------------------------------------------------------------- supplies and bandgap
+Vsupply  vdd      0    $vdd
+Vtiming  vddt     0    $vddt
+Venable  en_source 0   $vdd
+Renable  en_source en  50
+Xbandgap vdd 0 en vbg bandgap
+Cvbg     vbg      0    20f
+
+* ---------------------------------------------------------------- edges
+Vref     ref_source 0  [lindex $clocks 0]
+Rref     ref_source refd 50
+Crefd    refd     0    5f
+Vfb      fb_source 0   [lindex $clocks 1]
+Rfb      fb_source fb  50
+Cfb      fb       0    10f
+
+* ---------------------------------------------------------------- detector, pump and filter
+Xpfd     vddt 0 refd fb up upb dn dnb early 0 pfd
+Cup      up       0    10f
+Cupb     upb      0    10f
+Cdn      dn       0    10f
+Cdnb     dnb      0    10f
+Cearly   early    0    5f
+Xcp      vdd 0 vbg up upb dn dnb pump_out cp
+Vsense   pump_out vtune 0
+Cvtune   vtune    0    20f
+Vpreset  preset_source 0 pwl(0 $vdd $release $vdd [expr {$release + 50e-12}] 0)
+Rpreset  preset_source pre 50
+Cpre     pre      0    5f
+Xlpf     vdd 0 vtune pre lpf
+
+* ---------------------------------------------------------------- quiet VCO on vtune
+Xvco     vdd 0 vtune band0 band0 band0 band0 band0 outp outn ctap 0 vco
+Rband    band0    0    50
+Xcoilp   outp     ctap 0 coil_pi l=1n q=10 f=3.5g cp=40f
+Xcoiln   ctap     outn 0 coil_pi l=1n q=10 f=3.5g cp=40f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 5p $stop 0 20p
+wrdata [file join $directory pump.dat] i(vsense)
+.endc
+.end"
+    close $channel
+    file delete -force [file join $directory pump.dat]
+    set cpu [model::ngspice $deck [file join $directory pump.log]]
+
+    set table [measure::read_table [file join $directory pump.dat]]
+    set boundaries {}
+    for {set k 0} {$k <= [llength $offsets]} {incr k} {
+        lappend boundaries [expr {$first - 3e-9 + $k * $period}]
+    }
+    set charges [lrange [pump::charges [dict get $table time] [dict get $table i(vsense)] $boundaries] $warm end]
+    set measured [lrange $offsets $warm end]
+    lassign [pump::line_fit [lrange $measured 0 2] [lrange $charges 0 2]] down
+    lassign [pump::line_fit [lrange $measured 2 4] [lrange $charges 2 4]] up
+    lassign [pump::line_fit $measured $charges] icp
+    if {$up <= 0 || $down <= 0} {
+        error "model: the pump charge does not rise with the offset (up [expr {$up * 1e6}] uA, down [expr {$down * 1e6}] uA)"
+    }
+    set balance [pump::zero_crossing $measured $charges]
+    return [dict create icp $icp up $up down $down offset $balance cpu $cpu]
+}
+
+# R1, C1 and C2 of the filter as the loop sees them. R1, C1 and the
+# filter's own C2 come from the filter's impedance at two frequencies. The
+# VCO's tuning port and the idle pump's output add capacitance behind
+# resistors of their own (10 kOhm and 100 kOhm), which a three-element fit
+# takes for a shift of R1, so their admittance is taken apart at 1.65 MHz,
+# near the loop's bandwidth, and its capacitance is added to C2. The
+# small-signal run sees the VCO's varactors at their bias.
+proc model::filter {directory header netlist vdd {vddt 1.0}} {
+    set deck [file join $directory filter.sp]
+    set channel [open $deck w]
+    puts $channel "model, filter
+.include $header
+.include $netlist
+Vsupply  vdd      0    $vdd
+Venable  en_source 0   $vdd
+Renable  en_source en  50
+
+* ---------------------------------------------------------------- filter alone
+Vpreset  pre      0    0
+Xlpf     vdd 0 vtune pre lpf
+Itest    0        vtune dc 0 ac 1
+
+* ---------------------------------------------------------------- loads on vtune
+Xbandgap vdd 0 en vbg bandgap
+Vlow     low      0    0
+Vhigh    high     0    $vddt
+Rup      low      up   50
+Rupb     high     upb  50
+Rdn      low      dn   50
+Rdnb     high     dnb  50
+Xcp      vdd 0 vbg up upb dn dnb load cp
+Xbias    vdd 0 en ib_vco vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd bias
+Xvco     vdd 0 load band0 band0 band0 band0 band0 outp outn ctap ib_vco vco
+Rband    band0    0    50
+Xcoilp   outp     ctap 0 coil_pi l=1n q=10 f=3.5g cp=40f
+Xcoiln   ctap     outn 0 coil_pi l=1n q=10 f=3.5g cp=40f
+Vload    load     0    dc [expr {0.5 * $vdd}] ac 1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+ac lin 3 300k 3meg
+let zreal = real(v(vtune))
+let zimag = imag(v(vtune))
+let yimag = -imag(i(vload))
+wrdata [file join $directory filter.dat] zreal zimag yimag
+.endc
+.end"
+    close $channel
+    file delete -force [file join $directory filter.dat]
+    set cpu [model::ngspice $deck [file join $directory filter.log]]
+    set table [measure::read_table [file join $directory filter.dat]]
+    foreach name {frequency zreal zimag yimag} {
+        if {![dict exists $table $name] || [llength [dict get $table $name]] != 3} {
+            error "model: the filter run gave no three values of $name"
+        }
+    }
+    lassign [pump::series_rc {*}[lmap name {frequency zreal zimag} {lindex [dict get $table $name] 0}] \
+        {*}[lmap name {frequency zreal zimag} {lindex [dict get $table $name] end}]] r1 c1 c2
+    set load [expr {[lindex [dict get $table yimag] 1] / (2 * acos(-1) * [lindex [dict get $table frequency] 1])}]
+    model::check_positive {R1 C1 C2 {load capacitance}} [list $r1 $c1 $c2 $load]
+    return [dict create r1 $r1 c1 $c1 c2 [expr {$c2 + $load}] c_filter $c2 c_load $load cpu $cpu]
+}
+
+# ---------------------------------------------------------------- comparison with the lock run
+
+# Short characterisation for the lock run's model: the VCO gain at its band
+# around tune, the pump and the filter. Returns a dict of kvco, icp,
+# offset, r1, c1, c2 and cpu.
+proc model::characterise_lock {directory header netlist vdd band tune {delta 0.04}} {
+    lassign [model::vco_frequencies $directory vco $header $netlist $vdd \
+        [list [list $band [expr {$tune - $delta}]] [list $band [expr {$tune + $delta}]]]] frequencies cpu
+    set kvco [expr {([lindex $frequencies 1] - [lindex $frequencies 0]) / (2 * $delta)}]
+    model::check_positive {Kvco} [list $kvco]
+    set pump [model::pump $directory $header $netlist $vdd]
+    set filter [model::filter $directory $header $netlist $vdd]
+    return [dict create kvco $kvco icp [dict get $pump icp] offset [dict get $pump offset] \
+        r1 [dict get $filter r1] c1 [dict get $filter c1] c2 [dict get $filter c2] \
+        cpu [expr {$cpu + [dict get $pump cpu] + [dict get $filter cpu]}]]
+}
+
+# Runs the model of the lock run from its start error for as many cycles as
+# the transistors gave, and returns a dict of the step error in percent,
+# the model's cycles, its start error and the CPU seconds. The loop
+# settings hold the lock run's word, gain, ratio and DTC steps, transistor
+# its {time error} pairs with the error refd less fb.
+proc model::lock_comparison {directory header netlist vdd band settings transistor} {
+    file mkdir $directory
+    set tune [expr {0.5 * $vdd}]
+    set fitted [model::characterise_lock $directory $header $netlist $vdd $band $tune]
+    set word [dict get $settings word]
+    set f_ref [dict get [dict merge [model::loop_defaults] $settings] f_ref]
+    set settings [dict merge $settings [dict create \
+        vdd $vdd v_mid $tune f_mid [expr {6.0 * (4.0 + $word / 16777216.0) * $f_ref}] \
+        kvco [dict get $fitted kvco] icp [dict get $fitted icp] offset [dict get $fitted offset] \
+        r1 [dict get $fitted r1] c1 [dict get $fitted c1] c2 [dict get $fitted c2] \
+        start [lindex $transistor 0 1] cycles [llength $transistor]]]
+    set run [model::run_loop [file join $directory loop] $settings]
+    return [dict create \
+        step_error_pct [model::step_error_pct $transistor [dict get $run cycles]] \
+        cycles [dict get $run cycles] start [dict get $run start] fitted $fitted \
+        cpu [expr {[dict get $fitted cpu] + [dict get $run cpu]}]]
+}
