@@ -31,23 +31,30 @@ file mkdir $directory
 # One code for each reference edge, latched by the DTC after the edge before.
 # The reference period is the 125 MHz of the loop, because at the slow corner
 # the strobe of code 15 ends only about 0.5 ns before the next edge.
+#
+# The fine bank loads ra1, ahead of every tap, so its steps are the same at
+# every coarse code, and every fine code is taken at coarse code 0 only. The
+# loop uses fine codes up to its ratio, below 64, and the step from a full
+# fine code to the next coarse code is set by that ratio, which the loop
+# calibrates. The coarse taps are taken at fine code 0, and code 15 63 gives
+# the full scale. Three edges at code 0 first let the shaper forget the
+# operating point, which moves the second edge by about 3 ps.
 set period    8e-9
 set phase     1e-9
 set code_lag  0.5e-9
 set edge      50e-12
-set step      20e-12
 set supply_mv 10.0
 
-set codes {{0 0} {0 0} {0 0} {0 0}}
+# At a 40 ps step single fine steps read up to 4 ps off those of a 10 ps run.
+set step      20e-12
+
+set codes {{0 0} {0 0} {0 0}}
 set table_first [llength $codes]
 for {set fine 0} {$fine < 64} {incr fine} {
     lappend codes [list 0 $fine]
 }
 for {set coarse 1} {$coarse < 16} {incr coarse} {
     lappend codes [list $coarse 0]
-}
-for {set fine 1} {$fine < 64} {incr fine} {
-    lappend codes [list 14 $fine]
 }
 lappend codes {15 63}
 set table_last [expr {[llength $codes] - 1}]
@@ -207,11 +214,9 @@ if {[catch {
     set code_table [dtc::table $table_codes $table_delays]
 
     set coarse_steps [lsort -real [dtc::coarse_steps $code_table]]
-    set coarse_mean [expr {[dtc::delay_of $code_table 15 0] - [dtc::delay_of $code_table 0 0]}]
-    set coarse_mean [expr {$coarse_mean / 15.0}]
-    set fine_mean [expr {([dtc::delay_of $code_table 0 63] - [dtc::delay_of $code_table 0 0] \
-        + [dtc::delay_of $code_table 14 63] - [dtc::delay_of $code_table 14 0]) / 126.0}]
-    set shares [list [dtc::fine_share $code_table 0] [dtc::fine_share $code_table 14]]
+    set coarse_mean [expr {([dtc::delay_of $code_table 15 0] - [dtc::delay_of $code_table 0 0]) / 15.0}]
+    set fine_span [dtc::fine_span $code_table 0]
+    set fine_mean [expr {$fine_span / 63.0}]
 
     # the strobe opens when the pulse leaves the last tap of section B
     set pulse_ends [measure::crossings $times [dict get $waves v(xdtc.db25)] $level rise]
@@ -235,13 +240,14 @@ if {[catch {
 }
 
 puts [format "range_ns = %.4f"             [expr {[dtc::span $code_table] * 1e9}]]
-puts [format "fine_step_max_ps = %.3f"     [expr {[dtc::fine_step_max $code_table {0 14}] * 1e12}]]
+puts [format "fine_step_max_ps = %.3f"     [expr {[dtc::fine_step_max $code_table {0}] * 1e12}]]
 puts [format "coarse_step_min_ps = %.2f"   [expr {[lindex $coarse_steps 0] * 1e12}]]
 puts [format "coarse_step_max_ps = %.2f"   [expr {[lindex $coarse_steps end] * 1e12}]]
 puts [format "coarse_step_mean_ps = %.2f"  [expr {$coarse_mean * 1e12}]]
 puts [format "fine_step_mean_ps = %.3f"    [expr {$fine_mean * 1e12}]]
 puts [format "fine_codes_per_coarse = %.2f" [expr {$coarse_mean / $fine_mean}]]
-puts [format "fine_span_coarse = %.3f"     [lindex [lsort -real $shares] 0]]
+puts [format "fine_span_coarse = %.3f"     [expr {$fine_span / $coarse_mean}]]
+puts [format "fine_span_coarse_max = %.3f" [expr {$fine_span / [lindex $coarse_steps end]}]]
 puts [format "t0_ns = %.4f"                [expr {[dtc::delay_of $code_table 0 0] * 1e9}]]
 puts [format "latch_min_ns = %.3f"         [expr {[lindex $latches 0] * 1e9}]]
 puts [format "latch_max_ns = %.3f"         [expr {[lindex $latches end] * 1e9}]]

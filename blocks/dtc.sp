@@ -50,36 +50,116 @@ XRa10     da10       ra10       vss                   rppd          w=0.5u l=5.5
 XCenda    ra10       vss                              cap_cmim      w=2.6u l=2.6u       ; 10 fF, stands in for the next gate
 
 * ---------------------------------------------------------------- fine stage
-* Each bit switches a PMOS gate capacitor onto the rising node ra1. The switch
-* gate is written by the strobe and floats between strobes, so it is lifted
-* by the rising edge through the switch's own overlap. Write switch, load
-* switch and capacitor all double with the bit, from the minimum switch, so
-* that every floating gate is lifted by the same share and the bits keep
-* their binary weights.
-XMnfw0    cf0        strobe     gate0      vss        sg13_lv_nmos  w=0.3u l=0.13u
-XMpfw0    cf0        strobe_n   gate0      vddt       sg13_lv_pmos  w=0.3u l=0.13u
-XMs0      ra1        gate0      load0      vss        sg13_lv_nmos  w=0.15u l=0.13u
-XMc0      vddt       load0      vddt       vddt       sg13_lv_pmos  w=0.345u l=0.13u    ; 0.7 fF of gate, 2.4 ps at typical
-XMnfw1    cf1        strobe     gate1      vss        sg13_lv_nmos  w=0.6u l=0.13u
-XMpfw1    cf1        strobe_n   gate1      vddt       sg13_lv_pmos  w=0.6u l=0.13u
-XMs1      ra1        gate1      load1      vss        sg13_lv_nmos  w=0.3u l=0.13u
-XMc1      vddt       load1      vddt       vddt       sg13_lv_pmos  w=0.69u l=0.13u
-XMnfw2    cf2        strobe     gate2      vss        sg13_lv_nmos  w=1.2u l=0.13u
-XMpfw2    cf2        strobe_n   gate2      vddt       sg13_lv_pmos  w=1.2u l=0.13u
-XMs2      ra1        gate2      load2      vss        sg13_lv_nmos  w=0.6u l=0.13u
-XMc2      vddt       load2      vddt       vddt       sg13_lv_pmos  w=1.38u l=0.13u
-XMnfw3    cf3        strobe     gate3      vss        sg13_lv_nmos  w=2.4u l=0.13u
-XMpfw3    cf3        strobe_n   gate3      vddt       sg13_lv_pmos  w=2.4u l=0.13u
-XMs3      ra1        gate3      load3      vss        sg13_lv_nmos  w=1.2u l=0.13u
-XMc3      vddt       load3      vddt       vddt       sg13_lv_pmos  w=2.76u l=0.13u
-XMnfw4    cf4        strobe     gate4      vss        sg13_lv_nmos  w=4.8u l=0.13u
-XMpfw4    cf4        strobe_n   gate4      vddt       sg13_lv_pmos  w=4.8u l=0.13u
-XMs4      ra1        gate4      load4      vss        sg13_lv_nmos  w=2.4u l=0.13u
-XMc4      vddt       load4      vddt       vddt       sg13_lv_pmos  w=5.36u l=0.13u
-XMnfw5    cf5        strobe     gate5      vss        sg13_lv_nmos  w=9.6u l=0.13u
-XMpfw5    cf5        strobe_n   gate5      vddt       sg13_lv_pmos  w=9.6u l=0.13u
-XMs5      ra1        gate5      load5      vss        sg13_lv_nmos  w=4.8u l=0.13u
-XMc5      vddt       load5      vddt       vddt       sg13_lv_pmos  w=10.25u l=0.13u
+* Each load is a PMOS gate on ra1, the kind of gate that loads every tap on
+* its rising edge, so fine and coarse steps track over process, supply and
+* temperature. A load is switched by its source and drain line, never in
+* series with the chain, so its gate sees the whole swing of ra1 as a chain
+* gate does. With the line high the load is a chain PMOS gate, and with the
+* line low its channel cannot form.
+* The two upper bits are decoded into three equal segments of 16 units and
+* the four lower bits stay binary. Line drivers and loads repeat one unit
+* cell with m= of the kit devices, so a segment is exactly 16 units and no
+* carry is larger than one unit in the schematic. Half of the bank on ra3
+* instead shortened the first coarse step to 123 ps, because tap 0 follows
+* ra3 and its edge had not recovered.
+
+* ---------------------------------------------------------------- fine decoder
+XMnorpa   nor_mid    cf4        vddt       vddt       sg13_lv_pmos  w=1u l=0.13u          ; segment a is on for cf4 or cf5
+XMnorpb   either_n   cf5        nor_mid    vddt       sg13_lv_pmos  w=1u l=0.13u
+XMnorna   either_n   cf4        vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMnornb   either_n   cf5        vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMnori    either     either_n   vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMpori    either     either_n   vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
+XMnandpa  both_n     cf4        vddt       vddt       sg13_lv_pmos  w=0.5u l=0.13u        ; segment c is on for cf4 and cf5
+XMnandpb  both_n     cf5        vddt       vddt       sg13_lv_pmos  w=0.5u l=0.13u
+XMnandna  both_n     cf4        nand_mid   vss        sg13_lv_nmos  w=1u l=0.13u
+XMnandnb  nand_mid   cf5        vss        vss        sg13_lv_nmos  w=1u l=0.13u
+XMnandi   both       both_n     vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMpandi   both       both_n     vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
+
+* ---------------------------------------------------------------- fine latch, line drivers and loads
+* The strobe writes each bit or segment to a small gate, and two inverters
+* drive its line. Only the last inverter grows with the weight, because a
+* write switch of the coarse latch's size must charge its gate while
+* strobe_n is still low.
+
+XMnfw0    cf0        strobe     hold_0     vss        sg13_lv_nmos  w=0.3u l=0.13u        ; write switch, as in the coarse latch
+XMpfw0    cf0        strobe_n   hold_0     vddt       sg13_lv_pmos  w=0.3u l=0.13u
+XMnfi0    drive_0    hold_0     vss        vss        sg13_lv_nmos  w=1u l=0.13u          ; drives up to 16 line drivers
+XMpfi0    drive_0    hold_0     vddt       vddt       sg13_lv_pmos  w=2u l=0.13u
+XMnfk0    hold_0     drive_0    vss        vss        sg13_lv_nmos  w=0.15u l=1u          ; keeper, so no gate floats at the operating point
+XMpfk0    hold_0     drive_0    vddt       vddt       sg13_lv_pmos  w=0.15u l=1u
+XMnfd0    line_0     drive_0    vss        vss        sg13_lv_nmos  w=0.6u l=0.13u        ; line driver of the unit
+XMpfd0    line_0     drive_0    vddt       vddt       sg13_lv_pmos  w=1.2u l=0.13u
+XMfl0a    line_0     ra1        line_0     vddt       sg13_lv_pmos  w=1.7u l=0.13u        ; unit load, 3.3 ps at typical
+
+XMnfw1    cf1        strobe     hold_1     vss        sg13_lv_nmos  w=0.3u l=0.13u
+XMpfw1    cf1        strobe_n   hold_1     vddt       sg13_lv_pmos  w=0.3u l=0.13u
+XMnfi1    drive_1    hold_1     vss        vss        sg13_lv_nmos  w=1u l=0.13u
+XMpfi1    drive_1    hold_1     vddt       vddt       sg13_lv_pmos  w=2u l=0.13u
+XMnfk1    hold_1     drive_1    vss        vss        sg13_lv_nmos  w=0.15u l=1u
+XMpfk1    hold_1     drive_1    vddt       vddt       sg13_lv_pmos  w=0.15u l=1u
+XMnfd1    line_1     drive_1    vss        vss        sg13_lv_nmos  w=0.6u l=0.13u m=2
+XMpfd1    line_1     drive_1    vddt       vddt       sg13_lv_pmos  w=1.2u l=0.13u m=2
+XMfl1a    line_1     ra1        line_1     vddt       sg13_lv_pmos  w=1.7u l=0.13u m=2
+
+XMnfw2    cf2        strobe     hold_2     vss        sg13_lv_nmos  w=0.3u l=0.13u
+XMpfw2    cf2        strobe_n   hold_2     vddt       sg13_lv_pmos  w=0.3u l=0.13u
+XMnfi2    drive_2    hold_2     vss        vss        sg13_lv_nmos  w=1u l=0.13u
+XMpfi2    drive_2    hold_2     vddt       vddt       sg13_lv_pmos  w=2u l=0.13u
+XMnfk2    hold_2     drive_2    vss        vss        sg13_lv_nmos  w=0.15u l=1u
+XMpfk2    hold_2     drive_2    vddt       vddt       sg13_lv_pmos  w=0.15u l=1u
+XMnfd2    line_2     drive_2    vss        vss        sg13_lv_nmos  w=0.6u l=0.13u m=4
+XMpfd2    line_2     drive_2    vddt       vddt       sg13_lv_pmos  w=1.2u l=0.13u m=4
+XMfl2a    line_2     ra1        line_2     vddt       sg13_lv_pmos  w=1.7u l=0.13u m=4
+
+XMnfw3    cf3        strobe     hold_3     vss        sg13_lv_nmos  w=0.3u l=0.13u
+XMpfw3    cf3        strobe_n   hold_3     vddt       sg13_lv_pmos  w=0.3u l=0.13u
+XMnfi3    drive_3    hold_3     vss        vss        sg13_lv_nmos  w=1u l=0.13u
+XMpfi3    drive_3    hold_3     vddt       vddt       sg13_lv_pmos  w=2u l=0.13u
+XMnfk3    hold_3     drive_3    vss        vss        sg13_lv_nmos  w=0.15u l=1u
+XMpfk3    hold_3     drive_3    vddt       vddt       sg13_lv_pmos  w=0.15u l=1u
+XMnfd3    line_3     drive_3    vss        vss        sg13_lv_nmos  w=0.6u l=0.13u m=8
+XMpfd3    line_3     drive_3    vddt       vddt       sg13_lv_pmos  w=1.2u l=0.13u m=8
+XMfl3a    line_3     ra1        line_3     vddt       sg13_lv_pmos  w=1.7u l=0.13u m=8
+
+XMnfwa    either     strobe     hold_a     vss        sg13_lv_nmos  w=0.3u l=0.13u
+XMpfwa    either     strobe_n   hold_a     vddt       sg13_lv_pmos  w=0.3u l=0.13u
+XMnfia    drive_a    hold_a     vss        vss        sg13_lv_nmos  w=1u l=0.13u
+XMpfia    drive_a    hold_a     vddt       vddt       sg13_lv_pmos  w=2u l=0.13u
+XMnfka    hold_a     drive_a    vss        vss        sg13_lv_nmos  w=0.15u l=1u
+XMpfka    hold_a     drive_a    vddt       vddt       sg13_lv_pmos  w=0.15u l=1u
+XMnfda    line_a     drive_a    vss        vss        sg13_lv_nmos  w=0.6u l=0.13u m=16
+XMpfda    line_a     drive_a    vddt       vddt       sg13_lv_pmos  w=1.2u l=0.13u m=16
+XMflaa    line_a     ra1        line_a     vddt       sg13_lv_pmos  w=1.7u l=0.13u m=16
+
+XMnfwb    cf5        strobe     hold_b     vss        sg13_lv_nmos  w=0.3u l=0.13u
+XMpfwb    cf5        strobe_n   hold_b     vddt       sg13_lv_pmos  w=0.3u l=0.13u
+XMnfib    drive_b    hold_b     vss        vss        sg13_lv_nmos  w=1u l=0.13u
+XMpfib    drive_b    hold_b     vddt       vddt       sg13_lv_pmos  w=2u l=0.13u
+XMnfkb    hold_b     drive_b    vss        vss        sg13_lv_nmos  w=0.15u l=1u
+XMpfkb    hold_b     drive_b    vddt       vddt       sg13_lv_pmos  w=0.15u l=1u
+XMnfdb    line_b     drive_b    vss        vss        sg13_lv_nmos  w=0.6u l=0.13u m=16
+XMpfdb    line_b     drive_b    vddt       vddt       sg13_lv_pmos  w=1.2u l=0.13u m=16
+XMflba    line_b     ra1        line_b     vddt       sg13_lv_pmos  w=1.7u l=0.13u m=16
+
+XMnfwc    both       strobe     hold_c     vss        sg13_lv_nmos  w=0.3u l=0.13u
+XMpfwc    both       strobe_n   hold_c     vddt       sg13_lv_pmos  w=0.3u l=0.13u
+XMnfic    drive_c    hold_c     vss        vss        sg13_lv_nmos  w=1u l=0.13u
+XMpfic    drive_c    hold_c     vddt       vddt       sg13_lv_pmos  w=2u l=0.13u
+XMnfkc    hold_c     drive_c    vss        vss        sg13_lv_nmos  w=0.15u l=1u
+XMpfkc    hold_c     drive_c    vddt       vddt       sg13_lv_pmos  w=0.15u l=1u
+XMnfdc    line_c     drive_c    vss        vss        sg13_lv_nmos  w=0.6u l=0.13u m=16
+XMpfdc    line_c     drive_c    vddt       vddt       sg13_lv_pmos  w=1.2u l=0.13u m=16
+XMflca    line_c     ra1        line_c     vddt       sg13_lv_pmos  w=1.7u l=0.13u m=16
+
+* ---------------------------------------------------------------- fine node clamp
+* A load that turns off or on gives up or takes its channel charge through
+* ra1 when its line switches. Without the clamp this kicked ra1 to -0.19 V
+* and moved the next edge by up to 30 ps, so ra1 is held to vss while the
+* strobe is high.
+XMclamp   ra1        strobe     vss        vss        sg13_lv_nmos  w=1u l=0.13u          ; about 1 kOhm against 3 kOhm of the chain
+
 
 * ---------------------------------------------------------------- coarse code latch
 * The strobe writes each coarse bit to a gate, and two PMOS stages with rppd

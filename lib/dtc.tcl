@@ -4,7 +4,7 @@
 
 namespace eval dtc {
     namespace export code delays table delay_of steps fine_step_max coarse_steps \
-        fine_share span supply_slope mean_value cpu_seconds
+        fine_span fine_share span supply_slope mean_value cpu_seconds
     variable fine_codes 64
     variable coarse_codes 16
 }
@@ -139,6 +139,18 @@ proc dtc::coarse_steps {table} {
         set previous $present
     }
     return $result
+}
+
+# Delay from fine code 0 to the full fine code at one coarse code. A span
+# that does not rise fails, because the fine bank must add delay.
+proc dtc::fine_span {table coarse} {
+    variable fine_codes
+    set span [expr {[dtc::delay_of $table $coarse [expr {$fine_codes - 1}]] \
+        - [dtc::delay_of $table $coarse 0]}]
+    if {$span <= 0} {
+        error "dtc: fine span at coarse code $coarse is $span, not positive"
+    }
+    return $span
 }
 
 # Span of the fine codes at one coarse code as a share of the coarse step

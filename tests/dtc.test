@@ -171,6 +171,21 @@ test span-linear {span from code 0 0 to code 15 63} -body {
     near [dtc::span [bent_table {}]] [expr {15 * 150e-12 + 63 * 2.6e-12}] 1e-18
 } -result 1
 
+test fine-span {fine span of 63 steps at one coarse code} -body {
+    # 63 x 2.6 ps, and 6 ps more when the full fine code is late
+    list [near [dtc::fine_span [bent_table {}] 0] 163.8e-12 1e-18] \
+        [near [dtc::fine_span [bent_table {{0 63} 6e-12}] 0] 169.8e-12 1e-18] \
+        [near [dtc::fine_span [bent_table {{0 0} 6e-12}] 0] 157.8e-12 1e-18]
+} -result {1 1 1}
+
+test fine-span-backward {a fine span that does not rise fails} -body {
+    dtc::fine_span [bent_table {{0 63} -200e-12}] 0
+} -returnCodes error -match glob -result {*not positive*}
+
+test fine-span-missing {a full fine code that was not measured fails} -body {
+    dtc::fine_span [dtc::table {{0 0} {1 0}} {1.0e-9 1.15e-9}] 0
+} -returnCodes error -match glob -result {*'0 63' was not measured*}
+
 test fine-share {fine span of 63 steps against the coarse step} -body {
     # 63 x 2.6 ps against 150 ps
     near [dtc::fine_share [bent_table {}] 7] 1.092 1e-3
