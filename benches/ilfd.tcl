@@ -8,14 +8,27 @@ source [file join $root lib vco.tcl]
 source [file join $root lib ilfd.tcl]
 source [file join $root lib ilfd_map.tcl]
 
-# With the argument map the bench measures every divider code and fits the
-# band map instead of judging the corner. A second and third argument set
-# the chirp rate and the time step, for the check at half of each.
+# With the argument map and a corner (typ, slow or fast) the bench measures
+# every divider code near the target range at that corner and writes them
+# under build/ilfd_map. The argument fit then fits one band map to the
+# three corners, from build/ilfd_map or from the three run folders given.
+# Every run also leaves spans.txt and codes.txt for the fit. Two further
+# arguments set the chirp rate and the time step, for the check at half of
+# each.
 set mode [expr {[llength $argv] > 0 ? [lindex $argv 0] : "corner"}]
-set rate [expr {[llength $argv] > 1 ? [lindex $argv 1] : 3e15}]
-set step [expr {[llength $argv] > 2 ? [lindex $argv 2] : "5p"}]
-if {$mode ni {corner map}} {
-    puts stderr "ilfd: unknown mode '$mode', expected corner or map"
+set options [lrange $argv 1 end]
+if {$mode eq "map"} {
+    set map_corner [lindex $options 0]
+    set options [lrange $options 1 end]
+    if {$map_corner ni {typ slow fast}} {
+        puts stderr "ilfd: map needs a corner, typ, slow or fast, not '$map_corner'"
+        exit 1
+    }
+}
+set rate [expr {[llength $options] > 0 && $mode ne "fit" ? [lindex $options 0] : 3e15}]
+set step [expr {[llength $options] > 1 && $mode ne "fit" ? [lindex $options 1] : "5p"}]
+if {$mode ni {corner map fit}} {
+    puts stderr "ilfd: unknown mode '$mode', expected corner, map or fit"
     exit 1
 }
 if {![string is double -strict $rate] || $rate <= 0} {
@@ -23,22 +36,87 @@ if {![string is double -strict $rate] || $rate <= 0} {
     exit 1
 }
 
-# A map run outside signoff writes its own typical-corner header and
-# netlist under build/ilfd_map.
-if {$mode eq "map" && ![info exists env(SIGNOFF_DIR)]} {
-    set env(SIGNOFF_DIR) [file join $root build ilfd_map]
-    set env(SIGNOFF_VDD) 1.20
+# ---------------------------------------------------------------- map fit
+set target_low   3.45e9
+set target_high  3.62e9
+set ilfd_codes   16
+
+proc read_rows {path} {
+    if {![file exists $path]} {
+        puts stderr "ilfd: no map run at $path"
+        exit 1
+    }
+    set channel [open $path r]
+    set rows {}
+    foreach line [split [read $channel] "\n"] {
+        if {[string trim $line] eq "" || [string index [string trim $line] 0] eq "#"} {
+            continue
+        }
+        lappend rows [regexp -all -inline {\S+} $line]
+    }
+    close $channel
+    return $rows
+}
+
+if {$mode eq "fit"} {
+    set folders [lrange $argv 1 end]
+    if {![llength $folders]} {
+        set folders [lmap corner {typ slow fast} {file join $root build ilfd_map $corner}]
+    }
+    if {[llength $folders] != 3} {
+        puts stderr "ilfd: fit needs the run folders of typ, slow and fast"
+        exit 1
+    }
+    set corners {}
+    foreach folder $folders {
+        set spans {}
+        foreach row [read_rows [file join $folder spans.txt]] {
+            lassign $row band low high
+            dict set spans $band [list $low $high]
+        }
+        set edges {}
+        foreach row [read_rows [file join $folder codes.txt]] {
+            lassign $row code free low high
+            dict set edges $code [expr {$low eq "-" ? {} : [list $low $high]}]
+        }
+        lappend corners [dict create spans $spans edges $edges]
+    }
+    lassign [ilfd::fit_map $corners $target_low $target_high [expr {$ilfd_codes - 1}]] slope offset margin
+    puts [format "slope = %.3f" $slope]
+    puts [format "offset = %.2f" $offset]
+    puts [format "track_margin_pct = %.2f" [expr {100 * $margin}]]
+    foreach corner {typ slow fast} data $corners {
+        puts [format "track_margin_%s_pct = %.2f" $corner \
+            [expr {100 * [ilfd::map_margin $slope $offset [list $data] $target_low $target_high [expr {$ilfd_codes - 1}]]}]]
+    }
+    exit 0
+}
+
+# A map run writes its own header and netlist for its corner, with the
+# sections that signoff uses there.
+if {$mode eq "map"} {
+    set env(SIGNOFF_DIR) [file join $root build ilfd_map $map_corner]
     file mkdir $env(SIGNOFF_DIR)
+    set sections [dict create \
+        typ  {tt typ typ typ tt 27 1.20} \
+        slow {ss wcs wcs wcs ss 125 1.14} \
+        fast {ff bcs bcs bcs ff -40 1.26}]
+    lassign [dict get $sections $map_corner] mos res cap hbt dio temperature supply_level
+    set env(SIGNOFF_VDD) $supply_level
     set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
     set env(SIGNOFF_HEADER) [file join $env(SIGNOFF_DIR) header.spice]
     set channel [open $env(SIGNOFF_HEADER) w]
-    puts $channel "* typ
-.lib $models/cornerMOSlv.lib mos_tt
-.lib $models/cornerRES.lib res_typ
-.lib $models/cornerCAP.lib cap_typ
-.lib $models/cornerHBT.lib hbt_typ
-.temp 27
-.param vdd=1.20
+    puts $channel "* $map_corner
+.lib $models/cornerMOSlv.lib mos_$mos
+.lib $models/cornerMOShv.lib mos_$mos
+.lib $models/cornerRES.lib res_$res
+.lib $models/cornerCAP.lib cap_$cap
+.lib $models/cornerHBT.lib hbt_$hbt
+.lib $models/cornerDIO.lib dio_$dio
+.include $models/sg13g2_bondpad.lib
+.option seed=1
+.temp $temperature
+.param vdd=$supply_level
 .include [file join $root models coil_pi.sp]"
     close $channel
     set env(SIGNOFF_NETLIST) [file join $env(SIGNOFF_DIR) cells.spice]
@@ -55,21 +133,28 @@ set directory    $env(SIGNOFF_DIR)
 set supply       $env(SIGNOFF_VDD)
 set tune_low     0.3
 set tune_high    [expr {$supply - 0.3}]
-set target_low   3.45e9
-set target_high  3.62e9
 set vco_bands    32
-set ilfd_codes   16
 set vco_stop     3.6n
 set vco_settle   2.2n
 set free_stop    30n
 set free_settle  20e-9
 set dwell        30e-9
 set span         0.09
+set extension    0.04
+set extensions   2
 set cpu          0.0
+set chirps       0
 
 # Each chirp runs span of its start frequency beyond the start, at rate
-# (Hz/s), after dwell at the start frequency. The default step of 5 ps
-# gives 50 points a cycle at 4 GHz.
+# (Hz/s), after dwell at the start frequency, and a chirp that does not
+# slip is run again with its span longer by extension. The default step of
+# 5 ps gives 50 points a cycle at 4 GHz.
+#
+# A lock edge is the injection frequency at which the divider slips, its
+# phase running away by a whole slip (one injection cycle, a third of an
+# output cycle), taken where the phase has run half a slip past its last
+# quiet value, and extrapolated to a rate of zero from chirps at rate and
+# at half of it.
 
 # ---------------------------------------------------------------- ngspice
 proc simulate {deck} {
@@ -337,16 +422,17 @@ wrdata [file join $directory free_$name.dat] v(outp,outn)
     return [measure::frequency $edges]
 }
 
-# One chirp of the injection from start, up or down. The source is a
-# sine of the VCO's swing behind 100 ohm per side, which loses under 1 %
-# into the divider's input. Returns the lock edge, or "" when the divider
-# is not locked at the start.
-proc chirp {name code variant common_node start direction swing level} {
-    global step dwell rate span directory
-    set signed [expr {$direction eq "up" ? $rate : -$rate}]
-    set stop [expr {$dwell + $span * $start / $rate}]
-    set phase "6.283185307*($start*time + 0.5*($signed)*(time > $dwell ? (time - $dwell)*(time - $dwell) : 0))"
-    set run ${name}_$direction
+# One chirp of the injection from start to stop at a signed rate. The
+# source is a sine of the VCO's swing behind 100 ohm per side, which loses
+# under 1 % into the divider's input. Every chirp gets its own run, and the
+# first of each setting keeps the supply current for the power figure.
+# Returns the phase track and the chirp's start time.
+proc chirp {name code variant common_node swing level start rate stop} {
+    global step dwell directory chirps
+    incr chirps
+    set run ${name}_[expr {$rate > 0 ? "up" : "down"}]_$chirps
+    set duration [expr {$dwell + abs($stop - $start) / abs($rate)}]
+    set phase "6.283185307*($start*time + 0.5*($rate)*(time > $dwell ? (time - $dwell)*(time - $dwell) : 0))"
     set deck [write_deck ilfd_chirp_$run "ilfd injection chirp, $run" "
 Vsupply  vdd 0 {vdd}
 Binjp    inject_p 0 V = $level + $swing*sin($phase)
@@ -363,36 +449,39 @@ Cinjn    injn 0 15f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran $step [format %.4g $stop] 0 $step
+tran $step [format %.4g $duration] 0 $step
 wrdata [file join $directory chirp_$run.dat] v(injp,injn) v(outp,outn) i(vcore)
 .endc"]
-    file delete -force [file join $directory chirp_$run.dat]
-    simulate $deck
     set path [file join $directory chirp_$run.dat]
-    set track [ilfd::read_track $path v(injp,injn) v(outp,outn)]
-    try {
-        set edge [ilfd::chirp_edge $track $dwell $start $signed]
-    } trap {ILFD NOLOCK} {} {
-        return ""
-    } trap {ILFD NOSLIP} {} {
-        puts stderr "ilfd: run $run stays locked to the end of its chirp"
-        exit 1
+    file delete -force $path
+    simulate $deck
+    if {![dict exists $::power_runs $name]} {
+        dict set ::power_runs $name $path
     }
-    return $edge
+    list [ilfd::read_track $path v(injp,injn) v(outp,outn)] $dwell
 }
+set power_runs {}
 
 # Both lock edges of one setting, as {low high}, or {} when it never locks.
+# The slips of each chirp go to the report.
 proc lock_edges {name code variant common_node start swing level} {
-    set high [chirp $name $code $variant $common_node $start up $swing $level]
-    if {$high eq ""} {
-        return {}
+    global rate span extensions extension edge_notes
+    set edges {}
+    foreach direction {down up} {
+        set result [ilfd::lock_edge [list chirp $name $code $variant $common_node $swing $level] \
+            $start $direction $rate $span $extensions $extension]
+        if {$result eq ""} {
+            return {}
+        }
+        lappend edges [dict get $result edge]
+        dict set edge_notes $name $direction $result
+        if {[dict get $result bound]} {
+            puts stderr "ilfd: $name did not slip $direction of [format %.4f [expr {$start / 1e9}]] GHz, edge taken at the last stop"
+        }
     }
-    set low [chirp $name $code $variant $common_node $start down $swing $level]
-    if {$low eq ""} {
-        return {}
-    }
-    return [list $low $high]
+    return $edges
 }
+set edge_notes {}
 
 proc range_pct {edges} {
     if {![llength $edges]} {
@@ -401,10 +490,11 @@ proc range_pct {edges} {
     return [ilfd::locking_range {*}$edges]
 }
 
-# Mean supply power of the divider over the last half of the dwell.
+# Mean supply power of the divider over the last half of the dwell of the
+# first chirp of a setting.
 proc power_mw {name} {
-    global dwell directory supply
-    set table [measure::read_table [file join $directory chirp_${name}_up.dat]]
+    global dwell supply power_runs
+    set table [measure::read_table [dict get $power_runs $name]]
     set sum 0.0
     set weight 0.0
     set previous ""
@@ -421,61 +511,87 @@ proc power_mw {name} {
     return [expr {-1e3 * $supply * $sum / $weight}]
 }
 
-# ---------------------------------------------------------------- band map fit
+# Slips of both directions of a setting, in GHz, for the report.
+proc slip_text {name} {
+    global edge_notes
+    set text ""
+    foreach direction {down up} {
+        if {![dict exists $edge_notes $name $direction]} {
+            append text [format "  %8s  %8s" - -]
+            continue
+        }
+        set note [dict get $edge_notes $name $direction]
+        foreach key {fast slow} {
+            set value [dict get $note $key]
+            if {$value eq ""} {
+                append text [format "  %8s" -]
+            } else {
+                append text [format "  %8.4f" [expr {$value / 1e9}]]
+            }
+        }
+    }
+    return $text
+}
+
+# Smallest swing and mean level of the VCO over the bands in use
+proc drive {bands} {
+    global swings levels
+    set swing ""
+    set sum 0.0
+    foreach band $bands {
+        foreach end {low high} {
+            set here [dict get $swings $band,$end]
+            if {$swing eq "" || $here < $swing} {
+                set swing $here
+            }
+            set sum [expr {$sum + [dict get $levels $band,$end]}]
+        }
+    }
+    list $swing [expr {$sum / (2 * [llength $bands])}]
+}
+
+proc write_spans {} {
+    global directory spans
+    set channel [open [file join $directory spans.txt] w]
+    puts $channel "# band  low_hz  high_hz"
+    dict for {band span_here} $spans {
+        puts $channel "$band  [lindex $span_here 0]  [lindex $span_here 1]"
+    }
+    close $channel
+}
+
+# ---------------------------------------------------------------- map run
+# Codes whose free-running centre lies within 4 % of the target range are
+# measured, because a code further out cannot be the best for any band.
 if {$mode eq "map"} {
-    set swing [tcl::mathfunc::min {*}[dict values $swings]]
-    set level [expr {[tcl::mathop::+ {*}[dict values $levels]] / [dict size $levels]}]
-    set centres {}
-    set report [open [file join $directory map.txt] w]
-    puts $report [format "%4s  %10s  %10s  %10s  %8s" code free_ghz low_ghz high_ghz range]
-    set lowest [tcl::mathfunc::min {*}[concat {*}[dict values $spans]]]
-    set highest [tcl::mathfunc::max {*}[concat {*}[dict values $spans]]]
+    lassign [drive [ilfd::bands_in_use $spans $target_low $target_high]] swing level
+    write_spans
+    set channel [open [file join $directory codes.txt] w]
+    puts $channel "# code  free_hz  low_hz  high_hz"
     for {set code 0} {$code < $ilfd_codes} {incr code} {
         set free [free_run code$code $code fb 0 $level]
-        if {3 * $free < 0.9 * $lowest || 3 * $free > 1.1 * $highest} {
-            puts $report [format "%4d  %10.4f  %10s  %10s  %8s" $code [expr {$free / 1e9}] - - -]
+        if {3 * $free < $target_low / 1.04 || 3 * $free > 1.04 * $target_high} {
             continue
         }
         set edges [lock_edges code$code $code fb 0 [expr {3 * $free}] $swing $level]
-        if {![llength $edges]} {
-            puts $report [format "%4d  %10.4f  %10s  %10s  %8s" $code [expr {$free / 1e9}] unlocked - -]
-            continue
+        if {[llength $edges]} {
+            puts $channel "$code  $free  [lindex $edges 0]  [lindex $edges 1]"
+        } else {
+            puts $channel "$code  $free  -  -"
         }
-        dict set centres $code [expr {0.5 * ([lindex $edges 0] + [lindex $edges 1])}]
-        puts $report [format "%4d  %10.4f  %10.4f  %10.4f  %8.2f" $code [expr {$free / 1e9}] \
-            [expr {[lindex $edges 0] / 1e9}] [expr {[lindex $edges 1] / 1e9}] [range_pct $edges]]
+        flush $channel
+        puts [format "code %2d  free %.4f  edges %s  slips%s" $code [expr {3 * $free / 1e9}] \
+            [lmap edge $edges {format %.4f [expr {$edge / 1e9}]}] [slip_text code$code]]
+        flush stdout
     }
-    set points {}
-    dict for {band span_here} $spans {
-        set middle [expr {0.5 * ([lindex $span_here 0] + [lindex $span_here 1])}]
-        set fraction [ilfd::fractional_code $centres $middle]
-        if {$fraction ne ""} {
-            lappend points $band $fraction
-        }
-    }
-    close $report
-    lassign [ilfd::line_fit $points] slope offset
-    puts [format "slope = %.4f" $slope]
-    puts [format "offset = %.4f" $offset]
-    puts [format "fitted_bands = %d" [expr {[llength $points] / 2}]]
+    close $channel
     puts [format "cpu_s = %.1f" $cpu]
     exit 0
 }
 
 # ---------------------------------------------------------------- bands in use
 set in_use [ilfd::bands_in_use $spans $target_low $target_high]
-set swing ""
-set level_sum 0.0
-foreach band $in_use {
-    foreach end {low high} {
-        set here [dict get $swings $band,$end]
-        if {$swing eq "" || $here < $swing} {
-            set swing $here
-        }
-        set level_sum [expr {$level_sum + [dict get $levels $band,$end]}]
-    }
-}
-set level [expr {$level_sum / (2 * [llength $in_use])}]
+lassign [drive $in_use] swing level
 
 # Codes in use and the VCO bands each one serves
 set served {}
@@ -495,27 +611,25 @@ foreach band $in_use {
 set centre_code [ilfd_map::code $centre_band]
 
 # ---------------------------------------------------------------- codes in use
-# Each chirp starts in the middle of the bands that its code serves.
+# Each setting's chirps start at three times its own free-running
+# frequency.
 set ranges {}
-set starts {}
 set cases {}
+write_spans
+set codes [open [file join $directory codes.txt] w]
+puts $codes "# code  free_hz  low_hz  high_hz"
 set report [open [file join $directory edges.txt] w]
-puts $report [format "%4s  %-18s  %10s  %10s  %10s  %8s" code bands start_ghz low_ghz high_ghz range]
+puts $report [format "%4s  %-18s  %9s  %9s  %9s  %7s  %-38s" code bands start_ghz low_ghz high_ghz range \
+    "slips down fast, slow, up fast, slow"]
+proc report_row {code label start edges name} {
+    global report
+    set shown [expr {[llength $edges] ? [lmap edge $edges {format %.4f [expr {$edge / 1e9}]}] : {- -}}]
+    puts $report [format "%4d  %-18s  %9.4f  %9s  %9s  %7.2f %s" $code $label \
+        [expr {$start / 1e9}] {*}$shown [range_pct $edges] [slip_text $name]]
+}
 foreach code [lsort -integer [dict keys $served]] {
     set bands [dict get $served $code]
-    set lowest ""
-    set highest ""
-    foreach band $bands {
-        lassign [dict get $spans $band] low high
-        if {$lowest eq "" || $low < $lowest} {
-            set lowest $low
-        }
-        if {$highest eq "" || $high > $highest} {
-            set highest $high
-        }
-    }
-    set start [expr {0.5 * ($lowest + $highest)}]
-    dict set starts $code $start
+    set start [expr {3 * [free_run code$code $code fb 0 $level]}]
     set edges [lock_edges code$code $code fb 0 $start $swing $level]
     dict set ranges $code [range_pct $edges]
     foreach band $bands {
@@ -526,30 +640,25 @@ foreach code [lsort -integer [dict keys $served]] {
             lappend cases [list $low $high {} {}]
         }
     }
-    set shown [expr {[llength $edges] ? [lmap edge $edges {format %.4f [expr {$edge / 1e9}]}] : {- -}}]
-    puts $report [format "%4d  %-18s  %10.4f  %10s  %10s  %8.2f" $code [join $bands ,] \
-        [expr {$start / 1e9}] {*}$shown [dict get $ranges $code]]
+    report_row $code [join $bands ,] $start $edges code$code
+    puts $codes "$code  [expr {$start / 3}]  [expr {[llength $edges] ? [join $edges "  "] : "-  -"}]"
 }
+close $codes
 
 # ---------------------------------------------------------------- feedback cases
-# The centre code again with 20 fF at node a, from the same start, and with
-# L3 removed. Removing the feedback moves the lock range, so those two
-# chirps start from three times the free-running frequency without L3.
-set centre_start [dict get $starts $centre_code]
-set cs20 [lock_edges centre_cs20 $centre_code fb 20e-15 $centre_start $swing $level]
-set nofb_start [expr {3 * [free_run centre_nofb $centre_code nofb 0 $level]}]
-set nofb_cs0 [lock_edges centre_nofb_cs0 $centre_code nofb 0 $nofb_start $swing $level]
-set nofb_cs20 [lock_edges centre_nofb_cs20 $centre_code nofb 20e-15 $nofb_start $swing $level]
-foreach name {cs20 nofb_cs0 nofb_cs20} {
-    set edges [set $name]
-    set shown [expr {[llength $edges] ? [lmap edge $edges {format %.4f [expr {$edge / 1e9}]}] : {- -}}]
-    puts $report [format "%4d  %-18s  %10s  %10s  %10s  %8.2f" $centre_code $name - {*}$shown [range_pct $edges]]
+# The centre code again with 20 fF at node a, and with L3 removed
+set settings {cs20 {fb 20e-15} nofb_cs0 {nofb 0} nofb_cs20 {nofb 20e-15}}
+dict for {name setting} $settings {
+    lassign $setting variant common_node
+    set start [expr {3 * [free_run centre_$name $centre_code $variant $common_node $level]}]
+    set $name [lock_edges centre_$name $centre_code $variant $common_node $start $swing $level]
+    report_row $centre_code $name $start [set $name] centre_$name
 }
 close $report
 
 # ---------------------------------------------------------------- figures
 puts [format "range_min_pct = %.2f" [tcl::mathfunc::min {*}[dict values $ranges]]]
-puts [format "track_margin_pct = %.2f" [expr {100 * [ilfd::track_margin $cases]}]]
+puts [format "track_margin_pct = %.2f" [expr {100 * [ilfd::track_margin $cases $target_low $target_high]}]]
 puts [format "range_cs0_pct = %.2f" [dict get $ranges $centre_code]]
 puts [format "range_cs20_pct = %.2f" [range_pct $cs20]]
 puts [format "range_nofb_cs0_pct = %.2f" [range_pct $nofb_cs0]]

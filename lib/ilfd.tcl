@@ -3,8 +3,8 @@
 # ----------------------------------------------------------------------------
 
 namespace eval ilfd {
-    namespace export phase_track read_track locked chirp_edge locking_range \
-        bands_in_use track_margin fractional_code line_fit
+    namespace export phase_track read_track locked slip chirp_slip lock_edge rate_corrected locking_range \
+        bands_in_use track_margin map_code map_margin fit_map fractional_code line_fit
 }
 
 # ---------------------------------------------------------------- phase
@@ -84,27 +84,37 @@ proc ilfd::locked {track from to {tolerance 0.05}} {
     return [expr {[measure::spread $phases] < $tolerance}]
 }
 
-# Input frequency at which a chirp loses lock. The chirp starts at
-# start_time from start_frequency and moves at rate (Hz/s, negative for a
-# downward chirp). The divider must be locked over the settle time before
-# the start (error code ILFD NOLOCK otherwise). Lock is lost at the first
-# output edge where either the phase lies more than threshold output cycles
-# from its value at the start, or the phase has moved more than tolerance
-# over the last settle time. The second test also ends the range where the
-# divider wanders around its lock point without slipping, which a loop
-# would see as jitter. A threshold of 1/6 is half the distance to the next
-# of the three lock states. A chirp that ends still locked gives error code
-# ILFD NOSLIP.
+# Where a chirp makes the divider slip. The chirp starts at start_time
+# from start_frequency and moves at rate (Hz/s, negative for a downward
+# chirp). The divider must be locked over the settle time before the start
+# (error code ILFD NOLOCK otherwise). A slip moves the phase by 1/ratio of
+# an output cycle, and it is taken as certain once the phase lies three
+# quarters of that from its value at the start. The locked phase of one
+# branch moves about half a slip over the whole range, and just past an
+# edge the divider dwells one slip from the phase it had at the edge,
+# which can lie a little short of a whole slip from the start. A chirp
+# that ends before this gives error code ILFD NOSLIP.
 #
-# The edge is taken back at the last output edge of that window whose
-# phase still lies within half the tolerance of the window's first. A
-# divider needs a few ns to slip once the chirp has passed its edge, and
-# at 3e15 Hz/s that delay alone read the range 0.5 % wide at the typical
-# corner.
-proc ilfd::chirp_edge {track start_time start_frequency rate {settle 5e-9} {tolerance 0.05} {threshold 0.1666667}} {
-    foreach value [list $start_time $start_frequency $rate $settle $tolerance $threshold] {
+# From that point the record is read back to the onset, the last output
+# edge whose preceding settle time holds the phase within tolerance. The
+# slip itself is where the phase has run half a slip beyond its value at the
+# onset, found between output edges. Returns the input frequencies at the
+# onset and at the slip.
+proc ilfd::slip {track start_time start_frequency rate {settle 5e-9} {tolerance 0.05} {ratio 3}} {
+    foreach value [list $start_time $start_frequency $rate $settle $tolerance $ratio] {
         if {![string is double -strict $value]} {
             error "ilfd: chirp setting '$value' is not a number"
+        }
+    }
+    if {$rate == 0} {
+        error "ilfd: a chirp needs a rate"
+    }
+    if {[llength $track] % 2} {
+        error "ilfd: a phase track holds time and phase pairs"
+    }
+    foreach value $track {
+        if {![string is double -strict $value]} {
+            error "ilfd: track value '$value' is not a number"
         }
     }
     if {![ilfd::locked $track [expr {$start_time - $settle}] $start_time $tolerance]} {
@@ -112,40 +122,172 @@ proc ilfd::chirp_edge {track start_time start_frequency rate {settle 5e-9} {tole
             "ilfd: not locked at the start of the chirp"
     }
 
-    set reference ""
-    set window_times {}
-    set window_phases {}
+    set times {}
+    set phases {}
+    set first ""
+    set found ""
     foreach {time phase} $track {
         if {$time < $start_time - $settle} {
             continue
         }
-        lappend window_times $time
-        lappend window_phases $phase
-        while {[lindex $window_times 0] < $time - $settle} {
-            set window_times [lrange $window_times 1 end]
-            set window_phases [lrange $window_phases 1 end]
-        }
+        lappend times $time
+        lappend phases $phase
         if {$time < $start_time} {
             continue
         }
-        if {$reference eq ""} {
+        if {$first eq ""} {
+            set first [expr {[llength $times] - 1}]
             set reference $phase
         }
-        if {abs($phase - $reference) > $threshold || [measure::spread $window_phases] > $tolerance} {
-            set first [lindex $window_phases 0]
-            set onset [lindex $window_times 0]
-            foreach earlier $window_times value $window_phases {
-                if {abs($value - $first) > 0.5 * $tolerance} {
-                    break
-                }
-                set onset $earlier
-            }
-            set onset [expr {max($start_time, $onset)}]
-            return [expr {$start_frequency + $rate * ($onset - $start_time)}]
+        if {$found eq "" && abs($phase - $reference) >= 0.75 / $ratio} {
+            set found [expr {[llength $times] - 1}]
         }
     }
-    return -code error -errorcode {ILFD NOSLIP} \
-        "ilfd: the chirp ended without a slip"
+    if {$found eq ""} {
+        return -code error -errorcode {ILFD NOSLIP} \
+            "ilfd: the chirp ended without a slip"
+    }
+    set sign [expr {[lindex $phases $found] > $reference ? 1 : -1}]
+
+    # onset
+    set onset $first
+    for {set index $found} {$index >= $first} {incr index -1} {
+        set now [lindex $times $index]
+        set window {}
+        for {set back $index} {$back >= 0 && [lindex $times $back] >= $now - $settle} {incr back -1} {
+            lappend window [lindex $phases $back]
+        }
+        if {[measure::spread $window] < $tolerance} {
+            set onset $index
+            break
+        }
+    }
+
+    # half a slip beyond the onset
+    set target [expr {[lindex $phases $onset] + $sign * 0.5 / $ratio}]
+    set crossing ""
+    for {set index [expr {$onset + 1}]} {$index < [llength $times]} {incr index} {
+        set before [lindex $phases $index-1]
+        set after [lindex $phases $index]
+        if {$sign * ($after - $target) >= 0} {
+            set time_before [lindex $times $index-1]
+            set time_after [lindex $times $index]
+            set crossing [expr {$time_before + ($target - $before) * ($time_after - $time_before) / ($after - $before)}]
+            break
+        }
+    }
+    if {$crossing eq ""} {
+        error "ilfd: the phase never ran half a slip beyond its onset"
+    }
+    set onset_time [expr {max($start_time, [lindex $times $onset])}]
+    lmap time [list $onset_time $crossing] {
+        expr {$start_frequency + $rate * ($time - $start_time)}
+    }
+}
+
+# Lock edge from the slips of two chirps in one direction (up or down)
+# whose rates differ by ratio. Past the edge the divider lingers near its
+# lost lock point, and for a divider that obeys Adler's law that delay
+# moves the slip beyond the edge by a frequency that goes as the rate to
+# the power 2/3. The edge is the slip extrapolated to a rate of zero on
+# that law. Where the shift grows faster than that with the rate, as it
+# does for the transistor divider at 3e15 Hz/s, the edge reads a little
+# inside the true one. A faster chirp whose slip lies inside the slower
+# one's follows no such law: within tolerance (share of the frequency) the
+# slower slip is taken, and beyond it the pair is an error.
+proc ilfd::rate_corrected {direction fast slow ratio {tolerance 1e-3}} {
+    if {$direction ni {up down}} {
+        error "ilfd: chirp direction '$direction' is not up or down"
+    }
+    foreach value [list $fast $slow $ratio $tolerance] {
+        if {![string is double -strict $value]} {
+            error "ilfd: slip or rate ratio '$value' is not a number"
+        }
+    }
+    if {$ratio <= 1} {
+        error "ilfd: rate ratio $ratio is not above 1"
+    }
+    set lead [expr {($direction eq "up" ? 1 : -1) * ($fast - $slow)}]
+    if {$lead < -$tolerance * $slow} {
+        error "ilfd: the faster chirp slips [format %.4g [expr {-$lead / 1e6}]] MHz before the slower one"
+    }
+    if {$lead <= 0} {
+        return $slow
+    }
+    set gain [expr {pow($ratio, 2.0 / 3.0)}]
+    return [expr {($gain * $slow - $fast) / ($gain - 1)}]
+}
+
+# Slip of one chirp, lengthened while the divider does not slip. runner is
+# a command prefix that takes a start frequency, a signed rate and a stop
+# frequency, simulates the chirp and returns {track start_time}. A chirp
+# that ends without a slip is run again from the same start with its span
+# longer by extension (share of the frequency), at most extensions times.
+# A further chirp from the stop would start in the slow drift past the
+# edge, which can pass the lock test and then read the stop as the edge.
+# The result is a dict of onset, slip and start, with bound set to 1 and
+# the last stop as slip when no chirp slipped. A chirp that does not lock
+# at its start gives error code ILFD NOLOCK.
+proc ilfd::chirp_slip {runner start rate span {extensions 2} {extension 0.04}} {
+    set sign [expr {$rate > 0 ? 1 : -1}]
+    for {set round 0} {$round <= $extensions} {incr round} {
+        set stop [expr {$start * (1 + $sign * ($span + $round * $extension))}]
+        lassign [{*}$runner $start $rate $stop] track start_time
+        try {
+            lassign [ilfd::slip $track $start_time $start $rate] onset slip
+            return [dict create onset $onset slip $slip start $start bound 0]
+        } trap {ILFD NOSLIP} {} {
+        }
+    }
+    return [dict create onset $stop slip $stop start $start bound 1]
+}
+
+# Lock edge of one direction (up or down) from start, in Hz, or "" for a
+# divider that does not lock at start. The chirp at rate gives the slip,
+# and a second chirp at half the rate gives the slip that corrects it. The
+# second chirp starts halfway between the start and the onset where they
+# lie at least 3 % apart, and at the start otherwise or when it does not
+# lock there, because a start just past the edge can hold its phase for a
+# while and pass the lock test. Returns a dict of edge, fast and slow slips, and
+# bound, which is 1 when the edge is only a bound because no chirp slipped.
+proc ilfd::lock_edge {runner start direction rate span {extensions 2} {extension 0.04}} {
+    if {$direction ni {up down}} {
+        error "ilfd: chirp direction '$direction' is not up or down"
+    }
+    foreach value [list $start $rate $span] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "ilfd: chirp setting '$value' is not a positive number"
+        }
+    }
+    set signed [expr {$direction eq "up" ? $rate : -$rate}]
+    try {
+        set fast [ilfd::chirp_slip $runner $start $signed $span $extensions $extension]
+    } trap {ILFD NOLOCK} {} {
+        return ""
+    }
+    if {[dict get $fast bound]} {
+        return [dict create edge [dict get $fast slip] fast [dict get $fast slip] slow "" bound 1]
+    }
+
+    set from [dict get $fast start]
+    set onset [dict get $fast onset]
+    set slip [dict get $fast slip]
+    set halfway [expr {0.5 * ($from + $onset)}]
+    if {abs($onset - $from) < 0.03 * $from} {
+        set halfway $from
+    }
+    try {
+        set slow [ilfd::chirp_slip $runner $halfway [expr {0.5 * $signed}] \
+            [expr {abs($slip - $halfway) / $halfway + 0.01}] $extensions $extension]
+    } trap {ILFD NOLOCK} {} {
+        set slow [ilfd::chirp_slip $runner $from [expr {0.5 * $signed}] \
+            [expr {abs($slip - $from) / $from + 0.01}] $extensions $extension]
+    }
+    if {[dict get $slow bound]} {
+        error "ilfd: the half-rate chirp did not slip by [format %.4f [expr {[dict get $slow slip] / 1e9}]] GHz"
+    }
+    set edge [ilfd::rate_corrected $direction $slip [dict get $slow slip] 2]
+    return [dict create edge $edge fast $slip slow [dict get $slow slip] bound 0]
 }
 
 # Locking range in percent of its centre.
@@ -190,8 +332,10 @@ proc ilfd::bands_in_use {spans fmin fmax} {
 # At a point f the margin is min(f - lock_low, lock_high - f) / f, which is
 # negative outside the lock range, and its smallest value over a band lies
 # at one of the band's ends. A code that never locks has empty lock edges
-# and gives -1.
-proc ilfd::track_margin {cases} {
+# and gives -1. With fmin and fmax, each band holds only the points that
+# the band search can choose it for, those inside fmin to fmax, and a band
+# wholly outside them is an error.
+proc ilfd::track_margin {cases {fmin ""} {fmax ""}} {
     if {![llength $cases]} {
         error "ilfd: no band to take a margin over"
     }
@@ -208,6 +352,13 @@ proc ilfd::track_margin {cases} {
         }
         if {$band_high < $band_low} {
             error "ilfd: band top $band_high lies below its bottom $band_low"
+        }
+        if {$fmin ne ""} {
+            if {$band_high < $fmin || $band_low > $fmax} {
+                error "ilfd: band $band_low to $band_high lies outside $fmin to $fmax"
+            }
+            set band_low [expr {max($band_low, $fmin)}]
+            set band_high [expr {min($band_high, $fmax)}]
         }
         if {$lock_low eq "" && $lock_high eq ""} {
             set margin -1.0
@@ -277,4 +428,90 @@ proc ilfd::line_fit {points} {
     }
     set slope [expr {($n * $sxy - $sx * $sy) / $denominator}]
     return [list $slope [expr {($sy - $slope * $sx) / $n}]]
+}
+
+# Divider code of a VCO band under a map, as the logic computes it.
+proc ilfd::map_code {slope offset band top} {
+    expr {min($top, max(0, int(round($slope * $band + $offset))))}
+}
+
+# Worst tracking margin of one map over several corners. Each corner is a
+# dict of spans (band to {low high}) and edges (code to {low high}, empty
+# for a code that never locks). A band whose code was not measured at a
+# corner is an error, because its margin is unknown.
+proc ilfd::map_margin {slope offset corners fmin fmax top} {
+    set cases {}
+    foreach corner $corners {
+        set spans [dict get $corner spans]
+        set edges [dict get $corner edges]
+        foreach band [ilfd::bands_in_use $spans $fmin $fmax] {
+            set code [ilfd::map_code $slope $offset $band $top]
+            if {![dict exists $edges $code]} {
+                error "ilfd: code $code of band $band was not measured"
+            }
+            set lock [dict get $edges $code]
+            if {![llength $lock]} {
+                set lock {{} {}}
+            }
+            lappend cases [list {*}[dict get $spans $band] {*}$lock]
+        }
+    }
+    ilfd::track_margin $cases $fmin $fmax
+}
+
+# Map with the largest worst margin over every corner, searched over a grid
+# of slopes and offsets. Maps that need an unmeasured code are skipped,
+# and the first of equal maps is kept. Returns {slope offset margin}.
+proc ilfd::fit_map {corners fmin fmax top {slopes {0.20 0.50 0.002}} {offsets {-2.0 6.0 0.01}}} {
+    lassign $slopes slope_low slope_high slope_step
+    lassign $offsets offset_low offset_high offset_step
+
+    # margin of every band point under every code, once
+    set points {}
+    foreach corner $corners {
+        set spans [dict get $corner spans]
+        set edges [dict get $corner edges]
+        foreach band [ilfd::bands_in_use $spans $fmin $fmax] {
+            lassign [dict get $spans $band] low high
+            set by_code {}
+            for {set code 0} {$code <= $top} {incr code} {
+                if {![dict exists $edges $code]} {
+                    continue
+                }
+                set lock [dict get $edges $code]
+                if {![llength $lock]} {
+                    set lock {{} {}}
+                }
+                dict set by_code $code [ilfd::track_margin [list [list $low $high {*}$lock]] $fmin $fmax]
+            }
+            lappend points $band $by_code
+        }
+    }
+
+    set best ""
+    for {set i 0} {$slope_low + $i * $slope_step <= $slope_high + 1e-12} {incr i} {
+        set slope [expr {$slope_low + $i * $slope_step}]
+        for {set j 0} {$offset_low + $j * $offset_step <= $offset_high + 1e-12} {incr j} {
+            set offset [expr {$offset_low + $j * $offset_step}]
+            set worst ""
+            foreach {band by_code} $points {
+                set code [expr {min($top, max(0, int(round($slope * $band + $offset))))}]
+                if {![dict exists $by_code $code]} {
+                    set worst ""
+                    break
+                }
+                set margin [dict get $by_code $code]
+                if {$worst eq "" || $margin < $worst} {
+                    set worst $margin
+                }
+            }
+            if {$worst ne "" && ($best eq "" || $worst > [lindex $best 2])} {
+                set best [list $slope $offset $worst]
+            }
+        }
+    }
+    if {$best eq ""} {
+        error "ilfd: no map uses measured codes alone"
+    }
+    return $best
 }

@@ -2,11 +2,14 @@
 # ilfd_map.tcl   divider band code for each VCO band
 # ----------------------------------------------------------------------------
 
-# Fitted at the typical corner by make ilfd-map. Both banks add capacitance
-# as their band number rises, so the slope is positive.
+# One map serves every corner, because the logic holds one register map. It
+# is fitted to the lock edges of the ilfd bench at typical, slow and fast
+# for the largest worst tracking margin (make ilfd-map, or the fit mode of
+# the bench on three corner runs). Both banks add capacitance as their band
+# number rises, so the slope is positive.
 namespace eval ilfd_map {
-    variable slope  0.3492
-    variable offset 2.0495
+    variable slope  0.320
+    variable offset 1.86
     variable top    15
 }
 

@@ -77,6 +77,54 @@ proc phases {track} {
     return $result
 }
 
+# Divider obeying Adler's law, dphi/dt = 2 pi (f_inj/3 - free) -
+# 2 pi half sin(3 phi), with phi the output phase lag in radians, so that
+# it locks for f_inj within 3 (free +- half) in three states a third of an
+# output cycle apart. The injection holds start until dwell and then moves
+# at rate. Returns the phase track, integrated by fourth-order Runge-Kutta.
+proc adler_track {free half start rate dwell duration {step 5e-12}} {
+    set pi [expr {acos(-1)}]
+    set offset [expr {($start / 3.0 - $free) / $half}]
+    set phi [expr {abs($offset) < 1 ? asin($offset) / 3.0 : 0.0}]
+    set inputs {}
+    set outputs {}
+    set time 0.0
+    set last_in 0.0
+    set last_out [expr {-$phi / (2 * $pi)}]
+    while {$time < $duration} {
+        set slope ""
+        set total 0.0
+        foreach fraction {0 0.5 0.5 1} weight {1 2 2 1} {
+            set trial [expr {$slope eq "" ? $phi : $phi + $fraction * $step * $slope}]
+            set t [expr {$time + $fraction * $step}]
+            set input [expr {$start + ($t > $dwell ? $rate * ($t - $dwell) : 0.0)}]
+            set slope [expr {2 * $pi * ($input / 3.0 - $free) - 2 * $pi * $half * sin(3 * $trial)}]
+            set total [expr {$total + $weight * $slope}]
+        }
+        set phi [expr {$phi + $step * $total / 6.0}]
+        set next [expr {$time + $step}]
+        set late [expr {max(0.0, $next - $dwell)}]
+        set cycles_in [expr {$start * $next + 0.5 * $rate * $late * $late}]
+        set cycles_out [expr {$cycles_in / 3.0 - $phi / (2 * $pi)}]
+        if {floor($cycles_in) > floor($last_in)} {
+            lappend inputs [expr {$time + $step * (floor($cycles_in) - $last_in) / ($cycles_in - $last_in)}]
+        }
+        if {floor($cycles_out) > floor($last_out)} {
+            lappend outputs [expr {$time + $step * (floor($cycles_out) - $last_out) / ($cycles_out - $last_out)}]
+        }
+        set last_in $cycles_in
+        set last_out $cycles_out
+        set time $next
+    }
+    ilfd::phase_track $inputs $outputs
+}
+
+# Runner for ilfd::lock_edge: a 30 ns dwell, then the chirp to stop.
+proc adler_runner {free half start rate stop} {
+    set duration [expr {30e-9 + abs($stop - $start) / abs($rate)}]
+    list [adler_track $free $half $start $rate 30e-9 $duration] 30e-9
+}
+
 # ---------------------------------------------------------------- phase
 
 test track-locked {a locked third of the input holds three quarters of a cycle} -body {
@@ -144,19 +192,21 @@ test locked-window {too few edges in the window is an error, not a lock} -body {
     ilfd::locked [ilfd::phase_track $input $output] 30e-9 40e-9
 } -returnCodes error -match glob -result {*0 output edges*}
 
-test edge-up {an upward chirp that unlocks at 3.7 GHz} -body {
+test slip-up {an upward chirp that unlocks at 3.7 GHz} -body {
     set input [input_edges 3.6e9 10e-9 2e15 90e-9]
     set output [output_edges 3.6e9 10e-9 2e15 90e-9 60e-9 1.15e9]
-    near [ilfd::chirp_edge [ilfd::phase_track $input $output] 10e-9 3.6e9 2e15] 3.7e9 4e6
-} -result 1
+    lassign [ilfd::slip [ilfd::phase_track $input $output] 10e-9 3.6e9 2e15] onset slip
+    list [near $onset 3.7e9 4e6] [expr {$slip > $onset && $slip < 3.72e9}]
+} -result {1 1}
 
-test edge-down {a downward chirp that unlocks at 3.5 GHz} -body {
+test slip-down {a downward chirp that unlocks at 3.5 GHz} -body {
     set input [input_edges 3.6e9 10e-9 -2e15 90e-9]
     set output [output_edges 3.6e9 10e-9 -2e15 90e-9 60e-9 1.25e9]
-    near [ilfd::chirp_edge [ilfd::phase_track $input $output] 10e-9 3.6e9 -2e15] 3.5e9 4e6
-} -result 1
+    lassign [ilfd::slip [ilfd::phase_track $input $output] 10e-9 3.6e9 -2e15] onset slip
+    list [near $onset 3.5e9 4e6] [expr {$slip < $onset && $slip > 3.48e9}]
+} -result {1 1}
 
-test edge-wander {a phase wander of 0.06 cycles ends the range without a slip} -body {
+test slip-wander {a phase wander of 0.06 cycles is no slip} -body {
     set input [input_edges 3.6e9 10e-9 2e15 90e-9]
     set output {}
     set pi [expr {acos(-1)}]
@@ -167,25 +217,87 @@ test edge-wander {a phase wander of 0.06 cycles ends the range without a slip} -
         }
         lappend output $edge
     }
-    set edge [ilfd::chirp_edge [ilfd::phase_track $input $output] 10e-9 3.6e9 2e15]
-    near $edge 3.7e9 3e6
-} -result 1
-
-test edge-nolock {an output slipping at the start of the chirp} -body {
-    set input [input_edges 3.6e9 10e-9 2e15 90e-9]
-    set output [output_edges 3.6e9 10e-9 2e15 90e-9 1e-9 1.15e9]
-    ilfd::chirp_edge [ilfd::phase_track $input $output] 10e-9 3.6e9 2e15
-} -returnCodes error -errorCode {ILFD NOLOCK} -match glob -result {*not locked*}
-
-test edge-noslip {a chirp that ends still locked} -body {
-    set input [input_edges 3.6e9 10e-9 2e15 90e-9]
-    set output [output_edges 3.6e9 10e-9 2e15 90e-9 1 1]
-    ilfd::chirp_edge [ilfd::phase_track $input $output] 10e-9 3.6e9 2e15
+    ilfd::slip [ilfd::phase_track $input $output] 10e-9 3.6e9 2e15
 } -returnCodes error -errorCode {ILFD NOSLIP} -match glob -result {*without a slip*}
 
-test edge-garbled {a non-numeric chirp rate is refused} -body {
-    ilfd::chirp_edge {1e-9 0.1 2e-9 0.1} 1e-9 3.6e9 fast
+test slip-nolock {an output slipping at the start of the chirp} -body {
+    set input [input_edges 3.6e9 10e-9 2e15 90e-9]
+    set output [output_edges 3.6e9 10e-9 2e15 90e-9 1e-9 1.15e9]
+    ilfd::slip [ilfd::phase_track $input $output] 10e-9 3.6e9 2e15
+} -returnCodes error -errorCode {ILFD NOLOCK} -match glob -result {*not locked*}
+
+test slip-noslip {a chirp that ends still locked} -body {
+    set input [input_edges 3.6e9 10e-9 2e15 90e-9]
+    set output [output_edges 3.6e9 10e-9 2e15 90e-9 1 1]
+    ilfd::slip [ilfd::phase_track $input $output] 10e-9 3.6e9 2e15
+} -returnCodes error -errorCode {ILFD NOSLIP} -match glob -result {*without a slip*}
+
+test slip-garbled {a non-numeric chirp rate is refused} -body {
+    ilfd::slip {1e-9 0.1 2e-9 0.1} 1e-9 3.6e9 fast
 } -returnCodes error -match glob -result {*not a number*}
+
+test slip-garbled-track {a track with a phase that is text is refused} -body {
+    ilfd::slip {1e-9 0.1 2e-9 0.1 3e-9 x 4e-9 0.1 5e-9 0.1} 4e-9 3.6e9 2e15 3e-9
+} -returnCodes error -match glob -result {*'x' is not a number*}
+
+test corrected-up {slips of 3.70 and 3.68 GHz at rates 2:1 give 3.6460 GHz} -body {
+    near [ilfd::rate_corrected up 3.70e9 3.68e9 2] 3.645952e9 1e5
+} -result 1
+
+test corrected-down {the mirror image below} -body {
+    near [ilfd::rate_corrected down 3.30e9 3.32e9 2] 3.354048e9 1e5
+} -result 1
+
+test corrected-level {equal slips need no correction} -body {
+    near [ilfd::rate_corrected up 3.68e9 3.68e9 2] 3.68e9 1
+} -result 1
+
+test corrected-inverted {a faster chirp slipping well inside the slower one} -body {
+    ilfd::rate_corrected up 3.66e9 3.68e9 2
+} -returnCodes error -match glob -result {*before the slower one*}
+
+test corrected-direction {a garbled direction is refused} -body {
+    ilfd::rate_corrected sideways 3.70e9 3.68e9 2
+} -returnCodes error -match glob -result {*not up or down*}
+
+# ---------------------------------------------------------------- Adler divider
+
+# Lock range 3.39 to 3.63 GHz. Each chirp starts 0.8 of the way up to the
+# upper edge, where a 60 degree rule read the lower edge 0.5 % from the
+# start. The raw slips lie 0.7 to 1 % beyond the edges at 3e15 Hz/s.
+test adler-off-centre {edges of an Adler divider from an off-centre start} -body {
+    set start [expr {3 * (1.17e9 + 0.8 * 40e6)}]
+    set up [ilfd::lock_edge {adler_runner 1.17e9 40e6} $start up 3e15 0.09]
+    set down [ilfd::lock_edge {adler_runner 1.17e9 40e6} $start down 3e15 0.09]
+    list [near [dict get $up edge] 3.63e9 3.6e6] [near [dict get $down edge] 3.39e9 3.4e6] \
+        [expr {[dict get $up fast] > 3.65e9 && [dict get $down fast] < 3.37e9}] \
+        [dict get $up bound] [dict get $down bound]
+} -result {1 1 1 0 0}
+
+test adler-weak {a narrow Adler divider started below its centre} -body {
+    set start [expr {3 * (1.17e9 - 0.6 * 20e6)}]
+    set up [ilfd::lock_edge {adler_runner 1.17e9 20e6} $start up 3e15 0.09]
+    set down [ilfd::lock_edge {adler_runner 1.17e9 20e6} $start down 3e15 0.09]
+    list [near [dict get $up edge] 3.57e9 3.6e6] [near [dict get $down edge] 3.45e9 3.5e6]
+} -result {1 1}
+
+test adler-extend {a span that ends near the edge is lengthened} -body {
+    set up [ilfd::lock_edge {adler_runner 1.17e9 40e6} 3.51e9 up 3e15 0.04 2 0.02]
+    list [near [dict get $up edge] 3.63e9 3.6e6] [dict get $up bound]
+} -result {1 0}
+
+test adler-bound {a chirp too short after its extension gives a bound} -body {
+    set up [ilfd::lock_edge {adler_runner 1.17e9 40e6} 3.51e9 up 3e15 0.02 1 0.01]
+    list [near [dict get $up edge] [expr {3.51e9 * 1.03}] 1] [dict get $up bound]
+} -result {1 1}
+
+test adler-nolock {a start outside the lock range never locks} -body {
+    ilfd::lock_edge {adler_runner 1.17e9 40e6} 3.70e9 up 3e15 0.02
+} -result {}
+
+test adler-garbled {a garbled direction is refused} -body {
+    ilfd::lock_edge {adler_runner 1.17e9 40e6} 3.51e9 left 3e15 0.09
+} -returnCodes error -match glob -result {*not up or down*}
 
 test range-known {3.7 to 3.9 GHz is 5.263 % of 3.8 GHz} -body {
     near [ilfd::locking_range 3.7e9 3.9e9] 5.263158 1e-5
@@ -236,6 +348,20 @@ test margin-empty {no band is an error} -body {
     ilfd::track_margin {}
 } -returnCodes error -match glob -result {*no band*}
 
+test margin-clipped {only points from 3.45 to 3.62 GHz count} -body {
+    set case {3.60e9 3.64e9 3.40e9 3.63e9}
+    list [near [ilfd::track_margin [list $case]] [expr {-0.01 / 3.64}] 1e-9] \
+        [near [ilfd::track_margin [list $case] 3.45e9 3.62e9] [expr {0.01 / 3.62}] 1e-9]
+} -result {1 1}
+
+test margin-clipped-low {the bottom end is clipped as well} -body {
+    near [ilfd::track_margin {{3.40e9 3.47e9 3.44e9 3.70e9}} 3.45e9 3.62e9] [expr {0.01 / 3.45}] 1e-9
+} -result 1
+
+test margin-clipped-outside {a band wholly outside the targets is an error} -body {
+    ilfd::track_margin {{3.64e9 3.70e9 3.40e9 3.80e9}} 3.45e9 3.62e9
+} -returnCodes error -match glob -result {*lies outside*}
+
 test bands-known {bands that reach into 3.45 to 3.62 GHz} -body {
     ilfd::bands_in_use {0 {3.70e9 3.74e9} 1 {3.66e9 3.70e9} 2 {3.60e9 3.66e9} 3 {3.40e9 3.46e9} 4 {3.30e9 3.44e9}} 3.45e9 3.62e9
 } -result {2 3}
@@ -270,6 +396,53 @@ test fit-line {a line through exact points} -body {
 test fit-few {one point gives no line} -body {
     ilfd::line_fit {1 2}
 } -returnCodes error -match glob -result {*at least two points*}
+
+# Bands 0 to 3 of 60 MHz falling 40 MHz a band, and codes whose ranges of
+# 260 MHz fall 80 MHz a code. With slope 0.5 band 0 takes code 0, bands 1
+# and 2 code 1, band 3 code 2, and the worst point is band 0 at 3.58 GHz,
+# 10 MHz inside code 0. Shifting the bands 80 MHz and the codes 60 MHz up
+# leaves 30 MHz there.
+proc map_corner {band_shift code_shift} {
+    set spans {}
+    for {set band 0} {$band < 4} {incr band} {
+        set high [expr {3.64e9 + $band_shift - 40e6 * $band}]
+        dict set spans $band [list [expr {$high - 60e6}] $high]
+    }
+    set edges {}
+    for {set code 0} {$code < 6} {incr code} {
+        set centre [expr {3.70e9 + $code_shift - 80e6 * $code}]
+        dict set edges $code [list [expr {$centre - 130e6}] [expr {$centre + 130e6}]]
+    }
+    dict create spans $spans edges $edges
+}
+
+test map-margin-known {a code per two bands} -body {
+    list [ilfd::map_code 0.5 0 3 15] [ilfd::map_code 0.5 0 1 15] \
+        [near [ilfd::map_margin 0.5 0.0 [list [map_corner 0 0]] 3.45e9 3.62e9 15] [expr {10e6 / 3.58e9}] 1e-9] \
+        [near [ilfd::map_margin 0.5 0.0 [list [map_corner 80e6 60e6]] 3.45e9 3.62e9 15] [expr {30e6 / 3.58e9}] 1e-9]
+} -result {2 1 1 1}
+
+test map-margin-order {the worse corner wins in either order} -body {
+    set good [map_corner 80e6 60e6]
+    set poor [map_corner 0 0]
+    list [near [ilfd::map_margin 0.5 0.0 [list $good $poor] 3.45e9 3.62e9 15] [expr {10e6 / 3.58e9}] 1e-9] \
+        [near [ilfd::map_margin 0.5 0.0 [list $poor $good] 3.45e9 3.62e9 15] [expr {10e6 / 3.58e9}] 1e-9]
+} -result {1 1}
+
+test map-margin-unmeasured {a code that was not measured is an error} -body {
+    ilfd::map_margin 0.5 4.0 [list [map_corner 0 0]] 3.45e9 3.62e9 15
+} -returnCodes error -match glob -result {*not measured*}
+
+test map-fit {the fit finds at least the margin of a known map} -body {
+    set corners [list [map_corner 0 0] [map_corner 80e6 60e6]]
+    lassign [ilfd::fit_map $corners 3.45e9 3.62e9 15 {0.3 0.7 0.05} {-0.5 1.5 0.1}] slope offset margin
+    list [expr {$margin >= 10e6 / 3.58e9 - 1e-12}] \
+        [near $margin [ilfd::map_margin $slope $offset $corners 3.45e9 3.62e9 15] 1e-12]
+} -result {1 1}
+
+test map-fit-garbled {a corner without spans is refused} -body {
+    ilfd::fit_map [list [dict create edges {}]] 3.45e9 3.62e9 15
+} -returnCodes error -match glob -result {*spans*}
 
 test map-clamp {the map rounds and stays within 0 to 15} -body {
     set codes {}
