@@ -7,12 +7,14 @@ source [file join $root lib dmd.tcl]
 
 # ---------------------------------------------------------------- settings
 # Pairs on the command line override these, e.g. corners "slow" or
-# frequencies "1.1e9". swing is the single-ended clock swing in volts.
+# frequencies "slow {1.1e9}". swing is the single-ended clock swing in volts.
 set settings [dict create \
     corners     {typ slow fast} \
-    frequencies {603e6 575e6} \
+    frequencies {typ {650e6 603e6 575e6} slow {650e6 603e6 575e6} fast {650e6 603e6 575e6}} \
     steps       200 \
-    cycles      12 \
+    cycles      16 \
+    probes      12 \
+    seed        20261 \
     push        1 \
     swing       0.3 \
     directory   [file join $root build dmd_check]]
@@ -25,6 +27,12 @@ foreach {key value} $argv {
 }
 dict with settings {}
 set directory [file normalize $directory]
+foreach corner $corners {
+    if {![dict exists $frequencies $corner] || ![llength [dict get $frequencies $corner]]} {
+        puts stderr "dmd_check: no frequency is set for corner '$corner'"
+        exit 2
+    }
+}
 
 set corner_table {
     typ  {mos mos_tt res res_typ cap cap_typ vdd 1.20 temp 27  vddt 1.00}
@@ -32,12 +40,14 @@ set corner_table {
     fast {mos mos_ff res res_bcs cap cap_bcs vdd 1.26 temp -40 vddt 1.03}
 }
 
-set reference_period 8e-9
 set source_ohm       450       ;# divider's rppd load
 set mc_lag           1e-9
 set dtc_offset       0.4e-9    ;# fixed DTC delay assumed in lock
 set settle           16e-9
 set check_start      6e-9
+set rule_distance    2e-9
+set probe_distance   0.35e-9
+set push_frequency   603e6
 set push_mv          20
 
 # ---------------------------------------------------------------- stimulus
@@ -205,22 +215,47 @@ set cpu 0.0
 set failures 0
 set results {}
 
+# mc pattern
+# Every run takes the same seeded pattern. The first part places reference
+# edges as the loop does in lock, a random lead of up to one period ahead of
+# the fb edge plus the DTC offset, and changes mc 1 ns after each. The probe
+# part then changes mc just before or just after the clock edge that should
+# sample it, so that sampling on any other edge miscounts.
+set random [dmd::random $seed [expr {2 * ($cycles + $probes)}]]
+set levels [lmap value [lrange $random 0 [expr {$cycles - 1}]] {expr {$value < 0.5 ? 1 : 0}}]
+set leads [lrange $random $cycles [expr {2 * $cycles - 1}]]
+set probe_levels [lmap value [lrange $random [expr {2 * $cycles}] [expr {2 * $cycles + $probes - 1}]] {
+    expr {$value < 0.5 ? 1 : 0}
+}]
+set probe_sides [lmap value [lrange $random [expr {2 * $cycles + $probes}] [expr {2 * $cycles + 2 * $probes - 1}]] {
+    expr {$value < 0.5 ? -1 : 1}
+}]
+set pairs {}
+foreach previous [lrange $levels 0 end-1] next [lrange $levels 1 end] {
+    dict incr pairs $previous$next
+}
+set flips {}
+set previous [lindex $levels end]
+foreach level $probe_levels side $probe_sides {
+    if {$level != $previous} {
+        dict incr flips $side
+    }
+    set previous $level
+}
+if {[dict size $pairs] < 4 || ![dict exists $flips -1] || ![dict exists $flips 1]} {
+    puts "dmd_check: seed $seed gives a pattern without every mc change and probe side"
+    exit 1
+}
+
 # The divider starts in an unknown state, so a first run with mc low finds
-# its phase. The second run repeats it and places the reference grid as the
-# loop would in lock, fb_k = ref_k + dtc_offset + (1 - r_k-1) T, before the
-# mc pattern begins.
+# its phase, and the second run repeats it with the pattern from the fb
+# edge that follows the settling time.
 foreach corner $corners {
     set vddt [dict get $corner_table $corner vddt]
-    foreach frequency $frequencies {
+    foreach frequency [dict get $frequencies $corner] {
         set name "${corner}_[expr {round($frequency / 1e6)}]"
         set period [expr {1.0 / $frequency}]
         set step [expr {$period / $steps}]
-        set alpha [expr {$frequency * $reference_period - 4}]
-        set reference [expr {$reference_period}]
-        if {$alpha < 0 || $alpha >= 1} {
-            set alpha 0.703
-            set reference [expr {(4 + $alpha) * $period}]
-        }
         if {[catch {
             set stop [expr {$settle + 6 * $period}]
             write_deck ${name}_phase $corner $frequency $vddt {0 0} $stop $step
@@ -228,47 +263,82 @@ foreach corner $corners {
             set cpu [expr {$cpu + $seconds}]
             set first [first_fb_after $waves $vddt $settle]
 
-            set start [expr {$first - $dtc_offset - $period}]
-            set carries [dmd::carries $alpha $cycles]
-            set references {}
-            for {set k [expr {-int(($start - 1e-9) / $reference)}]} {$k < $cycles} {incr k} {
-                lappend references [expr {$start + $k * $reference}]
+            # lock part, with mc low before it
+            lassign [dmd::lock_references $first $period $levels $leads $dtc_offset] fb_plan references
+            set changes [lmap time $references {expr {$time + $mc_lag}}]
+            set warm_up {}
+            for {set edge [expr {$first - 4 * $period}]} {$edge - $dtc_offset - $period / 2 > 1e-9} \
+                    {set edge [expr {$edge - 4 * $period}]} {
+                set warm_up [linsert $warm_up 0 [expr {$edge - $dtc_offset - $period / 2}]]
             }
-            set levels [concat [lrepeat [expr {[llength $references] - $cycles}] 0] $carries]
-            set changes [lmap time [lrange $references end-[expr {$cycles - 1}] end] {expr {$time + $mc_lag}}]
-            set instants [lmap time $references {expr {$time + $mc_lag + $reference / 2}}]
-            set stop [expr {$start + $cycles * $reference + 3e-9}]
-            write_deck $name $corner $frequency $vddt [mc_points $changes $carries $vddt] $stop $step
+            set all_references [concat $warm_up $references]
+            set all_levels [concat [lrepeat [llength $warm_up] 0] $levels]
+            set instants [lmap time $all_references {expr {$time + $mc_lag + 1.5e-9}}]
+
+            # probe part: the sample edge of each cycle is two clock periods
+            # after the clock edge that starts it
+            set start [lindex $fb_plan end]
+            set previous [lindex $levels end]
+            foreach level $probe_levels side $probe_sides {
+                set sample [expr {(floor($start / $period) + 2) * $period}]
+                lappend changes [expr {$sample + $side * $probe_distance}]
+                set start [expr {$start + (4 + ($side < 0 ? $level : $previous)) * $period}]
+                set previous $level
+            }
+            set stop [expr {[lindex $changes end] + 5 * $period + 2e-9}]
+            write_deck $name $corner $frequency $vddt [mc_points $changes [concat $levels $probe_levels] $vddt] $stop $step
             lassign [simulate $name $stop] waves seconds
             set cpu [expr {$cpu + $seconds}]
 
-            set begin [expr {max($check_start, [lindex $references 0])}]
-            set result [dmd::analyse $waves $vddt $references $instants $begin]
-            if {[dict get $result levels] ne $levels} {
-                error "mc arrived as [dict get $result levels], not $levels"
+            set begin [expr {max($check_start, [lindex $all_references 0])}]
+            set last [expr {[lindex $fb_plan end-1] + $period}]
+            set result [dmd::analyse $waves $vddt $all_references $instants $begin $last]
+            if {[dict get $result levels] ne $all_levels} {
+                error "mc arrived as [dict get $result levels], not $all_levels"
             }
             if {abs([first_fb_after $waves $vddt $settle] - $first) > 2e-12} {
                 error "the second run lost the fb phase of the first"
             }
             set fb_edges [dict get $result fb_edges]
+            set lock_cycles [llength [dict get $result expected]]
             set index [lsearch -real -bisect $fb_edges [expr {$first - 1e-12}]]
-            set following [llength [lrange $fb_edges [expr {$index + 1}] end]]
-            if {$following < $cycles + 1} {
-                error "only $following fb edges from the start of the mc pattern"
+            if {$lock_cycles - $index - 1 < $cycles} {
+                error "only [expr {$lock_cycles - $index - 1}] cycles from the start of the mc pattern"
             }
+            set probed [expr {[llength [dict get $result counts]] - $lock_cycles}]
+            if {$probed < $probes} {
+                error "only $probed probe cycles"
+            }
+
+            # mc changes clear of the sample edges
+            set mc_edges [measure::crossings [dict get $waves time] [dict get $waves v(mc)] [expr {$vddt / 2}] both]
+            set lock_flips 0
+            set previous 0
+            foreach level $levels {
+                incr lock_flips [expr {$level != $previous}]
+                set previous $level
+            }
+            set lock_changes [lrange $mc_edges 0 [expr {$lock_flips - 1}]]
+            set lock_samples [lrange [dict get $result samples] 0 $lock_cycles-1]
+            set distance [dmd::nearest [lsort -real $lock_changes] $lock_samples]
+            if {$distance < $rule_distance} {
+                error [format "mc changed %.2f ns from a sample edge in the lock part" [expr {$distance * 1e9}]]
+            }
+
             set current [expr {-[dmd::window_mean [dict get $waves time] [dict get $waves i(vvddt)] \
                 [lindex $fb_edges 0] [lindex $fb_edges end]]}]
             set delays [dict get $result delays]
-            set errors [dict get $result errors]
+            set errors [lsort -integer -unique [concat [dict get $result errors] [dict get $result sample_errors]]]
             set mean [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
-            puts [format "%-5s %4.0f MHz  %2d cycles  %d count errors  fb delay %.1f ps (%.1f to %.1f)  idd %.0f uA" \
-                $corner [expr {$frequency / 1e6}] [llength [dict get $result counts]] [llength $errors] \
-                [expr {$mean * 1e12}] [expr {[lindex [lsort -real $delays] 0] * 1e12}] \
-                [expr {[lindex [lsort -real $delays] end] * 1e12}] [expr {$current * 1e6}]]
+            set counts [dict get $result counts]
+            puts [format "%-5s %4.0f MHz  %2d cycles (%d of 5)  %d count errors  fb delay %.1f ps (%.1f to %.1f)  mc %.2f ns from its sample  idd %.0f uA" \
+                $corner [expr {$frequency / 1e6}] [llength $counts] [llength [lsearch -all $counts 5]] \
+                [llength $errors] [expr {$mean * 1e12}] [expr {[lindex [lsort -real $delays] 0] * 1e12}] \
+                [expr {[lindex [lsort -real $delays] end] * 1e12}] [expr {$distance * 1e9}] [expr {$current * 1e6}]]
             foreach index $errors {
-                puts [format "      cycle %d at %.3f ns counted %d, mc set %d" $index \
-                    [expr {[lindex $fb_edges $index] * 1e9}] [lindex [dict get $result counts] $index] \
-                    [lindex [dict get $result expected] $index]]
+                puts [format "      cycle %d at %.3f ns counted %d, mc set %s, sampled %d" $index \
+                    [expr {[lindex $fb_edges $index] * 1e9}] [lindex $counts $index] \
+                    [lindex [dict get $result expected] $index] [lindex [dict get $result sampled] $index]]
             }
             incr failures [llength $errors]
             dict set results $name [dict create errors [llength $errors] delay $mean current $current]
@@ -280,34 +350,37 @@ foreach corner $corners {
 }
 
 # ---------------------------------------------------------------- supply push
-# Steady fb delay at typ with vddt moved by push_mv either way, mc low.
-set slope {}
+# Steady fb delay at each corner with vddt moved by push_mv either way,
+# mc low.
+set slopes {}
 if {$push} {
-    set frequency [lindex $frequencies 0]
-    set period [expr {1.0 / $frequency}]
+    set period [expr {1.0 / $push_frequency}]
     set step [expr {$period / $steps}]
     set stop [expr {$settle + 20 * $period}]
-    set means {}
-    if {[catch {
-        foreach offset [list -$push_mv $push_mv] {
-            set vddt [expr {[dict get $corner_table typ vddt] + $offset / 1000.0}]
-            set name "push_[expr {$offset < 0 ? "low" : "high"}]"
-            write_deck $name typ $frequency $vddt {0 0} $stop $step
-            lassign [simulate $name $stop] waves seconds
-            set cpu [expr {$cpu + $seconds}]
-            set result [dmd::analyse $waves $vddt {0} {1e-12} $settle]
-            if {[llength [dict get $result errors]]} {
-                error "$name miscounted"
+    foreach corner $corners {
+        set means {}
+        if {[catch {
+            foreach offset [list -$push_mv $push_mv] {
+                set vddt [expr {[dict get $corner_table $corner vddt] + $offset / 1000.0}]
+                set name "${corner}_push_[expr {$offset < 0 ? "low" : "high"}]"
+                write_deck $name $corner $push_frequency $vddt {0 0} $stop $step
+                lassign [simulate $name $stop] waves seconds
+                set cpu [expr {$cpu + $seconds}]
+                set result [dmd::analyse $waves $vddt {0} {1e-12} $settle]
+                if {[llength [dict get $result errors]] || [llength [dict get $result sample_errors]]} {
+                    error "$name miscounted"
+                }
+                set delays [dict get $result delays]
+                lappend means [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
             }
-            set delays [dict get $result delays]
-            lappend means [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
+            set slope [expr {([lindex $means 1] - [lindex $means 0]) * 1e12 / (2 * $push_mv)}]
+            dict set slopes $corner $slope
+            puts [format "%-5s push  fb delay %.1f ps at -%d mV, %.1f ps at +%d mV, %.3f ps/mV" $corner \
+                [expr {[lindex $means 0] * 1e12}] $push_mv [expr {[lindex $means 1] * 1e12}] $push_mv $slope]
+        } message]} {
+            puts "$corner push: $message"
+            incr failures
         }
-        set slope [expr {([lindex $means 1] - [lindex $means 0]) * 1e12 / (2 * $push_mv)}]
-        puts [format "typ push  fb delay %.1f ps at -%d mV, %.1f ps at +%d mV, %.3f ps/mV" \
-            [expr {[lindex $means 0] * 1e12}] $push_mv [expr {[lindex $means 1] * 1e12}] $push_mv $slope]
-    } message]} {
-        puts "typ push: $message"
-        incr failures
     }
 }
 
@@ -317,8 +390,8 @@ foreach name [dict keys $results] {
     puts [format "fb_delay_ps_%s = %.1f" $name [expr {[dict get $results $name delay] * 1e12}]]
     puts [format "idd_ua_%s = %.0f" $name [expr {[dict get $results $name current] * 1e6}]]
 }
-if {$slope ne {}} {
-    puts [format "fb_delay_ps_per_mv = %.3f" $slope]
+foreach corner [dict keys $slopes] {
+    puts [format "fb_delay_ps_per_mv_%s = %.3f" $corner [dict get $slopes $corner]]
 }
 puts [format "cpu_s = %.0f" $cpu]
 puts "failures = $failures"

@@ -55,11 +55,55 @@ XM15   clk_q_load clk_q    vss       vss  sg13_lv_nmos w=2.22u l=0.13u ng=3 ; th
 XM16   clk_q_load clk_q    vddt      vddt sg13_lv_pmos w=3.86u l=0.13u ng=3
 
 * ---------------------------------------------------------------- prescaler
-XFF1   q1        clk       next      vddt vddt vss  sg13g2_dfrbpq_1
-XFF2   q2        clk       q1        vddt vddt vss  sg13g2_dfrbpq_1
-XFF3   q3        clk       q2        vddt vddt vss  sg13g2_dfrbpq_1
-XNEXT  next      q3        mc        q2   vddt vss  sg13g2_a21oi_1
-XSTATE enable_b  q1        q2        vddt vss       sg13g2_nand2_1
+* True single-phase flip-flops: a p-latch, a precharged stage and an n-latch,
+* each output the inverse of its data. Flip-flop 1 holds the next-state
+* gate in its p-latch, so q1 = NOT(q2 OR (q3 AND mc)). Clock gate widths
+* add up to about the kit cells' that the Q dummy copies.
+
+* flip-flop 1, next-state gate
+XM23   x1_top    q2        vddt      vddt sg13_lv_pmos w=1.5u  l=0.13u ; three in series, rises within half a clock at slow
+XM24   x1_mid    q3        x1_top    vddt sg13_lv_pmos w=1.5u  l=0.13u
+XM25   x1_mid    mc        x1_top    vddt sg13_lv_pmos w=1.5u  l=0.13u
+XM26   x1        clk       x1_mid    vddt sg13_lv_pmos w=0.8u  l=0.13u
+XM27   x1        q2        vss       vss  sg13_lv_nmos w=0.5u  l=0.13u
+XM28   x1        q3        x1_gated  vss  sg13_lv_nmos w=0.5u  l=0.13u
+XM29   x1_gated  mc        vss       vss  sg13_lv_nmos w=0.5u  l=0.13u
+XM30   y1        clk       vddt      vddt sg13_lv_pmos w=0.5u  l=0.13u
+XM31   y1        x1        y1_foot   vss  sg13_lv_nmos w=0.8u  l=0.13u ; y falls before the next stage's data moves
+XM32   y1_foot   clk       vss       vss  sg13_lv_nmos w=0.45u l=0.13u
+XM33   q1        y1        vddt      vddt sg13_lv_pmos w=1u    l=0.13u
+XM34   q1        clk       q1_foot   vss  sg13_lv_nmos w=0.3u  l=0.13u ; narrow, keeps the precharge glitch small
+XM35   q1_foot   y1        vss       vss  sg13_lv_nmos w=0.5u  l=0.13u
+
+* flip-flop 2, gives q2_b
+XM36   x2_top    q1        vddt      vddt sg13_lv_pmos w=0.7u  l=0.13u
+XM37   x2        clk       x2_top    vddt sg13_lv_pmos w=0.5u  l=0.13u
+XM38   x2        q1        vss       vss  sg13_lv_nmos w=0.5u  l=0.13u
+XM39   y2        clk       vddt      vddt sg13_lv_pmos w=0.5u  l=0.13u
+XM40   y2        x2        y2_foot   vss  sg13_lv_nmos w=0.8u  l=0.13u
+XM41   y2_foot   clk       vss       vss  sg13_lv_nmos w=0.45u l=0.13u
+XM42   q2_b      y2        vddt      vddt sg13_lv_pmos w=1u    l=0.13u
+XM43   q2_b      clk       q2_foot   vss  sg13_lv_nmos w=0.3u  l=0.13u
+XM44   q2_foot   y2        vss       vss  sg13_lv_nmos w=0.5u  l=0.13u
+
+* flip-flop 3, gives q3
+XM45   x3_top    q2_b      vddt      vddt sg13_lv_pmos w=0.7u  l=0.13u
+XM46   x3        clk       x3_top    vddt sg13_lv_pmos w=0.5u  l=0.13u
+XM47   x3        q2_b      vss       vss  sg13_lv_nmos w=0.5u  l=0.13u
+XM48   y3        clk       vddt      vddt sg13_lv_pmos w=0.5u  l=0.13u
+XM49   y3        x3        y3_foot   vss  sg13_lv_nmos w=0.8u  l=0.13u
+XM50   y3_foot   clk       vss       vss  sg13_lv_nmos w=0.45u l=0.13u
+XM51   q3        y3        vddt      vddt sg13_lv_pmos w=1u    l=0.13u
+XM52   q3        clk       q3_foot   vss  sg13_lv_nmos w=0.3u  l=0.13u
+XM53   q3_foot   y3        vss       vss  sg13_lv_nmos w=0.5u  l=0.13u
+
+* q2 and the state decode
+XM54   q2        q2_b      vss       vss  sg13_lv_nmos w=0.5u  l=0.13u
+XM55   q2        q2_b      vddt      vddt sg13_lv_pmos w=1u    l=0.13u
+XM56   enable_b  q1        decode    vss  sg13_lv_nmos w=1u    l=0.13u ; drains the held node through the latch
+XM57   decode    q2        vss       vss  sg13_lv_nmos w=1u    l=0.13u
+XM58   enable_b  q1        vddt      vddt sg13_lv_pmos w=0.5u  l=0.13u
+XM59   enable_b  q2        vddt      vddt sg13_lv_pmos w=0.5u  l=0.13u
 
 * ---------------------------------------------------------------- fb gate
 XM17   enable_b  i_amp     enable_held vss  sg13_lv_nmos w=0.5u l=0.13u ; open while clk is low

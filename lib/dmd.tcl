@@ -5,36 +5,53 @@
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval dmd {
-    namespace export carries cycle_counts expected_moduli count_errors \
-        edge_delays levels_at window_mean analyse
+    namespace export random lock_references cycle_counts \
+        expected_moduli sample_edges count_errors edge_delays levels_at \
+        nearest window_mean analyse
 }
 
 # ---------------------------------------------------------------- stimulus
 
-# Carries of a first-order accumulator of the given word width, one for each
-# reference edge, starting from residue. Integer arithmetic keeps the pattern
-# exact for words such as 0.6 that have no binary fraction.
-proc dmd::carries {alpha count {residue 0} {bits 24}} {
-    if {$alpha < 0 || $alpha >= 1} {
-        error "dmd: alpha $alpha lies outside \[0, 1)"
+# Seeded fractions in [0, 1) from a 31-bit linear congruential generator, so
+# that a pattern is the same on every machine and Tcl version.
+proc dmd::random {seed count} {
+    if {![string is integer -strict $seed] || $seed < 0} {
+        error "dmd: seed '$seed' is not a non-negative integer"
     }
-    if {$count < 1} {
-        error "dmd: $count carries asked for"
-    }
-    set full [expr {1 << $bits}]
-    set word [expr {round($alpha * $full)}]
-    set state [expr {round($residue * $full)}]
+    set state [expr {$seed % 2147483648}]
     set result {}
     for {set n 0} {$n < $count} {incr n} {
-        incr state $word
-        if {$state >= $full} {
-            lappend result 1
-            incr state -$full
-        } else {
-            lappend result 0
-        }
+        set state [expr {(1103515245 * $state + 12345) % 2147483648}]
+        lappend result [expr {($state >> 8) / 8388608.0}]
     }
     return $result
+}
+
+# Reference edges placed as the loop places them in lock: cycle k starts at
+# fb_k = first + period x (sum of the moduli before it), and its reference
+# edge leads fb_k by offset + lead_k x period, with each lead in [0, 1].
+# Returns the fb edges (one more than the levels) and the reference edges.
+proc dmd::lock_references {first period levels leads offset} {
+    if {[llength $levels] != [llength $leads]} {
+        error "dmd: [llength $levels] mc levels for [llength $leads] leads"
+    }
+    if {$period <= 0} {
+        error "dmd: period $period is not positive"
+    }
+    set fb [list $first]
+    set references {}
+    foreach level $levels lead $leads {
+        if {$level ni {0 1}} {
+            error "dmd: mc level '$level' is neither 0 nor 1"
+        }
+        if {$lead < 0 || $lead > 1} {
+            error "dmd: lead $lead lies outside \[0, 1\]"
+        }
+        set start [lindex $fb end]
+        lappend references [expr {$start - $offset - $lead * $period}]
+        lappend fb [expr {$start + (4 + $level) * $period}]
+    }
+    return [list $fb $references]
 }
 
 # ---------------------------------------------------------------- cycles
@@ -101,6 +118,25 @@ proc dmd::expected_moduli {reference_edges mc_levels fb_edges} {
             error "dmd: mc level '$level' is neither 0 nor 1"
         }
         lappend result [expr {4 + $level}]
+    }
+    return $result
+}
+
+# Clock edge on which each cycle samples mc: the second clock edge after the
+# fb edge that starts the cycle.
+proc dmd::sample_edges {clock_edges fb_edges} {
+    dmd::ascending $clock_edges clock
+    dmd::ascending $fb_edges fb
+    set result {}
+    set index 0
+    foreach start [lrange $fb_edges 0 end-1] {
+        while {$index < [llength $clock_edges] && [lindex $clock_edges $index] <= $start} {
+            incr index
+        }
+        if {$index + 1 >= [llength $clock_edges]} {
+            error "dmd: the cycle at $start has no second clock edge"
+        }
+        lappend result [lindex $clock_edges $index+1]
     }
     return $result
 }
@@ -182,6 +218,25 @@ proc dmd::levels_at {times values instants low high} {
     return $result
 }
 
+# Smallest distance from any edge of one list to any edge of the other.
+proc dmd::nearest {edges others} {
+    if {![llength $edges] || ![llength $others]} {
+        error "dmd: no edges to compare"
+    }
+    dmd::ascending $edges first
+    dmd::ascending $others second
+    set result {}
+    foreach edge $edges {
+        foreach other $others {
+            set distance [expr {abs($edge - $other)}]
+            if {$result eq {} || $distance < $result} {
+                set result $distance
+            }
+        }
+    }
+    return $result
+}
+
 # Time-weighted mean of a waveform between two instants (trapezoids over
 # the samples inside, so uneven steps weigh correctly).
 proc dmd::window_mean {times values start end} {
@@ -209,11 +264,14 @@ proc dmd::window_mean {times values start end} {
 
 # ---------------------------------------------------------------- run
 
-# Counts, expected moduli, errors and fb delays of one run. waves is a table
-# from measure::read_table. Cycles start at the rising fb edges at or after
-# start, mc is read at mc_instants (one for each reference edge), and the
-# clock is the rising crossing of ip - in.
-proc dmd::analyse {waves vddt reference_edges mc_instants start} {
+# Counts, moduli and fb delays of one run. waves is a table from
+# measure::read_table, and the clock is the rising crossing of ip - in.
+# Cycles start at the rising fb edges at or after start. Every cycle is held
+# to the mc level at its sample edge (sampled, sample_errors). Cycles that
+# start at or before last are also held to the level set on the reference
+# edge before them (expected, errors), with mc read back at mc_instants, one
+# for each reference edge.
+proc dmd::analyse {waves vddt reference_edges mc_instants start {last {}}} {
     foreach name {time v(ip) v(in) v(fb) v(mc)} {
         if {![dict exists $waves $name]} {
             error "dmd: the table has no column $name"
@@ -233,15 +291,34 @@ proc dmd::analyse {waves vddt reference_edges mc_instants start} {
         }
     }
 
-    set levels [dmd::levels_at $times [dict get $waves v(mc)] $mc_instants \
-        [expr {0.3 * $vddt}] [expr {0.7 * $vddt}]]
+    set low [expr {0.3 * $vddt}]
+    set high [expr {0.7 * $vddt}]
     set counts [dmd::cycle_counts $clock_edges $fb_edges]
-    set expected [dmd::expected_moduli $reference_edges $levels $fb_edges]
+    set samples [dmd::sample_edges $clock_edges $fb_edges]
+    set sampled [lmap level [dmd::levels_at $times [dict get $waves v(mc)] $samples $low $high] {
+        expr {4 + $level}
+    }]
+
+    set checked $fb_edges
+    if {$last ne {}} {
+        set checked {}
+        foreach edge $fb_edges {
+            lappend checked $edge
+            if {$edge > $last} {
+                break
+            }
+        }
+    }
+    set levels [dmd::levels_at $times [dict get $waves v(mc)] $mc_instants $low $high]
+    set expected [dmd::expected_moduli $reference_edges $levels $checked]
     return [dict create \
-        fb_edges $fb_edges \
-        levels   $levels \
-        counts   $counts \
-        expected $expected \
-        errors   [dmd::count_errors $counts $expected] \
-        delays   [dmd::edge_delays $clock_edges $fb_edges]]
+        fb_edges      $fb_edges \
+        levels        $levels \
+        counts        $counts \
+        samples       $samples \
+        sampled       $sampled \
+        sample_errors [dmd::count_errors $counts $sampled] \
+        expected      $expected \
+        errors        [dmd::count_errors [lrange $counts 0 [llength $expected]-1] $expected] \
+        delays        [dmd::edge_delays $clock_edges $fb_edges]]
 }

@@ -91,21 +91,34 @@ set pattern_moduli {4 5 4 5 5 4 4 5}
 
 # ---------------------------------------------------------------- stimulus
 
-test carries-0.6 {alpha 0.6 from zero gives the known carry pattern} -body {
-    dmd::carries 0.6 10
-} -result {0 1 0 1 1 0 1 0 1 1}
+test random-known {seed 7 gives the generator's known first values} -body {
+    lmap value [dmd::random 7 3] {format %.6f $value}
+} -result {0.597056 0.299265 0.331675}
 
-test carries-0.824 {alpha 0.824 from zero gives the known carry pattern} -body {
-    dmd::carries 0.824 12
-} -result {0 1 1 1 1 0 1 1 1 1 1 0}
+test random-range {a long pattern stays in [0, 1) and averages near one half} -body {
+    set values [dmd::random 20261 4000]
+    set sorted [lsort -real $values]
+    list [expr {[lindex $sorted 0] >= 0}] [expr {[lindex $sorted end] < 1}] \
+        [near [expr {[tcl::mathop::+ {*}$values] / 4000.0}] 0.5 0.02]
+} -result {1 1 1}
 
-test carries-mean {carries over 1000 edges average to alpha} -body {
-    tcl::mathop::+ {*}[dmd::carries 0.703 1000]
-} -result 703
+test random-seed {a seed that is not a number is refused} -body {
+    dmd::random seven 3
+} -returnCodes error -match glob -result {*not a non-negative integer*}
 
-test carries-range {alpha of one is refused} -body {
-    dmd::carries 1.0 4
+test references-known {fb edges step by the moduli and references lead them} -body {
+    lassign [dmd::lock_references 10e-9 1.6e-9 {1 0} {0.25 1.0} 0.4e-9] fb references
+    list [lmap edge $fb {format %.2f [expr {$edge * 1e9}]}] \
+        [lmap edge $references {format %.2f [expr {$edge * 1e9}]}]
+} -result {{10.00 18.00 24.40} {9.20 16.00}}
+
+test references-lead {a lead outside [0, 1] is refused} -body {
+    dmd::lock_references 10e-9 1.6e-9 {1} {1.5} 0.4e-9
 } -returnCodes error -match glob -result {*outside*}
+
+test references-length {unequal levels and leads are refused} -body {
+    dmd::lock_references 10e-9 1.6e-9 {1 0} {0.5} 0.4e-9
+} -returnCodes error -match glob -result {*2 mc levels for 1 leads*}
 
 # ---------------------------------------------------------------- cycles
 
@@ -155,6 +168,14 @@ test moduli-level {an mc level other than 0 or 1 is refused} -body {
     dmd::expected_moduli {0 8} {0 2} {0.5 8.5 16.5}
 } -returnCodes error -match glob -result {*neither 0 nor 1*}
 
+test samples-known {each cycle samples on the second clock edge after its fb edge} -body {
+    dmd::sample_edges {0 1 2 3 4 5 6 7 8 9 10} {0.2 4.2 9.2}
+} -result {2 6}
+
+test samples-short {a cycle without a second clock edge is refused} -body {
+    dmd::sample_edges {0 1 2 3 4 5} {0.2 4.2 9.2}
+} -returnCodes error -match glob -result {*no second clock edge*}
+
 test errors-none {matching counts give no error} -body {
     dmd::count_errors {4 5 4 5} {4 5 4 5}
 } -result {}
@@ -194,6 +215,15 @@ test levels-outside {an instant after the waveform is refused} -body {
     dmd::levels_at {0 1 2} {0 0 1} {2.5} 0.3 0.7
 } -returnCodes error -match glob -result {*outside the waveform*}
 
+test nearest-both {the smallest distance is found whichever list holds the nearer edge} -body {
+    list [near [dmd::nearest {1.0 5.0} {2.5 4.7}] 0.3 1e-12] \
+        [near [dmd::nearest {2.5 4.7} {1.0 5.0}] 0.3 1e-12]
+} -result {1 1}
+
+test nearest-empty {an empty list is refused} -body {
+    dmd::nearest {} {1.0}
+} -returnCodes error -match glob -result {*no edges*}
+
 test mean-ramp {mean of a ramp on uneven steps} -body {
     set times {0 0.1 0.4 1.0}
     set values {0 0.1 0.4 1.0}
@@ -230,6 +260,26 @@ test analyse-swapped {a divider with the mc sense swapped fails every cycle} -bo
     lassign [divider_waves $moduli $pattern_mc] table references
     llength [dict get [dmd::analyse $table 1.0 $references [mc_instants $references] 0] errors]
 } -result [llength $pattern_mc]
+
+test analyse-sampled {a divider that obeys mc on its sample edge gives no sample error} -body {
+    lassign [divider_waves $pattern_moduli $pattern_mc] table references
+    set result [dmd::analyse $table 1.0 $references [mc_instants $references] 0]
+    list [dict get $result sampled] [dict get $result sample_errors]
+} -result [list $pattern_moduli {}]
+
+test analyse-late-sample {a divider that reads mc one cycle late fails on the sample edge} -body {
+    set moduli [concat 4 [lmap level [lrange $pattern_mc 0 end-1] {expr {4 + $level}}]]
+    lassign [divider_waves $moduli $pattern_mc] table references
+    dict get [dmd::analyse $table 1.0 $references [mc_instants $references] 0] sample_errors
+} -result {1 2 3 5 7}
+
+test analyse-last {cycles after last are not held to the reference edges} -body {
+    set moduli [lreplace $pattern_moduli 6 6 5]
+    lassign [divider_waves $moduli $pattern_mc] table references
+    set fb [dict get [dmd::analyse $table 1.0 $references [mc_instants $references] 0] fb_edges]
+    set result [dmd::analyse $table 1.0 $references [mc_instants $references] 0 [lindex $fb 5]]
+    list [llength [dict get $result expected]] [dict get $result errors] [dict get $result sample_errors]
+} -result {6 {} 6}
 
 test analyse-missing {a table without fb is refused} -body {
     dmd::analyse [measure::read_table [file join $cases dmd_no_fb.dat]] 1.0 {0} {1e-12} 0
