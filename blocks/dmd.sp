@@ -105,6 +105,12 @@ XM57   decode    q2        vss       vss  sg13_lv_nmos w=1u    l=0.13u
 XM58   enable_b  q1        vddt      vddt sg13_lv_pmos w=0.5u  l=0.13u
 XM59   enable_b  q2        vddt      vddt sg13_lv_pmos w=0.5u  l=0.13u
 
+* start state
+* The operating point starts the prescaler in state 100 with fb low. With
+* the clock at a DC level the dynamic chain has no single state, and the
+* whole loop's operating point failed without these.
+.ic v(q1)=1 v(q2_b)=1 v(q2)=0 v(q3)=0 v(enable_held)=1
+
 * ---------------------------------------------------------------- fb gate
 XM17   enable_b  i_amp     enable_held vss  sg13_lv_nmos w=0.5u l=0.13u ; open while clk is low
 XM18   enable_b  clk       enable_held vddt sg13_lv_pmos w=0.5u l=0.13u

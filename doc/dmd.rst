@@ -63,7 +63,12 @@ the edge at the slow corner, and the delay rose by 2.7 ps.
 
 The flip-flops are dynamic, so the prescaler needs a running clock. After
 a stop it returns to the sequence within two clock periods, as from any
-other state.
+other state. For the same reason the chain has no single DC state while
+the clock rests at a DC level, and the operating point of the whole loop
+failed with it (gmin and source stepping both failed). The subcircuit
+therefore carries an ``.ic`` that starts the prescaler in state 100 with
+the latch holding ``fb`` low. It holds only for the operating point of a
+transient run.
 
 The block holds 59 MOS devices: 22 in the converters and the ``fb`` gate,
 and 37 in the prescaler (13 in flip-flop 1 with its next-state gate, 9 in
@@ -113,9 +118,9 @@ on the clock swing.
    =======  ============  ============  ============  ===========  ==========
    Corner   650 MHz (ps)  603 MHz (ps)  575 MHz (ps)  ps/mV        idd (uA)
    =======  ============  ============  ============  ===========  ==========
-   typ      198.6         200.2         201.2         -0.279     497
-   slow     236.5      238.7      240.1      -0.349    417
-   fast     164.7      165.5      165.7      -0.212    622
+   typ      198.6         200.3         201.2         -0.279       498
+   slow     236.6         238.7         240.1         -0.349       417
+   fast     164.8         165.5         165.7         -0.212       623
    =======  ============  ============  ============  ===========  ==========
 
 The same measurement on the kit-cell prescaler gave 200.2 ps and
