@@ -4,10 +4,11 @@
 #
 # tclsh assembly/assemble.tcl -out FILE ?-bias MAP? ?-model BLOCK=SUBCKT ...?
 #
-# Writes subcircuit synth from the leaf blocks, the coils, the estimated wire
-# loads and the kit buffers that carry every control line onto its block's
-# rail. -model puts a behavioural subcircuit of models/SUBCKT.sp in place of
-# a block.
+# Writes subcircuit synth from the leaf blocks, the coils and the estimated
+# wire loads. Control lines that switch during a run (pre, cc, cf, mc) reach
+# their blocks through kit buffers on the block's rail. Static lines (en,
+# vband, iband, trim) run straight to their blocks. -model puts a behavioural
+# subcircuit of models/SUBCKT.sp in place of a block.
 
 namespace eval assembly {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -192,19 +193,19 @@ proc assembly::build {bias_map} {
     }
 
     # references and bias
-    assembly::block xbandgap bandgap {vdd vdd vss vss en en_b vbg vbg}
-    set connections {vdd vdd vss vss en en_b}
+    assembly::block xbandgap bandgap {vdd vdd vss vss en en vbg vbg}
+    set connections {vdd vdd vss vss en en}
     foreach output $bias_outputs {
         dict set connections $output $bias_net($output)
     }
     assembly::block xbias bias $connections
-    assembly::block xldo_t ldo [list vdd vdd vss vss en en_b vbg vbg ib $user_net(xldo_t) vout vddt]
-    assembly::block xldo_l ldo [list vdd vdd vss vss en en_b vbg vbg ib $user_net(xldo_l) vout vddl]
+    assembly::block xldo_t ldo [list vdd vdd vss vss en en vbg vbg ib $user_net(xldo_t) vout vddt]
+    assembly::block xldo_l ldo [list vdd vdd vss vss en en vbg vbg ib $user_net(xldo_l) vout vddl]
 
     # oscillator and dividers
     set connections [list vdd vdd vss vss vtune vtune outp vco_p outn vco_n ctap vco_ct ib $user_net(xvco)]
     for {set k 0} {$k < 5} {incr k} {
-        dict set connections band$k vband_b$k
+        dict set connections band$k vband$k
     }
     assembly::block xvco vco $connections
     assembly::coil xcoil_vco_a vco_p vco_ct vco
@@ -214,7 +215,7 @@ proc assembly::build {bias_map} {
     set connections [list vdd vdd vss vss injp vco_p injn vco_n outp ilfd_p outn ilfd_n \
         ctap vdd a ilfd_a b ilfd_b ib $user_net(xilfd)]
     for {set k 0} {$k < 4} {incr k} {
-        dict set connections band$k iband_b$k
+        dict set connections band$k iband$k
     }
     assembly::block xilfd ilfd $connections
     assembly::coil xcoil_ilfd_a ilfd_p vdd ilfd
@@ -241,20 +242,18 @@ proc assembly::build {bias_map} {
         dict set connections cf$k cf_b$k
     }
     assembly::block xdtc dtc $connections
-    assembly::block xpfd pfd {vddt vddt vss vss refd refd fb fb up up upb upb dn dn dnb dnb early early \
-        pre pre_t}
+    set connections {vddt vddt vss vss refd refd fb fb up up upb upb dn dn dnb dnb early early pre pre_t}
+    for {set k 0} {$k < 4} {incr k} {
+        dict set connections trim$k trim$k
+    }
+    assembly::block xpfd pfd $connections
     assembly::block xcp cp {vdd vdd vss vss vbg vbg up up upb upb dn dn dnb dnb vtune vtune}
     assembly::block xlpf lpf {vdd vdd vss vss vtune vtune pre pre_b}
 
     # control buffers
-    assembly::kit_buffer xbuffer_en en en_b vdd
     assembly::kit_buffer xbuffer_pre pre pre_b vdd
     assembly::kit_buffer xbuffer_pre_t pre pre_t vddt
-    for {set k 0} {$k < 5} {incr k} {
-        assembly::kit_buffer xbuffer_vband$k vband$k vband_b$k vdd
-    }
     for {set k 0} {$k < 4} {incr k} {
-        assembly::kit_buffer xbuffer_iband$k iband$k iband_b$k vdd
         assembly::kit_buffer xbuffer_cc$k cc$k cc_b$k vddt
     }
     for {set k 0} {$k < 6} {incr k} {
@@ -276,10 +275,11 @@ proc assembly::build {bias_map} {
             assembly::load $bias_net($output) bias
         }
     }
-    foreach net {en_b pre_b pre_t mc_b} { assembly::load $net control }
-    for {set k 0} {$k < 5} {incr k} { assembly::load vband_b$k control }
+    foreach net {en pre_b pre_t mc_b} { assembly::load $net control }
+    for {set k 0} {$k < 5} {incr k} { assembly::load vband$k control }
     for {set k 0} {$k < 4} {incr k} {
-        assembly::load iband_b$k control
+        assembly::load iband$k control
+        assembly::load trim$k control
         assembly::load cc_b$k control
     }
     for {set k 0} {$k < 6} {incr k} { assembly::load cf_b$k control }
@@ -293,6 +293,7 @@ proc assembly::top_ports {} {
     for {set k 0} {$k < 4} {incr k} { lappend ports cc$k }
     for {set k 0} {$k < 6} {incr k} { lappend ports cf$k }
     lappend ports mc fb early
+    for {set k 0} {$k < 4} {incr k} { lappend ports trim$k }
     for {set lane 0} {$lane < 4} {incr lane} {
         foreach phase {p0 p90 p180 p270} { lappend ports lane${lane}_$phase }
     }

@@ -192,13 +192,21 @@ foreach bit {0 1 2 3} value [bits $ilfd_band 4] {
     puts $channel "Riband$bit iband${bit}_source iband$bit 50"
 }
 
+# The sampler's trim sits at the code that the pump bench finds nearest
+# the pump's balance at typical, until the logic steps it.
+set trim_code 8
+foreach bit {0 1 2 3} value [bits $trim_code 4] {
+    puts $channel "Vtrim$bit trim${bit}_source 0 [expr {$value * $vddt}]"
+    puts $channel "Rtrim$bit trim${bit}_source trim$bit 50"
+}
+
 puts $channel "\n* ---------------------------------------------------------------- loop"
 set lanes {}
 for {set lane 0} {$lane < 4} {incr lane} {
     foreach phase {p0 p90 p180 p270} { lappend lanes lane${lane}_$phase }
 }
 puts $channel "Xsynth vdd 0 ref en pre vband0 vband1 vband2 vband3 vband4 iband0 iband1 iband2 iband3"
-puts $channel "+ cc0 cc1 cc2 cc3 cf0 cf1 cf2 cf3 cf4 cf5 mc fb early [join $lanes] synth"
+puts $channel "+ cc0 cc1 cc2 cc3 cf0 cf1 cf2 cf3 cf4 cf5 mc fb early trim0 trim1 trim2 trim3 [join $lanes] synth"
 puts $channel "Xlogic 0 ref rst_n mc cc0 cc1 cc2 cc3 cf0 cf1 cf2 cf3 cf4 cf5 synth_ctrl_logic v_high=$vddt"
 foreach net $lanes {
     puts $channel "XCload_$net $net 0 cap_cmim w=10u l=10u"

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# pump.tcl   pump balance, sampler offset and reference spur
+# pump.tcl   pump balance, currents, sampler trim and reference spur
 # ----------------------------------------------------------------------------
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -24,8 +24,12 @@ set warm        2
 set coarse      {-60e-12 -20e-12 0 20e-12 60e-12}
 set spur_warm   1
 set spur_cycles 2
-set fine_step   5e-12
-set margin      30e-12
+set search_code 8
+set trim_codes  {0 7 8 15}
+set bracket     64e-12
+set bisections  10
+set fine        10p
+set tune_levels {0.3 0.9}
 set tune_swing  0.05
 set cells_file  [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
 set cpu         0.0
@@ -139,12 +143,11 @@ Cib      ib       0    20f
 # Pump runs hold the bandgap, phase detector, pump, filter and the VCO on
 # vtune. The VCO runs only where the spur is taken (running). In the
 # search its tail is off (quiet), which leaves only the junction part of
-# its varactors on vtune. The sampler run leaves the VCO out (absent),
-# because vtune does not reach the sampler. The preset holds vtune until
-# the VCO has started, because the start moves charge through the
-# varactors. The regulated vddt is an ideal 1.0 V source here.
+# its varactors on vtune. The preset holds vtune until the VCO has
+# started, because the start moves charge through the varactors, and holds
+# the detector clear. The regulated vddt is an ideal 1.0 V source here.
 proc pump_deck {title offsets vco stop maximum probes} {
-    global header netlist supply timing_rail pulse period directory release
+    global header netlist supply timing_rail pulse period directory release search_code
     lassign [edges $offsets] references feedbacks
     set text "$title
 .include $header
@@ -172,7 +175,10 @@ Rfb      fb_source fb  50
 Cfb      fb       0    10f
 
 * ---------------------------------------------------------------- phase detector
-Xpfd     vddt 0 refd fb up upb dn dnb early 0 pfd
+Xpfd     vddt 0 refd fb up upb dn dnb early pre_t trim0 trim1 trim2 trim3 pfd
+Xbuffert pre_t preset_source vddt 0 sg13g2_buf_1
+Cpret    pre_t    0    5f
+[trim_lines [list [list $search_code 0]]]
 Cup      up       0    10f
 Cupb     upb      0    10f
 Cdn      dn       0    10f
@@ -224,6 +230,124 @@ set wr_singlescale
 set wr_vecnames
 tran 5p 6n 2.4n 5p
 wrdata [file join $directory $title.dat] v(outp) v(outn)
+.endc
+.end"
+}
+
+# Trim lines from 50 ohm sources at vddt levels. Each entry is a code and
+# the cycle from which it holds, set 3 ns before that reference edge.
+proc trim_lines {codes} {
+    global first_edge period timing_rail edge
+    set text ""
+    for {set bit 0} {$bit < 4} {incr bit} {
+        set level [expr {(([lindex $codes 0 0] >> $bit) & 1) * $timing_rail}]
+        set points [list 0 $level]
+        foreach entry [lrange $codes 1 end] {
+            lassign $entry code cycle
+            set next [expr {(($code >> $bit) & 1) * $timing_rail}]
+            if {$next != $level} {
+                set time [expr {$first_edge + $cycle * $period - 3e-9}]
+                lappend points $time $level [expr {$time + $edge}] $next
+                set level $next
+            }
+        }
+        if {[llength $points] == 2} {
+            lappend points 1e-9 $level
+        }
+        append text "Vtrim$bit   trim${bit}_source 0 pwl([join [lmap value $points {format %.10g $value}]])\n"
+        append text "Rtrim$bit   trim${bit}_source trim$bit 50\nCtrim$bit   trim$bit 0 5f\n"
+    }
+    return $text
+}
+
+# The detector alone for the sampler. Its outputs carry their wires and the
+# pump's level-shifter gates (15 fF each), and early the logic's input.
+# Each cycle is a trim code and an offset. The step is held to 10 ps,
+# because at 20 ps the decision moved with the step's history by up to
+# 2.3 ps and showed as hysteresis.
+proc sampler_deck {title cycles} {
+    global header netlist timing_rail pulse period directory release fine
+    set offsets [lmap cycle $cycles {lindex $cycle 1}]
+    set codes {}
+    set k 0
+    foreach cycle $cycles {
+        lappend codes [list [lindex $cycle 0] $k]
+        incr k
+    }
+    lassign [edges $offsets] references feedbacks
+    set stop [expr {[lindex $references end] + 5.2e-9}]
+    return "$title
+.include $header
+.include $netlist
+.options method=trap
+
+Vtiming  vddt     0    $timing_rail
+Vpreset  pre_source 0  pwl(0 $timing_rail $release $timing_rail [expr {$release + 50e-12}] 0)
+Rpreset  pre_source pre 50
+Cpre     pre      0    5f
+Vref     ref_source 0  [clock $references $pulse]
+Rref     ref_source refd 50
+Crefd    refd     0    5f
+Vfb      fb_source 0   [clock $feedbacks [expr {$period / 2}]]
+Rfb      fb_source fb  50
+Cfb      fb       0    10f
+[trim_lines $codes]
+Xpfd     vddt 0 refd fb up upb dn dnb early pre trim0 trim1 trim2 trim3 pfd
+Cup      up       0    15f
+Cupb     upb      0    15f
+Cdn      dn       0    15f
+Cdnb     dnb      0    15f
+Cearly   early    0    5f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 5p $stop 0 $fine
+wrdata [file join $directory $title.dat] v(early)
+.endc
+.end"
+}
+
+# The pump alone with vtune held, for its currents. After the idle
+# operating point, both switches turn on for 2 ns and then dn alone. Up
+# alone is not run, because its dn dump then drains the replica node and
+# the amplifier raises the up current within the pulse.
+proc current_deck {title tune} {
+    global header netlist timing_rail edge directory
+    set lines ""
+    foreach name {up dn} pulses [list {5e-9} {5e-9 15e-9}] {
+        set on [list 0 0]
+        set off [list 0 $timing_rail]
+        foreach start $pulses {
+            set stop [expr {$start + 2e-9}]
+            lappend on $start 0 [expr {$start + $edge}] $timing_rail $stop $timing_rail [expr {$stop + $edge}] 0
+            lappend off $start $timing_rail [expr {$start + $edge}] 0 $stop 0 [expr {$stop + $edge}] $timing_rail
+        }
+        append lines "V$name      ${name}_source 0 pwl([join $on])\nR$name      ${name}_source $name 50\nC$name      $name 0 10f\n"
+        append lines "V${name}b     ${name}b_source 0 pwl([join $off])\nR${name}b     ${name}b_source ${name}b 50\nC${name}b     ${name}b 0 10f\n"
+    }
+    return "$title
+.include $header
+.include $netlist
+.options method=trap
+
+Vsupply  vdd      0    {vdd}
+Venable  en_source 0   {vdd}
+Renable  en_source en  50
+Cenable  en       0    5f
+Xbandgap vdd 0 en vbg bandgap
+Cvbg     vbg      0    20f
+$lines
+Xcp      vdd 0 vbg up upb dn dnb vtune cp
+Vhold    vtune    0    $tune
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 5p 20n 0 20p
+wrdata [file join $directory $title.dat] i(vhold)
 .endc
 .end"
 }
@@ -319,17 +443,12 @@ foreach cycle [list $warm [expr {$warm + [llength $coarse] - 1}]] {
     }
 }
 
-# Bracket of the sampler's flip on the way up.
+# Polarity of early at the middle trim code.
 set bits [lrange [decisions $times $earlies $count] $warm [expr {$warm + [llength $coarse] - 1}]]
 lassign [pump::flip_offset $coarse $bits] coarse_flip below
 if {$below != 1} {
     puts stderr "pump: early is low for fb first and high for fb last, the sampler is reversed"
     exit 1
-}
-foreach low [lrange $coarse 0 end-1] high [lrange $coarse 1 end] {
-    if {$low < $coarse_flip && $high > $coarse_flip} {
-        break
-    }
 }
 set bandgap [pump::value_at $times $bandgaps [expr {$first_edge + $period}]]
 
@@ -379,28 +498,98 @@ if {![llength $widths]} {
 set width [expr {[tcl::mathop::+ {*}$widths] / [llength $widths]}]
 
 # ---------------------------------------------------------------- sampler
-# The sampler keeps its last decision over some picoseconds, so the coarse
-# bracket is crossed upward, then from its top down to a margin below it,
-# and the two flips are averaged.
-set rising {}
-for {set offset $low} {$offset < $high + $fine_step / 2} {set offset [expr {$offset + $fine_step}]} {
-    lappend rising $offset
+# Each decision point is bisected from both sides at once. A conditioning
+# cycle far to one side sets the sampler's last decision, and the next
+# cycle tries the middle of that side's bracket. Several codes share each
+# run, and the count of runs is fixed.
+proc bisect {codes tag} {
+    global bracket bisections
+    set jobs {}
+    foreach code $codes {
+        foreach side {early late} {
+            lappend jobs [list $code $side [expr {-$bracket}] $bracket]
+        }
+    }
+    for {set round 0} {$round < $bisections} {incr round} {
+        set cycles {}
+        foreach job $jobs {
+            lassign $job code side low high
+            lappend cycles [list $code [expr {$side eq "early" ? -$bracket : $bracket}]] \
+                [list $code [expr {0.5 * ($low + $high)}]]
+        }
+        set title sampler_${tag}_$round
+        simulate $title [sampler_deck $title $cycles]
+        lassign [columns $title {time v(early)}] times earlies
+        set bits [decisions $times $earlies [llength $cycles]]
+        set next {}
+        foreach job $jobs {conditioned tried} $bits {
+            lassign $job code side low high
+            if {$conditioned != ($side eq "early" ? 1 : 0)} {
+                puts stderr "pump: at code $code early was $conditioned for fb\
+                    [expr {$bracket * 1e12}] ps [expr {$side eq "early" ? "first" : "last"}]"
+                exit 1
+            }
+            lappend next [list $code $side {*}[pump::halve $low $high $tried]]
+        }
+        set jobs $next
+    }
+    set result [dict create early {} late {}]
+    foreach job $jobs {
+        lassign $job code side low high
+        dict set result $side $code [expr {0.5 * ($low + $high)}]
+    }
+    return $result
 }
-set falling [list $high]
-for {set offset $low} {$offset > $low - $margin - $fine_step / 2} {set offset [expr {$offset - $fine_step}]} {
-    lappend falling $offset
+
+set first_pass [bisect $trim_codes first]
+if {[catch {pump::nearest_code [dict get [pump::trim_figures [dict get $first_pass early] \
+        [dict get $first_pass late] $balance] centres] $balance} estimate]} {
+    puts stderr "pump: sampler trim: $estimate"
+    exit 1
 }
-set offsets [concat [list [expr {$low - 100e-12}]] $rising $falling]
-set count [llength $offsets]
-set stop [expr {$first_edge + ($count - 1) * $period + 5.2e-9}]
-simulate sampler [pump_deck sampler $offsets absent $stop $step "v(early)"]
-lassign [columns sampler {time v(early)}] times earlies
-set bits [decisions $times $earlies $count]
-set rising_bits [lrange $bits 1 [llength $rising]]
-set falling_bits [lrange $bits [expr {[llength $rising] + 1}] end]
-lassign [pump::flip_offset $rising $rising_bits] flip_rising
-lassign [pump::flip_offset [lreverse $falling] [lreverse $falling_bits]] flip_falling
-set sampler_offset [expr {0.5 * ($flip_rising + $flip_falling)}]
+set extra {}
+foreach code [list [expr {$estimate - 1}] $estimate [expr {$estimate + 1}]] {
+    if {$code >= 0 && $code <= 15 && $code ni $trim_codes} {
+        lappend extra $code
+    }
+}
+set from_early [dict get $first_pass early]
+set from_late [dict get $first_pass late]
+if {[llength $extra]} {
+    set second_pass [bisect $extra second]
+    set from_early [dict merge $from_early [dict get $second_pass early]]
+    set from_late [dict merge $from_late [dict get $second_pass late]]
+}
+if {[catch {pump::trim_figures $from_early $from_late $balance} trim]} {
+    puts stderr "pump: sampler trim: $trim"
+    exit 1
+}
+set centres [dict get $trim centres]
+set channel [open [file join $directory trim.txt] w]
+puts $channel "code from_early_ps from_late_ps"
+foreach code [lsort -integer [dict keys $from_early]] {
+    puts $channel [format "%4d %10.3f %10.3f" $code [expr {[dict get $from_early $code] * 1e12}] \
+        [expr {[dict get $from_late $code] * 1e12}]]
+}
+close $channel
+
+# ---------------------------------------------------------------- currents
+# Up and down currents with vtune held at 0.3 and 0.9 V.
+set currents {}
+foreach tune $tune_levels {
+    set title [format current_%03.0f [expr {$tune * 100}]]
+    simulate $title [current_deck $title $tune]
+    lassign [columns $title {time i(vhold)}] times flows
+    set idle [pump::mean_current $times $flows 13.5e-9 14.5e-9]
+    set net [expr {[pump::mean_current $times $flows 5.8e-9 6.8e-9] - [pump::mean_current $times $flows 3.5e-9 4.5e-9]}]
+    set down [expr {$idle - [pump::mean_current $times $flows 15.8e-9 16.8e-9]}]
+    set up [expr {$down + $net}]
+    if {$up <= 0 || $down <= 0} {
+        puts stderr "pump: at vtune $tune V up gives [expr {$up * 1e6}] uA and dn [expr {$down * 1e6}] uA into vtune"
+        exit 1
+    }
+    lappend currents [list $up $down]
+}
 
 # ---------------------------------------------------------------- tuning gain
 set frequencies {}
@@ -432,8 +621,19 @@ puts [format "c1_pf = %.3f" [expr {$c1 * 1e12}]]
 puts [format "c2_pf = %.3f" [expr {$c2 * 1e12}]]
 puts [format "icp_r1_v = %.4f" [expr {$slope * $r1}]]
 puts [format "static_offset_ps = %.2f" [expr {$balance * 1e12}]]
-puts [format "early_offset_ps = %.2f" [expr {$sampler_offset * 1e12}]]
-puts [format "early_hysteresis_ps = %.2f" [expr {($flip_rising - $flip_falling) * 1e12}]]
+foreach tune $tune_levels pair $currents {
+    set tag [string map {. v} [format %.1f $tune]]
+    puts [format "up_ua_%s = %.2f" $tag [expr {[lindex $pair 0] * 1e6}]]
+    puts [format "dn_ua_%s = %.2f" $tag [expr {[lindex $pair 1] * 1e6}]]
+}
+puts [format "current_mismatch_pct = %.2f" [pump::current_mismatch $currents]]
+puts [format "early_hysteresis_ps = %.3f" [expr {[dict get $trim hysteresis] * 1e12}]]
+puts [format "early_code0_ps = %.2f" [expr {[dict get $centres 0] * 1e12}]]
+puts [format "early_code15_ps = %.2f" [expr {[dict get $centres 15] * 1e12}]]
+puts [format "trim_span_ps = %.2f" [expr {[dict get $trim span] * 1e12}]]
+puts [format "trim_step_ps = %.2f" [expr {[dict get $trim step] * 1e12}]]
+puts [format "trim_code = %d" [dict get $trim nearest]]
+puts [format "early_distance_ps = %.3f" [expr {[dict get $trim distance] * 1e12}]]
 puts [format "slope_ratio = %.3f" [expr {$slope_high / $slope_low}]]
 puts [format "pulse_ps = %.1f" [expr {$width * 1e12}]]
 puts [format "vbg_v = %.4f" $bandgap]

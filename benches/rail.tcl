@@ -54,8 +54,7 @@ set env(PDK)   ihp-sg13g2
 
 # ---------------------------------------------------------------- stimulus
 
-# The phase detector is gaining a preset input at the end of its port list,
-# which must be held low here.
+# The preset is held low here, and the sampler's trim at code 0.
 proc pfd_ports {} {
     set channel [open [file join $::root blocks pfd.sp] r]
     set text [read $channel]
@@ -64,14 +63,11 @@ proc pfd_ports {} {
         error "rail: blocks/pfd.sp has no .subckt pfd line"
     }
     set ports [regexp -all -inline {\S+} $ports]
-    set known {vddt vss refd fb up upb dn dnb early}
-    if {$ports eq $known} {
-        return "vddt 0 refd fb up upb dn dnb early"
+    set known {vddt vss refd fb up upb dn dnb early pre trim0 trim1 trim2 trim3}
+    if {$ports ne $known} {
+        error "rail: pfd ports are '$ports', not '$known'"
     }
-    if {$ports eq [concat $known pre]} {
-        return "vddt 0 refd fb up upb dn dnb early 0"
-    }
-    error "rail: pfd ports '$ports' are neither '$known' nor that with pre"
+    return "vddt 0 refd fb up upb dn dnb early 0 0 0 0 0"
 }
 
 # mc as the logic drives it, each level of the repeated pattern set mc_lag

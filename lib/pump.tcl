@@ -4,7 +4,8 @@
 
 namespace eval pump {
     namespace export charges line_fit zero_crossing flip_offset tone \
-        spur_dbc series_rc read_cpu
+        spur_dbc series_rc read_cpu halve nearest_code trim_figures \
+        mean_current current_mismatch
 }
 
 # ---------------------------------------------------------------- checks
@@ -182,6 +183,134 @@ proc pump::flip_offset {offsets bits} {
         error "pump: the decision changes [expr {[llength $flips] / 2}] times"
     }
     return $flips
+}
+
+# Halves a bracket of the sampler's decision point. low is an offset where
+# early was high (fb first) and high one where it was low. The offset
+# midway gave decision, and the half that still holds the flip is kept.
+proc pump::halve {low high decision} {
+    foreach value [list $low $high] {
+        if {![pump::is_number $value]} {
+            error "pump: '$value' is not a number"
+        }
+    }
+    if {$low >= $high} {
+        error "pump: bracket from $low to $high is empty"
+    }
+    if {$decision ne "0" && $decision ne "1"} {
+        error "pump: decision '$decision' is not 0 or 1"
+    }
+    set middle [expr {0.5 * ($low + $high)}]
+    if {$decision} {
+        return [list $middle $high]
+    }
+    return [list $low $middle]
+}
+
+# Trim code whose decision point lies nearest target, interpolated over the
+# measured codes. points maps code to decision point and must rise with
+# the code.
+proc pump::nearest_code {points target {top 15}} {
+    if {[dict size $points] < 2} {
+        error "pump: [dict size $points] trim codes give no line"
+    }
+    set codes [lsort -integer [dict keys $points]]
+    set values [lmap code $codes {dict get $points $code}]
+    pump::check_pairs $codes $values codes
+    pump::check_rising $values "decision points over the trim codes"
+    if {$target <= [lindex $values 0]} {
+        return [lindex $codes 0]
+    }
+    if {$target >= [lindex $values end]} {
+        return [lindex $codes end]
+    }
+    foreach c0 [lrange $codes 0 end-1] c1 [lrange $codes 1 end] \
+        v0 [lrange $values 0 end-1] v1 [lrange $values 1 end] {
+        if {$target >= $v0 && $target <= $v1} {
+            set code [expr {round($c0 + ($c1 - $c0) * ($target - $v0) / ($v1 - $v0))}]
+            return [expr {min(max($code, 0), $top)}]
+        }
+    }
+}
+
+# Figures of the trim from the decision points approached from each side,
+# both dicts of code to offset. from_early follows a decision with fb first.
+# Returns a dict: the centre of each code, the worst hysteresis (signed,
+# positive where the sampler holds its last decision), the code nearest
+# target with its distance, the span from the lowest to the highest code
+# and the largest step between adjacent measured codes.
+proc pump::trim_figures {from_early from_late target} {
+    if {[lsort [dict keys $from_early]] ne [lsort [dict keys $from_late]]} {
+        error "pump: codes approached from each side differ"
+    }
+    set centres [dict create]
+    set hysteresis 0.0
+    foreach code [lsort -integer [dict keys $from_early]] {
+        set early [dict get $from_early $code]
+        set late [dict get $from_late $code]
+        pump::check_pairs [list $early] [list $late] "decision points"
+        dict set centres $code [expr {0.5 * ($early + $late)}]
+        set width [expr {$early - $late}]
+        if {abs($width) > abs($hysteresis)} {
+            set hysteresis $width
+        }
+    }
+    set codes [lsort -integer [dict keys $centres]]
+    if {[llength $codes] < 2} {
+        error "pump: [llength $codes] trim codes give no span"
+    }
+    set values [lmap code $codes {dict get $centres $code}]
+    pump::check_rising $values "decision points over the trim codes"
+    set step 0.0
+    foreach c0 [lrange $codes 0 end-1] c1 [lrange $codes 1 end] \
+        v0 [lrange $values 0 end-1] v1 [lrange $values 1 end] {
+        if {$c1 == $c0 + 1} {
+            set step [expr {max($step, $v1 - $v0)}]
+        }
+    }
+    set nearest [lindex $codes 0]
+    foreach code $codes {
+        if {abs([dict get $centres $code] - $target) < abs([dict get $centres $nearest] - $target)} {
+            set nearest $code
+        }
+    }
+    return [dict create centres $centres hysteresis $hysteresis nearest $nearest \
+        distance [expr {[dict get $centres $nearest] - $target}] \
+        span [expr {[lindex $values end] - [lindex $values 0]}] step $step]
+}
+
+# ---------------------------------------------------------------- currents
+
+# Mean current between start and stop.
+proc pump::mean_current {times currents start stop} {
+    if {$stop <= $start} {
+        error "pump: window from $start to $stop is empty"
+    }
+    return [expr {[lindex [pump::charges $times $currents [list $start $stop]] 0] / ($stop - $start)}]
+}
+
+# Largest mismatch in percent of the mean of up and down, over pairs of up
+# and down currents, keeping the sign of up less down.
+proc pump::current_mismatch {pairs} {
+    if {![llength $pairs]} {
+        error "pump: no currents to compare"
+    }
+    set worst 0.0
+    foreach pair $pairs {
+        if {[llength $pair] != 2} {
+            error "pump: '$pair' is not an up and a down current"
+        }
+        lassign $pair up down
+        pump::check_pairs [list $up] [list $down] currents
+        if {$up <= 0 || $down <= 0} {
+            error "pump: up $up and down $down must both be positive"
+        }
+        set mismatch [expr {200.0 * ($up - $down) / ($up + $down)}]
+        if {abs($mismatch) > abs($worst)} {
+            set worst $mismatch
+        }
+    }
+    return $worst
 }
 
 # ---------------------------------------------------------------- spur

@@ -70,4 +70,91 @@ test place-unknown {a connection to a port the cell lacks fails} -body {
     assembly::place x1 other [file join $cases ports.sp] {a n1 b n2 c n3}
 } -returnCodes error -match glob -result {*has no port c*}
 
+# ---------------------------------------------------------------- control lines
+
+# Instance name -> {cell connections} of the project's top level.
+proc top_level {} {
+    global here
+    source [file join $here .. assembly bias_map.tcl]
+    assembly::build $bias_map
+    set result [dict create]
+    dict for {name instance} $assembly::instances {
+        dict with instance {
+            dict set result $name [list $cell [lmap port $ports net $nets {list $port $net}]]
+        }
+    }
+    return $result
+}
+
+# Nets that reach a kit cell's input, with the cell that takes each.
+proc buffered_inputs {top} {
+    set result [dict create]
+    dict for {name entry} $top {
+        lassign $entry cell pairs
+        if {[string match sg13g2_* $cell]} {
+            foreach pair $pairs {
+                lassign $pair port net
+                if {$port eq "A"} {
+                    dict set result $net $name
+                }
+            }
+        }
+    }
+    return $result
+}
+
+proc net_of {top name port} {
+    foreach pair [lindex [dict get $top $name] 1] {
+        if {[lindex $pair 0] eq $port} {
+            return [lindex $pair 1]
+        }
+    }
+    error "no port $port at $name"
+}
+
+test static-unbuffered {no kit buffer sits on en, a band line or a trim line} -body {
+    set inputs [buffered_inputs [top_level]]
+    set found {}
+    foreach net [dict keys $inputs] {
+        if {[regexp {^(en|vband[0-9]|iband[0-9]|trim[0-9])$} $net]} {
+            lappend found $net
+        }
+    }
+    set found
+} -result {}
+
+test switching-buffered {pre, cc, cf and mc each reach their blocks through a kit buffer} -body {
+    set inputs [buffered_inputs [top_level]]
+    set missing {}
+    foreach net {pre cc0 cc1 cc2 cc3 cf0 cf1 cf2 cf3 cf4 cf5 mc} {
+        if {![dict exists $inputs $net]} {
+            lappend missing $net
+        }
+    }
+    list [llength [dict keys $inputs]] $missing
+} -result {12 {}}
+
+test static-direct {static lines run from the top-level ports straight to their blocks} -body {
+    set top [top_level]
+    list [net_of $top xvco band3] [net_of $top xilfd band2] [net_of $top xpfd trim1] \
+        [net_of $top xbandgap en] [net_of $top xldo_t en] [net_of $top xpfd pre]
+} -result {vband3 iband2 trim1 en en pre_t}
+
+test top-trim-ports {the top level carries the four trim lines after early} -body {
+    set ports [assembly::top_ports]
+    set at [lsearch -exact $ports early]
+    lrange $ports [expr {$at + 1}] [expr {$at + 4}]
+} -result {trim0 trim1 trim2 trim3}
+
+test static-loaded {every static line keeps its wire load} -body {
+    top_level
+    set missing {}
+    foreach net {en vband0 vband4 iband0 iband3 trim0 trim3} {
+        if {[lsearch -glob $assembly::lines "Cwire_$net *"] < 0} {
+            lappend missing $net
+        }
+    }
+    set missing
+} -result {}
+
 cleanupTests

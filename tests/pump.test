@@ -131,6 +131,147 @@ test flip-garbled {a decision other than 0 or 1 is refused} -body {
     pump::flip_offset {0 1 2} {1 0.5 0}
 } -returnCodes error -match glob -result {*not 0 or 1*}
 
+# ---------------------------------------------------------------- bisection
+
+test halve-early {an early decision at the middle keeps the upper half} -body {
+    lassign [pump::halve -120e-12 120e-12 1] low high
+    list [near $low 0 1e-18] [near $high 120e-12 1e-18]
+} -result {1 1}
+
+test halve-late {a late decision at the middle keeps the lower half} -body {
+    lassign [pump::halve -120e-12 120e-12 0] low high
+    list [near $low -120e-12 1e-18] [near $high 0 1e-18]
+} -result {1 1}
+
+test halve-converges {eleven halvings put a step at -13.7 ps within 0.12 ps} -body {
+    set low -120e-12
+    set high 120e-12
+    for {set k 0} {$k < 11} {incr k} {
+        set middle [expr {0.5 * ($low + $high)}]
+        lassign [pump::halve $low $high [expr {$middle < -13.7e-12 ? 1 : 0}]] low high
+    }
+    list [near [expr {0.5 * ($low + $high)}] -13.7e-12 0.06e-12] [near [expr {$high - $low}] 0.117e-12 0.001e-12]
+} -result {1 1}
+
+test halve-empty {an empty bracket is refused} -body {
+    pump::halve 5 5 1
+} -returnCodes error -match glob -result {*is empty*}
+
+test halve-garbled {a decision other than 0 or 1 is refused} -body {
+    pump::halve 0 1 0.4
+} -returnCodes error -match glob -result {*not 0 or 1*}
+
+# ---------------------------------------------------------------- trim
+
+test nearest-between {a target between codes 7 and 8 goes to the nearer} -body {
+    list [pump::nearest_code {0 -30 7 -3 8 1 15 30} -1.5] [pump::nearest_code {0 -30 7 -3 8 1 15 30} 0.5]
+} -result {7 8}
+
+test nearest-interpolated {a target inside a wide gap is interpolated} -body {
+    pump::nearest_code {0 -30 7 -2 8 2 15 30} 18
+} -result 12
+
+test nearest-ends {a target past either end takes that end} -body {
+    list [pump::nearest_code {0 -30 15 30} -50] [pump::nearest_code {0 -30 15 30} 50]
+} -result {0 15}
+
+test nearest-falling {decision points that fall with the code are refused} -body {
+    pump::nearest_code {0 30 15 -30} 0
+} -returnCodes error -match glob -result {*not strictly rising*}
+
+test nearest-single {one code gives no line} -body {
+    pump::nearest_code {0 1} 0
+} -returnCodes error -match glob -result {*give no line*}
+
+# Decision points 4 ps a code from -30 ps, with 0.4 ps of hysteresis at
+# code 7 and -0.8 ps at code 8.
+proc trim_case {} {
+    set early [dict create]
+    set late [dict create]
+    foreach code {0 6 7 8 15} {
+        set centre [expr {-30e-12 + 4e-12 * $code}]
+        set width [expr {$code == 7 ? 0.4e-12 : $code == 8 ? -0.8e-12 : 0.0}]
+        dict set early $code [expr {$centre + $width / 2}]
+        dict set late $code [expr {$centre - $width / 2}]
+    }
+    list $early $late
+}
+
+test trim-figures {span, step, nearest code and distance of a known trim} -body {
+    lassign [trim_case] early late
+    set trim [pump::trim_figures $early $late -3e-12]
+    list [near [dict get $trim span] 60e-12 1e-16] [near [dict get $trim step] 4e-12 1e-16] \
+        [dict get $trim nearest] [near [dict get $trim distance] 1e-12 1e-16] \
+        [near [dict get $trim hysteresis] -0.8e-12 1e-16]
+} -result {1 1 7 1 1}
+
+test trim-hysteresis-order {the worst hysteresis is found in either order of the codes} -body {
+    lassign [trim_case] early late
+    set first [dict get [pump::trim_figures $early $late 0] hysteresis]
+    set reversed_early [dict create]
+    set reversed_late [dict create]
+    foreach code [lreverse [dict keys $early]] {
+        dict set reversed_early $code [dict get $early $code]
+        dict set reversed_late $code [dict get $late $code]
+    }
+    dict set reversed_early 8 [expr {[dict get $reversed_early 8] + 1.0e-12}]
+    dict set reversed_late 8 [expr {[dict get $reversed_late 8] - 1.0e-12}]
+    set second [dict get [pump::trim_figures $reversed_early $reversed_late 0] hysteresis]
+    list [near $first -0.8e-12 1e-16] [near $second 1.2e-12 1e-16]
+} -result {1 1}
+
+test trim-step-carry {a large step at the carry from 7 to 8 is the step} -body {
+    lassign [trim_case] early late
+    dict set early 8 [expr {[dict get $early 8] + 5e-12}]
+    dict set late 8 [expr {[dict get $late 8] + 5e-12}]
+    near [dict get [pump::trim_figures $early $late 0] step] 9e-12 1e-16
+} -result 1
+
+test trim-not-monotonic {a trim whose decision falls at a code is refused} -body {
+    lassign [trim_case] early late
+    dict set early 8 -10e-12
+    dict set late 8 -10e-12
+    pump::trim_figures $early $late 0
+} -returnCodes error -match glob -result {*not strictly rising*}
+
+test trim-sides {codes missing from one side are refused} -body {
+    pump::trim_figures {0 -1e-12 15 1e-12} {0 -1e-12} 0
+} -returnCodes error -match glob -result {*codes approached from each side differ*}
+
+test trim-garbled {a decision point that is no number is refused} -body {
+    pump::trim_figures {0 x 15 1e-12} {0 0 15 1e-12} 0
+} -returnCodes error -match glob -result {*not a number*}
+
+# ---------------------------------------------------------------- currents
+
+test mean-current {200 uA over 1 ns inside a 2 ns window averages 100 uA} -body {
+    set times    {0 1e-9 1.001e-9 2e-9 2.001e-9 4e-9}
+    set currents {0 0    200e-6   200e-6 0      0}
+    near [pump::mean_current $times $currents 0.5e-9 2.5e-9] 100e-6 0.2e-6
+} -result 1
+
+test mean-empty {an empty window is refused} -body {
+    pump::mean_current {0 1} {0 0} 0.5 0.5
+} -returnCodes error -match glob -result {*is empty*}
+
+test mismatch-sign {up 210 uA against 190 uA is +10 %, and the reverse -10 %} -body {
+    list [near [pump::current_mismatch {{210e-6 190e-6}}] 10.0 1e-9] \
+        [near [pump::current_mismatch {{190e-6 210e-6}}] -10.0 1e-9]
+} -result {1 1}
+
+test mismatch-worst {the largest mismatch is taken in either order} -body {
+    list [near [pump::current_mismatch {{201e-6 199e-6} {190e-6 210e-6}}] -10.0 1e-9] \
+        [near [pump::current_mismatch {{190e-6 210e-6} {201e-6 199e-6}}] -10.0 1e-9]
+} -result {1 1}
+
+test mismatch-reversed {a current that flows the wrong way is refused} -body {
+    pump::current_mismatch {{200e-6 -5e-6}}
+} -returnCodes error -match glob -result {*must both be positive*}
+
+test mismatch-garbled {a pair with one current is refused} -body {
+    pump::current_mismatch {{200e-6}}
+} -returnCodes error -match glob -result {*not an up and a down current*}
+
 # ---------------------------------------------------------------- spur
 
 test tone-ramp {2 mV at 125 MHz on a 1 V/us ramp reads back within 1 %} -body {
