@@ -135,7 +135,8 @@ XMltk    side_n   clock    vddt     vddt sg13_lv_pmos w=0.42u l=0.13u
 * when fb rose first, and sets early. Two inverters stand between each
 * latch output and the SR gates, because a NAND input's capacitance follows
 * the held state. Loaded straight by the SR gates the latch kept its last
-* decision over 4.7 ps.
+* decision over 4.7 ps. The preset clears the SR stage (early low), because
+* the whole loop found no operating point with it free.
 XMbfa    out_pi   out_p    vss      vss  sg13_lv_nmos w=0.42u l=0.13u          ; minimum, equal load on both latch outputs
 XMbfb    out_pi   out_p    vddt     vddt sg13_lv_pmos w=0.42u l=0.13u
 XMbfc    out_ni   out_n    vss      vss  sg13_lv_nmos w=0.42u l=0.13u
@@ -148,6 +149,7 @@ XMsra    held     set_b    vddt     vddt sg13_lv_pmos w=0.42u l=0.13u          ;
 XMsrb    held     held_b   vddt     vddt sg13_lv_pmos w=0.42u l=0.13u
 XMsrc    held     set_b    held_n   vss  sg13_lv_nmos w=0.42u l=0.13u
 XMsrd    held_n   held_b   vss      vss  sg13_lv_nmos w=0.42u l=0.13u
+XMsrk    held     pre      vss      vss  sg13_lv_nmos w=0.42u l=0.13u
 XMsre    held_b   reset_b  vddt     vddt sg13_lv_pmos w=0.42u l=0.13u
 XMsrf    held_b   held     vddt     vddt sg13_lv_pmos w=0.42u l=0.13u
 XMsrg    held_b   reset_b  held_bn  vss  sg13_lv_nmos w=0.42u l=0.13u
