@@ -646,7 +646,7 @@ Rfb      fb_source fb  50
 Cfb      fb       0    10f
 
 * ---------------------------------------------------------------- detector, pump and filter
-Xpfd     vddt 0 refd fb up upb dn dnb early 0 pfd
+Xpfd     vddt 0 refd fb up upb dn dnb early 0 0 0 0 0 pfd
 Cup      up       0    10f
 Cupb     upb      0    10f
 Cdn      dn       0    10f
