@@ -478,6 +478,9 @@ proc lock_edges {name code variant common_node start swing level} {
         if {[dict get $result bound]} {
             puts stderr "ilfd: $name did not slip $direction of [format %.4f [expr {$start / 1e9}]] GHz, edge taken at the last stop"
         }
+        if {[dict exists $result disagree] && [dict get $result disagree]} {
+            puts stderr "ilfd: $name slipped $direction at [format %.4f [expr {[dict get $result fast] / 1e9}]] and [format %.4f [expr {[dict get $result slow] / 1e9}]] GHz at full and half rate, edge taken at the nearer slip, uncorrected"
+        }
     }
     return $edges
 }

@@ -286,8 +286,52 @@ proc ilfd::lock_edge {runner start direction rate span {extensions 2} {extension
     if {[dict get $slow bound]} {
         error "ilfd: the half-rate chirp did not slip by [format %.4f [expr {[dict get $slow slip] / 1e9}]] GHz"
     }
+
+    # A half-rate chirp started inside a region of phase wander can slip far
+    # from the full-rate one, which no rate lag explains. It is run again
+    # from the full-rate chirp's own start, and a pair that still disagrees
+    # gives the slip nearer the start, uncorrected.
+    if {[ilfd::chirps_disagree $slip [dict get $slow slip]] && $halfway != $from} {
+        set slow [ilfd::chirp_slip $runner $from [expr {0.5 * $signed}] \
+            [expr {abs($slip - $from) / $from + 0.01}] $extensions $extension]
+        if {[dict get $slow bound]} {
+            error "ilfd: the half-rate chirp did not slip by [format %.4f [expr {[dict get $slow slip] / 1e9}]] GHz"
+        }
+    }
+    if {[ilfd::chirps_disagree $slip [dict get $slow slip]]} {
+        set edge [ilfd::nearer_slip $direction $slip [dict get $slow slip]]
+        return [dict create edge $edge fast $slip slow [dict get $slow slip] bound 0 disagree 1]
+    }
     set edge [ilfd::rate_corrected $direction $slip [dict get $slow slip] 2]
-    return [dict create edge $edge fast $slip slow [dict get $slow slip] bound 0]
+    return [dict create edge $edge fast $slip slow [dict get $slow slip] bound 0 disagree 0]
+}
+
+# Two slips of one edge further apart than the chirp rate can explain (the
+# rate lag at the bench's rates is a few tenths of a percent).
+proc ilfd::chirps_disagree {fast slow {limit 0.01}} {
+    foreach value [list $fast $slow] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "ilfd: slip '$value' is not a positive number"
+        }
+    }
+    return [expr {abs($fast - $slow) > $limit * $slow}]
+}
+
+# The slip nearer the chirps' start: the lower of two upward slips and the
+# higher of two downward ones.
+proc ilfd::nearer_slip {direction first second} {
+    if {$direction ni {up down}} {
+        error "ilfd: chirp direction '$direction' is not up or down"
+    }
+    foreach value [list $first $second] {
+        if {![string is double -strict $value]} {
+            error "ilfd: slip '$value' is not a number"
+        }
+    }
+    if {$direction eq "up"} {
+        return [expr {min($first, $second)}]
+    }
+    return [expr {max($first, $second)}]
 }
 
 # Locking range in percent of its centre.

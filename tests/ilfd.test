@@ -256,6 +256,30 @@ test corrected-inverted {a faster chirp slipping well inside the slower one} -bo
     ilfd::rate_corrected up 3.66e9 3.68e9 2
 } -returnCodes error -match glob -result {*before the slower one*}
 
+test disagree-near {slips 20 MHz apart at 3.68 GHz agree} -body {
+    ilfd::chirps_disagree 3.70e9 3.68e9
+} -result 0
+
+test disagree-far {slips 140 MHz apart disagree, in both orders} -body {
+    list [ilfd::chirps_disagree 3.9218e9 3.7811e9] [ilfd::chirps_disagree 3.7811e9 3.9218e9]
+} -result {1 1}
+
+test disagree-garbled {a slip that is text is refused} -body {
+    ilfd::chirps_disagree 3.9e9 x
+} -returnCodes error -match glob -result {*not a positive number*}
+
+test nearer-up {the lower of two upward slips, in both orders} -body {
+    list [ilfd::nearer_slip up 3.9218e9 3.7811e9] [ilfd::nearer_slip up 3.7811e9 3.9218e9]
+} -result {3781100000.0 3781100000.0}
+
+test nearer-down {the higher of two downward slips, in both orders} -body {
+    list [ilfd::nearer_slip down 3.40e9 3.30e9] [ilfd::nearer_slip down 3.30e9 3.40e9]
+} -result {3400000000.0 3400000000.0}
+
+test nearer-direction {a garbled direction is refused} -body {
+    ilfd::nearer_slip left 3.40e9 3.30e9
+} -returnCodes error -match glob -result {*not up or down*}
+
 test corrected-direction {a garbled direction is refused} -body {
     ilfd::rate_corrected sideways 3.70e9 3.68e9 2
 } -returnCodes error -match glob -result {*not up or down*}
