@@ -42,6 +42,14 @@ to the transistor loop, come last.
    A 140 Ohm resistor in series with the output capacitor adds a zero near
    100 MHz.
 
+1.7 Resolved solver warnings taken as failures
+   At the fast corner with worst-case passives the 10 mA loop-gain deck
+   warned of a singular matrix at vbg in its first Newton pass, and gmin
+   stepping then converged, yet the bench stopped on the warning. The
+   bench now fails only on a singular matrix or a failed stepping that no
+   later stepping resolves. Its search for a time-step failure also never
+   matched ngspice's capitalised message, and it ignores case now.
+
 2. VCO
 ======
 
@@ -93,6 +101,22 @@ to the transistor loop, come last.
    C2, cost phase margin and made the lock run overshoot to -35 ps, so the
    capacitor is small and the filter's own C2 is 0.2 pF smaller.
 
+2.9 Local gain read through the divider's pull
+   At the fast corner band 27 read 69.3 MHz/V at vtune 0.3 V against about
+   60 in its neighbours. The divide-by-3 pulls the VCO, so its periods
+   repeat short, long, long by about 0.6 ps, and the two runs of that pair
+   held 3 and 4 periods after settling. Frequencies are now taken over
+   whole groups of three periods, at the band ends too, which moved the
+   band-end figures by at most 0.8 MHz.
+
+2.10 Tuning gain falls at the top of the window
+   The local gain at vtune 0.3, 0.6 and 0.9 V (``vco`` bench, schematic)
+   spans 25.4 to 68.0 MHz/V at typical, 29.6 to 64.0 at slow and 15.4 to
+   65.4 at fast over the bands in use, lowest at 0.9 V, and up to 3.9 times
+   within one band at fast. The loop's bandwidth at the top of the window
+   follows it (9.8). The varactor's transition is still to be spread over
+   the whole window.
+
 3. ILFD
 =======
 
@@ -115,8 +139,41 @@ to the transistor loop, come last.
    chirp still locked at the end of its span stopped the bench at the fast
    corner in an earlier run. The band map was fitted again at typical
    (slope 0.3492, offset 2.0495), and every corner now gives its figures
-   (README, Results). The edge at the slip itself, with chirps started at each
-   code's free-running centre, is still to be built.
+   (README, Results). Edges are now taken at the slip (3.4, 3.5).
+
+3.4 Edges read beyond the static edge
+   At a chirp of 3e15 Hz/s the divider slips 0.7 to 0.8 % past its edge,
+   because it lingers near the lost lock point, and the rule of 3.3 kept
+   about half of that, so ranges read wide (6.44 % at slow, where the edge
+   at zero rate gives about 5.5 %). Each chirp now starts at three times
+   the code's free-running frequency, and each edge comes from the slips
+   of chirps at 3e15 and 1.5e15 Hz/s, extrapolated to zero rate as the
+   rate to the power 2/3. At typical, four rates on code 7 put the result
+   5 to 10 MHz inside the zero-rate edge.
+
+3.5 First slip missed
+   One slip moves the phase by exactly a third of an output cycle. Just
+   past code 7's upper edge at typical, the half-rate chirp dwelt 0.332
+   cycles from its start, and a whole-slip test waited 12 MHz for the
+   second slip. A slip is now taken at three quarters of a slip.
+
+3.6 Locking range below 6 % at slow (``ilfd_range``, attempt 1)
+   With the edges of 3.4 the slow codes read 5.15 to 5.80 %. M3 at 1.5
+   times its width (90 um, 2.2 mA) gave 7.16 to 7.21 % at slow with a
+   tracking margin of 1.07 %, but at fast code 8 then locked in two states
+   with lower edges near 3.33 and 3.43 GHz, and the tracking margin there
+   fell to -0.25 %. The change was taken back, and the row stands on the
+   pending list with its figure.
+
+3.7 Half-rate chirp started in a region of phase wander
+   At fast the half-rate chirps of codes 8 and 9 started halfway to the
+   full-rate chirp's onset, inside a region where the phase wanders by
+   about 26 degrees, and slipped 135 and 140 MHz before the full-rate ones.
+   Extrapolated to zero rate the pair put the upper edge at 3.54 GHz, a
+   range of 1.13 % and a tracking margin of -2.76 %. A pair further apart
+   than 1 % is now run again from the full-rate chirp's own start, which
+   gave slips 2 to 4 MHz apart and a range of 9.71 % at fast, and a pair
+   that still disagrees gives the slip nearer the start, uncorrected.
 
 4. Divider and lane buffers
 ===========================
@@ -149,6 +206,22 @@ to the transistor loop, come last.
    The lane input tail sat at 0.23 V and gave -0.14 ps/mV at slow. Wider
    input pairs moved it up.
 
+4.7 I/Q error of 2.38 degrees at slow (``iq_error``, attempt 1)
+   The worst of twelve samples read 2.383 degrees at slow (sample 8, lane
+   4). That sample, rerun with single devices put back to their mean by
+   ``alter`` (which keeps every other device's draw), gave 0.70 degrees
+   from the divider and 1.68 from the lane's own devices. The largest
+   shares were the length of one 0.15 um driver PMOS (0.50), the
+   thresholds of the lane's input pair (0.24 and 0.20) and of a driver
+   NMOS (0.23), and the thresholds of the divider's hold clock transistors
+   (0.49 and -0.29). The driver PMOS is now eight 1.9 um copies and the
+   NMOS two 4 um copies, and the clock transistors are 11 by 0.3 um with
+   360 fF of coupling. The row then read 1.121, 1.374 and 0.942 degrees
+   (typical, slow, fast). The added copies change every device's draw, and
+   the rms over the 48 lane values hardly moved (0.66 degrees at slow), so
+   part of the margin rests on the draw. The lane input pairs' thresholds
+   now dominate.
+
 5. DMD
 ======
 
@@ -167,6 +240,21 @@ to the transistor loop, come last.
    Pulse sources starting at a rail charged the coupling capacitors with the
    full swing, and the fb delay crept for 20 ns. Bench clocks start from the
    common mode.
+
+5.4 Prescaler of its own flip-flops
+   The kit flip-flops were replaced by three TSPC flip-flops of nine
+   transistors, with the next-state gate inside the first one, which took
+   the block from 128 to 59 transistors. With 0.5 um pull-downs in the
+   decode NAND the held decode node shared charge with its output when the
+   latch opened, and at slow the fb delay rose to 241.4 ps and its supply
+   sensitivity to -0.414 ps/mV. The pull-downs are 1 um. The first TSPC
+   sizing also put more gate on the clock than the Q dummy copies, and its
+   clock devices were narrowed to match.
+
+5.5 No operating point with dynamic flip-flops
+   With its clock at a DC level the dynamic chain has no single DC state,
+   and the whole loop's operating point failed. The block carries an
+   ``.ic`` for its state 100, which sets the operating point only.
 
 6. DTC
 ======
@@ -198,6 +286,35 @@ to the transistor loop, come last.
    The lock run now gives the DTC two edges of the new phase before the
    loop closes. A shaper whose start level does not depend on the
    reference's duty cycle is still to be built.
+
+6.4 Fine bank rebuilt with unary segments
+   The bank of 6.1 still passed the edge through NMOS switches. Each unit
+   is now a PMOS gate on ra1 whose source and drain line is driven high to
+   add its load, so no switch sits in series with the chain, and cf4 and
+   cf5 are decoded into three unary segments of 16 units beside four
+   binary bits. A first unit of 0.15 by 0.3 um gave only 0.66 ps and was
+   sized to 1.7 um. At the strobe the loads switching off kicked ra1 to
+   -0.19 V, and the next edge moved by up to 30 ps with the code before
+   it, so an NMOS clamps ra1 while the strobe is high (0.1 to 0.4 ps of
+   memory after that). Segment hold gates scaled with the weight could not
+   be charged before the strobe rose, and a segment stayed half on, so the
+   hold gates are small and only the line drivers scale. Half of the bank
+   on ra3 shortened the first coarse step to 123 ps and went back to ra1.
+   With floating hold gates the operating point failed, and weak keepers
+   hold them. The largest step is now 3.71, 4.31 and 3.64 ps (typical,
+   slow, fast) with a fine span of 1.38, 1.29 and 1.57 coarse steps.
+
+6.5 Supply sensitivity not lowered
+   The delay still moves -4.9, -6.4 and -3.4 ps per mV of vddt (typical,
+   slow, fast), about 0.16 % of the delay per mV, the same share as the
+   old bank, so the chain sets it rather than the fine loads.
+
+6.6 No output at slow and -40 degrees C
+   At the slow process and -40 degrees C the chain gave no edge after the
+   second reference edge, and ra1 peaked at only 0.37 V on steady edges
+   (0.94 V on the first edge after the operating point). The fixed load on
+   ra1 and the settled shaper's shorter pulse are the likely cause. It is
+   not mended and stands on the pending list.
 
 7. Phase detector, pump and filter
 ==================================
@@ -259,6 +376,33 @@ to the transistor loop, come last.
    up flip-flop). The reset loop through two free flip-flops has no single
    DC state. The preset now also holds both flip-flops clear.
 
+7.9 Pump balance set by the order of up and upb
+   With the phase detector's own flip-flops, upb one inverter after up put
+   the pump's balance near +100 ps, and upb one inverter before up with a
+   1.0/2.0 um inverter near -40 ps, through how long each steering node
+   floats at switching. A 0.7/1.1 um inverter gives 2.25 ps at typical.
+
+7.10 Hysteresis of the sense-amplifier sampler
+   Loaded straight by the NAND SR stage, the latch kept its last decision
+   over 4.7 ps, because a NAND input's capacitance follows the held state.
+   Two inverters on each output brought it to zero at the bench's 0.125 ps
+   resolution. A 20 ps maximum time step also showed 2.34 ps of hysteresis
+   that came from the step's history, and the sampler runs use 10 ps.
+
+7.11 No operating point once the band lines lost their buffers
+   With the static control lines straight to their blocks and the SR stage
+   free, the loop's operating point failed. One NMOS that clears the
+   stage's held node on pre mended it.
+
+7.12 Up and down currents apart at the window ends (L-6, attempt 1)
+   Up and down differ by -3.9, -11.6 and -2.2 % at typical, slow and fast
+   (worst of vtune 0.3 and 0.9 V, ``pump`` bench). The replica amplifier is
+   one weak-inversion pair with a fixed tail, so its input difference
+   follows the current it must draw, and the replica sits +32, -20 and
+   -38 mV from vtune at 0.3, 0.6 and 0.9 V (typical). A PMOS diode load on
+   the pair made it worse and was taken out. A second gain stage ahead of
+   the pair is still to be built.
+
 8. Logic and behavioural models
 ===============================
 
@@ -293,6 +437,41 @@ to the transistor loop, come last.
    the divider's control held. The lock bench now fails unless the log
    shows the logic taking the placed word, gain and ratio, as the
    behavioural loop bench already did.
+
+8.7 Calibration failure never raised
+   Sign-LMS pressed against a limit still steps off it now and then, which
+   cleared a count of updates spent exactly at the limit. A coefficient
+   within 16 LSB of its limit now counts as sitting there, and the counts
+   clear while calibration is off so that the sticky bit can be cleared.
+
+8.8 Band step of 3,400 cells
+   The first band step from the absolute target used combinational
+   multipliers and a barrel-shift divider (3,407 cells in Yosys). Shift-add
+   products and a shifting divisor take 22 cycles and 1,547 cells.
+
+8.9 Lock declared with the loop 0.01 % off
+   With 16 windows of 256 cycles to declare lock, a loop 0.01 % off slips
+   only once in 39 windows, so 16 clean windows do occur and lock was
+   declared and then dropped at the next slip. Lock now needs 64 clean
+   windows (131 us), and a search restarts after 128 windows without lock.
+
+8.10 Fitted filter with a negative C2
+   The model's first filter fit ran with the VCO and the idle pump on
+   vtune, whose loads sit behind their own resistors (10 kOhm in the VCO,
+   100 kOhm at the replica's sense input), and a three-element fit read
+   their loss as R1 and gave C2 = -2.18 pF. The filter is fitted alone, and
+   the load capacitance measured at 1.65 MHz is added to C2 (1.43 pF in
+   all at typical against the filter's own 0.7 pF).
+
+8.11 Overwritten globals in the model bench
+   ``dict with`` on the filter and case dictionaries replaced the bench's
+   ``cpu`` and ``kvco`` variables, and the bench printed 61 s of CPU for
+   about 320 s. Values are read with ``dict get``.
+
+8.12 Local gain read low over a short window
+   Over 3 ns after 2.2 ns, band 20 at 0.9 V gave 25.1 MHz/V, against 28.2
+   over 6 ns after 8 ns and 27.5 over 20 ns after 20 ns. The model's gain
+   points use 6 ns after 8 ns.
 
 9. Whole loop
 =============
@@ -334,7 +513,7 @@ bench), from its first run on a clean clone to the present one.
 
 9.6 Error of 25.3 ps: detector skew and the integral path's tail
    With the varactor rebiased and R1 at 26 kOhm the error settled near
-   +21 ps (fb after refd) with a pattern of about 4 ps either way, and
+   +21 ps (refd after fb) with a pattern of about 4 ps either way, and
    the worst of the last 32 cycles was 25.3 ps. Two causes were found.
 
    The up clock came 5 ps after the dn clock for the same 50 % crossing
@@ -367,12 +546,31 @@ bench), from its first run on a clean clone to the present one.
    pulse. How the pump's output moves with vtune during the pulse is
    left for the pump's polish.
 
-9.7 Present state
-   With the DTC stage and C1 mended, the sign-off run of this revision
-   gives 18.038 ps at typical (schematic, start error 97.212 ps, drift
-   0.566 ps over the last 32 cycles), against the 20 ps limit. The error
-   settles near -13 ps (refd after fb) with a pattern of about 4 ps
-   either way from the DTC without calibration, and the integral path's
-   tail is still in it at 0.45 us. The margin is 2 ps, so the pump's
-   balance with a moving vtune (9.6) and the shift of the tuning voltage
-   in lock are the first things to mend when the pump is polished.
+9.7 State before the phase detector, DMD and DTC were rebuilt
+   With the DTC stage and C1 mended, the previous sign-off run gave
+   18.038 ps at typical (schematic, start error 97.212 ps, drift 0.566 ps
+   over the last 32 cycles), against the 20 ps limit. The error settled
+   near -13 ps (fb after refd) with a pattern of about 4 ps either way from
+   the DTC without calibration, and the integral path's tail was still in
+   it at 0.45 us.
+
+9.8 Present state
+   With the phase detector's own flip-flops and trimmed sampler, the DMD's
+   TSPC prescaler and the segmented DTC bank together, a lock run at
+   typical on a clean clone gave 12.719 ps (start error 97.279 ps, drift
+   3.427 ps, 22.387 mW, schematic), where each change alone had given
+   17.7 to 19.3 ps. That run's model comparison stopped because the
+   model's pump deck still placed the phase detector without its trim
+   ports. The comparison, run again by hand on the same trajectory with
+   the mended deck, agreed within 8.7 %. The sign-off run of this revision
+   gives the figures in the README.
+
+9.9 Bandwidth short at the top of the tuning window (``bandwidth``, attempt 1)
+   The fitted model gives phase margins of 64 to 70 degrees but a
+   bandwidth of 0.74, 0.93 and 0.16 MHz at typical, slow and fast, worst at
+   vtune = vdd - 0.3 V, where the VCO's local gain falls to 28 MHz/V at
+   typical and 5 MHz/V at fast (2.10). At vtune 0.3 V the same bands give
+   1.18 to 1.67 MHz. The loop's effective C2 is also 1.43 pF, not 0.9,
+   because the VCO port and the pump's replica input add 0.7 pF. Spreading
+   the varactor's transition over the window (several varactors biased a
+   step apart) is the next attempt.
