@@ -47,7 +47,9 @@ the covering test exists and what it showed in the last run.
      - high
      - Correlate with sign(r - 1/2).
      - Logic bench and model from gains of 0.8 and 1.2 with ±5 ps offset.
-     - not built (no LMS yet)
+     - part built: the logic's own testbench (``make rtl-test``) converges
+       from 0.8 and 1.2 with ±5 and ±30 ps of sampler offset within 0.2 %
+       with the status clear; the model loop has no LMS yet
    * - DR-3
      - MIM fine loads against gate-capacitance taps miss one coarse step by
        about ±14 % at slow and fast (-36.7 dBc spur at alpha 0.8003).
@@ -56,7 +58,9 @@ the covering test exists and what it showed in the last run.
        matched to the taps, fine steps of 6 ps or less at slow.
      - ``dtc`` bench prints the fine span in coarse steps at every corner;
        model spur and jitter rows on words near j/5, j/10, j/11, j/16.
-     - part built: the ``dtc`` bench prints ``fine_span_coarse``; no LMS or model yet
+     - part built: MOS fine loads, fine span 1.376, 1.288 and 1.572
+       coarse steps and largest step 4.319 ps at slow; the ratio LMS is in the
+       logic; the model's spur and jitter rows are not built
    * - DR-4
      - A constant-gm current through rppd as regulator reference asks for
        1.33 to 1.77 V at slow and drops out.
@@ -72,8 +76,9 @@ the covering test exists and what it showed in the last run.
      - Icp = vbg over an rppd matched to R1, filter 22 kOhm, 18 pF, 0.9 pF
        (now 26 kOhm, 108 pF, 0.9 pF).
      - ``pump`` bench prints Icp x R1 at every corner.
-     - built; Icp x R1 4.76, 4.47 and 5.08 V at typical, slow and fast
-       (``pump`` bench of this revision's sign-off run, schematic)
+     - part built: Icp x R1 4.6343, 4.5182 and 4.9236 V (``pump`` bench);
+       the model gives 69.39, 68.84 and 63.66° but 0.7387, 0.9294 and 0.1548 MHz,
+       short of the bandwidth row at the top of the tuning window (listed)
    * - DR-6
      - Lane buffers on the shared rail move 0.14 to 0.39 ps per mV.
      - high
@@ -94,13 +99,17 @@ the covering test exists and what it showed in the last run.
      - high
      - Count of 256 or more is fast, then a 4096-cycle comparison of two bands.
      - Logic bench around the model, alpha 0.600 to 0.824 in steps of 0.005.
-     - not built (no band search yet)
+     - part built: the band search is in the logic, and its own testbench
+       lands 18 searches within 10.2 MHz against the 13.0 MHz allowed; the
+       sweep around the model is not built
    * - DR-9
      - A loop railed 1.5 MHz low counts 256 in eight windows and keeps lock.
      - high
      - 16 windows with no slip to assert, drop on the first slip.
      - Logic bench with the model held 0.01 to 0.38 % off frequency.
-     - not built (no lock detection yet)
+     - part built: lock detection is in the logic, qualified over 64
+       windows (C-1), and its own testbench never declares lock 0.01 to
+       0.38 % off; the run around the model is not built
    * - DR-10
      - The ILFD's three and the divider's two start states turn a preset
        100 ps error into 100 + j x 285.7 ps.
@@ -116,7 +125,8 @@ the covering test exists and what it showed in the last run.
      - medium
      - Direct band step by round(delta f / s).
      - Model at +1 % and -1 % steps at three corners.
-     - not built (no model bench yet)
+     - part built: the band step is in the logic; the model's relock run is
+       not built (listed)
    * - DR-12
      - A 1,100-transistor loop for 1.5 to 2 us and bisected ILFD edges take
        over an hour a corner.
@@ -124,7 +134,8 @@ the covering test exists and what it showed in the last run.
      - About 600 transistors in the loop, one chirp per ILFD code, short
        characterisation in the model.
      - CI prints each bench's CPU time.
-     - built; each bench's CPU time is printed after the run
+     - built; each bench's CPU time is printed after the run, and the
+       ``dtc`` bench came down from 27 to about 7 CPU minutes a corner
    * - DR-13
      - The DMD's converter loads I only and delays it by 4.7 to 7.5 ps.
      - medium
@@ -166,9 +177,11 @@ exists.
        the trim until ``early`` is high half the time.
      - ``pump`` bench prints ``static_offset_ps``, ``early_offset_ps`` and ``early_hysteresis_ps`` at every corner; the model
        and the logic bench must converge from ±30 ps of sampler offset.
-     - still open and listed (``sign_lms``): the pump balances at 2.25 ps and
-       the sampler decides at -20 ps with 25 ps of hysteresis at typical
-       (``pump`` bench of this revision's sign-off run, schematic)
+     - part built: a sense-amplifier sampler behind a 4-bit MIM clock trim
+       decides within 0.567, 0.976 and -0.089 ps of the pump's balance at its
+       best code with 0.125 ps of hysteresis at typical (``pump`` bench); the trim
+       loop is in the logic, but the model and the transistor runs hold the
+       trim fixed (listed, ``sign_lms``)
    * - SR-2
      - Frequency-word steps smaller than half a band keep the band, and two
        steps of 11 MHz walk vtune out of its window.
@@ -178,7 +191,9 @@ exists.
        step s, never from the last increment alone.
      - Logic bench at slow: two steps of +11 MHz and two of -11 MHz from a
        landing 13 MHz low, vtune inside the window after each.
-     - not built (no band search yet)
+     - part built: the logic's own testbench steps +11, +11, -11 and -11 MHz
+       from a landing 13 MHz low and keeps every band from the absolute
+       target; the run around the model at slow is not built
    * - SR-3
      - Words just beside alpha = 2/3 put a DTC error harmonic in band, and
        the word set of the spur and jitter rows misses them.
@@ -187,7 +202,7 @@ exists.
        tone falls at 0.3 and 1.2 MHz on both sides, and the jitter figure
        taken as the worst over the same set.
      - Model spur and jitter rows at every corner.
-     - not built (no model bench yet)
+     - not built (the model loop has no LMS yet)
    * - SR-4
      - An unsigned tracking margin passes a band that lies wholly outside the
        lock range of its tracked code.
@@ -207,7 +222,132 @@ exists.
        settle on transistors is a make target run before a release.
      - ``lock`` bench, ``make lock-full``, and the model's
        ``lock_settling`` and ``model_agreement_lock`` rows.
-     - in part: the lock bench runs 0.45 us past the close and ``make
-       lock-full`` to 1.25 us; the model's ``lock_settling`` and
-       ``model_agreement_lock`` rows are not built and stand on the pending
-       list
+     - built: the model settles to 3.505, 3.833 and 6.059 ps, and the lock bench's
+       trajectory agrees with the model's within 8.67 % at typical;
+       ``make lock-full`` was not run on this revision
+
+4. Findings of the review of the first landing
+==============================================
+
+The landed blocks and benches were run again at every corner, and the
+transistor loop on a clean clone. The table gives each case L-1 to L-11 with
+its fix and the run that now covers it. A status names the run of this
+revision that gave its figure, and every figure is from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 25 22 10
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - L-1
+     - ``.ci/run`` called a make target with no rule, make exited 0, and CI
+       ran no test.
+     - high
+     - The README's test command (``make check``) runs the project's tests
+       and every ``signoff run``, and fails when no test ran.
+     - ``.ci/run`` on a clean clone prints the test count and the verdict
+       of each configuration.
+     - built; ``tests/all.tcl`` fails on zero tests
+   * - L-2
+     - The lock bench stopped on a kit buffer missing from the run's
+       netlist, and then the whole loop's operating point failed.
+     - high
+     - The lock bench supplies the kit cells that the assembly places, and
+       the loop starts from a preset that converges without KLU for the
+       operating point.
+     - ``signoff sim signoff/synth.toml lock --corner typ`` on a clean clone.
+     - built; the lock bench runs in CI
+   * - L-3
+     - ``dtc_step`` missed (11.86 ps) and was not on the pending list, so
+       the sign-off ended in FAIL.
+     - medium
+     - Every missed row is met or stands on the pending list with its figure.
+     - ``signoff run`` ends in OPEN or PASS.
+     - built; the DTC's fine stage was mended (see L-4)
+   * - L-4
+     - The fine stage's largest step was 11.86 ps (binary carry), 16.4 ps
+       at slow, and its NMOS switches passed the edge only to vddt less a
+       threshold, so the loads did not track the taps.
+     - high
+     - A segmented fine bank (three unary segments of 16 units and four
+       binary bits) of PMOS gate loads whose lines are driven to the full
+       rail, a span of at least 1.2 coarse steps at fast and -40 °C, and a
+       bench of 87 edges.
+     - ``dtc`` bench at every corner, and at the crossings.
+     - built; largest step 3.706, 4.319 and 3.611 ps,
+       fine span 1.376, 1.288 and 1.572 coarse steps (typical, slow,
+       fast); no output at slow and -40 °C, listed (``dtc_slow_cold``)
+   * - L-5
+     - Only window-end averages of the VCO gain were known, and the
+       varactor is inversion-mode.
+     - medium
+     - The ``vco`` bench prints the local gain at vtune 0.3, 0.6 and 0.9 V
+       for every band in use; the README states the varactor and its reason.
+     - ``vco`` bench at every corner.
+     - built; local gain 24.7 to 67.1 MHz/V at typical, 29.6 to 64.0 at slow,
+       15.3 to 65.4 at fast, lowest at 0.9 V; the bandwidth row misses
+       there and is listed
+   * - L-6
+     - The replica amplifier's NMOS pair and tail need about 0.5 V, so up
+       may exceed down near vtune 0.3 V.
+     - medium
+     - Up and down currents measured at vtune 0.3 and 0.9 V at every
+       corner, and the amplifier mended where they differ.
+     - ``pump`` bench.
+     - measured, not mended: worst mismatch -3.88, -11.64 and
+       -2.24 % (typical, slow, fast), listed (``pump_current_match``)
+   * - L-7
+     - The regulator's margin was measured only at typical and nominal load.
+     - medium
+     - Loop gain at 1 and 10 mA at every corner, at least 45°.
+     - ``make ldo`` at three corners and the crossings, recorded.
+     - built; worst 47.3° at 10 mA, fast (README, runs outside CI)
+   * - L-8
+     - The ILFD's lock edge was defined inside the slip.
+     - low
+     - The edge is the slip, and the datasheet states the definition.
+     - ``ilfd`` bench.
+     - built in the bench (see L-10); the datasheet is not written yet
+   * - L-9
+     - At fast the ILFD bench exited with an error on a chirp still locked
+       at its end.
+     - high
+     - A chirp still locked at its end is run again from its start, up to
+       twice, each 4 % longer, and then taken as a bound with a note.
+     - ``ilfd`` bench at fast.
+     - built; the bench gives its figures at every corner
+   * - L-10
+     - An edge taken 60° from the chirp's start read a narrow window for an
+       off-centre start (0.26 % at slow, code 4).
+     - high
+     - Edges at the slip from chirps started at each code's free-running
+       centre, corrected to zero chirp rate; the margin over the band points
+       from 3.45 to 3.62 GHz; one band map refitted over three corners
+       (slope 0.320, offset 1.86).
+     - ``ilfd`` bench at every corner; ``tests/ilfd.test`` checks the edges
+       against an Adler-law divider started off centre.
+     - built; tracking 2.35, 0.71 and 1.78 %; range 7.44, 5.05 and
+       9.71 %, missed at slow and listed (``ilfd_range``)
+   * - L-11
+     - Worst I/Q error 2.134° at slow.
+     - medium
+     - The divider's clock transistors and the lane drivers sized from the
+       per-device sensitivity of the worst sample.
+     - ``iq`` bench at every corner.
+     - built; worst 1.172, 1.696 and 0.985° (typical, slow, fast, all sample 8); the rms over the lane values barely moved,
+       so part of the margin rests on the draw
+   * - C-1
+     - With 16 clean windows to declare lock, a loop 0.01 % off slips only
+       once in 39 windows, so lock is declared and then dropped (found in
+       the logic's own testbench).
+     - high
+     - Lock is declared after 64 clean windows (131 us), and a search
+       restarts after 128 windows without lock.
+     - ``make rtl-test``: feedback 0.01, 0.05, 0.3 and 0.38 % off frequency
+       for 200 windows each, and lock never declared.
+     - built; passed

@@ -158,7 +158,8 @@ to the transistor loop, come last.
    second slip. A slip is now taken at three quarters of a slip.
 
 3.6 Locking range below 6 % at slow (``ilfd_range``, attempt 1)
-   With the edges of 3.4 the slow codes read 5.15 to 5.80 %. M3 at 1.5
+   With the edges of 3.4 the slow codes read 5.15 to 5.80 %, and 5.05 to
+   5.72 % once the divide-by-2 of 4.7 loaded them. M3 at 1.5
    times its width (90 um, 2.2 mA) gave 7.16 to 7.21 % at slow with a
    tracking margin of 1.07 %, but at fast code 8 then locked in two states
    with lower edges near 3.33 and 3.43 GHz, and the tracking margin there
@@ -217,7 +218,9 @@ to the transistor loop, come last.
    (0.49 and -0.29). The driver PMOS is now eight 1.9 um copies and the
    NMOS two 4 um copies, and the clock transistors are 11 by 0.3 um with
    360 fF of coupling. The row then read 1.121, 1.374 and 0.942 degrees
-   (typical, slow, fast). The added copies change every device's draw, and
+   (typical, slow, fast), and 1.172, 1.696 and 0.985 degrees in the
+   sign-off run with the DMD of 5.4 as a load, whose own devices changed
+   the draws again. The added copies change every device's draw, and
    the rms over the 48 lane values hardly moved (0.66 degrees at slow), so
    part of the margin rests on the draw. The lane input pairs' thresholds
    now dominate.
@@ -567,7 +570,7 @@ bench), from its first run on a clean clone to the present one.
 
 9.9 Bandwidth short at the top of the tuning window (``bandwidth``, attempt 1)
    The fitted model gives phase margins of 64 to 70 degrees but a
-   bandwidth of 0.74, 0.93 and 0.16 MHz at typical, slow and fast, worst at
+   bandwidth of 0.74, 0.93 and 0.15 MHz at typical, slow and fast, worst at
    vtune = vdd - 0.3 V, where the VCO's local gain falls to 28 MHz/V at
    typical and 5 MHz/V at fast (2.10). At vtune 0.3 V the same bands give
    1.18 to 1.67 MHz. The loop's effective C2 is also 1.43 pF, not 0.9,

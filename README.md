@@ -15,63 +15,66 @@ Every block is a hand-written SPICE subcircuit in `blocks/`, the logic is System
 
 ## Results
 
-The table gives every row of the specification at each corner. A figure comes from the sign-off run of this revision (`signoff run signoff/synth.toml`, the last step of `make check`, run through `.ci/run` on a clean clone) and is from the schematic: every block is transistors with estimated wire loads, and no block is drawn or extracted yet. The corners are typical (tt, 1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C, passives wcs) and fast (ff, 1.26 V, -40 °C, passives bcs). A row marked pending stands on `signoff/pending` with its reason; stretch rows are printed and gate nothing.
+The table gives every row of the specification at each corner. A figure comes from the sign-off run of this revision (`signoff run signoff/synth.toml`, the last step of `make check`, run through `.ci/run` on a clean clone). Block and transistor-loop figures are from the schematic (transistors with estimated wire loads; no block is drawn or extracted yet), and model figures come from the fitted phase-domain model (`model` bench), whose parameters are measured on the schematic at the same corner. The corners are typical (tt, 1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C, passives wcs) and fast (ff, 1.26 V, -40 °C, passives bcs). A row marked pending stands on `signoff/pending` with its reason; stretch rows are printed and gate nothing.
 
 | Row | Limit | Typical | Slow | Fast | Source | Status |
 | --- | --- | --- | --- | --- | --- | --- |
-| vco_fmin | at most 3.45 GHz | 3.2721 | 3.1331 | 3.4177 | `vco` bench | met |
-| vco_fmax | at least 3.62 GHz | 3.8266 | 3.6832 | 3.9740 | `vco` bench | met |
-| vco_overlap | at least 25 % | 47.5 | 35.9 | 53.0 | `vco` bench | met |
-| ilfd_tracking | at least 0 % | 3.04 | 0.77 | 2.62 | `ilfd` bench | met |
-| ilfd_range | at least 6 % | 8.19 | 6.44 | 9.51 | `ilfd` bench | met |
-| ilfd_range_wide | at least 10 % | 8.19 | 6.44 | 9.51 | `ilfd` bench | stretch, missed |
-| dtc_range | at least 1.8 ns | 2.4551 | 3.0302 | 2.0036 | `dtc` bench | met |
-| dtc_step | at most 10 ps | 3.330 | 6.793 | 3.213 | `dtc` bench | met |
-| iq_error | at most 2 deg, worst of 12 mismatch samples | 1.613 | 2.383 | 1.293 | `iq` bench | pending: missed at slow (sample 8, lane 4) |
-| ref_spur | at most -42 dBc | -82.43 | -76.03 | -86.97 | `pump` bench | met |
-| lock_transistors | at most 20 ps, typical | 18.038 | | | `lock` bench | met |
-| phase_margin | at least 55 deg | | | | model bench | pending: not built |
-| bandwidth | 1.125 to 1.875 MHz | | | | model bench | pending: not built |
-| jitter | at most 2 ps | | | | model bench | pending: not built |
-| frac_spur | at most -40 dBc | | | | model bench | pending: not built |
-| ripple_jitter | at most 5 ps | | | | model bench | pending: not built |
-| lock_settling | at most 20 ps | | | | model bench | pending: not built |
-| relock | at most 8 us | | | | model bench | stretch, not built |
-| cold_start | no limit | | | | model bench | stretch, not built |
+| vco_fmin | at most 3.45 GHz | 3.2725 | 3.1331 | 3.4178 | `vco` bench | met |
+| vco_fmax | at least 3.62 GHz | 3.8269 | 3.6836 | 3.9748 | `vco` bench | met |
+| vco_overlap | at least 25 % | 47.5 | 36.3 | 52.9 | `vco` bench | met |
+| ilfd_tracking | at least 0 % | 2.35 | 0.71 | 1.78 | `ilfd` bench | met |
+| ilfd_range | at least 6 % | 7.44 | 5.05 | 9.71 | `ilfd` bench | pending: missed at slow (code 6, band 12) |
+| ilfd_range_wide | at least 10 % | 7.44 | 5.05 | 9.71 | `ilfd` bench | stretch, missed |
+| dtc_range | at least 1.8 ns | 2.5039 | 3.0753 | 2.0552 | `dtc` bench | met |
+| dtc_step | at most 10 ps | 3.706 | 4.319 | 3.611 | `dtc` bench | met |
+| iq_error | at most 2 deg, worst of 12 mismatch samples | 1.172 | 1.696 | 0.985 | `iq` bench | met |
+| ref_spur | at most -42 dBc | -78.49 | -74.78 | -80.39 | `pump` bench | met |
+| lock_transistors | at most 20 ps, typical | 12.719 | | | `lock` bench | met |
+| model_agreement_lock | at most 20 %, typical | 8.67 | | | `lock` bench against the model | met |
+| phase_margin | at least 55 deg | 69.39 | 68.84 | 63.66 | `model` bench | met |
+| bandwidth | 1.125 to 1.875 MHz | 0.7387 | 0.9294 | 0.1548 | `model` bench | pending: missed at the top of the tuning window |
+| lock_settling | at most 20 ps | 3.505 | 3.833 | 6.059 | `model` bench | met |
+| jitter | at most 2 ps | | | | `model` bench | pending: not built |
+| frac_spur | at most -40 dBc | | | | `model` bench | pending: not built |
+| ripple_jitter | at most 5 ps | | | | `model` bench | pending: not built |
+| relock | at most 8 us | | | | `model` bench | stretch, not built |
+| cold_start | no limit | | | | `model` bench | stretch, not built |
 | lock_count | 0 | | | | cycles bench | pending: not built |
 | lock_sign | 0 | | | | cycles bench | pending: not built |
 | model_agreement | at most 20 % | | | | cycles bench | pending: not built |
-| power | at most 45 mW, typical | | | | cycles bench | pending: not built (the lock bench gives 22.571 mW) |
-| model_agreement_lock | at most 20 % | | | | `lock` bench | pending: no model comparison yet |
-| logic_bench | 0 | | | | logic bench | pending: not built |
-| logic_reset | 0 | | | | logic bench | pending: not built |
+| power | at most 45 mW, typical | | | | cycles bench | pending: not built (the lock bench gives 22.387 mW) |
+| logic_reset | 0 | 0 | | | `logic` bench | met |
+| logic_bench | 0 | | | | `logic` bench | pending: not built around the model |
 | flow_violations | 0 | | | | flow script | pending: not built |
 | flow_slack_slow | at least 0 ns | | | | flow script | pending: not built |
 | flow_slack_fast | at least 0 ns | | | | flow script | pending: not built |
 | bringup | 0 | | | | bring-up code | pending: not built |
 
-The lock bench measured a start error of 97.212 ps against the intended 100 ps, and a drift of 0.566 ps over its last 32 cycles; `doc/lock_transient.png` plots the PFD error of each of its reference cycles. The ILFD report figures are the locking range at the centre code with 0 and 20 fF at node `a`, with and without the L3 feedback path (stretch rows, no limit):
+The model's bandwidth and phase margin are the worst of four cases: the bands that hold 3.45 and 3.62 GHz, each at vtune 0.3 V and vdd - 0.3 V, with the VCO's local gain there. At the top of the window the varactor's gain falls (local gain 24.7 to 67.1 MHz/V at typical, 29.6 to 64.0 at slow and 15.3 to 65.4 at fast over the bands in use, `vco` bench), so the bandwidth there is short of the row. The lock bench measured a start error of 97.279 ps against the intended 100 ps and a drift of 3.427 ps over its last 32 cycles; `doc/lock_transient.png`, made by `tools/lock_plot.tcl` from that run's folder, plots the PFD error of each of its reference cycles beside the fitted model's trajectory from the same start. The sampler of the phase detector decides within 0.567, 0.976 and -0.089 ps of the pump's balance at its best trim code (typical, slow, fast), with 0.125 ps of hysteresis at typical (`pump` bench). The ILFD report figures are the locking range at the centre code with 0 and 20 fF at node `a`, with and without the L3 feedback path (stretch rows, no limit). A lock edge is the injection frequency at which the divider slips, taken from chirps at two rates and corrected to zero chirp rate:
 
 | Figure | Typical | Slow | Fast |
 | --- | --- | --- | --- |
-| ilfd_range_cs0 (%) | 8.75 | 6.76 | 11.10 |
-| ilfd_range_cs20 (%) | 8.75 | 6.76 | 11.02 |
-| ilfd_range_nofb_cs0 (%) | 2.31 | 2.36 | 2.43 |
-| ilfd_range_nofb_cs20 (%) | 2.23 | 2.28 | 2.42 |
+| ilfd_range_cs0 (%) | 7.73 | 5.59 | 10.38 |
+| ilfd_range_cs20 (%) | 7.71 | 5.48 | 10.36 |
+| ilfd_range_nofb_cs0 (%) | 1.47 | 1.37 | 1.40 |
+| ilfd_range_nofb_cs20 (%) | 1.60 | 1.54 | 1.39 |
 
 These runs were made outside CI on the circuits of this revision, on the schematic:
 
 | Run | Command | Result |
 | --- | --- | --- |
 | DTC-sign check (DR-1), behavioural loop, 5 us | `make dr1-check` | passed: 0.633 and 1.580 ps against fine steps of 2.034 and 1.990 ps at alpha 0.600 and 0.703 |
-| Regulators at three corners | `make ldo` | vddt 1.0016, 1.0102, 0.9957 V and vddl 0.9972, 1.0035, 0.9924 V (typical, slow, fast); vddt rejection at 0.5, 1, 2, 3, 10 and 20 MHz 42.9, 42.5, 42.2, 42.2, 39.3, 25.6 dB at typical, 42.7, 39.8, 36.0, 33.7, 31.0, 23.6 dB at slow, 39.5, 39.3, 39.0, 38.9, 36.5, 26.7 dB at fast |
-| Lane buffer pushing | `make lanebuf-push` | lane delay (124.1 ps at typical) moves -0.058 ps/mV with vddl and -0.027 ps/mV with vdd at typical, -0.089 and -0.090 ps/mV at slow; the target runs typical and slow only |
-| Lock run at a 2.5 ps step | `make lock-half-step` | 18.896 ps (start error 97.177 ps, drift 3.035 ps) against 18.038 ps at the 5 ps step; the target exits non-zero because `signoff sim` also reports the `model_agreement_lock` row, which has no figure yet |
+| Regulators at three corners, two crossings and two passive crossings | `make ldo` | vddt 1.0016, 1.0102, 0.9957 V and vddl 0.9972, 1.0035, 0.9924 V (typical, slow, fast); loop margin at the rail's own load, 1 mA and 10 mA at least 47.3° (10 mA, fast); rejection of vddt at 2 MHz 42.2, 36.0 and 39.0 dB (typical, slow, fast), missed at slow and -40 °C (33.1 dB), and of vddl at 20 MHz missed at fast, 125 °C and 1.14 V (19.6 dB) |
+| Lane buffer pushing | `make lanebuf-push` | lane delay 124.3 ps at typical; -0.061 ps/mV with vddl and -0.029 ps/mV with vdd at typical, -0.092 and -0.091 ps/mV at slow |
+| DMD count and delay at 575, 603 and 650 MHz | `make dmd-check` | no count error at any corner or rate; fb delay at 603 MHz 200.3, 238.7 and 165.5 ps, pushing -0.279, -0.349 and -0.212 ps/mV (typical, slow, fast) |
+| Model at a 5 ps step | `make model-half-step` | lock_settling 3.421 ps against 3.505 ps at the bench's 10 ps step (typical; before the phase detector and DMD of this revision) |
+| Crossings | `make crossings` | run for the `vco` bench at slow and -40 °C only: 3.1300 to 3.7090 GHz, overlap 48.5 %; the DTC bench at slow and -40 °C (run by hand) gives no output edge after the second (listed) |
+| Lock run at a 2.5 ps step | `make lock-half-step` | not run on this revision (18.896 ps on the previous one) |
 | Lock run to 1.25 us | `make lock-full` | not run on this revision |
 
 ## Running
 
-The main job settles the whole transistor loop at the typical corner from its preset with a 100 ps phase error, and plots the PFD error of every reference cycle to `doc/lock_transient.png`:
+The main job settles the whole transistor loop at the typical corner from its preset with a 100 ps phase error, compares its trajectory with the fitted model's, and plots the PFD error of every reference cycle to `doc/lock_transient.png`:
 
     make lock
 
@@ -81,20 +84,25 @@ The tests, which build everything, run the project's own tests and then `signoff
 
 The project needs `signoff`, the sign-off command installed on the machine (read `signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list `signoff/pending`, which `make check` prints together with each bench's CPU time. It also needs ngspice 45 with OpenVAF, Icarus Verilog and the IHP kit under `$PDK_ROOT`, which are on the machine, and the Debian packages that `.ci/run` installs (`make lock` also uses `gnuplot-nox` for its plot).
 
-Longer runs are make targets outside CI: `make lock-full` runs the whole transistor loop on to 1.25 us after the close, `make lock-half-step` repeats the lock run at a 2.5 ps step, `make ldo` and `make lanebuf-push` are the regulator and lane-buffer pushing checks, and `make dr1-check` is the behavioural DTC-sign check.
+Longer runs are make targets outside CI. `make lock-full` runs the whole transistor loop on to 1.25 us after the close, and `make lock-half-step` repeats the lock run at a 2.5 ps step. `make model-corners` runs the model bench at every corner and `make model-half-step` repeats it at a 5 ps step. `make ldo`, `make lanebuf-push` and `make dmd-check` are the regulator, lane-buffer pushing and DMD checks, `make ilfd-map` refits the ILFD band map from the `ilfd` bench at three corners, `make crossings` runs block benches at the crossings of the operating range, and `make dr1-check` is the behavioural DTC-sign check. `make rtl-test` runs the control logic's own testbenches in Icarus, and is part of `make check`.
 
 ## Deviations
 
-The VCO's varactor is an `sg13_lv_nmos` in inversion with its channel on vtune, because the kit's accumulation varactor stops a transient above 50 °C. Its gates are AC coupled to the tank and held two NMOS diodes high, so that its capacitance step falls in the middle of the tuning window.
+The VCO's varactor is an `sg13_lv_nmos` in inversion with its channel on vtune, because the kit's accumulation varactor (`svaricap`) stops a transient above 50 °C. Its gates are AC coupled to the tank and held two NMOS diodes high, so that its capacitance step falls in the middle of the tuning window. The step is not spread over the whole window: over the bands in use the `vco` bench measures local gains at vtune 0.3, 0.6 and 0.9 V from 24.7 to 67.1 MHz/V at typical and from 15.3 to 65.4 MHz/V at fast, lowest at 0.9 V, and the bandwidth row misses at the top of the window.
 
-The loop filter's R1 is 26 kOhm and its C1 108 pF, against the planned 22 kOhm and 18 pF (Clock Synthesiser Failures, 7.6 and 9.6). With 18 pF a 100 ps phase step overshoots by 17 to 20 ps inside the lock run's window; the larger C1 takes the overshoot and the integral path's tail down in proportion, at the cost of about 270 um square of MIM and a slower final settling (the behavioural DTC-sign check runs for 5 us). The larger R1 raises the loop gain by about 18 %, which the model bench will have to show inside the bandwidth row at every band and tuning end; that bench is not built yet.
+The loop filter's R1 is 26 kOhm and its C1 108 pF, against the planned 22 kOhm and 18 pF (Clock Synthesiser Failures, 7.6 and 9.6). With 18 pF a 100 ps phase step overshoots by 17 to 20 ps inside the lock run's window, and the larger C1 takes the overshoot and the integral path's tail down in proportion, at the cost of about 270 um square of MIM and a slower final settling. The VCO port and the pump's replica input add about 0.7 pF to the filter's own 0.7 pF of C2.
 
-The DTC's last stage is sized for equal delay through the phase detector's input buffers from refd and from fb, not for equal rise time (Clock Synthesiser Failures, 9.6).
+The DTC's last stage is sized for equal delay through the phase detector's input buffers from refd and from fb, not for equal rise time (Clock Synthesiser Failures, 9.6). At slow the DTC's last tap falls 6.047 ns after the reference edge, later than the 5.4 ns of the interface rules, and its strobe ends about 0.35 ns before the next reference edge.
+
+Lock is declared after 64 clean windows of 256 reference cycles, not 16, because a loop 0.01 % off frequency slips only once in 39 windows (Clock Synthesiser Failures, 8.9). The phase detector's trim and the VCO and ILFD band lines are static during a run and reach their blocks without kit buffers, and kit buffers stand only on the lines that switch in a run (pre, cc, cf, mc).
+
+The ILFD's lock edge is the injection frequency at which the divider slips, its phase running away by one injection cycle, taken where the phase has run half a slip past its last quiet value, and extrapolated to zero chirp rate from chirps at 3e15 and 1.5e15 Hz/s. The tracking margin counts the points of each band in use from 3.45 to 3.62 GHz.
 
 ## Documents
 
 | Document | Contents |
 | --- | --- |
-| `doc/design_review.rst` | review findings of the plan, with the test that covers each |
+| `doc/design_review.rst` | review findings of the plan and of the first landing, with the test that covers each |
 | `doc/failures.rst` | design failures met, with cause and fix |
 | `doc/dmd.rst` | the dual-modulus divider |
+| `doc/registers.rst` | the control logic's register map and sequencer |
