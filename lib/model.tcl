@@ -320,12 +320,20 @@ proc model::loop_defaults {} {
         icp 200e-6  offset 0  r1 26e3  c1 108e-12  c2 0.9e-12 \
         t_coarse 150e-12  t_fine 2.5e-12 \
         word ""  gain ""  ratio "" \
-        start 100e-12  preset 10  cycles 60  step 10e-12]
+        start 100e-12  preset 10  cycles 60  step 10e-12 \
+        logic fixed  registers {}  trace 1 \
+        band_ref 0  band_step 0  t_offset 0  trim_step 3e-12 \
+        clock {}  saves {v(refd) v(fb)}]
 }
 
 # Writes the loop deck. The reference is delayed by delay, the logic
 # leaves reset half a period later, and the preset holds vtune, the C1 node
-# and the phase detector until release.
+# and the phase detector until release. With logic full the whole control
+# logic runs instead, from the register writes (and waits) in registers,
+# and drives the preset, the bands and the sampler trim itself. The clock
+# model then moves band_step a band code from band_ref, and the sampler
+# decides t_offset + (trim - 8) x trim_step after refd. clock holds more
+# parameters of the clock model, and saves the vectors written to loop.dat.
 proc model::loop_deck {path settings delay stop} {
     variable root
     dict with settings {}
@@ -335,6 +343,10 @@ proc model::loop_deck {path settings delay stop} {
     set high [expr {0.5 * $period - 50e-12}]
     set osdi [file join $root build osdi]
     set image [file join $root build rtl synth_ctrl.vvp]
+    set full_image [file join $root build rtl synth_ctrl_full.vvp]
+    if {$logic ni {fixed full}} {
+        error "model: the logic is fixed or full, not '$logic'"
+    }
 
     # The pump's balance offset is a leak on vtune, which the loop meets
     # with a constant phase error. A positive offset (fb after refd) needs
@@ -344,16 +356,27 @@ proc model::loop_deck {path settings delay stop} {
     set deck [open $path w]
     puts $deck "model loop"
     puts $deck ".control"
-    foreach library {phase_clock dtc_delay edge_gate charge_pump preset_switch pfd_steer} {
+    foreach library {phase_clock dtc_delay edge_gate charge_pump preset_switch pfd_steer early_sampler} {
         puts $deck "pre_osdi [file join $osdi $library.osdi]"
     }
     puts $deck ".endc"
-    foreach name {beh_dmd beh_dtc beh_pfd beh_cp beh_lpf synth_ctrl_logic} {
+    foreach name {beh_dmd beh_dtc beh_pfd beh_cp beh_lpf synth_ctrl_logic synth_ctrl_full_logic} {
         puts $deck ".include [file join $root models $name.sp]"
     }
-    puts $deck ".model synth_ctrl_vvp d_cosim simulation=\"ivlng\" delay=300p"
-    puts $deck "+ sim_args=\[\"$image\" \"+word=$word\" \"+gain=$gain\" \"+ratio=$ratio\"\]"
+    if {$logic eq "fixed"} {
+        puts $deck ".model synth_ctrl_vvp d_cosim simulation=\"ivlng\" delay=300p"
+        puts $deck "+ sim_args=\[\"$image\" \"+word=$word\" \"+gain=$gain\" \"+ratio=$ratio\"\]"
+    } else {
+        set channel [open [file join [file dirname $path] registers.txt] w]
+        foreach line $registers {
+            puts $channel $line
+        }
+        close $channel
+        puts $deck ".model synth_ctrl_full_vvp d_cosim simulation=\"ivlng\" delay=300p"
+        puts $deck "+ sim_args=\[\"$full_image\" \"+registers=1\" \"+trace=$trace\"\]"
+    }
     puts $deck ".model clock_core phase_clock f_mid=$f_mid v_mid=$v_mid kvco=$kvco k2=$k2 k3=$k3"
+    puts $deck "+ band_ref=$band_ref band_step=$band_step $clock"
 
     puts $deck "\n* ---------------------------------------------------------------- supplies"
     puts $deck "Vvdd   vdd  0 $vdd"
@@ -365,17 +388,30 @@ proc model::loop_deck {path settings delay stop} {
     puts $deck "Rref   ref_source ref 50"
     puts $deck "Vrst   rst_source 0 PWL(0 0 $reset 0 [expr {$reset + 50e-12}] $vddt)"
     puts $deck "Rrst   rst_source rst_n 50"
-    puts $deck "Vpre   pre_source 0 PWL(0 $vdd $release $vdd [expr {$release + 50e-12}] 0)"
-    puts $deck "Rpre   pre_source pre 50"
+    if {$logic eq "fixed"} {
+        puts $deck "Vpre   pre_source 0 PWL(0 $vdd $release $vdd [expr {$release + 50e-12}] 0)"
+        puts $deck "Rpre   pre_source pre 50"
+    }
 
     puts $deck "\n* ---------------------------------------------------------------- loop"
-    puts $deck "Xlogic 0 ref rst_n mc cc0 cc1 cc2 cc3 cf0 cf1 cf2 cf3 cf4 cf5 synth_ctrl_logic v_high=$vddt"
+    if {$logic eq "fixed"} {
+        puts $deck "Xlogic 0 ref rst_n mc cc0 cc1 cc2 cc3 cf0 cf1 cf2 cf3 cf4 cf5 synth_ctrl_logic v_high=$vddt"
+        set bands "0 0 0 0 0"
+        set trims "0 0 0 vddt"
+    } else {
+        puts $deck "Xlogic 0 ref rst_n fb early mc cc0 cc1 cc2 cc3 cf0 cf1 cf2 cf3 cf4 cf5"
+        puts $deck "+      vb0 vb1 vb2 vb3 vb4 ib0 ib1 ib2 ib3 pre trim0 trim1 trim2 trim3"
+        puts $deck "+      synth_ctrl_full_logic v_high=$vddt v_band=$vdd"
+        set bands "vb0 vb1 vb2 vb3 vb4"
+        set trims "trim0 trim1 trim2 trim3"
+    }
     puts $deck "Xdtc   vddt 0 ref cc0 cc1 cc2 cc3 cf0 cf1 cf2 cf3 cf4 cf5 refd beh_dtc t_coarse=$t_coarse t_fine=$t_fine"
-    puts $deck "Xpfd   vddt 0 refd fb up upb dn dnb early pre beh_pfd v_high=$vddt"
+    puts $deck "Xpfd   vddt 0 refd fb up upb dn dnb early pre $trims beh_pfd"
+    puts $deck "+      t_offset=$t_offset trim_step=$trim_step"
     puts $deck "Xcp    vdd 0 vbg up upb dn dnb vtune beh_cp r_set=[expr {$vbg / $icp}]"
     puts $deck "Ileak  vtune 0 dc $leak"
     puts $deck "Xlpf   vdd 0 vtune pre beh_lpf r1=$r1 c1=$c1 c2=$c2"
-    puts $deck "Nclock 0 vtune ip in clock_core"
+    puts $deck "Nclock 0 vtune $bands ip in clock_core"
     puts $deck "Xdmd   vddt 0 ip in 0 0 mc fb beh_dmd"
 
     puts $deck "\n* ---------------------------------------------------------------- wire loads"
@@ -384,15 +420,20 @@ proc model::loop_deck {path settings delay stop} {
             cf0 5f cf1 5f cf2 5f cf3 5f cf4 5f cf5 5f} {
         puts $deck "Cwire_$node $node 0 $value"
     }
+    if {$logic eq "full"} {
+        foreach node {vb0 vb1 vb2 vb3 vb4 ib0 ib1 ib2 ib3 trim0 trim1 trim2 trim3} {
+            puts $deck "Cwire_$node $node 0 5f"
+        }
+    }
 
     puts $deck "\n.options method=trap"
     puts $deck ".control"
     puts $deck "set num_threads=1"
-    puts $deck "save v(refd) v(fb)"
+    puts $deck "save $saves"
     puts $deck "tran 10p $stop 0 $step"
     puts $deck "set wr_singlescale"
     puts $deck "set wr_vecnames"
-    puts $deck "wrdata [file join [file dirname $path] loop.dat] v(refd) v(fb)"
+    puts $deck "wrdata [file join [file dirname $path] loop.dat] $saves"
     puts $deck ".endc"
     puts $deck ".end"
     close $deck

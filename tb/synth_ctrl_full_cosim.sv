@@ -8,8 +8,15 @@
 // registers.txt in the working folder at every release of reset, one write
 // a line as two hexadecimal numbers (address and data), and are made on the
 // bus one a reference cycle from the first falling edge after the release.
-// ngspice reads a path after an equals sign in sim_args as an expression,
-// so the file name is fixed.
+// A line "wait N" holds the next write back by N reference cycles, so that
+// a bench can step the word in mid-run. A line "lock" puts the sequencer
+// and the lock detector in lock at its turn, so that a model run can start
+// the calibration without waiting the 64 windows of the lock qualification;
+// both then run on from there. ngspice reads a path after an equals
+// sign in sim_args as an expression, so the file name is fixed. With
+// +trace=1 the sequencer state, the status and the calibration are printed
+// whenever the state, lock, a status bit, the trim or the bands change, and
+// every 256 reference cycles.
 module synth_ctrl_full_cosim (
     input  logic       ref_clk,
     input  logic       rst_n,
@@ -50,6 +57,9 @@ module synth_ctrl_full_cosim (
     string       registers;
     logic [3:0]  addresses[$];
     logic [15:0] values[$];
+    int          waits[$];
+    bit          forces[$];
+    bit          trace;
 
     initial begin
         int value;
@@ -58,11 +68,13 @@ module synth_ctrl_full_cosim (
             registers = "registers.txt";
         else
             registers = "";
+        trace = $value$plusargs("trace=%d", value) && value != 0;
     end
 
     always @(posedge rst_n) begin
-        int          file, count, writes;
+        int          file, count, writes, cycles, pending;
         logic [31:0] address, data;
+        string       line;
 
         if (registers != "") begin
             file = $fopen(registers, "r");
@@ -70,31 +82,100 @@ module synth_ctrl_full_cosim (
                 $fatal(1, "synth_ctrl_full_cosim: cannot open %s", registers);
             addresses.delete();
             values.delete();
-            forever begin
-                count = $fscanf(file, "%h %h\n", address, data);
+            waits.delete();
+            forces.delete();
+            pending = 0;
+            while ($fgets(line, file) != 0) begin
+                if (line.len() > 0 && line[line.len() - 1] == "\n")
+                    line = line.substr(0, line.len() - 2);
+                if (line == "")
+                    continue;
+                if ($sscanf(line, "wait %d", cycles) == 1) begin
+                    if (cycles < 0)
+                        $fatal(1, "synth_ctrl_full_cosim: '%s' in %s waits a negative time", line,
+                               registers);
+                    pending += cycles;
+                    continue;
+                end
+                if (line == "lock") begin
+                    addresses.push_back(4'd0);
+                    values.push_back(16'd0);
+                    waits.push_back(pending);
+                    forces.push_back(1'b1);
+                    pending = 0;
+                    continue;
+                end
+                count = $sscanf(line, "%h %h", address, data);
                 if (count != 2)
-                    break;
+                    $fatal(1, "synth_ctrl_full_cosim: '%s' in %s is not a write or a wait", line,
+                           registers);
                 if (address > 32'hF || data > 32'hFFFF)
                     $fatal(1, "synth_ctrl_full_cosim: %h %h in %s is out of range", address,
                            data, registers);
                 addresses.push_back(address[3:0]);
                 values.push_back(data[15:0]);
+                waits.push_back(pending);
+                forces.push_back(1'b0);
+                pending = 0;
             end
-            if (!$feof(file))
-                $fatal(1, "synth_ctrl_full_cosim: %s holds a line that is not two hexadecimal numbers",
-                       registers);
             $fclose(file);
             writes = addresses.size();
             $display("synth_ctrl_full_cosim: %0d register writes from %s", writes, registers);
 
             for (int index = 0; index < writes; index++) begin
                 @(negedge ref_clk);
+                if (waits[index] > 0) begin
+                    bus_write = 1'b0;
+                    repeat (waits[index]) @(negedge ref_clk);
+                end
+                if (forces[index]) begin
+                    bus_write = 1'b0;
+                    force synth_ctrl.sequencer.state   = 3'd4;
+                    force synth_ctrl.lock_detect.locked = 1'b1;
+                    @(negedge ref_clk);
+                    release synth_ctrl.sequencer.state;
+                    release synth_ctrl.lock_detect.locked;
+                    if (trace)
+                        $display("synth_ctrl_full_cosim: %0t ps lock forced", $time);
+                    continue;
+                end
                 bus_address    = addresses[index];
                 bus_write_data = values[index];
                 bus_write      = 1'b1;
+                if (trace)
+                    $display("synth_ctrl_full_cosim: %0t ps write %h %h", $time, addresses[index],
+                             values[index]);
             end
             @(negedge ref_clk);
             bus_write = 1'b0;
+        end
+    end
+
+    // ---------------------------------------------------------------- trace
+    logic [2:0]  traced_state;
+    logic        traced_locked;
+    logic [15:0] traced_status;
+    logic [3:0]  traced_trim;
+    logic [8:0]  traced_bands;
+    int          cycle = 0;
+
+    always @(posedge ref_clk) begin
+        logic [15:0] status;
+
+        if (trace && rst_n) begin
+            cycle++;
+            status = synth_ctrl.registers.status;
+            if (synth_ctrl.state != traced_state || synth_ctrl.locked != traced_locked
+                    || status != traced_status || trim != traced_trim
+                    || {vco_band, ilfd_band} != traced_bands || cycle % 256 == 0)
+                $display("synth_ctrl_full_cosim: %0t ps state %0d locked %0d status %h gain %0d ratio %0d trim %0d vco %0d ilfd %0d",
+                         $time, synth_ctrl.state, synth_ctrl.locked, status, synth_ctrl.gain,
+                         synth_ctrl.ratio, trim, vco_band, ilfd_band);
+            traced_state  = synth_ctrl.state;
+            traced_locked = synth_ctrl.locked;
+            traced_status = status;
+            traced_trim   = trim;
+            traced_bands  = {vco_band, ilfd_band};
         end
     end
 

@@ -38,11 +38,15 @@ module synth_ctrl_full_cosim_tb;
     initial begin
         int file;
 
-        // manual bands 7 and 11, trim 3, start with both bands manual
+        // manual bands 7 and 11, trim 3, start with both bands manual, and
+        // bands 5 and 12 after 400 more cycles, then lock forced
         file = $fopen("registers.txt", "w");
         $fdisplay(file, "4 0b07");
         $fdisplay(file, "9 0003");
         $fdisplay(file, "2 000d");
+        $fdisplay(file, "wait 400");
+        $fdisplay(file, "4 0c05");
+        $fdisplay(file, "lock");
         $fclose(file);
 
         repeat (4) @(negedge ref_clk);
@@ -54,6 +58,19 @@ module synth_ctrl_full_cosim_tb;
         check(pre === 1'b1 && cc == 4'd0 && cf == 6'd0, "preset or code 0 missing after start");
         repeat (300) @(negedge ref_clk);
         check(pre === 1'b0, "preset not released");
+        check(vco_band == 5'd7 && ilfd_band == 4'd11,
+              $sformatf("bands %0d and %0d before the wait ends", vco_band, ilfd_band));
+        repeat (110) @(negedge ref_clk);
+        check(vco_band == 5'd5 && ilfd_band == 4'd12,
+              $sformatf("bands %0d and %0d after the wait", vco_band, ilfd_band));
+        check(image.synth_ctrl.state == 3'd4 && image.synth_ctrl.locked === 1'b1,
+              $sformatf("state %0d after the forced lock", image.synth_ctrl.state));
+
+        // no fb edges, so the first whole window drops the lock
+        repeat (520) @(negedge ref_clk);
+        check((image.synth_ctrl.state == 3'd1 || image.synth_ctrl.state == 3'd3)
+              && image.synth_ctrl.locked === 1'b0,
+              $sformatf("state %0d with no fb edges after the forced lock", image.synth_ctrl.state));
 
         $display("synth_ctrl_full_cosim_tb: %0d checks, %0d failed", checks, failures);
         if (failures != 0 || checks == 0)

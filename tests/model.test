@@ -225,3 +225,55 @@ test table-edges-missing {a missing table fails} -body {
 } -returnCodes error -match glob -result {*no table*}
 
 cleanupTests
+
+# ---------------------------------------------------------------- sampler model
+
+# Decision of the sampler model with fb rising offset after refd. refd and
+# fb come through 50 ohm with 50 ps edges, and the decision is read 5 ns on.
+proc sampler_decision {t_offset trim offset} {
+    set folder [file join [tcltest::temporaryDirectory] sampler]
+    file mkdir $folder
+    set osdi [file normalize [file join [file dirname [info script]] .. build osdi early_sampler.osdi]]
+    set start [expr {2.0e-9 + $offset}]
+    set bits [lmap bit {0 1 2 3} {expr {(($trim >> $bit) & 1) ? "vddt" : "0"}}]
+    set channel [open [file join $folder sampler.sp] w]
+    puts $channel "sampler decision
+.control
+pre_osdi $osdi
+.endc
+Vvddt  vddt 0 1.0
+Vrefd  refd_source 0 PULSE(0 1 2n 50p 50p 3.95n 8n)
+Rrefd  refd_source refd 50
+Vfb    fb_source 0 PWL(0 0 $start 0 [expr {$start + 50e-12}] 1 5n 1 5.05n 0)
+Rfb    fb_source fb 50
+Nearly vddt 0 refd fb $bits early sampler
+.model sampler early_sampler t_offset=$t_offset trim_step=3p
+.control
+set num_threads=1
+tran 1p 7.5n 0 5p
+meas tran decision find v(early) at=7n
+.endc
+.end"
+    close $channel
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b sampler.sp 2>@1} output]
+    cd $here
+    if {$status || ![regexp {\ndecision\s+=\s+(\S+)} $output -> level]} {
+        error "sampler run failed: $output"
+    }
+    expr {$level > 0.5}
+}
+
+test sampler-zero {fb 2 ps before refd is early, 2 ps after is not} -body {
+    list [sampler_decision 0 8 -2e-12] [sampler_decision 0 8 2e-12]
+} -result {1 0}
+
+test sampler-offset {a 5 ps offset moves the decision by 5 ps} -body {
+    list [sampler_decision 5e-12 8 3e-12] [sampler_decision 5e-12 8 7e-12]
+} -result {1 0}
+
+test sampler-trim {trim 11 moves the decision 9 ps later, trim 4 12 ps earlier} -body {
+    list [sampler_decision 0 11 7e-12] [sampler_decision 0 11 11e-12] \
+        [sampler_decision 0 4 -14e-12] [sampler_decision 0 4 -10e-12]
+} -result {1 0 1 0}
