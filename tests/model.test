@@ -231,9 +231,10 @@ cleanupTests
 # Decision of the sampler model with fb rising offset after refd. refd and
 # fb come through 50 ohm with 50 ps edges, and the decision is read 5 ns on.
 proc sampler_decision {t_offset trim offset} {
-    set folder [file join [tcltest::temporaryDirectory] sampler]
+    set build [file normalize [file join [file dirname [info script]] .. build]]
+    set folder [file join $build tests sampler]
     file mkdir $folder
-    set osdi [file normalize [file join [file dirname [info script]] .. build osdi early_sampler.osdi]]
+    set osdi [file join $build osdi early_sampler.osdi]
     set start [expr {2.0e-9 + $offset}]
     set bits [lmap bit {0 1 2 3} {expr {(($trim >> $bit) & 1) ? "vddt" : "0"}}]
     set channel [open [file join $folder sampler.sp] w]
