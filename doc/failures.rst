@@ -476,6 +476,39 @@ to the transistor loop, come last.
    over 6 ns after 8 ns and 27.5 over 20 ns after 20 ns. The model's gain
    points use 6 ns after 8 ns.
 
+8.13 Sampler model without an operating point
+   The first sampler model, ramps that charge at 1 V/ns while their input
+   is high and discharge while it is low, had no conductance at the
+   operating point when fb started high, and ngspice reported a singular
+   matrix at the fb ramp. Each ramp now leaks through 1 uS. Its logistic
+   steps of 0.5 mV overflowed ``exp`` and gave NaN, so their argument is
+   limited to +-60.
+
+8.14 Sampler decision 2 ps late
+   The sampler model's master followed the fb ramp for about 3 ps past its
+   nominal moment, because its conductance fell over a 2 ps edge against a
+   1 ps time constant, and a fb edge 5 ps after refd read as early. With a
+   0.1 ps time constant and a 0.5 ps edge the excess is 1.3 ps, which the
+   threshold takes back. The model now decides within 0.5 ps of its
+   threshold at trim codes 4, 8 and 11 (the model's own tests).
+
+8.15 Floating vtune with the whole logic in the model
+   With the whole control logic driving the preset, d_cosim gave ``pre``
+   its low level at the operating point, before the logic's first event,
+   so vtune floated and the operating point failed. The harness now ORs
+   the logic's ``pre`` with the inverted reset, which is how the logic
+   itself sets ``pre`` in reset.
+
+8.16 Cost of the model with the whole logic
+   5 us of the model loop with the whole logic cost 35 CPU s at a 50 ps
+   step limit, 7 s a us, about 900 time points a reference cycle at
+   150 us each. The points cluster at the reference edges (ramp
+   discharges, code edges, the sampler and the PFD), not at the step limit,
+   and a flat-topped clock wave removed only 12 % of them. The logic's
+   d_cosim alone costs 57 us a point. A cold start needs about 80 us of
+   band search and 131 us of lock qualification, about 25 CPU minutes at
+   that rate.
+
 9. Whole loop
 =============
 
