@@ -182,8 +182,8 @@ def write_table(path, grid, results, total, step=10):
 
 
 def write_plot(path, table, names, title, band):
-    """gnuplot script and PNG of the table, one line for each source."""
-    script = path + ".gp"
+    """gnuplot script beside the table and PNG of it, one line for each source."""
+    script = table + ".gp"
     lines = [
         "set terminal pngcairo size 800,450 font 'sans,10' noenhanced",
         f"set output '{path}'",
