@@ -26,26 +26,11 @@ set options [dict create \
     -error_ps  100 \
     -vco_band  14 \
     -models    {}]
-foreach {name value} $argv {
-    if {$name eq "-model"} {
-        dict lappend options -models $value
-    } elseif {[dict exists $options $name]} {
-        dict set options $name $value
-    } else {
-        puts stderr "lock: unknown option $name"
-        exit 2
-    }
+if {[catch {lock::parse_options lock $options $argv} options]} {
+    puts stderr $options
+    exit 2
 }
-foreach name {-dir -header -netlist} {
-    if {[dict get $options $name] eq ""} {
-        puts stderr "lock: $name is not given and signoff has not set it"
-        exit 2
-    }
-}
-set directory [file normalize [dict get $options -dir]]
-foreach name {-header -netlist} {
-    dict set options $name [file normalize [dict get $options $name]]
-}
+set directory [dict get $options -dir]
 file mkdir $directory
 set vdd       [dict get $options -vdd]
 set step      [expr {[dict get $options -step_ps] * 1e-12}]
@@ -64,44 +49,9 @@ source [file join $root lib ilfd_map.tcl]
 set ilfd_band  [ilfd_map::code $vco_band]
 
 # ---------------------------------------------------------------- helpers
-proc bits {value count} {
-    set result {}
-    for {set bit 0} {$bit < $count} {incr bit} {
-        lappend result [expr {($value >> $bit) & 1}]
-    }
-    return $result
-}
-
-# Runs a deck in its own folder beside the kit's .spiceinit.
 proc run_ngspice {deck log} {
-    global cpu env
-    set env(PDK) ihp-sg13g2
-    set folder [file dirname $deck]
-    file copy -force [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
-    set timing $log.time
-    set here [pwd]
-    cd $folder
-    set status [catch {exec /usr/bin/time -f "%U %S" -o $timing ngspice -b $deck > $log 2>@1} message]
-    cd $here
-    if {[catch {
-        set channel [open $timing r]
-        lassign [regexp -all -inline {[0-9.]+} [read $channel]] user system
-        close $channel
-        set cpu [expr {$cpu + $user + $system}]
-    }]} {
-        error "ngspice: no CPU time was recorded for $deck"
-    }
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
-    foreach line [split $text "\n"] {
-        if {[regexp {^\s*Error|simulation aborted|Simulation interrupted} $line]} {
-            error "ngspice: $line (see $log)"
-        }
-    }
-    if {$status} {
-        error "ngspice: $message (see $log)"
-    }
+    global cpu
+    set cpu [expr {$cpu + [lock::ngspice $deck $log]}]
 }
 
 proc osdi_lines {} {
@@ -145,116 +95,37 @@ if {[catch {lock_dtc::measure $directory} steps]} {
 dict with steps {}
 
 # ---------------------------------------------------------------- main deck
-set image [file join $root build rtl synth_ctrl.vvp]
+# make lock-half-step repeats the run at 2.5 ps to check the figures.
 set deck [file join $directory lock.sp]
-set channel [open $deck w]
-puts $channel "lock bench, whole loop"
-puts $channel [osdi_lines]
-puts $channel ".include [dict get $options -header]"
-puts $channel ".include [dict get $options -netlist]"
-puts $channel ".include [file join $directory kit_cells.sp]"
-puts $channel ".include [file join $directory synth.sp]"
+set includes {}
 foreach model [dict get $options -models] {
     lassign [split $model =] block cell
-    puts $channel ".include [file join $root models $cell.sp]"
+    lappend includes [file join $root models $cell.sp]
 }
-puts $channel ".include [file join $root models synth_ctrl_logic.sp]"
-puts $channel ".model synth_ctrl_vvp d_cosim simulation=\"ivlng\" delay=300p"
-puts $channel "+ sim_args=\[\"$image\" \"+word=10066330\" \"+gain=3840\" \"+ratio=14592\" \"+settings=1\"\]"
-
-puts $channel "\n* ---------------------------------------------------------------- supply"
-puts $channel "Vsupply supply 0 $vdd"
-puts $channel "Rsupply supply vdd 0.1"
-
-# The reference is a 125 MHz square of 50 ps edges that switches from its old
-# phase to a new one at a time set at the stop, where both are low.
-set phase_old 0.7e-9
-puts $channel "\n* ---------------------------------------------------------------- reference"
-puts $channel "Vshift  shift  0 dc $phase_old"
-puts $channel "Vswitch switch 0 dc 1"
-puts $channel "Bref    ref_source 0 V = $vddt / (1 + exp(-112 * sin(6.283185307e0 * $f_ref *\
-    (time - (time < v(switch) ? $phase_old : v(shift))))))"
-puts $channel "Rref    ref_source ref 50"
-
-puts $channel "\n* ---------------------------------------------------------------- controls"
-puts $channel "Vrelease release 0 dc 1"
-puts $channel "Bpre    pre_source 0 V = $vdd / (1 + exp((time - v(release)) / 10p))"
-puts $channel "Rpre    pre_source pre 50"
-puts $channel "Brst    rst_n 0 V = $vddt / (1 + exp(-(time - v(release)) / 10p))"
-puts $channel "Ven     en_source 0 $vdd"
-puts $channel "Ren     en_source en 50"
-set controls {}
-foreach bit {0 1 2 3 4} value [bits $vco_band 5] {
-    puts $channel "Vvband$bit vband${bit}_source 0 [expr {$value * $vdd}]"
-    puts $channel "Rvband$bit vband${bit}_source vband$bit 50"
-}
-foreach bit {0 1 2 3} value [bits $ilfd_band 4] {
-    puts $channel "Viband$bit iband${bit}_source 0 [expr {$value * $vdd}]"
-    puts $channel "Riband$bit iband${bit}_source iband$bit 50"
-}
-
-# The sampler's trim sits at the code that the pump bench finds nearest
-# the pump's balance at typical, until the logic steps it.
-set trim_code 8
-foreach bit {0 1 2 3} value [bits $trim_code 4] {
-    puts $channel "Vtrim$bit trim${bit}_source 0 [expr {$value * $vddt}]"
-    puts $channel "Rtrim$bit trim${bit}_source trim$bit 50"
-}
-
-puts $channel "\n* ---------------------------------------------------------------- loop"
-set lanes {}
-for {set lane 0} {$lane < 4} {incr lane} {
-    foreach phase {p0 p90 p180 p270} { lappend lanes lane${lane}_$phase }
-}
-puts $channel "Xsynth vdd 0 ref en pre vband0 vband1 vband2 vband3 vband4 iband0 iband1 iband2 iband3"
-puts $channel "+ cc0 cc1 cc2 cc3 cf0 cf1 cf2 cf3 cf4 cf5 mc fb early trim0 trim1 trim2 trim3 [join $lanes] synth"
-puts $channel "Xlogic 0 ref rst_n mc cc0 cc1 cc2 cc3 cf0 cf1 cf2 cf3 cf4 cf5 synth_ctrl_logic v_high=$vddt"
-foreach net $lanes {
-    puts $channel "XCload_$net $net 0 cap_cmim w=10u l=10u"
-}
-
-# An unbalanced start lets the oscillators grow from the first step.
-puts $channel "\n* ---------------------------------------------------------------- start"
-puts $channel ".ic v(xsynth.vco_p)=0.56 v(xsynth.vco_n)=0.52 v(xsynth.ilfd_p)=1.25 v(xsynth.ilfd_n)=1.15"
-puts $channel ".ic v(xsynth.qp)=1.03 v(xsynth.qn)=0.97"
-
-# The phase detector's flip-flops start clear, as the preset leaves them
-# after its first edges. Left to the operating point, a set flip-flop pulls
-# vtune far off the preset for a filter time constant.
-puts $channel ".ic v(xsynth.up)=0 v(xsynth.dn)=0"
-# A whole-loop point costs about 8 ms of Newton iteration, so the run is
-# held to the 5 ps step by a looser reltol and the KLU solver. make
-# lock-half-step repeats the run at 2.5 ps to check the figures.
-puts $channel ".options method=trap klu reltol=1e-2"
-
-puts $channel "\n* ---------------------------------------------------------------- run"
-puts $channel ".control"
-puts $channel "set num_threads=1"
-puts $channel "set wr_singlescale"
-puts $channel "set wr_vecnames"
-puts $channel "stop when time = $stop"
-puts $channel "tran $step $end 0 $step"
-puts $channel "set lockplot = \$curplot"
-puts $channel "wrdata [file join $directory open.dat] v(ref) v(xsynth.refd) v(fb) v(xsynth.ip) v(xsynth.in) v(xsynth.vddt) v(xsynth.vtune)"
-puts $channel "shell tclsh [file join $root benches lock_place.tcl] $directory"
-puts $channel "load [file join $directory place.raw]"
-puts $channel "alter vshift dc = \$&phase"
-puts $channel "alter vswitch dc = \$&switch"
-puts $channel "alter vrelease dc = \$&release"
-puts $channel "setplot \$lockplot"
-puts $channel "resume"
-puts $channel "wrdata [file join $directory closed.dat] v(ref) v(xsynth.refd) v(fb) v(xsynth.vtune) i(vsupply) v(xsynth.vddt) v(xsynth.xlpf.zero)"
-puts $channel ".endc"
-puts $channel ".end"
-close $channel
-
-set channel [open [file join $directory place.in] w]
-puts $channel [list stop $stop f_ref $f_ref vddt $vddt phase $phase_old error $error \
-    t_coarse $t_coarse t_fine $t_fine]
-close $channel
-foreach name {open.dat closed.dat place.raw place.log settings.txt} {
-    file delete -force [file join $directory $name]
-}
+lock::write_run [dict create \
+    title         "lock bench, whole loop" \
+    deck          $deck \
+    directory     $directory \
+    root          $root \
+    osdi          [osdi_lines] \
+    header        [dict get $options -header] \
+    netlist       [dict get $options -netlist] \
+    kit_cells     [file join $directory kit_cells.sp] \
+    synth         [file join $directory synth.sp] \
+    includes      $includes \
+    vdd           $vdd \
+    vddt          $vddt \
+    f_ref         $f_ref \
+    vco_band      $vco_band \
+    ilfd_band     $ilfd_band \
+    step          $step \
+    stop          $stop \
+    end           $end \
+    error         $error \
+    t_coarse      $t_coarse \
+    t_fine        $t_fine \
+    open_vectors  {v(ref) v(xsynth.refd) v(fb) v(xsynth.ip) v(xsynth.in) v(xsynth.vddt) v(xsynth.vtune)} \
+    closed_vectors {v(ref) v(xsynth.refd) v(fb) v(xsynth.vtune) i(vsupply) v(xsynth.vddt) v(xsynth.xlpf.zero)}]
 
 if {[catch {run_ngspice $deck [file join $directory lock.log]} message]} {
     puts stderr "lock: $message"
@@ -263,42 +134,12 @@ if {[catch {run_ngspice $deck [file join $directory lock.log]} message]} {
 
 # ---------------------------------------------------------------- figures
 if {[catch {
-    set channel [open [file join $directory place.log] r]
-    set placement [read $channel]
-    close $channel
-    if {![file exists [file join $directory place.raw]]} {
-        error "the placement failed: $placement"
+    set run [lock::read_run $directory [file join $directory lock.log]]
+    foreach name {release word gain ratio table} {
+        set $name [dict get $run $name]
     }
-    set release [lindex [regexp -inline -line {^release (\S+)} $placement] 1]
-
-    # The logic must have run with the placed settings. ngspice lowers the
-    # case of the image path in sim_args, so a run folder under a path with
-    # capitals runs without logic and must not give a figure.
-    set settings {}
-    foreach name {word gain ratio} {
-        if {![regexp -line "^$name (\\S+)" $placement -> value]} {
-            error "the placement gave no $name"
-        }
-        lappend settings $value
-    }
-    set channel [open [file join $directory lock.log] r]
-    set text [read $channel]
-    close $channel
-    lassign $settings word gain ratio
-    if {![regexp "synth_ctrl_cosim: word $word gain $gain ratio $ratio from settings.txt" $text]} {
-        error "the logic did not take the settings word $word gain $gain ratio $ratio (see lock.log)"
-    }
-
-    set table [measure::read_table [file join $directory closed.dat]]
     set times [dict get $table time]
-    set level [expr {0.5 * $vddt}]
-    set refd [measure::crossings $times [dict get $table v(xsynth.refd)] $level rise]
-    set fb [measure::crossings $times [dict get $table v(fb)] $level rise]
-    set closed_refd {}
-    foreach edge $refd {
-        if {$edge > $release} { lappend closed_refd $edge }
-    }
-    set errors [loop::phase_errors $closed_refd $fb $t_ref]
+    set errors [lock::closed_cycles $table $vddt $release $t_ref]
 
     # intended start: refd behind fb by the preset error
     set start [expr {-[lindex $errors 0 1]}]

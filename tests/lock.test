@@ -139,4 +139,30 @@ test start-sign {a start of the wrong sign fails} -body {
     lock::check_start -100e-12 100e-12 10e-12
 } -returnCodes error -match glob -result {*-100.0 ps*}
 
+# ---------------------------------------------------------------- options
+
+set bench_defaults [dict create -dir "" -header h.sp -netlist n.sp -step_ps 5 -models {}]
+
+test options-given {given options replace the defaults and paths come back whole} -body {
+    set options [lock::parse_options lock $bench_defaults {-dir run -step_ps 2.5}]
+    list [dict get $options -step_ps] [expr {[dict get $options -dir] eq [file normalize run]}] \
+        [expr {[dict get $options -header] eq [file normalize h.sp]}]
+} -result {2.5 1 1}
+
+test options-models {every -model adds a block where the bench takes them} -body {
+    dict get [lock::parse_options lock $bench_defaults {-dir run -model vco=beh_vco -model ilfd=beh_ilfd}] -models
+} -result {vco=beh_vco ilfd=beh_ilfd}
+
+test options-no-models {-model is refused by a bench that runs on transistors alone} -body {
+    lock::parse_options cycles [dict remove $bench_defaults -models] {-dir run -model vco=beh_vco}
+} -returnCodes error -result {cycles: unknown option -model}
+
+test options-unknown {an unknown option fails} -body {
+    lock::parse_options lock $bench_defaults {-dir run -settle 9}
+} -returnCodes error -result {lock: unknown option -settle}
+
+test options-no-dir {a run folder that is neither given nor set fails} -body {
+    lock::parse_options lock $bench_defaults {-step_ps 5}
+} -returnCodes error -result {lock: -dir is not given and signoff has not set it}
+
 cleanupTests
