@@ -50,12 +50,15 @@ set cycles [dict get $options -cycles]
 
 # ---------------------------------------------------------------- run plan
 # Run b starts the ILFD with its outputs swapped, half an ILFD period away,
-# which leaves it in another of its three lock states. At fast the output
-# period still drifts by 0.15 ps at 44 ns, so the open loop runs to 60 ns.
+# which leaves it in another of its three lock states. The open loop runs
+# to 44.2 ns at typical, as in the lock bench, and to 60 ns at the other
+# corners, because at fast the output period still drifted by 0.15 ps at
+# 44 ns. At typical vddt creeps up by about 1 mV between 40 and 57 ns, and
+# the DTC's code-0 delay then moves by 2.2 ps over the last three edges.
 set f_ref      125e6
 set t_ref      [expr {1.0 / $f_ref}]
 set vddt       1.0
-set stop       60e-9
+set stop       [expr {[dict get $options -corner] eq "typ" ? 44.2e-9 : 60e-9}]
 set finish     [expr {($cycles + 1) * $t_ref + 1e-9}]
 set end        [expr {$stop + 120e-9 + $finish}]
 set tolerance  10e-12
