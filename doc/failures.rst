@@ -610,3 +610,35 @@ bench), from its first run on a clean clone to the present one.
    because the VCO port and the pump's replica input add 0.7 pF. Spreading
    the varactor's transition over the window (several varactors biased a
    step apart) is the next attempt.
+
+9.10 No operating point for the ten-cycle run at slow
+   The whole loop's operating point failed at slow on band 14 with the
+   ILFD outputs set, with and without KLU. gmin and source stepping both
+   failed while the phase detector's latches ran away. A 1 TOhm shunt on
+   every node found it on band 14 but not on band 7. The ten-cycle deck
+   now finds its operating point on band 14 with the shunt, and moves to
+   the run's band 0.1 ns into the open loop.
+
+9.11 Preset band out of range at the corners
+   Band 14 ran at 3.404 GHz at slow (alpha 0.539) and 3.695 GHz at fast
+   (alpha 0.926), outside the word range. The ten-cycle run now takes, at
+   each corner, the band nearest the middle of the range (3.534 GHz) from
+   two VCO probe runs.
+
+9.12 Open loop too short at fast, too long at typical
+   On band 14 at fast the output period still drifted 0.154 ps at 44.2 ns,
+   against the placement's 0.1 ps, so the open loop runs to 60 ns at slow
+   and fast. At typical 60 ns failed the placement instead: vddt creeps up
+   about 1 mV between 40 and 57 ns, and the DTC's code-0 delay moved
+   2.16 ps against a 2 ps limit. Typical keeps 44.2 ns.
+
+9.13 Ten cycles against the model (``model_agreement``, attempt 1)
+   The ten-cycle runs read 23.44 % at typical and 30.12 % at slow against
+   20 % (12.11 % at fast). The transistor error jumps back by 8 to 12 ps
+   after each divide-by-4 cycle (typical cycles 4 and 7, slow cycles 3
+   and 7), which the fitted model, with mean coarse and fine DTC steps,
+   does not show. Over ten cycles the model corrects only 35 to 40 ps, so a
+   10 ps pattern alone is 25 to 30 %. DTC nonlinearity or memory at the
+   code wrap is the likely cause. The DTC codes were not recorded, so this
+   is not proven. The next attempt fits the model's DTC from its code
+   table.
