@@ -32,6 +32,18 @@ set tune_high     [expr {$vdd - 0.3}]
 set tune_mid      [expr {0.5 * $vdd}]
 set delta         0.04
 set settle_cycles 750
+set trim_codes    {0 8 15}
+set lms_offset    1.03
+set lms_wait      560
+set lms_cycles    4800
+set lms_step      50e-12
+set word_cycles   8192
+set check_label   2/3+1.2MHz
+set check_offset  1.02
+set check_warm    256
+set check_cycles  1024
+set check_step    20e-12
+set check_limit   2.0
 set loop_step     [expr {[info exists env(SIGNOFF_LOOP_STEP_PS)] ? $env(SIGNOFF_LOOP_STEP_PS) * 1e-12 : 10e-12}]
 set cpu           0.0
 
@@ -147,9 +159,27 @@ if {[catch {
     set filter [model::filter $directory $header $netlist $vdd $vddt]
     set cpu [expr {$cpu + [dict get $filter cpu]}]
 
-    assembly::kit_cells [file join $directory kit_cells.sp] $netlist
+    set sampler [model::sampler $directory $header $netlist $vddt $trim_codes]
+    set cpu [expr {$cpu + [dict get $sampler cpu]}]
+    lassign [model::sampler_terms [dict get $sampler centres]] t_offset trim_step
+    set trim_start [pump::nearest_code [dict get $sampler centres] [dict get $pump offset]]
+
+    # The lock bench's DTC run takes ten codes, four of which set its mean
+    # steps, so the fine boundaries at coarse code 7 and the even coarse
+    # codes take a run each.
     source [file join $root benches lock_dtc.tcl]
-    set dtc [lock_dtc::measure $directory]
+    set runs_dtc {}
+    foreach {name codes} {
+        dtc_fine   {{0 0} {15 0} {7 0} {7 63} {7 15} {7 16} {7 31} {7 32} {7 47} {7 48}}
+        dtc_coarse {{0 0} {15 0} {7 0} {7 63} {2 0} {4 0} {6 0} {9 0} {11 0} {13 0}}
+    } {
+        file mkdir [file join $directory $name]
+        assembly::kit_cells [file join $directory $name kit_cells.sp] $netlist
+        set lock_dtc::codes $codes
+        lappend runs_dtc [lock_dtc::measure [file join $directory $name]]
+    }
+    set dtc [lindex $runs_dtc 0]
+    set table [model::measured_table [lmap run $runs_dtc {dict get $run delays}] 7]
 } message]} {
     puts stderr "model: characterisation: $message"
     exit 1
@@ -216,6 +246,135 @@ if {[catch {
     exit 1
 }
 
+# ---------------------------------------------------------------- LMS run
+# The whole logic runs on the loop band at the settling run's word, with
+# the sampler's measured offset and trim step, and is forced into lock
+# after the preset and a short pull-in. The gain starts off its fitted
+# value and the trim at the code nearest the pump's balance, and both
+# calibration loops run from there.
+if {[catch {
+    set gain_fit [expr {$t_out / $t_coarse * 256}]
+    set ratio_fit [expr {$t_coarse / $t_fine * 256}]
+    set registers [model::calibration_registers $word $band_loop [expr {round($gain_fit * $lms_offset)}] \
+        [expr {round($ratio_fit)}] $trim_start $lms_wait]
+    set lms [model::full_run [file join $directory lms] [dict merge $settings [dict create \
+        registers $registers band_ref $band_loop t_offset $t_offset trim_step $trim_step step $lms_step]] $lms_cycles]
+    set cpu [expr {$cpu + [dict get $lms cpu]}]
+    set lock_time ""
+    foreach row [dict get $lms rows] {
+        if {[lindex $row 1] == 4} {
+            set lock_time [lindex $row 0]
+            break
+        }
+    }
+    if {$lock_time eq ""} {
+        error "the logic never reached lock"
+    }
+    set converged [model::convergence [dict get $lms rows] $lock_time]
+    set status [dict get $converged status]
+    if {$status & 2} {
+        error "calibration failed (status [format %04x $status])"
+    }
+    if {!($status & 16)} {
+        error "the trim has not settled (status [format %04x $status])"
+    }
+    set lms_gain [dict get $converged gain]
+    set lms_ratio [dict get $converged ratio]
+    set lms_errors [lmap cycle [lrange [dict get $lms cycles] end-511 end] {lindex $cycle 1}]
+    set lms_mean [expr {[tcl::mathop::+ {*}$lms_errors] / double([llength $lms_errors])}]
+} message]} {
+    puts stderr "model: LMS run: $message"
+    exit 1
+}
+
+# ---------------------------------------------------------------- spur and jitter over the word set
+# Each word runs the logic's sign-LMS in discrete time on the measured DTC
+# table from the LMS run's gain, scaled to the word's output period, and
+# its ratio. The DTC error of each cycle at the mean coefficients then
+# passes the fitted closed loop to the lane clock. The loop is taken with
+# the loop band's mid-rail gain, where its bandwidth is widest.
+# The images of the error above half the reference frequency pass the loop
+# more than 40 dB down and are left out. The evaluation's CPU time is its
+# wall time, counted with the runs'.
+set evaluation [clock microseconds]
+if {[catch {
+    set loop_figures [model::open_loop $icp $r1 $c1 $c2 $kvco [expr {$f_mid / $f_ref}] $f_ref]
+    set corner [expr {2 * acos(-1) * [dict get $loop_figures bw_hz] / $f_ref}]
+    # the discrete-time LMS against the logic's own, on the linear DTC of the run
+    lassign [model::lms_emulate $word [expr {round($gain_fit * $lms_offset)}] [expr {round($ratio_fit)}] \
+        [model::linear_table $t_coarse $t_fine] $t_out $word_cycles 16 16 $corner] emulated_gain emulated_ratio
+
+    set words [model::word_set $f_ref]
+    set spur_worst ""
+    set jitter_worst ""
+    set channel [open [file join $directory words.txt] w]
+    puts $channel "label word alpha gain ratio spur_dbc spur_mhz jitter_ps"
+    foreach entry $words {
+        lassign $entry label word_entry
+        set f_word [expr {6.0 * (4.0 + $word_entry / 16777216.0) * $f_ref}]
+        set t_word [expr {6.0 / $f_word}]
+        lassign [model::lms_emulate $word_entry [expr {round($lms_gain * $t_word / $t_out)}] \
+            [expr {round($lms_ratio)}] $table $t_word $word_cycles 16 16 $corner] gain_word ratio_word
+        set gain_word [expr {round($gain_word)}]
+        set ratio_word [expr {round($ratio_word)}]
+        set errors [model::dtc_errors $word_entry $gain_word $ratio_word $table $t_word $word_cycles]
+        set figures [model::lane_figures $errors $f_ref [expr {$f_word / 6.0}] \
+            [list model::closed_loop $icp $r1 $c1 $c2 $kvco [expr {$f_word / $f_ref}] $f_ref]]
+        set figures [dict merge $figures [dict create label $label word $word_entry]]
+        puts $channel [format "%-14s %8d %.6f %5d %5d %8.2f %7.3f %7.3f" $label $word_entry \
+            [expr {$word_entry / 16777216.0}] $gain_word $ratio_word [dict get $figures spur_dbc] \
+            [expr {[dict get $figures spur_hz] / 1e6}] [expr {[dict get $figures jitter_s] * 1e12}]]
+        if {$spur_worst eq "" || [dict get $figures spur_dbc] > [dict get $spur_worst spur_dbc]} {
+            set spur_worst $figures
+        }
+        if {$jitter_worst eq "" || [dict get $figures jitter_s] > [dict get $jitter_worst jitter_s]} {
+            set jitter_worst $figures
+        }
+    }
+    close $channel
+} message]} {
+    puts stderr "model: word set: $message"
+    exit 1
+}
+set evaluation [expr {([clock microseconds] - $evaluation) * 1e-6}]
+set cpu [expr {$cpu + $evaluation}]
+
+# ---------------------------------------------------------------- transient check
+# One transient run of the model checks the evaluation at one word beside
+# 2/3, with the fixed logic and the gain 2 % above its fitted value so that
+# the tone stands well clear of the run's numerical floor. The lane timing
+# of each cycle is the DTC error less the PFD error, with the accumulator's
+# cycle found from the smoothness of the result, and the evaluation takes
+# the same cycles through the linear DTC of the model.
+if {[catch {
+    set check_word [dict get [dict create {*}[concat {*}$words]] $check_label]
+    set f_check [expr {6.0 * (4.0 + $check_word / 16777216.0) * $f_ref}]
+    set t_check [expr {6.0 / $f_check}]
+    set check_gain [expr {round($t_check / $t_coarse * 256 * $check_offset)}]
+    set check_ratio [expr {round($ratio_fit)}]
+    set check_settings [dict merge $settings [dict create word $check_word gain $check_gain ratio $check_ratio \
+        f_mid $f_check start 0 cycles [expr {$check_warm + $check_cycles}] step $check_step]]
+    set check_run [model::run_loop [file join $directory check] $check_settings]
+    set cpu [expr {$cpu + [dict get $check_run cpu]}]
+    set pfd [lmap cycle [lrange [dict get $check_run cycles] $check_warm end] {lindex $cycle 1}]
+    set linear [model::dtc_errors $check_word $check_gain $check_ratio [model::linear_table $t_coarse $t_fine] \
+        $t_check [expr {2 * $check_warm + $check_cycles + 64}]]
+    lassign [model::lane_deviation [lrange $linear $check_warm end] $pfd 64] shift deviations
+    set measured [model::lane_figures $deviations $f_ref [expr {$f_check / 6.0}] {}]
+    set predicted [model::lane_figures [lrange $linear [expr {$check_warm + $shift}] \
+        [expr {$check_warm + $shift + $check_cycles - 1}]] $f_ref [expr {$f_check / 6.0}] \
+        [list model::closed_loop $icp $r1 $c1 $c2 $kvco [expr {$f_check / $f_ref}] $f_ref]]
+} message]} {
+    puts stderr "model: transient check: $message"
+    exit 1
+}
+set check_difference [expr {[dict get $predicted spur_dbc] - [dict get $measured spur_dbc]}]
+if {abs($check_difference) > $check_limit} {
+    puts stderr [format "model: transient check: the evaluation gives %.2f dBc and the transient run %.2f dBc" \
+        [dict get $predicted spur_dbc] [dict get $measured spur_dbc]]
+    exit 1
+}
+
 # ---------------------------------------------------------------- figures
 puts [format "pm_deg = %.2f" $pm_worst]
 puts [format "bw_mhz = %.4f" $bw_worst]
@@ -248,4 +407,39 @@ puts [format "start_error_ps = %.3f" [expr {[dict get $run start] * 1e12}]]
 puts [format "lock_err_ps = %.3f" [expr {abs([dict get $settled worst]) * 1e12}]]
 puts [format "lock_mean_ps = %.3f" [expr {[dict get $settled mean] * 1e12}]]
 puts [format "settle_us = %.3f" [expr {[dict get $settled time] * 1e6}]]
+puts [format "early_code0_ps = %.3f" [expr {[dict get $sampler centres 0] * 1e12}]]
+puts [format "early_code8_ps = %.3f" [expr {[dict get $sampler centres 8] * 1e12}]]
+puts [format "early_code15_ps = %.3f" [expr {[dict get $sampler centres 15] * 1e12}]]
+puts [format "trim_step_ps = %.3f" [expr {$trim_step * 1e12}]]
+puts [format "trim_nearest = %d" $trim_start]
+puts [format "early_distance_ps = %.3f" [expr {($t_offset + ($trim_start - 8) * $trim_step - [dict get $pump offset]) * 1e12}]]
+lassign [model::table_figures $table] coarse_inl carry_error fine_span
+puts [format "dtc_coarse_inl_ps = %.3f" [expr {$coarse_inl * 1e12}]]
+puts [format "dtc_carry_error_ps = %.3f" [expr {$carry_error * 1e12}]]
+puts [format "dtc_fine_span = %.3f" $fine_span]
+puts [format "lms_gain = %.1f" $lms_gain]
+puts [format "lms_gain_fit = %.1f" $gain_fit]
+puts [format "lms_gain_error_pct = %.3f" [expr {100.0 * ($lms_gain / $gain_fit - 1)}]]
+puts [format "lms_ratio = %.1f" $lms_ratio]
+puts [format "lms_ratio_fit = %.1f" $ratio_fit]
+puts [format "lms_ratio_error_pct = %.3f" [expr {100.0 * ($lms_ratio / $ratio_fit - 1)}]]
+puts [format "lms_trim = %d" [dict get $converged trim]]
+puts [format "lms_failed = %d" [expr {($status >> 1) & 1}]]
+puts [format "lms_converge_cycles = %.0f" [expr {([dict get $converged time] - $lock_time) * $f_ref}]]
+puts [format "lms_pfd_mean_ps = %.3f" [expr {$lms_mean * 1e12}]]
+puts [format "lms_emulated_gain = %.1f" $emulated_gain]
+puts [format "lms_emulated_ratio = %.1f" $emulated_ratio]
+puts [format "frac_spur_dbc = %.2f" [dict get $spur_worst spur_dbc]]
+puts [format "frac_spur_alpha = %.6f" [expr {[dict get $spur_worst word] / 16777216.0}]]
+puts [format "frac_spur_mhz = %.3f" [expr {[dict get $spur_worst spur_hz] / 1e6}]]
+puts [format "jitter_det_ps = %.3f" [expr {[dict get $jitter_worst jitter_s] * 1e12}]]
+puts [format "jitter_det_alpha = %.6f" [expr {[dict get $jitter_worst word] / 16777216.0}]]
+puts [format "word_count = %d" [llength $words]]
+puts [format "spur_check_alpha = %.6f" [expr {$check_word / 16777216.0}]]
+puts [format "spur_check_transient_dbc = %.2f" [dict get $measured spur_dbc]]
+puts [format "spur_check_model_dbc = %.2f" [dict get $predicted spur_dbc]]
+puts [format "spur_check_db = %.2f" $check_difference]
+puts [format "spur_check_mhz = %.3f" [expr {[dict get $measured spur_hz] / 1e6}]]
+puts [format "spur_check_shift = %d" $shift]
+puts [format "evaluation_cpu_s = %.1f" $evaluation]
 puts [format "cpu_s = %.0f" $cpu]

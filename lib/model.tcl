@@ -840,3 +840,781 @@ proc model::lock_comparison {directory header netlist vdd band settings transist
         cycles [dict get $run cycles] start [dict get $run start] fitted $fitted \
         cpu [expr {[dict get $fitted cpu] + [dict get $run cpu]}]]
 }
+
+# ---------------------------------------------------------------- sampler
+
+# Decision points of the phase detector's sampler at each trim code, on
+# transistors. refd and fb come from 50 ohm sources with 50 ps edges, and
+# the outputs carry their wires and the pump's gates. Every code is
+# bisected in each run, one cycle a code, after a cycle with fb far first
+# and before one with fb far last, which check the sampler's polarity. The
+# pump bench measures under 1 ps of hysteresis, so the trials follow each
+# other without conditioning cycles. The step is held to 10 ps, because at
+# 20 ps the decision followed the step's history, so the cycles are 5 ns
+# long to keep the run short. Returns a dict of centres (code to offset,
+# fb less refd) and the CPU seconds.
+proc model::sampler {directory header netlist vddt codes {rounds 8} {bracket 64e-12} {period 5e-9}} {
+    set first 4e-9
+    set pulse 1.5e-9
+    set edge 50e-12
+    set release 2.5e-9
+    set jobs {}
+    foreach code $codes {
+        lappend jobs [list $code [expr {-$bracket}] $bracket]
+    }
+    set cpu 0.0
+    for {set round 0} {$round < $rounds} {incr round} {
+        set cycles [list [list [lindex $codes 0] [expr {-$bracket}]]]
+        foreach job $jobs {
+            lassign $job code low high
+            lappend cycles [list $code [expr {0.5 * ($low + $high)}]]
+        }
+        lappend cycles [list [lindex $codes end] $bracket]
+
+        # edges and trim lines, each code set 3 ns before its cycle
+        set references {}
+        set feedbacks {}
+        set k 0
+        foreach cycle $cycles {
+            lappend references [expr {$first + $k * $period}]
+            lappend feedbacks [expr {$first + $k * $period + [lindex $cycle 1] + 10e-15}]
+            incr k
+        }
+        set sources {}
+        foreach times [list $references $feedbacks] width [list $pulse [expr {0.5 * $period}]] {
+            set points [list 0 0]
+            foreach time $times {
+                lappend points [expr {$time - $edge / 2}] 0 [expr {$time + $edge / 2}] $vddt \
+                    [expr {$time + $width - $edge / 2}] $vddt [expr {$time + $width + $edge / 2}] 0
+            }
+            lappend sources "pwl([join [lmap value $points {format %.10g $value}]])"
+        }
+        set trims ""
+        for {set bit 0} {$bit < 4} {incr bit} {
+            set level [expr {(([lindex $cycles 0 0] >> $bit) & 1) * $vddt}]
+            set points [list 0 $level]
+            set k 0
+            foreach cycle $cycles {
+                set next [expr {(([lindex $cycle 0] >> $bit) & 1) * $vddt}]
+                if {$next != $level} {
+                    set time [expr {$first + $k * $period - 3e-9}]
+                    lappend points [format %.10g $time] $level [format %.10g [expr {$time + $edge}]] $next
+                    set level $next
+                }
+                incr k
+            }
+            if {[llength $points] == 2} {
+                lappend points 1e-9 $level
+            }
+            append trims "Vtrim$bit   trim${bit}_source 0 pwl([join $points])\n"
+            append trims "Rtrim$bit   trim${bit}_source trim$bit 50\nCtrim$bit   trim$bit 0 5f\n"
+        }
+        set stop [expr {[lindex $references end] + 3.5e-9}]
+
+        set name sampler_$round
+        set deck [file join $directory $name.sp]
+        set channel [open $deck w]
+        puts $channel "model, sampler round $round
+.include $header
+.include $netlist
+.options method=trap
+
+Vtiming  vddt     0    $vddt
+Vpreset  pre_source 0  pwl(0 $vddt $release $vddt [expr {$release + 50e-12}] 0)
+Rpreset  pre_source pre 50
+Cpre     pre      0    5f
+Vref     ref_source 0  [lindex $sources 0]
+Rref     ref_source refd 50
+Crefd    refd     0    5f
+Vfb      fb_source 0   [lindex $sources 1]
+Rfb      fb_source fb  50
+Cfb      fb       0    10f
+$trims
+Xpfd     vddt 0 refd fb up upb dn dnb early pre trim0 trim1 trim2 trim3 pfd
+Cup      up       0    15f
+Cupb     upb      0    15f
+Cdn      dn       0    15f
+Cdnb     dnb      0    15f
+Cearly   early    0    5f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 5p $stop 0 10p
+wrdata [file join $directory $name.dat] v(early)
+.endc
+.end"
+        close $channel
+        file delete -force [file join $directory $name.dat]
+        set cpu [expr {$cpu + [model::ngspice $deck [file join $directory $name.log]]}]
+
+        # decision 3 ns after each reference edge
+        set table [measure::read_table [file join $directory $name.dat]]
+        set bits {}
+        set k 0
+        foreach cycle $cycles {
+            set level [pump::value_at [dict get $table time] [dict get $table v(early)] \
+                [expr {$first + $k * $period + 3e-9}]]
+            lappend bits [expr {$level > 0.5 * $vddt ? 1 : 0}]
+            incr k
+        }
+        if {[lindex $bits 0] != 1 || [lindex $bits end] != 0} {
+            error "model: early was [lindex $bits 0] with fb [expr {$bracket * 1e12}] ps first and\
+                [lindex $bits end] with fb as far last, not 1 and 0"
+        }
+        set next {}
+        foreach job $jobs tried [lrange $bits 1 end-1] {
+            lassign $job code low high
+            lappend next [list $code {*}[pump::halve $low $high $tried]]
+        }
+        set jobs $next
+    }
+    set centres [dict create]
+    foreach job $jobs {
+        lassign $job code low high
+        dict set centres $code [expr {0.5 * ($low + $high)}]
+    }
+    return [dict create centres $centres cpu $cpu]
+}
+
+# Decision offset at trim 8 and the mean trim step from the centres of a
+# trim_figures dict, which must hold codes 0, 8 and 15.
+proc model::sampler_terms {centres} {
+    foreach code {0 8 15} {
+        if {![dict exists $centres $code]} {
+            error "model: the sampler was not measured at trim $code"
+        }
+        if {![model::is_number [dict get $centres $code]]} {
+            error "model: the sampler centre at trim $code is '[dict get $centres $code]'"
+        }
+    }
+    set step [expr {([dict get $centres 15] - [dict get $centres 0]) / 15.0}]
+    if {$step <= 0} {
+        error [format "model: the sampler moves %.3f ps a trim code, not later with the code" [expr {$step * 1e12}]]
+    }
+    return [list [dict get $centres 8] $step]
+}
+
+# ---------------------------------------------------------------- word set
+
+proc model::gcd {a b} {
+    while {$b} {
+        lassign [list $b [expr {$a % $b}]] a b
+    }
+    return $a
+}
+
+# Words of the spur and jitter set as {label word} pairs. Beside every
+# j/k in range with k up to 5 the words sit on each side that stays in
+# range, offset so that the k-th harmonic of the DTC error falls at 0.3
+# and 1.2 MHz (offset tone / (k f_ref)). Words beside j/10, j/11 and j/16
+# of a larger reduced denominator put it at 0.3 MHz on each side. The
+# named words and a random set drawn with a fixed seed follow. Words are
+# 24-bit.
+proc model::word_set {f_ref {seed 20261} {count 8} {low 0.600} {high 0.824}} {
+    model::check_positive {f_ref} [list $f_ref]
+    if {![string is integer -strict $seed] || ![string is integer -strict $count] || $count < 0} {
+        error "model: seed '$seed' and count '$count' must be integers"
+    }
+    set scale 16777216
+    set result {}
+    set seen {}
+    set add {apply {{label alpha} {
+        upvar result result seen seen low low high high scale scale
+        if {$alpha < $low || $alpha > $high} {
+            return
+        }
+        set word [expr {round($alpha * $scale)}]
+        if {$word in $seen} {
+            return
+        }
+        lappend seen $word
+        lappend result [list $label $word]
+    }}}
+    for {set k 2} {$k <= 5} {incr k} {
+        for {set j 1} {$j < $k} {incr j} {
+            if {[model::gcd $j $k] != 1} {
+                continue
+            }
+            foreach tone {0.3e6 1.2e6} {
+                foreach sign {-1 1} {
+                    set alpha [expr {double($j) / $k + $sign * $tone / ($k * $f_ref)}]
+                    {*}$add [format "%d/%d%s%.1fMHz" $j $k [expr {$sign < 0 ? "-" : "+"}] [expr {$tone / 1e6}]] $alpha
+                }
+            }
+        }
+    }
+    foreach k {10 11 16} {
+        for {set j 1} {$j < $k} {incr j} {
+            set common [model::gcd $j $k]
+            set denominator [expr {$k / $common}]
+            if {$denominator <= 5} {
+                continue
+            }
+            set numerator [expr {$j / $common}]
+            foreach sign {-1 1} {
+                set alpha [expr {double($numerator) / $denominator + $sign * 0.3e6 / ($denominator * $f_ref)}]
+                {*}$add [format "%d/%d%s0.3MHz" $numerator $denominator [expr {$sign < 0 ? "-" : "+"}]] $alpha
+            }
+        }
+    }
+    foreach alpha {0.8003 0.7340 0.6003} {
+        {*}$add $alpha $alpha
+    }
+
+    # Park-Miller generator, so the set does not follow Tcl's own rand
+    set state [expr {$seed % 2147483647}]
+    if {$state <= 0} {
+        set state [expr {$state + 2147483646}]
+    }
+    for {set n 0} {$n < $count} {incr n} {
+        set state [expr {($state * 16807) % 2147483647}]
+        set alpha [expr {$low + ($high - $low) * $state / 2147483647.0}]
+        {*}$add [format "random%d" [expr {$n + 1}]] $alpha
+    }
+    return $result
+}
+
+# ---------------------------------------------------------------- DTC code
+
+# Coarse and fine code of one residue as the logic forms them: a delay of
+# (1 - r) x gain coarse steps, the fine part times the ratio rounded half
+# up, and the whole code at full scale from 16 coarse steps or 64 fine
+# codes. gain and ratio carry 8 fractional bits. Returns cc, cf and 1
+# where the code saturated.
+proc model::dtc_code {residue gain ratio} {
+    set remaining [expr {(16777216 - $residue) >> 8}]
+    set delay [expr {$remaining * $gain}]
+    set whole [expr {$delay >> 24}]
+    set fraction [expr {($delay >> 8) & 0xFFFF}]
+    set fine [expr {($fraction * $ratio + 0x800000) >> 24}]
+    if {$whole > 15} {
+        return {15 63 1}
+    }
+    if {$fine > 63} {
+        return [list $whole 63 1]
+    }
+    return [list $whole $fine 0]
+}
+
+# Delay of every code from a table dict: coarse, the delays at fine code 0
+# of coarse codes 0 to 15, and fine, {code delay} pairs of the fine bank at
+# one coarse code, which must begin at code 0 and end at 63. Fine codes
+# between measured ones are interpolated. Returns a list of the 16 coarse
+# delays and a list of the 64 fine additions.
+proc model::dtc_lookup {table} {
+    foreach key {coarse fine} {
+        if {![dict exists $table $key]} {
+            error "model: the DTC table has no $key delays"
+        }
+    }
+    set coarse [dict get $table coarse]
+    if {[llength $coarse] != 16} {
+        error "model: the DTC table holds [llength $coarse] coarse delays, not 16"
+    }
+    foreach value $coarse {
+        if {![model::is_number $value]} {
+            error "model: coarse delay '$value' is not a number"
+        }
+    }
+    set points [lsort -integer -index 0 [dict get $table fine]]
+    if {[lindex $points 0 0] != 0 || [lindex $points end 0] != 63} {
+        error "model: the fine codes of the DTC table must run from 0 to 63"
+    }
+    foreach point $points {
+        if {[llength $point] != 2 || ![model::is_number [lindex $point 1]]} {
+            error "model: fine point '$point' is not a code and a delay"
+        }
+    }
+    set base [lindex $points 0 1]
+    set fine {}
+    set index 0
+    for {set code 0} {$code < 64} {incr code} {
+        while {[lindex $points $index+1 0] < $code} {
+            incr index
+        }
+        lassign [lindex $points $index] c0 d0
+        if {$c0 == $code} {
+            lappend fine [expr {$d0 - $base}]
+            continue
+        }
+        lassign [lindex $points $index+1] c1 d1
+        lappend fine [expr {$d0 - $base + ($d1 - $d0) * ($code - $c0) / double($c1 - $c0)}]
+    }
+    return [list $coarse $fine]
+}
+
+# A linear table of steps t_coarse and t_fine, as the behavioural DTC.
+proc model::linear_table {t_coarse t_fine} {
+    model::check_positive {t_coarse t_fine} [list $t_coarse $t_fine]
+    dict create coarse [lmap code {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {expr {$code * $t_coarse}}] \
+        fine [list [list 0 0.0] [list 63 [expr {63 * $t_fine}]]]
+}
+
+# DTC error of each reference cycle from the accumulator's first edge: the
+# table's delay less (1 - r) t_out, with the mean over the cycles taken
+# off. The accumulator starts at start and adds the word on every edge.
+proc model::dtc_errors {word gain ratio table t_out count {start 0}} {
+    lassign [model::dtc_lookup $table] coarse fine
+    set base [lindex $coarse 0]
+    set residue $start
+    set errors {}
+    set sum 0.0
+    for {set n 0} {$n < $count} {incr n} {
+        set residue [expr {($residue + $word) & 0xFFFFFF}]
+        lassign [model::dtc_code $residue $gain $ratio] cc cf
+        set error [expr {[lindex $coarse $cc] + [lindex $fine $cf] - $base - (1.0 - $residue / 16777216.0) * $t_out}]
+        lappend errors $error
+        set sum [expr {$sum + $error}]
+    }
+    set mean [expr {$sum / $count}]
+    return [lmap error $errors {expr {$error - $mean}}]
+}
+
+# Sign-LMS of gain and ratio on a table, with the logic's update rules and
+# limits and its sixteenths of an LSB (steps of 16 are one LSB an update).
+# The sampler decides on the DTC error less its own low-pass at corner
+# (per cycle), which stands for the loop tracking the slow part, with the
+# trim settled at the error's median. Saturated codes make no update.
+# Returns the mean gain and ratio over the second half of the updates.
+proc model::lms_emulate {word gain ratio table t_out count {gain_step 16} {ratio_step 16} {corner 0.037}} {
+    lassign [model::dtc_lookup $table] coarse fine
+    foreach name {word gain ratio count} {
+        if {![string is integer -strict [set $name]]} {
+            error "model: the LMS needs an integer $name, not '[set $name]'"
+        }
+    }
+    set base [lindex $coarse 0]
+    set gain_sixteenths [expr {$gain * 16}]
+    set ratio_sixteenths [expr {$ratio * 16}]
+    set residue 0
+    set low ""
+    set gain_sum 0.0
+    set ratio_sum 0.0
+    set averaged 0
+    for {set n 0} {$n < $count} {incr n} {
+        set residue [expr {($residue + $word) & 0xFFFFFF}]
+        set g [expr {$gain_sixteenths >> 4}]
+        set q [expr {$ratio_sixteenths >> 4}]
+        lassign [model::dtc_code $residue $g $q] cc cf saturated
+        set error [expr {[lindex $coarse $cc] + [lindex $fine $cf] - $base - (1.0 - $residue / 16777216.0) * $t_out}]
+        if {$low eq ""} {
+            set low $error
+        }
+        set early [expr {$error > $low}]
+        set low [expr {$low + $corner * ($error - $low)}]
+        if {!$saturated} {
+            set residue_high [expr {$residue >= 8388608}]
+            set fine_high [expr {$cf * 512 >= $q}]
+            set gain_sixteenths [expr {$gain_sixteenths + ($early == $residue_high ? $gain_step : -$gain_step)}]
+            set ratio_sixteenths [expr {$ratio_sixteenths + ($early != $fine_high ? $ratio_step : -$ratio_step)}]
+            set gain_sixteenths [expr {min(max($gain_sixteenths, 2048 * 16), 4096 * 16)}]
+            set ratio_sixteenths [expr {min(max($ratio_sixteenths, 8192 * 16), 16384 * 16)}]
+        }
+        if {2 * $n >= $count} {
+            set gain_sum [expr {$gain_sum + $gain_sixteenths / 16.0}]
+            set ratio_sum [expr {$ratio_sum + $ratio_sixteenths / 16.0}]
+            incr averaged
+        }
+    }
+    return [list [expr {$gain_sum / $averaged}] [expr {$ratio_sum / $averaged}]]
+}
+
+# ---------------------------------------------------------------- spectrum
+
+# In-place radix-2 FFT of re and im, whose length is a power of two.
+proc model::fft {re im} {
+    set n [llength $re]
+    set j 0
+    for {set i 0} {$i < $n - 1} {incr i} {
+        if {$i < $j} {
+            set swap [lindex $re $i]
+            lset re $i [lindex $re $j]
+            lset re $j $swap
+            set swap [lindex $im $i]
+            lset im $i [lindex $im $j]
+            lset im $j $swap
+        }
+        set m [expr {$n >> 1}]
+        while {$m >= 1 && $j >= $m} {
+            set j [expr {$j - $m}]
+            set m [expr {$m >> 1}]
+        }
+        set j [expr {$j + $m}]
+    }
+    set pi [expr {acos(-1)}]
+    for {set size 2} {$size <= $n} {set size [expr {2 * $size}]} {
+        set half [expr {$size / 2}]
+        for {set k 0} {$k < $half} {incr k} {
+            set wr [expr {cos(-2 * $pi * $k / $size)}]
+            set wi [expr {sin(-2 * $pi * $k / $size)}]
+            for {set p $k} {$p < $n} {incr p $size} {
+                set q [expr {$p + $half}]
+                set xr [lindex $re $q]
+                set xi [lindex $im $q]
+                set tr [expr {$wr * $xr - $wi * $xi}]
+                set ti [expr {$wr * $xi + $wi * $xr}]
+                set ur [lindex $re $p]
+                set ui [lindex $im $p]
+                lset re $p [expr {$ur + $tr}]
+                lset im $p [expr {$ui + $ti}]
+                lset re $q [expr {$ur - $tr}]
+                lset im $q [expr {$ui - $ti}]
+            }
+        }
+    }
+    return [list $re $im]
+}
+
+# One-sided spectrum of a sequence, one value a cycle, through a flat-top
+# window, whose peak reads a tone's amplitude within 0.01 dB wherever it
+# falls between bins. Returns, for bins 0 to N/2 - 1, the amplitude of a
+# tone and the power in the bin, both in the sequence's units, so that a
+# sum of powers gives a mean square. The mean is taken off first.
+proc model::spectrum {values} {
+    set n [llength $values]
+    if {$n < 64 || ($n & ($n - 1))} {
+        error "model: a spectrum needs a power of two of at least 64 values, not $n"
+    }
+    set sum 0.0
+    foreach value $values {
+        if {![model::is_number $value]} {
+            error "model: '$value' in the sequence is not a number"
+        }
+        set sum [expr {$sum + $value}]
+    }
+    set mean [expr {$sum / $n}]
+    set pi [expr {acos(-1)}]
+    set re {}
+    set window_sum 0.0
+    set square_sum 0.0
+    set index 0
+    foreach value $values {
+        set x [expr {2 * $pi * $index / $n}]
+        set w [expr {0.21557895 - 0.41663158 * cos($x) + 0.277263158 * cos(2 * $x)
+            - 0.083578947 * cos(3 * $x) + 0.006947368 * cos(4 * $x)}]
+        lappend re [expr {$w * ($value - $mean)}]
+        set window_sum [expr {$window_sum + $w}]
+        set square_sum [expr {$square_sum + $w * $w}]
+        incr index
+    }
+    lassign [model::fft $re [lrepeat $n 0.0]] re im
+    set amplitudes {}
+    set powers {}
+    for {set k 0} {$k < $n / 2} {incr k} {
+        set magnitude [expr {hypot([lindex $re $k], [lindex $im $k])}]
+        lappend amplitudes [expr {($k ? 2.0 : 1.0) * $magnitude / $window_sum}]
+        lappend powers [expr {($k ? 2.0 : 1.0) * $magnitude ** 2 / ($n * $square_sum)}]
+    }
+    return [dict create amplitude $amplitudes power $powers]
+}
+
+# Magnitude of the closed loop H = G / (1 + G) at frequency, with G of
+# model::open_loop. H carries a time error at the reference to the same
+# time error at the output.
+proc model::closed_loop {icp r1 c1 c2 kvco ratio f_ref frequency} {
+    set gain [expr {$icp * $kvco / ($ratio * ($c1 + $c2))}]
+    set zero [expr {$r1 * $c1}]
+    set pole [expr {$r1 * $c1 * $c2 / ($c1 + $c2)}]
+    set omega [expr {2 * acos(-1) * $frequency}]
+    if {$omega <= 0} {
+        return 1.0
+    }
+    set denominator [expr {1 + ($omega * $pole) ** 2}]
+    set a [expr {(1 + $omega ** 2 * $zero * $pole) / $denominator}]
+    set b [expr {$omega * ($zero - $pole) / $denominator}]
+    set phi [expr {0.5 * $omega / $f_ref}]
+    set scale [expr {-$gain / $omega ** 2}]
+    set g_re [expr {$scale * ($a * cos($phi) + $b * sin($phi))}]
+    set g_im [expr {$scale * ($b * cos($phi) - $a * sin($phi))}]
+    return [expr {hypot($g_re, $g_im) / hypot(1 + $g_re, $g_im)}]
+}
+
+# Spur and deterministic jitter at the lane clock from a time error
+# sequence at the reference, one value a cycle. transfer is a command
+# prefix that gives the loop's magnitude at a frequency, or {} for none
+# (a sequence already at the output). The spur is the largest tone from
+# low to f_ref / 2, 20 log10(beta / 2) with beta = 2 pi f_lane A, and the
+# jitter the rms from low to min(high, f_ref / 2). Returns a dict of
+# spur_dbc, spur_hz and jitter_s.
+proc model::lane_figures {errors f_ref f_lane transfer {low 10e3} {high 100e6}} {
+    model::check_positive {f_ref f_lane} [list $f_ref $f_lane]
+    set figures [model::spectrum $errors]
+    set n [llength $errors]
+    set top [expr {min($high, 0.5 * $f_ref)}]
+    set pi [expr {acos(-1)}]
+    set worst -1.0
+    set worst_hz 0
+    set square 0.0
+    set k 0
+    foreach amplitude [dict get $figures amplitude] power [dict get $figures power] {
+        set frequency [expr {$k * $f_ref / $n}]
+        incr k
+        if {$frequency < $low} {
+            continue
+        }
+        set magnitude [expr {[llength $transfer] ? [{*}$transfer $frequency] : 1.0}]
+        if {$frequency <= $top} {
+            set square [expr {$square + $power * $magnitude ** 2}]
+        }
+        if {$amplitude * $magnitude > $worst} {
+            set worst [expr {$amplitude * $magnitude}]
+            set worst_hz $frequency
+        }
+    }
+    if {$worst < 1e-18} {
+        error "model: the sequence holds no tone"
+    }
+    return [dict create spur_dbc [expr {20 * log10($pi * $f_lane * $worst)}] spur_hz $worst_hz \
+        jitter_s [expr {sqrt($square)}]]
+}
+
+# Lane timing of a transient run: the DTC error less the PFD error (refd
+# less fb) of each cycle. The accumulator's cycle of the first PFD cycle
+# is the shift, from 0 to most, that leaves the smoothest result (least
+# sum of squared differences between cycles), because only the loop's
+# low-pass remains there. Returns the shift and the deviations.
+proc model::lane_deviation {dtc_errors pfd_errors most} {
+    set count [llength $pfd_errors]
+    if {$count < 16} {
+        error "model: $count PFD cycles are too few"
+    }
+    if {[llength $dtc_errors] < $count + $most} {
+        error "model: [llength $dtc_errors] DTC cycles do not cover $count cycles and $most of shift"
+    }
+    foreach value $pfd_errors {
+        if {![model::is_number $value]} {
+            error "model: PFD error '$value' is not a number"
+        }
+    }
+    set best ""
+    for {set shift 0} {$shift <= $most} {incr shift} {
+        set deviations [lmap a [lrange $dtc_errors $shift [expr {$shift + $count - 1}]] b $pfd_errors {expr {$a - $b}}]
+        set roughness 0.0
+        foreach x [lrange $deviations 0 end-1] y [lrange $deviations 1 end] {
+            set roughness [expr {$roughness + ($y - $x) ** 2}]
+        }
+        if {$best eq "" || $roughness < $least} {
+            set best $shift
+            set least $roughness
+            set kept $deviations
+        }
+    }
+    return [list $best $kept]
+}
+
+# ---------------------------------------------------------------- calibration trace
+
+# Trace lines of the whole logic's d_cosim image as {time state locked
+# status gain ratio trim vco ilfd}, time in s. A trace line that does not
+# parse fails, and so does a log without one.
+proc model::read_trace {log} {
+    if {![file exists $log]} {
+        error "model: no log at $log"
+    }
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    set rows {}
+    set pattern {^synth_ctrl_full_cosim: (\d+) ps state (\d+) locked ([01]) status ([0-9a-fA-F]+) gain (\d+) ratio (\d+) trim (\d+) vco (\d+) ilfd (\d+)$}
+    # ngspice's progress report ends in a carriage return, so a trace line
+    # can follow it on the same line.
+    foreach line [split $text "\r\n"] {
+        set start [string first "synth_ctrl_full_cosim: " $line]
+        if {$start < 0} {
+            continue
+        }
+        set line [string trim [string range $line $start end]]
+        if {![string match "synth_ctrl_full_cosim: * ps state *" $line]} {
+            continue
+        }
+        if {![regexp $pattern $line -> time state locked status gain ratio trim vco ilfd]} {
+            error "model: trace line '$line' does not parse (see $log)"
+        }
+        lappend rows [list [expr {$time * 1e-12}] $state $locked [expr {"0x$status"}] $gain $ratio $trim $vco $ilfd]
+    }
+    if {![llength $rows]} {
+        error "model: $log holds no trace of the logic"
+    }
+    return $rows
+}
+
+# Converged calibration from trace rows after from (s): the final gain and
+# ratio are the means over the last quarter of the rows, and the run has
+# converged from the first row after which every row lies within
+# gain_tolerance and ratio_tolerance LSB of them with the final trim. The
+# loop must stay locked (state 4) throughout, and convergence must come
+# before the last quarter. Returns a dict of gain, ratio, trim, status,
+# time (s) and rows.
+proc model::convergence {rows from {gain_tolerance 12} {ratio_tolerance 64}} {
+    set kept {}
+    foreach row $rows {
+        if {[llength $row] != 9} {
+            error "model: trace row '$row' is not a trace row"
+        }
+        if {[lindex $row 0] >= $from} {
+            lappend kept $row
+        }
+    }
+    set count [llength $kept]
+    if {$count < 8} {
+        error "model: $count trace rows after lock are too few to judge convergence"
+    }
+    foreach row $kept {
+        if {[lindex $row 1] != 4 || [lindex $row 2] != 1} {
+            error [format "model: the loop left lock at %.3f us (state %d)" [expr {[lindex $row 0] * 1e6}] [lindex $row 1]]
+        }
+    }
+    set tail [lrange $kept [expr {$count - $count / 4}] end]
+    set gain [expr {[tcl::mathop::+ {*}[lmap row $tail {lindex $row 4}]] / double([llength $tail])}]
+    set ratio [expr {[tcl::mathop::+ {*}[lmap row $tail {lindex $row 5}]] / double([llength $tail])}]
+    set trim [lindex $kept end 6]
+    set converged ""
+    set index 0
+    foreach row $kept {
+        if {abs([lindex $row 4] - $gain) > $gain_tolerance || abs([lindex $row 5] - $ratio) > $ratio_tolerance
+                || [lindex $row 6] != $trim} {
+            set converged ""
+        } elseif {$converged eq ""} {
+            set converged $index
+        }
+        incr index
+    }
+    if {$converged eq "" || $converged >= $count - $count / 4} {
+        error "model: gain, ratio and trim have not converged by the last quarter of the run"
+    }
+    return [dict create gain $gain ratio $ratio trim $trim status [lindex $kept end 3] \
+        time [lindex $kept $converged 0] rows $count]
+}
+
+# ---------------------------------------------------------------- whole logic
+
+# Register lines that bring the whole logic up on a manual band with the
+# given word, gain, ratio and trim, calibration enabled, and force lock
+# wait cycles after the start.
+proc model::calibration_registers {word band gain ratio trim wait} {
+    foreach name {word band gain ratio trim wait} {
+        if {![string is integer -strict [set $name]] || [set $name] < 0} {
+            error "model: the registers need a nonnegative integer $name, not '[set $name]'"
+        }
+    }
+    return [list \
+        [format "0 %04X" [expr {$word & 0xFFFF}]] \
+        [format "1 %04X" [expr {$word >> 16}]] \
+        [format "4 %04X" $band] \
+        [format "7 %04X" $gain] \
+        [format "8 %04X" $ratio] \
+        [format "9 %04X" $trim] \
+        "2 000F" \
+        "wait $wait" \
+        lock]
+}
+
+# Runs the loop with the whole logic for a count of reference cycles and
+# returns a dict of the trace rows, the PFD cycles ({time error}, time from
+# the run's start) and the CPU seconds. The log must show the register
+# writes taken.
+proc model::full_run {directory settings cycles} {
+    set settings [dict merge [model::loop_defaults] $settings [dict create logic full trace 1]]
+    file mkdir $directory
+    set period [expr {1.0 / [dict get $settings f_ref]}]
+    set delay 5e-9
+    set stop [expr {$delay + ($cycles + 1) * $period}]
+    set deck [file join $directory full.sp]
+    set log [file join $directory full.log]
+    model::loop_deck $deck $settings $delay $stop
+    set cpu [model::ngspice $deck $log]
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    set writes [llength [lsearch -all -not -regexp [dict get $settings registers] {^wait }]]
+    if {![regexp "synth_ctrl_full_cosim: $writes register writes" $text]} {
+        error "model: the logic did not take its $writes register writes (see $log)"
+    }
+    set rows [model::read_trace $log]
+    set cycles [model::loop_cycles [file join $directory loop.dat] 0 $stop $period]
+    return [dict create rows $rows cycles $cycles cpu $cpu]
+}
+
+# Table dict for model::dtc_lookup from the delay dicts of DTC runs, each
+# keyed by {coarse fine} code. A code measured in more than one run takes
+# the mean. Coarse codes at fine code 0 that no run measured are
+# interpolated between their measured neighbours, and codes 0 and 15 must
+# be there. The fine points are those measured at coarse code at.
+proc model::measured_table {runs at} {
+    set sums [dict create]
+    foreach run $runs {
+        dict for {code delay} $run {
+            if {[llength $code] != 2 || ![model::is_number $delay]} {
+                error "model: DTC delay '$code $delay' is not a code and a delay"
+            }
+            dict lappend sums $code $delay
+        }
+    }
+    set measured [dict create]
+    dict for {code delays} $sums {
+        dict set measured $code [expr {[tcl::mathop::+ {*}$delays] / double([llength $delays])}]
+    }
+    set known {}
+    for {set coarse 0} {$coarse < 16} {incr coarse} {
+        if {[dict exists $measured [list $coarse 0]]} {
+            lappend known $coarse
+        }
+    }
+    if {[lindex $known 0] != 0 || [lindex $known end] != 15} {
+        error "model: the DTC runs must hold coarse codes 0 and 15 at fine code 0"
+    }
+    set coarse_delays {}
+    for {set coarse 0} {$coarse < 16} {incr coarse} {
+        if {[dict exists $measured [list $coarse 0]]} {
+            lappend coarse_delays [dict get $measured [list $coarse 0]]
+            continue
+        }
+        foreach c0 [lrange $known 0 end-1] c1 [lrange $known 1 end] {
+            if {$c0 < $coarse && $coarse < $c1} {
+                set d0 [dict get $measured [list $c0 0]]
+                set d1 [dict get $measured [list $c1 0]]
+                lappend coarse_delays [expr {$d0 + ($d1 - $d0) * ($coarse - $c0) / double($c1 - $c0)}]
+            }
+        }
+    }
+    set fine {}
+    dict for {code delay} $measured {
+        if {[lindex $code 0] == $at} {
+            lappend fine [list [lindex $code 1] $delay]
+        }
+    }
+    set fine [lsort -integer -index 0 $fine]
+    if {[lindex $fine 0 0] != 0 || [lindex $fine end 0] != 63} {
+        error "model: the DTC runs must hold fine codes 0 and 63 at coarse code $at"
+    }
+    return [dict create coarse $coarse_delays fine $fine]
+}
+
+# Largest departure of the coarse delays from the line through codes 0
+# and 15, sign kept, and the largest step error at a fine boundary (the
+# step into codes 16, 32 and 48 less the mean fine step), sign kept.
+proc model::table_figures {table} {
+    lassign [model::dtc_lookup $table] coarse fine
+    set first [lindex $coarse 0]
+    set slope [expr {([lindex $coarse 15] - $first) / 15.0}]
+    set inl 0.0
+    set code 0
+    foreach delay $coarse {
+        set departure [expr {$delay - $first - $slope * $code}]
+        if {abs($departure) > abs($inl)} {
+            set inl $departure
+        }
+        incr code
+    }
+    set step [expr {[lindex $fine 63] / 63.0}]
+    set carry 0.0
+    foreach boundary {16 32 48} {
+        set error [expr {[lindex $fine $boundary] - [lindex $fine $boundary-1] - $step}]
+        if {abs($error) > abs($carry)} {
+            set carry $error
+        }
+    }
+    return [list $inl $carry [expr {[lindex $fine 63] / $slope}]]
+}

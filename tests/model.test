@@ -224,6 +224,287 @@ test table-edges-missing {a missing table fails} -body {
     model::table_edges [file join $cases model_no_such_table.dat] {v(refd) v(fb)} 0.5
 } -returnCodes error -match glob -result {*no table*}
 
+# ---------------------------------------------------------------- word set
+
+test word-set-tones {words beside 2/3 put the third harmonic at 0.3 and 1.2 MHz} -body {
+    set words [dict create {*}[concat {*}[model::word_set 125e6]]]
+    list [dict get $words 2/3-0.3MHz] [dict get $words 2/3+1.2MHz] [dict get $words 4/5+0.3MHz] \
+        [dict get $words 7/11-0.3MHz] [dict get $words 0.7340]
+} -result {11171389 11238498 13429826 10672750 12314477}
+
+test word-set-range {no word lies outside alpha 0.600 to 0.824, so 3/5 keeps its upper side} -body {
+    set words [dict create {*}[concat {*}[model::word_set 125e6]]]
+    list [dict exists $words 3/5-0.3MHz] [dict exists $words 3/5+0.3MHz] [dict exists $words 2/5+0.3MHz] \
+        [tcl::mathfunc::min {*}[dict values $words]] [tcl::mathfunc::max {*}[dict values $words]] [dict size $words]
+} -result {0 1 0 10071363 13730474 39}
+
+test word-set-seed {the random words follow the seed alone} -body {
+    set first [lrange [model::word_set 125e6 7 4] end-3 end]
+    set again [lrange [model::word_set 125e6 7 4] end-3 end]
+    set other [lrange [model::word_set 125e6 8 4] end-3 end]
+    list [expr {$first eq $again}] [expr {$first eq $other}]
+} -result {1 0}
+
+test word-set-garbled {a reference frequency that is no number fails} -body {
+    model::word_set 125M
+} -returnCodes error -match glob -result {*f_ref must be a positive number*}
+
+# ---------------------------------------------------------------- DTC code
+
+test dtc-code-known {residue 0 gives the whole gain, one half rounds its fine part up} -body {
+    list [model::dtc_code 0 3840 14592] [model::dtc_code 8388608 3840 14592] [model::dtc_code 12582912 3840 14592]
+} -result {{15 0 0} {7 29 0} {3 43 0}}
+
+test dtc-code-saturated {sixteen coarse steps or a fine code of 64 saturate} -body {
+    list [model::dtc_code 0 4096 14592] [model::dtc_code 5632 3840 16384]
+} -result {{15 63 1} {14 63 1}}
+
+test dtc-lookup {fine codes between measured ones are interpolated from code 0} -body {
+    set table [dict create coarse [lrepeat 16 1e-9] fine {{0 5e-12} {16 45e-12} {63 205e-12}}]
+    lassign [model::dtc_lookup $table] coarse fine
+    list [llength $fine] [format %.1f [expr {[lindex $fine 8] * 1e12}]] [format %.1f [expr {[lindex $fine 16] * 1e12}]] \
+        [format %.1f [expr {[lindex $fine 63] * 1e12}]]
+} -result {64 20.0 40.0 200.0}
+
+test dtc-lookup-short {a table without fine code 63 fails} -body {
+    model::dtc_lookup [dict create coarse [lrepeat 16 0] fine {{0 0} {32 1e-10}}]
+} -returnCodes error -match glob -result {*from 0 to 63*}
+
+test dtc-lookup-garbled {a coarse delay that is no number fails} -body {
+    model::dtc_lookup [dict create coarse [concat [lrepeat 15 0] slow] fine {{0 0} {63 1e-10}}]
+} -returnCodes error -match glob -result {*'slow' is not a number*}
+
+test dtc-errors-gain {a gain 2 % high leaves a sawtooth of 2 % of the output period} -body {
+    set t_out [expr {6.0 / 3.5e9}]
+    set table [model::linear_table 120e-12 2.5e-12]
+    set ideal [expr {$t_out / 120e-12 * 256}]
+    # r = 1/3, 2/3 and 1: the error is 0.02 (1 - r) t_out, less its mean
+    set errors [model::dtc_errors 5592405 [expr {round($ideal * 1.02)}] 12288 $table $t_out 3]
+    lmap error $errors expected {1 0 -1} {near [expr {$error / (0.02 * $t_out) * 3}] $expected 0.15}
+} -result {1 1 1}
+
+test measured-table {codes in two runs take their mean, missing coarse codes are interpolated} -body {
+    set first [dict create {0 0} 1.0e-9 {15 0} 2.5e-9 {7 0} 1.7e-9 {7 63} 1.9e-9 {7 16} 1.76e-9]
+    set second [dict create {0 0} 1.2e-9 {15 0} 2.5e-9 {4 0} 1.6e-9]
+    set table [model::measured_table [list $first $second] 7]
+    set coarse [dict get $table coarse]
+    list [format %.3f [expr {[lindex $coarse 0] * 1e9}]] [format %.3f [expr {[lindex $coarse 2] * 1e9}]] \
+        [format %.3f [expr {[lindex $coarse 5] * 1e9}]] [llength $coarse] [lmap point [dict get $table fine] {lindex $point 0}]
+} -result {1.100 1.350 1.633 16 {0 16 63}}
+
+test measured-table-missing {runs without coarse code 15 fail} -body {
+    model::measured_table [list [dict create {0 0} 1e-9 {7 0} 1.7e-9 {7 63} 1.9e-9]] 7
+} -returnCodes error -match glob -result {*coarse codes 0 and 15*}
+
+test table-figures {a bowed coarse code and a long carry into code 32 are read with their signs} -body {
+    set coarse [lmap code {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {expr {$code * 150e-12 + ($code == 6 ? -3e-12 : 0)}}]
+    set table [dict create coarse $coarse fine {{0 0} {31 93e-12} {32 100e-12} {63 189e-12}}]
+    lassign [model::table_figures $table] inl carry span
+    list [format %.2f [expr {$inl * 1e12}]] [format %.2f [expr {$carry * 1e12}]] [format %.2f $span]
+} -result {-3.00 4.00 1.26}
+
+
+# ---------------------------------------------------------------- sign-LMS
+
+test lms-converges {the gain converges to t_out / t_coarse from either side} -body {
+    set t_out [expr {6.0 / 3.5e9}]
+    set table [model::linear_table 120e-12 2.6e-12]
+    set ideal_gain [expr {$t_out / 120e-12 * 256}]
+    set ideal_ratio [expr {120 / 2.6 * 256}]
+    set results {}
+    foreach scale {1.03 0.97} {
+        lassign [model::lms_emulate 11238498 [expr {round($ideal_gain * $scale)}] [expr {round($ideal_ratio)}] \
+            $table $t_out 8192] gain ratio
+        lappend results [near $gain $ideal_gain 2] [near $ratio $ideal_ratio 20]
+    }
+    set results
+} -result {1 1 1 1}
+
+test lms-ratio {the ratio converges to t_coarse / t_fine from 5 % high} -body {
+    set t_out [expr {6.0 / 3.5e9}]
+    set table [model::linear_table 120e-12 2.6e-12]
+    lassign [model::lms_emulate 11238498 3657 [expr {round(120 / 2.6 * 256 * 1.05)}] $table $t_out 8192] gain ratio
+    near $ratio [expr {120 / 2.6 * 256}] 40
+} -result 1
+
+test lms-garbled {a gain that is no integer fails} -body {
+    model::lms_emulate 11238498 3657.5 11815 [model::linear_table 120e-12 2.6e-12] 1.7e-9 100
+} -returnCodes error -match glob -result {*integer gain*}
+
+# ---------------------------------------------------------------- spectrum and lane figures
+
+# A sequence of tones {frequency amplitude} at one value a reference cycle.
+proc tones {pairs {count 8192}} {
+    set pi [expr {acos(-1)}]
+    set values {}
+    for {set n 0} {$n < $count} {incr n} {
+        set value 0.0
+        foreach {frequency amplitude} $pairs {
+            set value [expr {$value + $amplitude * sin(2 * $pi * $frequency * $n / 125e6 + 0.3)}]
+        }
+        lappend values $value
+    }
+    return $values
+}
+
+test lane-spur-known {1 ps of phase modulation at the lane gives -54.7 dBc} -body {
+    set figures [model::lane_figures [tones {0.3e6 1e-12}] 125e6 587.5e6 {}]
+    list [near [dict get $figures spur_dbc] [expr {20 * log10(acos(-1) * 587.5e6 * 1e-12)}] 0.05] \
+        [near [dict get $figures spur_hz] 0.3e6 20e3] [near [dict get $figures jitter_s] [expr {1e-12 / sqrt(2)}] 0.01e-12]
+} -result {1 1 1}
+
+test lane-spur-double {twice the amplitude reads 6.02 dB higher} -body {
+    set one [dict get [model::lane_figures [tones {1.234e6 1e-12}] 125e6 587.5e6 {}] spur_dbc]
+    set two [dict get [model::lane_figures [tones {1.234e6 2e-12}] 125e6 587.5e6 {}] spur_dbc]
+    near [expr {$two - $one}] 6.02 0.05
+} -result 1
+
+test lane-spur-worst {the larger tone is the spur in both orders, and both count in the jitter} -body {
+    set first [model::lane_figures [tones {0.3e6 1e-12 5.1e6 2e-12}] 125e6 587.5e6 {}]
+    set second [model::lane_figures [tones {0.3e6 2e-12 5.1e6 1e-12}] 125e6 587.5e6 {}]
+    list [near [dict get $first spur_hz] 5.1e6 20e3] [near [dict get $second spur_hz] 0.3e6 20e3] \
+        [near [dict get $first jitter_s] [expr {sqrt(2.5) * 1e-12}] 0.01e-12] \
+        [near [dict get $second jitter_s] [expr {sqrt(2.5) * 1e-12}] 0.01e-12]
+} -result {1 1 1 1}
+
+test lane-jitter-band {a tone below 10 kHz counts neither as spur nor as jitter} -body {
+    set figures [model::lane_figures [tones {3e3 5e-12 2e6 1e-12} 65536] 125e6 587.5e6 {}]
+    list [near [dict get $figures spur_hz] 2e6 10e3] [near [dict get $figures jitter_s] [expr {1e-12 / sqrt(2)}] 0.02e-12]
+} -result {1 1}
+
+test lane-transfer {the transfer scales each tone at its own frequency} -body {
+    proc halve_above {corner frequency} {expr {$frequency > $corner ? 0.5 : 1.0}}
+    set figures [model::lane_figures [tones {0.3e6 1e-12 5.1e6 1.5e-12}] 125e6 587.5e6 {halve_above 1e6}]
+    list [near [dict get $figures spur_hz] 0.3e6 20e3] \
+        [near [dict get $figures jitter_s] [expr {sqrt(0.5 + 0.5 * 0.75 ** 2) * 1e-12}] 0.01e-12]
+} -result {1 1}
+
+test spectrum-length {a sequence whose length is no power of two fails} -body {
+    model::spectrum [lrepeat 1000 0.0]
+} -returnCodes error -match glob -result {*power of two*}
+
+test spectrum-garbled {a value that is no number fails} -body {
+    model::spectrum [concat [lrepeat 127 0.0] nan]
+} -returnCodes error -match glob -result {*'nan'*not a number*}
+
+test lane-flat {a sequence without a tone fails} -body {
+    model::lane_figures [lrepeat 128 1e-12] 125e6 587.5e6 {}
+} -returnCodes error -match glob -result {*no tone*}
+
+# ---------------------------------------------------------------- closed loop
+
+test closed-loop-bandwidth {at the unity-gain frequency |H| is 1 / (2 sin(pm / 2))} -body {
+    set figures [model::open_loop 200e-6 22e3 18e-12 0.9e-12 60e6 28.3 125e6]
+    set pm [expr {[dict get $figures pm_deg] * acos(-1) / 180}]
+    set magnitude [model::closed_loop 200e-6 22e3 18e-12 0.9e-12 60e6 28.3 125e6 [dict get $figures bw_hz]]
+    near $magnitude [expr {1 / (2 * sin($pm / 2))}] 1e-3
+} -result 1
+
+test closed-loop-ends {|H| is one far inside the loop and |G| far outside} -body {
+    set inside [model::closed_loop 200e-6 22e3 18e-12 0.9e-12 60e6 28.3 125e6 1e3]
+    set outside [model::closed_loop 200e-6 22e3 18e-12 0.9e-12 60e6 28.3 125e6 50e6]
+    list [near $inside 1 1e-4] [expr {$outside < 0.01}]
+} -result {1 1}
+
+# ---------------------------------------------------------------- lane deviation
+
+test lane-deviation-shift {the shift that leaves a smooth deviation is found} -body {
+    set pi [expr {acos(-1)}]
+    set dtc {}
+    for {set n 0} {$n < 240} {incr n} {
+        lappend dtc [expr {(($n * 7919) % 101 - 50) * 1e-13}]
+    }
+    set smooth {}
+    set pfd {}
+    for {set n 0} {$n < 200} {incr n} {
+        set value [expr {2e-12 * sin(2 * $pi * $n / 80.0)}]
+        lappend smooth $value
+        lappend pfd [expr {[lindex $dtc [expr {$n + 11}]] - $value}]
+    }
+    lassign [model::lane_deviation $dtc $pfd 30] shift deviations
+    list $shift [near [lindex $deviations 20] [lindex $smooth 20] 1e-18]
+} -result {11 1}
+
+test lane-deviation-short {too few DTC cycles for the shift fail} -body {
+    model::lane_deviation [lrepeat 40 0.0] [lrepeat 30 0.0] 20
+} -returnCodes error -match glob -result {*do not cover*}
+
+# ---------------------------------------------------------------- calibration trace
+
+test trace-read {trace lines give their fields, other lines are left} -body {
+    set rows [model::read_trace [file join $cases model_trace.log]]
+    list [llength $rows] [lindex $rows 1] [format %.3f [expr {[lindex $rows end 0] * 1e6}]]
+} -result {4 {4.869e-6 4 1 777 2990 15360 8 16 0} 13.069}
+
+test trace-garbled {a trace line that does not parse fails} -body {
+    model::read_trace [file join $cases model_trace_garbled.log]
+} -returnCodes error -match glob -result {*does not parse*}
+
+test trace-empty {a log without a trace fails} -body {
+    model::read_trace [file join $cases model_trace_empty.log]
+} -returnCodes error -match glob -result {*no trace*}
+
+test trace-missing {a missing log fails} -body {
+    model::read_trace [file join $cases model_no_such.log]
+} -returnCodes error -match glob -result {*no log*}
+
+# Trace rows every 256 cycles from lock at 5 us: the gain walks from start
+# by step an LSB a row to final and stays there with a dither of one LSB.
+proc walk {start final {count 40}} {
+    set rows {}
+    set gain $start
+    for {set n 0} {$n < $count} {incr n} {
+        set time [expr {5e-6 + $n * 256 * 8e-9}]
+        if {$gain != $final} {
+            set gain [expr {$gain + ($final > $gain ? 10 : -10)}]
+        }
+        lappend rows [list $time 4 1 0x19 [expr {$gain + $n % 2}] 15360 7 16 0]
+    }
+    return $rows
+}
+
+test convergence-known {a gain walking 10 LSB a row from 100 LSB off converges at row 8} -body {
+    set result [model::convergence [walk 3000 2900] 5e-6]
+    list [near [dict get $result gain] 2900.5 0.01] [dict get $result trim] \
+        [near [dict get $result time] [expr {5e-6 + 8 * 2048e-9}] 1e-12]
+} -result {1 7 1}
+
+test convergence-below {the same walk from below converges at the same row} -body {
+    set result [model::convergence [walk 2800 2900] 5e-6]
+    near [dict get $result time] [expr {5e-6 + 8 * 2048e-9}] 1e-12
+} -result 1
+
+test convergence-late {a gain still walking in the last quarter fails} -body {
+    model::convergence [walk 3300 2900] 5e-6
+} -returnCodes error -match glob -result {*not converged*}
+
+test convergence-unlocked {a run that leaves lock fails} -body {
+    set rows [walk 3000 2900]
+    lset rows 30 1 1
+    model::convergence $rows 5e-6
+} -returnCodes error -match glob -result {*left lock*}
+
+test convergence-garbled {a row that is no trace row fails} -body {
+    model::convergence [concat [walk 3000 2900] {{1e-5 4 1}}] 5e-6
+} -returnCodes error -match glob -result {*not a trace row*}
+
+test registers {the calibration registers split the word and force lock after the wait} -body {
+    model::calibration_registers 11793743 20 3740 11800 8 600
+} -result {{0 F54F} {1 00B3} {4 0014} {7 0E9C} {8 2E18} {9 0008} {2 000F} {wait 600} lock}
+
+test sampler-terms {offset at trim 8 and the mean step come from the centres} -body {
+    lassign [model::sampler_terms {0 -20e-12 8 4e-12 15 25e-12}] offset step
+    list [near $offset 4e-12 1e-18] [near $step 3e-12 1e-18]
+} -result {1 1}
+
+test sampler-terms-reversed {a trim that moves the decision earlier fails} -body {
+    model::sampler_terms {0 25e-12 8 4e-12 15 -20e-12}
+} -returnCodes error -match glob -result {*not later with the code*}
+
+test sampler-terms-missing {centres without trim 8 fail} -body {
+    model::sampler_terms {0 -20e-12 15 25e-12}
+} -returnCodes error -match glob -result {*not measured at trim 8*}
+
 cleanupTests
 
 # ---------------------------------------------------------------- sampler model
