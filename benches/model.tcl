@@ -35,7 +35,7 @@ set settle_cycles 750
 set trim_codes    {0 8 15}
 set lms_offset    1.03
 set lms_wait      560
-set lms_cycles    4800
+set lms_cycles    5200
 set lms_step      50e-12
 set word_cycles   8192
 set check_label   2/3+1.2MHz
@@ -270,7 +270,7 @@ if {[catch {
     if {$lock_time eq ""} {
         error "the logic never reached lock"
     }
-    set converged [model::convergence [dict get $lms rows] $lock_time]
+    set converged [model::convergence [dict get $lms rows] $lock_time [expr {5e-9 + $lms_cycles / $f_ref}]]
     set status [dict get $converged status]
     if {$status & 2} {
         error "calibration failed (status [format %04x $status])"

@@ -1440,14 +1440,15 @@ proc model::read_trace {log} {
     return $rows
 }
 
-# Converged calibration from trace rows after from (s): the final gain and
-# ratio are the means over the last quarter of the rows, and the run has
-# converged from the first row after which every row lies within
-# gain_tolerance and ratio_tolerance LSB of them with the final trim. The
-# loop must stay locked (state 4) throughout, and convergence must come
-# before the last quarter. Returns a dict of gain, ratio, trim, status,
-# time (s) and rows.
-proc model::convergence {rows from {gain_tolerance 12} {ratio_tolerance 64}} {
+# Converged calibration from trace rows after from (s) of a run that ends
+# at stop (s): the final gain and ratio are the means over the last quarter
+# of the rows, and the run has converged from the first row after which
+# every row lies within gain_tolerance and ratio_tolerance LSB of them with
+# the final trim. The loop must stay locked (state 4) throughout, and the
+# run must go on for hold (s) after convergence, one trim window of 1024
+# cycles by default, so that the trim has been judged once more. Returns a
+# dict of gain, ratio, trim, status, time (s) and rows.
+proc model::convergence {rows from stop {hold 8.192e-6} {gain_tolerance 12} {ratio_tolerance 64}} {
     set kept {}
     foreach row $rows {
         if {[llength $row] != 9} {
@@ -1481,8 +1482,9 @@ proc model::convergence {rows from {gain_tolerance 12} {ratio_tolerance 64}} {
         }
         incr index
     }
-    if {$converged eq "" || $converged >= $count - $count / 4} {
-        error "model: gain, ratio and trim have not converged by the last quarter of the run"
+    if {$converged eq "" || [lindex $kept $converged 0] > $stop - $hold} {
+        error [format "model: gain, ratio and trim have not converged %.3f us before the end of the run" \
+            [expr {$hold * 1e6}]]
     }
     return [dict create gain $gain ratio $ratio trim $trim status [lindex $kept end 3] \
         time [lindex $kept $converged 0] rows $count]

@@ -9,6 +9,7 @@ model-corners: rtl models
 	@for corner in typ slow fast; do \
 	    signoff sim signoff/synth.toml model --corner $$corner | tee build/model_runs/$$corner.txt; \
 	    status=$${PIPESTATUS[0]}; [ $$status -eq 0 ] || exit $$status; \
+	    cp build/signoff/synth.sim.model/spec/model/$$corner/words.txt build/model_runs/$${corner}_words.txt || exit 1; \
 	done
 
 # The settling run again at half the loop's time step, to check its figures.

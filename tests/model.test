@@ -464,28 +464,33 @@ proc walk {start final {count 40}} {
 }
 
 test convergence-known {a gain walking 10 LSB a row from 100 LSB off converges at row 8} -body {
-    set result [model::convergence [walk 3000 2900] 5e-6]
+    set result [model::convergence [walk 3000 2900] 5e-6 [expr {5e-6 + 40 * 2048e-9}]]
     list [near [dict get $result gain] 2900.5 0.01] [dict get $result trim] \
         [near [dict get $result time] [expr {5e-6 + 8 * 2048e-9}] 1e-12]
 } -result {1 7 1}
 
 test convergence-below {the same walk from below converges at the same row} -body {
-    set result [model::convergence [walk 2800 2900] 5e-6]
+    set result [model::convergence [walk 2800 2900] 5e-6 [expr {5e-6 + 40 * 2048e-9}]]
     near [dict get $result time] [expr {5e-6 + 8 * 2048e-9}] 1e-12
 } -result 1
 
-test convergence-late {a gain still walking in the last quarter fails} -body {
-    model::convergence [walk 3300 2900] 5e-6
-} -returnCodes error -match glob -result {*not converged*}
+test convergence-late {a gain that settles within a trim window of the end fails} -body {
+    model::convergence [walk 3300 2900] 5e-6 [expr {5e-6 + 40 * 2048e-9}]
+} -returnCodes error -match glob -result {*not converged 8.192 us before the end*}
+
+test convergence-hold {the same walk passes once the run goes on for a trim window} -body {
+    set result [model::convergence [walk 3300 2900 48] 5e-6 [expr {5e-6 + 48 * 2048e-9}]]
+    near [dict get $result time] [expr {5e-6 + 38 * 2048e-9}] 1e-12
+} -result 1
 
 test convergence-unlocked {a run that leaves lock fails} -body {
     set rows [walk 3000 2900]
     lset rows 30 1 1
-    model::convergence $rows 5e-6
+    model::convergence $rows 5e-6 1e-4
 } -returnCodes error -match glob -result {*left lock*}
 
 test convergence-garbled {a row that is no trace row fails} -body {
-    model::convergence [concat [walk 3000 2900] {{1e-5 4 1}}] 5e-6
+    model::convergence [concat [walk 3000 2900] {{1e-5 4 1}}] 5e-6 1e-4
 } -returnCodes error -match glob -result {*not a trace row*}
 
 test registers {the calibration registers split the word and force lock after the wait} -body {
