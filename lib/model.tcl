@@ -1444,7 +1444,9 @@ proc model::read_trace {log} {
 # at stop (s): the final gain and ratio are the means over the last quarter
 # of the rows, and the run has converged from the first row after which
 # every row lies within gain_tolerance and ratio_tolerance LSB of them with
-# the final trim. The loop must stay locked (state 4) throughout, and the
+# the trim within one code of its final one, because the trim loop takes a
+# step that reverses the one before as settled and so may dither between
+# two codes. The loop must stay locked (state 4) throughout, and the
 # run must go on for hold (s) after convergence, one trim window of 1024
 # cycles by default, so that the trim has been judged once more. Returns a
 # dict of gain, ratio, trim, status, time (s) and rows.
@@ -1475,7 +1477,7 @@ proc model::convergence {rows from stop {hold 8.192e-6} {gain_tolerance 12} {rat
     set index 0
     foreach row $kept {
         if {abs([lindex $row 4] - $gain) > $gain_tolerance || abs([lindex $row 5] - $ratio) > $ratio_tolerance
-                || [lindex $row 6] != $trim} {
+                || abs([lindex $row 6] - $trim) > 1} {
             set converged ""
         } elseif {$converged eq ""} {
             set converged $index

@@ -483,6 +483,17 @@ test convergence-hold {the same walk passes once the run goes on for a trim wind
     near [dict get $result time] [expr {5e-6 + 38 * 2048e-9}] 1e-12
 } -result 1
 
+test convergence-dither {a trim dithering between two codes has converged, a jump of two has not} -body {
+    set rows [walk 3000 2900]
+    for {set n 20} {$n < 40} {incr n 2} {
+        lset rows $n 6 8
+    }
+    set dither [model::convergence $rows 5e-6 [expr {5e-6 + 40 * 2048e-9}]]
+    lset rows 35 6 5
+    list [near [dict get $dither time] [expr {5e-6 + 8 * 2048e-9}] 1e-12] \
+        [catch {model::convergence $rows 5e-6 [expr {5e-6 + 40 * 2048e-9}]}]
+} -result {1 1}
+
 test convergence-unlocked {a run that leaves lock fails} -body {
     set rows [walk 3000 2900]
     lset rows 30 1 1
