@@ -4,6 +4,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root lib model.tcl]
+source [file join $root lib noise.tcl]
 source [file join $root assembly assemble.tcl]
 
 # ---------------------------------------------------------------- settings
@@ -375,6 +376,24 @@ if {abs($check_difference) > $check_limit} {
     exit 1
 }
 
+# ---------------------------------------------------------------- random jitter
+# The noise budget at the loop band gives the random part, an estimate,
+# which adds in power to the worst word's deterministic jitter.
+if {[catch {
+    set noise [noise::budget [file join $directory noise] $header $netlist $vdd [dict create \
+        icp $icp r1 $r1 c1 $c1 c2 $c2 kvco $kvco ratio [expr {$f_mid / $f_ref}] f_ref $f_ref band $band_loop]]
+    set cpu [expr {$cpu + [dict get $noise cpu]}]
+} message]} {
+    puts stderr "model: noise budget: $message"
+    exit 1
+}
+set jitter_random [expr {[dict get $noise jitter_random_ps] * 1e-12}]
+set jitter_rms [expr {hypot([dict get $jitter_worst jitter_s], $jitter_random)}]
+
+# Reference cycles of the transient model runs over their CPU time.
+set loop_cycles [expr {$settle_cycles + $lms_cycles + $check_warm + $check_cycles}]
+set loop_cpu [expr {[dict get $run cpu] + [dict get $lms cpu] + [dict get $check_run cpu]}]
+
 # ---------------------------------------------------------------- figures
 puts [format "pm_deg = %.2f" $pm_worst]
 puts [format "bw_mhz = %.4f" $bw_worst]
@@ -441,5 +460,13 @@ puts [format "spur_check_model_dbc = %.2f" [dict get $predicted spur_dbc]]
 puts [format "spur_check_db = %.2f" $check_difference]
 puts [format "spur_check_mhz = %.3f" [expr {[dict get $measured spur_hz] / 1e6}]]
 puts [format "spur_check_shift = %d" $shift]
+puts [format "jitter_rms_ps = %.3f" [expr {$jitter_rms * 1e12}]]
+puts [format "jitter_random_ps = %.3f" [expr {$jitter_random * 1e12}]]
+dict for {name value} [dict get $noise jitter] {
+    puts [format "jitter_%s_ps = %.4f" $name $value]
+}
+puts [format "vco_1mhz_dbc = %.2f" [dict get $noise vco_1mhz_dbc]]
+puts [format "noise_cpu_s = %.0f" [dict get $noise cpu]]
+puts [format "cycles_per_cpu_s = %.2f" [expr {$loop_cycles / $loop_cpu}]]
 puts [format "evaluation_cpu_s = %.1f" $evaluation]
 puts [format "cpu_s = %.0f" $cpu]

@@ -4,13 +4,13 @@
 
 .PHONY: noise-plot
 
-NOISE_RUN := build/signoff/synth.sim.noise/spec/noise/typ/noise
+NOISE_RUN := build/signoff/synth.sim.model/spec/model/typ/noise
 PYTHON    ?= $(or $(PYTHON_EXE),python3)
 
-# Lane clock phase noise by source at the typical corner, from the noise
-# bench's characterisation and fitted loop.
+# Lane clock phase noise by source at the typical corner, from the model
+# bench's noise budget and fitted loop.
 noise-plot: rtl models
-	signoff sim signoff/synth.toml noise --corner typ
+	signoff sim signoff/synth.toml model --corner typ
 	$(PYTHON) tools/noise_budget.py $(NOISE_RUN)/noise_sources.json \
 		--table $(NOISE_RUN)/phase_noise.dat --plot doc/phase_noise.png \
-		--title "Lane clock phase noise by source, typical, noise bench on the schematic (estimate)"
+		--title "Lane clock phase noise by source, typical, model bench on the schematic (estimate)"
