@@ -509,6 +509,68 @@ to the transistor loop, come last.
    band search and 131 us of lock qualification, about 25 CPU minutes at
    that rate.
 
+8.17 Lock dropped as soon as it was forced
+   The model's calibration run forced lock 400 cycles after the start,
+   while the lock detector's first window after the preset was still open.
+   That window held the release's edge count, so it slipped and lock
+   dropped at 4.18 us. Lock is now forced 560 cycles after the start, once
+   that window has closed.
+
+8.18 Calibration judged before the trim settled
+   Started from code 7, the trim stepped to 8 in its first window, while
+   the gain was still 3 % off and the error spread over about +-25 ps. It
+   came back to 7 two windows later, after the gain had converged, and a
+   3,000-cycle run ended before that. The run is now 5,200 cycles, and
+   convergence must come one trim window (1,024 cycles) before its end.
+
+8.19 Trim dithering between two codes
+   At slow the trim went 8, 9, 8, 7, 8. Once the gain has converged the
+   error spreads over about +-2 ps, less than the 4.3 ps trim step, so
+   neither code keeps ``early`` within its tolerance. The logic takes each
+   reversal as settled, and the LMS pauses for a window after two steps
+   the same way. The model bench counts a trim within one code of its
+   final value as converged.
+
+8.20 Trace lines hidden behind the progress report
+   ngspice's progress line ends in a carriage return, and a trace line of
+   the logic that followed it on the same line was skipped. The log is also
+   split at carriage returns. This was mended before any figure depended
+   on it.
+
+8.21 DTC bow left after calibration (``frac_spur`` and ``jitter``, attempt 1)
+   The coarse steps from code 0 to 2 are 160.8 ps against a mean of
+   150.5 ps at typical, which bows the coarse line by +20.6 ps (+35.0 ps at
+   slow). In the fine bank the binary codes of the first and last segments
+   step 4.1 ps against 3.0 to 3.2 ps in the middle two, and the steps
+   across the segment boundaries are +2.6, -0.6 and -1.1 ps. Gain and ratio
+   fit a straight line, so the bow stays as an error that repeats with the
+   residue: -36.69 dBc and 6.13 ps of deterministic jitter at slow beside
+   2/3 (alpha 0.6675). Not mended.
+
+8.22 DTC noise runs without an operating point
+   The DTC's pinned noise runs took 521 CPU s, because Newton and gmin
+   stepping failed at every operating point on the DTC's latches. Alternate
+   stages are now pinned together, and the deck steps the sources alone,
+   which takes 37 s.
+
+8.23 Kick phases in two clusters
+   The VCO's charge kicks were spaced 15.618 periods of the expected
+   3.527 GHz, but the band ran at 3.501 GHz, so the spacing came out at
+   15.50 periods and the kicks fell in two clusters of phase. The budget
+   now measures the band's frequency first and fails when the phases
+   leave a gap wider than a quarter cycle.
+
+8.24 Pump noise scaled by its duty throughout
+   The pump's on-state noise was first scaled by its duty at every
+   frequency, which gave 0.97 ps at typical. Slow flicker is averaged over
+   each period and scales with the square of the duty, while the wideband
+   floor scales with the duty, which gives 0.41 ps.
+
+8.25 Edge jitter over the whole swing
+   The first estimate of a stage's edge jitter integrated its noise over
+   the whole swing. Only the charge gathered from the start of the edge to
+   its crossing moves the crossing, which is half that time.
+
 9. Whole loop
 =============
 
