@@ -12,7 +12,8 @@
 // a bench can step the word in mid-run. A line "lock" puts the sequencer
 // and the lock detector in lock at its turn, so that a model run can start
 // the calibration without waiting the 64 windows of the lock qualification;
-// both then run on from there. ngspice reads a path after an equals
+// both then run on from there. A line "dump" prints every register as
+// read on the bus at its turn. ngspice reads a path after an equals
 // sign in sim_args as an expression, so the file name is fixed. With
 // +trace=1 the sequencer state, the status and the calibration are printed
 // whenever the state, lock, a status bit, the trim or the bands change, and
@@ -32,6 +33,7 @@ module synth_ctrl_full_cosim (
 );
 
     logic [3:0]  bus_address    = '0;
+    logic [15:0] bus_read_data;
     logic [15:0] bus_write_data = '0;
     logic        bus_write      = 1'b0;
 
@@ -43,7 +45,7 @@ module synth_ctrl_full_cosim (
         .bus_address    (bus_address),
         .bus_write_data (bus_write_data),
         .bus_write      (bus_write),
-        .bus_read_data  (),
+        .bus_read_data  (bus_read_data),
         .mc             (mc),
         .cc             (cc),
         .cf             (cf),
@@ -59,6 +61,7 @@ module synth_ctrl_full_cosim (
     logic [15:0] values[$];
     int          waits[$];
     bit          forces[$];
+    bit          dumps[$];
     bit          trace;
 
     initial begin
@@ -71,7 +74,14 @@ module synth_ctrl_full_cosim (
         trace = $value$plusargs("trace=%d", value) && value != 0;
     end
 
-    always @(posedge rst_n) begin
+    // A reset in mid-list stops the writes, and the next release starts
+    // the list again.
+    always @(negedge rst_n) begin
+        disable writer;
+        bus_write = 1'b0;
+    end
+
+    always @(posedge rst_n) begin : writer
         int          file, count, writes, cycles, pending;
         logic [31:0] address, data;
         string       line;
@@ -84,6 +94,7 @@ module synth_ctrl_full_cosim (
             values.delete();
             waits.delete();
             forces.delete();
+            dumps.delete();
             pending = 0;
             while ($fgets(line, file) != 0) begin
                 if (line.len() > 0 && line[line.len() - 1] == "\n")
@@ -97,11 +108,12 @@ module synth_ctrl_full_cosim (
                     pending += cycles;
                     continue;
                 end
-                if (line == "lock") begin
+                if (line == "lock" || line == "dump") begin
                     addresses.push_back(4'd0);
                     values.push_back(16'd0);
                     waits.push_back(pending);
-                    forces.push_back(1'b1);
+                    forces.push_back(line == "lock");
+                    dumps.push_back(line == "dump");
                     pending = 0;
                     continue;
                 end
@@ -116,6 +128,7 @@ module synth_ctrl_full_cosim (
                 values.push_back(data[15:0]);
                 waits.push_back(pending);
                 forces.push_back(1'b0);
+                dumps.push_back(1'b0);
                 pending = 0;
             end
             $fclose(file);
@@ -137,6 +150,19 @@ module synth_ctrl_full_cosim (
                     release synth_ctrl.lock_detect.locked;
                     if (trace)
                         $display("synth_ctrl_full_cosim: %0t ps lock forced", $time);
+                    continue;
+                end
+                if (dumps[index]) begin
+                    string text;
+
+                    bus_write = 1'b0;
+                    text = "";
+                    for (int address = 0; address < 15; address++) begin
+                        bus_address = 4'(address);
+                        #1;
+                        text = {text, $sformatf(" %0d:%h", address, bus_read_data)};
+                    end
+                    $display("synth_ctrl_full_cosim: %0t ps registers%s", $time, text);
                     continue;
                 end
                 bus_address    = addresses[index];

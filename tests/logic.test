@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# logic.test   reading the reset test's log
+# logic.test   readers and checks of the logic bench
 # ----------------------------------------------------------------------------
 
 package require tcltest
@@ -51,5 +51,207 @@ test reset-twice {two summaries fail} -body {
 test reset-nothing-watched {a run that sampled nothing fails} -body {
     logic::reset_unknowns "synth_ctrl_reset_tb: 0 unknown output bits after reset, 41 watched over 0 samples\n"
 } -returnCodes error -match glob -result {*over 0 samples*}
+
+# ---------------------------------------------------------------- trace
+
+proc text_of {name} {
+    set channel [open [file join $::cases $name] r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+test trace-lines {every trace line is taken, one behind a progress report} -body {
+    set trace [logic_bench::trace [text_of logic_trace_good.log]]
+    list [llength $trace] [lmap line $trace {dict get $line state}] [dict get [lindex $trace 1] time]
+} -result {5 {1 2 4 4 1} 2.12e-6}
+
+test trace-fields {status is read as hexadecimal and the other fields as decimal} -body {
+    set line [lindex [logic_bench::trace [text_of logic_trace_good.log]] 3]
+    list [dict get $line status] [dict get $line gain] [dict get $line ratio] [dict get $line trim] \
+        [dict get $line vco] [dict get $line locked]
+} -result {1035 4096 11730 7 17 1}
+
+test trace-unknown {a trace line with unknown bits fails} -body {
+    logic_bench::trace [text_of logic_trace_unknown.log]
+} -returnCodes error -match glob -result {*status 020X*does not parse*}
+
+test trace-missing {a log without a trace fails} -body {
+    logic_bench::trace "synth_ctrl_full_cosim: 5 register writes from registers.txt\n"
+} -returnCodes error -match glob -result {*no trace*}
+
+test bit-times {first set and last clear of a status bit} -body {
+    set trace [logic_bench::trace [text_of logic_trace_good.log]]
+    lmap bit {0 1 2} {
+        lmap time [logic_bench::bit_times $trace $bit] {
+            if {$time eq ""} {string cat never} else {format %.4g $time}
+        }
+    }
+} -result {{1.23e-05 1.639e-05} {1.434e-05 1.23e-05} {never 1.639e-05}}
+
+# ---------------------------------------------------------------- register dumps
+
+test dumps-good {two dumps of 15 registers, the second with the refused bit} -body {
+    set dumps [logic_bench::dumps [text_of logic_dump_good.log]]
+    list [llength $dumps] [lindex [dict get [lindex $dumps 1] values] 3] [lindex [dict get [lindex $dumps 0] values] 14] \
+        [dict get [lindex $dumps 0] time]
+} -result {2 772 32768 1.2052015e-5}
+
+test dumps-short {a dump of 14 registers fails} -body {
+    logic_bench::dumps [text_of logic_dump_short.log]
+} -returnCodes error -match glob -result {*14 registers, not 15*}
+
+test dumps-garbled {a dump field out of order fails} -body {
+    logic_bench::dumps "synth_ctrl_full_cosim: 5 ps registers 1:f7cf 0:00b3\n"
+} -returnCodes error -match glob -result {*'1:f7cf' does not parse*}
+
+# ---------------------------------------------------------------- event edges
+
+test vcd-edges {rising edges of each node in seconds, the initial level left out} -body {
+    set edges [logic_bench::vcd_edges [file join $::cases logic_events.vcd] {fb ref}]
+    list [dict get $edges fb] [dict get $edges ref]
+} -result {{8.13e-10 5.93e-9} 8e-9}
+
+test vcd-count {edges counted from start to before stop} -body {
+    set edges [logic_bench::vcd_edges [file join $::cases logic_events.vcd] {fb}]
+    list [logic_bench::count_edges [dict get $edges fb] 0 5.93e-9] [logic_bench::count_edges [dict get $edges fb] 0 6e-9]
+} -result {1 2}
+
+test vcd-missing-node {a node the file does not declare fails} -body {
+    logic_bench::vcd_edges [file join $::cases logic_events.vcd] {fb early}
+} -returnCodes error -match glob -result {*no node early*}
+
+test vcd-no-timescale {a file without its timescale fails} -body {
+    set path [makeFile "\$var wire 1 ! ref \$end\n#5\n1!\n" logic_no_timescale.vcd]
+    logic_bench::vcd_edges $path {ref}
+} -returnCodes error -match glob -result {*no timescale*}
+
+test vcd-missing-file {a missing event file fails} -body {
+    logic_bench::vcd_edges [file join $::cases no_such.vcd] {ref}
+} -returnCodes error -match glob -result {*no event file*}
+
+# ---------------------------------------------------------------- vtune window
+
+test window-known {lowest and highest vtune over an interval} -body {
+    set samples [logic_bench::samples [file join $::cases logic_vtune.dat]]
+    set window [logic_bench::window $samples 1.5e-6 4.5e-6 0.3 0.9]
+    list [format %.3f [dict get $window low]] [format %.3f [dict get $window high]] [dict get $window inside]
+} -result {0.440 0.620 1}
+
+test window-order {the extremes do not depend on the order of the samples} -body {
+    set samples [lreverse [logic_bench::samples [file join $::cases logic_vtune.dat]]]
+    set window [logic_bench::window $samples 0 5e-6 0.3 0.9]
+    list [format %.3f [dict get $window low]] [format %.3f [dict get $window high]]
+} -result {0.440 0.870}
+
+test window-outside-high {a sample above the window fails it} -body {
+    set samples [logic_bench::samples [file join $::cases logic_vtune.dat]]
+    dict get [logic_bench::window $samples 0 5e-6 0.3 0.84] inside
+} -result 0
+
+test window-outside-low {a sample below the window fails it} -body {
+    set samples [logic_bench::samples [file join $::cases logic_vtune.dat]]
+    dict get [logic_bench::window $samples 3.5e-6 5e-6 0.45 0.9] inside
+} -result 0
+
+test window-empty {an interval without samples fails} -body {
+    set samples [logic_bench::samples [file join $::cases logic_vtune.dat]]
+    logic_bench::window $samples 1.2e-6 1.8e-6 0.3 0.9
+} -returnCodes error -match glob -result {*no vtune sample*}
+
+test window-garbled {a sample that is not a number fails} -body {
+    set samples [logic_bench::samples [file join $::cases logic_vtune_garbled.dat]]
+    logic_bench::window $samples 0 5e-6 0.3 0.9
+} -returnCodes error -match glob -result {*}
+
+test samples-missing {a missing vtune table fails} -body {
+    logic_bench::samples [file join $::cases no_such_vtune.dat]
+} -returnCodes error -match glob -result {*}
+
+# ---------------------------------------------------------------- gain settling
+
+proc gains {values} {
+    set trace {}
+    set time 0
+    foreach value $values {
+        lappend trace [dict create time [incr time] gain $value]
+    }
+    return $trace
+}
+
+test settle-worst-high {the worst gain above its ideal value with its sign} -body {
+    format %.3f [logic_bench::settle [gains {2000 2800 2905 2850 2860}] 2 2850]
+} -result 1.930
+
+test settle-worst-low {the worst gain below its ideal value, before the high one} -body {
+    format %.3f [logic_bench::settle [gains {2000 2794 2850 2905}] 2 2850 3]
+} -result -1.965
+
+test settle-worst-low-last {the same worst with the low value last} -body {
+    format %.3f [logic_bench::settle [gains {2000 2905 2850 2794}] 2 2850 3]
+} -result -1.965
+
+test settle-from-start {lines before the start are left out} -body {
+    format %.3f [logic_bench::settle [gains {1425 2850 2850 2850 2850}] 2 2850]
+} -result 0.000
+
+test settle-factor-two {a gain at half its ideal value reads -50 %} -body {
+    format %.1f [logic_bench::settle [gains {1425 1425 1425 1425}] 0 2850]
+} -result -50.0
+
+test settle-too-few {fewer trace lines than asked fail} -body {
+    logic_bench::settle [gains {2850 2850 2850}] 0 2850
+} -returnCodes error -match glob -result {*too few*}
+
+test settle-no-ideal {an ideal gain of zero fails} -body {
+    logic_bench::settle [gains {2850 2850 2850 2850}] 0 0
+} -returnCodes error -match glob -result {*positive*}
+
+# ---------------------------------------------------------------- figures and settings
+
+test figures-good {the typical figures file gives every figure} -body {
+    set figures [logic_bench::figures [file join $::cases logic_figures_typ.txt]]
+    list [dict get $figures vdd] [dict get $figures band_fmin_low] [dict get $figures trim_step_ps]
+} -result {1.20 20 3.06}
+
+test figures-garbled {a value that is not a number fails} -body {
+    logic_bench::figures [file join $::cases logic_figures_garbled.txt]
+} -returnCodes error -match glob -result {*dtc_fine_ps*3.2959q*}
+
+test figures-missing {a figure left out fails} -body {
+    logic_bench::figures [file join $::cases logic_figures_missing.txt]
+} -returnCodes error -match glob -result {*gives no trim_step_ps*}
+
+test log-figures-repeated {a bench log that gives a figure twice fails} -body {
+    logic_bench::log_figures [file join $::cases logic_bench_log.txt]
+} -returnCodes error -match glob -result {*icp_ua twice*}
+
+test hermite-known {a cubic is recovered from its values and gains at both window ends} -body {
+    set h 0.27
+    set f {x {expr {3.5e9 + 60e6 * $x - 20e6 * $x ** 2 - 100e6 * $x ** 3}}}
+    set g {x {expr {60e6 - 40e6 * $x - 300e6 * $x ** 2}}}
+    lmap value [logic_bench::hermite [apply $f -$h] [apply $f $h] [apply $g -$h] [apply $g $h] $h] {
+        format %.6g $value
+    }
+} -result {3.5e+09 6e+07 -2e+07 -1e+08}
+
+test corner-band-end {the band end nearer the target gives the curve} -body {
+    set figures [logic_bench::figures [file join $::cases logic_figures_typ.txt]]
+    list [dict get [logic_bench::corner_settings $figures 3.45e9] band_ref] \
+        [dict get [logic_bench::corner_settings $figures 3.62e9] band_ref] \
+        [format %.4g [dict get [logic_bench::corner_settings $figures 3.45e9] band_step]]
+} -result {20 10 1.672e+07}
+
+test ideal-gain {gain of the reset word on a 150.933 ps coarse step} -body {
+    format %.1f [logic_bench::ideal_gain 11794383 150.933e-12]
+} -result 2885.2
+
+test word-writes {the low half goes first} -body {
+    logic_bench::word_writes 11794383
+} -result {{0 f7cf} {1 00b3}}
+
+test word-of-frequency {word of 3.5 GHz is alpha 2/3} -body {
+    logic_bench::word 3.5e9
+} -result 11184811
 
 cleanupTests
