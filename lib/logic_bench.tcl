@@ -21,7 +21,7 @@ proc logic_bench::defaults {} {
         icp 200e-6  offset 0  r1 26e3  c1 108e-12  c2 1.4e-12 \
         t_zero 0.3e-9  t_coarse 150e-12  t_fine 3e-12 \
         t_offset 0  trim_step 3.06e-12 \
-        registers {}  cycles 1000  step 2e-9  sample 100e-9  events {}]
+        registers {}  cycles 1000  step 1e-9  sample 100e-9  events {}]
 }
 
 # ---------------------------------------------------------------- deck
@@ -161,7 +161,11 @@ proc logic_bench::deck {path settings} {
     puts $deck ".ic v(vtune)=[expr {0.5 * $vdd}] v(middle)=[expr {0.5 * $vdd}] v(pre)=$vdd v(pre_unit)=1"
     puts $deck "\n.options method=trap"
     puts $deck ".control"
+    # XSPICE lowers trtol to 1, and the steps that the solver then rejected
+    # at the rail fade are fatal to d_cosim, which cannot go back in time.
+    # The events and the 1 ns largest step set the step instead.
     puts $deck "set num_threads=1"
+    puts $deck "set xtrtol=50"
     puts $deck "save v(vtune)"
     puts $deck "tran [format %.6g $sample] [format %.9g $stop] 0 [format %.6g $step] uic"
     puts $deck "rusage time tranpoints traniter"

@@ -72,6 +72,19 @@ module synth_ctrl_full_cosim_tb;
               && image.synth_ctrl.locked === 1'b0,
               $sformatf("state %0d with no fb edges after the forced lock", image.synth_ctrl.state));
 
+        // a reset in mid-list starts the list again at its release
+        rst_n = 1'b0;
+        repeat (2) @(negedge ref_clk);
+        rst_n = 1'b1;
+        repeat (2) @(negedge ref_clk);
+        rst_n = 1'b0;
+        repeat (2) @(negedge ref_clk);
+        check(pre === 1'b1 && vco_band == 5'd16, "reset in mid-list not taken");
+        rst_n = 1'b1;
+        repeat (8) @(negedge ref_clk);
+        check(vco_band == 5'd7 && ilfd_band == 4'd11 && trim == 4'd3,
+              $sformatf("bands %0d and %0d, trim %0d after the second release", vco_band, ilfd_band, trim));
+
         $display("synth_ctrl_full_cosim_tb: %0d checks, %0d failed", checks, failures);
         if (failures != 0 || checks == 0)
             $fatal(1, "synth_ctrl_full_cosim_tb: %0d of %0d checks failed", failures, checks);
