@@ -15,7 +15,7 @@ source [file join $logic_bench::root lib measure.tcl]
 # the band, and phase is the start phase of the I clock in degrees.
 proc logic_bench::defaults {} {
     return [dict create \
-        f_ref 125e6  vdd 1.2  vddt 1.0 \
+        f_ref 125e6  vdd 1.2 \
         f_mid 3.5e9  v_mid 0.6  window 0.3  kvco 60e6  k2 0  k3 0 \
         band_ref 16  band_step 16e6  f_hold 0  phase 0 \
         icp 200e-6  offset 0  r1 26e3  c1 108e-12  c2 1.4e-12 \
@@ -72,17 +72,13 @@ proc logic_bench::deck {path settings} {
     set deck [open $path w]
     puts $deck "logic bench loop"
     puts $deck ".control"
-    foreach library {preset_switch} {
-        puts $deck "pre_osdi [file join $root build osdi $library.osdi]"
-    }
+    puts $deck "pre_osdi [file join $root build osdi preset_switch.osdi]"
     puts $deck ".endc"
     puts $deck ".model synth_ctrl_full_vvp d_cosim simulation=\"ivlng\" delay=300p"
     puts $deck "+ sim_args=\[\"$image\" \"+registers=1\" \"+trace=1\"\]"
 
     puts $deck "\n* ---------------------------------------------------------------- supplies and reset"
     puts $deck "Vvdd   vdd  0 $vdd"
-    puts $deck "Vvbg   vbg  0 0.6"
-    puts $deck "Vmid   mid  0 0.5"
     # Reset is driven high, then low, then high, because the image takes
     # no edge from a level that it finds at its start.
     set reset [expr {1.5 * $period}]
@@ -122,19 +118,18 @@ proc logic_bench::deck {path settings} {
     logic_bench::pfd $deck $wait $t_offset $trim_step
 
     puts $deck "\n* ---------------------------------------------------------------- pump and filter"
-    # Each current fades over 50 mV about 0.15 V from its rail. d_cosim
-    # cannot go back in time, and the sharper fade of the model's pump made
-    # the solver reject steps when vtune reached a rail.
-    # A held VCO opens the loop, and its pump is left off vtune, because a
-    # run at a rail made the solver reject steps.
+    # Each current fades over 50 mV about 0.15 V from its rail, because the
+    # sharper fade of the model's pump made the solver reject steps at a
+    # rail, and d_cosim cannot go back in time. A held VCO opens the loop,
+    # so its pump is left off vtune, which would run into a rail.
     puts $deck "Apump  \[up dn\] \[up_level dn_level\] pump_out"
     puts $deck "Rup    up_level 0 1meg"
     puts $deck "Rdn    dn_level 0 1meg"
     if {$f_hold <= 0} {
         puts $deck "Bpump  0 vtune i = [format %.6g $icp] * (v(up_level) / (1 + exp(($vdd - v(vtune) - 0.15) / -0.05))"
         puts $deck "+      - v(dn_level) / (1 + exp((v(vtune) - 0.15) / -0.05)))"
+        puts $deck "Ileak  vtune 0 dc $leak"
     }
-    puts $deck "Ileak  vtune 0 dc $leak"
 
     puts $deck "R1     vtune  middle $r1"
     puts $deck "C1     middle 0 $c1"
@@ -152,8 +147,6 @@ proc logic_bench::deck {path settings} {
     puts $deck ".model differ    d_xor      rise_delay=1e-12 fall_delay=1e-12"
     puts $deck ".model invert    d_inverter rise_delay=1e-12 fall_delay=1e-12"
     puts $deck ".model flop      d_dff      clk_delay=20e-12 set_delay=20e-12 reset_delay=20e-12"
-    puts $deck "+                           rise_delay=1e-12 fall_delay=1e-12 ic=0"
-    puts $deck ".model late_flop d_dff      clk_delay=200e-12 set_delay=20e-12 reset_delay=20e-12"
     puts $deck "+                           rise_delay=1e-12 fall_delay=1e-12 ic=0"
 
     # The operating point of the event-driven parts took 8 s, so the run

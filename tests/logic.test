@@ -122,8 +122,7 @@ test vcd-missing-node {a node the file does not declare fails} -body {
 } -returnCodes error -match glob -result {*no node early*}
 
 test vcd-no-timescale {a file without its timescale fails} -body {
-    set path [makeFile "\$var wire 1 ! ref \$end\n#5\n1!\n" logic_no_timescale.vcd]
-    logic_bench::vcd_edges $path {ref}
+    logic_bench::vcd_edges [file join $::cases logic_events_no_timescale.vcd] {ref}
 } -returnCodes error -match glob -result {*no timescale*}
 
 test vcd-missing-file {a missing event file fails} -body {
@@ -253,5 +252,23 @@ test word-writes {the low half goes first} -body {
 test word-of-frequency {word of 3.5 GHz is alpha 2/3} -body {
     logic_bench::word 3.5e9
 } -result 11184811
+
+test loop-settings {the reset word at typical takes band 15 and the ideal coefficients} -body {
+    set settings [logic::loop typ 11794383]
+    list [dict get $settings band] [dict get $settings gain] [dict get $settings ratio] \
+        [format %.5g [dict get $settings target]]
+} -result {15 2885 11723 3.5273e+09}
+
+test loop-settings-slow {the slow corner takes its own band end and supply} -body {
+    set settings [logic::loop slow 13824426]
+    list [dict get $settings band_ref] [dict get $settings vdd] [format %.4g [dict get $settings band_step]]
+} -result {2 1.14 1.865e+07}
+
+test phase-seeded {a run's start phase depends on its name alone} -body {
+    set first [logic::phase "slow alpha_600"]
+    set again [logic::phase "slow alpha_600"]
+    set other [logic::phase "fast alpha_600"]
+    list [expr {$first == $again}] [expr {$first != $other}] [expr {$first >= 0 && $first < 360}]
+} -result {1 1 1}
 
 cleanupTests
