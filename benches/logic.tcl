@@ -67,7 +67,7 @@ proc logic::reset_test {directory} {
 set logic::f_ref      125e6
 set logic::word_min   10066330
 set logic::word_max   13824426
-set logic::alpha_reset 11794383
+set logic::word_reset 11794383
 
 proc logic::figures {corner} {
     variable root
@@ -151,8 +151,8 @@ proc logic::cold {directory corner word {cycles 36000}} {
 # gain over the last 2048 cycles lies within 2 % of its ideal value, with
 # the calibration-failed bit clear and lock held.
 proc logic::gain {directory scale t_offset {cycles 12000}} {
-    set settings [logic::loop typ $logic::alpha_reset]
-    set ideal [logic_bench::ideal_gain $logic::alpha_reset [dict get $settings t_coarse]]
+    set settings [logic::loop typ $logic::word_reset]
+    set ideal [logic_bench::ideal_gain $logic::word_reset [dict get $settings t_coarse]]
     set registers [concat [logic::coefficient_writes [expr {round($scale * $ideal)}] [dict get $settings ratio]] \
         [list [format "4 %04x" [dict get $settings band]] "2 0007" "wait 1200" lock]]
     set run [logic_bench::run $directory [dict merge $settings [dict create \
@@ -174,8 +174,8 @@ proc logic::gain {directory scale t_offset {cycles 12000}} {
 # calibration-failed bit rises and lock, forced at the start, holds to the
 # end.
 proc logic::short_range {directory {cycles 12000}} {
-    set settings [logic::loop typ $logic::alpha_reset]
-    set t_out [expr {1.0 / ((4.0 + $logic::alpha_reset / 16777216.0) * $logic::f_ref)}]
+    set settings [logic::loop typ $logic::word_reset]
+    set t_out [expr {1.0 / ((4.0 + $logic::word_reset / 16777216.0) * $logic::f_ref)}]
     set t_coarse [expr {$t_out / 18.0}]
     set t_fine [expr {$t_coarse / 57.0}]
     set registers [concat [logic::coefficient_writes 0x0f00 [expr {round([logic_bench::ideal_ratio $t_coarse $t_fine])}]] \
@@ -196,7 +196,7 @@ proc logic::short_range {directory {cycles 12000}} {
 # manual band. Passes when lock is never declared over at least 64 windows
 # of acquisition.
 proc logic::off_frequency {directory fraction windows} {
-    set settings [logic::loop typ $logic::alpha_reset]
+    set settings [logic::loop typ $logic::word_reset]
     set cycles [expr {300 + 256 * $windows}]
     set registers [concat [logic::coefficient_writes [dict get $settings gain] [dict get $settings ratio]] \
         [list [format "4 %04x" [dict get $settings band]] "2 0005"]]
@@ -215,7 +215,7 @@ proc logic::off_frequency {directory fraction windows} {
     set start [lindex $refs end-[expr {64 * 256}]]
     set stop [lindex $refs end]
     set clocks [logic_bench::count_edges [dict get $run edges clock] $start $stop]
-    set held [expr {$clocks / (64 * 256 * (4.0 + $logic::alpha_reset / 16777216.0)) - 1.0}]
+    set held [expr {$clocks / (64 * 256 * (4.0 + $logic::word_reset / 16777216.0)) - 1.0}]
     set measured [expr {[logic_bench::count_edges [dict get $run edges fb] $start $stop] / (64 * 256.0) - 1.0}]
     set acquiring ""
     set declared 0
@@ -246,7 +246,7 @@ proc logic::off_frequency {directory fraction windows} {
 # takes the band that rule 8 gives, and vtune lies inside the window over
 # the last 1000 cycles of every step.
 proc logic::word_steps {directory {first 16000} {interval 2500}} {
-    set word $logic::alpha_reset
+    set word $logic::word_reset
     set settings [logic::loop slow $word]
     set target [dict get $settings target]
     set landing [dict get $settings band_ref]
@@ -300,7 +300,7 @@ proc logic::word_steps {directory {first 16000} {interval 2500}} {
 # register as it was but the refused bit, which a write of one clears, and
 # a good write then changes its register alone.
 proc logic::bad_writes {directory} {
-    set settings [logic::loop typ $logic::alpha_reset]
+    set settings [logic::loop typ $logic::word_reset]
     set refused {"1 0100" "0 0000" "1 0099" "1 00d3" "2 0080" "3 0001" "3 0008" "4 1000" "4 0020"
         "7 07ff" "7 1001" "8 1fff" "8 4001" "9 0010" "b 0200" "c 1234" "d 0000" "e ffff" "f 0001"}
     set registers [concat [logic::coefficient_writes [dict get $settings gain] [dict get $settings ratio]] \
