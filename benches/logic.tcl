@@ -430,7 +430,8 @@ proc logic::child_output {channel name log} {
 # ---------------------------------------------------------------- DR-8 sweep
 
 # Cold start of one sweep word at a corner, named by its alpha in
-# thousandths, into the sweep's own result file.
+# thousandths, into the sweep's own result file. The steps of 0.005 end at
+# 0.820, so the top of the range is added.
 proc logic::sweep_child {name directory corner} {
     regexp {^alpha_(\d+)$} $name -> thousandths
     set word [expr {min($logic::word_max, max($logic::word_min, round($thousandths / 1000.0 * 16777216)))}]
@@ -446,6 +447,7 @@ proc logic::sweep {corner directory jobs} {
     for {set thousandths 600} {$thousandths <= 824} {incr thousandths 5} {
         lappend names alpha_$thousandths
     }
+    lappend names alpha_824
     set start [clock seconds]
     set results [logic::run_children sweep $names $directory $jobs $corner]
     set channel [open [file join $directory results.txt] w]
