@@ -80,14 +80,17 @@ proc logic_bench::deck {path settings} {
     puts $deck "\n* ---------------------------------------------------------------- supplies and reset"
     puts $deck "Vvdd   vdd  0 $vdd"
     # Reset is driven high, then low, then high, because the image takes
-    # no edge from a level that it finds at its start.
-    set reset [expr {1.5 * $period}]
+    # no edge from a level that it finds at its start. Both oscillators
+    # start half a cycle before their first rising edge, because an
+    # XSPICE oscillator started elsewhere in its cycle could stay stuck at
+    # its first level, and the reset ends in the reference's low half.
+    set reset [expr {1.25 * $period}]
     puts $deck "Vrst   rst_level 0 PWL(0 1 1e-9 1 1.05e-9 0 $reset 0 [expr {$reset + 50e-12}] 1)"
     puts $deck "Arst   \[rst_level\] \[rst_n\] logic_in"
     puts $deck "Vfixed ref_control 0 [format %.12g [expr {$f_ref / 1e9}]]"
     puts $deck "Aref   ref_control ref ref_clock"
     puts $deck ".model ref_clock d_osc cntl_array=\[0 10\] freq_array=\[0 10e9\] duty_cycle=0.5"
-    puts $deck "+ init_phase=180 rise_delay=1e-12 fall_delay=1e-12"
+    puts $deck "+ init_phase=0 rise_delay=1e-12 fall_delay=1e-12"
 
     puts $deck "\n* ---------------------------------------------------------------- logic"
     puts $deck "Alogic \[ref rst_n fb early\]"
@@ -102,8 +105,7 @@ proc logic_bench::deck {path settings} {
     }
 
     puts $deck "\n* ---------------------------------------------------------------- VCO and dividers"
-    # The start phase is a burst of extra frequency before the reset ends,
-    # because the oscillator stuck at its start with some initial phases.
+    # The start phase is a burst of extra frequency before the reset ends.
     puts $deck "Vphase advance 0 PWL(0 0 1e-9 0 1.01e-9 [format %.6g [expr {$phase / 360.0}]] 2e-9 [format %.6g [expr {$phase / 360.0}]] 2.01e-9 0)"
     puts $deck "Bfreq  control 0 v = $frequency + v(advance)"
     puts $deck "Aclock control clock vco_clock"
