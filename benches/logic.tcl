@@ -431,12 +431,13 @@ proc logic::child_output {channel name log} {
 
 # Cold start of one sweep word at a corner, named by its alpha in
 # thousandths, into the sweep's own result file. The steps of 0.005 end at
-# 0.820, so the top of the range is added.
+# 0.820, so the top of the range is added. A search that walks further
+# than two counts of 4096 cycles still leaves some windows after lock.
 proc logic::sweep_child {name directory corner} {
     regexp {^alpha_(\d+)$} $name -> thousandths
     set word [expr {min($logic::word_max, max($logic::word_min, round($thousandths / 1000.0 * 16777216)))}]
     set folder [file join [file normalize $directory] $name]
-    set result [logic::cold $folder $corner $word]
+    set result [logic::cold $folder $corner $word 42000]
     set channel [open [file join $folder result.txt] w]
     puts $channel $result
     close $channel
