@@ -571,6 +571,44 @@ to the transistor loop, come last.
    the whole swing. Only the charge gathered from the start of the edge to
    its crossing moves the crossing, which is half that time.
 
+8.26 Model loop too slow for the logic bench
+   The whole-logic model loop cost 49 ms a reference cycle (about 900 time
+   points), so one cold start would have taken about 21 CPU minutes. The
+   logic bench runs an event-driven copy of the fitted loop instead, in
+   which only the filter is analog: an XSPICE oscillator that follows
+   vtune and the band, the DMD's state machine in gates, and the phase
+   detector, sampler and DTC as gates and selected delays. It costs about
+   20 time points and 2.4 ms a cycle. Both models settled to the same
+   vtune (0.552 V at typical), and no phase trajectory comparison was made.
+
+8.27 Registers of the d_cosim image never reset
+   The image took no reset edge from the low level it found at its start,
+   so its registers were never reset in the logic bench. The bench drives
+   reset high, then low, then high. The register list was then read at the
+   first rising level and written inside the reset, so a falling reset now
+   stops the list, and the next release starts it again.
+
+8.28 XSPICE oscillators stuck at their first level
+   For some start phases (the VCO at 178.9 degrees, the reference at 180
+   degrees in every run at fast) an oscillator of the event-driven loop
+   stayed at its first level. Both now start half a cycle before their
+   first edge, and the VCO's start phase comes from a short burst of extra
+   frequency before the reset ends.
+
+8.29 Time reversal in d_cosim
+   d_cosim cannot go back in time, so every step the solver rejected gave a
+   time-reversal error. Steps were rejected at the pump's 10 mV rail fade
+   after the preset, and with a held VCO whose vtune sat at a rail. The
+   fade spans 50 mV, a held VCO's pump is left off vtune, the largest step
+   is 1 ns with ``xtrtol`` 50, and any reversal fails the run.
+
+8.30 Sampler offset beyond the trim's reach (``logic_bench``, attempt 1)
+   With +30 ps of sampler offset the trim sat at 0 and calibration failed at
+   91.6 us (gain -1.01 %), and with -30 ps it sat at 15 and failed at
+   83.4 us (gain +3.36 %). The trim reaches -24.5 to +21.4 ps at typical in
+   3.06 ps steps. With +-5 ps the gain settled within 0.11 % with the status
+   clear. A wider trim (larger steps or a fifth bit) is the next attempt.
+
 9. Whole loop
 =============
 
