@@ -47,9 +47,10 @@ the covering test exists and what it showed in the last run.
      - high
      - Correlate with sign(r - 1/2).
      - Logic bench and model from gains of 0.8 and 1.2 with ±5 ps offset.
-     - part built: the logic's own testbench (``make rtl-test``) converges
-       from 0.8 and 1.2 with ±5 and ±30 ps of sampler offset within 0.2 %
-       with the status clear; the model loop has no LMS yet
+     - built: the logic bench around the event-driven model settles from
+       0.8 and 1.2 with ±5 ps of sampler offset within 0.11 % with the status
+       clear, and the model bench's calibration run converges within 0.07 %
+       (gain) and 0.19 % (ratio) of the fitted values at every corner
    * - DR-3
      - MIM fine loads against gate-capacitance taps miss one coarse step by
        about ±14 % at slow and fast (-36.7 dBc spur at alpha 0.8003).
@@ -58,9 +59,11 @@ the covering test exists and what it showed in the last run.
        matched to the taps, fine steps of 6 ps or less at slow.
      - ``dtc`` bench prints the fine span in coarse steps at every corner;
        model spur and jitter rows on words near j/5, j/10, j/11, j/16.
-     - part built: MOS fine loads, fine span 1.376, 1.288 and 1.572
-       coarse steps and largest step 4.319 ps at slow; the ratio LMS is in the
-       logic; the model's spur and jitter rows are not built
+     - built, rows missed: MOS fine loads, fine span 1.376, 1.288 and 1.572
+       coarse steps and largest step 4.319 ps at slow; with both coefficients
+       converged the model's worst spur is -36.69 dBc at slow beside 2/3,
+       from the coarse line's bow of +35.0 ps that two coefficients cannot
+       remove (listed, ``frac_spur`` and ``jitter``)
    * - DR-4
      - A constant-gm current through rppd as regulator reference asks for
        1.33 to 1.77 V at slow and drops out.
@@ -99,33 +102,38 @@ the covering test exists and what it showed in the last run.
      - high
      - Count of 256 or more is fast, then a 4096-cycle comparison of two bands.
      - Logic bench around the model, alpha 0.600 to 0.824 in steps of 0.005.
-     - part built: the band search is in the logic, and its own testbench
-       lands 18 searches within 10.2 MHz against the 13.0 MHz allowed; the
-       sweep around the model is not built
+     - built: ``make logic-sweep`` around the event-driven model locked all
+       45 words from 0.600 to 0.820 at slow and the 39 words from 0.600 to
+       0.790 at fast that it ran, with vtune inside the window (0.429 to
+       0.774 V); 0.824 at slow and 0.795 to 0.824 at fast were not run
    * - DR-9
      - A loop railed 1.5 MHz low counts 256 in eight windows and keeps lock.
      - high
      - 16 windows with no slip to assert, drop on the first slip.
      - Logic bench with the model held 0.01 to 0.38 % off frequency.
-     - part built: lock detection is in the logic, qualified over 64
-       windows (C-1), and its own testbench never declares lock 0.01 to
-       0.38 % off; the run around the model is not built
+     - built: the logic bench holds the event-driven model +0.01, -0.05,
+       +0.3 and -0.38 % off frequency, and lock is never declared over 80 to
+       110 windows; lock is qualified over 64 windows (C-1); true lock for
+       1,000 windows was not run
    * - DR-10
      - The ILFD's three and the divider's two start states turn a preset
        100 ps error into 100 + j x 285.7 ps.
      - high
      - An open-loop run gives the starting state, and the reference edge is
        placed 100 ps from the measured feedback edge.
-     - ``lock`` bench measures the starting error and fails when it is more
-       than 10 ps from the intended one.
-     - built; the lock bench measured a start error of 97.2 ps against the
-       intended 100 ps at typical (schematic, lock runs of this revision)
+     - ``lock`` and ``cycles`` benches measure the starting error and fail
+       when it is more than 10 ps from the intended one; ``cycles`` runs twice
+       at typical with the ILFD in two lock states.
+     - built; the cycles bench at typical started 97.142 and 96.548 ps from
+       the intended 100 ps with the ILFD two VCO periods apart, with the same
+       correction signs in all ten cycles
    * - DR-11
      - Relock after a 1 % step needs a new band search, over 8 us.
      - medium
      - Direct band step by round(delta f / s).
      - Model at +1 % and -1 % steps at three corners.
-     - part built: the band step is in the logic; the model's relock run is
+     - part built: the band step is in the logic, and the logic bench steps
+       the word four times from a landing at slow; the model's relock run is
        not built (listed)
    * - DR-12
      - A 1,100-transistor loop for 1.5 to 2 us and bisected ILFD edges take
@@ -180,8 +188,10 @@ exists.
      - part built: a sense-amplifier sampler behind a 4-bit MIM clock trim
        decides within 0.567, 0.976 and -0.089 ps of the pump's balance at its
        best code with 0.125 ps of hysteresis at typical (``pump`` bench); the trim
-       loop is in the logic, but the model and the transistor runs hold the
-       trim fixed (listed, ``sign_lms``)
+       loop settles within one code in the model at every corner, but its reach
+       of -24.5 to +21.4 ps at typical falls short of ±30 ps, so the logic
+       bench's two ±30 ps cases fail (listed, ``logic_bench``), and the
+       transistor runs hold the trim fixed (listed, ``sign_lms``)
    * - SR-2
      - Frequency-word steps smaller than half a band keep the band, and two
        steps of 11 MHz walk vtune out of its window.
@@ -191,9 +201,11 @@ exists.
        step s, never from the last increment alone.
      - Logic bench at slow: two steps of +11 MHz and two of -11 MHz from a
        landing 13 MHz low, vtune inside the window after each.
-     - part built: the logic's own testbench steps +11, +11, -11 and -11 MHz
-       from a landing 13 MHz low and keeps every band from the absolute
-       target; the run around the model at slow is not built
+     - built: around the event-driven model with the slow corner's fitted
+       figures, four word steps from a landing on band 11 each took the band
+       rule 8 gives, and vtune stayed at 0.520 to 0.800 V inside the window to
+       0.84 V. The fitted slow band step (18.65 MHz) cannot land 13 MHz low,
+       so the case uses a 27 MHz step
    * - SR-3
      - Words just beside alpha = 2/3 put a DTC error harmonic in band, and
        the word set of the spur and jitter rows misses them.
@@ -202,7 +214,9 @@ exists.
        tone falls at 0.3 and 1.2 MHz on both sides, and the jitter figure
        taken as the worst over the same set.
      - Model spur and jitter rows at every corner.
-     - not built (the model loop has no LMS yet)
+     - built: the model bench's 39 words include both sides of 3/5, 2/3, 3/4
+       and 4/5 at 0.3 and 1.2 MHz; the worst spur and jitter fall beside
+       2/3 at typical and slow (listed, ``frac_spur`` and ``jitter``)
    * - SR-4
      - An unsigned tracking margin passes a band that lies wholly outside the
        lock range of its tracked code.
