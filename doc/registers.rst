@@ -271,8 +271,25 @@ state with these settings forced onto its registers.
 ``build/rtl/synth_ctrl_full.vvp`` (wrapper ``tb/synth_ctrl_full_cosim.sv``)
 has ports ``ref_clk``, ``rst_n``, ``fb`` and ``early`` in and ``mc``,
 ``cc``, ``cf``, ``vco_band``, ``ilfd_band``, ``pre`` and ``trim`` out. With
-``+registers=1`` it writes the pairs of hexadecimal address and data in
-``registers.txt`` to the bus, one a cycle after every release of reset.
+``+registers=1`` it works through ``registers.txt`` from every release of
+reset, one line a reference cycle, and a falling reset stops the list. Its
+lines are listed below.
+
+.. table:: Lines of ``registers.txt``.
+
+   ==============  ===============================================================
+   Line            Action
+   ==============  ===============================================================
+   ``ADDR DATA``   a bus write, both in hexadecimal
+   ``wait N``      the next line waits N more reference cycles
+   ``lock``        the sequencer and the lock detector are put in lock, and run
+                   on from there (a model run's calibration then starts at once)
+   ``dump``        every register is printed as read on the bus
+   ==============  ===============================================================
+
+With ``+trace=1`` the image prints the state, the status, the gain, the
+ratio, the trim and the bands whenever one of them changes and every 256
+reference cycles.
 
 9. Verification
 ---------------
@@ -296,7 +313,8 @@ noise.
    ``synth_ctrl_cosim_tb``       ``mc``, ``cc`` and ``cf`` of the d_cosim image on every edge
                                  against the first fixed-setting logic, from plusargs and
                                  from ``settings.txt``
-   ``synth_ctrl_full_cosim_tb``  register writes of the whole-logic image from ``registers.txt``
+   ``synth_ctrl_full_cosim_tb``  register writes, waits, forced lock and a restart in reset of
+                                 the whole-logic image from ``registers.txt``
    ``synth_ctrl_reset_tb``       output bits unknown after a reset held with unknown inputs
    ============================  ==============================================================
 
