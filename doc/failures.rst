@@ -406,6 +406,14 @@ to the transistor loop, come last.
    the pair made it worse and was taken out. A second gain stage ahead of
    the pair is still to be built.
 
+7.13 Pump bench stopped at both crossings
+   At slow and -40 degrees C the pump bench's search run found no operating
+   point (the time step fell too small at the bandgap's npn13G2 at the
+   initial time point), and at fast, 125 degrees C and 1.14 V its static
+   balance did not cross zero within the +-30 ps of offsets it searches.
+   Neither cause was looked into further. Both stand on the crossings'
+   pending row.
+
 8. Logic and behavioural models
 ===============================
 
