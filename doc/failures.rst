@@ -748,5 +748,6 @@ bench), from its first run on a clean clone to the present one.
    does not show. Over ten cycles the model corrects only 35 to 40 ps, so a
    10 ps pattern alone is 25 to 30 %. DTC nonlinearity or memory at the
    code wrap is the likely cause. The DTC codes were not recorded, so this
-   is not proven. The next attempt fits the model's DTC from its code
-   table.
+   is not proven. The sign-off run of the merged tree, whose model has the
+   sampler of 8.14, read 26.97, 30.78 and 15.92 %. The next attempt fits
+   the model's DTC from its code table.
