@@ -617,6 +617,14 @@ to the transistor loop, come last.
    3.06 ps steps. With +-5 ps the gain settled within 0.11 % with the status
    clear. A wider trim (larger steps or a fifth bit) is the next attempt.
 
+8.31 DTC-sign check twice as slow
+   The behavioural phase detector gained the sampler model (8.13, 8.14),
+   and the carrier-level behavioural loop of the DTC-sign check, which
+   carries that detector, took about 10 minutes a run in the sign-off run
+   against about 4.5 before. The planted fault runs the check twice, so
+   the fault stage took 21 minutes and CI's wall time rose past 75 minutes.
+   Not mended.
+
 9. Whole loop
 =============
 
