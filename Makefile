@@ -32,7 +32,8 @@ check: test
 
 # ---------------------------------------------------------------- main job
 # The whole transistor loop settling at the typical corner, with its plot.
-lock: rtl models
+# The plot's tools are checked before the 30-minute run starts.
+lock: plot-tools rtl models
 	signoff sim signoff/synth.toml lock --corner typ
 	tclsh tools/lock_plot.tcl build/signoff/synth.sim.lock/spec/lock/typ doc/lock_transient.png
 
