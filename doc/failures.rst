@@ -50,6 +50,46 @@ to the transistor loop, come last.
    later stepping resolves. Its search for a time-step failure also never
    matched ngspice's capitalised message, and it ignores case now.
 
+1.8 Bandgap start-up at slow and -40 degrees C (CR-6)
+   The pump bench stopped on its first time point at slow and -40 degrees C
+   with the bandgap's npn13G2 named as the trouble, the bandgap reached its
+   operating point only through gmin stepping, and its start-up rested on
+   the 9 % shorter R2b of 1.1 and a 0.6 uA pull-up. The start-up now senses
+   the core itself. XQsense copies the current of XQa, which is nil in the
+   state with both bipolars off, and a doubled copy of it is held against
+   a 0.5 uA sink and, until release, a second one. Below that level kick
+   pulls the mirror gate down, and release needs twice the current that
+   re-engages. R2b equals R2a again, R1 went from 34 to 40 um to take the
+   PTAT share back, and R3 from 132.7 to 153.9 um. Self-heating of the
+   three npn13G2 is off (``selft=0``), because their thermal node gave a
+   NaN as XQsense turned on during the ramp, and at a few microwatts each
+   they warm by less than 0.05 K.
+
+   The new ``bandgap`` bench ramps vdd from zero in 10 us through 10 Ohm
+   and 100 pF, with the regulators' and the pump's input devices on vbg,
+   and fails on any gmin or source stepping. It starts from all nodes at
+   zero (``uic``), because the kit's npn13G2 asks for gmin stepping even
+   as a bare diode at zero bias at 27 and 125 degrees C. The table gives
+   the figures of that bench at the three corners and both crossings.
+
+   ============  ===============  ===============  ===============
+   Figure        Before           After            Worst after
+   ============  ===============  ===============  ===============
+   vbg           0.5973-0.6018 V  0.5966-0.6038 V  slow, -40 C
+   Settling 1 %  47.8-71.1 us     46.9-71.6 us     slow
+   Injector      18.8 nA          10.7 nA          fast, 125 C
+   Power         29.1-41.7 uW     28.8-39.6 uW     fast
+   ============  ===============  ===============  ===============
+
+   The old bandgap also started in this bench, so the pump bench's stop
+   was looked at by hand. With vbg from a 0.6 V source in place of the
+   bandgap its deck still finds no operating point at slow and -40
+   degrees C (trouble at the phase detector's refd input, and with the
+   detector left out at the VCO's outp). With both left out, the deck
+   with the new bandgap reaches its operating point. The pump bench
+   therefore still stops at that crossing, for reasons outside the
+   bandgap.
+
 2. VCO
 ======
 
