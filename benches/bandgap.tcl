@@ -20,9 +20,16 @@ set tolerance     2.0
 set settle_band   1.0
 set settle_hold   20e-6
 set ramp_start    1e-6
-set ramp_time     10e-6
-set stop          150e-6
-set step_max      50e-9
+set run_after     140e-6
+
+# Supply ramps, each with its largest time step. The slow ramp lingers
+# where the supply is too low for the core to hold itself, where a start-up
+# that injects harder than the core can hold would release and re-engage.
+#          ramp   step
+set ramps {
+    10us   {10e-6 50e-9}
+    1ms    {1e-3  500e-9}
+}
 set injector_max  50e-9
 set rail_minimum  0.3
 
@@ -32,11 +39,12 @@ set ::env(PDK) ihp-sg13g2
 
 # ---------------------------------------------------------------- deck
 
-proc write_deck {path corner} {
-    global corner_table model_path root ramp_start ramp_time stop step_max
+proc write_deck {path corner ramp_time step_max} {
+    global corner_table model_path root ramp_start run_after
     lassign [dict get $corner_table $corner] process passives supply temperature
+    set stop [expr {$ramp_start + $ramp_time + $run_after}]
     set channel [open $path w]
-    puts $channel "bandgap start-up, corner $corner
+    puts $channel "bandgap start-up, corner $corner, ramp $ramp_time s
 .lib $model_path/cornerMOSlv.lib mos_$process
 .lib $model_path/cornerRES.lib res_$passives
 .lib $model_path/cornerCAP.lib cap_$passives
@@ -102,17 +110,24 @@ foreach corner $corners {
         puts stderr "bandgap: unknown corner '$corner' (known: [dict keys $corner_table])"
         exit 2
     }
+}
+
+foreach corner $corners {
+  dict for {ramp setting} $ramps {
+    lassign $setting ramp_time step_max
     lassign [dict get $corner_table $corner] process passives supply temperature
-    set directory [file join $root build bandgap $corner]
+    set case "$corner $ramp"
+    set directory [file join $root build bandgap ${corner}_$ramp]
     file delete -force $directory
     file mkdir $directory
     file copy -force $spiceinit [file join $directory .spiceinit]
-    write_deck [file join $directory start.sp] $corner
+    write_deck [file join $directory start.sp] $corner $ramp_time $step_max
 
-    puts [format "\ncorner %s (%s, %.2f V, %d C, passives %s)" $corner $process $supply $temperature $passives]
+    puts [format "\ncorner %s (%s, %.2f V, %d C, passives %s), ramp %s" \
+        $corner $process $supply $temperature $passives $ramp]
     if {[catch {simulate $directory start} result]} {
         puts "  run failed: $result"
-        lappend failures "$corner: $result"
+        lappend failures "$case: $result"
         continue
     }
     lassign $result text cpu
@@ -128,19 +143,19 @@ foreach corner $corners {
 
     # level and settling
     set level [lindex $vbg end]
-    dict set levels $corner $level
+    dict set levels $case $level
     set verdict [expr {abs($level - $nominal) <= $nominal * $tolerance / 100.0 ? "pass" : "FAIL"}]
     puts [format "  vbg_v              = %.4f   %s (%.3f V +-%.0f %%)" $level $verdict $nominal $tolerance]
     if {$verdict eq "FAIL"} {
-        lappend failures [format "%s: vbg %.4f V" $corner $level]
+        lappend failures [format "%s: vbg %.4f V" $case $level]
     }
     if {[catch {bandgap::settle_time $times $vbg $settle_band $ramp_start $settle_hold} settle]} {
         puts "  settle_us          = none   FAIL ($settle)"
-        lappend failures "$corner: $settle"
+        lappend failures "$case: $settle"
         continue
     }
-    puts [format "  settle_us          = %.2f   (within %.0f %% from the ramp's start, ramp %.0f us)" \
-        [expr {1e6 * $settle}] $settle_band [expr {1e6 * $ramp_time}]]
+    puts [format "  settle_us          = %.2f   (within %.0f %%, from the ramp's start)" \
+        [expr {1e6 * $settle}] $settle_band]
 
     # start-up activity
     set released [bandgap::releases $times $kick $rail $rail_minimum]
@@ -154,10 +169,11 @@ foreach corner $corners {
     puts [format "  injector_na        = %.3f   %s (after settling, at most %.0f nA)" \
         [expr {1e9 * $leak}] $verdict [expr {1e9 * $injector_max}]]
     if {$verdict eq "FAIL"} {
-        lappend failures [format "%s: injector %.3g A after release" $corner $leak]
+        lappend failures [format "%s: injector %.3g A after release" $case $leak]
     }
     puts [format "  bandgap_uw         = %.1f" [expr {1e6 * $supply * [lindex $drawn end]}]]
     puts [format "  cpu_s              = %.1f" $cpu]
+  }
 }
 
 if {[dict size $levels]} {

@@ -56,39 +56,57 @@ to the transistor loop, come last.
    operating point only through gmin stepping, and its start-up rested on
    the 9 % shorter R2b of 1.1 and a 0.6 uA pull-up. The start-up now senses
    the core itself. XQsense copies the current of XQa, which is nil in the
-   state with both bipolars off, and a doubled copy of it is held against
-   a 0.5 uA sink and, until release, a second one. Below that level kick
-   pulls the mirror gate down, and release needs twice the current that
-   re-engages. R2b equals R2a again, R1 went from 34 to 40 um to take the
-   PTAT share back, and R3 from 132.7 to 153.9 um. Self-heating of the
-   three npn13G2 is off (``selft=0``), because their thermal node gave a
-   NaN as XQsense turned on during the ramp, and at a few microwatts each
-   they warm by less than 0.05 K.
+   state with both bipolars off, and four times that current is held
+   against a 0.12 uA sink and, until release, a 2 uA one. Below that
+   level kick pulls the mirror gate down, and a 1 pF capacitor on the
+   sense node delays re-engaging by about 5 us. R2b equals R2a again, R1
+   went from 34 to 38.5 um to take the PTAT share back, and R3 from 132.7
+   to 151.9 um. Self-heating of the three npn13G2 is off (``selft=0``),
+   because their thermal node gave a NaN that stopped the transient as
+   XQsense turned on during the ramp, and at a few microwatts each they
+   warm by less than 0.05 K.
 
-   The new ``bandgap`` bench ramps vdd from zero in 10 us through 10 Ohm
-   and 100 pF, with the regulators' and the pump's input devices on vbg,
-   and fails on any gmin or source stepping. It starts from all nodes at
-   zero (``uic``), because the kit's npn13G2 asks for gmin stepping even
-   as a bare diode at zero bias at 27 and 125 degrees C. The table gives
-   the figures of that bench at the three corners and both crossings.
+   The new ``bandgap`` bench ramps vdd from zero in 10 us and in 1 ms
+   through 10 Ohm and 100 pF, with the regulators' and the pump's input
+   devices on vbg, and fails on any gmin or source stepping. It starts from
+   all nodes at zero (``uic``), because the kit's npn13G2 asks for gmin
+   stepping even as a bare diode at zero bias at 27 and 125 degrees C. The
+   table gives its figures over the three corners and both crossings,
+   before on the old netlist and after on the new one.
 
-   ============  ===============  ===============  ===============
-   Figure        Before           After            Worst after
-   ============  ===============  ===============  ===============
-   vbg           0.5973-0.6018 V  0.5966-0.6038 V  slow, -40 C
-   Settling 1 %  47.8-71.1 us     46.9-71.6 us     slow
-   Injector      18.8 nA          10.7 nA          fast, 125 C
-   Power         29.1-41.7 uW     28.8-39.6 uW     fast
-   ============  ===============  ===============  ===============
+   ================  ===============  ===============  ==================
+   Figure            Before           After            Worst after
+   ================  ===============  ===============  ==================
+   vbg               0.5973-0.6018 V  0.5975-0.6025 V  +0.42 %, slow -40 C
+   Settling, 10 us   47.8-71.1 us     48.2-71.7 us     slow
+   Releases          0 or 1           1                every case
+   Injector current  18.8 nA          1 pA             fast, 125 C
+   Power             29.1-41.7 uW     28.7-39.2 uW     fast
+   ================  ===============  ===============  ==================
+
+   Two faults were met on the way. With the injector pulling the mirror
+   gate to vss, the 1 ms ramp stopped near 0.7 V of supply at every corner
+   but fast, 125 degrees C and 1.14 V. There the amplifier cannot pull the
+   gate below its own tail, so the released core fell back, re-engaged and
+   released again every 0.4 us until the time step collapsed. The injector
+   now pulls the gate only to the tail, so the core holds whatever state
+   injection reaches. At fast, 125 degrees C and 1.14 V the leakage of
+   the old injector had held vbg up by 4 mV, and without it vbg fell to
+   0.5927 V. A longer XMoff, which leaks into the same gate, and R1 of
+   38.5 um brought the spread back.
 
    The old bandgap also started in this bench, so the pump bench's stop
    was looked at by hand. With vbg from a 0.6 V source in place of the
    bandgap its deck still finds no operating point at slow and -40
-   degrees C (trouble at the phase detector's refd input, and with the
-   detector left out at the VCO's outp). With both left out, the deck
-   with the new bandgap reaches its operating point. The pump bench
-   therefore still stops at that crossing, for reasons outside the
-   bandgap.
+   degrees C, at the phase detector's refd input, and with the detector
+   left out at the VCO's bias input ib. With both left out the deck with
+   the new bandgap reaches its operating point. The pump bench still stops
+   at that crossing (3.8 CPU s), and ngspice still names the bandgap's
+   npn13G2, for reasons outside the bandgap.
+
+   In the regulator bench at typical, vbg moved from 0.5994 to 0.6002 V,
+   vddt from 1.0016 to 1.0028 V and vddl from 0.9972 to 0.9984 V. The
+   rejection of vbg stayed at 44.7 dB at 0.5 MHz (44.8 dB before).
 
 2. VCO
 ======
