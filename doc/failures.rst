@@ -70,7 +70,7 @@ to the transistor loop, come last.
    through 10 Ohm and 100 pF, with the regulators' and the pump's input
    devices on vbg, and fails on any gmin or source stepping. It starts from
    all nodes at zero (``uic``), because the kit's npn13G2 asks for gmin
-   stepping even as a bare diode at zero bias at 27 and 125 degrees C. The
+   stepping at exactly zero bias, even as one diode at 125 degrees C. The
    table gives its figures over the three corners and both crossings,
    before on the old netlist and after on the new one.
 
