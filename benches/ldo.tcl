@@ -38,10 +38,12 @@ set loop_loads {
     10ma       {10e-3   40u}
 }
 
-# Rejection each rail must reach: up to a frequency, at least this many dB.
+# Rejection each rail must reach over the ripple sweep, which starts at
+# 0.5 MHz: up to a frequency, at least this many dB.
+set sweep_low 0.5e6
 set targets {
-    vddt {2e6 34 10e6 20}
-    vddl {20e6 20}
+    vddt {2e6 43 10e6 20}
+    vddl {20e6 23}
 }
 
 set model_path [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
@@ -307,6 +309,7 @@ proc mean {values} {
 # ---------------------------------------------------------------- corners
 set failures {}
 set margin_failures {}
+set rejection_failures {}
 set cpu_total 0.0
 set currents_all {}
 
@@ -377,25 +380,24 @@ foreach corner $corners {
     puts [format "  rejection_db (AC)  %s" [join [lmap f $frequencies {format "%7.1f" [expr {$f / 1e6}]}] ""]]
     foreach name {vddt vddl vbg} {
         set magnitudes [ldo::column $table mag_$name]
-        set row {}
-        set misses {}
-        foreach f $frequencies {
-            set rejection [ldo::rejection_db $axis $magnitudes $f]
-            lappend row [format "%7.1f" $rejection]
-            if {[dict exists $targets $name]} {
-                foreach {upto required} [dict get $targets $name] {
-                    if {$f <= $upto} {
-                        if {$rejection < $required} {
-                            lappend misses [format "%.1f dB at %g MHz against %d" $rejection [expr {$f / 1e6}] $required]
-                        }
-                        break
-                    }
-                }
-            }
-        }
+        set row [lmap f $frequencies {format "%7.1f" [ldo::rejection_db $axis $magnitudes $f]}]
         puts [format "  %-18s %s" $name [join $row ""]]
-        foreach miss $misses {
-            puts "    miss: $name $miss"
+    }
+
+    # worst rejection over each band of the sweep
+    foreach rail {vddt vddl} {
+        set magnitudes [ldo::column $table mag_$rail]
+        set bands [ldo::band_rejection $axis $magnitudes $sweep_low [dict get $targets $rail]]
+        foreach band $bands {
+            lassign $band low high worst required
+            set name [format "%s_worst_%gmhz_db" $rail [expr {$high / 1e6}]]
+            set verdict ""
+            if {$worst < $required} {
+                set verdict "   MISS"
+                lappend rejection_failures [format "%s %s %.1f dB against %g" $corner $name $worst $required]
+            }
+            puts [format "  %-20s = %.1f   (%g to %g MHz, at least %g dB)%s" $name $worst \
+                [expr {$low / 1e6}] [expr {$high / 1e6}] $required $verdict]
         }
     }
 
@@ -459,6 +461,10 @@ puts [format "cpu_s = %.1f" $cpu_total]
 set status 0
 if {[llength $failures]} {
     puts stderr "ldo: output outside $nominal V +-$tolerance %: [join $failures {, }]"
+    set status 1
+}
+if {[llength $rejection_failures]} {
+    puts stderr "ldo: rejection below its limit: [join $rejection_failures {, }]"
     set status 1
 }
 if {[llength $margin_failures]} {

@@ -6,7 +6,7 @@ source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval ldo {
     namespace export column at_frequency rejection_db worst_rejection_db \
-        loop_margin worst_margin within peak log_fault
+        band_rejection loop_margin worst_margin within peak log_fault
 }
 
 # ---------------------------------------------------------------- tables
@@ -79,6 +79,29 @@ proc ldo::worst_rejection_db {frequencies magnitudes low high} {
         if {$rejection < $result} {
             set result $rejection
         }
+    }
+    return $result
+}
+
+# Worst rejection in each band of a limit list {upto required upto required
+# ...}, the first band starting at low and each next one at the previous
+# upper edge. Returns {low high worst required} for every band.
+proc ldo::band_rejection {frequencies magnitudes low limits} {
+    if {![llength $limits] || [llength $limits] % 2} {
+        error "ldo: limit list '$limits' is not pairs of frequency and dB"
+    }
+    set result {}
+    foreach {upto required} $limits {
+        foreach value [list $upto $required] {
+            if {![string is double -strict $value]} {
+                error "ldo: limit '$value' is not a number"
+            }
+        }
+        if {$upto <= $low} {
+            error "ldo: band edge $upto Hz does not rise above $low Hz"
+        }
+        lappend result [list $low $upto [ldo::worst_rejection_db $frequencies $magnitudes $low $upto] $required]
+        set low $upto
     }
     return $result
 }

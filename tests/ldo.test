@@ -82,6 +82,54 @@ test worst-inside {a dip inside the band is found} -body {
     near [ldo::worst_rejection_db {1e5 1e6 1e7 1e8} {0.01 0.2 0.02 0.01} 5e5 2e7] 13.979 0.14
 } -result 1
 
+# ---------------------------------------------------------------- bands
+
+test band-lowpass {a low-pass is worst at the bottom of each band} -body {
+    set table [measure::read_table [file join $cases ldo_lowpass.dat]]
+    set bands [ldo::band_rejection [ldo::column $table frequency] [ldo::column $table m] 0.5e6 {2e6 43 10e6 20}]
+    lassign [lindex $bands 0] low0 high0 worst0 required0
+    lassign [lindex $bands 1] low1 high1 worst1 required1
+    list [llength $bands] $low0 $high0 [near $worst0 0.969 0.05] $required0 \
+        $low1 $high1 [near $worst1 6.99 0.1] $required1
+} -result {2 0.5e6 2e6 1 43 2e6 10e6 1 20}
+
+test band-rising {a rising magnitude is worst at the top of each band} -body {
+    set bands [ldo::band_rejection {1e5 1e6 1e7 1e8} {0.001 0.01 0.1 1.0} 0.5e6 {2e6 43 10e6 20}]
+    list [near [lindex $bands 0 2] 33.98 0.01] [near [lindex $bands 1 2] 20.0 0.01]
+} -result {1 1}
+
+test band-dip {a dip counts only in the band that holds it} -body {
+    set frequencies {1e5 1e6 3e6 5e6 1e7 2e7}
+    set magnitudes {0.001 0.001 0.001 0.1 0.001 0.001}
+    set bands [ldo::band_rejection $frequencies $magnitudes 0.5e6 {2e6 43 10e6 20}]
+    list [near [lindex $bands 0 2] 60.0 0.01] [near [lindex $bands 1 2] 20.0 0.01]
+} -result {1 1}
+
+test band-single {one band spans the whole sweep} -body {
+    set bands [ldo::band_rejection {1e5 1e6 1e7 1e8} {0.01 0.02 0.1 0.3} 0.5e6 {20e6 23}]
+    list [llength $bands] [lrange [lindex $bands 0] 0 1] [lindex $bands 0 3]
+} -result {1 {0.5e6 20e6} 23}
+
+test band-odd {a limit list that is not pairs fails} -body {
+    ldo::band_rejection {1e5 1e8} {0.1 0.1} 0.5e6 {2e6 43 10e6}
+} -returnCodes error -match glob -result {*not pairs*}
+
+test band-empty {an empty limit list fails} -body {
+    ldo::band_rejection {1e5 1e8} {0.1 0.1} 0.5e6 {}
+} -returnCodes error -match glob -result {*not pairs*}
+
+test band-garbled {a limit that is not a number fails} -body {
+    ldo::band_rejection {1e5 1e8} {0.1 0.1} 0.5e6 {2e6 forty}
+} -returnCodes error -match glob -result {*'forty' is not a number*}
+
+test band-order {band edges that do not rise fail} -body {
+    ldo::band_rejection {1e5 1e8} {0.1 0.1} 0.5e6 {10e6 20 2e6 43}
+} -returnCodes error -match glob -result {*2e6 Hz does not rise above 10e6 Hz*}
+
+test band-outside {a band beyond the sweep fails} -body {
+    ldo::band_rejection {1e5 1e7} {0.1 0.1} 0.5e6 {20e6 23}
+} -returnCodes error -match glob -result {*outside*}
+
 # ---------------------------------------------------------------- impedance
 
 # |Z| of a parallel RLC, 10 Ohm at 10 MHz with Q = 2, on a log axis.
