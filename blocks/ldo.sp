@@ -9,7 +9,7 @@ XMdiode ib     ib     vss    vss    sg13_lv_nmos  w=4u     l=1u     ; takes the 
 XRbias  ib     nbias  vss    rppd   w=0.5u   l=760u                   ; 400 kOhm
 XCbias  nbias  vss    cap_cmim      w=52u    l=52u                    ; 4 pF, filters bias ripple
 XMtail  tail   nbias  sw     vss    sg13_lv_nmos  w=80u    l=1u     ng=20  ; 330 uA, fingers as XMdiode
-XMsink  mirror nbias  sw     vss    sg13_lv_nmos  w=4u     l=1u     ; 20 uA for XMshift
+XMsink  mirror nbias  sw     vss    sg13_lv_nmos  w=12u    l=1u     ng=3   ; 60 uA for XMshift
 XMsw    sw     en     vss    vss    sg13_lv_nmos  w=16u    l=0.13u
 
 * ---------------------------------------------------------------- error amplifier
@@ -21,7 +21,9 @@ XMldg   gate   mirror vdd    vdd    sg13_lv_pmos  w=128u   l=0.5u
 * The mirror is closed through a source follower, so the drain of XMinf sits
 * one gate-source voltage above the mirror gate. A plain diode left XMinf in
 * triode at the slow corner, where the load needs 0.75 V of source-gate.
-XMshift vdd    sense  mirror vss    sg13_lv_nmos  w=16u    l=0.5u
+* The follower runs at 60 uA so that the mirror pole and the mirror's
+* tracking of vdd hold up to 20 MHz.
+XMshift vdd    sense  mirror vss    sg13_lv_nmos  w=12u    l=1u     ; lifts sense 0.2 to 0.35 V
 
 * ---------------------------------------------------------------- pass device
 XMpass  vout   gate   vdd    vdd    sg13_lv_pmos  w=2000u  l=0.13u  ng=200 ; 10 mA at 0.14 V, slow corner
@@ -30,14 +32,21 @@ XMoff   gate   en     vdd    vdd    sg13_lv_pmos  w=1u     l=0.13u  ; pass off w
 * ---------------------------------------------------------------- reference and feedback
 * The reference is filtered here because the gate and tail swing of XMinr
 * couples back into its input and would otherwise reach the shared vbg.
+* XCref also sets the ripple that this coupling leaves on ref, which the
+* loop passes to vout as if it were reference error.
 XRref   vbg    ref    vss    rppd   w=0.5u   l=190u                   ; 100 kOhm
-XCref   ref    vss    cap_cmim      w=72u    l=72u                    ; 7.8 pF
-XRtop   vout   fb     vss    rppd   w=0.5u   l=40u                    ; vout = 1.667 vbg
+XCref   ref    vss    cap_cmim      w=130u   l=130u                   ; 25 pF
+XRtop   vout   fb     vss    rppd   w=0.5u   l=40.8u                  ; vout = 1.68 vbg, takes up the offset
 XRbot   fb     vss    vss    rppd   w=0.5u   l=60u
 
 * XCfeed bypasses XRtop from about 15 MHz, which cancels the pole of the
 * divider against the input gate and gives phase lead near crossover.
 XCfeed  vout   fb     cap_cmim      w=18u    l=18u                    ; 0.5 pF
+
+* XCsupply feeds a little vdd ripple into fb. Above the amplifier's pole the
+* loop turns it into gate ripple in phase with vdd, which the pass device
+* needs in excess of vdd to cancel its own drain conductance.
+XCsupply vdd   fb     cap_cmim      w=2.6u   l=2.6u                   ; 10 fF
 
 * ---------------------------------------------------------------- compensation
 * The output decoupling sets the dominant pole. Above 9 MHz XRzero loads the
