@@ -55,42 +55,38 @@ to the transistor loop, come last.
    up to 20 MHz. The first regulator's worst rejection over those bands
    was 42.2, 36.0 and 39.0 dB on vddt (typical, slow, fast), 33.1 dB at
    slow and -40 °C and 37.4 dB at fast, 125 °C and 1.14 V, and 19.6 dB on
-   vddl at fast, 125 °C and 1.14 V and 21.1 dB at slow. Up to 2 MHz the
-   rejection is the amplifier's gain times the feedback ratio, divided by
-   the pass device's gds/gm plus the error with which its gate follows
-   vdd. With 0.12 to 0.2 V of drop, gds/gm of the pass device is 0.08 to
-   0.24, and one stage gives at most gm/(2 pi f Czero), about 19 at
-   2 MHz. With the loop cut, the gate followed 0.93 to 0.96 of the vdd
-   ripple at slow and -40 °C and 1.14 at fast, 125 °C and 1.14 V, against
-   the 1.10 and 1.24 (1 + gds/gm) that the pass device needs there. The
+   vddl at fast, 125 °C and 1.14 V and 21.1 dB at slow. With only 0.12 to
+   0.2 V of drop, the pass device's gds/gm is 0.07 to 0.24, so its gate
+   must move 1 + gds/gm times the vdd ripple. With the loop cut, the gate
+   followed 0.93 to 0.96 of the ripple at slow and -40 °C and 1.14 at
+   fast, 125 °C and 1.14 V, against 1.10 and 1.24 needed there. The
    drains of the input pair sit at different voltages (sense is set by
-   the mirror follower, gate by the pass device), so their gds carry
-   unequal ripple currents. Ripple coupled through the input pair also
-   reached ref at about -43 dB at 2 MHz.
+   the mirror follower, gate by the pass device), so their drain
+   conductances carried unequal ripple currents, and the single stage's
+   gain of at most gm/(2 pi f Czero), about 19 at 2 MHz, could not make
+   up the difference.
 
-   The mirror follower now runs at 60 uA, XCref grew from 7.8 to 25 pF,
-   a 10 fF capacitor from vdd to fb adds gate ripple in phase with vdd
-   above the amplifier's pole, and XRtop is 2 % longer to centre the
-   output again. The lane rail now rejects at least 23.5 dB up to 20 MHz
-   at every corner and crossing. The timing rail's worst rejection up to
-   2 MHz is 42.9, 37.4 and 41.7 dB (typical, slow, fast), 35.2 dB at slow
-   and -40 °C, 38.5 dB at fast, 125 °C and 1.14 V, 39.2 dB at slow with
-   best-case passives and 45.3 dB at fast with worst-case passives, so
-   the row is still missed. The margin stays at 47.5° or more at every
-   load, and the quiescent power rose from 442 to 476 uW per regulator
-   at typical.
+   A faster mirror follower, a 25 pF reference filter and a small
+   capacitor from vdd to fb alone brought the lane rail to 23.5 dB but
+   left the timing rail at 35.2 dB at slow and -40 °C. A cascoded input
+   pair then put the gate on the sense node's ripple at every corner, but
+   at fast, 125 °C and 1.14 V the sense-side cascode had 45 mV of drain
+   and the rejection fell to 23 dB. The follower now runs at 50 uA with a
+   1 um long device, which lifts sense by about 0.4 V and keeps both
+   cascodes saturated at every corner.
 
-   A cascoded input pair, which removes the drain-voltage error, raised
-   the timing rail to 44 dB at 0.5 MHz at slow and -40 °C but left 33 dB
-   at 2 MHz. At fast, 125 °C and 1.14 V the sense-side cascode had 45 mV
-   of drain and the rejection fell to 23 dB, and with its bias moved to
-   keep it saturated the margin fell to 42° and vddl to 17 dB at 20 MHz,
-   so it was not kept. The rejection at 1.14 V also falls as the output
-   rises, because the pass device's drop shrinks. Closing the row needs
-   more loop gain at 2 MHz than a single stage gives with 45° of margin,
-   or a gate drive that follows vdd by 1 + gds/gm of the pass device at
-   every corner (a replica of the pass device setting the gate, for
-   example), or a DTC near 2 ps per mV.
+   In the regulator as built the input pair is cascoded, the tail
+   carries 450 uA (gm 4 mS), Rzero and Czero are 1 kOhm and 12.8 pF (zero
+   at 12 MHz), Cfeed is 0.4 pF, XCref 25 pF, and a 50 fF capacitor from
+   vdd to fb cancels the loop's residual, which is in quadrature up to
+   2 MHz. The timing rail's worst rejection up to 2 MHz is now 48.1, 51.3
+   and 48.8 dB (typical, slow, fast), 63.6 dB at slow and -40 °C, 51.3 dB
+   at fast, 125 °C and 1.14 V, 53.2 dB at slow with best-case passives
+   and 44.7 dB at fast with worst-case passives. The lane rail's worst
+   up to 20 MHz is 25.4 dB (fast, worst-case passives). The smallest
+   phase margin is 46.5° (fast, 10 mA). The quiescent power per
+   regulator rose from 442 to 630 uW at typical and from 704 to 961 uW
+   at fast, 125 °C and 1.14 V.
 
 2. VCO
 ======
