@@ -108,6 +108,44 @@ to the transistor loop, come last.
    vddt from 1.0016 to 1.0028 V and vddl from 0.9972 to 0.9984 V. The
    rejection of vbg stayed at 44.7 dB at 0.5 MHz (44.8 dB before).
 
+1.9 Supply rejection short on the timing and lane rails
+   The timing rail must reject 43 dB up to 2 MHz and the lane rail 23 dB
+   up to 20 MHz. The first regulator's worst rejection over those bands
+   was 42.2, 36.0 and 39.0 dB on vddt (typical, slow, fast), 33.1 dB at
+   slow and -40 °C and 37.4 dB at fast, 125 °C and 1.14 V, and 19.6 dB on
+   vddl at fast, 125 °C and 1.14 V and 21.1 dB at slow. With only 0.12 to
+   0.2 V of drop, the pass device's gds/gm is 0.07 to 0.24, so its gate
+   must move 1 + gds/gm times the vdd ripple. With the loop cut, the gate
+   followed 0.93 to 0.96 of the ripple at slow and -40 °C and 1.14 at
+   fast, 125 °C and 1.14 V, against 1.10 and 1.24 needed there. The
+   drains of the input pair sit at different voltages (sense is set by
+   the mirror follower, gate by the pass device), so their drain
+   conductances carried unequal ripple currents, and the single stage's
+   gain of at most gm/(2 pi f Czero), about 19 at 2 MHz, could not make
+   up the difference.
+
+   A faster mirror follower, a 25 pF reference filter and a small
+   capacitor from vdd to fb alone brought the lane rail to 23.5 dB but
+   left the timing rail at 35.2 dB at slow and -40 °C. A cascoded input
+   pair then put the gate on the sense node's ripple at every corner, but
+   at fast, 125 °C and 1.14 V the sense-side cascode had 45 mV of drain
+   and the rejection fell to 23 dB. The follower now runs at 50 uA with a
+   1 um long device, which lifts sense by about 0.4 V and keeps both
+   cascodes saturated at every corner.
+
+   In the regulator as built the input pair is cascoded, the tail
+   carries 450 uA (gm 4 mS), Rzero and Czero are 1 kOhm and 12.8 pF (zero
+   at 12 MHz), Cfeed is 0.4 pF, XCref 25 pF, and a 50 fF capacitor from
+   vdd to fb cancels the loop's residual, which is in quadrature up to
+   2 MHz. The timing rail's worst rejection up to 2 MHz is now 48.1, 51.3
+   and 48.8 dB (typical, slow, fast), 63.6 dB at slow and -40 °C, 51.3 dB
+   at fast, 125 °C and 1.14 V, 53.2 dB at slow with best-case passives
+   and 44.7 dB at fast with worst-case passives. The lane rail's worst
+   up to 20 MHz is 25.4 dB (fast, worst-case passives). The smallest
+   phase margin is 46.5° (fast, 10 mA). The quiescent power per
+   regulator rose from 442 to 630 uW at typical and from 704 to 961 uW
+   at fast, 125 °C and 1.14 V.
+
 2. VCO
 ======
 
