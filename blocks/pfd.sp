@@ -152,9 +152,23 @@ XMsrd    held_n   held_b   vss      vss  sg13_lv_nmos w=0.42u l=0.13u
 XMsrk    held     pre      vss      vss  sg13_lv_nmos w=0.42u l=0.13u
 XMsre    held_b   reset_b  vddt     vddt sg13_lv_pmos w=0.42u l=0.13u
 XMsrf    held_b   held     vddt     vddt sg13_lv_pmos w=0.42u l=0.13u
-XMsrg    held_b   reset_b  held_bn  vss  sg13_lv_nmos w=0.42u l=0.13u
-XMsrh    held_bn  held     vss      vss  sg13_lv_nmos w=0.42u l=0.13u
+XMsrg    held_b   held     held_bn  vss  sg13_lv_nmos w=0.42u l=0.13u          ; reset_b at the foot, so held_bn sits at vss in preset
+XMsrh    held_bn  reset_b  vss      vss  sg13_lv_nmos w=0.42u l=0.13u
 XMsri    early    held_b   vss      vss  sg13_lv_nmos w=0.74u l=0.13u          ; the logic input and its wire
 XMsrj    early    held_b   vddt     vddt sg13_lv_pmos w=1.12u l=0.13u
+
+* ---------------------------------------------------------------- preset clamps
+* At the slow corner and -40 degrees C an off device leaks well under 1 fA,
+* and a node held only by off devices left the operating point without a
+* usable DC path. While pre is asserted, minimum devices tie each such node
+* to the rail it already sits at, and in operation they are off.
+XMpca    bottom0  pre      vss      vss  sg13_lv_nmos w=0.15u l=0.13u          ; disabled trim plates
+XMpcb    bottom1  pre      vss      vss  sg13_lv_nmos w=0.15u l=0.13u
+XMpcc    bottom2  pre      vss      vss  sg13_lv_nmos w=0.15u l=0.13u
+XMpcd    bottom3  pre      vss      vss  sg13_lv_nmos w=0.15u l=0.13u
+XMpce    upq_n    pre      vss      vss  sg13_lv_nmos w=0.15u l=0.13u          ; set stacks, both gates low in preset
+XMpcf    dnq_n    pre      vss      vss  sg13_lv_nmos w=0.15u l=0.13u
+XMpcg    clear_p  armed    vddt     vddt sg13_lv_pmos w=0.15u l=0.13u          ; OAI stack, upb and dnb high in preset
+XMpch    tail     armed    vddt     vddt sg13_lv_pmos w=0.15u l=0.13u          ; latch tail with the clock low
 
 .ends pfd
