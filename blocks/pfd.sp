@@ -27,6 +27,9 @@ XMfbd    fb_clk   fb_a     vddt     vddt sg13_lv_pmos w=1.12u l=0.13u ng=2
 * The skew between up and upb decides how long each pump side leaves its
 * steering node floating. With upb one inverter after up the pump balanced
 * near +100 ps, and with a 1.0/2.0 um upb inverter near -40 ps.
+* With the clock low and reset off nothing drives upq, so a weak inverter
+* from up_x keeps it. Without it the operating point failed at the slow
+* corner and -40 degrees C.
 XMupa    upy_p    refd_clk vddt     vddt sg13_lv_pmos w=0.84u l=0.13u          ; minimum pair, precharge within the low time
 XMupb    upy      reset    upy_p    vddt sg13_lv_pmos w=0.84u l=0.13u
 XMupc    upy      reset    vss      vss  sg13_lv_nmos w=0.74u l=0.13u
@@ -35,6 +38,8 @@ XMupe    upq      refd_clk upq_n    vss  sg13_lv_nmos w=1.0u  l=0.13u          ;
 XMupf    upq_n    upy      vss      vss  sg13_lv_nmos w=1.0u  l=0.13u
 XMupg    up_x     upq      vss      vss  sg13_lv_nmos w=0.74u l=0.13u
 XMuph    up_x     upq      vddt     vddt sg13_lv_pmos w=1.12u l=0.13u
+XMupo    upq      up_x     vss      vss  sg13_lv_nmos w=0.15u l=1u            ; keeper, weak against the set pair and XMupd
+XMupp    upq      up_x     vddt     vddt sg13_lv_pmos w=0.15u l=1u
 XMupi    upb      up_x     vss      vss  sg13_lv_nmos w=0.7u  l=0.13u          ; sets the pump's balance
 XMupj    upb      up_x     vddt     vddt sg13_lv_pmos w=1.1u  l=0.13u
 XMupk    up_y     up_x     vss      vss  sg13_lv_nmos w=0.74u l=0.13u          ; second stage puts up one inverter behind upb
@@ -51,6 +56,8 @@ XMdne    dnq      fb_clk   dnq_n    vss  sg13_lv_nmos w=1.0u  l=0.13u
 XMdnf    dnq_n    dny      vss      vss  sg13_lv_nmos w=1.0u  l=0.13u
 XMdng    dn_x     dnq      vss      vss  sg13_lv_nmos w=0.74u l=0.13u
 XMdnh    dn_x     dnq      vddt     vddt sg13_lv_pmos w=1.12u l=0.13u
+XMdno    dnq      dn_x     vss      vss  sg13_lv_nmos w=0.15u l=1u            ; as XMupo
+XMdnp    dnq      dn_x     vddt     vddt sg13_lv_pmos w=0.15u l=1u
 XMdni    dnb      dn_x     vss      vss  sg13_lv_nmos w=0.7u  l=0.13u          ; as XMupi
 XMdnj    dnb      dn_x     vddt     vddt sg13_lv_pmos w=1.1u  l=0.13u
 XMdnk    dn_y     dn_x     vss      vss  sg13_lv_nmos w=0.74u l=0.13u
@@ -158,10 +165,10 @@ XMsri    early    held_b   vss      vss  sg13_lv_nmos w=0.74u l=0.13u          ;
 XMsrj    early    held_b   vddt     vddt sg13_lv_pmos w=1.12u l=0.13u
 
 * ---------------------------------------------------------------- preset clamps
-* At the slow corner and -40 degrees C an off device leaks well under 1 fA,
-* and a node held only by off devices left the operating point without a
-* usable DC path. While pre is asserted, minimum devices tie each such node
-* to the rail it already sits at, and in operation they are off.
+* At the slow corner and -40 degrees C an off device conducts well under
+* 1 fA, and a node held only by off devices left the operating point
+* without a usable DC path. While pre is asserted, minimum devices tie each
+* such node to a rail, and in operation they are off.
 XMpca    bottom0  pre      vss      vss  sg13_lv_nmos w=0.15u l=0.13u          ; disabled trim plates
 XMpcb    bottom1  pre      vss      vss  sg13_lv_nmos w=0.15u l=0.13u
 XMpcc    bottom2  pre      vss      vss  sg13_lv_nmos w=0.15u l=0.13u
