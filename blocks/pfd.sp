@@ -38,8 +38,8 @@ XMupe    upq      refd_clk upq_n    vss  sg13_lv_nmos w=1.0u  l=0.13u          ;
 XMupf    upq_n    upy      vss      vss  sg13_lv_nmos w=1.0u  l=0.13u
 XMupg    up_x     upq      vss      vss  sg13_lv_nmos w=0.74u l=0.13u
 XMuph    up_x     upq      vddt     vddt sg13_lv_pmos w=1.12u l=0.13u
-XMupo    upq      up_x     vss      vss  sg13_lv_nmos w=0.15u l=1u            ; keeper, weak against the set pair and XMupd
-XMupp    upq      up_x     vddt     vddt sg13_lv_pmos w=0.15u l=1u
+XMupo    upq      up_x     vss      vss  sg13_lv_nmos w=0.15u l=0.3u          ; keeper, weak against the set pair and XMupd
+XMupp    upq      up_x     vddt     vddt sg13_lv_pmos w=0.15u l=0.3u
 XMupi    upb      up_x     vss      vss  sg13_lv_nmos w=0.7u  l=0.13u          ; sets the pump's balance
 XMupj    upb      up_x     vddt     vddt sg13_lv_pmos w=1.1u  l=0.13u
 XMupk    up_y     up_x     vss      vss  sg13_lv_nmos w=0.74u l=0.13u          ; second stage puts up one inverter behind upb
@@ -56,8 +56,8 @@ XMdne    dnq      fb_clk   dnq_n    vss  sg13_lv_nmos w=1.0u  l=0.13u
 XMdnf    dnq_n    dny      vss      vss  sg13_lv_nmos w=1.0u  l=0.13u
 XMdng    dn_x     dnq      vss      vss  sg13_lv_nmos w=0.74u l=0.13u
 XMdnh    dn_x     dnq      vddt     vddt sg13_lv_pmos w=1.12u l=0.13u
-XMdno    dnq      dn_x     vss      vss  sg13_lv_nmos w=0.15u l=1u            ; as XMupo
-XMdnp    dnq      dn_x     vddt     vddt sg13_lv_pmos w=0.15u l=1u
+XMdno    dnq      dn_x     vss      vss  sg13_lv_nmos w=0.15u l=0.3u          ; as XMupo
+XMdnp    dnq      dn_x     vddt     vddt sg13_lv_pmos w=0.15u l=0.3u
 XMdni    dnb      dn_x     vss      vss  sg13_lv_nmos w=0.7u  l=0.13u          ; as XMupi
 XMdnj    dnb      dn_x     vddt     vddt sg13_lv_pmos w=1.1u  l=0.13u
 XMdnk    dn_y     dn_x     vss      vss  sg13_lv_nmos w=0.74u l=0.13u
