@@ -472,6 +472,58 @@ to the transistor loop, come last.
    Neither cause was looked into further. Both stand on the crossings'
    pending row.
 
+7.15 No operating point at slow and -40 degrees C (CR-6)
+   At the slow corner and -40 degrees C the pump bench's search run found
+   no operating point, and ngspice named the bandgap's XQa. The cause lay
+   in the phase detector. At that crossing an off kit transistor conducts
+   less than 1e-15 S, below the solver's pivot tolerance of 1e-13 S, and
+   eight nodes of the preset state were held by off devices alone: the
+   bottom plates of the disabled trim loads, the middle nodes of both set
+   stacks (upq_n, dnq_n) and of the clear gate's PMOS stack (clear_p), the
+   latch tail and held_bn in the SR stage. Probed at 1 Hz, each showed more
+   than 10 GOhm to ground, and every other node of the detector less than
+   20 kOhm. While pre is asserted, a minimum device now ties each of them
+   to a rail, and the held_bn stack has reset_b at its foot.
+
+   With that alone the deck reached its operating point with vbg from a
+   0.6 V source, but not with the bandgap. The flip-flop outputs upq and
+   dnq are dynamic, since nothing drives them while the clock is low and
+   reset is off, and the solver's gmin stepping passes through such states
+   on its way to the preset state. A weak inverter (0.15/0.3 um) from up_x
+   and from dn_x now keeps each of them. Neither change was enough alone.
+   With both, hand decks of the search run reach their operating point by
+   gmin stepping with the bandgap, with it disabled and with its earlier
+   netlist, and the pump bench runs to its figures at slow and -40 degrees
+   C. The VCO's bias input, which an earlier bisection pointed at, needed
+   no change.
+
+   The table gives the pump bench's figures at typical before and after,
+   and at slow and -40 degrees C after. Before, that crossing stopped in
+   the search run.
+
+   ====================  ===========  ===========  ===============
+   Figure                Typical,     Typical,     Slow, -40 C,
+                         before       after        after
+   ====================  ===========  ===========  ===============
+   static_offset_ps      2.34         2.13         -15.01
+   early_hysteresis_ps   0.125        0.125        0.5
+   trim_span_ps          46.50        45.69        65.44
+   trim_step_ps          3.06         2.87         4.63
+   early_code0_ps        -23.56       -22.62       -26.69
+   early_code15_ps       22.94        23.06        38.75
+   ref_spur_dbc          -78.48       -78.83       -76.05
+   pulse_ps              546.3        579.1        760.8
+   vbg_v                 0.6002       0.6002       0.6025
+   cpu_s                 220.5        241.9        335.2
+   ====================  ===========  ===========  ===============
+
+   The reset pulse is 33 ps longer at typical, because the keeper's NMOS
+   holds upq low against XMupd until up_x falls. The trim span fell by
+   0.8 ps through the clamps' junctions on the disabled plates. Note that
+   the solver's path stays sensitive to the flip-flop's internals: a keeper
+   1 um long also reached the operating point (583.4 ps of pulse at
+   typical), and one 0.5 um long did not.
+
 8. Logic and behavioural models
 ===============================
 
