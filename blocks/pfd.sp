@@ -165,8 +165,8 @@ XMsri    early    held_b   vss      vss  sg13_lv_nmos w=0.74u l=0.13u          ;
 XMsrj    early    held_b   vddt     vddt sg13_lv_pmos w=1.12u l=0.13u
 
 * ---------------------------------------------------------------- preset clamps
-* At the slow corner and -40 degrees C an off device conducts well under
-* 1 fA, and a node held only by off devices left the operating point
+* At the slow corner and -40 degrees C an off transistor conducts less than
+* 1e-15 S, so a node held only by off devices left the operating point
 * without a usable DC path. While pre is asserted, minimum devices tie each
 * such node to a rail, and in operation they are off.
 XMpca    bottom0  pre      vss      vss  sg13_lv_nmos w=0.15u l=0.13u          ; disabled trim plates
