@@ -524,6 +524,13 @@ to the transistor loop, come last.
    1 um long also reached the operating point (583.4 ps of pulse at
    typical), and one 0.5 um long did not.
 
+   At slow and at fast the pump bench also runs to its figures (ref_spur_dbc
+   -74.79 and -81.45, early_hysteresis_ps 0.125 and 0, trim_span_ps 62.75
+   and 31.50). The DTC bench, which holds the detector as refd's load, had
+   also stopped without an operating point at slow and -40 degrees C. It
+   now reaches one and stops on the DTC's own fault (6.6), with no output
+   edge after the reference edge at 9.03 ns.
+
 8. Logic and behavioural models
 ===============================
 
