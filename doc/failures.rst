@@ -480,10 +480,12 @@ to the transistor loop, come last.
    eight nodes of the preset state were held by off devices alone: the
    bottom plates of the disabled trim loads, the middle nodes of both set
    stacks (upq_n, dnq_n) and of the clear gate's PMOS stack (clear_p), the
-   latch tail and held_bn in the SR stage. Probed at 1 Hz, each showed more
-   than 10 GOhm to ground, and every other node of the detector less than
-   20 kOhm. While pre is asserted, a minimum device now ties each of them
-   to a rail, and the held_bn stack has reset_b at its foot.
+   latch tail and held_bn in the SR stage. Probed at 1 Hz with 10 GOhm
+   shunts on every node, clear_p, upq_n and dnq_n read the shunt itself,
+   the tail and held_bn 0.3 to 0.4 GOhm, and every other node of the
+   detector less than 20 kOhm. The disabled plates sit behind their off
+   switches alone. While pre is asserted, a minimum device now ties each of
+   these nodes to a rail, and the held_bn stack has reset_b at its foot.
 
    With that alone the deck reached its operating point with vbg from a
    0.6 V source, but not with the bandgap. The flip-flop outputs upq and
