@@ -29,7 +29,6 @@ set trim_codes  {0 7 8 15}
 set bracket     64e-12
 set bisections  10
 set fine        10p
-set tune_levels {0.3 0.9}
 set tune_swing  0.05
 set cells_file  [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
 set cpu         0.0
@@ -310,9 +309,12 @@ wrdata [file join $directory $title.dat] v(early)
 }
 
 # The pump alone with vtune held, for its currents. After the idle
-# operating point, both switches turn on for 2 ns and then dn alone. Up
-# alone is not run, because its dn dump then drains the replica node and
-# the amplifier raises the up current within the pulse.
+# operating point, both switches turn on for 2 ns and then dn alone. The
+# mismatch rests on the run with both on, where the replica node holds
+# still. With one switch on, the replica node slews at Icp over its 2 pF
+# and the amplifier moves the current within the pulse: dn alone reads
+# up to 10 % high below mid-rail, where the PMOS pair steers the down
+# side, and up alone would do the same above mid-rail.
 proc current_deck {title tune} {
     global header netlist timing_rail edge directory
     set lines ""
@@ -574,21 +576,22 @@ foreach code [lsort -integer [dict keys $from_early]] {
 close $channel
 
 # ---------------------------------------------------------------- currents
-# Up and down currents with vtune held at 0.3 and 0.9 V.
+# Up and down currents with vtune held at the window's bottom, middle and
+# top (0.3 V below the supply).
+if {[catch {pump::tune_levels $supply} tune_levels]} {
+    puts stderr "pump: $tune_levels"
+    exit 1
+}
 set currents {}
-foreach tune $tune_levels {
-    set title [format current_%03.0f [expr {$tune * 100}]]
+foreach {tag tune} $tune_levels {
+    set title current_$tag
     simulate $title [current_deck $title $tune]
     lassign [columns $title {time i(vhold)}] times flows
-    set idle [pump::mean_current $times $flows 13.5e-9 14.5e-9]
-    set net [expr {[pump::mean_current $times $flows 5.8e-9 6.8e-9] - [pump::mean_current $times $flows 3.5e-9 4.5e-9]}]
-    set down [expr {$idle - [pump::mean_current $times $flows 15.8e-9 16.8e-9]}]
-    set up [expr {$down + $net}]
-    if {$up <= 0 || $down <= 0} {
-        puts stderr "pump: at vtune $tune V up gives [expr {$up * 1e6}] uA and dn [expr {$down * 1e6}] uA into vtune"
+    if {[catch {pump::switched_currents $times $flows 5e-9 15e-9} pair]} {
+        puts stderr "pump: at vtune $tune V: $pair"
         exit 1
     }
-    lappend currents [list $up $down]
+    lappend currents $pair
 }
 
 # ---------------------------------------------------------------- tuning gain
@@ -621,8 +624,7 @@ puts [format "c1_pf = %.3f" [expr {$c1 * 1e12}]]
 puts [format "c2_pf = %.3f" [expr {$c2 * 1e12}]]
 puts [format "icp_r1_v = %.4f" [expr {$slope * $r1}]]
 puts [format "static_offset_ps = %.2f" [expr {$balance * 1e12}]]
-foreach tune $tune_levels pair $currents {
-    set tag [string map {. v} [format %.1f $tune]]
+foreach {tag tune} $tune_levels pair $currents {
     puts [format "up_ua_%s = %.2f" $tag [expr {[lindex $pair 0] * 1e6}]]
     puts [format "dn_ua_%s = %.2f" $tag [expr {[lindex $pair 1] * 1e6}]]
 }

@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* cp.sp   cascode charge pump with replica amplifier
+* cp.sp   cascode charge pump with rail-to-rail replica amplifier
 * ----------------------------------------------------------------------------
 
 .subckt cp vdd vss vbg up upb dn dnb vtune
@@ -18,47 +18,77 @@ XMdnbn   downswitch dnb        vss      vss  sg13_lv_nmos w=1u    l=0.13u
 
 * ---------------------------------------------------------------- reference
 * Icp is vbg over Rref, which has the width of the filter's R1 so that
-* Icp x R1 holds over corners. The drain resistors hold the reference and
-* the copy for the sink at one Vsd, so that their ratio holds too.
-XMv1     pbias      vbg        vtail    vss  sg13_lv_nmos w=4u    l=0.5u         ; weak inversion, gain 17
+* Icp x R1 holds over corners. The reference is cascoded like the pump's
+* up source, so that both sit at one Vsd. PMOS fingers stay at 10 um,
+* because the kit's model gives less current for a wider finger.
+XMv1     pbias      vbg        vtail    vss  sg13_lv_nmos w=4u    l=0.5u
 XMv2     vload      sense      vtail    vss  sg13_lv_nmos w=4u    l=0.5u
-XRv1     vdd        pbias      vss      rppd w=1u   l=279u                      ; 72 kOhm, drops Vsg at balance
-XRv2     vdd        vload      vss      rppd w=1u   l=279u
+XMv3     vload      vload      vdd      vdd  sg13_lv_pmos w=4u    l=1u           ; mirror load, no second state at 1.14 V
+XMv4     pbias      vload      vdd      vdd  sg13_lv_pmos w=4u    l=1u
 XRvt     vtail      vss        vss      rppd w=1u   l=60u                       ; 18 uA tail
 XCpb     pbias      vdd        cap_cmim      w=36u  l=36u                       ; 2 pF, dominant pole
 
-XMref    rdrain     pbias      vdd      vdd  sg13_lv_pmos w=64u   l=0.5u  ng=10  ; 200 uA at 0.56 V
-XRdrop   rdrain     sense      vss      rppd w=1u   l=5.59u                     ; 1.5 kOhm, drain at 0.9 V
+XMref    rsource    pbias      vdd      vdd  sg13_lv_pmos w=200u  l=0.5u  ng=20  ; 200 uA, 10 uA a finger
+XMrefc   sense      pcas       rsource  vdd  sg13_lv_pmos w=300u  l=0.3u  ng=30
 XRref    sense      vss        vss      rppd w=1u   l=11.4u                     ; 3 kOhm
-XMcopy   ddrain     pbias      vdd      vdd  sg13_lv_pmos w=6.4u  l=0.5u  ng=1   ; one finger, 20 uA
-XRddrop  ddrain     nbias      vss      rppd w=1u   l=83.0u                     ; drain at 0.9 V
-XRdlow   nbias      dlow       vss      rppd w=1u   l=46.2u                     ; 0.2 V on the diode over corners
-XMdiode  dlow       nbias      vss      vss  sg13_lv_nmos w=2.65u l=1u   ng=1   ; a sink finger, narrowed 6 % for Vds
+
+* ---------------------------------------------------------------- sink input
+* A cascoded diode at a tenth of the sink, so that its Vds follows the
+* sink's over corners.
+XMcopy   csource    pbias      vdd      vdd  sg13_lv_pmos w=20u   l=0.5u  ng=2   ; 20 uA
+XMcopyc  nbias      pcas       csource  vdd  sg13_lv_pmos w=30u   l=0.3u  ng=3
+XMdcas   nbias      ncas       dsource  vss  sg13_lv_nmos w=16u   l=0.3u  ng=2
+XMdiode  dsource    nbias      vss      vss  sg13_lv_nmos w=24u   l=1u    ng=2
 
 * ---------------------------------------------------------------- cascode bias
-XRc1     vdd        pcas       vss      rppd w=1u   l=300u
-XRc2     pcas       vss        vss      rppd w=1u   l=174u                      ; 0.367 of vdd, 0.2 V on XMsrc
-XCpc     pcas       vss        cap_cmim      w=15u  l=15u
+* Each cascode gate comes from a diode of the cascode's kind at six times
+* its current density, which leaves the source or sink near its Vdsat.
+* The PMOS bias is fed from a resistor, because feeding it from nbias gave
+* a state with no current.
+XMnbc    nbsource   pbias      vdd      vdd  sg13_lv_pmos w=20u   l=0.5u  ng=2   ; 20 uA
+XMnbcc   ncas       pcas       nbsource vdd  sg13_lv_pmos w=30u   l=0.3u  ng=3
+XMncb    ncas       ncas       vss      vss  sg13_lv_nmos w=2.67u l=0.3u         ; sink cascode / 6
+XMpbc    pcas       pcas       vdd      vdd  sg13_lv_pmos w=5u    l=0.3u         ; source cascode / 6
+XRpb     pcas       vss        vss      rppd w=1u   l=125u                      ; 32 kOhm, about 20 uA
+XCpc     pcas       vdd        cap_cmim      w=15u  l=15u
+XCnc     ncas       vss        cap_cmim      w=15u  l=15u
 
 * ---------------------------------------------------------------- pump
-XMsrc    psource    pbias      vdd      vdd  sg13_lv_pmos w=83.2u l=0.5u  ng=13  ; 260 uA, 13 fingers of XMref
-XMcasp   psteer     pcas       psource  vdd  sg13_lv_pmos w=130u  l=0.5u  ng=13  ; Vdsat 0.1 V
+* The up source is 5 % above the sink, so that the amplifier's correction
+* stays small at both ends of the window.
+XMsrc    psource    pbias      vdd      vdd  sg13_lv_pmos w=210u  l=0.5u  ng=21  ; 210 uA
+XMcasp   psteer     pcas       psource  vdd  sg13_lv_pmos w=320u  l=0.3u  ng=32  ; Vdsat 0.16 V at slow
 XMswp    vtune      upswitch   psteer   vdd  sg13_lv_pmos w=12u   l=0.13u ng=3   ; 30 mV drop
 XMdmp    replica    updump     psteer   vdd  sg13_lv_pmos w=12u   l=0.13u ng=3
 XMswn    vtune      downswitch nsteer   vss  sg13_lv_nmos w=8u    l=0.13u ng=2   ; 30 mV drop
 XMdmn    replica    downdump   nsteer   vss  sg13_lv_nmos w=8u    l=0.13u ng=2
-XMcasn   nsteer     sense      nsource  vss  sg13_lv_nmos w=24u   l=0.5u  ng=4   ; 0.16 V on XMsnk
-XMsnk    nsource    nbias      vss      vss  sg13_lv_nmos w=28u   l=1u    ng=10  ; 200 uA, Icp
+XMcasn   nsteer     ncas       nsource  vss  sg13_lv_nmos w=160u  l=0.3u  ng=20
+XMsnk    nsource    nbias      vss      vss  sg13_lv_nmos w=240u  l=1u    ng=20  ; 200 uA, Icp
 
 * ---------------------------------------------------------------- replica amplifier
 * While both switches dump, the replica node carries the up and the down
-* current in series. The amplifier holds it at vtune by drawing the
-* surplus of the up side off the steering node, so the two currents are
-* equal at the voltage of vtune.
-XMra     vdd        slow       atail    vss  sg13_lv_nmos w=96u   l=1u    ng=12  ; weak inversion down to 0.3 V
-XMrb     psteer     replica    atail    vss  sg13_lv_nmos w=96u   l=1u    ng=12
-XMrt     atail      nbias      vss      vss  sg13_lv_nmos w=19.6u l=1u    ng=7   ; 140 uA, twice the up surplus
+* current in series. Two transconductors hold it at vtune. The NMOS pair
+* works from mid-rail up and steers current off the up side at psteer.
+* The PMOS pair works from mid-rail down and steers current off the down
+* side at nsteer. Each returns its other half through a mirror, so its
+* output is zero at zero input and the two outputs add.
+XMna     pmirror    slow       ntail    vss  sg13_lv_nmos w=80u   l=0.5u  ng=8   ; weak inversion
+XMnb     psteer     replica    ntail    vss  sg13_lv_nmos w=80u   l=0.5u  ng=8
+XMnt     ntail      nbias      vss      vss  sg13_lv_nmos w=48u   l=1u    ng=4   ; four sink fingers
+XMpmd    pmirror    pmirror    vdd      vdd  sg13_lv_pmos w=80u   l=1u    ng=8   ; saturated with 0.27 V
+XMpmo    psteer     pmirror    vdd      vdd  sg13_lv_pmos w=80u   l=1u    ng=8
+
+XMpc     nsteer     replica    ptail    vdd  sg13_lv_pmos w=160u  l=0.5u  ng=16  ; weak inversion
+XMpd     nmirror    slow       ptail    vdd  sg13_lv_pmos w=160u  l=0.5u  ng=16
+XMpt     ptail      pbias      vdd      vdd  sg13_lv_pmos w=40u   l=0.5u  ng=4   ; 40 uA
+XMnmd    nmirror    nmirror    vss      vss  sg13_lv_nmos w=40u   l=1u    ng=4   ; saturated with 0.27 V
+XMnmo    nsteer     nmirror    vss      vss  sg13_lv_nmos w=40u   l=1u    ng=4
+
 XCrep    replica    vss        cap_cmim      w=36u  l=36u                       ; 2 pF, dominant pole
+
+* The replica node gets a DC path to the sense input, because without it
+* the pump bench's operating point failed at slow.
+XRleak   replica    slow       vss      rppd w=1u   l=3000u                     ; 0.8 MOhm
 
 * The amplifier sees vtune through a 20 ns low-pass, because a direct
 * connection gives the pump a negative output conductance while both

@@ -5,7 +5,7 @@
 namespace eval pump {
     namespace export charges line_fit zero_crossing flip_offset tone \
         spur_dbc series_rc read_cpu halve nearest_code trim_figures \
-        mean_current current_mismatch
+        mean_current current_mismatch tune_levels switched_currents
 }
 
 # ---------------------------------------------------------------- checks
@@ -287,6 +287,46 @@ proc pump::mean_current {times currents start stop} {
         error "pump: window from $start to $stop is empty"
     }
     return [expr {[lindex [pump::charges $times $currents [list $start $stop]] 0] / ($stop - $start)}]
+}
+
+# Tuning levels where the currents are taken, as pairs of tag and volts:
+# the window's bottom, its middle and 0.3 V below the supply.
+proc pump::tune_levels {supply} {
+    if {![pump::is_number $supply]} {
+        error "pump: supply '$supply' is not a number"
+    }
+    set top [expr {$supply - 0.3}]
+    if {$top <= 0.6} {
+        error "pump: a supply of $supply V leaves no window above 0.6 V"
+    }
+    return [list 0v3 0.3 0v6 0.6 top $top]
+}
+
+# Up and down currents into vtune from a run with vtune held. Both switches
+# turn on at both and dn alone at down, each for 2 ns. Each level is the
+# mean over 1 ns from 0.8 ns into its pulse, less the idle current over the
+# 1 ns that ends 0.5 ns before the pulse. Up is down plus the net current
+# with both on.
+proc pump::switched_currents {times flows both down} {
+    pump::check_pairs $times $flows times
+    pump::check_rising $times times
+    if {$down < $both + 3e-9} {
+        error "pump: dn alone at $down overlaps both at $both"
+    }
+    foreach start [list $both $down] {
+        if {$start - 1.5e-9 < [lindex $times 0] || $start + 1.8e-9 > [lindex $times end]} {
+            error "pump: the pulse at $start lies outside the waveform"
+        }
+    }
+    set idle_both [pump::mean_current $times $flows [expr {$both - 1.5e-9}] [expr {$both - 0.5e-9}]]
+    set net [expr {[pump::mean_current $times $flows [expr {$both + 0.8e-9}] [expr {$both + 1.8e-9}]] - $idle_both}]
+    set idle_down [pump::mean_current $times $flows [expr {$down - 1.5e-9}] [expr {$down - 0.5e-9}]]
+    set sink [expr {$idle_down - [pump::mean_current $times $flows [expr {$down + 0.8e-9}] [expr {$down + 1.8e-9}]]}]
+    set source [expr {$sink + $net}]
+    if {$source <= 0 || $sink <= 0} {
+        error "pump: up gives [expr {$source * 1e6}] uA and dn [expr {$sink * 1e6}] uA into vtune"
+    }
+    return [list $source $sink]
 }
 
 # Largest mismatch in percent of the mean of up and down, over pairs of up

@@ -272,6 +272,76 @@ test mismatch-garbled {a pair with one current is refused} -body {
     pump::current_mismatch {{200e-6}}
 } -returnCodes error -match glob -result {*not an up and a down current*}
 
+test levels-typical {a 1.2 V supply puts the top at 0.9 V} -body {
+    set levels [pump::tune_levels 1.2]
+    list [lindex $levels 0] [lindex $levels 2] [lindex $levels 4] \
+        [near [lindex $levels 1] 0.3 1e-12] [near [lindex $levels 3] 0.6 1e-12] [near [lindex $levels 5] 0.9 1e-12]
+} -result {0v3 0v6 top 1 1 1}
+
+test levels-slow {a 1.14 V supply puts the top at 0.84 V} -body {
+    near [lindex [pump::tune_levels 1.14] 5] 0.84 1e-12
+} -result 1
+
+test levels-narrow {a supply that leaves no window above 0.6 V is refused} -body {
+    pump::tune_levels 0.85
+} -returnCodes error -match glob -result {*no window above 0.6 V*}
+
+test levels-garbled {a supply that is no number is refused} -body {
+    pump::tune_levels {}
+} -returnCodes error -match glob -result {*is not a number*}
+
+# Current into vtune held, sampled every 10 ps over 20 ns: an idle leak,
+# both switches from both for 2 ns, dn alone from down for 2 ns.
+proc switched {leak up down {both 5e-9} {alone 15e-9}} {
+    set times {}
+    set flows {}
+    for {set k 0} {$k <= 2000} {incr k} {
+        set time [expr {$k * 10e-12}]
+        set flow $leak
+        if {$time >= $both && $time < $both + 2e-9} {
+            set flow [expr {$flow + $up - $down}]
+        }
+        if {$time >= $alone && $time < $alone + 2e-9} {
+            set flow [expr {$flow - $down}]
+        }
+        lappend times $time
+        lappend flows $flow
+    }
+    return [list $times $flows]
+}
+
+test switched-known {up 206 uA and dn 194 uA read back over a 3 uA leak} -body {
+    lassign [switched 3e-6 206e-6 194e-6] times flows
+    lassign [pump::switched_currents $times $flows 5e-9 15e-9] up down
+    list [near $up 206e-6 0.05e-6] [near $down 194e-6 0.05e-6]
+} -result {1 1}
+
+test switched-order {dn above up reads back in its place} -body {
+    lassign [switched -3e-6 194e-6 206e-6] times flows
+    lassign [pump::switched_currents $times $flows 5e-9 15e-9] up down
+    list [near $up 194e-6 0.05e-6] [near $down 206e-6 0.05e-6]
+} -result {1 1}
+
+test switched-reversed {a pump that sources on dn is refused} -body {
+    lassign [switched 0 200e-6 -200e-6] times flows
+    pump::switched_currents $times $flows 5e-9 15e-9
+} -returnCodes error -match glob -result {*up gives*}
+
+test switched-short {a waveform that ends inside the dn pulse is refused} -body {
+    lassign [switched 0 200e-6 200e-6] times flows
+    pump::switched_currents [lrange $times 0 1550] [lrange $flows 0 1550] 5e-9 15e-9
+} -returnCodes error -match glob -result {*outside the waveform*}
+
+test switched-garbled {a value that is no number is refused} -body {
+    lassign [switched 0 200e-6 200e-6] times flows
+    pump::switched_currents $times [lreplace $flows 700 700 nan] 5e-9 15e-9
+} -returnCodes error -match glob -result {*not a number*}
+
+test switched-table {a run's table with a garbled row is refused} -body {
+    source [file join [file dirname [info script]] .. lib measure.tcl]
+    measure::read_table [file join $cases pump_currents_garbled.dat]
+} -returnCodes error -match glob -result {*row 4*}
+
 # ---------------------------------------------------------------- spur
 
 test tone-ramp {2 mV at 125 MHz on a 1 V/us ramp reads back within 1 %} -body {
