@@ -13,7 +13,7 @@ XMupbp   updump     upb        vdd      vdd  sg13_lv_pmos w=2u    l=0.13u
 XMupbn   updump     upb        vss      vss  sg13_lv_nmos w=1u    l=0.13u
 XMdnp    downdump   dn         vdd      vdd  sg13_lv_pmos w=2u    l=0.13u
 XMdnn    downdump   dn         vss      vss  sg13_lv_nmos w=1u    l=0.13u
-XMdnbp   downswitch dnb        vdd      vdd  sg13_lv_pmos w=2u    l=0.13u
+XMdnbp   downswitch dnb        vdd      vdd  sg13_lv_pmos w=2.6u  l=0.13u        ; sets the pump's balance
 XMdnbn   downswitch dnb        vss      vss  sg13_lv_nmos w=1u    l=0.13u
 
 * ---------------------------------------------------------------- reference
@@ -29,15 +29,15 @@ XRvt     vtail      vss        vss      rppd w=1u   l=60u                       
 XCpb     pbias      vdd        cap_cmim      w=36u  l=36u                       ; 2 pF, dominant pole
 
 XMref    rsource    pbias      vdd      vdd  sg13_lv_pmos w=200u  l=0.5u  ng=20  ; 200 uA, 10 uA a finger
-XMrefc   sense      pcas       rsource  vdd  sg13_lv_pmos w=300u  l=0.3u  ng=30
+XMrefc   sense      pcas       rsource  vdd  sg13_lv_pmos w=200u  l=0.2u  ng=20
 XRref    sense      vss        vss      rppd w=1u   l=11.4u                     ; 3 kOhm
 
 * ---------------------------------------------------------------- sink input
 * A cascoded diode at a tenth of the sink, so that its Vds follows the
 * sink's over corners.
 XMcopy   csource    pbias      vdd      vdd  sg13_lv_pmos w=20u   l=0.5u  ng=2   ; 20 uA
-XMcopyc  nbias      pcas       csource  vdd  sg13_lv_pmos w=30u   l=0.3u  ng=3
-XMdcas   nbias      ncas       dsource  vss  sg13_lv_nmos w=16u   l=0.3u  ng=2
+XMcopyc  nbias      pcas       csource  vdd  sg13_lv_pmos w=20u   l=0.2u  ng=2
+XMdcas   nbias      ncas       dsource  vss  sg13_lv_nmos w=10.7u l=0.2u  ng=1
 XMdiode  dsource    nbias      vss      vss  sg13_lv_nmos w=24u   l=1u    ng=2
 
 * ---------------------------------------------------------------- cascode bias
@@ -46,9 +46,9 @@ XMdiode  dsource    nbias      vss      vss  sg13_lv_nmos w=24u   l=1u    ng=2
 * The PMOS bias is fed from a resistor, because feeding it from nbias gave
 * a state with no current.
 XMnbc    nbsource   pbias      vdd      vdd  sg13_lv_pmos w=20u   l=0.5u  ng=2   ; 20 uA
-XMnbcc   ncas       pcas       nbsource vdd  sg13_lv_pmos w=30u   l=0.3u  ng=3
-XMncb    ncas       ncas       vss      vss  sg13_lv_nmos w=2.67u l=0.3u         ; sink cascode / 6
-XMpbc    pcas       pcas       vdd      vdd  sg13_lv_pmos w=5u    l=0.3u         ; source cascode / 6
+XMnbcc   ncas       pcas       nbsource vdd  sg13_lv_pmos w=20u   l=0.2u  ng=2
+XMncb    ncas       ncas       vss      vss  sg13_lv_nmos w=1.78u l=0.2u         ; sink cascode finger / 6
+XMpbc    pcas       pcas       vdd      vdd  sg13_lv_pmos w=3.33u l=0.2u         ; up cascode finger / 6
 XRpb     pcas       vss        vss      rppd w=1u   l=125u                      ; 32 kOhm, about 20 uA
 XCpc     pcas       vdd        cap_cmim      w=15u  l=15u
 XCnc     ncas       vss        cap_cmim      w=15u  l=15u
@@ -57,32 +57,37 @@ XCnc     ncas       vss        cap_cmim      w=15u  l=15u
 * The up source is 5 % above the sink, so that the amplifier's correction
 * stays small at both ends of the window.
 XMsrc    psource    pbias      vdd      vdd  sg13_lv_pmos w=210u  l=0.5u  ng=21  ; 210 uA
-XMcasp   psteer     pcas       psource  vdd  sg13_lv_pmos w=320u  l=0.3u  ng=32  ; Vdsat 0.16 V at slow
+XMcasp   psteer     pcas       psource  vdd  sg13_lv_pmos w=213u  l=0.2u  ng=22  ; short, for little charge on psteer
 XMswp    vtune      upswitch   psteer   vdd  sg13_lv_pmos w=12u   l=0.13u ng=3   ; 30 mV drop
 XMdmp    replica    updump     psteer   vdd  sg13_lv_pmos w=12u   l=0.13u ng=3
 XMswn    vtune      downswitch nsteer   vss  sg13_lv_nmos w=8u    l=0.13u ng=2   ; 30 mV drop
 XMdmn    replica    downdump   nsteer   vss  sg13_lv_nmos w=8u    l=0.13u ng=2
-XMcasn   nsteer     ncas       nsource  vss  sg13_lv_nmos w=160u  l=0.3u  ng=20
+XMcasn   nsteer     ncas       nsource  vss  sg13_lv_nmos w=107u  l=0.2u  ng=10  ; short, for little charge on nsteer
 XMsnk    nsource    nbias      vss      vss  sg13_lv_nmos w=240u  l=1u    ng=20  ; 200 uA, Icp
 
 * ---------------------------------------------------------------- replica amplifier
 * While both switches dump, the replica node carries the up and the down
 * current in series. Two transconductors hold it at vtune. The NMOS pair
-* works from mid-rail up and steers current off the up side at psteer.
-* The PMOS pair works from mid-rail down and steers current off the down
-* side at nsteer. Each returns its other half through a mirror, so its
-* output is zero at zero input and the two outputs add.
+* works from mid-rail up and trims the up current at psource, the PMOS
+* pair works from mid-rail down and trims the down current at nsource.
+* Each pair returns its other half through a mirror, so its output is zero
+* at zero input and the two outputs add. The outputs enter below the
+* cascodes, so that the steering nodes carry neither their capacitance nor
+* their conductance, and each mirror's diode is cascoded like the source
+* or sink that it feeds.
 XMna     pmirror    slow       ntail    vss  sg13_lv_nmos w=80u   l=0.5u  ng=8   ; weak inversion
-XMnb     psteer     replica    ntail    vss  sg13_lv_nmos w=80u   l=0.5u  ng=8
+XMnb     psource    replica    ntail    vss  sg13_lv_nmos w=80u   l=0.5u  ng=8
 XMnt     ntail      nbias      vss      vss  sg13_lv_nmos w=48u   l=1u    ng=4   ; four sink fingers
-XMpmd    pmirror    pmirror    vdd      vdd  sg13_lv_pmos w=80u   l=1u    ng=8   ; saturated with 0.27 V
-XMpmo    psteer     pmirror    vdd      vdd  sg13_lv_pmos w=80u   l=1u    ng=8
+XMpmd    pmd        pmirror    vdd      vdd  sg13_lv_pmos w=20u   l=0.5u  ng=2   ; two up source fingers
+XMpmdc   pmirror    pcas       pmd      vdd  sg13_lv_pmos w=20u   l=0.2u  ng=2
+XMpmo    psource    pmirror    vdd      vdd  sg13_lv_pmos w=20u   l=0.5u  ng=2
 
-XMpc     nsteer     replica    ptail    vdd  sg13_lv_pmos w=160u  l=0.5u  ng=16  ; weak inversion
+XMpc     nsource    replica    ptail    vdd  sg13_lv_pmos w=160u  l=0.5u  ng=16  ; weak inversion
 XMpd     nmirror    slow       ptail    vdd  sg13_lv_pmos w=160u  l=0.5u  ng=16
 XMpt     ptail      pbias      vdd      vdd  sg13_lv_pmos w=40u   l=0.5u  ng=4   ; 40 uA
-XMnmd    nmirror    nmirror    vss      vss  sg13_lv_nmos w=40u   l=1u    ng=4   ; saturated with 0.27 V
-XMnmo    nsteer     nmirror    vss      vss  sg13_lv_nmos w=40u   l=1u    ng=4
+XMnmd    nmd        nmirror    vss      vss  sg13_lv_nmos w=24u   l=1u    ng=2   ; two sink fingers
+XMnmdc   nmirror    ncas       nmd      vss  sg13_lv_nmos w=10.7u l=0.2u  ng=1
+XMnmo    nsource    nmirror    vss      vss  sg13_lv_nmos w=24u   l=1u    ng=2
 
 XCrep    replica    vss        cap_cmim      w=36u  l=36u                       ; 2 pF, dominant pole
 

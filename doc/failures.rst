@@ -414,6 +414,58 @@ to the transistor loop, come last.
    Neither cause was looked into further. Both stand on the crossings'
    pending row.
 
+7.14 Up and down currents apart over the window (CR-2, attempt 2)
+   The pump bench now takes the currents at vtune 0.3 V, 0.6 V and 0.3 V
+   below the supply. With the pump of 7.12 they differed by 1.93, -0.20
+   and -3.88 % at typical, 5.12, 0.02 and -5.03 % at slow and 1.08, -0.15
+   and -3.67 % at fast (pump alone, vtune held, the bench's own deck).
+   At the top the up source and its cascode were in triode, at the bottom
+   the sink was, and the NMOS pair of the replica amplifier lost its tail
+   below about 0.5 V. The sources and sinks are now wide (10 uA a finger),
+   their cascodes take their gates from diodes at six times their current
+   density, and the reference and the sink's input diode are cascoded like
+   them. The replica amplifier has an NMOS and a PMOS pair, each with a
+   mirror that returns its other half, so that its output is zero at zero
+   input. The NMOS pair trims the up current and the PMOS pair the down
+   current, both below the cascodes. The up source sits 5 % above the sink.
+   The ``pump`` bench gives -0.93 % at typical (worst of 0.3, 0.6 and
+   0.9 V) and -1.44 % at slow (0.84 V), see 7.19 for the other figures.
+
+7.15 Less current from wide PMOS fingers
+   At one bias and 0.3 um a PMOS finger 38.4 um wide gave 2.35 uA, one 9.6 um
+   wide 23.6 uA and a single 384 um finger 0.54 uA. The kit's model
+   loses current above about 12 um a finger, while NMOS fingers scale up
+   to 20 um. PMOS fingers are held at 10 um.
+
+7.16 Bias with no current
+   Feeding the PMOS cascode bias from a copy of nbias gave an operating
+   point with every current near zero, since nbias itself needs the PMOS
+   cascodes on. The bias diode is fed from a 32 kOhm rppd to ground.
+
+7.17 Reference amplifier held in its second state
+   With resistor loads, the reference amplifier's sense-side transistor
+   fell into triode at fast, 125 degrees C and 1.14 V, and sense sat at
+   1.01 V (Icp 370 uA). The pump of 7.12 shows the same at that crossing
+   (sense at 0.708 V, up and down 31 % apart at vtune 0.3 V), which may be
+   why its balance was not found there (7.13). A PMOS mirror load has no
+   such state, and sense now sits within 12 mV of vbg there.
+
+7.18 No operating point at slow
+   With the NMOS pair's output on the steering node, the pump bench's
+   search run found no operating point at slow (gmin and source stepping
+   failed at the bandgap). A 0.8 MOhm rppd from the replica node to the
+   amplifier's vtune input mended it, and it carries well under 1 uA.
+
+7.19 Charge memory and a moved balance
+   The first form of 7.14 put the amplifier's outputs on psteer and
+   nsteer and used 0.3 um cascodes. The charge of a pulse then changed by
+   0.27 fC for each mV between vtune and the replica node (0.09 fC before),
+   a cycle's charge reached into the next two cycles, and the bench's
+   ``icp_ua`` fell from 178.47 to 157.66 uA at typical, with the balance at
+   -7.59 ps against 2.25 ps. The outputs moved below the cascodes, the
+   cascodes were shortened to 0.2 um at the same W/L, and the dn level
+   shifter's PMOS was widened from 2 to 2.6 um to bring the balance back.
+
 8. Logic and behavioural models
 ===============================
 
