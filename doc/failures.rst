@@ -428,14 +428,19 @@ to the transistor loop, come last.
    mirror that returns its other half, so that its output is zero at zero
    input. The NMOS pair trims the up current and the PMOS pair the down
    current, both below the cascodes. The up source sits 5 % above the sink.
-   The ``pump`` bench gives -0.93 % at typical (worst of 0.3, 0.6 and
-   0.9 V) and -1.44 % at slow (0.84 V), see 7.19 for the other figures.
+   The ``pump`` bench now gives -0.93, -1.44 and -0.79 % at typical, slow
+   and fast, each the worst of the three levels and each at the top of the
+   window. Before, the bench gave -3.88, -11.64 and -2.24 % as the worst of
+   0.3 and 0.9 V. The mismatch sweep (``make pump-mismatch``, net current
+   after four pulses at seven levels) stays within 0.99 % below mid-rail
+   and gives -1.75, -2.42 and -1.31 % at the top. The reference spur is
+   -82.4, -81.4 and -79.1 dBc (-78.5, -74.8 and -80.4 before).
 
 7.15 Less current from wide PMOS fingers
-   At one bias and 0.3 um a PMOS finger 38.4 um wide gave 2.35 uA, one 9.6 um
-   wide 23.6 uA and a single 384 um finger 0.54 uA. The kit's model
-   loses current above about 12 um a finger, while NMOS fingers scale up
-   to 20 um. PMOS fingers are held at 10 um.
+   At one bias and a length of 0.3 um, a PMOS finger 38.4 um wide gave
+   2.35 uA, one 9.6 um wide 23.6 uA and a single 384 um finger 0.54 uA.
+   The kit's model loses current above about 12 um a finger, while NMOS
+   fingers scale up to 20 um. PMOS fingers are held at 10 um.
 
 7.16 Bias with no current
    Feeding the PMOS cascode bias from a copy of nbias gave an operating
@@ -454,7 +459,13 @@ to the transistor loop, come last.
    With the NMOS pair's output on the steering node, the pump bench's
    search run found no operating point at slow (gmin and source stepping
    failed at the bandgap). A 0.8 MOhm rppd from the replica node to the
-   amplifier's vtune input mended it, and it carries well under 1 uA.
+   amplifier's vtune input mended it. The operating point stays fragile.
+   At fast, 125 degrees C and 1.14 V the search run's operating point
+   fails at the bandgap's npn13G2, and with vbg from a source it is found
+   only by source stepping, where the pump of 7.12 needed gmin stepping
+   alone. Without the resistor that crossing's search run starts, but the
+   spur runs at slow and at the crossing do not. The resistor stays, and
+   the operating point of the whole loop with this pump has not been run.
 
 7.19 Charge memory and a moved balance
    The first form of 7.14 put the amplifier's outputs on psteer and
@@ -465,6 +476,16 @@ to the transistor loop, come last.
    -7.59 ps against 2.25 ps. The outputs moved below the cascodes, the
    cascodes were shortened to 0.2 um at the same W/L, and the dn level
    shifter's PMOS was widened from 2 to 2.6 um to bring the balance back.
+   The balance is now 2.40, 2.94 and 2.30 ps at typical, slow and fast
+   (2.25, -0.29 and 5.53 ps before), and the sampler's nearest trim code 8,
+   9 and 7 (8, 8 and 9). ``icp_ua``, the slope of charge against offset
+   near the balance, is 173.3, 168.7 and 173.7 uA (178.5, 155.1 and
+   212.6 uA before), so Icp x R1 spans 4.02 to 4.92 V over the corners
+   against 4.52 to 4.92 V. At fast an isolated 20 ps lead of up gives
+   184 uA and of dn 203 uA (214 and 212 uA before), so the loss sits in
+   the switching edges, not in a steady current. Shorter cascodes (0.13 um)
+   raised the slope at fast to 183 uA but left 2.8 % at the top of the
+   window at slow, and were not kept. The loss at fast is still open.
 
 8. Logic and behavioural models
 ===============================
