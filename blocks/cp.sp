@@ -75,15 +75,15 @@ XMsnk    nsource    nbias      vss      vss  sg13_lv_nmos w=240u  l=1u    ng=20 
 * cascodes, so that the steering nodes carry neither their capacitance nor
 * their conductance, and each mirror's diode is cascoded like the source
 * or sink that it feeds.
-XMna     pmirror    slow       ntail    vss  sg13_lv_nmos w=80u   l=0.5u  ng=8   ; weak inversion
-XMnb     psource    replica    ntail    vss  sg13_lv_nmos w=80u   l=0.5u  ng=8
+XMna     pmirror    slow       ntail    vss  sg13_lv_nmos w=20u   l=0.5u  ng=2   ; small, little charge on psource
+XMnb     psource    replica    ntail    vss  sg13_lv_nmos w=20u   l=0.5u  ng=2
 XMnt     ntail      nbias      vss      vss  sg13_lv_nmos w=48u   l=1u    ng=4   ; four sink fingers
 XMpmd    pmd        pmirror    vdd      vdd  sg13_lv_pmos w=20u   l=0.5u  ng=2   ; two up source fingers
 XMpmdc   pmirror    pcas       pmd      vdd  sg13_lv_pmos w=20u   l=0.2u  ng=2
 XMpmo    psource    pmirror    vdd      vdd  sg13_lv_pmos w=20u   l=0.5u  ng=2
 
-XMpc     nsource    replica    ptail    vdd  sg13_lv_pmos w=160u  l=0.5u  ng=16  ; weak inversion
-XMpd     nmirror    slow       ptail    vdd  sg13_lv_pmos w=160u  l=0.5u  ng=16
+XMpc     nsource    replica    ptail    vdd  sg13_lv_pmos w=40u   l=0.5u  ng=4   ; small, little charge on nsource
+XMpd     nmirror    slow       ptail    vdd  sg13_lv_pmos w=40u   l=0.5u  ng=4
 XMpt     ptail      pbias      vdd      vdd  sg13_lv_pmos w=40u   l=0.5u  ng=4   ; 40 uA
 XMnmd    nmd        nmirror    vss      vss  sg13_lv_nmos w=24u   l=1u    ng=2   ; two sink fingers
 XMnmdc   nmirror    ncas       nmd      vss  sg13_lv_nmos w=10.7u l=0.2u  ng=1
