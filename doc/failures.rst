@@ -428,13 +428,13 @@ to the transistor loop, come last.
    mirror that returns its other half, so that its output is zero at zero
    input. The NMOS pair trims the up current and the PMOS pair the down
    current, both below the cascodes. The up source sits 5 % above the sink.
-   The ``pump`` bench now gives -0.93, -1.44 and -0.79 % at typical, slow
-   and fast, each the worst of the three levels and each at the top of the
-   window. Before, the bench gave -3.88, -11.64 and -2.24 % as the worst of
-   0.3 and 0.9 V. The mismatch sweep (``make pump-mismatch``, net current
-   after four pulses at seven levels) stays within 0.99 % below mid-rail
-   and gives -1.75, -2.42 and -1.31 % at the top. The reference spur is
-   -82.4, -81.4 and -79.1 dBc (-78.5, -74.8 and -80.4 before).
+   The ``pump`` bench now gives -0.91, -1.49 and 0.81 % at typical, slow
+   and fast, each the worst of the three levels. Before, the bench gave
+   -3.88, -11.64 and -2.24 % as the worst of 0.3 and 0.9 V. The mismatch
+   sweep (``make pump-mismatch``, net current after four pulses at seven
+   levels) stays within 1.05 % below mid-rail and gives -1.36, -2.01 and
+   -0.97 % at the top. The reference spur is -84.6, -82.1 and -83.6 dBc
+   (-78.5, -74.8 and -80.4 before).
 
 7.15 Less current from wide PMOS fingers
    At one bias and a length of 0.3 um, a PMOS finger 38.4 um wide gave
@@ -476,16 +476,18 @@ to the transistor loop, come last.
    -7.59 ps against 2.25 ps. The outputs moved below the cascodes, the
    cascodes were shortened to 0.2 um at the same W/L, and the dn level
    shifter's PMOS was widened from 2 to 2.6 um to bring the balance back.
-   The balance is now 2.40, 2.94 and 2.30 ps at typical, slow and fast
-   (2.25, -0.29 and 5.53 ps before), and the sampler's nearest trim code 8,
-   9 and 7 (8, 8 and 9). ``icp_ua``, the slope of charge against offset
-   near the balance, is 173.3, 168.7 and 173.7 uA (178.5, 155.1 and
-   212.6 uA before), so Icp x R1 spans 4.02 to 4.92 V over the corners
-   against 4.52 to 4.92 V. At fast an isolated 20 ps lead of up gives
-   184 uA and of dn 203 uA (214 and 212 uA before), so the loss sits in
-   the switching edges, not in a steady current. Shorter cascodes (0.13 um)
-   raised the slope at fast to 183 uA but left 2.8 % at the top of the
-   window at slow, and were not kept. The loss at fast is still open.
+   At fast an isolated 20 ps lead of up then gave 184 uA and of dn 203 uA
+   (214 and 212 uA before), so the loss sat in the switching edges and
+   not in a steady current. Shorter cascodes (0.13 um) raised the slope
+   at fast to 183 uA but left 2.8 % at the top of the window at slow, and
+   were not kept. The amplifier's pairs, narrowed four times, put less
+   charge below the cascodes and raised it to 181 uA. ``icp_ua``, the
+   slope of charge against offset near the balance, is now 176.9, 171.2
+   and 181.0 uA at typical, slow and fast (178.5, 155.1 and 212.6 uA
+   before), so Icp x R1 spans 4.19 to 4.99 V over the corners against
+   4.52 to 4.92 V. The loss at fast is still open. The balance is 1.57,
+   2.42 and 1.26 ps (2.25, -0.29 and 5.53 ps before), and the sampler's
+   nearest trim code 7, 8 and 7 (8, 8 and 9).
 
 8. Logic and behavioural models
 ===============================
