@@ -646,7 +646,6 @@ to the transistor loop, come last.
    now reaches one and stops on the DTC's own fault (6.6), with no output
    edge after the reference edge at 9.03 ns.
 
-
 8. Logic and behavioural models
 ===============================
 
