@@ -12,30 +12,42 @@
 * oscillated on its own at the fast corner (2.9 GHz common mode, divider
 * pulled to half of it).
 *
-* L3 with C1 and the M3 gate resonates at 2.6 GHz at the bias point, above
-* 2f0, where the gain from a to the M3 gate is about 3. With C1 at 1.2 pF
-* (resonance at 2.33 GHz) the lock phase wandered by up to 30 degrees peak
-* to peak at about 100 MHz in the lower codes, and with this C1 and 33 nH
-* it still wandered by 6 degrees.
+* L3 with C1 and the M3 gate resonates at 2.37 to 2.43 GHz at the bias
+* point, just above 2f0 at the top of the range. With C1 at 1.2 pF and the
+* earlier 60 um M3 (resonance at 2.33 GHz) the lock phase wandered by up to
+* 30 degrees peak to peak at about 100 MHz in the lower codes. At 2.6 GHz
+* the gate of the 90 um M3 swung too little to reach 6 % at 1.14 V, and at
+* this C1 the wander stays below 10 degrees at fast.
 .subckt ilfd vdd vss injp injn outp outn ctap a b band0 band1 band2 band3 ib
 
 * ---------------------------------------------------------------- bias
 XMref     ib          ib          vss         vss  sg13_lv_nmos w=1u   l=0.26u         ; 20 uA diode, 0.53 V
-XMtail    a           ib          vss         vss  sg13_lv_nmos w=50u  l=0.26u  ng=10  ; 1.3 mA, high impedance at 2f0
+XMtail    a           ib          vss         vss  sg13_lv_nmos w=50u  l=0.26u  ng=10  ; 1.2 mA, high impedance at 2f0
 XRgm      ib          gm_gate     vss              rppd         w=0.5u l=40u           ; 21 kOhm, keeps M3 biased without L3
-XRtop     vdd         switch_bias vss              rppd         w=0.5u l=23u           ; 12 kOhm
-XRbottom  switch_bias vss         vss              rppd         w=0.5u l=92u           ; 48 kOhm, 0.96 V at 1.2 V
+
+* ---------------------------------------------------------------- switch bias
+* The switching pair's gates sit on a replica of M3 and M4, so M3's drain
+* follows its own gate voltage over the corners and not vdd. The replica
+* stack needs up to 1.1 V, above the range of the bias block's output, so
+* the cell copies ib through its own PMOS mirror. At 1.14 V and -40 C the
+* stack still meets that mirror's limit, and the bias then moves with vdd.
+XMsink    copy        ib          vss         vss  sg13_lv_nmos w=1u   l=0.26u         ; 20 uA copy of ib
+XMcopy    copy        copy        vdd         vdd  sg13_lv_pmos w=40u  l=1u     ng=4   ; low overdrive for headroom
+XMsource  switch_bias copy        vdd         vdd  sg13_lv_pmos w=40u  l=1u     ng=4
+XMswitch  switch_bias switch_bias replica     vss  sg13_lv_nmos w=4u   l=0.13u         ; M4 at a fifth of its density
+XMreplica replica     replica     vss         vss  sg13_lv_nmos w=2u   l=0.26u         ; M3 at half its density
 XCbias    switch_bias vss                          cap_cmim     w=20u  l=20u           ; 0.6 pF
 
 * ---------------------------------------------------------------- core
 XM1       outp        outn        a           vss  sg13_lv_nmos w=20u  l=0.13u  ng=4   ; gm 5.5 mS, 2.4 times the coil loss
 XM2       outn        outp        a           vss  sg13_lv_nmos w=20u  l=0.13u  ng=4
-XC1       b           gm_gate                      cap_cmim     w=14u  l=14u           ; 0.29 pF, L3 resonance at 2.6 GHz
-XM3       mixer       gm_gate     vss         vss  sg13_lv_nmos w=60u  l=0.26u  ng=8   ; 1.5 mA at rest, gm 13 mS
+XC1       b           gm_gate                      cap_cmim     w=14u  l=14u           ; 0.29 pF, L3 resonance at 2.4 GHz
+XM3       mixer       gm_gate     vss         vss  sg13_lv_nmos w=90u  l=0.26u  ng=12  ; 2.2 mA at rest
 
 * ---------------------------------------------------------------- injection
-* The VCO outputs sit near 0.52 V, so the switching pair is AC coupled and
-* biased at 0.96 V, which leaves M3 0.38 V of drain voltage.
+* The VCO outputs sit near 0.52 V, so the switching pair is AC coupled. Its
+* bias of 0.79 to 0.99 V leaves M3 0.30 to 0.36 V of drain voltage, and
+* 0.38 V at 1.14 V and -40 C.
 XCinjp    injp        switch_p                     cap_cmim     w=15u  l=15u           ; 340 fF
 XCinjn    injn        switch_n                     cap_cmim     w=15u  l=15u
 XRinjp    switch_bias switch_p    vss              rppd         w=0.5u l=20u           ; 10 kOhm, corner at 46 MHz
