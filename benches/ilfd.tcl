@@ -237,8 +237,13 @@ Xtankp   outp     vdd_ilfd 0 coil_pi l=6n q=10 f=1.18g cp=70f
 Xtankn   vdd_ilfd outn     0 coil_pi l=6n q=10 f=1.18g cp=70f
 Coutp    outp     0    10f
 Coutn    outn     0    10f\n"
+    # Without L3 node b hangs on C1 alone, and at slow and -40 C the
+    # operating point then needed gmin stepping and 110 s a run. 1 GOhm
+    # gives it a DC path.
     if {$variant ne "nofb"} {
         append text "XL3      a        b    0 coil_pi l=27n q=10 f=2.36g cp=30f\n"
+    } else {
+        append text "Rfloat   b        0    1g\n"
     }
     if {$common_node > 0} {
         append text "Ccommon  a        0    $common_node\n"

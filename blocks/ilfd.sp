@@ -15,9 +15,9 @@
 * L3 with C1 and the M3 gate resonates at 2.37 to 2.43 GHz at the bias
 * point, just above 2f0 at the top of the range. With C1 at 1.2 pF and the
 * earlier 60 um M3 (resonance at 2.33 GHz) the lock phase wandered by up to
-* 30 degrees peak to peak at about 100 MHz in the lower codes. At 2.6 GHz
-* the gate of the 90 um M3 swung too little to reach 6 % at 1.14 V, and at
-* this C1 the wander stays below 10 degrees at fast.
+* 30 degrees peak to peak at about 100 MHz in the lower codes. C1 is kept
+* at 0.29 pF for the 90 um M3, because a C1 retuned to 2.57 GHz divides the
+* gate swing and left 6.1 % of range at slow.
 .subckt ilfd vdd vss injp injn outp outn ctap a b band0 band1 band2 band3 ib
 
 * ---------------------------------------------------------------- bias

@@ -95,8 +95,8 @@ Address  Name                Access  Reset      Contents
 2        ``CONTROL``         rw      0x0040     control bits, table below
 3        ``STATUS``          r, w1c  0x0000     status bits, table below
 4        ``MANUAL_BANDS``    rw      0x0810     manual VCO band in bits 4:0, manual ILFD band in bits 11:8
-5        ``MAP_SLOPE``       rw      0x0596     ILFD map slope, unsigned, 12 fractional bits (0.34912)
-6        ``MAP_OFFSET``      rw      0x20CB     ILFD map offset, unsigned, 12 fractional bits (2.04956)
+5        ``MAP_SLOPE``       rw      0x05D3     ILFD map slope, unsigned, 12 fractional bits (0.36401)
+6        ``MAP_OFFSET``      rw      0x04F6     ILFD map offset, unsigned, 12 fractional bits (0.31006)
 7        ``GAIN``            rw      0x0F00     DTC gain in coarse steps per output period, 8 fractional bits (15.0)
 8        ``RATIO``           rw      0x3900     fine codes per coarse step, 8 fractional bits (57.0)
 9        ``TRIM``            rw      0x0008     sampler clock trim in bits 3:0

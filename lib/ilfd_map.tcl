@@ -8,8 +8,8 @@
 # the bench on three corner runs). Both banks add capacitance as their band
 # number rises, so the slope is positive.
 namespace eval ilfd_map {
-    variable slope  0.320
-    variable offset 1.86
+    variable slope  0.364
+    variable offset 0.31
     variable top    15
 }
 

@@ -118,8 +118,8 @@ module registers (
             control          <= 7'b100_0000;
             manual_vco_band  <= 5'd16;
             manual_ilfd_band <= 4'd8;
-            map_slope        <= 16'd1430;
-            map_offset       <= 16'd8395;
+            map_slope        <= 16'd1491;
+            map_offset       <= 16'd1270;
             gain_step        <= 8'd16;
             ratio_step       <= 8'd16;
             trim_tolerance   <= 9'd64;

@@ -139,7 +139,7 @@ module synth_ctrl_tb;
 
     function automatic int ilfd_of(input int band);
         int code;
-        code = $rtoi(0.3492 * band + 2.0495 + 0.5);
+        code = $rtoi(0.36401 * band + 0.31006 + 0.5);
         return (code > 15) ? 15 : code;
     endfunction
 
@@ -343,9 +343,9 @@ module synth_ctrl_tb;
         read(CONTROL, value);
         check(value == 16'h0040, "default control");
         read(MAP_SLOPE, value);
-        check(value == 16'd1430, "default map slope");
+        check(value == 16'd1491, "default map slope");
         read(MAP_OFFSET, value);
-        check(value == 16'd8395, "default map offset");
+        check(value == 16'd1270, "default map offset");
         read(GAIN, value);
         check(value == 16'd3840, "default gain");
         read(RATIO, value);
