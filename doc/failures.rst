@@ -176,6 +176,59 @@ to the transistor loop, come last.
    gave slips 2 to 4 MHz apart and a range of 9.71 % at fast, and a pair
    that still disagrees gives the slip nearer the start, uncorrected.
 
+3.8 Locking range below 6 % at slow (``ilfd_range``, attempt 2)
+   The switching pair was biased at 0.8 of vdd from a resistor divider.
+   At 1.14 V this left M3 0.34 V of drain voltage at slow and 0.26 V at
+   slow and -40 °C while its gate swings about three times node a's 2f0,
+   so M3 left saturation at its gate peaks, and the divider passed 0.8 of
+   any vdd ripple to M4 and M5. The pair's gates now sit on a replica of
+   M3 and M4 fed by a PMOS copy of ib (3.9). It holds M3's drain at 0.30
+   to 0.38 V over the corners and crossings, and it moves 0.08 to 0.19 of
+   a change of vdd near 1.14 V, except at slow and -40 °C (0.63), where
+   the stack reaches the limit of the copy. M3 is 90 um wide (2.2 mA) as
+   in attempt 1, and C1 stays at 0.29 pF, so the L3 resonance moves from
+   2.66 to 2.40 GHz.
+
+   On code 6 at slow, M3 twice as wide at its old current, with C1 retuned
+   to hold 2.66 GHz, read 3.7 %, because the larger gate capacitance
+   divides the gate swing. With an earlier sizing of the replica the 90 um
+   M3 read 6.1 % with C1 at 0.20 pF (2.57 GHz), 7.0 % at 0.23 pF
+   (2.48 GHz) and 7.8 % at 0.29 pF. The band
+   map was then refitted over the three corners (``make ilfd-map``: slope
+   0.364, offset 0.31, worst margin of the fit 2.75 %).
+
+   The ``ilfd`` bench gave the figures below, before and after the change
+   (percent, power in mW). The crossings are at 1.14 V.
+
+   ================  ============  ============  ============  ============  ============
+   Figure            Typical       Slow          Fast          Slow, -40 C   Fast, 125 C
+   ================  ============  ============  ============  ============  ============
+   range_min         7.44, 10.01   5.05, 7.56    9.71, 11.26   5.04, 8.25    5.25, 7.76
+   track_margin      2.35, 2.93    0.71, 2.75    1.78, 2.98    0.16, 2.68    0.22, 0.95
+   range_cs0         7.73, 10.15   5.59, 7.63    10.38, 11.61  -, 8.25       -, 8.12
+   range_cs20        7.71, 10.17   5.48, 7.59    10.36, 11.60  -, 8.26       -, 8.06
+   range_nofb_cs0    1.47, 1.37    1.37, 1.49    1.40, 1.41    -, 1.27       -, 1.47
+   range_nofb_cs20   1.60, 1.38    1.54, 1.32    1.39, 1.40    -, 1.36       -, 1.47
+   power             -, 5.32       -, 5.08       -, 5.68       -, 4.16       -, 6.28
+   ================  ============  ============  ============  ============  ============
+
+   For every code in use the slips of the two chirp rates lay within 0.35 %
+   of each other, so no second lock state was seen, and the ``ilfd_range``
+   row is met at every corner and crossing.
+
+3.9 Replica stack above the bias output's range
+   With the replica stack hung on the ib pin itself, the pin rose to
+   0.99 V at slow and 1.09 V at slow and -40 °C, above the range of the
+   bias block's output, and the current into the cell fell from 22.9 to
+   18.5 uA at slow. The stack is now fed by a PMOS copy inside the cell,
+   and ib sees only the diode XMref, as before.
+
+3.10 Floating node b without L3
+   With L3 removed, node b hangs on C1 alone. At slow and -40 °C the
+   operating point then needed gmin stepping, each run without L3 took
+   about 115 CPU s against 4 s, and the run passed the 30 minutes that
+   signoff allows the bench. The bench now holds node b with 1 GOhm in those runs.
+
 4. Divider and lane buffers
 ===========================
 
