@@ -183,9 +183,9 @@ to the transistor loop, come last.
    so M3 left saturation at its gate peaks, and the divider passed 0.8 of
    any vdd ripple to M4 and M5. The pair's gates now sit on a replica of
    M3 and M4 fed by a PMOS copy of ib (3.9). It holds M3's drain at 0.30
-   to 0.38 V over the corners and crossings, and it moves 0.08 to 0.19 of
-   a change of vdd near 1.14 V, except at slow and -40 °C (0.63), where
-   the stack reaches the limit of the copy. M3 is 90 um wide (2.2 mA) as
+   to 0.38 V over the corners and crossings. In a DC sweep of the cell
+   alone it moves 0.08 to 0.19 of a change of vdd near 1.14 V, except at
+   slow and -40 °C (0.63), where the stack reaches the limit of the copy. M3 is 90 um wide (2.2 mA) as
    in attempt 1, and C1 stays at 0.29 pF, so the L3 resonance moves from
    2.66 to 2.40 GHz.
 
