@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# vco.tcl   VCO band coverage, tuning gain and swing
+# vco.tcl   VCO band coverage, tuning gain, pushing and swing
 # ----------------------------------------------------------------------------
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -19,8 +19,13 @@ set step        5e-12
 set stop        3.6e-9
 set settle      2.2e-9
 set pull_group  3
-set local_tune  {0.3 0.6 0.9}
+set local_tune  [list 0.3 0.45 0.6 0.75 $tune_high]
 set local_half  0.05
+set push_shift  0.06
+set push_edge   100e-12
+set push_at     2.4e-9
+set push_from   3.0e-9
+set push_stop   6.6e-9
 set cpu         0.0
 
 # ---------------------------------------------------------------- ngspice
@@ -51,7 +56,7 @@ proc common_circuit {channel} {
 
 * ---------------------------------------------------------------- supplies
 Vsupply  vdd      0    {vdd}
-Vcore    vdd_vco  0    {vdd}
+Vcore    vdd_vco  0    dc {vdd} pulse({vdd} {vdd} 0 100p 100p 1 2)
 
 * ---------------------------------------------------------------- tuning
 * The filter's own C2 sits on vtune, so the varactors' ripple is loaded as
@@ -138,9 +143,11 @@ if {![regexp {bias_current\s*=\s*(\S+)} $text -> bias_current]
 
 # ---------------------------------------------------------------- oscillator runs
 # Band bits come from 50 ohm sources with 5 fF wire loads, because they stay
-# static within each run. Each run is {name code vtune}.
+# static within each run. Each run is {name code vtune ?shift?}, where shift
+# steps the oscillator's own supply pin at push_at and the run keeps only
+# the window from push_from.
 proc write_runs {deck title runs} {
-    global directory bias_current supply step stop settle
+    global directory bias_current supply step stop settle push_edge push_at push_from push_stop
     set channel [open $deck w]
     puts $channel "[string map {_ " "} [file rootname [file tail $deck]]]
 * ----------------------------------------------------------------------------
@@ -161,7 +168,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames"
     foreach run $runs {
-        lassign $run name code voltage
+        lassign $run name code voltage shift
         for {set bit 0} {$bit < 5} {incr bit} {
             set level [expr {($code >> $bit) & 1 ? $supply : 0}]
             puts $channel "alter vband$bit dc=$level"
@@ -172,7 +179,14 @@ set wr_vecnames"
             puts $channel "alter viband$bit dc=$level"
         }
         puts $channel "alter vtuning dc=$voltage"
-        puts $channel "tran $step $stop $settle $step"
+        if {$shift eq ""} {
+            puts $channel "alter @vcore\[pulse\] = \[ $supply $supply 0 $push_edge $push_edge 1 2 \]"
+            puts $channel "tran $step $stop $settle $step"
+        } else {
+            set stepped [format %.4f [expr {$supply + $shift}]]
+            puts $channel "alter @vcore\[pulse\] = \[ $supply $stepped $push_at $push_edge $push_edge 1 2 \]"
+            puts $channel "tran $step $push_stop $push_from $step"
+        }
         puts $channel "wrdata [file join $directory $name.dat] v(outp) v(outn) i(vcore)"
         puts $channel "destroy all"
     }
@@ -186,11 +200,14 @@ set wr_vecnames"
 # long by about 0.6 ps. Frequencies are therefore taken over whole groups of
 # three periods, because a run with one edge more than its neighbour read
 # up to 10 MHz/V off in a 0.1 V difference.
-proc run_edges {name} {
+proc run_edges {name {end ""}} {
     global directory stop
+    if {$end eq ""} {
+        set end $stop
+    }
     set table [measure::read_table [file join $directory $name.dat]]
     set times [dict get $table time]
-    if {[lindex $times end] < 0.999 * $stop} {
+    if {[lindex $times end] < 0.999 * $end} {
         puts stderr "vco: run $name stops at [lindex $times end] s"
         exit 1
     }
@@ -208,7 +225,8 @@ set runs {}
 for {set code 0} {$code < $codes} {incr code} {
     lappend runs [list run_${code}_low $code $tune_low] [list run_${code}_high $code $tune_high]
 }
-foreach stale [glob -nocomplain [file join $directory run_*.dat] [file join $directory local_*.dat]] {
+foreach stale [glob -nocomplain [file join $directory run_*.dat] [file join $directory local_*.dat] \
+        [file join $directory push_*.dat]] {
     file delete $stale
 }
 write_runs [file join $directory vco_bands.sp] "every band at both ends of the tuning window" $runs
@@ -282,7 +300,8 @@ simulate [file join $directory vco_local.sp]
 set local_all {}
 set local_bands {}
 set report [open [file join $directory local_gain.txt] w]
-puts $report [format "%4s%s   (MHz/V at vtune)" code [join [lmap centre $local_tune {format "  %8s" [format "%.2f_v" $centre]}] ""]]
+puts $report [format "%4s%s  %10s   (MHz/V at vtune, GHz)" code \
+    [join [lmap centre $local_tune {format "  %8s" [format "%.2f_v" $centre]}] ""] f_0.60_v]
 foreach code $in_use {
     set points {}
     foreach run $runs {
@@ -294,10 +313,54 @@ foreach code $in_use {
     set local [lmap gain [vco::local_gains $points $local_tune $local_half] {expr {$gain / 1e6}}]
     lappend local_bands $local
     lappend local_all {*}$local
-    puts $report [format "%4d%s" $code [join [lmap gain $local {format "  %8.1f" $gain}] ""]]
+    set middle [lmap point $points {
+        if {abs([lindex $point 0] - 0.6) > $local_half + 1e-6} continue
+        lindex $point 1
+    }]
+    puts $report [format "%4d%s  %10.4f" $code [join [lmap gain $local {format "  %8.1f" $gain}] ""] \
+        [expr {[tcl::mathfunc::max {*}$middle] / 2e9 + [tcl::mathfunc::min {*}$middle] / 2e9}]]
 }
 close $report
 lassign [vco::gain_ratio $local_bands] local_ratio worst_index
+
+# ---------------------------------------------------------------- supply pushing
+# The oscillator's own supply pin steps by push_shift up in one run and down
+# in its twin, 0.6 ns before the window, and the pushing is their difference.
+# The pin feeds the gate-bias ladder too. Its taps are filtered near 10 kHz,
+# so they hold over the window, as they do for ripple of 0.5 to 20 MHz.
+# The lowest, middle and highest bands in use are run.
+set push_bands [lsort -unique -integer [list [lindex $in_use 0] \
+    [lindex $in_use [expr {[llength $in_use] / 2}]] [lindex $in_use end]]]
+set runs {}
+foreach code $push_bands {
+    foreach centre $local_tune {
+        foreach side {down up} sign {-1 1} {
+            lappend runs [list push_${code}_[format %.2f $centre]_$side $code $centre [expr {$sign * $push_shift}]]
+        }
+    }
+}
+write_runs [file join $directory vco_push.sp] "supply pushing across the tuning window" $runs
+simulate [file join $directory vco_push.sp]
+
+set pushes {}
+set report [open [file join $directory pushing.txt] w]
+puts $report [format "%4s%s   (MHz/V of vdd at vtune)" code [join [lmap centre $local_tune {format "  %8s" [format "%.2f_v" $centre]}] ""]]
+foreach code $push_bands {
+    set row {}
+    foreach centre $local_tune {
+        set points {}
+        foreach run $runs {
+            lassign $run name run_code voltage shift
+            if {$run_code == $code && $voltage == $centre} {
+                lappend points [list $shift [vco::group_frequency [lindex [run_edges $name $push_stop] 2] $pull_group]]
+            }
+        }
+        lappend row [expr {[vco::pushing $points $push_shift] / 1e6}]
+    }
+    lappend pushes {*}$row
+    puts $report [format "%4d%s" $code [join [lmap push $row {format "  %8.2f" $push}] ""]]
+}
+close $report
 
 puts [format "fmin_ghz = %.4f" [expr {$fmin / 1e9}]]
 puts [format "fmax_ghz = %.4f" [expr {$fmax / 1e9}]]
@@ -311,6 +374,7 @@ puts [format "kvco_local_min_mhz_v = %.1f" [tcl::mathfunc::min {*}$local_all]]
 puts [format "kvco_local_max_mhz_v = %.1f" [tcl::mathfunc::max {*}$local_all]]
 puts [format "kvco_local_ratio = %.3f" $local_ratio]
 puts [format "kvco_local_ratio_band = %d" [lindex $in_use $worst_index]]
+puts [format "pushing_max_mhz_v = %.2f" [vco::worst_magnitude $pushes]]
 puts [format "swing_diff_v = %.3f" [tcl::mathfunc::min {*}$swings_diff]]
 puts [format "swing_diff_max_v = %.3f" [tcl::mathfunc::max {*}$swings_diff]]
 puts [format "swing_single_v = %.3f" [tcl::mathfunc::min {*}$swings_single]]

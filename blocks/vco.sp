@@ -24,24 +24,61 @@ XM1      outp  outn  vss   vss   sg13_lv_nmos  w=40u   l=0.13u ng=10  ; 13 mS, 2
 XM2      outn  outp  vss   vss   sg13_lv_nmos  w=40u   l=0.13u ng=10
 
 * ---------------------------------------------------------------- varactors
-* Gate on the tank through XCv and channel on vtune, so the capacitance falls
-* and the frequency rises as vtune rises. With the gates at the tank's own
-* 0.54 V the transition sat near vtune 0.3 V, and the gain fell from
-* 150 MHz/V there to 10 MHz/V above 0.6 V. The gates are therefore AC
-* coupled and held at vvar, two NMOS diodes high (1.04 V at typical), which
-* puts the transition at mid-window and makes it follow the threshold over
-* corners.
-XMvb     vvar_raw pb  vdd   vdd   sg13_lv_pmos  w=3u    l=0.4u  ng=1   ; about 10 uA from the tail mirror
-XMd1     vvar_raw vvar_raw vmid vss sg13_lv_nmos w=1u   l=1u    ng=1
-XMd2     vmid  vmid  vss   vss   sg13_lv_nmos  w=1u    l=1u    ng=1
-XRvvar   vvar_raw vvar vss rppd  w=0.5u  l=200u  b=0                  ; 104 kOhm, 140 ns with XCvvar
-XCvvar   vvar  vss   cap_cmim    w=30u   l=30u                        ; 1.35 pF
-XCvp     outp  gvarp cap_cmim    w=30u   l=30u                        ; 1.35 pF, 17 times the varactor
-XCvn     outn  gvarn cap_cmim    w=30u   l=30u
-XRvp     vvar  gvarp vss   rppd  w=0.5u  l=40u   b=0                  ; 21 kOhm, 2 % of the tank's Q
-XRvn     vvar  gvarn vss   rppd  w=0.5u  l=40u   b=0
-XMvarp   vvar_tune gvarp vvar_tune vss sg13_lv_nmos w=24u l=0.25u ng=12 rfmode=1  ; 66 MHz/V at 0.6 V, typical
-XMvarn   vvar_tune gvarn vvar_tune vss sg13_lv_nmos w=24u l=0.25u ng=12 rfmode=1
+* Gate on the tank through a MIM capacitor and channel on vtune, so the
+* capacitance falls and the frequency rises as vtune rises. One gate bias
+* stepped the capacitance over about 0.3 V, so the varactor is split into
+* four slices whose gates sit at 0.40, 0.55, 0.75 and 1.00 of vdd. A slice's
+* gain spreads about 0.5 V wide because the tank swing sweeps its gate, and
+* a slice at vdd still peaks near vtune 0.7 V. The end slices are therefore
+* the large ones, and their fingers are 0.25 um wide, which lowers the
+* threshold and moves every slice about 0.1 V up the window.
+XMv1p    vvar_tune g1p vvar_tune vss sg13_lv_nmos w=6u  l=0.25u ng=24 rfmode=1  ; lowest slice, carries vtune 0.3 V
+XMv1n    vvar_tune g1n vvar_tune vss sg13_lv_nmos w=6u  l=0.25u ng=24 rfmode=1
+XMv2p    vvar_tune g2p vvar_tune vss sg13_lv_nmos w=1u  l=0.25u ng=4  rfmode=1
+XMv2n    vvar_tune g2n vvar_tune vss sg13_lv_nmos w=1u  l=0.25u ng=4  rfmode=1
+XMv3p    vvar_tune g3p vvar_tune vss sg13_lv_nmos w=1u  l=0.25u ng=4  rfmode=1
+XMv3n    vvar_tune g3n vvar_tune vss sg13_lv_nmos w=1u  l=0.25u ng=4  rfmode=1
+XMv4p    vvar_tune g4p vvar_tune vss sg13_lv_nmos w=10.5u l=0.25u ng=42 rfmode=1 ; top slice, carries vdd - 0.3 V
+XMv4n    vvar_tune g4n vvar_tune vss sg13_lv_nmos w=10.5u l=0.25u ng=42 rfmode=1
+
+* coupling, about 17 times each slice
+XCv1p    outp  g1p   cap_cmim    w=15u   l=15u
+XCv1n    outn  g1n   cap_cmim    w=15u   l=15u
+XCv2p    outp  g2p   cap_cmim    w=7u    l=7u
+XCv2n    outn  g2n   cap_cmim    w=7u    l=7u
+XCv3p    outp  g3p   cap_cmim    w=7u    l=7u
+XCv3n    outn  g3n   cap_cmim    w=7u    l=7u
+XCv4p    outp  g4p   cap_cmim    w=19.9u l=19.9u
+XCv4n    outn  g4n   cap_cmim    w=19.9u l=19.9u
+
+* gate feeds, each slice loading the tank as the single varactor's 21 kOhm did
+XRv1p    b1    g1p   vss   rppd  w=0.5u  l=161.5u b=0                 ; 84 kOhm
+XRv1n    b1    g1n   vss   rppd  w=0.5u  l=161.5u b=0
+XRv2p    b2    g2p   vss   rhigh w=0.5u  l=170u   b=0                 ; 500 kOhm
+XRv2n    b2    g2n   vss   rhigh w=0.5u  l=170u   b=0
+XRv3p    b3    g3p   vss   rhigh w=0.5u  l=170u   b=0
+XRv3n    b3    g3n   vss   rhigh w=0.5u  l=170u   b=0
+XRv4p    b4    g4p   vss   rppd  w=0.5u  l=92.3u  b=0                 ; 48 kOhm
+XRv4n    b4    g4n   vss   rppd  w=0.5u  l=92.3u  b=0
+
+* ---------------------------------------------------------------- gate-bias ladder
+* The ladder divides vdd, so the slices follow the window's top end over
+* corners. Every tap is filtered near 9 kHz, because the top slice carries
+* most of the gain near vdd - 0.3 V and would turn supply ripple into
+* frequency. The string draws 1 uA.
+XRl1     t1    vss   vss   rhigh w=0.5u  l=162.4u b=0                 ; 480 kOhm, tap at 0.40 vdd
+XRl2     t2    t1    vss   rhigh w=0.5u  l=60.9u  b=0                 ; 180 kOhm, tap at 0.55 vdd
+XRl3     t3    t2    vss   rhigh w=0.5u  l=81.2u  b=0                 ; 240 kOhm, tap at 0.75 vdd
+XRl4     vdd   t3    vss   rhigh w=0.5u  l=101.5u b=0                 ; 300 kOhm
+
+XRf1     t1    b1    vss   rhigh w=0.5u  l=169u   b=3                 ; 2 MOhm in four legs
+XRf2     t2    b2    vss   rhigh w=0.5u  l=169u   b=3
+XRf3     t3    b3    vss   rhigh w=0.5u  l=169u   b=3
+XRf4     vdd   b4    vss   rhigh w=0.5u  l=169u   b=3
+XCf1     b1    vss   cap_cmim    w=69.3u l=69.3u                      ; 7.2 pF
+XCf2     b2    vss   cap_cmim    w=69.3u l=69.3u
+XCf3     b3    vss   cap_cmim    w=69.3u l=69.3u
+XCf4     b4    vss   cap_cmim    w=69.3u l=69.3u
 
 * The varactors' channels carry 2f0 in common mode, which put 12 to 16 mV
 * of ripple on vtune at the pump. XRtune and XCtune keep it inside the
@@ -51,8 +88,8 @@ XRtune   vtune vvar_tune vss   rppd  w=1u    l=38.5u b=0                  ; 10 k
 XCtune   vvar_tune vss   cap_cmim    w=11.5u l=11.5u                      ; 0.2 pF, 115 Ohm at 7 GHz
 
 * ---------------------------------------------------------------- fixed tank
-XCfixp   outp  outn  cap_cmim    w=20u   l=11.6u                      ; top band 3.84 GHz at typical
-XCfixn   outn  outp  cap_cmim    w=20u   l=11.6u
+XCfixp   outp  outn  cap_cmim    w=20u   l=11.36u                     ; top band 3.84 GHz at typical
+XCfixn   outn  outp  cap_cmim    w=20u   l=11.36u
 
 * ---------------------------------------------------------------- band bank
 * Each bit is a MIM pair with an NMOS switch between the bottom plates, whose

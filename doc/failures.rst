@@ -117,6 +117,19 @@ to the transistor loop, come last.
    follows it (9.8). The varactor's transition is still to be spread over
    the whole window.
 
+2.11 Varactor in four slices (``bandwidth``, attempt 2)
+   The single varactor's local gain fell to 28.7 MHz/V at typical and
+   5.2 MHz/V at fast at vdd - 0.3 V, and the model read a bandwidth of
+   0.739, 0.929 and 0.155 MHz (9.9). The varactor is now four slices whose
+   gates sit at 0.40, 0.55, 0.75 and 1.00 of vdd, from an rhigh ladder on
+   vdd with every tap filtered near 10 kHz. A slice at vdd still peaks near
+   vtune 0.7 V, so the end slices are the large ones and their fingers are
+   0.25 um wide, which lowers their threshold by about 0.1 V. At typical
+   the ``vco`` bench now gives 46.1 to 78.8 MHz/V over the five window
+   points in the bands in use (was 25.5 to 70.9 at the same points), with
+   the window ends within 4 % of each other in every band and the middle
+   about 1.4 times the ends.
+
 3. ILFD
 =======
 

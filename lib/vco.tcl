@@ -5,7 +5,7 @@
 namespace eval vco {
     namespace export cycle_mean cycle_extremes check_bands overlap_pct \
         reversed_steps coverage bands_touching gains local_gains gain_ratio \
-        group_frequency
+        group_frequency pushing worst_magnitude
 }
 
 # ---------------------------------------------------------------- waveforms
@@ -276,4 +276,35 @@ proc vco::gain_ratio {bands} {
         incr index
     }
     return [list $worst $worst_index]
+}
+
+# ---------------------------------------------------------------- pushing
+
+# Frequency change per volt of supply
+# points holds {shift frequency} pairs, exactly one at -shift and one at
+# +shift, so a drift common to both runs cancels.
+proc vco::pushing {points shift} {
+    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    if {![regexp $number $shift] || $shift <= 0} {
+        error "vco: supply shift '$shift' is not a positive voltage"
+    }
+    if {[llength $points] != 2} {
+        error "vco: [llength $points] pushing points, one below and one above are needed"
+    }
+    return [lindex [vco::local_gains $points {0} $shift] 0]
+}
+
+# Largest magnitude in a list
+proc vco::worst_magnitude {values} {
+    if {![llength $values]} {
+        error "vco: no value to take the worst of"
+    }
+    set worst 0.0
+    foreach value $values {
+        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+            error "vco: '$value' is not a number"
+        }
+        set worst [expr {max($worst, abs($value))}]
+    }
+    return $worst
 }

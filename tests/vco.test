@@ -262,4 +262,55 @@ test ratio-single {a band with one gain is refused} -body {
     vco::gain_ratio {{60}}
 } -returnCodes error -match glob -result {*at least two*}
 
+# ---------------------------------------------------------------- pushing
+
+test pushing-known {a known slope is read from the pair, in either order} -body {
+    set down [list -0.06 [expr {3.5e9 - 0.06 * 1.5e6}]]
+    set up [list 0.06 [expr {3.5e9 + 0.06 * 1.5e6}]]
+    list [format %.3f [expr {[vco::pushing [list $down $up] 0.06] / 1e6}]] \
+        [format %.3f [expr {[vco::pushing [list $up $down] 0.06] / 1e6}]]
+} -result {1.500 1.500}
+
+test pushing-sign {a frequency that falls with the supply gives a negative pushing} -body {
+    format %.3f [expr {[vco::pushing {{-0.06 3.5001e9} {0.06 3.4999e9}} 0.06] / 1e6}]
+} -result -1.667
+
+test pushing-edges {frequencies from sine edges give the known pushing} -body {
+    set points {}
+    foreach shift {-0.06 0.06} frequency {3.4999e9 3.5001e9} {
+        lassign [offset_sine $frequency 0 0.4 3e-9 1e-12] times values
+        lappend points [list $shift [vco::group_frequency [measure::crossings $times $values 0 rise] 3]]
+    }
+    near [expr {[vco::pushing $points 0.06] / 1e6}] 1.667 0.05
+} -result 1
+
+test pushing-missing {a pair without its upper run is refused} -body {
+    vco::pushing {{-0.06 3.5e9}} 0.06
+} -returnCodes error -match glob -result {*1 pushing points*}
+
+test pushing-mismatch {runs at another shift are refused} -body {
+    vco::pushing {{-0.06 3.5e9} {0.03 3.5e9}} 0.06
+} -returnCodes error -match glob -result {*0 points at 0.06*}
+
+test pushing-garbled {a frequency that is text is refused} -body {
+    vco::pushing {{-0.06 3.5e9} {0.06 abc}} 0.06
+} -returnCodes error -match glob -result {*not a frequency*}
+
+test pushing-shift {a shift of zero is refused} -body {
+    vco::pushing {{0 3.5e9} {0 3.5e9}} 0
+} -returnCodes error -match glob -result {*not a positive voltage*}
+
+test worst-magnitude {the largest magnitude is found whatever its sign or place} -body {
+    list [vco::worst_magnitude {0.4 -1.3 0.9}] [vco::worst_magnitude {0.9 -0.2 1.3}] \
+        [vco::worst_magnitude {-1.3 0.4 0.9}]
+} -result {1.3 1.3 1.3}
+
+test worst-empty {no value is refused} -body {
+    vco::worst_magnitude {}
+} -returnCodes error -match glob -result {*no value*}
+
+test worst-garbled {a value that is text is refused} -body {
+    vco::worst_magnitude {0.4 nan}
+} -returnCodes error -match glob -result {*not a number*}
+
 cleanupTests
