@@ -21,7 +21,7 @@ set settle      2.2e-9
 set pull_group  3
 set local_tune  [list 0.3 0.45 0.6 0.75 $tune_high]
 set local_half  0.05
-set push_shift  0.06
+set push_shift  0.02
 set push_edge   100e-12
 set push_at     2.4e-9
 set push_from   3.0e-9

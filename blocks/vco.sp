@@ -9,15 +9,21 @@
 * carry a strong width dependence that would upset the ratios otherwise.
 XMib     ib    ib    vss   vss   sg13_lv_nmos  w=2u    l=1u    ng=1   ; 20 uA diode, 0.49 V
 XMsink   pc    ib    vss   vss   sg13_lv_nmos  w=10u   l=1u    ng=5   ; five times XMib, 100 uA
-XMref    n1    pb    vdd   vdd   sg13_lv_pmos  w=30u   l=0.4u  ng=2   ; 15 um fingers as in XMtail
-XMrefc   pb    pc    n1    vdd   sg13_lv_pmos  w=8u    l=0.13u ng=1   ; 8 um finger as in XMcas
-XRcas    pb    pc    vss   rppd  w=1u    l=11.4u b=0                  ; 3 kOhm, 0.2 V across XMref and XMtail
+XMref    n1    pb    vdd   vdd   sg13_lv_pmos  w=90u   l=1u    ng=6   ; 15 um fingers as in XMtail
+XMrefc   pb    pc    n1    vdd   sg13_lv_pmos  w=12u   l=0.2u  ng=2   ; 6 um fingers as in XMcas
+XRcas    pb    pc    vss   rppd  w=1u    l=15.1u b=0                  ; 4 kOhm, 0.28 V across XMref and XMtail
 XCpb     pb    vdd   cap_cmim    w=20u   l=20u                        ; 0.6 pF, mirror noise
 XCpc     pc    vdd   cap_cmim    w=20u   l=20u
 
 * ---------------------------------------------------------------- tail
-XMtail   tm    pb    vdd   vdd   sg13_lv_pmos  w=960u  l=0.4u  ng=64  ; 32 times XMref, 3.1 mA
-XMcas    ctap  pc    tm    vdd   sg13_lv_pmos  w=256u  l=0.13u ng=32  ; 0.35 V across at typical
+* The swing moves the frequency by about 25 kHz per uA of tail current.
+* With a 0.4 um tail at 0.21 V the current rose 34 % per volt of vdd and
+* the oscillator pushed -20 MHz/V, so the tail is 1 um long with 0.28 V
+* across. The cascode stays short, because its drain capacitance on ctap
+* follows vdd: a 1024 um by 0.5 um cascode pushed +22 MHz/V at slow even
+* with an ideal tail current.
+XMtail   tm    pb    vdd   vdd   sg13_lv_pmos  w=2880u l=1u    ng=192 ; 32 times XMref, 3.1 mA
+XMcas    ctap  pc    tm    vdd   sg13_lv_pmos  w=384u  l=0.2u  ng=64  ; 0.32 V across at typical
 
 * ---------------------------------------------------------------- core
 XM1      outp  outn  vss   vss   sg13_lv_nmos  w=40u   l=0.13u ng=10  ; 13 mS, 2.8 times the coil loss
@@ -30,16 +36,18 @@ XM2      outn  outp  vss   vss   sg13_lv_nmos  w=40u   l=0.13u ng=10
 * four slices whose gates sit at 0.40, 0.55, 0.75 and 1.00 of vdd. A slice's
 * gain spreads about 0.5 V wide because the tank swing sweeps its gate, and
 * a slice at vdd still peaks near vtune 0.7 V. The end slices are therefore
-* the large ones, and their fingers are 0.25 um wide, which lowers the
-* threshold and moves every slice about 0.1 V up the window.
+* the large ones. Every finger is 0.25 um wide, which lowers the threshold
+* and moves each slice about 0.1 V up the window. The top slice's gates
+* keep the single varactor's names (gvarp, gvarn), which the noise budget
+* reads for the varactors' control voltage.
 XMv1p    vvar_tune g1p vvar_tune vss sg13_lv_nmos w=6u  l=0.25u ng=24 rfmode=1  ; lowest slice, carries vtune 0.3 V
 XMv1n    vvar_tune g1n vvar_tune vss sg13_lv_nmos w=6u  l=0.25u ng=24 rfmode=1
 XMv2p    vvar_tune g2p vvar_tune vss sg13_lv_nmos w=1u  l=0.25u ng=4  rfmode=1
 XMv2n    vvar_tune g2n vvar_tune vss sg13_lv_nmos w=1u  l=0.25u ng=4  rfmode=1
 XMv3p    vvar_tune g3p vvar_tune vss sg13_lv_nmos w=1u  l=0.25u ng=4  rfmode=1
 XMv3n    vvar_tune g3n vvar_tune vss sg13_lv_nmos w=1u  l=0.25u ng=4  rfmode=1
-XMv4p    vvar_tune g4p vvar_tune vss sg13_lv_nmos w=10.5u l=0.25u ng=42 rfmode=1 ; top slice, carries vdd - 0.3 V
-XMv4n    vvar_tune g4n vvar_tune vss sg13_lv_nmos w=10.5u l=0.25u ng=42 rfmode=1
+XMv4p    vvar_tune gvarp vvar_tune vss sg13_lv_nmos w=10.5u l=0.25u ng=42 rfmode=1 ; top slice, carries vdd - 0.3 V
+XMv4n    vvar_tune gvarn vvar_tune vss sg13_lv_nmos w=10.5u l=0.25u ng=42 rfmode=1
 
 * coupling, about 17 times each slice
 XCv1p    outp  g1p   cap_cmim    w=15u   l=15u
@@ -48,8 +56,8 @@ XCv2p    outp  g2p   cap_cmim    w=7u    l=7u
 XCv2n    outn  g2n   cap_cmim    w=7u    l=7u
 XCv3p    outp  g3p   cap_cmim    w=7u    l=7u
 XCv3n    outn  g3n   cap_cmim    w=7u    l=7u
-XCv4p    outp  g4p   cap_cmim    w=19.9u l=19.9u
-XCv4n    outn  g4n   cap_cmim    w=19.9u l=19.9u
+XCv4p    outp  gvarp cap_cmim    w=19.9u l=19.9u
+XCv4n    outn  gvarn cap_cmim    w=19.9u l=19.9u
 
 * gate feeds, each slice loading the tank as the single varactor's 21 kOhm did
 XRv1p    b1    g1p   vss   rppd  w=0.5u  l=161.5u b=0                 ; 84 kOhm
@@ -58,18 +66,19 @@ XRv2p    b2    g2p   vss   rhigh w=0.5u  l=170u   b=0                 ; 500 kOhm
 XRv2n    b2    g2n   vss   rhigh w=0.5u  l=170u   b=0
 XRv3p    b3    g3p   vss   rhigh w=0.5u  l=170u   b=0
 XRv3n    b3    g3n   vss   rhigh w=0.5u  l=170u   b=0
-XRv4p    b4    g4p   vss   rppd  w=0.5u  l=92.3u  b=0                 ; 48 kOhm
-XRv4n    b4    g4n   vss   rppd  w=0.5u  l=92.3u  b=0
+XRv4p    b4    gvarp vss   rppd  w=0.5u  l=92.3u  b=0                 ; 48 kOhm
+XRv4n    b4    gvarn vss   rppd  w=0.5u  l=92.3u  b=0
 
 * ---------------------------------------------------------------- gate-bias ladder
 * The ladder divides vdd, so the slices follow the window's top end over
-* corners. Every tap is filtered near 9 kHz, because the top slice carries
+* corners. Every tap is filtered near 10 kHz, because the top slice carries
 * most of the gain near vdd - 0.3 V and would turn supply ripple into
-* frequency. The string draws 1 uA.
-XRl1     t1    vss   vss   rhigh w=0.5u  l=162.4u b=0                 ; 480 kOhm, tap at 0.40 vdd
-XRl2     t2    t1    vss   rhigh w=0.5u  l=60.9u  b=0                 ; 180 kOhm, tap at 0.55 vdd
-XRl3     t3    t2    vss   rhigh w=0.5u  l=81.2u  b=0                 ; 240 kOhm, tap at 0.75 vdd
-XRl4     vdd   t3    vss   rhigh w=0.5u  l=101.5u b=0                 ; 300 kOhm
+* frequency. The string draws 10 uA: at 1.2 MOhm the pump deck with this
+* block in place found no operating point at slow.
+XRl1     t1    vss   vss   rhigh w=0.5u  l=16.2u  b=0                 ; 48 kOhm, tap at 0.40 vdd
+XRl2     t2    t1    vss   rhigh w=0.5u  l=6.09u  b=0                 ; 18 kOhm, tap at 0.55 vdd
+XRl3     t3    t2    vss   rhigh w=0.5u  l=8.12u  b=0                 ; 24 kOhm, tap at 0.75 vdd
+XRl4     vdd   t3    vss   rhigh w=0.5u  l=10.15u b=0                 ; 30 kOhm
 
 XRf1     t1    b1    vss   rhigh w=0.5u  l=169u   b=3                 ; 2 MOhm in four legs
 XRf2     t2    b2    vss   rhigh w=0.5u  l=169u   b=3
@@ -88,8 +97,8 @@ XRtune   vtune vvar_tune vss   rppd  w=1u    l=38.5u b=0                  ; 10 k
 XCtune   vvar_tune vss   cap_cmim    w=11.5u l=11.5u                      ; 0.2 pF, 115 Ohm at 7 GHz
 
 * ---------------------------------------------------------------- fixed tank
-XCfixp   outp  outn  cap_cmim    w=20u   l=11.36u                     ; top band 3.84 GHz at typical
-XCfixn   outn  outp  cap_cmim    w=20u   l=11.36u
+XCfixp   outp  outn  cap_cmim    w=20u   l=11.13u                     ; top band 3.84 GHz at typical
+XCfixn   outn  outp  cap_cmim    w=20u   l=11.13u
 
 * ---------------------------------------------------------------- band bank
 * Each bit is a MIM pair with an NMOS switch between the bottom plates, whose

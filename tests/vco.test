@@ -216,6 +216,15 @@ test local-edges {frequencies from sine edges give the known slope} -body {
     near [expr {[vco::local_gains $points {0.6} 0.05] / 1e6}] 60.0 0.5
 } -result 1
 
+test local-window {the five window points at slow, vdd - 0.3 V included} -body {
+    set voltages {}
+    foreach centre {0.3 0.45 0.6 0.75 0.84} {
+        lappend voltages [expr {$centre - 0.05}] [expr {$centre + 0.05}]
+    }
+    set points [quadratic_points $voltages 3.5e9 60e6 -50e6]
+    lmap gain [vco::local_gains $points {0.3 0.45 0.6 0.75 0.84} 0.05] {format %.3f [expr {$gain / 1e6}]}
+} -result {90.000 75.000 60.000 45.000 36.000}
+
 test local-missing {a missing point is refused} -body {
     vco::local_gains {{0.25 3.49e9} {0.35 3.50e9} {0.55 3.51e9}} {0.3 0.6} 0.05
 } -returnCodes error -match glob -result {*0 points at 0.65*}
