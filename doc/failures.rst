@@ -118,45 +118,48 @@ to the transistor loop, come last.
    the whole window.
 
 2.11 Varactor in four slices (``bandwidth``, attempt 2)
-   The single varactor's local gain fell to 28.7 MHz/V at typical and
-   5.2 MHz/V at fast at vdd - 0.3 V, and the model read a bandwidth of
-   0.739, 0.929 and 0.155 MHz (9.9). The varactor is now four slices whose
-   gates sit at 0.40, 0.55, 0.75 and 1.00 of vdd, from an rhigh ladder on
-   vdd with every tap filtered near 10 kHz. A slice at vdd still peaks near
+   The single varactor's local gain fell to 28.7 MHz/V at typical and 5.2
+   MHz/V at fast at vdd - 0.3 V, and the model read a bandwidth of 0.739,
+   0.929 and 0.155 MHz (9.9). The varactor is now four slices whose gates
+   sit at 0.40, 0.55, 0.75 and 1.00 of vdd, from an rhigh ladder on vdd
+   with every tap filtered near 10 kHz. A slice at vdd still peaks near
    vtune 0.7 V, so the end slices are the large ones, and 0.25 um fingers
    move every slice about 0.1 V up the window. Over the bands in use the
    ``vco`` bench (schematic, vtune 0.3, 0.45, 0.6, 0.75 V and vdd - 0.3 V)
-   gives 48.0 to 81.0 MHz/V at typical (25.5 to 70.9 with the single
-   varactor at the same points), 51.1 to 79.6 at slow and 44.4 to 82.9 at
-   fast. The middle of the window reaches about 1.5 times the ends, so the
-   +-20 % target around 55 MHz/V is missed between 0.45 and 0.75 V. The
-   mid-window frequency of every band in use at typical moved by at most
-   3.4 MHz. The model's open-loop fit gives a bandwidth of 1.220, 1.272
-   and 1.299 MHz (typical, slow, fast) with phase margins of 67.0, 63.0
-   and 67.0 degrees, so the row is met at every corner. At slow these come
-   from the whole ``model`` bench. At typical the whole bench stops in its
-   LMS run, where the sampler trim has not settled after 5200 cycles
-   (status 0x0401), so the typical and fast figures come from a copy of
-   the bench cut before its settling run. The loop band now gains about
-   80 MHz/V at mid-rail at typical, against about 64 before.
+   gives 48.0 to 81.0 MHz/V at typical, 51.1 to 79.6 at slow and 44.4 to
+   82.9 at fast (25.5 to 70.9, 38.0 to 64.0 and 6.7 to 72.1 with the single
+   varactor at the same points). The middle of the window reaches about 1.5
+   times the ends, so the +-20 % target around 55 MHz/V is missed between
+   0.45 and 0.75 V. The frequency of every band in use at vtune 0.6 V moved
+   by +0.7 to +3.4 MHz at typical, but by +11.4 to +15.2 MHz at slow and
+   -10.8 to -11.8 MHz at fast, because the ladder follows vdd where the
+   single varactor's diode bias followed the threshold. The model's
+   open-loop fit gives a bandwidth of 1.220, 1.272 and 1.299 MHz (typical,
+   slow, fast) with phase margins of 67.0, 63.0 and 67.0 degrees, so the
+   row is met at every corner. At slow and fast these come from the whole
+   ``model`` bench. At typical the whole bench stops in its LMS run, where
+   the sampler trim has not settled after 5200 cycles (status 0x0401), so
+   the typical figures come from a copy of the bench cut before its
+   settling run. The loop band now gains about 80 MHz/V at mid-rail at
+   typical, against about 64 before.
 
 2.12 Supply pushing of the tail
    The ``vco`` bench's new pushing runs (the oscillator's own supply pin
    stepped, the gate-bias ladder included) read -5.3 to -20.0 MHz/V on the
    previous netlist at typical (60 mV steps). With the tail replaced by an
-   ideal current in a separate deck the oscillator pushed 1.0 MHz/V (band 9,
-   vtune 0.9 V), so the ladder meets its share and the tail sets the rest.
-   The 0.4 um tail sat near triode at 0.21 V and its current rose 34 % per
-   volt. The tail is now 1 um long with 0.28 V across, and the cascode
-   0.2 um. A 1024 um by 0.5 um cascode cut typical to at most 4.5 MHz/V
-   but pushed +13 to +21 MHz/V at slow from its drain capacitance on ctap,
-   even with an ideal tail current. With 20 mV steps the bench now reads
-   -8.14 to -0.16 MHz/V at typical, -8.12 to +4.13 at slow and -12.61 to
-   -4.82 at fast, against 1.2 MHz/V, worst in the highest band in use
-   (was -12.1 to -26.0 at fast with the old tail and 60 mV steps). On the
-   previous tail an ideal reference sink halved the pushing, because the
-   sink's drain follows vdd, and a cascode on the sink found no headroom
-   at slow.
+   ideal current in a separate deck the oscillator pushed 1.0 MHz/V (band
+   9, vtune 0.9 V), so the ladder meets its share and the tail sets the
+   rest. The 0.4 um tail sat near triode at 0.21 V and its current rose 34
+   % per volt. The tail is now 1 um long with 0.28 V across, and the
+   cascode 0.2 um. A 1024 um by 0.5 um cascode cut typical to at most 4.5
+   MHz/V but pushed +13 to +21 MHz/V at slow from its drain capacitance on
+   ctap, even with an ideal tail current. With 20 mV steps the bench now
+   reads -8.14 to -0.16 MHz/V at typical, -8.12 to +4.13 at slow and -12.61
+   to -4.82 at fast, against 1.2 MHz/V, worst in the highest band in use.
+   The previous netlist read -4.8 to -26.6 at slow and -12.3 to -26.3 at
+   fast with the same 20 mV steps. On the previous tail an ideal reference
+   sink halved the pushing, because the sink's drain follows vdd, and a
+   cascode on the sink found no headroom at slow.
 
 2.13 No operating point with a 1.2 MOhm ladder
    With the gate-bias string at 1.2 MOhm the model's pump deck, which
