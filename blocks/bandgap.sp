@@ -45,9 +45,11 @@ XMhigh  sense  kick   vss    vss    sg13_lv_nmos  w=0.15u  l=10u    ; 2 uA more 
 XCsense sense  vss    cap_cmim      w=26u    l=26u                    ; 1 pF, re-engage after 5 us
 XMclear sense  enb    vss    vss    sg13_lv_nmos  w=0.3u   l=0.5u   ; start from inject when en rises
 
-* kick, NOR of sense and enb
-XMkp1   knor   sense  vdd    vdd    sg13_lv_pmos  w=0.3u   l=0.5u
-XMkp2   kick   enb    knor   vdd    sg13_lv_pmos  w=0.3u   l=0.5u
+* kick, NOR of sense and enb. The enb device sits at the rail, so that
+* knor is driven while enabled. With sense at the rail, knor was held by
+* leakage alone (about 1 TOhm at slow and -40 degrees C).
+XMkp1   knor   enb    vdd    vdd    sg13_lv_pmos  w=0.3u   l=0.5u
+XMkp2   kick   sense  knor   vdd    sg13_lv_pmos  w=0.3u   l=0.5u
 XMkn1   kick   sense  vss    vss    sg13_lv_nmos  w=0.3u   l=0.5u
 XMkn2   kick   enb    vss    vss    sg13_lv_nmos  w=0.3u   l=0.5u
 

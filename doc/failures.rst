@@ -647,6 +647,58 @@ to the transistor loop, come last.
    edge after the reference edge at 9.03 ns.
 
 
+7.21 No operating point at slow and -40 degrees C with the new pump (CR-6)
+   With the bandgap start-up of 1.8, the detector of 7.20 and the pump of
+   7.14 to 7.19 together, the pump bench's search run again found no
+   operating point at slow and -40 degrees C. Dynamic gmin, true gmin and
+   source stepping all failed, every node ended as NaN, and ngspice named
+   the bandgap's XQa. Hand decks of that run, solved for the operating
+   point alone, reach it with the earlier pump or with the earlier bandgap
+   in place of the new one, and fail with both new.
+
+   The same deck was solved twice with 10 GOhm from every internal node of
+   the bandgap, detector, pump, filter and VCO, once to ground and once to
+   the supply. Both reached the operating point. Only knor in the bandgap
+   (0.39 V apart) and the VCO's nodes (pb and pc 0.13 V, the band nodes
+   0.08 V, ctap and the tank 0.05 V) moved by more than 1 mV. No pump node
+   moved by more than 20 uV, so the pump has no node without a DC path in
+   the preset state. The VCO carries no bias current in this bench, because
+   its bias reference is fed with zero current, so its nodes hang on
+   leakage.
+
+   knor lay between XMkp1, gated by sense at the rail, and XMkp2, gated by
+   enb at ground but with knor and kick both low, so both were off. The two
+   gates were exchanged, which puts the enb device at the rail and holds
+   knor at vdd while enabled. The bandgap bench still passes at every
+   corner and both ramps (worst vbg deviation +0.42 %, slow and -40 degrees
+   C with the 1 ms ramp, 7.9 CPU s in all).
+
+   That alone did not give an operating point. The outcome proved marginal
+   rather than tied to one node. The deck was solved at temperatures from
+   -46 to -34 degrees C, and the following table lists which runs reached
+   an operating point (y) and which did not (n). Shunts of 10 GOhm on any
+   one group of detector nodes (flip-flops, reset path, sampler clock or
+   latch) also reached it at -40 degrees C.
+
+   ===========================  ===================================
+   Deck                         -46 ... -34 degrees C in 1 K steps
+   ===========================  ===================================
+   Main as merged               . . . n y y n n n y . . .
+   knor held                    y n n n y y n y n y y y y
+   knor held, detector shunts   y y y y y y y y y y y y y
+   knor held, VCO biased        n n y n y y y y y y y y y
+   ===========================  ===================================
+
+   The dots mark runs not made. In the last row the bench's VCO bias
+   reference carried 100 uA, which was a diagnostic deck only. Shunts are a
+   simulator aid and not a design fix, so none was applied, and the cause
+   beyond knor was not found. The search run at slow and -40 degrees C
+   still stops without an operating point (4.6 CPU s) and gives no figures.
+   At typical the figures are unchanged (ref_spur_dbc -85.41,
+   current_mismatch_pct -0.91, icp_ua 177.44, static_offset_ps 1.70,
+   early_distance_ps -1.009, 245.7 CPU s).
+
+
 8. Logic and behavioural models
 ===============================
 
