@@ -676,27 +676,45 @@ to the transistor loop, come last.
    That alone did not give an operating point. The outcome proved marginal
    rather than tied to one node. The deck was solved at temperatures from
    -46 to -34 degrees C, and the following table lists which runs reached
-   an operating point (y) and which did not (n). Shunts of 10 GOhm on any
-   one group of detector nodes (flip-flops, reset path, sampler clock or
-   latch) also reached it at -40 degrees C.
+   an operating point (y) and which did not (n). Holding knor left the
+   count of failed runs at five of thirteen.
 
    ===========================  ===================================
    Deck                         -46 ... -34 degrees C in 1 K steps
    ===========================  ===================================
-   Main as merged               . . . n y y n n n y . . .
+   Main as merged               n y y n y y n n n y y y y
    knor held                    y n n n y y n y n y y y y
    knor held, detector shunts   y y y y y y y y y y y y y
    knor held, VCO biased        n n y n y y y y y y y y y
    ===========================  ===================================
 
-   The dots mark runs not made. In the last row the bench's VCO bias
-   reference carried 100 uA, which was a diagnostic deck only. Shunts are a
-   simulator aid and not a design fix, so none was applied, and the cause
-   beyond knor was not found. The search run at slow and -40 degrees C
-   still stops without an operating point (4.6 CPU s) and gives no figures.
-   At typical the figures are unchanged (ref_spur_dbc -85.41,
-   current_mismatch_pct -0.91, icp_ua 177.44, static_offset_ps 1.70,
-   early_distance_ps -1.009, 245.7 CPU s).
+   In the third row every detector node has 10 GOhm to ground. In the last
+   row the bench's VCO bias reference carried 100 uA, which was a
+   diagnostic deck only. A single 10 GOhm resistor from the detector's
+   armed node, or from its reset node, to ground also gave an operating
+   point at -45, -44, -43, -40 and -38 degrees C. Both nodes are driven by
+   static gates, so 0.1 nS there changes the solver's path and not the
+   circuit. The NaN is most likely produced by a device evaluation on the
+   solver's path, and no pump or detector node without a DC path was
+   found. Shunts are a simulator aid and not a design fix, so none was
+   applied, and the cause beyond knor was not found.
+
+   The search run at slow and -40 degrees C still stops without an
+   operating point (4.6 CPU s) and gives no figures. The pump bench's
+   figures after the change are given in the following table. At typical
+   they equal those of the merged main.
+
+   ======================  ===========  ===========  ===========
+   Figure                  Typical      Slow         Fast
+   ======================  ===========  ===========  ===========
+   ref_spur_dbc            -85.41       -82.83       -84.01
+   current_mismatch_pct    -0.91        -1.49        0.81
+   icp_ua                  177.44       171.81       183.02
+   static_offset_ps        1.70         2.86         1.19
+   early_distance_ps       -1.009       -1.36        1.002
+   pulse_ps                582.9        724.1        464.5
+   cpu_s                   245.7        242.0        234.1
+   ======================  ===========  ===========  ===========
 
 
 8. Logic and behavioural models
