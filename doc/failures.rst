@@ -677,12 +677,15 @@ to the transistor loop, come last.
    rather than tied to one node. The deck was solved at temperatures from
    -46 to -34 degrees C, and the following table lists which runs reached
    an operating point (y) and which did not (n). Holding knor left the
-   count of failed runs at five of thirteen.
+   count of failed runs at five of thirteen, and with the pump from before
+   7.14 four of thirteen failed, so its run at -40 degrees C in 7.20 was
+   also a matter of the solver's path.
 
    ===========================  ===================================
    Deck                         -46 ... -34 degrees C in 1 K steps
    ===========================  ===================================
    Main as merged               n y y n y y n n n y y y y
+   Pump before 7.14             y y n n y y y y y y n y n
    knor held                    y n n n y y n y n y y y y
    knor held, detector shunts   y y y y y y y y y y y y y
    knor held, VCO biased        n n y n y y y y y y y y y
