@@ -691,7 +691,7 @@ to the transistor loop, come last.
    knor held, VCO biased        n n y n y y y y y y y y y
    ===========================  ===================================
 
-   In the third row every detector node has 10 GOhm to ground. In the last
+   With detector shunts every detector node has 10 GOhm to ground. In the last
    row the bench's VCO bias reference carried 100 uA, which was a
    diagnostic deck only. A single 10 GOhm resistor from the detector's
    armed node, or from its reset node, to ground also gave an operating
