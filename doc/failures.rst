@@ -749,6 +749,78 @@ to the transistor loop, come last.
    now reaches one and stops on the DTC's own fault (6.6), with no output
    edge after the reference edge at 9.03 ns.
 
+7.21 No operating point at slow and -40 degrees C with the new pump (CR-6)
+   With the bandgap start-up of 1.8, the detector of 7.20 and the pump of
+   7.14 to 7.19 together, the pump bench's search run again found no
+   operating point at slow and -40 degrees C. Dynamic gmin, true gmin and
+   source stepping all failed, every node ended as NaN, and ngspice named
+   the bandgap's XQa. Hand decks of that run, solved for the operating
+   point alone, reach it with the earlier pump or with the earlier bandgap
+   in place of the new one, and fail with both new.
+
+   The same deck was solved twice with 10 GOhm from every internal node of
+   the bandgap, detector, pump, filter and VCO, once to ground and once to
+   the supply. Both reached the operating point. Only knor in the bandgap
+   (0.39 V apart) and the VCO's nodes (pb and pc 0.13 V, the band nodes
+   0.08 V, ctap and the tank 0.05 V) moved by more than 1 mV. No pump node
+   moved by more than 20 uV, so the pump has no node without a DC path in
+   the preset state. The VCO carries no bias current in this bench, because
+   its bias reference is fed with zero current, so its nodes hang on
+   leakage.
+
+   knor lay between XMkp1, gated by sense at the rail, and XMkp2, gated by
+   enb at ground but with knor and kick both low, so both were off. The two
+   gates were exchanged, which puts the enb device at the rail and holds
+   knor at vdd while enabled. The bandgap bench still passes at every
+   corner and both ramps (worst vbg deviation +0.42 %, slow and -40 degrees
+   C with the 1 ms ramp, 7.9 CPU s in all).
+
+   That alone did not give an operating point. The outcome proved marginal
+   rather than tied to one node. The deck was solved at temperatures from
+   -46 to -34 degrees C, and the following table lists which runs reached
+   an operating point (y) and which did not (n). Holding knor left the
+   count of failed runs at five of thirteen, and with the pump from before
+   7.14 four of thirteen failed, so its run at -40 degrees C in 7.20 was
+   also a matter of the solver's path.
+
+   ===========================  ===================================
+   Deck                         -46 ... -34 degrees C in 1 K steps
+   ===========================  ===================================
+   Main as merged               n y y n y y n n n y y y y
+   Pump before 7.14             y y n n y y y y y y n y n
+   knor held                    y n n n y y n y n y y y y
+   knor held, detector shunts   y y y y y y y y y y y y y
+   knor held, VCO biased        n n y n y y y y y y y y y
+   ===========================  ===================================
+
+   With detector shunts every detector node has 10 GOhm to ground. In the last
+   row the bench's VCO bias reference carried 100 uA, which was a
+   diagnostic deck only. A single 10 GOhm resistor from the detector's
+   armed node, or from its reset node, to ground also gave an operating
+   point at -45, -44, -43, -40 and -38 degrees C. Both nodes are driven by
+   static gates, so 0.1 nS there changes the solver's path and not the
+   circuit. The NaN is most likely produced by a device evaluation on the
+   solver's path, and no pump or detector node without a DC path was
+   found. Shunts are a simulator aid and not a design fix, so none was
+   applied, and the cause beyond knor was not found.
+
+   The search run at slow and -40 degrees C still stops without an
+   operating point (4.6 CPU s) and gives no figures. The pump bench's
+   figures after the change are given in the following table. At typical
+   they equal those of the merged main.
+
+   ======================  ===========  ===========  ===========
+   Figure                  Typical      Slow         Fast
+   ======================  ===========  ===========  ===========
+   ref_spur_dbc            -85.41       -82.83       -84.01
+   current_mismatch_pct    -0.91        -1.49        0.81
+   icp_ua                  177.44       171.81       183.02
+   static_offset_ps        1.70         2.86         1.19
+   early_distance_ps       -1.009       -1.36        1.002
+   pulse_ps                582.9        724.1        464.5
+   cpu_s                   245.7        242.0        234.1
+   ======================  ===========  ===========  ===========
+
 8. Logic and behavioural models
 ===============================
 
