@@ -28,9 +28,10 @@ set directory $env(SIGNOFF_DIR)
 file mkdir $directory
 
 # ---------------------------------------------------------------- schedule
-# One code for each reference edge, latched by the DTC after the edge before.
-# The reference period is the 125 MHz of the loop, because at the slow corner
-# the strobe of code 15 ends only about 0.5 ns before the next edge.
+# One code for each reference edge, registered by the DTC after the edge
+# before. Each code changes 0.2 ns after a reference edge, earlier than the
+# logic's, so a register still open at that edge would take it one edge
+# early. The reference period is the 125 MHz of the loop.
 #
 # The fine bank loads ra1, ahead of every tap, so its steps are the same at
 # every coarse code (a hand run at typical gave fine spans within 0.6 ps of
@@ -43,7 +44,7 @@ file mkdir $directory
 # operating point, which moves the second edge by about 3 ps.
 set period    8e-9
 set phase     1e-9
-set code_lag  0.5e-9
+set code_lag  0.2e-9
 set edge      50e-12
 set supply_mv 10.0
 
@@ -60,6 +61,11 @@ for {set coarse 1} {$coarse < 16} {incr coarse} {
 }
 lappend codes {15 63}
 set table_last [expr {[llength $codes] - 1}]
+
+# Jumps across the range, each read against the table.
+set follow_first [llength $codes]
+lappend codes {0 0} {15 0} {0 63} {1 0}
+set follow_last [expr {[llength $codes] - 1}]
 set supply_first [llength $codes]
 lappend codes {8 32} {8 32} {8 32} {8 32}
 
@@ -168,8 +174,11 @@ foreach port [regexp -all -inline {\S+} $pfd_ports] {
 }
 lappend lines "Xpfd     [join $nets] pfd"
 
+# At slow and -40 degrees C Newton ran to NaN on the operating point, with
+# and without gmin and source stepping. 1 TOhm from every node (1 pA) lets
+# it converge and moves no figure.
 lappend lines "\n* ---------------------------------------------------------------- run" \
-    ".options method=trap" \
+    ".options method=trap rshunt=1e12" \
     ".control" \
     "set num_threads=1" \
     "set wr_singlescale" \
@@ -216,12 +225,16 @@ if {[catch {
     set table_delays [lrange $delays $table_first $table_last]
     set code_table [dtc::table $table_codes $table_delays]
 
+    set follow_error [dtc::follow_error $code_table [lrange $codes $follow_first $follow_last] \
+        [lrange $delays $follow_first $follow_last]]
+    set coarse_bow [dtc::coarse_bow $code_table]
+
     set coarse_steps [lsort -real [dtc::coarse_steps $code_table]]
     set coarse_mean [expr {([dtc::delay_of $code_table 15 0] - [dtc::delay_of $code_table 0 0]) / 15.0}]
     set fine_span [dtc::fine_span $code_table 0]
     set fine_mean [expr {$fine_span / 63.0}]
 
-    # the strobe opens when the pulse leaves the last tap of section B
+    # the code register is clocked as the pulse leaves the last tap of section B
     set pulse_ends [measure::crossings $times [dict get $waves v(xdtc.db25)] $level rise]
     set latches {}
     foreach reference [lrange $ref_edges $table_first $table_last] {
@@ -247,6 +260,7 @@ puts [format "fine_step_max_ps = %.3f"     [expr {[dtc::fine_step_max $code_tabl
 puts [format "coarse_step_min_ps = %.2f"   [expr {[lindex $coarse_steps 0] * 1e12}]]
 puts [format "coarse_step_max_ps = %.2f"   [expr {[lindex $coarse_steps end] * 1e12}]]
 puts [format "coarse_step_mean_ps = %.2f"  [expr {$coarse_mean * 1e12}]]
+puts [format "coarse_bow_ps = %.2f"        [expr {$coarse_bow * 1e12}]]
 puts [format "fine_step_mean_ps = %.3f"    [expr {$fine_mean * 1e12}]]
 puts [format "fine_codes_per_coarse = %.2f" [expr {$coarse_mean / $fine_mean}]]
 puts [format "fine_span_coarse = %.3f"     [expr {$fine_span / $coarse_mean}]]
@@ -254,6 +268,7 @@ puts [format "fine_span_coarse_max = %.3f" [expr {$fine_span / [lindex $coarse_s
 puts [format "t0_ns = %.4f"                [expr {[dtc::delay_of $code_table 0 0] * 1e9}]]
 puts [format "latch_min_ns = %.3f"         [expr {[lindex $latches 0] * 1e9}]]
 puts [format "latch_max_ns = %.3f"         [expr {[lindex $latches end] * 1e9}]]
+puts [format "code_follow_ps = %.2f"       [expr {$follow_error * 1e12}]]
 puts [format "supply_ps_per_mv = %.3f"     [expr {$slope * 1e9}]]
 puts [format "power_mw = %.4f"             [expr {$current * $vddt * 1e3}]]
 puts [format "cpu_s = %.1f"                $cpu]

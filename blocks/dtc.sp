@@ -4,29 +4,58 @@
 
 .subckt dtc vddt vss ref cc0 cc1 cc2 cc3 cf0 cf1 cf2 cf3 cf4 cf5 refd
 
-* ---------------------------------------------------------------- input and pulse shaper
-* The reference edge is differentiated, so the chain carries a low pulse of
-* about 1.5 ns (0.69 x 20 kOhm x 96 fF) whatever the duty cycle of ref.
-XCdiff    ref        spike                            cap_cmim      w=8u l=8u           ; 96 fF, ten times the receiver gate
-XRdiff    spike      vss        vss                   rppd          w=0.5u l=40u        ; 21 kOhm, sets the pulse width
-XMnin     da0        spike      vss        vss        sg13_lv_nmos  w=0.8u l=0.13u      ; half a chain stage, so ra0 sees a chain-like edge
-XMpin     da0        spike      vddt       vddt       sg13_lv_pmos  w=1.6u l=0.13u
-XRa0      da0        ra0        vss                   rppd          w=0.5u l=11u        ; twice the chain resistor for the half-size driver
+* ---------------------------------------------------------------- pulse generator
+* The chain carries a low pulse that starts on the reference edge and ends
+* once the fine stage has passed the edge on: fine_out falling sets done,
+* which holds until ref falls. The pulse is then as short as the fine stage
+* at its code allows at every corner, and the pulse's end at the last tap
+* clocks the code register.
+XMnpa     pulse_n    ref        pulse_mid  vss        sg13_lv_nmos  w=2u l=0.13u    ; the leading edge
+XMnpb     pulse_mid  armed      vss        vss        sg13_lv_nmos  w=2u l=0.13u
+XMppa     pulse_n    ref        vddt       vddt       sg13_lv_pmos  w=1.6u l=0.13u
+XMppb     pulse_n    armed      vddt       vddt       sg13_lv_pmos  w=1.6u l=0.13u
+XMnaa     armed      ref        armed_mid  vss        sg13_lv_nmos  w=1.2u l=0.13u  ; armed falls once done is set
+XMnab     armed_mid  done       vss        vss        sg13_lv_nmos  w=1.2u l=0.13u
+XMpaa     armed      ref        vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
+XMpab     armed      done       vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
+XMnda     done       fine_out   done_mid   vss        sg13_lv_nmos  w=1.2u l=0.13u  ; done holds through armed
+XMndb     done_mid   armed      vss        vss        sg13_lv_nmos  w=1.2u l=0.13u
+XMpda     done       fine_out   vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
+XMpdb     done       armed      vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
+
+* ---------------------------------------------------------------- fine stage
+* The fine bank sits on its own node, driven from the pulse by its own buffer and
+* restored by one plain inverter before the chain, so no coarse tap is
+* loaded by the bank or follows its slow edge. Each load is a PMOS gate on
+* the fine node, the kind of gate that loads every tap on its rising edge,
+* so fine and coarse steps track over process, supply and temperature. A
+* load is switched by its source and drain line, never in series with the
+* edge: with the line high it is a chain PMOS gate, and with the line low
+* its channel cannot form. cf4 and cf5 are decoded into three equal
+* segments of 16 units and the four lower bits stay binary.
+XMnfb     fine_d     pulse_n    vss        vss        sg13_lv_nmos  w=1.6u l=0.13u  ; as a chain stage, so the unit keeps its 3.3 ps
+XMpfb     fine_d     pulse_n    vddt       vddt       sg13_lv_pmos  w=3.2u l=0.13u
+XRfb      fine_d     fine       vss                   rppd          w=0.5u l=5.5u       ; 2.9 kOhm
+XMnclamp  fine       pulse_n    vss        vss        sg13_lv_nmos  w=4u l=0.13u    ; holds the bank's node between pulses, against the kick of its lines
+XMnfr     fine_out   fine       vss        vss        sg13_lv_nmos  w=1.6u l=0.13u  ; restores the slow edge of the bank
+XMpfr     fine_out   fine       vddt       vddt       sg13_lv_pmos  w=3.2u l=0.13u
+
+XMfl0a    line_0     fine       line_0     vddt       sg13_lv_pmos  w=1.7u l=0.13u  ; unit load
+XMfl1a    line_1     fine       line_1     vddt       sg13_lv_pmos  w=1.7u l=0.13u m=2
+XMfl2a    line_2     fine       line_2     vddt       sg13_lv_pmos  w=1.7u l=0.13u m=4
+XMfl3a    line_3     fine       line_3     vddt       sg13_lv_pmos  w=1.7u l=0.13u m=8
+XMflaa    line_a     fine       line_a     vddt       sg13_lv_pmos  w=1.7u l=0.13u m=16
+XMflba    line_b     fine       line_b     vddt       sg13_lv_pmos  w=1.7u l=0.13u m=16
+XMflca    line_c     fine       line_c     vddt       sg13_lv_pmos  w=1.7u l=0.13u m=16
 
 * ---------------------------------------------------------------- section A, taps every stage
 * Each stage is a minimum-length inverter into 2.9 kOhm of rppd and the next
 * gate, so about half of the 150 ps stage is rppd x gate capacitance. That
 * keeps the slow-to-fast spread near 1.5 and the supply pushing low.
-XMna1     da1        ra0        vss        vss        sg13_lv_nmos  w=1.6u l=0.13u      ; drives the fine node ra1
-XMpa1     da1        ra0        vddt       vddt       sg13_lv_pmos  w=3.2u l=0.13u
-XRa1      da1        ra1        vss                   rppd          w=0.5u l=5.5u       ; 2.9 kOhm
-XMna2     da2        ra1        vss        vss        sg13_lv_nmos  w=1.6u l=0.13u
-XMpa2     da2        ra1        vddt       vddt       sg13_lv_pmos  w=3.2u l=0.13u
-XRa2      da2        ra2        vss                   rppd          w=0.5u l=5.5u
-XMna3     da3        ra2        vss        vss        sg13_lv_nmos  w=1.6u l=0.13u
-XMpa3     da3        ra2        vddt       vddt       sg13_lv_pmos  w=3.2u l=0.13u
+XMna3     da3        fine_out   vss        vss        sg13_lv_nmos  w=1.6u l=0.13u
+XMpa3     da3        fine_out   vddt       vddt       sg13_lv_pmos  w=3.2u l=0.13u
 XRa3      da3        ra3        vss                   rppd          w=0.5u l=5.5u
-XMna4     da4        ra3        vss        vss        sg13_lv_nmos  w=1.6u l=0.13u      ; da4, da6, da8, da10 are taps 0 to 3
+XMna4     da4        ra3        vss        vss        sg13_lv_nmos  w=1.6u l=0.13u  ; da4, da6, da8, da10 are taps 0 to 3
 XMpa4     da4        ra3        vddt       vddt       sg13_lv_pmos  w=3.2u l=0.13u
 XRa4      da4        ra4        vss                   rppd          w=0.5u l=5.5u
 XMna5     da5        ra4        vss        vss        sg13_lv_nmos  w=1.6u l=0.13u
@@ -49,149 +78,8 @@ XMpa10    da10       ra9        vddt       vddt       sg13_lv_pmos  w=3.2u l=0.1
 XRa10     da10       ra10       vss                   rppd          w=0.5u l=5.5u
 XCenda    ra10       vss                              cap_cmim      w=2.6u l=2.6u       ; 10 fF, stands in for the next gate
 
-* ---------------------------------------------------------------- fine stage
-* Each load is a PMOS gate on ra1, the kind of gate that loads every tap on
-* its rising edge, so fine and coarse steps track over process, supply and
-* temperature. A load is switched by its source and drain line, never in
-* series with the chain, so its gate sees the whole swing of ra1 as a chain
-* gate does. With the line high the load is a chain PMOS gate, and with the
-* line low its channel cannot form.
-* The two upper bits are decoded into three equal segments of 16 units and
-* the four lower bits stay binary. Line drivers and loads repeat one unit
-* cell with m= of the kit devices, so a segment is exactly 16 units and no
-* carry is larger than one unit in the schematic. Half of the bank on ra3
-* instead shortened the first coarse step to 123 ps, because tap 0 follows
-* ra3 and its edge had not recovered.
-
-* ---------------------------------------------------------------- fine decoder
-XMnorpa   nor_mid    cf4        vddt       vddt       sg13_lv_pmos  w=1u l=0.13u          ; segment a is on for cf4 or cf5
-XMnorpb   either_n   cf5        nor_mid    vddt       sg13_lv_pmos  w=1u l=0.13u
-XMnorna   either_n   cf4        vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
-XMnornb   either_n   cf5        vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
-XMnori    either     either_n   vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
-XMpori    either     either_n   vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
-XMnandpa  both_n     cf4        vddt       vddt       sg13_lv_pmos  w=0.5u l=0.13u        ; segment c is on for cf4 and cf5
-XMnandpb  both_n     cf5        vddt       vddt       sg13_lv_pmos  w=0.5u l=0.13u
-XMnandna  both_n     cf4        nand_mid   vss        sg13_lv_nmos  w=1u l=0.13u
-XMnandnb  nand_mid   cf5        vss        vss        sg13_lv_nmos  w=1u l=0.13u
-XMnandi   both       both_n     vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
-XMpandi   both       both_n     vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
-
-* ---------------------------------------------------------------- fine latch, line drivers and loads
-* The strobe writes each bit or segment to a small gate, and two inverters
-* drive its line. Only the last inverter grows with the weight, because a
-* write switch of the coarse latch's size must charge its gate while
-* strobe_n is still low.
-
-XMnfw0    cf0        strobe     hold_0     vss        sg13_lv_nmos  w=0.3u l=0.13u        ; write switch, as in the coarse latch
-XMpfw0    cf0        strobe_n   hold_0     vddt       sg13_lv_pmos  w=0.3u l=0.13u
-XMnfi0    drive_0    hold_0     vss        vss        sg13_lv_nmos  w=1u l=0.13u          ; drives up to 16 line drivers
-XMpfi0    drive_0    hold_0     vddt       vddt       sg13_lv_pmos  w=2u l=0.13u
-XMnfk0    hold_0     drive_0    vss        vss        sg13_lv_nmos  w=0.15u l=1u          ; keeper, so no gate floats at the operating point
-XMpfk0    hold_0     drive_0    vddt       vddt       sg13_lv_pmos  w=0.15u l=1u
-XMnfd0    line_0     drive_0    vss        vss        sg13_lv_nmos  w=0.6u l=0.13u        ; line driver of the unit
-XMpfd0    line_0     drive_0    vddt       vddt       sg13_lv_pmos  w=1.2u l=0.13u
-XMfl0a    line_0     ra1        line_0     vddt       sg13_lv_pmos  w=1.7u l=0.13u        ; unit load, 3.3 ps at typical
-
-XMnfw1    cf1        strobe     hold_1     vss        sg13_lv_nmos  w=0.3u l=0.13u
-XMpfw1    cf1        strobe_n   hold_1     vddt       sg13_lv_pmos  w=0.3u l=0.13u
-XMnfi1    drive_1    hold_1     vss        vss        sg13_lv_nmos  w=1u l=0.13u
-XMpfi1    drive_1    hold_1     vddt       vddt       sg13_lv_pmos  w=2u l=0.13u
-XMnfk1    hold_1     drive_1    vss        vss        sg13_lv_nmos  w=0.15u l=1u
-XMpfk1    hold_1     drive_1    vddt       vddt       sg13_lv_pmos  w=0.15u l=1u
-XMnfd1    line_1     drive_1    vss        vss        sg13_lv_nmos  w=0.6u l=0.13u m=2
-XMpfd1    line_1     drive_1    vddt       vddt       sg13_lv_pmos  w=1.2u l=0.13u m=2
-XMfl1a    line_1     ra1        line_1     vddt       sg13_lv_pmos  w=1.7u l=0.13u m=2
-
-XMnfw2    cf2        strobe     hold_2     vss        sg13_lv_nmos  w=0.3u l=0.13u
-XMpfw2    cf2        strobe_n   hold_2     vddt       sg13_lv_pmos  w=0.3u l=0.13u
-XMnfi2    drive_2    hold_2     vss        vss        sg13_lv_nmos  w=1u l=0.13u
-XMpfi2    drive_2    hold_2     vddt       vddt       sg13_lv_pmos  w=2u l=0.13u
-XMnfk2    hold_2     drive_2    vss        vss        sg13_lv_nmos  w=0.15u l=1u
-XMpfk2    hold_2     drive_2    vddt       vddt       sg13_lv_pmos  w=0.15u l=1u
-XMnfd2    line_2     drive_2    vss        vss        sg13_lv_nmos  w=0.6u l=0.13u m=4
-XMpfd2    line_2     drive_2    vddt       vddt       sg13_lv_pmos  w=1.2u l=0.13u m=4
-XMfl2a    line_2     ra1        line_2     vddt       sg13_lv_pmos  w=1.7u l=0.13u m=4
-
-XMnfw3    cf3        strobe     hold_3     vss        sg13_lv_nmos  w=0.3u l=0.13u
-XMpfw3    cf3        strobe_n   hold_3     vddt       sg13_lv_pmos  w=0.3u l=0.13u
-XMnfi3    drive_3    hold_3     vss        vss        sg13_lv_nmos  w=1u l=0.13u
-XMpfi3    drive_3    hold_3     vddt       vddt       sg13_lv_pmos  w=2u l=0.13u
-XMnfk3    hold_3     drive_3    vss        vss        sg13_lv_nmos  w=0.15u l=1u
-XMpfk3    hold_3     drive_3    vddt       vddt       sg13_lv_pmos  w=0.15u l=1u
-XMnfd3    line_3     drive_3    vss        vss        sg13_lv_nmos  w=0.6u l=0.13u m=8
-XMpfd3    line_3     drive_3    vddt       vddt       sg13_lv_pmos  w=1.2u l=0.13u m=8
-XMfl3a    line_3     ra1        line_3     vddt       sg13_lv_pmos  w=1.7u l=0.13u m=8
-
-XMnfwa    either     strobe     hold_a     vss        sg13_lv_nmos  w=0.3u l=0.13u
-XMpfwa    either     strobe_n   hold_a     vddt       sg13_lv_pmos  w=0.3u l=0.13u
-XMnfia    drive_a    hold_a     vss        vss        sg13_lv_nmos  w=1u l=0.13u
-XMpfia    drive_a    hold_a     vddt       vddt       sg13_lv_pmos  w=2u l=0.13u
-XMnfka    hold_a     drive_a    vss        vss        sg13_lv_nmos  w=0.15u l=1u
-XMpfka    hold_a     drive_a    vddt       vddt       sg13_lv_pmos  w=0.15u l=1u
-XMnfda    line_a     drive_a    vss        vss        sg13_lv_nmos  w=0.6u l=0.13u m=16
-XMpfda    line_a     drive_a    vddt       vddt       sg13_lv_pmos  w=1.2u l=0.13u m=16
-XMflaa    line_a     ra1        line_a     vddt       sg13_lv_pmos  w=1.7u l=0.13u m=16
-
-XMnfwb    cf5        strobe     hold_b     vss        sg13_lv_nmos  w=0.3u l=0.13u
-XMpfwb    cf5        strobe_n   hold_b     vddt       sg13_lv_pmos  w=0.3u l=0.13u
-XMnfib    drive_b    hold_b     vss        vss        sg13_lv_nmos  w=1u l=0.13u
-XMpfib    drive_b    hold_b     vddt       vddt       sg13_lv_pmos  w=2u l=0.13u
-XMnfkb    hold_b     drive_b    vss        vss        sg13_lv_nmos  w=0.15u l=1u
-XMpfkb    hold_b     drive_b    vddt       vddt       sg13_lv_pmos  w=0.15u l=1u
-XMnfdb    line_b     drive_b    vss        vss        sg13_lv_nmos  w=0.6u l=0.13u m=16
-XMpfdb    line_b     drive_b    vddt       vddt       sg13_lv_pmos  w=1.2u l=0.13u m=16
-XMflba    line_b     ra1        line_b     vddt       sg13_lv_pmos  w=1.7u l=0.13u m=16
-
-XMnfwc    both       strobe     hold_c     vss        sg13_lv_nmos  w=0.3u l=0.13u
-XMpfwc    both       strobe_n   hold_c     vddt       sg13_lv_pmos  w=0.3u l=0.13u
-XMnfic    drive_c    hold_c     vss        vss        sg13_lv_nmos  w=1u l=0.13u
-XMpfic    drive_c    hold_c     vddt       vddt       sg13_lv_pmos  w=2u l=0.13u
-XMnfkc    hold_c     drive_c    vss        vss        sg13_lv_nmos  w=0.15u l=1u
-XMpfkc    hold_c     drive_c    vddt       vddt       sg13_lv_pmos  w=0.15u l=1u
-XMnfdc    line_c     drive_c    vss        vss        sg13_lv_nmos  w=0.6u l=0.13u m=16
-XMpfdc    line_c     drive_c    vddt       vddt       sg13_lv_pmos  w=1.2u l=0.13u m=16
-XMflca    line_c     ra1        line_c     vddt       sg13_lv_pmos  w=1.7u l=0.13u m=16
-
-* ---------------------------------------------------------------- fine node clamp
-* A load that turns off or on gives up or takes its channel charge through
-* ra1 when its line switches. Without the clamp this kicked ra1 to -0.19 V
-* and moved the next edge by up to 30 ps, so ra1 is held to vss while the
-* strobe is high.
-XMclamp   ra1        strobe     vss        vss        sg13_lv_nmos  w=1u l=0.13u          ; about 1 kOhm against 3 kOhm of the chain
-
-
-* ---------------------------------------------------------------- coarse code latch
-* The strobe writes each coarse bit to a gate, and two PMOS stages with rppd
-* loads give both select lines. A line that is high is driven by its PMOS,
-* which the mux gates need, and a low line only has to hold its switches off.
-XMncw0    cc0        strobe     store0     vss        sg13_lv_nmos  w=0.3u l=0.13u
-XMpcw0    cc0        strobe_n   store0     vddt       sg13_lv_pmos  w=0.3u l=0.13u
-XMl0      coarse0_n  store0     vddt       vddt       sg13_lv_pmos  w=4u l=0.13u        ; 1 kOhm against 31 kOhm
-XRl0      coarse0_n  vss        vss                   rppd          w=0.5u l=60u
-XMh0      coarse0    coarse0_n  vddt       vddt       sg13_lv_pmos  w=4u l=0.13u
-XRh0      coarse0    vss        vss                   rppd          w=0.5u l=60u
-XMncw1    cc1        strobe     store1     vss        sg13_lv_nmos  w=0.3u l=0.13u
-XMpcw1    cc1        strobe_n   store1     vddt       sg13_lv_pmos  w=0.3u l=0.13u
-XMl1      coarse1_n  store1     vddt       vddt       sg13_lv_pmos  w=4u l=0.13u
-XRl1      coarse1_n  vss        vss                   rppd          w=0.5u l=60u
-XMh1      coarse1    coarse1_n  vddt       vddt       sg13_lv_pmos  w=4u l=0.13u
-XRh1      coarse1    vss        vss                   rppd          w=0.5u l=60u
-XMncw2    cc2        strobe     store2     vss        sg13_lv_nmos  w=0.3u l=0.13u
-XMpcw2    cc2        strobe_n   store2     vddt       sg13_lv_pmos  w=0.3u l=0.13u
-XMl2      coarse2_n  store2     vddt       vddt       sg13_lv_pmos  w=4u l=0.13u
-XRl2      coarse2_n  vss        vss                   rppd          w=0.5u l=60u
-XMh2      coarse2    coarse2_n  vddt       vddt       sg13_lv_pmos  w=4u l=0.13u
-XRh2      coarse2    vss        vss                   rppd          w=0.5u l=60u
-XMncw3    cc3        strobe     store3     vss        sg13_lv_nmos  w=0.3u l=0.13u
-XMpcw3    cc3        strobe_n   store3     vddt       sg13_lv_pmos  w=0.3u l=0.13u
-XMl3      coarse3_n  store3     vddt       vddt       sg13_lv_pmos  w=4u l=0.13u
-XRl3      coarse3_n  vss        vss                   rppd          w=0.5u l=60u
-XMh3      coarse3    coarse3_n  vddt       vddt       sg13_lv_pmos  w=4u l=0.13u
-XRh3      coarse3    vss        vss                   rppd          w=0.5u l=60u
-
 * ---------------------------------------------------------------- mux A, one stage apart
-XMnma0    da4        coarse0_n  ma0        vss        sg13_lv_nmos  w=0.6u l=0.13u      ; small leaves, the taps carry them
+XMnma0    da4        coarse0_n  ma0        vss        sg13_lv_nmos  w=0.6u l=0.13u  ; small leaves, the taps carry them
 XMpma0    da4        coarse0    ma0        vddt       sg13_lv_pmos  w=0.6u l=0.13u
 XMnma1    da6        coarse0    ma0        vss        sg13_lv_nmos  w=0.6u l=0.13u
 XMpma1    da6        coarse0_n  ma0        vddt       sg13_lv_pmos  w=0.6u l=0.13u
@@ -211,7 +99,7 @@ XMpma5    ma1        coarse1_n  ma         vddt       sg13_lv_pmos  w=0.6u l=0.1
 XMnb0     db0        ma         vss        vss        sg13_lv_nmos  w=1.6u l=0.13u
 XMpb0     db0        ma         vddt       vddt       sg13_lv_pmos  w=3.2u l=0.13u
 XRb0      db0        rb0        vss                   rppd          w=0.5u l=5.5u
-XMnb1     db1        rb0        vss        vss        sg13_lv_nmos  w=1.6u l=0.13u      ; db1, db9, db17, db25 are taps 0 to 3
+XMnb1     db1        rb0        vss        vss        sg13_lv_nmos  w=1.6u l=0.13u  ; db1, db9, db17, db25 are taps 0 to 3
 XMpb1     db1        rb0        vddt       vddt       sg13_lv_pmos  w=3.2u l=0.13u
 XRb1      db1        rb1        vss                   rppd          w=0.5u l=5.5u
 XMnb2     db2        rb1        vss        vss        sg13_lv_nmos  w=1.6u l=0.13u
@@ -323,20 +211,190 @@ XMppre    out_a      mb         vddt       vddt       sg13_lv_pmos  w=2u l=0.13u
 XMnmid    out_b      out_a      vss        vss        sg13_lv_nmos  w=1u l=0.13u
 XMpmid    out_b      out_a      vddt       vddt       sg13_lv_pmos  w=2u l=0.13u
 XMnout    refd       out_b      vss        vss        sg13_lv_nmos  w=0.65u l=0.13u
-XMpout    refd       out_b      vddt       vddt       sg13_lv_pmos  w=1.5u l=0.13u   ; equal buffer delay from refd and fb
+XMpout    refd       out_b      vddt       vddt       sg13_lv_pmos  w=1.5u l=0.13u  ; equal buffer delay from refd and fb
 
-* ---------------------------------------------------------------- strobe
-* The strobe opens when the pulse leaves the last stage of section B and
-* closes when the slow fall of late reaches the stack threshold, about 1 ns
-* later at typical and 1.6 ns at slow. It must close before the next
-* reference edge, which holds for every code at 125 MHz.
-XMnlate   late       rb25       vss        vss        sg13_lv_nmos  w=0.3u l=1.4u       ; slow fall sets the strobe length
-XMplate   late       rb25       vddt       vddt       sg13_lv_pmos  w=3.2u l=0.13u      ; gate area of a chain inverter
-XClate    late       vss                              cap_cmim      w=4u l=4u           ; 24 fF
-XMsa      strobe_n   rb25       stack      vss        sg13_lv_nmos  w=2u l=0.13u
-XMsb      stack      late       vss        vss        sg13_lv_nmos  w=2u l=0.13u
-XRs       vddt       strobe_n   vss                   rppd          w=0.5u l=40u        ; 21 kOhm pull-up in place of a PMOS
-XMnstrobe strobe     strobe_n   vss        vss        sg13_lv_nmos  w=1u l=0.13u
-XMpstrobe strobe     strobe_n   vddt       vddt       sg13_lv_pmos  w=2u l=0.13u
+* ---------------------------------------------------------------- register clock
+* The code register takes its code as the pulse leaves the last tap (rb25
+* rising), when the pulse has passed every tap and the mux and the bank can
+* change without touching an edge. The master is open only while the pulse
+* is at the last tap, 3.5 to 5.4 ns after the reference edge, so a code
+* launched by the logic on that reference edge, or on the next, never races
+* the register.
+XMnck     clock_n    rb25       vss        vss        sg13_lv_nmos  w=1.6u l=0.13u  ; loads rb25 as a chain stage does
+XMpck     clock_n    rb25       vddt       vddt       sg13_lv_pmos  w=3.2u l=0.13u
+XMncl     clock      clock_n    vss        vss        sg13_lv_nmos  w=1u l=0.13u
+XMpcl     clock      clock_n    vddt       vddt       sg13_lv_pmos  w=2u l=0.13u
+
+* ---------------------------------------------------------------- code register
+* Each bit is a master and slave of transmission gates. The master's weak
+* keeper holds it between pulses and sets the operating point. The slave
+* is open except while the pulse is at the last tap, so it needs none.
+XMnmc0    cc0        clock_n    m_c0       vss        sg13_lv_nmos  w=0.3u l=0.13u
+XMpmc0    cc0        clock      m_c0       vddt       sg13_lv_pmos  w=0.3u l=0.13u
+XMnmic0   mn_c0      m_c0       vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMpmic0   mn_c0      m_c0       vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
+XMnmkc0   m_c0       mn_c0      vss        vss        sg13_lv_nmos  w=0.15u l=1u
+XMpmkc0   m_c0       mn_c0      vddt       vddt       sg13_lv_pmos  w=0.15u l=1u
+XMnsc0    mn_c0      clock      s_c0       vss        sg13_lv_nmos  w=0.3u l=0.13u
+XMpsc0    mn_c0      clock_n    s_c0       vddt       sg13_lv_pmos  w=0.3u l=0.13u
+XMnsic0   store0     s_c0       vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMpsic0   store0     s_c0       vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
+
+XMnmc1    cc1        clock_n    m_c1       vss        sg13_lv_nmos  w=0.3u l=0.13u
+XMpmc1    cc1        clock      m_c1       vddt       sg13_lv_pmos  w=0.3u l=0.13u
+XMnmic1   mn_c1      m_c1       vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMpmic1   mn_c1      m_c1       vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
+XMnmkc1   m_c1       mn_c1      vss        vss        sg13_lv_nmos  w=0.15u l=1u
+XMpmkc1   m_c1       mn_c1      vddt       vddt       sg13_lv_pmos  w=0.15u l=1u
+XMnsc1    mn_c1      clock      s_c1       vss        sg13_lv_nmos  w=0.3u l=0.13u
+XMpsc1    mn_c1      clock_n    s_c1       vddt       sg13_lv_pmos  w=0.3u l=0.13u
+XMnsic1   store1     s_c1       vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMpsic1   store1     s_c1       vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
+
+XMnmc2    cc2        clock_n    m_c2       vss        sg13_lv_nmos  w=0.3u l=0.13u
+XMpmc2    cc2        clock      m_c2       vddt       sg13_lv_pmos  w=0.3u l=0.13u
+XMnmic2   mn_c2      m_c2       vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMpmic2   mn_c2      m_c2       vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
+XMnmkc2   m_c2       mn_c2      vss        vss        sg13_lv_nmos  w=0.15u l=1u
+XMpmkc2   m_c2       mn_c2      vddt       vddt       sg13_lv_pmos  w=0.15u l=1u
+XMnsc2    mn_c2      clock      s_c2       vss        sg13_lv_nmos  w=0.3u l=0.13u
+XMpsc2    mn_c2      clock_n    s_c2       vddt       sg13_lv_pmos  w=0.3u l=0.13u
+XMnsic2   store2     s_c2       vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMpsic2   store2     s_c2       vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
+
+XMnmc3    cc3        clock_n    m_c3       vss        sg13_lv_nmos  w=0.3u l=0.13u
+XMpmc3    cc3        clock      m_c3       vddt       sg13_lv_pmos  w=0.3u l=0.13u
+XMnmic3   mn_c3      m_c3       vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMpmic3   mn_c3      m_c3       vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
+XMnmkc3   m_c3       mn_c3      vss        vss        sg13_lv_nmos  w=0.15u l=1u
+XMpmkc3   m_c3       mn_c3      vddt       vddt       sg13_lv_pmos  w=0.15u l=1u
+XMnsc3    mn_c3      clock      s_c3       vss        sg13_lv_nmos  w=0.3u l=0.13u
+XMpsc3    mn_c3      clock_n    s_c3       vddt       sg13_lv_pmos  w=0.3u l=0.13u
+XMnsic3   store3     s_c3       vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMpsic3   store3     s_c3       vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
+
+XMnmf0    cf0        clock_n    m_f0       vss        sg13_lv_nmos  w=0.3u l=0.13u
+XMpmf0    cf0        clock      m_f0       vddt       sg13_lv_pmos  w=0.3u l=0.13u
+XMnmif0   mn_f0      m_f0       vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMpmif0   mn_f0      m_f0       vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
+XMnmkf0   m_f0       mn_f0      vss        vss        sg13_lv_nmos  w=0.15u l=1u
+XMpmkf0   m_f0       mn_f0      vddt       vddt       sg13_lv_pmos  w=0.15u l=1u
+XMnsf0    mn_f0      clock      s_f0       vss        sg13_lv_nmos  w=0.3u l=0.13u
+XMpsf0    mn_f0      clock_n    s_f0       vddt       sg13_lv_pmos  w=0.3u l=0.13u
+XMnsif0   fine0      s_f0       vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMpsif0   fine0      s_f0       vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
+
+XMnmf1    cf1        clock_n    m_f1       vss        sg13_lv_nmos  w=0.3u l=0.13u
+XMpmf1    cf1        clock      m_f1       vddt       sg13_lv_pmos  w=0.3u l=0.13u
+XMnmif1   mn_f1      m_f1       vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMpmif1   mn_f1      m_f1       vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
+XMnmkf1   m_f1       mn_f1      vss        vss        sg13_lv_nmos  w=0.15u l=1u
+XMpmkf1   m_f1       mn_f1      vddt       vddt       sg13_lv_pmos  w=0.15u l=1u
+XMnsf1    mn_f1      clock      s_f1       vss        sg13_lv_nmos  w=0.3u l=0.13u
+XMpsf1    mn_f1      clock_n    s_f1       vddt       sg13_lv_pmos  w=0.3u l=0.13u
+XMnsif1   fine1      s_f1       vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMpsif1   fine1      s_f1       vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
+
+XMnmf2    cf2        clock_n    m_f2       vss        sg13_lv_nmos  w=0.3u l=0.13u
+XMpmf2    cf2        clock      m_f2       vddt       sg13_lv_pmos  w=0.3u l=0.13u
+XMnmif2   mn_f2      m_f2       vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMpmif2   mn_f2      m_f2       vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
+XMnmkf2   m_f2       mn_f2      vss        vss        sg13_lv_nmos  w=0.15u l=1u
+XMpmkf2   m_f2       mn_f2      vddt       vddt       sg13_lv_pmos  w=0.15u l=1u
+XMnsf2    mn_f2      clock      s_f2       vss        sg13_lv_nmos  w=0.3u l=0.13u
+XMpsf2    mn_f2      clock_n    s_f2       vddt       sg13_lv_pmos  w=0.3u l=0.13u
+XMnsif2   fine2      s_f2       vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMpsif2   fine2      s_f2       vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
+
+XMnmf3    cf3        clock_n    m_f3       vss        sg13_lv_nmos  w=0.3u l=0.13u
+XMpmf3    cf3        clock      m_f3       vddt       sg13_lv_pmos  w=0.3u l=0.13u
+XMnmif3   mn_f3      m_f3       vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMpmif3   mn_f3      m_f3       vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
+XMnmkf3   m_f3       mn_f3      vss        vss        sg13_lv_nmos  w=0.15u l=1u
+XMpmkf3   m_f3       mn_f3      vddt       vddt       sg13_lv_pmos  w=0.15u l=1u
+XMnsf3    mn_f3      clock      s_f3       vss        sg13_lv_nmos  w=0.3u l=0.13u
+XMpsf3    mn_f3      clock_n    s_f3       vddt       sg13_lv_pmos  w=0.3u l=0.13u
+XMnsif3   fine3      s_f3       vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMpsif3   fine3      s_f3       vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
+
+XMnmf4    cf4        clock_n    m_f4       vss        sg13_lv_nmos  w=0.3u l=0.13u
+XMpmf4    cf4        clock      m_f4       vddt       sg13_lv_pmos  w=0.3u l=0.13u
+XMnmif4   mn_f4      m_f4       vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMpmif4   mn_f4      m_f4       vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
+XMnmkf4   m_f4       mn_f4      vss        vss        sg13_lv_nmos  w=0.15u l=1u
+XMpmkf4   m_f4       mn_f4      vddt       vddt       sg13_lv_pmos  w=0.15u l=1u
+XMnsf4    mn_f4      clock      s_f4       vss        sg13_lv_nmos  w=0.3u l=0.13u
+XMpsf4    mn_f4      clock_n    s_f4       vddt       sg13_lv_pmos  w=0.3u l=0.13u
+XMnsif4   fine4      s_f4       vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMpsif4   fine4      s_f4       vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
+
+XMnmf5    cf5        clock_n    m_f5       vss        sg13_lv_nmos  w=0.3u l=0.13u
+XMpmf5    cf5        clock      m_f5       vddt       sg13_lv_pmos  w=0.3u l=0.13u
+XMnmif5   mn_f5      m_f5       vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMpmif5   mn_f5      m_f5       vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
+XMnmkf5   m_f5       mn_f5      vss        vss        sg13_lv_nmos  w=0.15u l=1u
+XMpmkf5   m_f5       mn_f5      vddt       vddt       sg13_lv_pmos  w=0.15u l=1u
+XMnsf5    mn_f5      clock      s_f5       vss        sg13_lv_nmos  w=0.3u l=0.13u
+XMpsf5    mn_f5      clock_n    s_f5       vddt       sg13_lv_pmos  w=0.3u l=0.13u
+XMnsif5   fine5      s_f5       vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMpsif5   fine5      s_f5       vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
+
+* ---------------------------------------------------------------- fine decoder and line drivers
+* The decoder follows the register, so its outputs settle while the chain
+* is idle. The line drivers invert, and each load's line follows its bit.
+XMnorpa   nor_mid    fine4      vddt       vddt       sg13_lv_pmos  w=1u l=0.13u    ; segment a is on for cf4 or cf5
+XMnorpb   either_n   fine5      nor_mid    vddt       sg13_lv_pmos  w=1u l=0.13u
+XMnorna   either_n   fine4      vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMnornb   either_n   fine5      vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMnandpa  both_n     fine4      vddt       vddt       sg13_lv_pmos  w=0.5u l=0.13u  ; segment c is on for cf4 and cf5
+XMnandpb  both_n     fine5      vddt       vddt       sg13_lv_pmos  w=0.5u l=0.13u
+XMnandna  both_n     fine4      nand_mid   vss        sg13_lv_nmos  w=1u l=0.13u
+XMnandnb  nand_mid   fine5      vss        vss        sg13_lv_nmos  w=1u l=0.13u
+XMnfi0    drive_0    fine0      vss        vss        sg13_lv_nmos  w=1u l=0.13u
+XMpfi0    drive_0    fine0      vddt       vddt       sg13_lv_pmos  w=2u l=0.13u
+XMnfi1    drive_1    fine1      vss        vss        sg13_lv_nmos  w=1u l=0.13u
+XMpfi1    drive_1    fine1      vddt       vddt       sg13_lv_pmos  w=2u l=0.13u
+XMnfi2    drive_2    fine2      vss        vss        sg13_lv_nmos  w=1u l=0.13u
+XMpfi2    drive_2    fine2      vddt       vddt       sg13_lv_pmos  w=2u l=0.13u
+XMnfi3    drive_3    fine3      vss        vss        sg13_lv_nmos  w=1u l=0.13u
+XMpfi3    drive_3    fine3      vddt       vddt       sg13_lv_pmos  w=2u l=0.13u
+XMnfi5    drive_b    fine5      vss        vss        sg13_lv_nmos  w=1u l=0.13u
+XMpfi5    drive_b    fine5      vddt       vddt       sg13_lv_pmos  w=2u l=0.13u
+
+XMnfd0    line_0     drive_0    vss        vss        sg13_lv_nmos  w=0.6u l=0.13u
+XMpfd0    line_0     drive_0    vddt       vddt       sg13_lv_pmos  w=1.2u l=0.13u
+XMnfd1    line_1     drive_1    vss        vss        sg13_lv_nmos  w=0.6u l=0.13u m=2
+XMpfd1    line_1     drive_1    vddt       vddt       sg13_lv_pmos  w=1.2u l=0.13u m=2
+XMnfd2    line_2     drive_2    vss        vss        sg13_lv_nmos  w=0.6u l=0.13u m=4
+XMpfd2    line_2     drive_2    vddt       vddt       sg13_lv_pmos  w=1.2u l=0.13u m=4
+XMnfd3    line_3     drive_3    vss        vss        sg13_lv_nmos  w=0.6u l=0.13u m=8
+XMpfd3    line_3     drive_3    vddt       vddt       sg13_lv_pmos  w=1.2u l=0.13u m=8
+XMnfda    line_a     either_n   vss        vss        sg13_lv_nmos  w=0.6u l=0.13u m=16
+XMpfda    line_a     either_n   vddt       vddt       sg13_lv_pmos  w=1.2u l=0.13u m=16
+XMnfdb    line_b     drive_b    vss        vss        sg13_lv_nmos  w=0.6u l=0.13u m=16
+XMpfdb    line_b     drive_b    vddt       vddt       sg13_lv_pmos  w=1.2u l=0.13u m=16
+XMnfdc    line_c     both_n     vss        vss        sg13_lv_nmos  w=0.6u l=0.13u m=16
+XMpfdc    line_c     both_n     vddt       vddt       sg13_lv_pmos  w=1.2u l=0.13u m=16
+
+* ---------------------------------------------------------------- coarse select lines
+* Two PMOS stages with rppd loads give both select lines of each registered
+* bit. A line that is high is driven by its PMOS, which the mux gates need,
+* and a low line only has to hold its switches off.
+XMl0      coarse0_n  store0     vddt       vddt       sg13_lv_pmos  w=4u l=0.13u    ; 1 kOhm against 31 kOhm
+XRl0      coarse0_n  vss        vss                   rppd          w=0.5u l=60u
+XMh0      coarse0    coarse0_n  vddt       vddt       sg13_lv_pmos  w=4u l=0.13u
+XRh0      coarse0    vss        vss                   rppd          w=0.5u l=60u
+XMl1      coarse1_n  store1     vddt       vddt       sg13_lv_pmos  w=4u l=0.13u
+XRl1      coarse1_n  vss        vss                   rppd          w=0.5u l=60u
+XMh1      coarse1    coarse1_n  vddt       vddt       sg13_lv_pmos  w=4u l=0.13u
+XRh1      coarse1    vss        vss                   rppd          w=0.5u l=60u
+XMl2      coarse2_n  store2     vddt       vddt       sg13_lv_pmos  w=4u l=0.13u
+XRl2      coarse2_n  vss        vss                   rppd          w=0.5u l=60u
+XMh2      coarse2    coarse2_n  vddt       vddt       sg13_lv_pmos  w=4u l=0.13u
+XRh2      coarse2    vss        vss                   rppd          w=0.5u l=60u
+XMl3      coarse3_n  store3     vddt       vddt       sg13_lv_pmos  w=4u l=0.13u
+XRl3      coarse3_n  vss        vss                   rppd          w=0.5u l=60u
+XMh3      coarse3    coarse3_n  vddt       vddt       sg13_lv_pmos  w=4u l=0.13u
+XRh3      coarse3    vss        vss                   rppd          w=0.5u l=60u
 
 .ends dtc

@@ -4,7 +4,7 @@
 
 namespace eval dtc {
     namespace export code delays table delay_of steps fine_step_max coarse_steps \
-        fine_span fine_share span supply_slope mean_value cpu_seconds
+        coarse_bow fine_span fine_share span follow_error supply_slope mean_value cpu_seconds
     variable fine_codes 64
     variable coarse_codes 16
 }
@@ -141,6 +141,23 @@ proc dtc::coarse_steps {table} {
     return $result
 }
 
+# Largest departure of the coarse codes at fine code 0 from the line through
+# coarse codes 0 and 15, sign kept (positive where a code is late).
+proc dtc::coarse_bow {table} {
+    variable coarse_codes
+    set last [expr {$coarse_codes - 1}]
+    set first_delay [dtc::delay_of $table 0 0]
+    set slope [expr {([dtc::delay_of $table $last 0] - $first_delay) / double($last)}]
+    if {$slope <= 0} {
+        error "dtc: the coarse line falls from code 0 to code $last"
+    }
+    set departures {}
+    for {set coarse 0} {$coarse < $coarse_codes} {incr coarse} {
+        lappend departures [expr {[dtc::delay_of $table $coarse 0] - $first_delay - $slope * $coarse}]
+    }
+    return [measure::worst $departures]
+}
+
 # Delay from fine code 0 to the full fine code at one coarse code. A span
 # that does not rise fails, because the fine bank must add delay.
 proc dtc::fine_span {table coarse} {
@@ -172,6 +189,27 @@ proc dtc::span {table} {
     variable fine_codes
     expr {[dtc::delay_of $table [expr {$coarse_codes - 1}] [expr {$fine_codes - 1}]] \
         - [dtc::delay_of $table 0 0]}
+}
+
+# ---------------------------------------------------------------- code order
+
+# Largest difference, sign kept, between delays taken after large code
+# jumps and the table's delays of the same codes. A register that applied
+# each code to its own reference edge, one edge early, misses by
+# coarse steps.
+proc dtc::follow_error {table codes delays} {
+    if {[llength $codes] != [llength $delays]} {
+        error "dtc: [llength $codes] codes for [llength $delays] delays"
+    }
+    dtc::check_numbers $delays "delays"
+    set errors {}
+    foreach pair $codes delay $delays {
+        if {[llength $pair] != 2} {
+            error "dtc: code '$pair' is not a coarse and a fine code"
+        }
+        lappend errors [expr {$delay - [dtc::delay_of $table {*}$pair]}]
+    }
+    return [measure::worst $errors]
 }
 
 # ---------------------------------------------------------------- supply and power

@@ -165,6 +165,73 @@ test coarse-steps-reversed {the same steps in the other order} -body {
     list [near [lindex $steps 5] 140e-12 1e-18] [near [lindex $steps 6] 160e-12 1e-18]
 } -result {1 1}
 
+# ---------------------------------------------------------------- coarse bow
+
+test coarse-bow-linear {a straight coarse line has no bow} -body {
+    near [dtc::coarse_bow [bent_table {}]] 0 1e-18
+} -result 1
+
+test coarse-bow-sign {a late code reads positive and an early one negative} -body {
+    list [near [dtc::coarse_bow [bent_table {{6 0} 3e-12}]] 3e-12 1e-18] \
+        [near [dtc::coarse_bow [bent_table {{6 0} -3e-12}]] -3e-12 1e-18]
+} -result {1 1}
+
+test coarse-bow-both-orders {the larger departure wins whichever code holds it} -body {
+    list [near [dtc::coarse_bow [bent_table {{3 0} 4e-12 {9 0} -7e-12}]] -7e-12 1e-18] \
+        [near [dtc::coarse_bow [bent_table {{3 0} 7e-12 {9 0} -4e-12}]] 7e-12 1e-18]
+} -result {1 1}
+
+test coarse-bow-end-code {a late code 15 tilts the line through codes 0 and 15} -body {
+    # the line rises 1 ps a code faster, so code 14 sits 14 ps below it
+    near [dtc::coarse_bow [bent_table {{15 0} 15e-12}]] -14e-12 1e-18
+} -result 1
+
+test coarse-bow-missing {a table without coarse code 15 fails} -body {
+    dtc::coarse_bow [dtc::table {{0 0} {1 0}} {1.0e-9 1.15e-9}]
+} -returnCodes error -match glob -result {*'15 0' was not measured*}
+
+test coarse-bow-falling {a coarse line that falls fails} -body {
+    dtc::coarse_bow [bent_table {{15 0} -3e-9}]
+} -returnCodes error -match glob -result {*falls*}
+
+# ---------------------------------------------------------------- code order
+
+test follow-exact {delays equal to the table give no error} -body {
+    set table [bent_table {}]
+    set codes {{0 0} {15 0} {0 63} {1 0}}
+    set delays [lmap code $codes {dtc::delay_of $table {*}$code}]
+    near [dtc::follow_error $table $codes $delays] 0 1e-18
+} -result 1
+
+test follow-one-edge-early {a register that takes each code one edge early misses by the jump} -body {
+    # each edge carries the next code of the list, and the last one repeats
+    set table [bent_table {}]
+    set codes {{0 0} {15 0} {0 63} {1 0}}
+    set delays [lmap code {{15 0} {0 63} {1 0} {1 0}} {dtc::delay_of $table {*}$code}]
+    # 15 0 in place of 0 0 is 2.25 ns late, 0 63 in place of 15 0 is 2.0862 ns early
+    near [dtc::follow_error $table $codes $delays] 2.25e-9 1e-18
+} -result 1
+
+test follow-both-orders {the larger error wins whichever edge holds it} -body {
+    set table [bent_table {}]
+    set codes {{0 0} {15 0}}
+    set base [lmap code $codes {dtc::delay_of $table {*}$code}]
+    list [near [dtc::follow_error $table $codes [list [expr {[lindex $base 0] + 2e-12}] [expr {[lindex $base 1] - 5e-12}]]] -5e-12 1e-18] \
+        [near [dtc::follow_error $table $codes [list [expr {[lindex $base 0] + 5e-12}] [expr {[lindex $base 1] - 2e-12}]]] 5e-12 1e-18]
+} -result {1 1}
+
+test follow-garbled {a delay that is not a number fails} -body {
+    dtc::follow_error [bent_table {}] {{0 0} {15 0}} {1e-9 x}
+} -returnCodes error -match glob -result {*not a number*}
+
+test follow-length {fewer delays than codes fail} -body {
+    dtc::follow_error [bent_table {}] {{0 0} {15 0}} {1e-9}
+} -returnCodes error -match glob -result {*2 codes for 1 delays*}
+
+test follow-unmeasured {a code the table lacks fails} -body {
+    dtc::follow_error [dtc::table {{0 0}} {1e-9}] {{3 0}} {1.4e-9}
+} -returnCodes error -match glob -result {*'3 0' was not measured*}
+
 # ---------------------------------------------------------------- span and share
 
 test span-linear {span from code 0 0 to code 15 63} -body {
