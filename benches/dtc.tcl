@@ -40,13 +40,14 @@ file mkdir $directory
 # loop uses fine codes up to its ratio, below 64, and the step from a full
 # fine code to the next coarse code is set by that ratio, which the loop
 # calibrates. The coarse taps are taken at fine code 0, and code 15 63 gives
-# the full scale. Three edges at code 0 first let the shaper forget the
-# operating point, which moves the second edge by about 3 ps.
+# the full scale. The first edge comes 5 ns after the rail has risen, and
+# three edges at code 0 let the register and the chain settle from it.
 set period    8e-9
-set phase     1e-9
+set phase     5.3e-9
 set code_lag  0.2e-9
 set edge      50e-12
 set supply_mv 10.0
+set ramp      0.3e-9
 
 # At a 40 ps step single fine steps read up to 4 ps off those of a 10 ps run.
 set step      20e-12
@@ -108,10 +109,13 @@ lappend lines "dtc bench, code table" \
 
 lappend lines "\n* ---------------------------------------------------------------- timing rail"
 # The rail is the regulator's output, 2 Ohm behind its 8 pF output capacitor.
+# It rises from zero before the first edge, because at slow and -40 degrees C
+# the operating point at the full rail ran to NaN through gmin and source
+# stepping. The warm-up edges absorb the start.
 set low  [format %.4f $vddt]
 set high [format %.4f [expr {$vddt + $supply_mv * 1e-3}]]
 lappend lines \
-    "Vrail    rail_source 0 PWL(0 $low [format %.4e $supply_step] $low [format %.4e [expr {$supply_step + 1e-9}]] $high)" \
+    "Vrail    rail_source 0 PWL(0 0 [format %.4e $ramp] $low [format %.4e $supply_step] $low [format %.4e [expr {$supply_step + 1e-9}]] $high)" \
     "Rrail    rail_source vddt 2" \
     "XCrail   vddt 0 cap_cmim w=75u l=75u" \
     "Vdtc     vddt vddt_dtc 0"
@@ -174,11 +178,8 @@ foreach port [regexp -all -inline {\S+} $pfd_ports] {
 }
 lappend lines "Xpfd     [join $nets] pfd"
 
-# At slow and -40 degrees C Newton ran to NaN on the operating point, with
-# and without gmin and source stepping. 1 TOhm from every node (1 pA) lets
-# it converge and moves no figure.
 lappend lines "\n* ---------------------------------------------------------------- run" \
-    ".options method=trap rshunt=1e12" \
+    ".options method=trap" \
     ".control" \
     "set num_threads=1" \
     "set wr_singlescale" \

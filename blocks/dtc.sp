@@ -76,26 +76,29 @@ XRa9      da9        ra9        vss                   rppd          w=0.5u l=5.5
 XMna10    da10       ra9        vss        vss        sg13_lv_nmos  w=1.6u l=0.13u
 XMpa10    da10       ra9        vddt       vddt       sg13_lv_pmos  w=3.2u l=0.13u
 XRa10     da10       ra10       vss                   rppd          w=0.5u l=5.5u
-XCenda    ra10       vss                              cap_cmim      w=2.6u l=2.6u       ; 10 fF, stands in for the next gate
+XMna11    da11       ra10       vss        vss        sg13_lv_nmos  w=1.6u l=0.13u  ; dummy stage, so tap 3 is loaded as taps 0 to 2 are
+XMpa11    da11       ra10       vddt       vddt       sg13_lv_pmos  w=3.2u l=0.13u
+XRa11     da11       ra11       vss                   rppd          w=0.5u l=5.5u
 
-* ---------------------------------------------------------------- mux A, one stage apart
-XMnma0    da4        coarse0_n  ma0        vss        sg13_lv_nmos  w=0.6u l=0.13u  ; small leaves, the taps carry them
-XMpma0    da4        coarse0    ma0        vddt       sg13_lv_pmos  w=0.6u l=0.13u
-XMnma1    da6        coarse0    ma0        vss        sg13_lv_nmos  w=0.6u l=0.13u
-XMpma1    da6        coarse0_n  ma0        vddt       sg13_lv_pmos  w=0.6u l=0.13u
-XMnma2    da8        coarse0_n  ma1        vss        sg13_lv_nmos  w=0.6u l=0.13u
-XMpma2    da8        coarse0    ma1        vddt       sg13_lv_pmos  w=0.6u l=0.13u
-XMnma3    da10       coarse0    ma1        vss        sg13_lv_nmos  w=0.6u l=0.13u
-XMpma3    da10       coarse0_n  ma1        vddt       sg13_lv_pmos  w=0.6u l=0.13u
-XMnma4    ma0        coarse1_n  ma         vss        sg13_lv_nmos  w=0.6u l=0.13u
-XMpma4    ma0        coarse1    ma         vddt       sg13_lv_pmos  w=0.6u l=0.13u
-XMnma5    ma1        coarse1    ma         vss        sg13_lv_nmos  w=0.6u l=0.13u
-XMpma5    ma1        coarse1_n  ma         vddt       sg13_lv_pmos  w=0.6u l=0.13u
+* ---------------------------------------------------------------- mux A, one-hot, one stage apart
+* Each tap has its own switch into ma, so a tap that is not selected
+* always carries one switch that is off, whatever the code. A two-level
+* tree loaded the taps upstream of the selected one by code and gave
+* coarse steps of 149, 156 and 153 ps in every group of four at typical.
+XMnma0    da4        sel_a0     ma         vss        sg13_lv_nmos  w=0.6u l=0.13u  ; small leaves, the taps carry them
+XMpma0    da4        sel_a0_n   ma         vddt       sg13_lv_pmos  w=0.6u l=0.13u
+XMnma1    da6        sel_a1     ma         vss        sg13_lv_nmos  w=0.6u l=0.13u
+XMpma1    da6        sel_a1_n   ma         vddt       sg13_lv_pmos  w=0.6u l=0.13u
+XMnma2    da8        sel_a2     ma         vss        sg13_lv_nmos  w=0.6u l=0.13u
+XMpma2    da8        sel_a2_n   ma         vddt       sg13_lv_pmos  w=0.6u l=0.13u
+XMnma3    da10       sel_a3     ma         vss        sg13_lv_nmos  w=0.6u l=0.13u
+XMpma3    da10       sel_a3_n   ma         vddt       sg13_lv_pmos  w=0.6u l=0.13u
 
 * ---------------------------------------------------------------- section B, taps every four stages
 * One buffer stage restores the mux output, so db1 is a chain tap like the
-* others. Untapped stages carry a MIM leaf of the size of a mux leaf, so a
-* stage of section B is as long as a stage of section A.
+* others. Every odd stage that is not a tap carries a switch that is off,
+* as each tap does, so a stage of section B is as long as a stage of
+* section A.
 XMnb0     db0        ma         vss        vss        sg13_lv_nmos  w=1.6u l=0.13u
 XMpb0     db0        ma         vddt       vddt       sg13_lv_pmos  w=3.2u l=0.13u
 XRb0      db0        rb0        vss                   rppd          w=0.5u l=5.5u
@@ -174,29 +177,25 @@ XRb24     db24       rb24       vss                   rppd          w=0.5u l=5.5
 XMnb25    db25       rb24       vss        vss        sg13_lv_nmos  w=1.6u l=0.13u
 XMpb25    db25       rb24       vddt       vddt       sg13_lv_pmos  w=3.2u l=0.13u
 XRb25     db25       rb25       vss                   rppd          w=0.5u l=5.5u
-XCl3      db3        vss                              cap_cmim      w=1.14u l=1.14u     ; 2 fF
-XCl5      db5        vss                              cap_cmim      w=1.14u l=1.14u
-XCl7      db7        vss                              cap_cmim      w=1.14u l=1.14u
-XCl11     db11       vss                              cap_cmim      w=1.14u l=1.14u
-XCl13     db13       vss                              cap_cmim      w=1.14u l=1.14u
-XCl15     db15       vss                              cap_cmim      w=1.14u l=1.14u
-XCl19     db19       vss                              cap_cmim      w=1.14u l=1.14u
-XCl21     db21       vss                              cap_cmim      w=1.14u l=1.14u
-XCl23     db23       vss                              cap_cmim      w=1.14u l=1.14u
+XMnl3     db3        vss        vss        vss        sg13_lv_nmos  w=1.2u l=0.13u  ; the drains of an off switch, as on every tap
+XMnl5     db5        vss        vss        vss        sg13_lv_nmos  w=1.2u l=0.13u
+XMnl7     db7        vss        vss        vss        sg13_lv_nmos  w=1.2u l=0.13u
+XMnl11    db11       vss        vss        vss        sg13_lv_nmos  w=1.2u l=0.13u
+XMnl13    db13       vss        vss        vss        sg13_lv_nmos  w=1.2u l=0.13u
+XMnl15    db15       vss        vss        vss        sg13_lv_nmos  w=1.2u l=0.13u
+XMnl19    db19       vss        vss        vss        sg13_lv_nmos  w=1.2u l=0.13u
+XMnl21    db21       vss        vss        vss        sg13_lv_nmos  w=1.2u l=0.13u
+XMnl23    db23       vss        vss        vss        sg13_lv_nmos  w=1.2u l=0.13u
 
-* ---------------------------------------------------------------- mux B, four stages apart
-XMnmb0    db1        coarse2_n  mb0        vss        sg13_lv_nmos  w=0.6u l=0.13u
-XMpmb0    db1        coarse2    mb0        vddt       sg13_lv_pmos  w=0.6u l=0.13u
-XMnmb1    db9        coarse2    mb0        vss        sg13_lv_nmos  w=0.6u l=0.13u
-XMpmb1    db9        coarse2_n  mb0        vddt       sg13_lv_pmos  w=0.6u l=0.13u
-XMnmb2    db17       coarse2_n  mb1        vss        sg13_lv_nmos  w=0.6u l=0.13u
-XMpmb2    db17       coarse2    mb1        vddt       sg13_lv_pmos  w=0.6u l=0.13u
-XMnmb3    db25       coarse2    mb1        vss        sg13_lv_nmos  w=0.6u l=0.13u
-XMpmb3    db25       coarse2_n  mb1        vddt       sg13_lv_pmos  w=0.6u l=0.13u
-XMnmb4    mb0        coarse3_n  mb         vss        sg13_lv_nmos  w=0.6u l=0.13u
-XMpmb4    mb0        coarse3    mb         vddt       sg13_lv_pmos  w=0.6u l=0.13u
-XMnmb5    mb1        coarse3    mb         vss        sg13_lv_nmos  w=0.6u l=0.13u
-XMpmb5    mb1        coarse3_n  mb         vddt       sg13_lv_pmos  w=0.6u l=0.13u
+* ---------------------------------------------------------------- mux B, one-hot, four stages apart
+XMnmb0    db1        sel_b0     mb         vss        sg13_lv_nmos  w=0.6u l=0.13u
+XMpmb0    db1        sel_b0_n   mb         vddt       sg13_lv_pmos  w=0.6u l=0.13u
+XMnmb1    db9        sel_b1     mb         vss        sg13_lv_nmos  w=0.6u l=0.13u
+XMpmb1    db9        sel_b1_n   mb         vddt       sg13_lv_pmos  w=0.6u l=0.13u
+XMnmb2    db17       sel_b2     mb         vss        sg13_lv_nmos  w=0.6u l=0.13u
+XMpmb2    db17       sel_b2_n   mb         vddt       sg13_lv_pmos  w=0.6u l=0.13u
+XMnmb3    db25       sel_b3     mb         vss        sg13_lv_nmos  w=0.6u l=0.13u
+XMpmb3    db25       sel_b3_n   mb         vddt       sg13_lv_pmos  w=0.6u l=0.13u
 
 * ---------------------------------------------------------------- output
 * The phase detector's input buffers answer to the whole shape of an
@@ -376,25 +375,66 @@ XMpfdb    line_b     drive_b    vddt       vddt       sg13_lv_pmos  w=1.2u l=0.1
 XMnfdc    line_c     both_n     vss        vss        sg13_lv_nmos  w=0.6u l=0.13u m=16
 XMpfdc    line_c     both_n     vddt       vddt       sg13_lv_pmos  w=1.2u l=0.13u m=16
 
-* ---------------------------------------------------------------- coarse select lines
-* Two PMOS stages with rppd loads give both select lines of each registered
-* bit. A line that is high is driven by its PMOS, which the mux gates need,
-* and a low line only has to hold its switches off.
-XMl0      coarse0_n  store0     vddt       vddt       sg13_lv_pmos  w=4u l=0.13u    ; 1 kOhm against 31 kOhm
-XRl0      coarse0_n  vss        vss                   rppd          w=0.5u l=60u
-XMh0      coarse0    coarse0_n  vddt       vddt       sg13_lv_pmos  w=4u l=0.13u
-XRh0      coarse0    vss        vss                   rppd          w=0.5u l=60u
-XMl1      coarse1_n  store1     vddt       vddt       sg13_lv_pmos  w=4u l=0.13u
-XRl1      coarse1_n  vss        vss                   rppd          w=0.5u l=60u
-XMh1      coarse1    coarse1_n  vddt       vddt       sg13_lv_pmos  w=4u l=0.13u
-XRh1      coarse1    vss        vss                   rppd          w=0.5u l=60u
-XMl2      coarse2_n  store2     vddt       vddt       sg13_lv_pmos  w=4u l=0.13u
-XRl2      coarse2_n  vss        vss                   rppd          w=0.5u l=60u
-XMh2      coarse2    coarse2_n  vddt       vddt       sg13_lv_pmos  w=4u l=0.13u
-XRh2      coarse2    vss        vss                   rppd          w=0.5u l=60u
-XMl3      coarse3_n  store3     vddt       vddt       sg13_lv_pmos  w=4u l=0.13u
-XRl3      coarse3_n  vss        vss                   rppd          w=0.5u l=60u
-XMh3      coarse3    coarse3_n  vddt       vddt       sg13_lv_pmos  w=4u l=0.13u
-XRh3      coarse3    vss        vss                   rppd          w=0.5u l=60u
+* ---------------------------------------------------------------- coarse decoders
+* Each pair of registered coarse bits is decoded to four selects and their
+* complements for the switches of one mux.
+XMnci0    store0_n   store0     vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMpci0    store0_n   store0     vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
+XMnci1    store1_n   store1     vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMpci1    store1_n   store1     vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
+XMnci2    store2_n   store2     vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMpci2    store2_n   store2     vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
+XMnci3    store3_n   store3     vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMpci3    store3_n   store3     vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
+
+XMnsa0a   sel_a0     store0     vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMnsa0b   sel_a0     store1     vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMpsa0a   nor_a0     store0     vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
+XMpsa0b   sel_a0     store1     nor_a0     vddt       sg13_lv_pmos  w=1u l=0.13u
+XMnsa0i   sel_a0_n   sel_a0     vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMpsa0i   sel_a0_n   sel_a0     vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
+XMnsa1a   sel_a1     store0_n   vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMnsa1b   sel_a1     store1     vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMpsa1a   nor_a1     store0_n   vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
+XMpsa1b   sel_a1     store1     nor_a1     vddt       sg13_lv_pmos  w=1u l=0.13u
+XMnsa1i   sel_a1_n   sel_a1     vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMpsa1i   sel_a1_n   sel_a1     vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
+XMnsa2a   sel_a2     store0     vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMnsa2b   sel_a2     store1_n   vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMpsa2a   nor_a2     store0     vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
+XMpsa2b   sel_a2     store1_n   nor_a2     vddt       sg13_lv_pmos  w=1u l=0.13u
+XMnsa2i   sel_a2_n   sel_a2     vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMpsa2i   sel_a2_n   sel_a2     vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
+XMnsa3a   sel_a3     store0_n   vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMnsa3b   sel_a3     store1_n   vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMpsa3a   nor_a3     store0_n   vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
+XMpsa3b   sel_a3     store1_n   nor_a3     vddt       sg13_lv_pmos  w=1u l=0.13u
+XMnsa3i   sel_a3_n   sel_a3     vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMpsa3i   sel_a3_n   sel_a3     vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
+
+XMnsb0a   sel_b0     store2     vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMnsb0b   sel_b0     store3     vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMpsb0a   nor_b0     store2     vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
+XMpsb0b   sel_b0     store3     nor_b0     vddt       sg13_lv_pmos  w=1u l=0.13u
+XMnsb0i   sel_b0_n   sel_b0     vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMpsb0i   sel_b0_n   sel_b0     vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
+XMnsb1a   sel_b1     store2_n   vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMnsb1b   sel_b1     store3     vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMpsb1a   nor_b1     store2_n   vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
+XMpsb1b   sel_b1     store3     nor_b1     vddt       sg13_lv_pmos  w=1u l=0.13u
+XMnsb1i   sel_b1_n   sel_b1     vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMpsb1i   sel_b1_n   sel_b1     vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
+XMnsb2a   sel_b2     store2     vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMnsb2b   sel_b2     store3_n   vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMpsb2a   nor_b2     store2     vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
+XMpsb2b   sel_b2     store3_n   nor_b2     vddt       sg13_lv_pmos  w=1u l=0.13u
+XMnsb2i   sel_b2_n   sel_b2     vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMpsb2i   sel_b2_n   sel_b2     vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
+XMnsb3a   sel_b3     store2_n   vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMnsb3b   sel_b3     store3_n   vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMpsb3a   nor_b3     store2_n   vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
+XMpsb3b   sel_b3     store3_n   nor_b3     vddt       sg13_lv_pmos  w=1u l=0.13u
+XMnsb3i   sel_b3_n   sel_b3     vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMpsb3i   sel_b3_n   sel_b3     vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
 
 .ends dtc
