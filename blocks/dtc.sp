@@ -6,11 +6,13 @@
 
 * ---------------------------------------------------------------- pulse generator
 * The chain carries a low pulse that starts on the reference edge and ends
-* once the fine stage has passed the edge on: fine_out falling sets done,
-* which holds until ref falls. The pulse is then as short as the fine stage
-* at its code allows at every corner, and the pulse's end at the last tap
-* clocks the code register.
-XMnpa     pulse_n    ref        pulse_mid  vss        sg13_lv_nmos  w=2u l=0.13u    ; the leading edge
+* once fine_out has fallen, held so until ref falls. The pulse is then only
+* as long as the fine stage needs at its code, at every corner. A
+* differentiator on ref gave no edge at slow and -40 degrees C. With only
+* gates on ref, trap integration stalled at reference edges (time step too
+* small at typical and at slow and -40 degrees C), which the MIM ends.
+XCref     ref        vss                              cap_cmim      w=5.8u l=5.8u       ; 50 fF, keeps the pin's time constant near 2.5 ps behind 50 Ohm
+XMnpa     pulse_n    ref        pulse_mid  vss        sg13_lv_nmos  w=2u l=0.13u    ; the leading edge, full swing at every corner
 XMnpb     pulse_mid  armed      vss        vss        sg13_lv_nmos  w=2u l=0.13u
 XMppa     pulse_n    ref        vddt       vddt       sg13_lv_pmos  w=1.6u l=0.13u
 XMppb     pulse_n    armed      vddt       vddt       sg13_lv_pmos  w=1.6u l=0.13u
@@ -24,9 +26,9 @@ XMpda     done       fine_out   vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
 XMpdb     done       armed      vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
 
 * ---------------------------------------------------------------- fine stage
-* The fine bank sits on its own node, driven from the pulse by its own buffer and
-* restored by one plain inverter before the chain, so no coarse tap is
-* loaded by the bank or follows its slow edge. Each load is a PMOS gate on
+* The fine bank sits on its own node behind its own buffer, and one plain
+* inverter restores its slow edge before the chain, so no coarse tap is
+* loaded by the bank or follows its edge. Each load is a PMOS gate on
 * the fine node, the kind of gate that loads every tap on its rising edge,
 * so fine and coarse steps track over process, supply and temperature. A
 * load is switched by its source and drain line, never in series with the
@@ -212,131 +214,67 @@ XMpmid    out_b      out_a      vddt       vddt       sg13_lv_pmos  w=2u l=0.13u
 XMnout    refd       out_b      vss        vss        sg13_lv_nmos  w=0.65u l=0.13u
 XMpout    refd       out_b      vddt       vddt       sg13_lv_pmos  w=1.5u l=0.13u  ; equal buffer delay from refd and fb
 
-* ---------------------------------------------------------------- register clock
-* The code register takes its code as the pulse leaves the last tap (rb25
-* rising), when the pulse has passed every tap and the mux and the bank can
-* change without touching an edge. The master is open only while the pulse
-* is at the last tap, 3.5 to 5.4 ns after the reference edge, so a code
-* launched by the logic on that reference edge, or on the next, never races
-* the register.
+* ---------------------------------------------------------------- register strobe
+* The code register is written by a short strobe made from the pulse's
+* end at the last tap (rb25 rising), when the pulse has passed every tap,
+* so the muxes and the bank change while the chain is idle. The strobe
+* lasts three inverter delays and closes by itself, 3 to 5.5 ns after
+* the reference edge, long before the logic launches the next code on the
+* next edge. In any static state the NOR sees a level and its inverse, so
+* the strobe is low at the operating point. A master and slave register
+* clocked from rb25 left its slave open at the operating point, which tied
+* the mux selects to the chain's own end, and the lock bench's DTC run
+* then lost its operating point at slow.
 XMnck     clock_n    rb25       vss        vss        sg13_lv_nmos  w=1.6u l=0.13u  ; loads rb25 as a chain stage does
 XMpck     clock_n    rb25       vddt       vddt       sg13_lv_pmos  w=3.2u l=0.13u
-XMncl     clock      clock_n    vss        vss        sg13_lv_nmos  w=1u l=0.13u
-XMpcl     clock      clock_n    vddt       vddt       sg13_lv_pmos  w=2u l=0.13u
+XMnd1     delay_1    clock_n    vss        vss        sg13_lv_nmos  w=0.3u l=0.3u   ; three slow inverters set the strobe
+XMpd1     delay_1    clock_n    vddt       vddt       sg13_lv_pmos  w=0.6u l=0.3u
+XMnd2     delay_2    delay_1    vss        vss        sg13_lv_nmos  w=0.3u l=0.3u
+XMpd2     delay_2    delay_1    vddt       vddt       sg13_lv_pmos  w=0.6u l=0.3u
+XMnd3     delay_3    delay_2    vss        vss        sg13_lv_nmos  w=0.3u l=0.3u
+XMpd3     delay_3    delay_2    vddt       vddt       sg13_lv_pmos  w=0.6u l=0.3u
+XMnsa     strobe     clock_n    vss        vss        sg13_lv_nmos  w=0.5u l=0.13u  ; high while clock_n has fallen and delay_3 has not risen
+XMnsb     strobe     delay_3    vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMpsa     strobe_mid clock_n    vddt       vddt       sg13_lv_pmos  w=2u l=0.13u
+XMpsb     strobe     delay_3    strobe_mid vddt       sg13_lv_pmos  w=2u l=0.13u
+XMnsi     strobe_n   strobe     vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMpsi     strobe_n   strobe     vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
 
 * ---------------------------------------------------------------- code register
-* Each bit is a master and slave of transmission gates. The master's weak
-* keeper holds it between pulses and sets the operating point. The slave
-* is open except while the pulse is at the last tap, so it needs none.
-XMnmc0    cc0        clock_n    m_c0       vss        sg13_lv_nmos  w=0.3u l=0.13u
-XMpmc0    cc0        clock      m_c0       vddt       sg13_lv_pmos  w=0.3u l=0.13u
-XMnmic0   mn_c0      m_c0       vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
-XMpmic0   mn_c0      m_c0       vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
-XMnmkc0   m_c0       mn_c0      vss        vss        sg13_lv_nmos  w=0.15u l=1u
-XMpmkc0   m_c0       mn_c0      vddt       vddt       sg13_lv_pmos  w=0.15u l=1u
-XMnsc0    mn_c0      clock      s_c0       vss        sg13_lv_nmos  w=0.3u l=0.13u
-XMpsc0    mn_c0      clock_n    s_c0       vddt       sg13_lv_pmos  w=0.3u l=0.13u
-XMnsic0   store0     s_c0       vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
-XMpsic0   store0     s_c0       vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
+* Each bit is a transmission gate into a gate that holds the code for one
+* reference period. An off NMOS on each hold node sets code 0 at the
+* operating point and leaks far too little to move a held bit in 8 ns.
+XMnw0     cc0        strobe     store0     vss        sg13_lv_nmos  w=0.3u l=0.13u
+XMpw0     cc0        strobe_n   store0     vddt       sg13_lv_pmos  w=0.3u l=0.13u
+XMnl0c    store0     vss        vss        vss        sg13_lv_nmos  w=0.15u l=0.13u ; off
+XMnw1     cc1        strobe     store1     vss        sg13_lv_nmos  w=0.3u l=0.13u
+XMpw1     cc1        strobe_n   store1     vddt       sg13_lv_pmos  w=0.3u l=0.13u
+XMnl1c    store1     vss        vss        vss        sg13_lv_nmos  w=0.15u l=0.13u
+XMnw2     cc2        strobe     store2     vss        sg13_lv_nmos  w=0.3u l=0.13u
+XMpw2     cc2        strobe_n   store2     vddt       sg13_lv_pmos  w=0.3u l=0.13u
+XMnl2c    store2     vss        vss        vss        sg13_lv_nmos  w=0.15u l=0.13u
+XMnw3     cc3        strobe     store3     vss        sg13_lv_nmos  w=0.3u l=0.13u
+XMpw3     cc3        strobe_n   store3     vddt       sg13_lv_pmos  w=0.3u l=0.13u
+XMnl3c    store3     vss        vss        vss        sg13_lv_nmos  w=0.15u l=0.13u
 
-XMnmc1    cc1        clock_n    m_c1       vss        sg13_lv_nmos  w=0.3u l=0.13u
-XMpmc1    cc1        clock      m_c1       vddt       sg13_lv_pmos  w=0.3u l=0.13u
-XMnmic1   mn_c1      m_c1       vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
-XMpmic1   mn_c1      m_c1       vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
-XMnmkc1   m_c1       mn_c1      vss        vss        sg13_lv_nmos  w=0.15u l=1u
-XMpmkc1   m_c1       mn_c1      vddt       vddt       sg13_lv_pmos  w=0.15u l=1u
-XMnsc1    mn_c1      clock      s_c1       vss        sg13_lv_nmos  w=0.3u l=0.13u
-XMpsc1    mn_c1      clock_n    s_c1       vddt       sg13_lv_pmos  w=0.3u l=0.13u
-XMnsic1   store1     s_c1       vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
-XMpsic1   store1     s_c1       vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
-
-XMnmc2    cc2        clock_n    m_c2       vss        sg13_lv_nmos  w=0.3u l=0.13u
-XMpmc2    cc2        clock      m_c2       vddt       sg13_lv_pmos  w=0.3u l=0.13u
-XMnmic2   mn_c2      m_c2       vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
-XMpmic2   mn_c2      m_c2       vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
-XMnmkc2   m_c2       mn_c2      vss        vss        sg13_lv_nmos  w=0.15u l=1u
-XMpmkc2   m_c2       mn_c2      vddt       vddt       sg13_lv_pmos  w=0.15u l=1u
-XMnsc2    mn_c2      clock      s_c2       vss        sg13_lv_nmos  w=0.3u l=0.13u
-XMpsc2    mn_c2      clock_n    s_c2       vddt       sg13_lv_pmos  w=0.3u l=0.13u
-XMnsic2   store2     s_c2       vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
-XMpsic2   store2     s_c2       vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
-
-XMnmc3    cc3        clock_n    m_c3       vss        sg13_lv_nmos  w=0.3u l=0.13u
-XMpmc3    cc3        clock      m_c3       vddt       sg13_lv_pmos  w=0.3u l=0.13u
-XMnmic3   mn_c3      m_c3       vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
-XMpmic3   mn_c3      m_c3       vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
-XMnmkc3   m_c3       mn_c3      vss        vss        sg13_lv_nmos  w=0.15u l=1u
-XMpmkc3   m_c3       mn_c3      vddt       vddt       sg13_lv_pmos  w=0.15u l=1u
-XMnsc3    mn_c3      clock      s_c3       vss        sg13_lv_nmos  w=0.3u l=0.13u
-XMpsc3    mn_c3      clock_n    s_c3       vddt       sg13_lv_pmos  w=0.3u l=0.13u
-XMnsic3   store3     s_c3       vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
-XMpsic3   store3     s_c3       vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
-
-XMnmf0    cf0        clock_n    m_f0       vss        sg13_lv_nmos  w=0.3u l=0.13u
-XMpmf0    cf0        clock      m_f0       vddt       sg13_lv_pmos  w=0.3u l=0.13u
-XMnmif0   mn_f0      m_f0       vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
-XMpmif0   mn_f0      m_f0       vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
-XMnmkf0   m_f0       mn_f0      vss        vss        sg13_lv_nmos  w=0.15u l=1u
-XMpmkf0   m_f0       mn_f0      vddt       vddt       sg13_lv_pmos  w=0.15u l=1u
-XMnsf0    mn_f0      clock      s_f0       vss        sg13_lv_nmos  w=0.3u l=0.13u
-XMpsf0    mn_f0      clock_n    s_f0       vddt       sg13_lv_pmos  w=0.3u l=0.13u
-XMnsif0   fine0      s_f0       vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
-XMpsif0   fine0      s_f0       vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
-
-XMnmf1    cf1        clock_n    m_f1       vss        sg13_lv_nmos  w=0.3u l=0.13u
-XMpmf1    cf1        clock      m_f1       vddt       sg13_lv_pmos  w=0.3u l=0.13u
-XMnmif1   mn_f1      m_f1       vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
-XMpmif1   mn_f1      m_f1       vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
-XMnmkf1   m_f1       mn_f1      vss        vss        sg13_lv_nmos  w=0.15u l=1u
-XMpmkf1   m_f1       mn_f1      vddt       vddt       sg13_lv_pmos  w=0.15u l=1u
-XMnsf1    mn_f1      clock      s_f1       vss        sg13_lv_nmos  w=0.3u l=0.13u
-XMpsf1    mn_f1      clock_n    s_f1       vddt       sg13_lv_pmos  w=0.3u l=0.13u
-XMnsif1   fine1      s_f1       vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
-XMpsif1   fine1      s_f1       vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
-
-XMnmf2    cf2        clock_n    m_f2       vss        sg13_lv_nmos  w=0.3u l=0.13u
-XMpmf2    cf2        clock      m_f2       vddt       sg13_lv_pmos  w=0.3u l=0.13u
-XMnmif2   mn_f2      m_f2       vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
-XMpmif2   mn_f2      m_f2       vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
-XMnmkf2   m_f2       mn_f2      vss        vss        sg13_lv_nmos  w=0.15u l=1u
-XMpmkf2   m_f2       mn_f2      vddt       vddt       sg13_lv_pmos  w=0.15u l=1u
-XMnsf2    mn_f2      clock      s_f2       vss        sg13_lv_nmos  w=0.3u l=0.13u
-XMpsf2    mn_f2      clock_n    s_f2       vddt       sg13_lv_pmos  w=0.3u l=0.13u
-XMnsif2   fine2      s_f2       vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
-XMpsif2   fine2      s_f2       vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
-
-XMnmf3    cf3        clock_n    m_f3       vss        sg13_lv_nmos  w=0.3u l=0.13u
-XMpmf3    cf3        clock      m_f3       vddt       sg13_lv_pmos  w=0.3u l=0.13u
-XMnmif3   mn_f3      m_f3       vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
-XMpmif3   mn_f3      m_f3       vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
-XMnmkf3   m_f3       mn_f3      vss        vss        sg13_lv_nmos  w=0.15u l=1u
-XMpmkf3   m_f3       mn_f3      vddt       vddt       sg13_lv_pmos  w=0.15u l=1u
-XMnsf3    mn_f3      clock      s_f3       vss        sg13_lv_nmos  w=0.3u l=0.13u
-XMpsf3    mn_f3      clock_n    s_f3       vddt       sg13_lv_pmos  w=0.3u l=0.13u
-XMnsif3   fine3      s_f3       vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
-XMpsif3   fine3      s_f3       vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
-
-XMnmf4    cf4        clock_n    m_f4       vss        sg13_lv_nmos  w=0.3u l=0.13u
-XMpmf4    cf4        clock      m_f4       vddt       sg13_lv_pmos  w=0.3u l=0.13u
-XMnmif4   mn_f4      m_f4       vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
-XMpmif4   mn_f4      m_f4       vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
-XMnmkf4   m_f4       mn_f4      vss        vss        sg13_lv_nmos  w=0.15u l=1u
-XMpmkf4   m_f4       mn_f4      vddt       vddt       sg13_lv_pmos  w=0.15u l=1u
-XMnsf4    mn_f4      clock      s_f4       vss        sg13_lv_nmos  w=0.3u l=0.13u
-XMpsf4    mn_f4      clock_n    s_f4       vddt       sg13_lv_pmos  w=0.3u l=0.13u
-XMnsif4   fine4      s_f4       vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
-XMpsif4   fine4      s_f4       vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
-
-XMnmf5    cf5        clock_n    m_f5       vss        sg13_lv_nmos  w=0.3u l=0.13u
-XMpmf5    cf5        clock      m_f5       vddt       sg13_lv_pmos  w=0.3u l=0.13u
-XMnmif5   mn_f5      m_f5       vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
-XMpmif5   mn_f5      m_f5       vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
-XMnmkf5   m_f5       mn_f5      vss        vss        sg13_lv_nmos  w=0.15u l=1u
-XMpmkf5   m_f5       mn_f5      vddt       vddt       sg13_lv_pmos  w=0.15u l=1u
-XMnsf5    mn_f5      clock      s_f5       vss        sg13_lv_nmos  w=0.3u l=0.13u
-XMpsf5    mn_f5      clock_n    s_f5       vddt       sg13_lv_pmos  w=0.3u l=0.13u
-XMnsif5   fine5      s_f5       vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
-XMpsif5   fine5      s_f5       vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
+XMnfw0    cf0        strobe     fine0      vss        sg13_lv_nmos  w=0.3u l=0.13u
+XMpfw0    cf0        strobe_n   fine0      vddt       sg13_lv_pmos  w=0.3u l=0.13u
+XMnfl0    fine0      vss        vss        vss        sg13_lv_nmos  w=0.15u l=0.13u
+XMnfw1    cf1        strobe     fine1      vss        sg13_lv_nmos  w=0.3u l=0.13u
+XMpfw1    cf1        strobe_n   fine1      vddt       sg13_lv_pmos  w=0.3u l=0.13u
+XMnfl1    fine1      vss        vss        vss        sg13_lv_nmos  w=0.15u l=0.13u
+XMnfw2    cf2        strobe     fine2      vss        sg13_lv_nmos  w=0.3u l=0.13u
+XMpfw2    cf2        strobe_n   fine2      vddt       sg13_lv_pmos  w=0.3u l=0.13u
+XMnfl2    fine2      vss        vss        vss        sg13_lv_nmos  w=0.15u l=0.13u
+XMnfw3    cf3        strobe     fine3      vss        sg13_lv_nmos  w=0.3u l=0.13u
+XMpfw3    cf3        strobe_n   fine3      vddt       sg13_lv_pmos  w=0.3u l=0.13u
+XMnfl3    fine3      vss        vss        vss        sg13_lv_nmos  w=0.15u l=0.13u
+XMnfw4    cf4        strobe     fine4      vss        sg13_lv_nmos  w=0.3u l=0.13u
+XMpfw4    cf4        strobe_n   fine4      vddt       sg13_lv_pmos  w=0.3u l=0.13u
+XMnfl4    fine4      vss        vss        vss        sg13_lv_nmos  w=0.15u l=0.13u
+XMnfw5    cf5        strobe     fine5      vss        sg13_lv_nmos  w=0.3u l=0.13u
+XMpfw5    cf5        strobe_n   fine5      vddt       sg13_lv_pmos  w=0.3u l=0.13u
+XMnfl5    fine5      vss        vss        vss        sg13_lv_nmos  w=0.15u l=0.13u
 
 * ---------------------------------------------------------------- fine decoder and line drivers
 * The decoder follows the register, so its outputs settle while the chain
