@@ -218,9 +218,9 @@ XMpout    refd       out_b      vddt       vddt       sg13_lv_pmos  w=1.5u l=0.1
 * The code register is written by a short strobe made from the pulse's
 * end at the last tap (rb25 rising), when the pulse has passed every tap,
 * so the muxes and the bank change while the chain is idle. The strobe
-* lasts three inverter delays and closes by itself, 3 to 5.5 ns after
-* the reference edge, long before the logic launches the next code on the
-* next edge. In any static state the NOR sees a level and its inverse, so
+* lasts three inverter delays and closes by itself, 3 to 6.3 ns after
+* the reference edge over the corners, long before the logic launches the
+* next code on the next edge. In any static state the NOR sees a level and its inverse, so
 * the strobe is low at the operating point. A master and slave register
 * clocked from rb25 left its slave open at the operating point, which tied
 * the mux selects to the chain's own end, and the lock bench's DTC run
@@ -233,60 +233,60 @@ XMnd2     delay_2    delay_1    vss        vss        sg13_lv_nmos  w=0.3u l=0.3
 XMpd2     delay_2    delay_1    vddt       vddt       sg13_lv_pmos  w=0.6u l=0.3u
 XMnd3     delay_3    delay_2    vss        vss        sg13_lv_nmos  w=0.3u l=0.3u
 XMpd3     delay_3    delay_2    vddt       vddt       sg13_lv_pmos  w=0.6u l=0.3u
-XMnsa     strobe     clock_n    vss        vss        sg13_lv_nmos  w=0.5u l=0.13u  ; high while clock_n has fallen and delay_3 has not risen
-XMnsb     strobe     delay_3    vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
-XMpsa     strobe_mid clock_n    vddt       vddt       sg13_lv_pmos  w=2u l=0.13u
-XMpsb     strobe     delay_3    strobe_mid vddt       sg13_lv_pmos  w=2u l=0.13u
-XMnsi     strobe_n   strobe     vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
-XMpsi     strobe_n   strobe     vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
+XMnsa     strobe     clock_n    vss        vss        sg13_lv_nmos  w=1u l=0.13u  ; high while clock_n has fallen and delay_3 has not risen
+XMnsb     strobe     delay_3    vss        vss        sg13_lv_nmos  w=1u l=0.13u
+XMpsa     strobe_mid clock_n    vddt       vddt       sg13_lv_pmos  w=4u l=0.13u
+XMpsb     strobe     delay_3    strobe_mid vddt       sg13_lv_pmos  w=4u l=0.13u
+XMnsi     strobe_n   strobe     vss        vss        sg13_lv_nmos  w=1u l=0.13u
+XMpsi     strobe_n   strobe     vddt       vddt       sg13_lv_pmos  w=2u l=0.13u
 
 * ---------------------------------------------------------------- code register
 * Each bit is a transmission gate into a gate that holds the code for one
 * reference period. An off NMOS on each hold node sets code 0 at the
 * operating point and leaks far too little to move a held bit in 8 ns.
-XMnw0     cc0        strobe     store0     vss        sg13_lv_nmos  w=0.3u l=0.13u
-XMpw0     cc0        strobe_n   store0     vddt       sg13_lv_pmos  w=0.3u l=0.13u
-XMnl0c    store0     vss        vss        vss        sg13_lv_nmos  w=0.15u l=0.13u ; off
-XMnw1     cc1        strobe     store1     vss        sg13_lv_nmos  w=0.3u l=0.13u
-XMpw1     cc1        strobe_n   store1     vddt       sg13_lv_pmos  w=0.3u l=0.13u
+XMnw0     cc0        strobe     store0     vss        sg13_lv_nmos  w=1u l=0.13u    ; writes the hold node and the decoder gates fully within the strobe at slow and -40 degrees C
+XMpw0     cc0        strobe_n   store0     vddt       sg13_lv_pmos  w=1u l=0.13u
+XMnl0c    store0     vss        vss        vss        sg13_lv_nmos  w=0.15u l=0.13u ; off, code 0 at the operating point
+XMnw1     cc1        strobe     store1     vss        sg13_lv_nmos  w=1u l=0.13u
+XMpw1     cc1        strobe_n   store1     vddt       sg13_lv_pmos  w=1u l=0.13u
 XMnl1c    store1     vss        vss        vss        sg13_lv_nmos  w=0.15u l=0.13u
-XMnw2     cc2        strobe     store2     vss        sg13_lv_nmos  w=0.3u l=0.13u
-XMpw2     cc2        strobe_n   store2     vddt       sg13_lv_pmos  w=0.3u l=0.13u
+XMnw2     cc2        strobe     store2     vss        sg13_lv_nmos  w=1u l=0.13u
+XMpw2     cc2        strobe_n   store2     vddt       sg13_lv_pmos  w=1u l=0.13u
 XMnl2c    store2     vss        vss        vss        sg13_lv_nmos  w=0.15u l=0.13u
-XMnw3     cc3        strobe     store3     vss        sg13_lv_nmos  w=0.3u l=0.13u
-XMpw3     cc3        strobe_n   store3     vddt       sg13_lv_pmos  w=0.3u l=0.13u
+XMnw3     cc3        strobe     store3     vss        sg13_lv_nmos  w=1u l=0.13u
+XMpw3     cc3        strobe_n   store3     vddt       sg13_lv_pmos  w=1u l=0.13u
 XMnl3c    store3     vss        vss        vss        sg13_lv_nmos  w=0.15u l=0.13u
 
-XMnfw0    cf0        strobe     fine0      vss        sg13_lv_nmos  w=0.3u l=0.13u
-XMpfw0    cf0        strobe_n   fine0      vddt       sg13_lv_pmos  w=0.3u l=0.13u
+XMnfw0    cf0        strobe     fine0      vss        sg13_lv_nmos  w=1u l=0.13u
+XMpfw0    cf0        strobe_n   fine0      vddt       sg13_lv_pmos  w=1u l=0.13u
 XMnfl0    fine0      vss        vss        vss        sg13_lv_nmos  w=0.15u l=0.13u
-XMnfw1    cf1        strobe     fine1      vss        sg13_lv_nmos  w=0.3u l=0.13u
-XMpfw1    cf1        strobe_n   fine1      vddt       sg13_lv_pmos  w=0.3u l=0.13u
+XMnfw1    cf1        strobe     fine1      vss        sg13_lv_nmos  w=1u l=0.13u
+XMpfw1    cf1        strobe_n   fine1      vddt       sg13_lv_pmos  w=1u l=0.13u
 XMnfl1    fine1      vss        vss        vss        sg13_lv_nmos  w=0.15u l=0.13u
-XMnfw2    cf2        strobe     fine2      vss        sg13_lv_nmos  w=0.3u l=0.13u
-XMpfw2    cf2        strobe_n   fine2      vddt       sg13_lv_pmos  w=0.3u l=0.13u
+XMnfw2    cf2        strobe     fine2      vss        sg13_lv_nmos  w=1u l=0.13u
+XMpfw2    cf2        strobe_n   fine2      vddt       sg13_lv_pmos  w=1u l=0.13u
 XMnfl2    fine2      vss        vss        vss        sg13_lv_nmos  w=0.15u l=0.13u
-XMnfw3    cf3        strobe     fine3      vss        sg13_lv_nmos  w=0.3u l=0.13u
-XMpfw3    cf3        strobe_n   fine3      vddt       sg13_lv_pmos  w=0.3u l=0.13u
+XMnfw3    cf3        strobe     fine3      vss        sg13_lv_nmos  w=1u l=0.13u
+XMpfw3    cf3        strobe_n   fine3      vddt       sg13_lv_pmos  w=1u l=0.13u
 XMnfl3    fine3      vss        vss        vss        sg13_lv_nmos  w=0.15u l=0.13u
-XMnfw4    cf4        strobe     fine4      vss        sg13_lv_nmos  w=0.3u l=0.13u
-XMpfw4    cf4        strobe_n   fine4      vddt       sg13_lv_pmos  w=0.3u l=0.13u
+XMnfw4    cf4        strobe     fine4      vss        sg13_lv_nmos  w=1u l=0.13u
+XMpfw4    cf4        strobe_n   fine4      vddt       sg13_lv_pmos  w=1u l=0.13u
 XMnfl4    fine4      vss        vss        vss        sg13_lv_nmos  w=0.15u l=0.13u
-XMnfw5    cf5        strobe     fine5      vss        sg13_lv_nmos  w=0.3u l=0.13u
-XMpfw5    cf5        strobe_n   fine5      vddt       sg13_lv_pmos  w=0.3u l=0.13u
+XMnfw5    cf5        strobe     fine5      vss        sg13_lv_nmos  w=1u l=0.13u
+XMpfw5    cf5        strobe_n   fine5      vddt       sg13_lv_pmos  w=1u l=0.13u
 XMnfl5    fine5      vss        vss        vss        sg13_lv_nmos  w=0.15u l=0.13u
 
 * ---------------------------------------------------------------- fine decoder and line drivers
 * The decoder follows the register, so its outputs settle while the chain
 * is idle. The line drivers invert, and each load's line follows its bit.
-XMnorpa   nor_mid    fine4      vddt       vddt       sg13_lv_pmos  w=1u l=0.13u    ; segment a is on for cf4 or cf5
-XMnorpb   either_n   fine5      nor_mid    vddt       sg13_lv_pmos  w=1u l=0.13u
-XMnorna   either_n   fine4      vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
-XMnornb   either_n   fine5      vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
-XMnandpa  both_n     fine4      vddt       vddt       sg13_lv_pmos  w=0.5u l=0.13u  ; segment c is on for cf4 and cf5
-XMnandpb  both_n     fine5      vddt       vddt       sg13_lv_pmos  w=0.5u l=0.13u
-XMnandna  both_n     fine4      nand_mid   vss        sg13_lv_nmos  w=1u l=0.13u
-XMnandnb  nand_mid   fine5      vss        vss        sg13_lv_nmos  w=1u l=0.13u
+XMnorpa   nor_mid    fine4      vddt       vddt       sg13_lv_pmos  w=3u l=0.13u    ; segment a is on for cf4 or cf5, and its 16 line drivers settle within 1 ns at slow and -40 degrees C
+XMnorpb   either_n   fine5      nor_mid    vddt       sg13_lv_pmos  w=3u l=0.13u
+XMnorna   either_n   fine4      vss        vss        sg13_lv_nmos  w=1u l=0.13u
+XMnornb   either_n   fine5      vss        vss        sg13_lv_nmos  w=1u l=0.13u
+XMnandpa  both_n     fine4      vddt       vddt       sg13_lv_pmos  w=1u l=0.13u  ; segment c is on for cf4 and cf5
+XMnandpb  both_n     fine5      vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
+XMnandna  both_n     fine4      nand_mid   vss        sg13_lv_nmos  w=2u l=0.13u
+XMnandnb  nand_mid   fine5      vss        vss        sg13_lv_nmos  w=2u l=0.13u
 XMnfi0    drive_0    fine0      vss        vss        sg13_lv_nmos  w=1u l=0.13u
 XMpfi0    drive_0    fine0      vddt       vddt       sg13_lv_pmos  w=2u l=0.13u
 XMnfi1    drive_1    fine1      vss        vss        sg13_lv_nmos  w=1u l=0.13u
