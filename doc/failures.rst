@@ -319,6 +319,96 @@ to the transistor loop, come last.
    ra1 and the settled shaper's shorter pulse are the likely cause. It is
    not mended and stands on the pending list.
 
+6.7 Coarse line bent by the fine node and the muxes
+   The coarse steps behind the fine node ra1, which carried the 63 load
+   gates, were 160.8 ps against a mean of 150.5 ps, and the model's code
+   table bent +20.6, +35.0 and -13.4 ps from a straight line (typical,
+   slow, fast). The dtc bench now prints coarse_bow_ps, the largest
+   departure of the coarse codes at fine code 0 from the line through
+   codes 0 and 15, which read -9.25 ps at typical on that netlist, with
+   coarse steps of 148.6 to 160.2 ps. The bank was moved to its own node
+   behind its own buffer, with a plain inverter restoring its edge before
+   the chain, and the two stages that followed ra1 were removed. The line
+   still read -6.87, -10.41 and +4.51 ps (typical, slow, fast), with steps
+   of 149, 156 and 153 ps in every group of four at typical, because the
+   two-level muxes loaded the taps upstream of the selected one by code.
+   One-hot muxes, the drains of an off switch on every untapped odd stage
+   of section B (an NMOS as wide as both devices of a switch), and a dummy
+   stage behind tap 3 brought it to +1.27, -1.22 and -0.80 ps (typical,
+   slow, fast) and +2.45 ps at slow and -40 degrees C. The coarse steps
+   are now 148.4 to 150.8 ps at typical and 204.7 to 209.6 ps at slow and
+   -40 degrees C.
+
+6.8 Code register written at the last tap
+   The strobe opened as the pulse left the last tap and closed when a
+   weak device discharged its node, and at slow the last tap returned
+   6.047 ns after the reference edge, later than the 5.4 ns of the
+   interface rules (Clock Synthesiser Architecture, section 3). A master
+   and slave register clocked from the last tap was tried first. It met
+   the dtc bench at every corner, but its slave was open at the operating
+   point, so the mux selects hung on the chain's own end, and the
+   operating point of the lock bench's DTC run failed at slow. Each of the
+   ten bits is now a transmission gate into a hold gate, written by a
+   strobe of three inverter delays (0.35 ns at typical, 0.45 ns at slow
+   and -40 degrees C) that starts as the pulse leaves the last tap and
+   ends by itself. The strobe is low in every static state. That
+   operating point (lock bench's DTC deck, by hand) is now found by gmin
+   stepping at slow and fast and by source stepping at typical. At slow
+   and -40 degrees C a weak segment decoder let a segment's lines fall
+   only during the next edge, which came 64 ps late, and write gates of
+   0.3 um were too slow for the wider decoder behind them. The decoder is
+   now three times wider and the write gates are 1 um. The bench changes each code 0.2 ns after a
+   reference edge through kit buffers, and code_follow_ps, the largest
+   difference between the delays after jumps across the range and the
+   table's delays of the same codes, is 0.12, 0.19 and 0.11 ps (typical,
+   slow, fast) and 4.28 ps at slow and -40 degrees C, where code 0 after
+   the full code comes late because the register writes 6.3 ns after the
+   reference edge. It was -2.85 ps at typical before. The last tap now
+   returns 3.318 to 4.002, 4.126 to 4.932 and 2.651 to 3.233 ns after the
+   reference edge (typical, slow, fast), and 4.672 to 5.537 ns at slow and
+   -40 degrees C. The 5.4 ns limit is missed at slow and -40 degrees C,
+   and the lower end of 3.5 ns at typical and fast, because the code moves
+   the last tap by 0.6 to 0.9 ns and the chain runs 1.7 times slower at
+   slow and cold than at fast. At fast the logic's code is still for
+   1.65 ns before the strobe.
+
+6.9 Pulse generator at slow and -40 degrees C
+   At slow and -40 degrees C the differentiator's node started each rising
+   edge 0.15 V below ground and peaked at 0.75 V, so the half stage behind
+   it pulled its output down only to 0.26 V, the fine node reached 0.44 V
+   and no edge left it (hand run). A NAND now starts the pulse on the
+   reference edge at full swing, and two more end it once the fine stage's
+   output has fallen, holding until the reference falls. The pulse is then
+   only as long as the fine stage needs at its code, about 0.6 ns at the
+   last tap at typical and 0.9 ns at slow and -40 degrees C. The leading
+   edge no longer depends on the reference's low time (6.3). With the
+   rail at its full value the operating point at slow and -40 degrees C
+   ran to NaN through gmin and source stepping, so the dtc bench ramps the
+   timing rail from zero over 0.3 ns and places the first edge 5 ns later.
+   With only gates on the reference pin behind the bench's 50 Ohm, trap
+   integration stopped on a time step too small at a reference edge (at
+   165 ns at typical and 133 ns at slow and -40 degrees C), and a 50 fF
+   MIM on the pin ends it (the first DTC had 96 fF there). The dtc bench
+   now runs at slow and -40 degrees C (6.6): range 3.3187 ns, largest fine
+   step 3.469 ps, 238 CPU seconds. The fine stage spans only 1.02 coarse
+   steps there (1.42, 1.24 and 1.63 at typical, slow and fast), because
+   the fine delay is set by rppd and gate capacitance and the coarse step
+   grows to 207 ps.
+
+6.10 Kick of the fine lines
+   With the register updating while the chain is idle, a segment's lines
+   rising kicked the fine node to 0.5 V for 0.2 ns at typical, close to
+   the restoring inverter's threshold, where it would launch a false edge.
+   An NMOS clamp gated by the pulse generator's output holds the node
+   between pulses and pulls it down at the pulse's end. The kick is now
+   0.13 V at most (hand runs at typical and at slow and -40 degrees C).
+
+6.11 Supply sensitivity
+   The delay moves -4.52, -6.04 and -3.09 ps per mV of vddt (typical,
+   slow, fast) and -9.33 ps per mV at slow and -40 degrees C, against the
+   plan's 2 ps per mV (-4.85 ps per mV at typical before). The chain's
+   stages still set it, and they were not changed.
+
 7. Phase detector, pump and filter
 ==================================
 
