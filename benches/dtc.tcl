@@ -33,10 +33,8 @@ file mkdir $directory
 # logic's, so a register still open at that edge would take it one edge
 # early. The reference period is the 125 MHz of the loop.
 #
-# The fine bank loads ra1, ahead of every tap, so its steps are the same at
-# every coarse code (a hand run at typical gave fine spans within 0.6 ps of
-# each other at coarse codes 0, 1, 2 and 4), and every fine code is taken at
-# coarse code 0 only. The
+# The fine bank sits ahead of every tap, so its steps are the same at
+# every coarse code, and every fine code is taken at coarse code 0 only. The
 # loop uses fine codes up to its ratio, below 64, and the step from a full
 # fine code to the next coarse code is set by that ratio, which the loop
 # calibrates. The coarse taps are taken at fine code 0, and code 15 63 gives
@@ -235,7 +233,7 @@ if {[catch {
     set fine_span [dtc::fine_span $code_table 0]
     set fine_mean [expr {$fine_span / 63.0}]
 
-    # the code register is clocked as the pulse leaves the last tap of section B
+    # the register's strobe starts as the pulse leaves the last tap of section B
     set pulse_ends [measure::crossings $times [dict get $waves v(xdtc.db25)] $level rise]
     set latches {}
     foreach reference [lrange $ref_edges $table_first $table_last] {
