@@ -370,7 +370,9 @@ to the transistor loop, come last.
    and the lower end of 3.5 ns at typical and fast, because the code moves
    the last tap by 0.6 to 0.9 ns and the chain runs 1.7 times slower at
    slow and cold than at fast. At fast the logic's code is still for
-   1.65 ns before the strobe.
+   1.65 ns before the strobe. With this register the whole transistor loop
+   (cycles bench at typical, both runs) gave no count or sign error over
+   its ten cycles.
 
 6.9 Pulse generator at slow and -40 degrees C
    At slow and -40 degrees C the differentiator's node started each rising
