@@ -28,24 +28,24 @@ set directory $env(SIGNOFF_DIR)
 file mkdir $directory
 
 # ---------------------------------------------------------------- schedule
-# One code for each reference edge, latched by the DTC after the edge before.
-# The reference period is the 125 MHz of the loop, because at the slow corner
-# the strobe of code 15 ends only about 0.5 ns before the next edge.
+# One code for each reference edge, registered by the DTC after the edge
+# before. Each code changes 0.2 ns after a reference edge, earlier than the
+# logic's, so a register still open at that edge would take it one edge
+# early. The reference period is the 125 MHz of the loop.
 #
-# The fine bank loads ra1, ahead of every tap, so its steps are the same at
-# every coarse code (a hand run at typical gave fine spans within 0.6 ps of
-# each other at coarse codes 0, 1, 2 and 4), and every fine code is taken at
-# coarse code 0 only. The
+# The fine bank sits ahead of every tap, so its steps are the same at
+# every coarse code, and every fine code is taken at coarse code 0 only. The
 # loop uses fine codes up to its ratio, below 64, and the step from a full
 # fine code to the next coarse code is set by that ratio, which the loop
 # calibrates. The coarse taps are taken at fine code 0, and code 15 63 gives
-# the full scale. Three edges at code 0 first let the shaper forget the
-# operating point, which moves the second edge by about 3 ps.
+# the full scale. The first edge comes 5 ns after the rail has risen, and
+# three edges at code 0 let the register and the chain settle from it.
 set period    8e-9
-set phase     1e-9
-set code_lag  0.5e-9
+set phase     5.3e-9
+set code_lag  0.2e-9
 set edge      50e-12
 set supply_mv 10.0
+set ramp      0.3e-9
 
 # At a 40 ps step single fine steps read up to 4 ps off those of a 10 ps run.
 set step      20e-12
@@ -60,6 +60,11 @@ for {set coarse 1} {$coarse < 16} {incr coarse} {
 }
 lappend codes {15 63}
 set table_last [expr {[llength $codes] - 1}]
+
+# Jumps across the range, each read against the table.
+set follow_first [llength $codes]
+lappend codes {0 0} {15 0} {0 63} {1 0}
+set follow_last [expr {[llength $codes] - 1}]
 set supply_first [llength $codes]
 lappend codes {8 32} {8 32} {8 32} {8 32}
 
@@ -102,10 +107,13 @@ lappend lines "dtc bench, code table" \
 
 lappend lines "\n* ---------------------------------------------------------------- timing rail"
 # The rail is the regulator's output, 2 Ohm behind its 8 pF output capacitor.
+# It rises from zero before the first edge, because at slow and -40 degrees C
+# the operating point at the full rail ran to NaN through gmin and source
+# stepping. The warm-up edges absorb the start.
 set low  [format %.4f $vddt]
 set high [format %.4f [expr {$vddt + $supply_mv * 1e-3}]]
 lappend lines \
-    "Vrail    rail_source 0 PWL(0 $low [format %.4e $supply_step] $low [format %.4e [expr {$supply_step + 1e-9}]] $high)" \
+    "Vrail    rail_source 0 PWL(0 0 [format %.4e $ramp] $low [format %.4e $supply_step] $low [format %.4e [expr {$supply_step + 1e-9}]] $high)" \
     "Rrail    rail_source vddt 2" \
     "XCrail   vddt 0 cap_cmim w=75u l=75u" \
     "Vdtc     vddt vddt_dtc 0"
@@ -216,12 +224,16 @@ if {[catch {
     set table_delays [lrange $delays $table_first $table_last]
     set code_table [dtc::table $table_codes $table_delays]
 
+    set follow_error [dtc::follow_error $code_table [lrange $codes $follow_first $follow_last] \
+        [lrange $delays $follow_first $follow_last]]
+    set coarse_bow [dtc::coarse_bow $code_table]
+
     set coarse_steps [lsort -real [dtc::coarse_steps $code_table]]
     set coarse_mean [expr {([dtc::delay_of $code_table 15 0] - [dtc::delay_of $code_table 0 0]) / 15.0}]
     set fine_span [dtc::fine_span $code_table 0]
     set fine_mean [expr {$fine_span / 63.0}]
 
-    # the strobe opens when the pulse leaves the last tap of section B
+    # the register's strobe starts as the pulse leaves the last tap of section B
     set pulse_ends [measure::crossings $times [dict get $waves v(xdtc.db25)] $level rise]
     set latches {}
     foreach reference [lrange $ref_edges $table_first $table_last] {
@@ -247,6 +259,7 @@ puts [format "fine_step_max_ps = %.3f"     [expr {[dtc::fine_step_max $code_tabl
 puts [format "coarse_step_min_ps = %.2f"   [expr {[lindex $coarse_steps 0] * 1e12}]]
 puts [format "coarse_step_max_ps = %.2f"   [expr {[lindex $coarse_steps end] * 1e12}]]
 puts [format "coarse_step_mean_ps = %.2f"  [expr {$coarse_mean * 1e12}]]
+puts [format "coarse_bow_ps = %.2f"        [expr {$coarse_bow * 1e12}]]
 puts [format "fine_step_mean_ps = %.3f"    [expr {$fine_mean * 1e12}]]
 puts [format "fine_codes_per_coarse = %.2f" [expr {$coarse_mean / $fine_mean}]]
 puts [format "fine_span_coarse = %.3f"     [expr {$fine_span / $coarse_mean}]]
@@ -254,6 +267,7 @@ puts [format "fine_span_coarse_max = %.3f" [expr {$fine_span / [lindex $coarse_s
 puts [format "t0_ns = %.4f"                [expr {[dtc::delay_of $code_table 0 0] * 1e9}]]
 puts [format "latch_min_ns = %.3f"         [expr {[lindex $latches 0] * 1e9}]]
 puts [format "latch_max_ns = %.3f"         [expr {[lindex $latches end] * 1e9}]]
+puts [format "code_follow_ps = %.2f"       [expr {$follow_error * 1e12}]]
 puts [format "supply_ps_per_mv = %.3f"     [expr {$slope * 1e9}]]
 puts [format "power_mw = %.4f"             [expr {$current * $vddt * 1e3}]]
 puts [format "cpu_s = %.1f"                $cpu]

@@ -4,29 +4,60 @@
 
 .subckt dtc vddt vss ref cc0 cc1 cc2 cc3 cf0 cf1 cf2 cf3 cf4 cf5 refd
 
-* ---------------------------------------------------------------- input and pulse shaper
-* The reference edge is differentiated, so the chain carries a low pulse of
-* about 1.5 ns (0.69 x 20 kOhm x 96 fF) whatever the duty cycle of ref.
-XCdiff    ref        spike                            cap_cmim      w=8u l=8u           ; 96 fF, ten times the receiver gate
-XRdiff    spike      vss        vss                   rppd          w=0.5u l=40u        ; 21 kOhm, sets the pulse width
-XMnin     da0        spike      vss        vss        sg13_lv_nmos  w=0.8u l=0.13u      ; half a chain stage, so ra0 sees a chain-like edge
-XMpin     da0        spike      vddt       vddt       sg13_lv_pmos  w=1.6u l=0.13u
-XRa0      da0        ra0        vss                   rppd          w=0.5u l=11u        ; twice the chain resistor for the half-size driver
+* ---------------------------------------------------------------- pulse generator
+* The chain carries a low pulse that starts on the reference edge and ends
+* once fine_out has fallen, held so until ref falls. The pulse is then only
+* as long as the fine stage needs at its code, at every corner. A
+* differentiator on ref gave no edge at slow and -40 degrees C. With only
+* gates on ref, trap integration stalled at reference edges (time step too
+* small at typical and at slow and -40 degrees C), which the MIM ends.
+XCref     ref        vss                              cap_cmim      w=5.8u l=5.8u       ; 50 fF, keeps the pin's time constant near 2.5 ps behind 50 Ohm
+XMnpa     pulse_n    ref        pulse_mid  vss        sg13_lv_nmos  w=2u l=0.13u    ; the leading edge, full swing at every corner
+XMnpb     pulse_mid  armed      vss        vss        sg13_lv_nmos  w=2u l=0.13u
+XMppa     pulse_n    ref        vddt       vddt       sg13_lv_pmos  w=1.6u l=0.13u
+XMppb     pulse_n    armed      vddt       vddt       sg13_lv_pmos  w=1.6u l=0.13u
+XMnaa     armed      ref        armed_mid  vss        sg13_lv_nmos  w=1.2u l=0.13u  ; armed falls once done is set
+XMnab     armed_mid  done       vss        vss        sg13_lv_nmos  w=1.2u l=0.13u
+XMpaa     armed      ref        vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
+XMpab     armed      done       vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
+XMnda     done       fine_out   done_mid   vss        sg13_lv_nmos  w=1.2u l=0.13u  ; done holds through armed
+XMndb     done_mid   armed      vss        vss        sg13_lv_nmos  w=1.2u l=0.13u
+XMpda     done       fine_out   vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
+XMpdb     done       armed      vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
+
+* ---------------------------------------------------------------- fine stage
+* The fine bank sits on its own node behind its own buffer, and one plain
+* inverter restores its slow edge before the chain, so no coarse tap is
+* loaded by the bank or follows its edge. Each load is a PMOS gate on
+* the fine node, the kind of gate that loads every tap on its rising edge,
+* so fine and coarse steps track over process, supply and temperature. A
+* load is switched by its source and drain line, never in series with the
+* edge: with the line high it is a chain PMOS gate, and with the line low
+* its channel cannot form. cf4 and cf5 are decoded into three equal
+* segments of 16 units and the four lower bits stay binary.
+XMnfb     fine_d     pulse_n    vss        vss        sg13_lv_nmos  w=1.6u l=0.13u  ; as a chain stage, so the unit keeps its 3.3 ps
+XMpfb     fine_d     pulse_n    vddt       vddt       sg13_lv_pmos  w=3.2u l=0.13u
+XRfb      fine_d     fine       vss                   rppd          w=0.5u l=5.5u       ; 2.9 kOhm
+XMnclamp  fine       pulse_n    vss        vss        sg13_lv_nmos  w=4u l=0.13u    ; holds the bank's node between pulses, against the kick of its lines
+XMnfr     fine_out   fine       vss        vss        sg13_lv_nmos  w=1.6u l=0.13u  ; restores the slow edge of the bank
+XMpfr     fine_out   fine       vddt       vddt       sg13_lv_pmos  w=3.2u l=0.13u
+
+XMfl0a    line_0     fine       line_0     vddt       sg13_lv_pmos  w=1.7u l=0.13u  ; unit load
+XMfl1a    line_1     fine       line_1     vddt       sg13_lv_pmos  w=1.7u l=0.13u m=2
+XMfl2a    line_2     fine       line_2     vddt       sg13_lv_pmos  w=1.7u l=0.13u m=4
+XMfl3a    line_3     fine       line_3     vddt       sg13_lv_pmos  w=1.7u l=0.13u m=8
+XMflaa    line_a     fine       line_a     vddt       sg13_lv_pmos  w=1.7u l=0.13u m=16
+XMflba    line_b     fine       line_b     vddt       sg13_lv_pmos  w=1.7u l=0.13u m=16
+XMflca    line_c     fine       line_c     vddt       sg13_lv_pmos  w=1.7u l=0.13u m=16
 
 * ---------------------------------------------------------------- section A, taps every stage
 * Each stage is a minimum-length inverter into 2.9 kOhm of rppd and the next
 * gate, so about half of the 150 ps stage is rppd x gate capacitance. That
 * keeps the slow-to-fast spread near 1.5 and the supply pushing low.
-XMna1     da1        ra0        vss        vss        sg13_lv_nmos  w=1.6u l=0.13u      ; drives the fine node ra1
-XMpa1     da1        ra0        vddt       vddt       sg13_lv_pmos  w=3.2u l=0.13u
-XRa1      da1        ra1        vss                   rppd          w=0.5u l=5.5u       ; 2.9 kOhm
-XMna2     da2        ra1        vss        vss        sg13_lv_nmos  w=1.6u l=0.13u
-XMpa2     da2        ra1        vddt       vddt       sg13_lv_pmos  w=3.2u l=0.13u
-XRa2      da2        ra2        vss                   rppd          w=0.5u l=5.5u
-XMna3     da3        ra2        vss        vss        sg13_lv_nmos  w=1.6u l=0.13u
-XMpa3     da3        ra2        vddt       vddt       sg13_lv_pmos  w=3.2u l=0.13u
+XMna3     da3        fine_out   vss        vss        sg13_lv_nmos  w=1.6u l=0.13u
+XMpa3     da3        fine_out   vddt       vddt       sg13_lv_pmos  w=3.2u l=0.13u
 XRa3      da3        ra3        vss                   rppd          w=0.5u l=5.5u
-XMna4     da4        ra3        vss        vss        sg13_lv_nmos  w=1.6u l=0.13u      ; da4, da6, da8, da10 are taps 0 to 3
+XMna4     da4        ra3        vss        vss        sg13_lv_nmos  w=1.6u l=0.13u  ; da4, da6, da8, da10 are taps 0 to 3
 XMpa4     da4        ra3        vddt       vddt       sg13_lv_pmos  w=3.2u l=0.13u
 XRa4      da4        ra4        vss                   rppd          w=0.5u l=5.5u
 XMna5     da5        ra4        vss        vss        sg13_lv_nmos  w=1.6u l=0.13u
@@ -47,171 +78,33 @@ XRa9      da9        ra9        vss                   rppd          w=0.5u l=5.5
 XMna10    da10       ra9        vss        vss        sg13_lv_nmos  w=1.6u l=0.13u
 XMpa10    da10       ra9        vddt       vddt       sg13_lv_pmos  w=3.2u l=0.13u
 XRa10     da10       ra10       vss                   rppd          w=0.5u l=5.5u
-XCenda    ra10       vss                              cap_cmim      w=2.6u l=2.6u       ; 10 fF, stands in for the next gate
+XMna11    da11       ra10       vss        vss        sg13_lv_nmos  w=1.6u l=0.13u  ; dummy stage, so tap 3 is loaded as taps 0 to 2 are
+XMpa11    da11       ra10       vddt       vddt       sg13_lv_pmos  w=3.2u l=0.13u
+XRa11     da11       ra11       vss                   rppd          w=0.5u l=5.5u
 
-* ---------------------------------------------------------------- fine stage
-* Each load is a PMOS gate on ra1, the kind of gate that loads every tap on
-* its rising edge, so fine and coarse steps track over process, supply and
-* temperature. A load is switched by its source and drain line, never in
-* series with the chain, so its gate sees the whole swing of ra1 as a chain
-* gate does. With the line high the load is a chain PMOS gate, and with the
-* line low its channel cannot form.
-* The two upper bits are decoded into three equal segments of 16 units and
-* the four lower bits stay binary. Line drivers and loads repeat one unit
-* cell with m= of the kit devices, so a segment is exactly 16 units and no
-* carry is larger than one unit in the schematic. Half of the bank on ra3
-* instead shortened the first coarse step to 123 ps, because tap 0 follows
-* ra3 and its edge had not recovered.
-
-* ---------------------------------------------------------------- fine decoder
-XMnorpa   nor_mid    cf4        vddt       vddt       sg13_lv_pmos  w=1u l=0.13u          ; segment a is on for cf4 or cf5
-XMnorpb   either_n   cf5        nor_mid    vddt       sg13_lv_pmos  w=1u l=0.13u
-XMnorna   either_n   cf4        vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
-XMnornb   either_n   cf5        vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
-XMnori    either     either_n   vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
-XMpori    either     either_n   vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
-XMnandpa  both_n     cf4        vddt       vddt       sg13_lv_pmos  w=0.5u l=0.13u        ; segment c is on for cf4 and cf5
-XMnandpb  both_n     cf5        vddt       vddt       sg13_lv_pmos  w=0.5u l=0.13u
-XMnandna  both_n     cf4        nand_mid   vss        sg13_lv_nmos  w=1u l=0.13u
-XMnandnb  nand_mid   cf5        vss        vss        sg13_lv_nmos  w=1u l=0.13u
-XMnandi   both       both_n     vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
-XMpandi   both       both_n     vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
-
-* ---------------------------------------------------------------- fine latch, line drivers and loads
-* The strobe writes each bit or segment to a small gate, and two inverters
-* drive its line. Only the last inverter grows with the weight, because a
-* write switch of the coarse latch's size must charge its gate while
-* strobe_n is still low.
-
-XMnfw0    cf0        strobe     hold_0     vss        sg13_lv_nmos  w=0.3u l=0.13u        ; write switch, as in the coarse latch
-XMpfw0    cf0        strobe_n   hold_0     vddt       sg13_lv_pmos  w=0.3u l=0.13u
-XMnfi0    drive_0    hold_0     vss        vss        sg13_lv_nmos  w=1u l=0.13u          ; drives up to 16 line drivers
-XMpfi0    drive_0    hold_0     vddt       vddt       sg13_lv_pmos  w=2u l=0.13u
-XMnfk0    hold_0     drive_0    vss        vss        sg13_lv_nmos  w=0.15u l=1u          ; keeper, so no gate floats at the operating point
-XMpfk0    hold_0     drive_0    vddt       vddt       sg13_lv_pmos  w=0.15u l=1u
-XMnfd0    line_0     drive_0    vss        vss        sg13_lv_nmos  w=0.6u l=0.13u        ; line driver of the unit
-XMpfd0    line_0     drive_0    vddt       vddt       sg13_lv_pmos  w=1.2u l=0.13u
-XMfl0a    line_0     ra1        line_0     vddt       sg13_lv_pmos  w=1.7u l=0.13u        ; unit load, 3.3 ps at typical
-
-XMnfw1    cf1        strobe     hold_1     vss        sg13_lv_nmos  w=0.3u l=0.13u
-XMpfw1    cf1        strobe_n   hold_1     vddt       sg13_lv_pmos  w=0.3u l=0.13u
-XMnfi1    drive_1    hold_1     vss        vss        sg13_lv_nmos  w=1u l=0.13u
-XMpfi1    drive_1    hold_1     vddt       vddt       sg13_lv_pmos  w=2u l=0.13u
-XMnfk1    hold_1     drive_1    vss        vss        sg13_lv_nmos  w=0.15u l=1u
-XMpfk1    hold_1     drive_1    vddt       vddt       sg13_lv_pmos  w=0.15u l=1u
-XMnfd1    line_1     drive_1    vss        vss        sg13_lv_nmos  w=0.6u l=0.13u m=2
-XMpfd1    line_1     drive_1    vddt       vddt       sg13_lv_pmos  w=1.2u l=0.13u m=2
-XMfl1a    line_1     ra1        line_1     vddt       sg13_lv_pmos  w=1.7u l=0.13u m=2
-
-XMnfw2    cf2        strobe     hold_2     vss        sg13_lv_nmos  w=0.3u l=0.13u
-XMpfw2    cf2        strobe_n   hold_2     vddt       sg13_lv_pmos  w=0.3u l=0.13u
-XMnfi2    drive_2    hold_2     vss        vss        sg13_lv_nmos  w=1u l=0.13u
-XMpfi2    drive_2    hold_2     vddt       vddt       sg13_lv_pmos  w=2u l=0.13u
-XMnfk2    hold_2     drive_2    vss        vss        sg13_lv_nmos  w=0.15u l=1u
-XMpfk2    hold_2     drive_2    vddt       vddt       sg13_lv_pmos  w=0.15u l=1u
-XMnfd2    line_2     drive_2    vss        vss        sg13_lv_nmos  w=0.6u l=0.13u m=4
-XMpfd2    line_2     drive_2    vddt       vddt       sg13_lv_pmos  w=1.2u l=0.13u m=4
-XMfl2a    line_2     ra1        line_2     vddt       sg13_lv_pmos  w=1.7u l=0.13u m=4
-
-XMnfw3    cf3        strobe     hold_3     vss        sg13_lv_nmos  w=0.3u l=0.13u
-XMpfw3    cf3        strobe_n   hold_3     vddt       sg13_lv_pmos  w=0.3u l=0.13u
-XMnfi3    drive_3    hold_3     vss        vss        sg13_lv_nmos  w=1u l=0.13u
-XMpfi3    drive_3    hold_3     vddt       vddt       sg13_lv_pmos  w=2u l=0.13u
-XMnfk3    hold_3     drive_3    vss        vss        sg13_lv_nmos  w=0.15u l=1u
-XMpfk3    hold_3     drive_3    vddt       vddt       sg13_lv_pmos  w=0.15u l=1u
-XMnfd3    line_3     drive_3    vss        vss        sg13_lv_nmos  w=0.6u l=0.13u m=8
-XMpfd3    line_3     drive_3    vddt       vddt       sg13_lv_pmos  w=1.2u l=0.13u m=8
-XMfl3a    line_3     ra1        line_3     vddt       sg13_lv_pmos  w=1.7u l=0.13u m=8
-
-XMnfwa    either     strobe     hold_a     vss        sg13_lv_nmos  w=0.3u l=0.13u
-XMpfwa    either     strobe_n   hold_a     vddt       sg13_lv_pmos  w=0.3u l=0.13u
-XMnfia    drive_a    hold_a     vss        vss        sg13_lv_nmos  w=1u l=0.13u
-XMpfia    drive_a    hold_a     vddt       vddt       sg13_lv_pmos  w=2u l=0.13u
-XMnfka    hold_a     drive_a    vss        vss        sg13_lv_nmos  w=0.15u l=1u
-XMpfka    hold_a     drive_a    vddt       vddt       sg13_lv_pmos  w=0.15u l=1u
-XMnfda    line_a     drive_a    vss        vss        sg13_lv_nmos  w=0.6u l=0.13u m=16
-XMpfda    line_a     drive_a    vddt       vddt       sg13_lv_pmos  w=1.2u l=0.13u m=16
-XMflaa    line_a     ra1        line_a     vddt       sg13_lv_pmos  w=1.7u l=0.13u m=16
-
-XMnfwb    cf5        strobe     hold_b     vss        sg13_lv_nmos  w=0.3u l=0.13u
-XMpfwb    cf5        strobe_n   hold_b     vddt       sg13_lv_pmos  w=0.3u l=0.13u
-XMnfib    drive_b    hold_b     vss        vss        sg13_lv_nmos  w=1u l=0.13u
-XMpfib    drive_b    hold_b     vddt       vddt       sg13_lv_pmos  w=2u l=0.13u
-XMnfkb    hold_b     drive_b    vss        vss        sg13_lv_nmos  w=0.15u l=1u
-XMpfkb    hold_b     drive_b    vddt       vddt       sg13_lv_pmos  w=0.15u l=1u
-XMnfdb    line_b     drive_b    vss        vss        sg13_lv_nmos  w=0.6u l=0.13u m=16
-XMpfdb    line_b     drive_b    vddt       vddt       sg13_lv_pmos  w=1.2u l=0.13u m=16
-XMflba    line_b     ra1        line_b     vddt       sg13_lv_pmos  w=1.7u l=0.13u m=16
-
-XMnfwc    both       strobe     hold_c     vss        sg13_lv_nmos  w=0.3u l=0.13u
-XMpfwc    both       strobe_n   hold_c     vddt       sg13_lv_pmos  w=0.3u l=0.13u
-XMnfic    drive_c    hold_c     vss        vss        sg13_lv_nmos  w=1u l=0.13u
-XMpfic    drive_c    hold_c     vddt       vddt       sg13_lv_pmos  w=2u l=0.13u
-XMnfkc    hold_c     drive_c    vss        vss        sg13_lv_nmos  w=0.15u l=1u
-XMpfkc    hold_c     drive_c    vddt       vddt       sg13_lv_pmos  w=0.15u l=1u
-XMnfdc    line_c     drive_c    vss        vss        sg13_lv_nmos  w=0.6u l=0.13u m=16
-XMpfdc    line_c     drive_c    vddt       vddt       sg13_lv_pmos  w=1.2u l=0.13u m=16
-XMflca    line_c     ra1        line_c     vddt       sg13_lv_pmos  w=1.7u l=0.13u m=16
-
-* ---------------------------------------------------------------- fine node clamp
-* A load that turns off or on gives up or takes its channel charge through
-* ra1 when its line switches. Without the clamp this kicked ra1 to -0.19 V
-* and moved the next edge by up to 30 ps, so ra1 is held to vss while the
-* strobe is high.
-XMclamp   ra1        strobe     vss        vss        sg13_lv_nmos  w=1u l=0.13u          ; about 1 kOhm against 3 kOhm of the chain
-
-
-* ---------------------------------------------------------------- coarse code latch
-* The strobe writes each coarse bit to a gate, and two PMOS stages with rppd
-* loads give both select lines. A line that is high is driven by its PMOS,
-* which the mux gates need, and a low line only has to hold its switches off.
-XMncw0    cc0        strobe     store0     vss        sg13_lv_nmos  w=0.3u l=0.13u
-XMpcw0    cc0        strobe_n   store0     vddt       sg13_lv_pmos  w=0.3u l=0.13u
-XMl0      coarse0_n  store0     vddt       vddt       sg13_lv_pmos  w=4u l=0.13u        ; 1 kOhm against 31 kOhm
-XRl0      coarse0_n  vss        vss                   rppd          w=0.5u l=60u
-XMh0      coarse0    coarse0_n  vddt       vddt       sg13_lv_pmos  w=4u l=0.13u
-XRh0      coarse0    vss        vss                   rppd          w=0.5u l=60u
-XMncw1    cc1        strobe     store1     vss        sg13_lv_nmos  w=0.3u l=0.13u
-XMpcw1    cc1        strobe_n   store1     vddt       sg13_lv_pmos  w=0.3u l=0.13u
-XMl1      coarse1_n  store1     vddt       vddt       sg13_lv_pmos  w=4u l=0.13u
-XRl1      coarse1_n  vss        vss                   rppd          w=0.5u l=60u
-XMh1      coarse1    coarse1_n  vddt       vddt       sg13_lv_pmos  w=4u l=0.13u
-XRh1      coarse1    vss        vss                   rppd          w=0.5u l=60u
-XMncw2    cc2        strobe     store2     vss        sg13_lv_nmos  w=0.3u l=0.13u
-XMpcw2    cc2        strobe_n   store2     vddt       sg13_lv_pmos  w=0.3u l=0.13u
-XMl2      coarse2_n  store2     vddt       vddt       sg13_lv_pmos  w=4u l=0.13u
-XRl2      coarse2_n  vss        vss                   rppd          w=0.5u l=60u
-XMh2      coarse2    coarse2_n  vddt       vddt       sg13_lv_pmos  w=4u l=0.13u
-XRh2      coarse2    vss        vss                   rppd          w=0.5u l=60u
-XMncw3    cc3        strobe     store3     vss        sg13_lv_nmos  w=0.3u l=0.13u
-XMpcw3    cc3        strobe_n   store3     vddt       sg13_lv_pmos  w=0.3u l=0.13u
-XMl3      coarse3_n  store3     vddt       vddt       sg13_lv_pmos  w=4u l=0.13u
-XRl3      coarse3_n  vss        vss                   rppd          w=0.5u l=60u
-XMh3      coarse3    coarse3_n  vddt       vddt       sg13_lv_pmos  w=4u l=0.13u
-XRh3      coarse3    vss        vss                   rppd          w=0.5u l=60u
-
-* ---------------------------------------------------------------- mux A, one stage apart
-XMnma0    da4        coarse0_n  ma0        vss        sg13_lv_nmos  w=0.6u l=0.13u      ; small leaves, the taps carry them
-XMpma0    da4        coarse0    ma0        vddt       sg13_lv_pmos  w=0.6u l=0.13u
-XMnma1    da6        coarse0    ma0        vss        sg13_lv_nmos  w=0.6u l=0.13u
-XMpma1    da6        coarse0_n  ma0        vddt       sg13_lv_pmos  w=0.6u l=0.13u
-XMnma2    da8        coarse0_n  ma1        vss        sg13_lv_nmos  w=0.6u l=0.13u
-XMpma2    da8        coarse0    ma1        vddt       sg13_lv_pmos  w=0.6u l=0.13u
-XMnma3    da10       coarse0    ma1        vss        sg13_lv_nmos  w=0.6u l=0.13u
-XMpma3    da10       coarse0_n  ma1        vddt       sg13_lv_pmos  w=0.6u l=0.13u
-XMnma4    ma0        coarse1_n  ma         vss        sg13_lv_nmos  w=0.6u l=0.13u
-XMpma4    ma0        coarse1    ma         vddt       sg13_lv_pmos  w=0.6u l=0.13u
-XMnma5    ma1        coarse1    ma         vss        sg13_lv_nmos  w=0.6u l=0.13u
-XMpma5    ma1        coarse1_n  ma         vddt       sg13_lv_pmos  w=0.6u l=0.13u
+* ---------------------------------------------------------------- mux A, one-hot, one stage apart
+* Each tap has its own switch into ma, so a tap that is not selected
+* always carries one switch that is off, whatever the code. A two-level
+* tree loaded the taps upstream of the selected one by code and gave
+* coarse steps of 149, 156 and 153 ps in every group of four at typical.
+XMnma0    da4        sel_a0     ma         vss        sg13_lv_nmos  w=0.6u l=0.13u  ; small leaves, the taps carry them
+XMpma0    da4        sel_a0_n   ma         vddt       sg13_lv_pmos  w=0.6u l=0.13u
+XMnma1    da6        sel_a1     ma         vss        sg13_lv_nmos  w=0.6u l=0.13u
+XMpma1    da6        sel_a1_n   ma         vddt       sg13_lv_pmos  w=0.6u l=0.13u
+XMnma2    da8        sel_a2     ma         vss        sg13_lv_nmos  w=0.6u l=0.13u
+XMpma2    da8        sel_a2_n   ma         vddt       sg13_lv_pmos  w=0.6u l=0.13u
+XMnma3    da10       sel_a3     ma         vss        sg13_lv_nmos  w=0.6u l=0.13u
+XMpma3    da10       sel_a3_n   ma         vddt       sg13_lv_pmos  w=0.6u l=0.13u
 
 * ---------------------------------------------------------------- section B, taps every four stages
 * One buffer stage restores the mux output, so db1 is a chain tap like the
-* others. Untapped stages carry a MIM leaf of the size of a mux leaf, so a
-* stage of section B is as long as a stage of section A.
+* others. Every odd stage that is not a tap carries a switch that is off,
+* as each tap does, so a stage of section B is as long as a stage of
+* section A.
 XMnb0     db0        ma         vss        vss        sg13_lv_nmos  w=1.6u l=0.13u
 XMpb0     db0        ma         vddt       vddt       sg13_lv_pmos  w=3.2u l=0.13u
 XRb0      db0        rb0        vss                   rppd          w=0.5u l=5.5u
-XMnb1     db1        rb0        vss        vss        sg13_lv_nmos  w=1.6u l=0.13u      ; db1, db9, db17, db25 are taps 0 to 3
+XMnb1     db1        rb0        vss        vss        sg13_lv_nmos  w=1.6u l=0.13u  ; db1, db9, db17, db25 are taps 0 to 3
 XMpb1     db1        rb0        vddt       vddt       sg13_lv_pmos  w=3.2u l=0.13u
 XRb1      db1        rb1        vss                   rppd          w=0.5u l=5.5u
 XMnb2     db2        rb1        vss        vss        sg13_lv_nmos  w=1.6u l=0.13u
@@ -286,29 +179,25 @@ XRb24     db24       rb24       vss                   rppd          w=0.5u l=5.5
 XMnb25    db25       rb24       vss        vss        sg13_lv_nmos  w=1.6u l=0.13u
 XMpb25    db25       rb24       vddt       vddt       sg13_lv_pmos  w=3.2u l=0.13u
 XRb25     db25       rb25       vss                   rppd          w=0.5u l=5.5u
-XCl3      db3        vss                              cap_cmim      w=1.14u l=1.14u     ; 2 fF
-XCl5      db5        vss                              cap_cmim      w=1.14u l=1.14u
-XCl7      db7        vss                              cap_cmim      w=1.14u l=1.14u
-XCl11     db11       vss                              cap_cmim      w=1.14u l=1.14u
-XCl13     db13       vss                              cap_cmim      w=1.14u l=1.14u
-XCl15     db15       vss                              cap_cmim      w=1.14u l=1.14u
-XCl19     db19       vss                              cap_cmim      w=1.14u l=1.14u
-XCl21     db21       vss                              cap_cmim      w=1.14u l=1.14u
-XCl23     db23       vss                              cap_cmim      w=1.14u l=1.14u
+XMnl3     db3        vss        vss        vss        sg13_lv_nmos  w=1.2u l=0.13u  ; the drains of an off switch, as on every tap
+XMnl5     db5        vss        vss        vss        sg13_lv_nmos  w=1.2u l=0.13u
+XMnl7     db7        vss        vss        vss        sg13_lv_nmos  w=1.2u l=0.13u
+XMnl11    db11       vss        vss        vss        sg13_lv_nmos  w=1.2u l=0.13u
+XMnl13    db13       vss        vss        vss        sg13_lv_nmos  w=1.2u l=0.13u
+XMnl15    db15       vss        vss        vss        sg13_lv_nmos  w=1.2u l=0.13u
+XMnl19    db19       vss        vss        vss        sg13_lv_nmos  w=1.2u l=0.13u
+XMnl21    db21       vss        vss        vss        sg13_lv_nmos  w=1.2u l=0.13u
+XMnl23    db23       vss        vss        vss        sg13_lv_nmos  w=1.2u l=0.13u
 
-* ---------------------------------------------------------------- mux B, four stages apart
-XMnmb0    db1        coarse2_n  mb0        vss        sg13_lv_nmos  w=0.6u l=0.13u
-XMpmb0    db1        coarse2    mb0        vddt       sg13_lv_pmos  w=0.6u l=0.13u
-XMnmb1    db9        coarse2    mb0        vss        sg13_lv_nmos  w=0.6u l=0.13u
-XMpmb1    db9        coarse2_n  mb0        vddt       sg13_lv_pmos  w=0.6u l=0.13u
-XMnmb2    db17       coarse2_n  mb1        vss        sg13_lv_nmos  w=0.6u l=0.13u
-XMpmb2    db17       coarse2    mb1        vddt       sg13_lv_pmos  w=0.6u l=0.13u
-XMnmb3    db25       coarse2    mb1        vss        sg13_lv_nmos  w=0.6u l=0.13u
-XMpmb3    db25       coarse2_n  mb1        vddt       sg13_lv_pmos  w=0.6u l=0.13u
-XMnmb4    mb0        coarse3_n  mb         vss        sg13_lv_nmos  w=0.6u l=0.13u
-XMpmb4    mb0        coarse3    mb         vddt       sg13_lv_pmos  w=0.6u l=0.13u
-XMnmb5    mb1        coarse3    mb         vss        sg13_lv_nmos  w=0.6u l=0.13u
-XMpmb5    mb1        coarse3_n  mb         vddt       sg13_lv_pmos  w=0.6u l=0.13u
+* ---------------------------------------------------------------- mux B, one-hot, four stages apart
+XMnmb0    db1        sel_b0     mb         vss        sg13_lv_nmos  w=0.6u l=0.13u
+XMpmb0    db1        sel_b0_n   mb         vddt       sg13_lv_pmos  w=0.6u l=0.13u
+XMnmb1    db9        sel_b1     mb         vss        sg13_lv_nmos  w=0.6u l=0.13u
+XMpmb1    db9        sel_b1_n   mb         vddt       sg13_lv_pmos  w=0.6u l=0.13u
+XMnmb2    db17       sel_b2     mb         vss        sg13_lv_nmos  w=0.6u l=0.13u
+XMpmb2    db17       sel_b2_n   mb         vddt       sg13_lv_pmos  w=0.6u l=0.13u
+XMnmb3    db25       sel_b3     mb         vss        sg13_lv_nmos  w=0.6u l=0.13u
+XMpmb3    db25       sel_b3_n   mb         vddt       sg13_lv_pmos  w=0.6u l=0.13u
 
 * ---------------------------------------------------------------- output
 * The phase detector's input buffers answer to the whole shape of an
@@ -323,20 +212,167 @@ XMppre    out_a      mb         vddt       vddt       sg13_lv_pmos  w=2u l=0.13u
 XMnmid    out_b      out_a      vss        vss        sg13_lv_nmos  w=1u l=0.13u
 XMpmid    out_b      out_a      vddt       vddt       sg13_lv_pmos  w=2u l=0.13u
 XMnout    refd       out_b      vss        vss        sg13_lv_nmos  w=0.65u l=0.13u
-XMpout    refd       out_b      vddt       vddt       sg13_lv_pmos  w=1.5u l=0.13u   ; equal buffer delay from refd and fb
+XMpout    refd       out_b      vddt       vddt       sg13_lv_pmos  w=1.5u l=0.13u  ; equal buffer delay from refd and fb
 
-* ---------------------------------------------------------------- strobe
-* The strobe opens when the pulse leaves the last stage of section B and
-* closes when the slow fall of late reaches the stack threshold, about 1 ns
-* later at typical and 1.6 ns at slow. It must close before the next
-* reference edge, which holds for every code at 125 MHz.
-XMnlate   late       rb25       vss        vss        sg13_lv_nmos  w=0.3u l=1.4u       ; slow fall sets the strobe length
-XMplate   late       rb25       vddt       vddt       sg13_lv_pmos  w=3.2u l=0.13u      ; gate area of a chain inverter
-XClate    late       vss                              cap_cmim      w=4u l=4u           ; 24 fF
-XMsa      strobe_n   rb25       stack      vss        sg13_lv_nmos  w=2u l=0.13u
-XMsb      stack      late       vss        vss        sg13_lv_nmos  w=2u l=0.13u
-XRs       vddt       strobe_n   vss                   rppd          w=0.5u l=40u        ; 21 kOhm pull-up in place of a PMOS
-XMnstrobe strobe     strobe_n   vss        vss        sg13_lv_nmos  w=1u l=0.13u
-XMpstrobe strobe     strobe_n   vddt       vddt       sg13_lv_pmos  w=2u l=0.13u
+* ---------------------------------------------------------------- register strobe
+* The code register is written by a short strobe made from the pulse's
+* end at the last tap (rb25 rising), when the pulse has passed every tap,
+* so the muxes and the bank change while the chain is idle. The strobe
+* lasts three inverter delays and closes by itself, 3 to 6.3 ns after
+* the reference edge over the corners, long before the logic launches the
+* next code on the next edge. In any static state the NOR sees a level and its inverse, so
+* the strobe is low at the operating point. A master and slave register
+* clocked from rb25 left its slave open at the operating point, which tied
+* the mux selects to the chain's own end, and the lock bench's DTC run
+* then lost its operating point at slow.
+XMnck     clock_n    rb25       vss        vss        sg13_lv_nmos  w=1.6u l=0.13u  ; loads rb25 as a chain stage does
+XMpck     clock_n    rb25       vddt       vddt       sg13_lv_pmos  w=3.2u l=0.13u
+XMnd1     delay_1    clock_n    vss        vss        sg13_lv_nmos  w=0.3u l=0.3u   ; three slow inverters set the strobe
+XMpd1     delay_1    clock_n    vddt       vddt       sg13_lv_pmos  w=0.6u l=0.3u
+XMnd2     delay_2    delay_1    vss        vss        sg13_lv_nmos  w=0.3u l=0.3u
+XMpd2     delay_2    delay_1    vddt       vddt       sg13_lv_pmos  w=0.6u l=0.3u
+XMnd3     delay_3    delay_2    vss        vss        sg13_lv_nmos  w=0.3u l=0.3u
+XMpd3     delay_3    delay_2    vddt       vddt       sg13_lv_pmos  w=0.6u l=0.3u
+XMnsa     strobe     clock_n    vss        vss        sg13_lv_nmos  w=1u l=0.13u  ; high while clock_n has fallen and delay_3 has not risen
+XMnsb     strobe     delay_3    vss        vss        sg13_lv_nmos  w=1u l=0.13u
+XMpsa     strobe_mid clock_n    vddt       vddt       sg13_lv_pmos  w=4u l=0.13u
+XMpsb     strobe     delay_3    strobe_mid vddt       sg13_lv_pmos  w=4u l=0.13u
+XMnsi     strobe_n   strobe     vss        vss        sg13_lv_nmos  w=1u l=0.13u
+XMpsi     strobe_n   strobe     vddt       vddt       sg13_lv_pmos  w=2u l=0.13u
+
+* ---------------------------------------------------------------- code register
+* Each bit is a transmission gate into a gate that holds the code for one
+* reference period. An off NMOS on each hold node sets code 0 at the
+* operating point and leaks far too little to move a held bit in 8 ns.
+XMnw0     cc0        strobe     store0     vss        sg13_lv_nmos  w=1u l=0.13u    ; writes the hold node and the decoder gates fully within the strobe at slow and -40 degrees C
+XMpw0     cc0        strobe_n   store0     vddt       sg13_lv_pmos  w=1u l=0.13u
+XMnl0c    store0     vss        vss        vss        sg13_lv_nmos  w=0.15u l=0.13u ; off, code 0 at the operating point
+XMnw1     cc1        strobe     store1     vss        sg13_lv_nmos  w=1u l=0.13u
+XMpw1     cc1        strobe_n   store1     vddt       sg13_lv_pmos  w=1u l=0.13u
+XMnl1c    store1     vss        vss        vss        sg13_lv_nmos  w=0.15u l=0.13u
+XMnw2     cc2        strobe     store2     vss        sg13_lv_nmos  w=1u l=0.13u
+XMpw2     cc2        strobe_n   store2     vddt       sg13_lv_pmos  w=1u l=0.13u
+XMnl2c    store2     vss        vss        vss        sg13_lv_nmos  w=0.15u l=0.13u
+XMnw3     cc3        strobe     store3     vss        sg13_lv_nmos  w=1u l=0.13u
+XMpw3     cc3        strobe_n   store3     vddt       sg13_lv_pmos  w=1u l=0.13u
+XMnl3c    store3     vss        vss        vss        sg13_lv_nmos  w=0.15u l=0.13u
+
+XMnfw0    cf0        strobe     fine0      vss        sg13_lv_nmos  w=1u l=0.13u
+XMpfw0    cf0        strobe_n   fine0      vddt       sg13_lv_pmos  w=1u l=0.13u
+XMnfl0    fine0      vss        vss        vss        sg13_lv_nmos  w=0.15u l=0.13u
+XMnfw1    cf1        strobe     fine1      vss        sg13_lv_nmos  w=1u l=0.13u
+XMpfw1    cf1        strobe_n   fine1      vddt       sg13_lv_pmos  w=1u l=0.13u
+XMnfl1    fine1      vss        vss        vss        sg13_lv_nmos  w=0.15u l=0.13u
+XMnfw2    cf2        strobe     fine2      vss        sg13_lv_nmos  w=1u l=0.13u
+XMpfw2    cf2        strobe_n   fine2      vddt       sg13_lv_pmos  w=1u l=0.13u
+XMnfl2    fine2      vss        vss        vss        sg13_lv_nmos  w=0.15u l=0.13u
+XMnfw3    cf3        strobe     fine3      vss        sg13_lv_nmos  w=1u l=0.13u
+XMpfw3    cf3        strobe_n   fine3      vddt       sg13_lv_pmos  w=1u l=0.13u
+XMnfl3    fine3      vss        vss        vss        sg13_lv_nmos  w=0.15u l=0.13u
+XMnfw4    cf4        strobe     fine4      vss        sg13_lv_nmos  w=1u l=0.13u
+XMpfw4    cf4        strobe_n   fine4      vddt       sg13_lv_pmos  w=1u l=0.13u
+XMnfl4    fine4      vss        vss        vss        sg13_lv_nmos  w=0.15u l=0.13u
+XMnfw5    cf5        strobe     fine5      vss        sg13_lv_nmos  w=1u l=0.13u
+XMpfw5    cf5        strobe_n   fine5      vddt       sg13_lv_pmos  w=1u l=0.13u
+XMnfl5    fine5      vss        vss        vss        sg13_lv_nmos  w=0.15u l=0.13u
+
+* ---------------------------------------------------------------- fine decoder and line drivers
+* The decoder follows the register, so its outputs settle while the chain
+* is idle. The line drivers invert, and each load's line follows its bit.
+XMnorpa   nor_mid    fine4      vddt       vddt       sg13_lv_pmos  w=3u l=0.13u    ; segment a is on for cf4 or cf5, and its 16 line drivers settle within 1 ns at slow and -40 degrees C
+XMnorpb   either_n   fine5      nor_mid    vddt       sg13_lv_pmos  w=3u l=0.13u
+XMnorna   either_n   fine4      vss        vss        sg13_lv_nmos  w=1u l=0.13u
+XMnornb   either_n   fine5      vss        vss        sg13_lv_nmos  w=1u l=0.13u
+XMnandpa  both_n     fine4      vddt       vddt       sg13_lv_pmos  w=1u l=0.13u  ; segment c is on for cf4 and cf5
+XMnandpb  both_n     fine5      vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
+XMnandna  both_n     fine4      nand_mid   vss        sg13_lv_nmos  w=2u l=0.13u
+XMnandnb  nand_mid   fine5      vss        vss        sg13_lv_nmos  w=2u l=0.13u
+XMnfi0    drive_0    fine0      vss        vss        sg13_lv_nmos  w=1u l=0.13u
+XMpfi0    drive_0    fine0      vddt       vddt       sg13_lv_pmos  w=2u l=0.13u
+XMnfi1    drive_1    fine1      vss        vss        sg13_lv_nmos  w=1u l=0.13u
+XMpfi1    drive_1    fine1      vddt       vddt       sg13_lv_pmos  w=2u l=0.13u
+XMnfi2    drive_2    fine2      vss        vss        sg13_lv_nmos  w=1u l=0.13u
+XMpfi2    drive_2    fine2      vddt       vddt       sg13_lv_pmos  w=2u l=0.13u
+XMnfi3    drive_3    fine3      vss        vss        sg13_lv_nmos  w=1u l=0.13u
+XMpfi3    drive_3    fine3      vddt       vddt       sg13_lv_pmos  w=2u l=0.13u
+XMnfi5    drive_b    fine5      vss        vss        sg13_lv_nmos  w=1u l=0.13u
+XMpfi5    drive_b    fine5      vddt       vddt       sg13_lv_pmos  w=2u l=0.13u
+
+XMnfd0    line_0     drive_0    vss        vss        sg13_lv_nmos  w=0.6u l=0.13u
+XMpfd0    line_0     drive_0    vddt       vddt       sg13_lv_pmos  w=1.2u l=0.13u
+XMnfd1    line_1     drive_1    vss        vss        sg13_lv_nmos  w=0.6u l=0.13u m=2
+XMpfd1    line_1     drive_1    vddt       vddt       sg13_lv_pmos  w=1.2u l=0.13u m=2
+XMnfd2    line_2     drive_2    vss        vss        sg13_lv_nmos  w=0.6u l=0.13u m=4
+XMpfd2    line_2     drive_2    vddt       vddt       sg13_lv_pmos  w=1.2u l=0.13u m=4
+XMnfd3    line_3     drive_3    vss        vss        sg13_lv_nmos  w=0.6u l=0.13u m=8
+XMpfd3    line_3     drive_3    vddt       vddt       sg13_lv_pmos  w=1.2u l=0.13u m=8
+XMnfda    line_a     either_n   vss        vss        sg13_lv_nmos  w=0.6u l=0.13u m=16
+XMpfda    line_a     either_n   vddt       vddt       sg13_lv_pmos  w=1.2u l=0.13u m=16
+XMnfdb    line_b     drive_b    vss        vss        sg13_lv_nmos  w=0.6u l=0.13u m=16
+XMpfdb    line_b     drive_b    vddt       vddt       sg13_lv_pmos  w=1.2u l=0.13u m=16
+XMnfdc    line_c     both_n     vss        vss        sg13_lv_nmos  w=0.6u l=0.13u m=16
+XMpfdc    line_c     both_n     vddt       vddt       sg13_lv_pmos  w=1.2u l=0.13u m=16
+
+* ---------------------------------------------------------------- coarse decoders
+* Each pair of registered coarse bits is decoded to four selects and their
+* complements for the switches of one mux.
+XMnci0    store0_n   store0     vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMpci0    store0_n   store0     vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
+XMnci1    store1_n   store1     vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMpci1    store1_n   store1     vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
+XMnci2    store2_n   store2     vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMpci2    store2_n   store2     vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
+XMnci3    store3_n   store3     vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMpci3    store3_n   store3     vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
+
+XMnsa0a   sel_a0     store0     vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMnsa0b   sel_a0     store1     vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMpsa0a   nor_a0     store0     vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
+XMpsa0b   sel_a0     store1     nor_a0     vddt       sg13_lv_pmos  w=1u l=0.13u
+XMnsa0i   sel_a0_n   sel_a0     vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMpsa0i   sel_a0_n   sel_a0     vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
+XMnsa1a   sel_a1     store0_n   vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMnsa1b   sel_a1     store1     vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMpsa1a   nor_a1     store0_n   vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
+XMpsa1b   sel_a1     store1     nor_a1     vddt       sg13_lv_pmos  w=1u l=0.13u
+XMnsa1i   sel_a1_n   sel_a1     vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMpsa1i   sel_a1_n   sel_a1     vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
+XMnsa2a   sel_a2     store0     vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMnsa2b   sel_a2     store1_n   vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMpsa2a   nor_a2     store0     vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
+XMpsa2b   sel_a2     store1_n   nor_a2     vddt       sg13_lv_pmos  w=1u l=0.13u
+XMnsa2i   sel_a2_n   sel_a2     vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMpsa2i   sel_a2_n   sel_a2     vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
+XMnsa3a   sel_a3     store0_n   vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMnsa3b   sel_a3     store1_n   vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMpsa3a   nor_a3     store0_n   vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
+XMpsa3b   sel_a3     store1_n   nor_a3     vddt       sg13_lv_pmos  w=1u l=0.13u
+XMnsa3i   sel_a3_n   sel_a3     vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMpsa3i   sel_a3_n   sel_a3     vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
+
+XMnsb0a   sel_b0     store2     vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMnsb0b   sel_b0     store3     vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMpsb0a   nor_b0     store2     vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
+XMpsb0b   sel_b0     store3     nor_b0     vddt       sg13_lv_pmos  w=1u l=0.13u
+XMnsb0i   sel_b0_n   sel_b0     vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMpsb0i   sel_b0_n   sel_b0     vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
+XMnsb1a   sel_b1     store2_n   vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMnsb1b   sel_b1     store3     vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMpsb1a   nor_b1     store2_n   vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
+XMpsb1b   sel_b1     store3     nor_b1     vddt       sg13_lv_pmos  w=1u l=0.13u
+XMnsb1i   sel_b1_n   sel_b1     vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMpsb1i   sel_b1_n   sel_b1     vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
+XMnsb2a   sel_b2     store2     vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMnsb2b   sel_b2     store3_n   vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMpsb2a   nor_b2     store2     vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
+XMpsb2b   sel_b2     store3_n   nor_b2     vddt       sg13_lv_pmos  w=1u l=0.13u
+XMnsb2i   sel_b2_n   sel_b2     vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMpsb2i   sel_b2_n   sel_b2     vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
+XMnsb3a   sel_b3     store2_n   vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMnsb3b   sel_b3     store3_n   vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMpsb3a   nor_b3     store2_n   vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
+XMpsb3b   sel_b3     store3_n   nor_b3     vddt       sg13_lv_pmos  w=1u l=0.13u
+XMnsb3i   sel_b3_n   sel_b3     vss        vss        sg13_lv_nmos  w=0.5u l=0.13u
+XMpsb3i   sel_b3_n   sel_b3     vddt       vddt       sg13_lv_pmos  w=1u l=0.13u
 
 .ends dtc
