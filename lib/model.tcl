@@ -701,6 +701,10 @@ Rpreset  preset_source pre 50
 Cpre     pre      0    5f
 Xlpf     vdd 0 vtune pre lpf
 
+* The solver's first guess puts vtune near ground, where the pump's
+* operating point is not found. The preset holds it at mid-rail anyway.
+.nodeset v(vtune)=[expr {0.5 * $vdd}]
+
 * ---------------------------------------------------------------- quiet VCO on vtune
 Xvco     vdd 0 vtune band0 band0 band0 band0 band0 outp outn ctap 0 vco
 Rband    band0    0    50

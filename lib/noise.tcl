@@ -774,10 +774,11 @@ proc noise::pinned_stages {directory name body nodes stages settings} {
 # DTC path of a coarse code: each stage as {input output} nodes. The coarse
 # bits pick tap da(4 + 2 a) of section A and db(1 + 8 b) of section B.
 proc noise::dtc_path {coarse} {
-    set tap_a [expr {4 + 2 * (($coarse & 1) + 2 * (($coarse >> 1) & 1))}]
-    set tap_b [expr {1 + 8 * ((($coarse >> 2) & 1) + 2 * (($coarse >> 3) & 1))}]
-    set stages [list {ref xdtc.spike} {xdtc.spike xdtc.ra0}]
-    for {set k 1} {$k < $tap_a} {incr k} {
+    set tap_a [expr {4 + 2 * ($coarse & 3)}]
+    set tap_b [expr {1 + 8 * (($coarse >> 2) & 3)}]
+    set stages [list {ref xdtc.pulse_n} {xdtc.pulse_n xdtc.fine} {xdtc.fine xdtc.fine_out} \
+        {xdtc.fine_out xdtc.ra3}]
+    for {set k 4} {$k < $tap_a} {incr k} {
         lappend stages [list xdtc.ra[expr {$k - 1}] xdtc.ra$k]
     }
     lappend stages [list xdtc.ra[expr {$tap_a - 1}] xdtc.da$tap_a] [list xdtc.ma xdtc.rb0]
@@ -1014,6 +1015,7 @@ Vpreset  preset_source 0 pwl(0 $vdd 2.5e-9 $vdd 2.55e-9 0)
 Rpreset  preset_source pre 50
 Cpre     pre      0    5f
 Xlpf     vdd 0 vtune pre lpf
+.nodeset v(vtune)=[expr {0.5 * $vdd}]
 .control
 set num_threads=1
 set wr_singlescale

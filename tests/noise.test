@@ -243,6 +243,6 @@ test dtc-path {each coarse code takes its taps} -body {
     list [lsearch -exact $longest {xdtc.ra9 xdtc.da10}] [lsearch -exact $longest {xdtc.rb24 xdtc.db25}] \
         [lsearch -exact $shortest {xdtc.ra3 xdtc.da4}] [lsearch -exact $shortest {xdtc.rb0 xdtc.db1}] \
         [expr {[llength $longest] - [llength $shortest]}]
-} -result {11 37 5 7 30}
+} -result {10 36 4 6 30}
 
 cleanupTests
