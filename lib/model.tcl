@@ -687,7 +687,10 @@ Rfb      fb_source fb  50
 Cfb      fb       0    10f
 
 * ---------------------------------------------------------------- detector, pump and filter
-Xpfd     vddt 0 refd fb up upb dn dnb early 0 0 0 0 0 pfd
+Xpfd     vddt 0 refd fb up upb dn dnb early pre_t 0 0 0 0 pfd
+Vpret    pret_source 0 pwl(0 $vddt $release $vddt [expr {$release + 50e-12}] 0)
+Rpret    pret_source pre_t 50
+Cpret    pre_t    0    5f
 Cup      up       0    10f
 Cupb     upb      0    10f
 Cdn      dn       0    10f
@@ -700,10 +703,6 @@ Vpreset  preset_source 0 pwl(0 $vdd $release $vdd [expr {$release + 50e-12}] 0)
 Rpreset  preset_source pre 50
 Cpre     pre      0    5f
 Xlpf     vdd 0 vtune pre lpf
-
-* The solver's first guess puts vtune near ground, where the pump's
-* operating point is not found. The preset holds it at mid-rail anyway.
-.nodeset v(vtune)=[expr {0.5 * $vdd}]
 
 * ---------------------------------------------------------------- quiet VCO on vtune
 Xvco     vdd 0 vtune band0 band0 band0 band0 band0 outp outn ctap 0 vco

@@ -1003,7 +1003,10 @@ Crefd    refd     0    5f
 Vfb      fb_source 0   [lindex $clocks 1]
 Rfb      fb_source fb  50
 Cfb      fb       0    10f
-Xpfd     vddt 0 refd fb up upb dn dnb early 0 0 0 0 0 pfd
+Xpfd     vddt 0 refd fb up upb dn dnb early pre_t 0 0 0 0 pfd
+Vpret    pret_source 0 pwl(0 $vddt 2.5e-9 $vddt 2.55e-9 0)
+Rpret    pret_source pre_t 50
+Cpret    pre_t    0    5f
 Cup      up       0    10f
 Cupb     upb      0    10f
 Cdn      dn       0    10f
@@ -1015,7 +1018,6 @@ Vpreset  preset_source 0 pwl(0 $vdd 2.5e-9 $vdd 2.55e-9 0)
 Rpreset  preset_source pre 50
 Cpre     pre      0    5f
 Xlpf     vdd 0 vtune pre lpf
-.nodeset v(vtune)=[expr {0.5 * $vdd}]
 .control
 set num_threads=1
 set wr_singlescale
