@@ -51,14 +51,13 @@ set cycles [dict get $options -cycles]
 # ---------------------------------------------------------------- run plan
 # Run b starts the ILFD with its outputs swapped, half an ILFD period away,
 # which leaves it in another of its three lock states. The open loop runs
-# to 44.2 ns at typical, as in the lock bench, and to 60 ns at the other
-# corners, because at fast the output period still drifted by 0.15 ps at
-# 44 ns. At typical vddt creeps up by about 1 mV between 40 and 57 ns, and
-# the DTC's code-0 delay then moves by 2.2 ps over the last three edges.
+# to 100.2 ns at every corner, because the timing regulator takes about
+# 60 ns to settle once the DTC, DMD and phase detector start switching, and
+# the DTC's code-0 delay moves with it (4.5 ps per mV of vddt at typical).
 set f_ref      125e6
 set t_ref      [expr {1.0 / $f_ref}]
 set vddt       1.0
-set stop       [expr {[dict get $options -corner] eq "typ" ? 44.2e-9 : 60e-9}]
+set stop       100.2e-9
 set finish     [expr {($cycles + 1) * $t_ref + 1e-9}]
 set end        [expr {$stop + 120e-9 + $finish}]
 set tolerance  10e-12

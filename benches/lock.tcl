@@ -41,7 +41,7 @@ set error     [expr {[dict get $options -error_ps] * 1e-12}]
 set f_ref      125e6
 set t_ref      [expr {1.0 / $f_ref}]
 set vddt       1.0
-set stop       44.2e-9
+set stop       100.2e-9
 set end        [expr {$stop + 16e-9 + $settle}]
 set tolerance  10e-12
 set vco_band   [dict get $options -vco_band]

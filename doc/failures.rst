@@ -146,6 +146,27 @@ to the transistor loop, come last.
    regulator rose from 442 to 630 uW at typical and from 704 to 961 uW
    at fast, 125 °C and 1.14 V.
 
+1.10 Regulator of 1.9 settling slowly in the loop (CR-13)
+   In the whole transistor loop at typical the cascoded regulator of 1.9
+   lets vddt wander by about 1 mV over the open loop's first 60 ns as the
+   DTC, DMD and phase detector start switching. The DTC's code-0 delay
+   (4.5 ps per mV) read 1273.0, 1269.9, 1271.4, 1271.4, 1270.3 and
+   1269.1 ps over the reference edges up to 44 ns, so the placement's
+   2 ps on the last three edges failed in the lock run (2.36 ps) and in
+   both ten-cycle runs (2.23 and 2.88 ps). Run on to 100 ns the delay
+   came to 1265.1, 1265.8 and 1266.2 ps on the last three edges. With the
+   single-stage regulator of the first loop the same edges read 1252.4
+   to 1251.1 ps, 0.5 ps apart on the last three, but that regulator
+   misses the rejection (42.1, 35.8 and 39.0 dB on vddt up to 2 MHz at
+   typical, slow and fast, ``make ldo`` with this revision's bandgap),
+   and with it the DTC steps deck found no operating point at slow,
+   where the cascoded one converges at every corner. The cascoded
+   regulator stays, and the lock and ten-cycle runs now hold the open
+   loop to 100.2 ns at every corner. A settling tail this slow also lets
+   the modulus pattern's load steps reach the DTC as fractional tones,
+   which the ripple and spur rows must show. The regulator bench does not
+   measure settling yet.
+
 2. VCO
 ======
 
