@@ -365,3 +365,198 @@ revision that gave its figure, and every figure is from the schematic.
      - ``make rtl-test``: feedback 0.01, 0.05, 0.3 and 0.38 % off frequency
        for 200 windows each, and lock never declared.
      - built; passed
+
+5. Findings of the review of the logic, model and corners
+=========================================================
+
+The third landing was run again on a clean clone, its netlists were read,
+and the control logic was mapped to the kit's cells and timed. The table
+gives the cases CR-1 to CR-13 and N-1 with the fix and the run that covers
+each. Cases CR-4 (the correction table), CR-7 to CR-11 and P-2 belong to the
+logic and model work that follows this one, and say so. A status names the
+run of this revision that gave its figure, and every figure is from the
+schematic unless it says model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 25 22 10
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - CR-1
+     - One varactor bias: local gain 28.7 MHz/V at typical and 5.2 MHz/V
+       at fast at the top of the window, bandwidth 0.739, 0.929 and
+       0.155 MHz.
+     - high
+     - The varactor in four slices with gate biases at 0.40, 0.55, 0.75 and
+       1.00 of vdd from an rhigh ladder, each tap filtered near 10 kHz.
+     - ``vco`` bench: local gain and supply pushing at vtune 0.3, 0.45,
+       0.6, 0.75 V and vdd - 0.3 V in every band in use; ``bandwidth`` at
+       three corners (``model`` bench).
+     - built; @CR1@
+   * - CR-2
+     - At slow the up source and cascode leave saturation at vtune 0.9 V
+       and the down mirror at 0.3 V; up and down differ by 11.6 %.
+     - high
+     - Replica amplifier with NMOS and PMOS input pairs, cascodes biased
+       from diodes at six times their current density, 10 uA a finger.
+     - ``pump`` bench: up and down at vtune 0.3, 0.6 V and vdd - 0.3 V,
+       ``current_mismatch_pct`` at every corner.
+     - built; up and down within -0.91, -1.49 and 0.81 % over vtune 0.3 V, 0.6 V and vdd - 0.3 V (typical, slow, fast), -1.79 % at fast, 125 °C and 1.14 V; ``pump_current_match`` met
+   * - CR-3
+     - ILFD range 5.05 % at slow and about 5.1 % at both crossings, all at
+       1.14 V; the switching pair sat at 0.8 vdd from a divider.
+     - high
+     - The switching pair's gates on a replica of M3 and M4 fed from the
+       cell's own copy of ib, M3 at 90 um; band map refitted
+       (``make ilfd-map``, slope 0.364 and offset 0.31).
+     - ``ilfd`` bench at three corners and at both crossings.
+     - built; range 10.03, 7.43 and 11.15 % and tracking 2.94, 2.19 and 2.77 % (typical, slow, fast) with the VCO of this revision; 8.25 and 7.76 % at the two crossings on the VCO before it (the crossings run below gives the present VCO)
+   * - CR-4 (circuit)
+     - The first coarse steps ran 160.8 ps against a 150.5 ps mean, and the
+       coarse line bowed +20.6, +35.0 and -13.4 ps.
+     - high
+     - The fine bank on its own node and buffer, one-hot multiplexers,
+       matched loads on untapped stages. The correction table is part of
+       the logic and model work that follows.
+     - ``dtc`` bench: ``coarse_bow_ps`` at every corner.
+     - built; ``coarse_bow_ps`` +1.27, -1.22 and -0.80 ps (typical, slow, fast), +2.45 ps at slow and -40 °C
+   * - CR-5
+     - No DTC output after the second edge at slow and -40 °C; the last tap
+       fell at 6.047 ns at slow.
+     - high
+     - A pulse started on a NAND and ended by the fine stage's output, and
+       a code register written by a self-timed strobe from the last tap's
+       edge (a pulse-triggered latch, see P-1).
+     - ``dtc`` bench at every corner and at slow and -40 °C:
+       ``latch_max_ns`` and ``code_follow_ps``.
+     - built; the DTC runs at slow and -40 °C; the last tap falls at most 4.002, 4.932 and 3.233 ns (typical, slow, fast) and 5.537 ns at slow and -40 °C, and as early as 2.651 ns at fast, outside rule 1's 3.5 to 5.4 ns; listed (``dtc_timing_window``)
+   * - CR-6
+     - The pump bench stopped at slow and -40 °C; the bandgap's operating
+       point came only through gmin stepping.
+     - high
+     - A start-up that injects until a copy of the core current passes a
+       threshold and releases with hysteresis; clamps and keepers on the
+       phase detector's nodes that only off devices hold.
+     - ``make bandgap``: a ramp from zero supply at every corner and
+       crossing; ``pump`` bench at slow and -40 °C.
+     - built; ``make bandgap`` starts at every corner and crossing from zero supply with one release, vbg within +0.42 %; the pump bench at slow and -40 °C still finds no operating point (Clock Synthesiser Failures, 7.20 and 7.21); listed (``corner_crossings``)
+   * - CR-7
+     - The sampler trim spans -24.5 to +21.4 ps.
+     - medium
+     - Part of the logic and model work that follows (5-bit trim).
+     - ``logic_bench``.
+     - not built; listed (``logic_bench``)
+   * - CR-8
+     - The logic misses its 8 ns period at the kit's libraries.
+     - high
+     - Part of the logic and model work that follows (code formed a cycle
+       ahead).
+     - ``make logic-timing``.
+     - not built
+   * - CR-9
+     - A word change can leave lock declared.
+     - medium
+     - Part of the logic and model work that follows.
+     - RTL testbench case.
+     - not built
+   * - CR-10
+     - The calibration-failure bit sets in normal lock while the trim
+       dithers.
+     - medium
+     - Part of the logic and model work that follows.
+     - RTL testbench case, logic bench case.
+     - not built
+   * - CR-11
+     - ``model_agreement`` 26.97 % at typical and 30.78 % at slow.
+     - medium
+     - Part of the logic and model work that follows (the model's DTC from
+       its code table).
+     - ``model_agreement`` at three corners.
+     - not built; listed (``model_agreement``)
+   * - CR-12
+     - CI ran 83 to 91 minutes.
+     - high
+     - The locked table copied again (rows longest bench first), and the
+       DTC-sign fault aimed at the RTL testbench's code cases
+       (``make rtl-test``, about 45 s) in place of two behavioural loops.
+     - ``.ci/run`` prints its wall time and each bench's CPU time.
+     - built; @CR12@
+   * - CR-13
+     - The DTC moves 4.3 ps per mV of vddt at typical and 6.5 at slow; the
+       timing regulator rejected 36.0 dB at 2 MHz at slow.
+     - medium
+     - Cascoded input pair, faster mirror follower, 25 pF reference filter
+       and a 50 fF cancellation capacitor in the regulator.
+     - ``make ldo`` at the three corners, both crossings and both passive
+       crossings; ``dtc`` bench ``supply_ps_per_mv``.
+     - built; the regulators meet 43 dB up to 2 MHz on vddt and 23 dB up to 20 MHz on vddl at every corner and crossing (worst 44.7 and 25.4 dB, fast with worst-case passives), but settle over about 60 ns in the loop, so the open loop of the lock and ten-cycle runs now runs to 100.2 ns; the DTC still moves -4.5, -6.0 and -3.1 ps per mV of vddt
+   * - N-1
+     - ``make lock`` stopped at its plot on a machine without gnuplot,
+       after its 33-minute run.
+     - medium
+     - The target checks gnuplot first and installs Debian's
+       ``gnuplot-nox`` where it is missing, before the run starts.
+     - ``make lock`` on a clean clone after gnuplot was removed.
+     - built; passed: ``make lock`` on a clean clone with gnuplot removed installed it, ran the loop and wrote the plot (on the circuits before this revision's blocks merged)
+
+6. Findings of the review of the changed plan
+=============================================
+
+The plan as changed for CR-1 to CR-13 was read once more by hand
+calculation. The table gives the cases P-1 to P-5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 25 22 10
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - P-1
+     - A strobe ended by the next reference edge races the next code.
+     - high
+     - The register is written by a strobe of three inverter delays that
+       starts as the pulse leaves the last tap and ends by itself. A
+       master-slave register was tried first, but its open slave tied the
+       multiplexer selects to the chain's end at the operating point.
+     - ``dtc`` bench: the code changed 0.2 ns after a reference edge
+       through kit buffers, and the next edge follows it
+       (``code_follow_ps``).
+     - built; ``code_follow_ps`` 0.12, 0.19 and 0.11 ps (typical, slow, fast) and 4.28 ps at slow and -40 °C
+   * - P-2
+     - A pinned table entry that is never reached lets the table and the
+       gain drift together.
+     - high
+     - Part of the logic and model work that follows.
+     - RTL testbench with a known bow at alpha 0.600 and 0.824.
+     - not built
+   * - P-3
+     - A varactor slice biased from vdd turns tuning gain into supply
+       pushing.
+     - high
+     - Every slice's gate bias filtered near 10 kHz (2 MOhm and 7.2 pF),
+       and the VCO tail on 1 um devices.
+     - ``vco`` bench: supply pushing at each window point.
+     - built; pushing 8.14, 8.12 and 12.61 MHz/V at its worst (typical, slow, fast) against the plan's 1.2 MHz/V, set by the tail; listed (``vco_pushing``)
+   * - P-4
+     - The gain row could pass while the bandwidth fails.
+     - high
+     - The bandwidth is judged on the product by the model.
+     - ``bandwidth`` at three corners.
+     - built; @P4@
+   * - P-5
+     - 40 dB of rejection with 6.5 ps per mV does not close the timing
+       rail's line.
+     - medium
+     - 43 dB up to 2 MHz on vddt and 23 dB up to 20 MHz on vddl.
+     - ``make ldo`` at corners and crossings; the ripple row.
+     - built for the regulators; the ripple row is not built
+       (``ripple_jitter``)

@@ -211,7 +211,7 @@ test settle-no-ideal {an ideal gain of zero fails} -body {
 test figures-good {the typical figures file gives every figure} -body {
     set figures [logic_bench::figures [file join $::cases logic_figures_typ.txt]]
     list [dict get $figures vdd] [dict get $figures band_fmin_low] [dict get $figures trim_step_ps]
-} -result {1.20 20 3.06}
+} -result {1.20 20 3.033}
 
 test figures-garbled {a value that is not a number fails} -body {
     logic_bench::figures [file join $::cases logic_figures_garbled.txt]
@@ -239,7 +239,7 @@ test corner-band-end {the band end nearer the target gives the curve} -body {
     list [dict get [logic_bench::corner_settings $figures 3.45e9] band_ref] \
         [dict get [logic_bench::corner_settings $figures 3.62e9] band_ref] \
         [format %.4g [dict get [logic_bench::corner_settings $figures 3.45e9] band_step]]
-} -result {20 10 1.672e+07}
+} -result {20 10 1.686e+07}
 
 test ideal-gain {gain of the reset word on a 150.933 ps coarse step} -body {
     format %.1f [logic_bench::ideal_gain 11794383 150.933e-12]
@@ -257,12 +257,12 @@ test loop-settings {the reset word at typical takes band 15 and the ideal coeffi
     set settings [logic::loop typ 11794383]
     list [dict get $settings band] [dict get $settings gain] [dict get $settings ratio] \
         [format %.5g [dict get $settings target]]
-} -result {15 2885 11723 3.5273e+09}
+} -result {15 2920 10888 3.5273e+09}
 
 test loop-settings-slow {the slow corner takes its own band end and supply} -body {
     set settings [logic::loop slow 13824426]
     list [dict get $settings band_ref] [dict get $settings vdd] [format %.4g [dict get $settings band_step]]
-} -result {2 1.14 1.865e+07}
+} -result {3 1.14 1.88e+07}
 
 test phase-seeded {a run's start phase depends on its name alone} -body {
     set first [logic::phase "slow alpha_600"]
