@@ -397,7 +397,7 @@ schematic unless it says model.
      - ``vco`` bench: local gain and supply pushing at vtune 0.3, 0.45,
        0.6, 0.75 V and vdd - 0.3 V in every band in use; ``bandwidth`` at
        three corners (``model`` bench).
-     - built; @CR1@
+     - built; local gain 47.3 to 80.8, 50.9 to 79.7 and 46.3 to 83.5 MHz/V (typical, slow, fast, listed as ``vco_gain_spread``); ``bandwidth`` 1.2681 and 1.3866 MHz at typical and slow, met, and 1.0196 MHz at fast, listed (``bandwidth``, attempt 2)
    * - CR-2
      - At slow the up source and cascode leave saturation at vtune 0.9 V
        and the down mirror at 0.3 V; up and down differ by 11.6 %.
@@ -485,7 +485,7 @@ schematic unless it says model.
        DTC-sign fault aimed at the RTL testbench's code cases
        (``make rtl-test``, about 45 s) in place of two behavioural loops.
      - ``.ci/run`` prints its wall time and each bench's CPU time.
-     - built; @CR12@
+     - built; ``.ci/run`` took 36 min 19 s on a clean clone; the fault takes 87 s
    * - CR-13
      - The DTC moves 4.3 ps per mV of vddt at typical and 6.5 at slow; the
        timing regulator rejected 36.0 dB at 2 MHz at slow.
@@ -545,13 +545,13 @@ calculation. The table gives the cases P-1 to P-5.
      - Every slice's gate bias filtered near 10 kHz (2 MOhm and 7.2 pF),
        and the VCO tail on 1 um devices.
      - ``vco`` bench: supply pushing at each window point.
-     - built; pushing 8.14, 8.12 and 12.61 MHz/V at its worst (typical, slow, fast) against the plan's 1.2 MHz/V, set by the tail; listed (``vco_pushing``)
+     - built; pushing 7.99, 7.86 and 12.44 MHz/V at its worst (typical, slow, fast) against the plan's 1.2 MHz/V, set by the tail; listed (``vco_pushing``)
    * - P-4
      - The gain row could pass while the bandwidth fails.
      - high
      - The bandwidth is judged on the product by the model.
      - ``bandwidth`` at three corners.
-     - built; @P4@
+     - built; ``bandwidth`` met at typical and slow, missed at fast (1.0196 MHz)
    * - P-5
      - 40 dB of rejection with 6.5 ps per mV does not close the timing
        rail's line.

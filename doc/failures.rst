@@ -1279,3 +1279,25 @@ bench), from its first run on a clean clone to the present one.
    is not proven. The sign-off run of the merged tree, whose model has the
    sampler of 8.14, read 26.97, 30.78 and 15.92 %. The next attempt fits
    the model's DTC from its code table.
+
+9.14 Lock run with the blocks of this revision (``lock_transistors``, attempt 1)
+   With the four-slice VCO, the replica-biased ILFD, the pump of 7.14,
+   the detector of 7.20, the DTC of 6.7 to 6.11 and the regulator of 1.9
+   together, the lock run at typical read 47.514 ps over its last 32
+   cycles against 12.719 ps before, and 38.9 % against the model
+   (9.05 % before). The start was 103.648 ps and the drift -0.068 ps.
+   After the close the error follows a sawtooth of about 8 ps a cycle
+   that jumps back by about 28 ps every fourth cycle, around a mean of
+   about -27 ps, while the model settles to -2 to -7 ps. At alpha 0.7299
+   the residue falls by 0.27 a cycle, so a sawtooth of that slope is what
+   a DTC gain about 1.9 % away from the fixed gain of the run (2869, from
+   the mean coarse step of the DTC steps deck) gives, and the offset is
+   not in the model either. The ten-cycle runs moved the same way (51.55
+   and 58.02 % at typical and slow against 26.97 and 30.78 %), while the
+   DTC of this revision with the other blocks of the revision before read
+   28.71 % at typical, so the cause lies in how the new blocks combine,
+   most likely the DTC's carry error after calibration (-9.2 ps at
+   typical) against the pump's charge slopes (167.6 uA up and 194.6 uA
+   down in the model's pump deck, within 1.5 % when held). It was not
+   found in this revision. The plot in ``doc/lock_transient.png`` is of
+   this run.

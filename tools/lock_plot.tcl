@@ -27,7 +27,7 @@ if {[file exists $model]} {
     puts $script "set key off"
 }
 puts $script "set title 'Whole transistor loop at typical, settling from a 100 ps preset error'"
-puts $script "set yrange \[-30:110\]"
+puts $script "set yrange \[*<-30:110\]"
 set series "'[file normalize $cycles]' using 1:2 with linespoints pt 7 ps 0.5 title 'transistors'"
 if {[file exists $model]} {
     append series ", '[file normalize $model]' using 1:2 with lines lw 2 title 'fitted model'"
