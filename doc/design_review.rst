@@ -424,7 +424,7 @@ schematic unless it says model.
        matched loads on untapped stages. The correction table is part of
        the logic and model work that follows.
      - ``dtc`` bench: ``coarse_bow_ps`` at every corner.
-     - built; ``coarse_bow_ps`` +1.27, -1.22 and -0.80 ps (typical, slow, fast), +2.45 ps at slow and -40 °C
+     - built; ``coarse_bow_ps`` 1.24, -1.21 and -0.82 ps (typical, slow, fast), +2.45 ps at slow and -40 °C; the model's own DTC table, taken with a new code on each edge, still departs from its line by 26.1, 68.8 and -12.1 ps, a disagreement not explained yet
    * - CR-5
      - No DTC output after the second edge at slow and -40 °C; the last tap
        fell at 6.047 ns at slow.

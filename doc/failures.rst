@@ -1296,8 +1296,10 @@ bench), from its first run on a clean clone to the present one.
    and 58.02 % at typical and slow against 26.97 and 30.78 %), while the
    DTC of this revision with the other blocks of the revision before read
    28.71 % at typical, so the cause lies in how the new blocks combine,
-   most likely the DTC's carry error after calibration (-9.2 ps at
-   typical) against the pump's charge slopes (167.6 uA up and 194.6 uA
-   down in the model's pump deck, within 1.5 % when held). It was not
+   most likely the DTC's departure from its line in the loop's own
+   deck (26.1 ps over the coarse codes at typical in the model's table,
+   where the ``dtc`` bench reads 1.24 ps) or the pump's charge slopes
+   (167.6 uA up and 194.6 uA down in the model's pump deck, within 1.5 %
+   when held). It was not
    found in this revision. The plot in ``doc/lock_transient.png`` is of
    this run.

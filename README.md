@@ -34,7 +34,7 @@ The table gives every row of the specification at each corner. A figure comes fr
 | phase_margin | at least 55 deg | 65.56 | 60.55 | 67.21 | `model` bench | met |
 | bandwidth | 1.125 to 1.875 MHz | 1.2681 | 1.3866 | 1.0196 | `model` bench | pending: missed at fast, lowest band in use at vtune 0.3 V |
 | lock_settling | at most 20 ps | 2.368 | 3.958 | 1.815 | `model` bench | met |
-| jitter | at most 2 ps | 5.482 | 11.284 | 0.995 | `model` bench (estimate) | pending: missed at typical and slow, DTC carry error |
+| jitter | at most 2 ps | 5.482 | 11.284 | 0.995 | `model` bench (estimate) | pending: missed at typical and slow, DTC nonlinearity |
 | frac_spur | at most -40 dBc | -36.93 | -32.59 | -55.67 | `model` bench | pending: missed at typical and slow |
 | ripple_jitter | at most 5 ps | | | | `model` bench | pending: not built |
 | relock | at most 8 us | | | | `model` bench | stretch, not built |
@@ -52,9 +52,9 @@ The table gives every row of the specification at each corner. A figure comes fr
 
 The model's bandwidth and phase margin are the worst of four cases: the bands that hold 3.45 and 3.62 GHz, each at vtune 0.3 V and vdd - 0.3 V, with the VCO's local gain there. With the four-slice varactor the local gain at those points lies between 42.2 and 67.2 MHz/V, and the bandwidth row is met at typical and slow. At fast it reads 1.0196 MHz at the lowest band in use with vtune 0.3 V, where the local gain is 42.2 MHz/V and the model's pump current 187 uA. The pump's currents match within 1.5 % over the window at every corner (`pump` bench), but the model's dynamic measurement reads 170.8 uA up and 204.1 uA down at fast, against 212.6 uA for the pump before CR-2.
 
-The model's spur and jitter rows run the whole control logic in the model loop with its calibration: the gain starts 3 % off, and the sign-LMS and the sampler trim converge with the status clear at every corner. The word set of 39 words (both sides of 3/5, 2/3, 3/4 and 4/5 with the tone at 0.3 and 1.2 MHz, words near j/10, j/11 and j/16, and a fixed random set) is then evaluated in discrete time with the DTC's code table measured at the corner and the converged coefficients, through the fitted closed loop, and one transient run of the model beside 2/3 checks the evaluation. The coarse line of the DTC of this revision is straight within 1.24 ps (`coarse_bow_ps`), but after calibration the DTC misses its carry by -9.2, 8.7 and -1.3 ps (typical, slow, fast, `dtc_carry_error_ps`), so the worst word's deterministic jitter is 5.45 ps beside 4/5 at typical and 11.27 ps at alpha 0.6003 at slow, worse at slow than with the bowed DTC before it (6.13 ps); the correction table of the plan's rule 4 is not built yet. The random part is an estimate from a short noise budget (`lib/noise.tcl`, `tools/noise_budget.py`): 0.62, 0.65 and 0.64 ps rms (typical, slow, fast) from 10 kHz to 100 MHz, and `doc/phase_noise.png` (`make noise-plot`, before this revision's blocks) shows it by source at typical. The two add in power.
+The model's spur and jitter rows run the whole control logic in the model loop with its calibration: the gain starts 3 % off, and the sign-LMS and the sampler trim converge with the status clear at every corner. The word set of 39 words (both sides of 3/5, 2/3, 3/4 and 4/5 with the tone at 0.3 and 1.2 MHz, words near j/10, j/11 and j/16, and a fixed random set) is then evaluated in discrete time with the DTC's code table measured at the corner and the converged coefficients, through the fitted closed loop, and one transient run of the model beside 2/3 checks the evaluation. The `dtc` bench reads the coarse line of the DTC of this revision straight within 1.24 ps (`coarse_bow_ps`, each code held from its own operating point), but the code table that the model bench measures in the DTC steps deck, with its regulator and a new code on each reference edge, departs from its coarse line by 26.1, 68.8 and -12.1 ps (typical, slow, fast, `dtc_coarse_inl_ps`, against +20.6, +35.0 and -13.4 ps with the DTC before it), and its fine steps at the segment boundaries miss the mean fine step by -9.2, 8.7 and -1.3 ps (`dtc_carry_error_ps`). The two measurements disagree and the cause was not found. The worst word's deterministic jitter is 5.45 ps beside 4/5 at typical and 11.27 ps at alpha 0.6003 at slow, worse at slow than before (6.13 ps), and the correction table of the plan's rule 4 is not built yet. The random part is an estimate from a short noise budget (`lib/noise.tcl`, `tools/noise_budget.py`): 0.62, 0.65 and 0.64 ps rms (typical, slow, fast) from 10 kHz to 100 MHz, and `doc/phase_noise.png` (`make noise-plot`, before this revision's blocks) shows it by source at typical. The two add in power.
 
-The ten-cycle rows come from the `cycles` bench, which runs the whole transistor loop for ten reference cycles from a 100 ps placed error at every corner, twice at typical with the ILFD in two lock states two VCO periods apart. The open loop before the placement runs to 100.2 ns, while the timing regulator settles. Both typical runs must start within 10 ps of each other and of the intended error and give the same correction signs. A sign error is a cycle whose net pump charge has the wrong sign for its PFD error less the pump's balance, and a cycle within 2 ps of the balance counts as an error. The model misses the transistors' pattern at typical and slow by 51.55 and 58.02 %, against 26.97 and 30.78 % with the DTC before this revision, because the model's DTC is linear and the transistor DTC's carry error is not in it.
+The ten-cycle rows come from the `cycles` bench, which runs the whole transistor loop for ten reference cycles from a 100 ps placed error at every corner, twice at typical with the ILFD in two lock states two VCO periods apart. The open loop before the placement runs to 100.2 ns, while the timing regulator settles. Both typical runs must start within 10 ps of each other and of the intended error and give the same correction signs. A sign error is a cycle whose net pump charge has the wrong sign for its PFD error less the pump's balance, and a cycle within 2 ps of the balance counts as an error. The model misses the transistors' pattern at typical and slow by 51.55 and 58.02 %, against 26.97 and 30.78 % with the DTC before this revision, because the model's DTC is linear and the transistor DTC's departure from its line is not in it.
 
 The `logic` bench closes the whole control logic's loops around an event-driven copy of the fitted model (an XSPICE oscillator that follows vtune and the band, the DMD's state machine, gates and selected delays for the phase detector, sampler and DTC, and the analog filter). Its 14 cases are cold starts at alpha 0.600, 0.824 and 2/3, calibration from gains of 0.8 and 1.2 with ±5 and ±30 ps of sampler offset, a DTC range too short for the word, the loop held 0.01, 0.05, 0.3 and 0.38 % off frequency, four word steps from a landing at slow, and refused writes. The two ±30 ps cases fail, because the 4-bit trim does not reach them. The bench carries each corner's fitted figures in `tests/cases/logic_figures_*.txt`, written by `make logic-figures` from the model and pump benches of this revision, run through `signoff sim` before the sign-off run.
 
