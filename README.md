@@ -103,7 +103,7 @@ The project needs `signoff`, the sign-off command installed on the machine (read
 
 Longer runs are make targets outside CI. `make lock-full` runs the whole transistor loop on to 1.25 us after the close, and `make lock-half-step` repeats the lock run at a 2.5 ps step. `make model-corners` runs the model bench at every corner and `make model-half-step` repeats it at a 5 ps step. `make ldo`, `make bandgap`, `make lanebuf-push` and `make dmd-check` are the regulator, bandgap start-up, lane-buffer pushing and DMD checks, `make ilfd-map` refits the ILFD band map from the `ilfd` bench at three corners, `make crossings` runs block benches at the crossings of the operating range, and `make dr1-check` is the behavioural DTC-sign check. `make logic-sweep` runs the band search sweep of DR-8 around the event-driven model at slow and fast, `make logic-figures` rewrites the logic bench's fitted figures from a sign-off run, and `make noise-plot` runs the model bench at typical and plots the phase noise by source. `make rtl-test` runs the control logic's own testbenches in Icarus, and is part of `make check`.
 
-The whole of `.ci/run` took 36 min 19 s of wall time on 8 cores in its last run (commit b2b68a2, a clean clone with an empty HOME, beside block benches run at low priority for the crossings), against the 60 minutes aimed at. The locked table lists its rows longest bench first, so the lock bench starts at once and its 1838 CPU seconds set the end of the rows at 34 minutes, and the planted DTC-sign fault, aimed at the RTL testbench's code cases, took 87 s. CPU time of each bench in that run: cycles 2847 s (1366 s at typical, two runs), model 2252 s, lock 1838 s, ilfd 1831 s, pump 791 s, dtc 782 s, vco 744 s, iq 715 s (36 runs) and logic 362 s. That run ended SIGNOFF FAIL on the two lock rows, which were then put on the pending list with no other change to the design or the benches.
+The whole of `.ci/run` took 36 min 19 s of wall time on 8 cores in its last run (commit b2b68a2, a clean clone with an empty HOME, beside block benches run at low priority for the crossings), against the 60 minutes aimed at. The locked table lists its rows longest bench first, so the lock bench starts at once and its 1838 CPU seconds set the end of the rows at 34 minutes, and the planted DTC-sign fault, aimed at the RTL testbench's code cases, took 87 s. CPU time of each bench in that run: cycles 2847 s (1366 s at typical, two runs), model 2252 s, lock 1838 s, ilfd 1831 s, pump 791 s, dtc 782 s, vco 744 s, iq 715 s (36 runs) and logic 362 s. That run ended SIGNOFF FAIL on the two lock rows, which were then put on the pending list with no other change to the design or the benches, and `.ci/run` on a clean clone of commit 932ad96 then took 34 min 53 s and ended SIGNOFF OPEN with the same figures (lock 1816 s, cycles 2953 s, fault 94 s).
 
 ## Deviations
 
