@@ -73,32 +73,6 @@ wrdata start.dat v(vbg) v(vdd) kick injector supply_current
     close $channel
 }
 
-# ---------------------------------------------------------------- run
-
-# Runs the deck in its folder and returns the log text and CPU seconds.
-proc simulate {directory name} {
-    set log [file join $directory $name.log]
-    set timing [file join $directory $name.cpu]
-    set here [pwd]
-    cd $directory
-    set status [catch {exec /usr/bin/time -f "%U %S" -o $timing ngspice -b $name.sp >& $log} message]
-    cd $here
-    if {$status} {
-        error "ngspice failed on $name: $message (see $log)"
-    }
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
-    set fault [bandgap::log_fault $text]
-    if {$fault ne ""} {
-        error "$name: $fault in $log"
-    }
-    set channel [open $timing r]
-    lassign [read $channel] user system
-    close $channel
-    return [list $text [expr {$user + $system}]]
-}
-
 # ---------------------------------------------------------------- corners
 set failures {}
 set levels {}
@@ -124,7 +98,7 @@ foreach corner $corners {
 
         puts [format "\ncorner %s (%s, %.2f V, %d C, passives %s), ramp %s" \
             $corner $process $supply $temperature $passives $ramp]
-        if {[catch {simulate $directory start} result]} {
+        if {[catch {measure::run_deck $directory start bandgap::log_fault} result]} {
             puts "  run failed: $result"
             lappend failures "$case: $result"
             continue

@@ -254,31 +254,6 @@ wrdata [file rootname [file tail $path]].dat gain_vddt phase_vddt gain_vddl phas
 
 # ---------------------------------------------------------------- run
 
-# Runs one deck in its folder and returns the log text and CPU seconds.
-# Any sign of a failed run stops the bench.
-proc simulate {directory name} {
-    set log [file join $directory $name.log]
-    set timing [file join $directory $name.cpu]
-    set here [pwd]
-    cd $directory
-    set status [catch {exec /usr/bin/time -f "%U %S" -o $timing ngspice -b $name.sp >& $log} message]
-    cd $here
-    if {$status} {
-        error "ngspice failed on $name: $message (see $log)"
-    }
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
-    set fault [ldo::log_fault $text]
-    if {$fault ne ""} {
-        error "$name: $fault in $log"
-    }
-    set channel [open $timing r]
-    lassign [read $channel] user system
-    close $channel
-    return [list $text [expr {$user + $system}]]
-}
-
 # Value printed by ngspice as 'name = value', or an error.
 proc printed {text name} {
     set pattern "\n[string map {( \\( ) \\) . \\.} $name] = (\[-+0-9.eE\]+)"
@@ -329,11 +304,11 @@ foreach corner $corners {
     dict for {name setting} $loop_loads {
         write_loop [file join $directory loop_$name.sp] $corner $setting
     }
-    lassign [simulate $directory main] text cpu_main
+    lassign [measure::run_deck $directory main ldo::log_fault] text cpu_main
     set loop_logs {}
     set cpu_loop 0.0
     foreach name [concat loop [lmap name [dict keys $loop_loads] {string cat loop_ $name}]] {
-        lassign [simulate $directory $name] loop_text cpu
+        lassign [measure::run_deck $directory $name ldo::log_fault] loop_text cpu
         dict set loop_logs $name $loop_text
         set cpu_loop [expr {$cpu_loop + $cpu}]
     }

@@ -4,7 +4,7 @@
 
 namespace eval measure {
     namespace export read_table crossings frequency periods nearest_after \
-        phase_deg worst spread
+        phase_deg worst spread run_deck
 }
 
 # ---------------------------------------------------------------- tables
@@ -159,4 +159,32 @@ proc measure::spread {values} {
     }
     set sorted [lsort -real $values]
     return [expr {[lindex $sorted end] - [lindex $sorted 0]}]
+}
+
+# ---------------------------------------------------------------- runs
+
+# Runs name.sp in its folder and returns the log text and CPU seconds. The
+# log is handed to fault_check, a command that returns an empty string for a
+# clean run and a reason otherwise, and any reason stops the run's caller.
+proc measure::run_deck {directory name fault_check} {
+    set log [file join $directory $name.log]
+    set timing [file join $directory $name.cpu]
+    set here [pwd]
+    cd $directory
+    set status [catch {exec /usr/bin/time -f "%U %S" -o $timing ngspice -b $name.sp >& $log} message]
+    cd $here
+    if {$status} {
+        error "ngspice failed on $name: $message (see $log)"
+    }
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    set fault [{*}$fault_check $text]
+    if {$fault ne ""} {
+        error "$name: $fault in $log"
+    }
+    set channel [open $timing r]
+    lassign [read $channel] user system
+    close $channel
+    return [list $text [expr {$user + $system}]]
 }
