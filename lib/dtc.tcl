@@ -151,11 +151,11 @@ proc dtc::coarse_bow {table} {
     if {$slope <= 0} {
         error "dtc: the coarse line falls from code 0 to code $last"
     }
-    set departures {}
+    set delays {}
     for {set coarse 0} {$coarse < $coarse_codes} {incr coarse} {
-        lappend departures [expr {[dtc::delay_of $table $coarse 0] - $first_delay - $slope * $coarse}]
+        lappend delays [dtc::delay_of $table $coarse 0]
     }
-    return [measure::worst $departures]
+    return [measure::line_departure $delays]
 }
 
 # Delay from fine code 0 to the full fine code at one coarse code. A span

@@ -4,7 +4,7 @@
 
 namespace eval measure {
     namespace export read_table crossings frequency periods nearest_after \
-        phase_deg worst spread run_deck
+        phase_deg worst spread line_departure run_deck
 }
 
 # ---------------------------------------------------------------- tables
@@ -150,6 +150,23 @@ proc measure::worst {values} {
         }
     }
     return $result
+}
+
+# Largest departure, sign kept, of evenly spaced values from the straight
+# line through the first and the last.
+proc measure::line_departure {values} {
+    if {[llength $values] < 2} {
+        error "measure: fewer than two values for a line"
+    }
+    set first [lindex $values 0]
+    set slope [expr {([lindex $values end] - $first) / double([llength $values] - 1)}]
+    set departures {}
+    set index 0
+    foreach value $values {
+        lappend departures [expr {$value - $first - $slope * $index}]
+        incr index
+    }
+    return [measure::worst $departures]
 }
 
 # Largest minus smallest.

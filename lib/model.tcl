@@ -1604,17 +1604,8 @@ proc model::measured_table {runs at} {
 # step into codes 16, 32 and 48 less the mean fine step), sign kept.
 proc model::table_figures {table} {
     lassign [model::dtc_lookup $table] coarse fine
-    set first [lindex $coarse 0]
-    set slope [expr {([lindex $coarse 15] - $first) / 15.0}]
-    set inl 0.0
-    set code 0
-    foreach delay $coarse {
-        set departure [expr {$delay - $first - $slope * $code}]
-        if {abs($departure) > abs($inl)} {
-            set inl $departure
-        }
-        incr code
-    }
+    set slope [expr {([lindex $coarse 15] - [lindex $coarse 0]) / 15.0}]
+    set inl [measure::line_departure $coarse]
     set step [expr {[lindex $fine 63] / 63.0}]
     set carry 0.0
     foreach boundary {16 32 48} {

@@ -142,4 +142,21 @@ test table-repeated-name {a table that names a vector twice is an error} -body {
     measure::read_table [file join $cases table_repeated.dat]
 } -returnCodes error -match glob -result {*names v(outp) twice*}
 
+test line-departure-straight {values on a line depart by nothing} -body {
+    expr {abs([measure::line_departure {1.0 3.0 5.0 7.0}]) < 1e-12}
+} -result 1
+
+test line-departure-sign {a late and an early middle value keep their signs} -body {
+    list [measure::line_departure {0.0 1.5 2.0 3.0}] [measure::line_departure {0.0 0.5 2.0 3.0}]
+} -result {0.5 -0.5}
+
+test line-departure-worst {the larger departure wins in either order} -body {
+    list [format %.3f [measure::line_departure {0.0 1.2 1.7 3.0}]] \
+        [format %.3f [measure::line_departure {0.0 0.8 2.3 3.0}]]
+} -result {-0.300 0.300}
+
+test line-departure-short {one value draws no line} -body {
+    measure::line_departure {1.0}
+} -returnCodes error -match glob -result {*fewer than two values*}
+
 cleanupTests
