@@ -313,15 +313,29 @@ test closed-cycles-garbled {a garbled table fails} -body {
     measure::read_table [file join $cases cycles_closed_garbled.dat]
 } -returnCodes error -match glob -result {*'high', not a number*}
 
+# A finished run's folder: the committed log and table, and the marker
+# file that the placement leaves for ngspice to load, written here.
+proc placed_run {} {
+    set folder [makeDirectory cycles_placed]
+    foreach name {closed.dat place.log} {
+        file copy -force [file join $::cases cycles_run $name] $folder
+    }
+    set channel [open [file join $folder place.raw] w]
+    puts $channel "Title: lock placement"
+    close $channel
+    return $folder
+}
+
 test read-run {a finished run gives its placement and table} -body {
-    set run [lock::read_run [file join $cases cycles_run] [file join $cases cycles_run cycles.log]]
+    set run [lock::read_run [placed_run] [file join $cases cycles_run cycles.log]]
     list [dict get $run release] [dict get $run word] [dict get $run edge] \
         [llength [dict get $run table time]]
-} -result {5e-9 10066330 10e-9 34}
+} -result {5e-9 10066330 10e-9 34} -cleanup {removeDirectory cycles_placed}
 
 test read-run-no-logic {a run whose logic did not take the settings fails} -body {
-    lock::read_run [file join $cases cycles_run] [file join $cases cycles_run cycles_no_logic.log]
-} -returnCodes error -match glob -result {*the logic did not take the settings word 10066330*}
+    lock::read_run [placed_run] [file join $cases cycles_run cycles_no_logic.log]
+} -returnCodes error -match glob -result {*the logic did not take the settings word 10066330*} \
+    -cleanup {removeDirectory cycles_placed}
 
 test read-run-no-placement {a run without a placement fails} -body {
     set folder [makeDirectory cycles_unplaced]

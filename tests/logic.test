@@ -107,22 +107,48 @@ test dumps-garbled {a dump field out of order fails} -body {
 
 # ---------------------------------------------------------------- event edges
 
+# Event files in the form that ngspice's event dump takes, written here.
+set events [makeFile {$timescale 1 ps $end
+$var wire 1 ! ref $end
+$var wire 1 " fb $end
+$enddefinitions $end
+$dumpvars
+1!
+0"
+$end
+#813
+1"
+#2519
+0"
+#4000
+0!
+#5930
+1"
+#8000
+1!
+#9342
+0"} logic_events.txt]
+set events_no_timescale [makeFile {$var wire 1 ! ref $end
+$enddefinitions $end
+#5
+1!} logic_events_no_timescale.txt]
+
 test vcd-edges {rising edges of each node in seconds, the initial level left out} -body {
-    set edges [logic_bench::vcd_edges [file join $::cases logic_events.vcd] {fb ref}]
+    set edges [logic_bench::vcd_edges $events {fb ref}]
     list [dict get $edges fb] [dict get $edges ref]
 } -result {{8.13e-10 5.93e-9} 8e-9}
 
 test vcd-count {edges counted from start to before stop} -body {
-    set edges [logic_bench::vcd_edges [file join $::cases logic_events.vcd] {fb}]
+    set edges [logic_bench::vcd_edges $events {fb}]
     list [logic_bench::count_edges [dict get $edges fb] 0 5.93e-9] [logic_bench::count_edges [dict get $edges fb] 0 6e-9]
 } -result {1 2}
 
 test vcd-missing-node {a node the file does not declare fails} -body {
-    logic_bench::vcd_edges [file join $::cases logic_events.vcd] {fb early}
+    logic_bench::vcd_edges $events {fb early}
 } -returnCodes error -match glob -result {*no node early*}
 
 test vcd-no-timescale {a file without its timescale fails} -body {
-    logic_bench::vcd_edges [file join $::cases logic_events_no_timescale.vcd] {ref}
+    logic_bench::vcd_edges $events_no_timescale {ref}
 } -returnCodes error -match glob -result {*no timescale*}
 
 test vcd-missing-file {a missing event file fails} -body {
