@@ -1145,6 +1145,26 @@ to the transistor loop, come last.
    the fault stage took 21 minutes and CI's wall time rose past 75 minutes.
    Not mended.
 
+8.32 Logic misses its period beyond the DTC code path (CR-8)
+   ``make logic-timing`` mapped ``synth_ctrl`` at the slow library (7,490
+   cells, 692 flip-flops, 100,584 um2) and timed it with ideal clocks, no
+   wires and the 5 % derate. Setup slack was -6.668 ns at slow, -1.450 ns
+   at typical and +0.893 ns at fast, and hold slack +0.101 ns at fast, with
+   121 endpoints missing at slow. The DTC code path misses by up to
+   6.534 ns (``fine_high``, ``saturated``, ``cf`` and ``cc``), as CR-8
+   found, but the band logic misses by as much. The synchronised feedback
+   count is decoded from Gray, subtracted and compared in the band search,
+   and chosen into the landing count and band in the same period
+   (``landing_count`` -6.668 ns, ``band_search.band`` -6.556 ns). The band
+   step's division misses by 3.602 ns over 37 endpoints and the lock
+   detector by 1.611 ns. Forming the DTC code one cycle ahead therefore
+   cannot close the period alone, and the band search, band step and lock
+   detector need registers in their count paths too. The worst slack moved
+   from -6.006 to -6.668 ns when only the flip-flops' names changed,
+   because ABC's result depends on the order of the netlist, so an
+   unrelated change to the RTL can move the figure by that much. Not
+   mended.
+
 9. Whole loop
 =============
 

@@ -26,9 +26,12 @@ synth -top synth_ctrl -flatten
 opt -purge
 
 # ---------------------------------------------------------------- cell mapping
-# Flip-flops take the names of their registers, so that paths read as RTL.
+# Flip-flops take the name of a net they drive, so that paths read as RTL.
 # This is done before mapping, because a register that resets to one comes
 # out of dfflibmap behind an inverter and no longer drives its own name.
+# A register read straight by another module may take that module's name
+# for it (fb_counter's gray_sync[15] appears as band_search.fb_count[15]).
+# Source lines name whatever drives no public net.
 splitnets
 yosys rename -wire -suffix _reg t:\$_*DFF*
 yosys rename -src t:\$_*DFF*
