@@ -58,6 +58,6 @@ set_output_delay $bus_delay -clock ref_clk [get_ports {bus_read_data[*]}]
 set_output_delay [expr {$period - 1.0}] -clock ref_clk [get_ports {cc[*] cf[*]}]
 set_output_delay [expr {$period - 2.0}] -clock ref_clk [get_ports mc]
 
-# Band, trim and preset lines are static between writes, so they are given
-# the whole period.
+# Band, trim and preset lines steer analog settings that settle over many
+# reference cycles, so they are given the whole period.
 set_output_delay 0.0 -clock ref_clk [get_ports {vco_band[*] ilfd_band[*] trim[*] pre}]

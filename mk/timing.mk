@@ -29,3 +29,7 @@ logic-timing:
 	        || { cat $(TIMING_DIR)/$$corner.log >&2; exit 1; }; \
 	done
 	tclsh flow/timing_report.tcl $(TIMING_DIR) $(foreach pair,$(TIMING_CORNERS),$(firstword $(subst :, ,$(pair))))
+
+# The project's tests map and time the logic too. Negative slack does not
+# fail them, because the flow rows judge it, but a tool or report that fails does.
+test: logic-timing
