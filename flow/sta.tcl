@@ -21,4 +21,6 @@ report_checks -path_delay min -group_path_count 1 -digits 3 > $reports.hold
 # Every endpoint that fails setup or hold
 report_checks -path_delay min_max -group_path_count 100000 -endpoint_path_count 1 \
     -format end -slack_max 0.0 -digits 3 > $reports.violations
+
+# Unconstrained inputs, outputs and endpoints
 check_setup -verbose > $reports.checks

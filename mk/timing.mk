@@ -12,7 +12,8 @@ TIMING_PERIOD_PS := 7600
 
 .PHONY: logic-timing
 
-# One netlist, mapped at the slow library, is timed at every library.
+# One netlist, mapped at the slow library where setup is hardest, is timed at
+# every library, as the chip will hold one netlist at every corner.
 logic-timing:
 	@[ -n "$(RTL_SOURCES)" ] || { echo "logic-timing: no RTL sources" >&2; exit 1; }
 	rm -rf $(TIMING_DIR)
