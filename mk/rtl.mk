@@ -35,12 +35,18 @@ build/rtl/synth_ctrl_full_cosim_tb.vvp: $(RTL_SOURCES) tb/synth_ctrl_full_cosim.
 	mkdir -p $(@D)
 	$(IVERILOG) -s synth_ctrl_full_cosim_tb -o $@ $^
 
+build/rtl/band_timing_tb.vvp: rtl/fb_counter.sv rtl/band_search.sv rtl/band_step.sv \
+		tb/band_timing_tb.sv
+	mkdir -p $(@D)
+	$(IVERILOG) -s band_timing_tb -o $@ $^
+
 # The image testbenches write settings.txt and registers.txt, so they run in
 # a folder of their own. The lock bench reads the image's settings lines from
 # its log, so their wording is checked here too.
 rtl-test: build/rtl/synth_ctrl_tb.vvp build/rtl/synth_ctrl_cosim_tb.vvp \
-		build/rtl/synth_ctrl_full_cosim_tb.vvp
+		build/rtl/synth_ctrl_full_cosim_tb.vvp build/rtl/band_timing_tb.vvp
 	vvp -n build/rtl/synth_ctrl_tb.vvp
+	vvp -n build/rtl/band_timing_tb.vvp
 	rm -rf $(COSIM_CHECK)
 	mkdir -p $(COSIM_CHECK)
 	set -o pipefail; cd $(COSIM_CHECK) && vvp -n ../synth_ctrl_cosim_tb.vvp \
