@@ -10,6 +10,9 @@
 // time towards the target until two adjacent bands lie on either side of it,
 // and keeps the nearer one. The walk also covers a binary result that the
 // count's one-edge error left two bands from the crossing.
+//
+// Each count is closed into count_end and judged over DECIDE_CYCLES cycles,
+// one register stage a cycle, before the band moves.
 module band_search #(
     parameter int SETTLE_CYCLES = 32
 ) (
@@ -24,18 +27,22 @@ module band_search #(
     output logic signed [9:0] band_step
 );
 
+    localparam int DECIDE_CYCLES = 5;
+
     typedef enum logic [2:0] {
         IDLE,
         COARSE_SETTLE,
         COARSE_COUNT,
+        COARSE_DECIDE,
         FINE_SETTLE,
-        FINE_COUNT
+        FINE_COUNT,
+        FINE_DECIDE
     } state_t;
 
     state_t      state;
     logic [11:0] cycle;
     logic [15:0] count_start;
-    logic [15:0] counted;
+    logic [15:0] count_end;
     logic [4:0]  result;
     logic [4:0]  trial_bit;
     logic        first_fine;
@@ -43,25 +50,54 @@ module band_search #(
     logic        last_count;
     logic [4:0]  held_band;
     logic [12:0] held_count;
+    logic        held_fast;
+    logic [12:0] held_distance;
+
+    // ---------------------------------------------------------------- count stages
+    // These run every cycle. Their inputs hold still from the close of a
+    // count until its decision, so each stage is settled by the decision.
+    logic [15:0] counted;
+    logic        too_fast;
+    logic        fast;
+    logic [12:0] count_now;
+    logic [12:0] distance_now;
+    logic        nearer;
+    logic [9:0]  step_rising;
+    logic [9:0]  step_falling;
+
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            counted      <= '0;
+            too_fast     <= 1'b0;
+            fast         <= 1'b0;
+            count_now    <= '0;
+            distance_now <= '0;
+            nearer       <= 1'b0;
+            step_rising  <= '0;
+            step_falling <= '0;
+        end else begin
+            counted <= count_end - count_start;
+
+            too_fast  <= counted >= 16'd256;
+            fast      <= counted >= 16'd4096;
+            count_now <= (counted > 16'd8191) ? 13'd8191 : counted[12:0];
+
+            distance_now <= fast ? count_now - 13'd4096 : 13'd4096 - count_now;
+            step_rising  <= count_now[9:0] - held_count[9:0];
+            step_falling <= held_count[9:0] - count_now[9:0];
+
+            nearer <= distance_now < held_distance;
+        end
+    end
 
     // ---------------------------------------------------------------- fine step
-    logic        fast;
-    logic        held_fast;
-    logic [12:0] distance_now;
-    logic [12:0] distance_held;
-    logic [12:0] count_now;
-    logic        at_end;
-    logic [4:0]  walk_band;
-
-    assign counted       = fb_count - count_start;
-    assign count_now     = (counted > 16'd8191) ? 13'd8191 : counted[12:0];
-    assign fast          = counted >= 16'd4096;
-    assign held_fast     = held_count >= 13'd4096;
-    assign distance_now  = fast ? count_now - 13'd4096 : 13'd4096 - count_now;
-    assign distance_held = held_fast ? held_count - 13'd4096 : 13'd4096 - held_count;
+    logic       at_end;
+    logic [4:0] walk_band;
+    logic [4:0] kept_band;
 
     assign at_end    = towards_higher ? band == 5'd31 : band == 5'd0;
     assign walk_band = towards_higher ? band + 5'd1 : band - 5'd1;
+    assign kept_band = too_fast ? band : result;
 
     // ---------------------------------------------------------------- sequence
     always_ff @(posedge ref_clk or negedge rst_n) begin
@@ -69,6 +105,7 @@ module band_search #(
             state          <= IDLE;
             cycle          <= '0;
             count_start    <= '0;
+            count_end      <= '0;
             band           <= 5'd16;
             result         <= '0;
             trial_bit      <= '0;
@@ -77,6 +114,8 @@ module band_search #(
             last_count     <= 1'b0;
             held_band      <= '0;
             held_count     <= '0;
+            held_fast      <= 1'b0;
+            held_distance  <= '0;
             done           <= 1'b0;
             landing_band   <= 5'd16;
             landing_count  <= '0;
@@ -94,9 +133,11 @@ module band_search #(
                     end
                 end
 
+                // One cycle past SETTLE_CYCLES, to take up the cycle that the
+                // decode register in fb_counter adds.
                 COARSE_SETTLE, FINE_SETTLE: begin
                     cycle <= cycle + 12'd1;
-                    if (cycle == 12'(SETTLE_CYCLES - 1)) begin
+                    if (cycle == 12'(SETTLE_CYCLES)) begin
                         cycle       <= '0;
                         count_start <= fb_count;
                         if (state == COARSE_SETTLE)
@@ -109,28 +150,48 @@ module band_search #(
                 COARSE_COUNT: begin
                     cycle <= cycle + 12'd1;
                     if (cycle == 12'd255) begin
-                        cycle <= '0;
-                        if (trial_bit == 5'b00001) begin
-                            band       <= (counted >= 16'd256) ? band : result;
-                            first_fine <= 1'b1;
-                            state      <= FINE_SETTLE;
-                        end else begin
-                            result    <= (counted >= 16'd256) ? band : result;
-                            band      <= ((counted >= 16'd256) ? band : result) | (trial_bit >> 1);
-                            trial_bit <= trial_bit >> 1;
-                            state     <= COARSE_SETTLE;
-                        end
+                        cycle     <= '0;
+                        count_end <= fb_count;
+                        state     <= COARSE_DECIDE;
                     end
                 end
 
                 FINE_COUNT: begin
                     cycle <= cycle + 12'd1;
                     if (cycle == 12'd4095) begin
-                        cycle      <= '0;
-                        first_fine <= 1'b0;
-                        held_band  <= band;
-                        held_count <= count_now;
-                        state      <= FINE_SETTLE;
+                        cycle     <= '0;
+                        count_end <= fb_count;
+                        state     <= FINE_DECIDE;
+                    end
+                end
+
+                COARSE_DECIDE: begin
+                    cycle <= cycle + 12'd1;
+                    if (cycle == 12'(DECIDE_CYCLES - 1)) begin
+                        cycle <= '0;
+                        if (trial_bit == 5'b00001) begin
+                            band       <= kept_band;
+                            first_fine <= 1'b1;
+                            state      <= FINE_SETTLE;
+                        end else begin
+                            result    <= kept_band;
+                            band      <= kept_band | (trial_bit >> 1);
+                            trial_bit <= trial_bit >> 1;
+                            state     <= COARSE_SETTLE;
+                        end
+                    end
+                end
+
+                FINE_DECIDE: begin
+                    cycle <= cycle + 12'd1;
+                    if (cycle == 12'(DECIDE_CYCLES - 1)) begin
+                        cycle         <= '0;
+                        first_fine    <= 1'b0;
+                        held_band     <= band;
+                        held_count    <= count_now;
+                        held_fast     <= fast;
+                        held_distance <= distance_now;
+                        state         <= FINE_SETTLE;
                         if (first_fine) begin
                             // A band at the end of the range is compared with the
                             // band behind it, which gives the band step.
@@ -141,12 +202,10 @@ module band_search #(
                             else
                                 band <= fast ? band + 5'd1 : band - 5'd1;
                         end else if (fast != held_fast || last_count || at_end) begin
-                            landing_band  <= (distance_now < distance_held) ? band : held_band;
-                            landing_count <= (distance_now < distance_held) ? count_now : held_count;
-                            band          <= (distance_now < distance_held) ? band : held_band;
-                            band_step     <= (band > held_band)
-                                             ? 10'(signed'({1'b0, count_now}) - signed'({1'b0, held_count}))
-                                             : 10'(signed'({1'b0, held_count}) - signed'({1'b0, count_now}));
+                            landing_band  <= nearer ? band : held_band;
+                            landing_count <= nearer ? count_now : held_count;
+                            band          <= nearer ? band : held_band;
+                            band_step     <= (band > held_band) ? step_rising : step_falling;
                             done          <= 1'b1;
                             state         <= IDLE;
                         end else begin

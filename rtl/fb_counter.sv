@@ -47,6 +47,7 @@ module fb_counter (
     // ---------------------------------------------------------------- reference domain
     logic [15:0] gray_meta;
     logic [15:0] gray_sync;
+    logic [15:0] decoded;
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -58,9 +59,20 @@ module fb_counter (
         end
     end
 
+    // The decode is written as a prefix XOR of four levels, because a chain
+    // of fifteen gates takes most of the period at the slow library. Its
+    // register delays the count by one more reference cycle.
     always_comb begin
-        for (int i = 0; i < 16; i++)
-            count[i] = ^(gray_sync >> i);
+        decoded = gray_sync;
+        for (int level = 0; level < 4; level++)
+            decoded = decoded ^ (decoded >> (1 << level));
+    end
+
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n)
+            count <= '0;
+        else
+            count <= decoded;
     end
 
 endmodule

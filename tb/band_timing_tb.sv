@@ -70,22 +70,31 @@ module band_timing_tb;
     endtask
 
     // ---------------------------------------------------------------- plant
-    // Band b runs at (1 + (crossing - b) x step) times the reference, so the
-    // target lies between the two bands either side of crossing. Each fb
-    // period follows the band present at the edge before it.
+    // Band b runs at (1 + (crossing - b) x step) times the reference. The fb
+    // phase restarts on every band change, so that each count depends only
+    // on the band and the cycles since it changed, never on how long the
+    // search took to reach it.
     real crossing = 10.0;
     real step     = 0.005;
+    real next_fb;
 
     function automatic real ratio_of(input int band);
         return 1.0 + (crossing - real'(band)) * step;
     endfunction
 
     initial begin
-        #(3217.0);
         forever begin
-            fb = 1'b1;
-            fb <= #(900.0) 1'b0;
-            #(PERIOD / ratio_of(search_band));
+            next_fb = $realtime + 3217.0;
+            fork : running
+                forever begin
+                    #(next_fb - $realtime);
+                    fb = 1'b1;
+                    fb <= #(900.0) 1'b0;
+                    next_fb = next_fb + PERIOD / ratio_of(search_band);
+                end
+                @(search_band or negedge rst_n);
+            join_any
+            disable running;
         end
     end
 
@@ -186,7 +195,7 @@ module band_timing_tb;
         // Bands, counts and steps as the search and the band step gave them
         // with every count path in one period. The expected trail lists the
         // bands after the start band 16.
-        search(10.30, 0.0050, " 8 12 10 11 10", 10, 4102, -20);
+        search(10.30, 0.0050, " 8 12 10 11 10 11 10", 10, 4102, -20);
         choose(46000, 46000, 10);
         choose(52000, 46000, 6);
         choose(40000, 46000, 14);
@@ -196,22 +205,22 @@ module band_timing_tb;
         choose(53000, 39322, 14);
         choose(0, 39322, 31);
 
-        search(3.60, 0.0040, " 8 4 6 5 4 3 4", 4, 4090, -16);
+        search(3.60, 0.0040, " 8 4 6 5 4 3 4", 4, 4089, -17);
         choose(54000, 54000, 4);
         choose(48000, 54000, 8);
         choose(65535, 54000, 0);
 
-        search(15.25, 0.0035, " 24 20 18 17 16 15", 15, 4099, -14);
+        search(15.25, 0.0035, " 8 12 14 15 16 15", 15, 4100, -15);
         choose(44000, 44000, 15);
-        choose(44800, 44000, 14);
+        choose(44800, 44000, 15);
         choose(43100, 44000, 16);
 
         // every band too fast, then every band too slow
-        search(31.40, 0.0050, " 24 28 30 31 30 31", 31, 4105, -20);
+        search(31.40, 0.0050, " 24 28 30 31 30 31", 31, 4104, -21);
         choose(50000, 50000, 31);
         choose(58000, 50000, 26);
 
-        search(-0.60, 0.0050, " 8 4 2 1 0 1 0", 0, 4084, -20);
+        search(-0.60, 0.0050, " 8 4 2 1 0 1 0", 0, 4084, -21);
         choose(50000, 50000, 0);
         choose(40000, 50000, 6);
 
