@@ -1165,6 +1165,44 @@ to the transistor loop, come last.
    unrelated change to the RTL can move the figure by that much. Not
    mended.
 
+8.33 Band search and band step beyond the period (CR-8)
+   The band logic missed the 8 ns period at the slow library by up to
+   6.668 ns (8.32). The Gray decode of the feedback count was mapped as a
+   chain of fifteen XOR gates (about 5.5 ns), after which the band search
+   subtracted, compared and chose the landing in the same period. The band
+   step formed a 37-bit sum and a 38-bit compare and subtract in one period
+   each, and the mapped adders ripple at about 0.17 ns a bit. The decode is
+   now a prefix XOR of four levels into a register of its own. The band
+   search closes each count into a register and judges it over five
+   cycles, one stage a cycle, and its window opens one cycle later to take
+   up the decode register, so it still covers the same feedback edges. The
+   band step shifts its products from the right through 20-bit adders and
+   splits every wider sum at bit 19, with the carry held for the next
+   cycle, so a quotient bit takes three cycles. A search now takes 9,738
+   cycles (42 more) and a band step 39 cycles (17 more).
+
+   ``make logic-timing`` gave these worst setup slacks at the slow library:
+
+   ======================================  =========  ========
+   Registers                               Before     After
+   ======================================  =========  ========
+   band search (landing count and band)    -6.668 ns  3.911 ns
+   band step (remainder)                   -3.602 ns  2.775 ns
+   feedback count after its decode         --         4.220 ns
+   lock detector (same count)              -1.611 ns  4.114 ns
+   ILFD band through the band map          2.642 ns   2.453 ns
+   ======================================  =========  ========
+
+   The ILFD band's logic did not change, so its 0.19 ns is the netlist
+   order of 8.32. Hold at fast is at least 0.118 ns on all of these
+   registers and their synchroniser.
+
+   Endpoints missing at slow went from 121 to 12, all of them on the DTC
+   code path (``fine_high``, ``saturated``, ``cf``, ``cc``, worst
+   -6.372 ns), which is not mended here. The band timing testbench gives
+   the bands, counts, band steps and band trails of the earlier logic for
+   six plants, and the band of rule 8 for sixteen word changes.
+
 9. Whole loop
 =============
 

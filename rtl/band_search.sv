@@ -90,7 +90,7 @@ module band_search #(
         end
     end
 
-    // ---------------------------------------------------------------- fine step
+    // ---------------------------------------------------------------- next band
     logic       at_end;
     logic [4:0] walk_band;
     logic [4:0] kept_band;
