@@ -1201,7 +1201,11 @@ to the transistor loop, come last.
    code path (``fine_high``, ``saturated``, ``cf``, ``cc``, worst
    -6.372 ns), which is not mended here. The band timing testbench gives
    the bands, counts, band steps and band trails of the earlier logic for
-   six plants, and the band of rule 8 for sixteen word changes.
+   six plants, and the band of rule 8 for sixteen word changes. The logic
+   bench's ``word_steps_slow`` and its three cold starts at typical were
+   run alone on the old and new logic. They pass on both with the same
+   bands and vtune, and the cold starts land 0.3 us later (80.0 us) and
+   lock 0.3 to 2.4 us later. The rest of the logic bench was not run.
 
 9. Whole loop
 =============
