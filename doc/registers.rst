@@ -189,7 +189,7 @@ at that offset.
 A word written while locked or acquiring never starts a search. The new
 band is b0 + round((f_new - f0) / s) from the landing band b0, its
 frequency f0 from the 4096-cycle count and the band step s, all taken at
-the landing word. The quotient takes about 22 cycles, and the ILFD band
+the landing word. The choice takes about 40 cycles, and the ILFD band
 follows through its map on the same edge. With a manual band, or before
 any search has landed, the word only restarts the lock wait. A word
 written during the preset or the search restarts the preset.
