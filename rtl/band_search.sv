@@ -11,8 +11,8 @@
 // and keeps the nearer one. The walk also covers a binary result that the
 // count's one-edge error left two bands from the crossing.
 //
-// Each count is closed into count_end and judged over DECIDE_CYCLES cycles,
-// one register stage a cycle, before the band moves.
+// Each count is closed into a register and judged over DECIDE_CYCLES
+// cycles, one register stage a cycle, before the band moves.
 module band_search #(
     parameter int SETTLE_CYCLES = 32
 ) (
@@ -27,7 +27,7 @@ module band_search #(
     output logic signed [9:0] band_step
 );
 
-    localparam int DECIDE_CYCLES = 5;
+    localparam int DECIDE_CYCLES = 4;
 
     typedef enum logic [2:0] {
         IDLE,
@@ -42,7 +42,7 @@ module band_search #(
     state_t      state;
     logic [11:0] cycle;
     logic [15:0] count_start;
-    logic [15:0] count_end;
+    logic [15:0] counted;
     logic [4:0]  result;
     logic [4:0]  trial_bit;
     logic        first_fine;
@@ -56,35 +56,29 @@ module band_search #(
     // ---------------------------------------------------------------- count stages
     // These run every cycle. Their inputs hold still from the close of a
     // count until its decision, so each stage is settled by the decision.
-    logic [15:0] counted;
     logic        too_fast;
     logic        fast;
     logic [12:0] count_now;
     logic [12:0] distance_now;
     logic        nearer;
-    logic [9:0]  step_rising;
-    logic [9:0]  step_falling;
+    logic [9:0]  step_count;
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
-            counted      <= '0;
             too_fast     <= 1'b0;
             fast         <= 1'b0;
             count_now    <= '0;
             distance_now <= '0;
             nearer       <= 1'b0;
-            step_rising  <= '0;
-            step_falling <= '0;
+            step_count   <= '0;
         end else begin
-            counted <= count_end - count_start;
-
             too_fast  <= counted >= 16'd256;
             fast      <= counted >= 16'd4096;
             count_now <= (counted > 16'd8191) ? 13'd8191 : counted[12:0];
 
             distance_now <= fast ? count_now - 13'd4096 : 13'd4096 - count_now;
-            step_rising  <= count_now[9:0] - held_count[9:0];
-            step_falling <= held_count[9:0] - count_now[9:0];
+            step_count   <= (band > held_band) ? count_now[9:0] - held_count[9:0]
+                                                   : held_count[9:0] - count_now[9:0];
 
             nearer <= distance_now < held_distance;
         end
@@ -105,7 +99,7 @@ module band_search #(
             state          <= IDLE;
             cycle          <= '0;
             count_start    <= '0;
-            count_end      <= '0;
+            counted        <= '0;
             band           <= 5'd16;
             result         <= '0;
             trial_bit      <= '0;
@@ -150,18 +144,18 @@ module band_search #(
                 COARSE_COUNT: begin
                     cycle <= cycle + 12'd1;
                     if (cycle == 12'd255) begin
-                        cycle     <= '0;
-                        count_end <= fb_count;
-                        state     <= COARSE_DECIDE;
+                        cycle   <= '0;
+                        counted <= fb_count - count_start;
+                        state   <= COARSE_DECIDE;
                     end
                 end
 
                 FINE_COUNT: begin
                     cycle <= cycle + 12'd1;
                     if (cycle == 12'd4095) begin
-                        cycle     <= '0;
-                        count_end <= fb_count;
-                        state     <= FINE_DECIDE;
+                        cycle   <= '0;
+                        counted <= fb_count - count_start;
+                        state   <= FINE_DECIDE;
                     end
                 end
 
@@ -205,7 +199,7 @@ module band_search #(
                             landing_band  <= nearer ? band : held_band;
                             landing_count <= nearer ? count_now : held_count;
                             band          <= nearer ? band : held_band;
-                            band_step     <= (band > held_band) ? step_rising : step_falling;
+                            band_step     <= step_count;
                             done          <= 1'b1;
                             state         <= IDLE;
                         end else begin

@@ -68,7 +68,6 @@ module band_step (
     // between the halves, because the mapped adders ripple at about 0.17 ns
     // a bit at the slow library.
     logic signed [33:0] difference;
-    logic [33:0]        difference_size;
     logic [36:0]        remainder;
     logic [36:0]        divisor;
     logic [18:0]        low_half;
@@ -93,7 +92,6 @@ module band_step (
             step_high       <= '0;
             step_low        <= '0;
             difference      <= '0;
-            difference_size <= '0;
             remainder       <= '0;
             divisor         <= '0;
             low_half        <= '0;
@@ -137,19 +135,19 @@ module band_step (
                     end
 
                     MAGNITUDE: begin
-                        difference_size <= difference < 0 ? 34'(-difference) : 34'(difference);
-                        negative        <= (difference < 0) != (band_step < 0);
-                        state           <= PREPARE;
+                        difference <= difference < 0 ? -difference : difference;
+                        negative   <= (difference < 0) != (band_step < 0);
+                        state      <= PREPARE;
                     end
 
                     PREPARE: begin
-                        {carry, low_half} <= {1'b0, difference_size[17:0], 1'b0}
+                        {carry, low_half} <= {1'b0, difference[17:0], 1'b0}
                                              + {1'b0, step_product[18:0]};
                         state <= PREPARE_HIGH;
                     end
 
                     PREPARE_HIGH: begin
-                        remainder <= {18'({2'b00, difference_size[33:18]})
+                        remainder <= {18'({2'b00, difference[33:18]})
                                       + 18'(step_product[31:19]) + 18'(carry), low_half};
                         divisor   <= {step_product[29:0], 7'd0};
                         quotient  <= '0;
