@@ -1173,39 +1173,40 @@ to the transistor loop, come last.
    step formed a 37-bit sum and a 38-bit compare and subtract in one period
    each, and the mapped adders ripple at about 0.17 ns a bit. The decode is
    now a prefix XOR of four levels into a register of its own. The band
-   search closes each count into a register and judges it over five
+   search closes each count into a register and judges it over four
    cycles, one stage a cycle, and its window opens one cycle later to take
    up the decode register, so it still covers the same feedback edges. The
    band step shifts its products from the right through 20-bit adders and
    splits every wider sum at bit 19, with the carry held for the next
-   cycle, so a quotient bit takes three cycles. A search now takes 9,738
-   cycles (42 more) and a band step 39 cycles (17 more).
+   cycle, so a quotient bit takes three cycles. A search now takes 9,731
+   cycles (35 more) and a band step 39 cycles (17 more). The logic grew
+   from 692 to 843 flip-flops and from 100,584 to 109,914 um2.
 
    ``make logic-timing`` gave these worst setup slacks at the slow library:
 
    ======================================  =========  ========
    Registers                               Before     After
    ======================================  =========  ========
-   band search (landing count and band)    -6.668 ns  3.911 ns
-   band step (remainder)                   -3.602 ns  2.775 ns
+   band search (landing count and band)    -6.668 ns  3.743 ns
+   band step (difference)                  -3.602 ns  1.519 ns
    feedback count after its decode         --         4.220 ns
-   lock detector (same count)              -1.611 ns  4.114 ns
-   ILFD band through the band map          2.642 ns   2.453 ns
+   lock detector (same count)              -1.611 ns  4.181 ns
+   ILFD band through the band map          2.642 ns   2.136 ns
    ======================================  =========  ========
 
-   The ILFD band's logic did not change, so its 0.19 ns is the netlist
+   The ILFD band's logic did not change, so its 0.51 ns is the netlist
    order of 8.32. Hold at fast is at least 0.118 ns on all of these
    registers and their synchroniser.
 
    Endpoints missing at slow went from 121 to 12, all of them on the DTC
    code path (``fine_high``, ``saturated``, ``cf``, ``cc``, worst
-   -6.372 ns), which is not mended here. The band timing testbench gives
+   -6.084 ns), which is not mended here. The band timing testbench gives
    the bands, counts, band steps and band trails of the earlier logic for
    six plants, and the band of rule 8 for sixteen word changes. The logic
    bench's ``word_steps_slow`` and its three cold starts at typical were
    run alone on the old and new logic. They pass on both with the same
-   bands and vtune, and the cold starts land 0.3 us later (80.0 us) and
-   lock 0.3 to 2.4 us later. The rest of the logic bench was not run.
+   bands and vtune, and the cold starts land and lock 0.3 us later (80.0
+   and 211.1 us). The rest of the logic bench was not run.
 
 9. Whole loop
 =============
