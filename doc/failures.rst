@@ -1145,6 +1145,18 @@ to the transistor loop, come last.
    the fault stage took 21 minutes and CI's wall time rose past 75 minutes.
    Not mended.
 
+8.32 Lock kept over a word change (CR-9)
+   With a manual band, or before any landing, a word change took the
+   sequencer from lock to acquisition, where the lock detector stays
+   enabled, so its state survived and lock was declared again on the next
+   edge. With the feedback then stopped, the first slipped window preset
+   the filter. A word change now clears the lock detector. In the RTL
+   testbench (CONTROL 0x0005, lock, word 0xC00000, feedback stopped) the
+   lock bit read 1 and the filter was preset within 257 cycles before the
+   change. After it, lock stays clear and no preset comes over 100 windows,
+   and a manual band that reaches the new word locks 16,387 cycles after
+   the write (64 windows). The fix is logic only and holds at every corner.
+
 9. Whole loop
 =============
 

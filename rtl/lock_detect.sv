@@ -10,6 +10,7 @@ module lock_detect #(
     input  logic        ref_clk,
     input  logic        rst_n,
     input  logic        enable,
+    input  logic        clear,
     input  logic [15:0] fb_count,
     output logic        locked,
     output logic        window_end
@@ -29,7 +30,7 @@ module lock_detect #(
             window_start <= '0;
             clean        <= '0;
             locked       <= 1'b0;
-        end else if (!enable) begin
+        end else if (!enable || clear) begin
             cycle        <= '0;
             window_start <= fb_count;
             clean        <= '0;

@@ -134,10 +134,13 @@ module synth_ctrl (
         .step_start   (step_start)
     );
 
+    // A word change clears the lock detector, because the sequencer may go
+    // straight from lock to acquisition, where the enable stays high.
     lock_detect lock_detect (
         .ref_clk    (ref_clk),
         .rst_n      (rst_n),
         .enable     (state == ACQUIRE || state == LOCKED),
+        .clear      (word_applied),
         .fb_count   (fb_count),
         .locked     (locked),
         .window_end (window_end)

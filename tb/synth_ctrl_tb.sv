@@ -674,6 +674,120 @@ module synth_ctrl_tb;
         fine_ps   = coarse_ps / 57.0;
     endtask
 
+    // ================================================================ word change and lock (CR-9)
+    // A word change must clear the lock detector, so lock comes back only
+    // after 64 clean windows at the new word, and a slip after the change
+    // never presets the filter from a lock that was not earned there.
+
+    // Cycles from the end of a word write until the sequencer reports lock
+    // again, or limit. The new word reaches the sequencer two edges after
+    // the write, so a lock held over those edges is not counted as a relock.
+    task automatic cycles_to_lock(input int limit, output int count);
+        count = 0;
+        while (dut.state == LOCKED_STATE && count < 4) begin
+            @(posedge ref_clk);
+            count++;
+        end
+        while (dut.state != LOCKED_STATE && count < limit) begin
+            @(posedge ref_clk);
+            count++;
+        end
+    endtask
+
+    // Watches count cycles and reports whether lock or the preset came back.
+    task automatic watch_after_change(input int count, input string name);
+        int locked_cycles, preset_cycles;
+
+        locked_cycles = 0;
+        preset_cycles = 0;
+        for (int n = 0; n < count; n++) begin
+            @(posedge ref_clk);
+            #1;
+            locked_cycles += (dut.locked === 1'b1 || dut.state == LOCKED_STATE);
+            preset_cycles += (dut.state == PRESET_STATE || pre === 1'b1);
+        end
+        check(locked_cycles == 0, $sformatf("%s: lock seen in %0d cycles after the word change",
+                                            name, locked_cycles));
+        check(preset_cycles == 0, $sformatf("%s: preset in %0d cycles after the word change",
+                                            name, preset_cycles));
+    endtask
+
+    task automatic test_word_change_lock();
+        logic [15:0] value;
+        int          count;
+
+        map_watch   = 1'b0;
+        vco_step    = 18.0e6;
+        free_run    = 1'b0;
+        free_offset = 0.0;
+
+        // CONTROL 0x0005, lock, word 0xC00000, feedback stopped
+        settle_manual(16'h0);
+        read(CONTROL, value);
+        check(value == 16'h0005, $sformatf("manual start writes control %h", value));
+        wait_state(LOCKED_STATE, 66 * 256, "manual lock before the word change");
+        write_word(24'hC00000);
+        skip_edges = 1 << 30;
+        cycles(2);
+        read(STATUS, value);
+        check(value[0] == 1'b0, "lock bit still set after the word change");
+        check(dut.locked === 1'b0, "lock detector still locked after the word change");
+        check(dut.state == ACQUIRE_STATE,
+              $sformatf("state %0d after the word change, wanted acquisition", dut.state));
+        watch_after_change(100 * 256, "manual band, feedback stopped");
+        skip_edges = 0;
+
+        // a manual band that reaches the new word locks after 64 windows there
+        settle_manual(16'h0);
+        wait_state(LOCKED_STATE, 66 * 256, "manual lock before a small step");
+        write_word(word_of(0.708));
+        cycles_to_lock(70 * 256, count);
+        check(count > 64 * 256 && count <= 65 * 256 + 8,
+              $sformatf("manual band: lock %0d cycles after the word change, wanted 64 windows",
+                        count));
+        $display("word change, manual band: lock again %0d cycles after the write", count);
+
+        // a change 40 windows into acquisition starts the count again
+        settle_manual(16'h0);
+        cycles(40 * 256);
+        check(dut.state == ACQUIRE_STATE, "lock before 40 windows");
+        write_word(word_of(0.708));
+        cycles_to_lock(70 * 256, count);
+        check(count > 64 * 256 && count <= 65 * 256 + 8,
+              $sformatf("change in acquisition: lock %0d cycles after it, wanted 64 windows",
+                        count));
+
+        // manual lock, then automatic bands before any landing
+        settle_manual(16'h0);
+        wait_state(LOCKED_STATE, 66 * 256, "manual lock before leaving the manual band");
+        write(CONTROL, START);
+        cycles(4);
+        check(dut.state == LOCKED_STATE && vco_band == 16,
+              $sformatf("state %0d band %0d after leaving the manual band", dut.state, vco_band));
+        check(dut.have_landing === 1'b0, "a landing without a search");
+        write_word(24'hC00000);
+        skip_edges = 1 << 30;
+        cycles(2);
+        check(dut.locked === 1'b0 && dut.state == ACQUIRE_STATE,
+              $sformatf("no landing: locked %b state %0d after the word change", dut.locked,
+                        dut.state));
+        watch_after_change(100 * 256, "no landing, feedback stopped");
+        skip_edges = 0;
+
+        // from a landing the band step also needs 64 windows at the new word
+        reset_dut();
+        write_word(word_of(0.703));
+        vco_top = target_hz() + 16 * vco_step;
+        write(CONTROL, START);
+        wait_state(LOCKED_STATE, 80000, "landing before a small step");
+        write_word(word_of(0.708));
+        cycles_to_lock(70 * 256, count);
+        check(count > 64 * 256 && count <= 65 * 256 + 64,
+              $sformatf("from a landing: lock %0d cycles after the word change, wanted 64 windows",
+                        count));
+        $display("word change from a landing: lock again %0d cycles after the write", count);
+    endtask
+
     // ---------------------------------------------------------------- sequence
     initial begin
         test_registers();
@@ -692,6 +806,7 @@ module synth_ctrl_tb;
         test_lock();
         test_word_steps();
         test_calibration();
+        test_word_change_lock();
 
         $display("synth_ctrl_tb: %0d checks, %0d failed", checks, failures);
         if (failures != 0 || checks == 0)
