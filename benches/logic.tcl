@@ -472,6 +472,66 @@ proc logic::sweep {corner directory jobs} {
     return $failures
 }
 
+# ---------------------------------------------------------------- relock at a corner
+
+# The relock runs of the model bench, with the corner's figures file in
+# place of the model bench's own fit: the cold start lands and locks by
+# 30,000 cycles, and 20,000 more hold the 64 windows of a relock.
+set logic::relock_write  30000
+set logic::relock_cycles 20000
+
+proc logic::relock_child {name directory corner} {
+    set folder [file join [file normalize $directory] $name]
+    set step [lsearch -inline -index 0 [logic_bench::relock_steps] $name]
+    if {$step eq ""} {
+        error "logic: no relock step $name"
+    }
+    lassign $step -> word_from word_to
+    set result [logic_bench::relock $folder [logic::figures $corner] $word_from $word_to \
+        $logic::relock_write $logic::relock_cycles 20e-12 [dict create phase [logic::phase "$corner $name"]]]
+    set channel [open [file join $folder result.txt] w]
+    puts $channel $result
+    close $channel
+}
+
+# Prints the relock figures of a corner as the model bench names them.
+proc logic::relock_corner {corner directory jobs} {
+    set names [lmap step [logic_bench::relock_steps] {lindex $step 0}]
+    set results [logic::run_children relock $names $directory $jobs $corner]
+    set runs {}
+    set cpu 0.0
+    foreach name $names {
+        set result [dict get $results $name]
+        if {![dict exists $result relock]} {
+            puts stderr "logic: relock $name at $corner: [dict get $result text]"
+            return 1
+        }
+        lappend runs $result
+        set cpu [expr {$cpu + [dict get $result cpu]}]
+        puts [logic::relock_line $name $result]
+    }
+    set worst [logic_bench::relock_worst $runs]
+    puts "# corner $corner, figures from [file join tests cases logic_figures_$corner.txt]"
+    foreach {name figure} {cold_start cold_start_us relock relock_us settle relock_settle_us} {
+        if {[dict get $worst $name] ne ""} {
+            puts [format "%s = %.2f" $figure [expr {[dict get $worst $name] * 1e6}]]
+        }
+    }
+    puts [format "relock_cpu_s = %.0f" $cpu]
+    return 0
+}
+
+proc logic::relock_line {name result} {
+    set text "# $name:"
+    foreach {key label} {cold_start "cold start" relock relock settle "within 20 ps"} {
+        set value [dict get $result $key]
+        append text " $label [expr {$value eq "" ? "not reached" : [format "%.2f us" [expr {$value * 1e6}]]}],"
+    }
+    append text " band [dict get $result band_before] to [dict get $result band_after]"
+    append text ", lock [expr {[dict get $result locked_at_end] ? "held" : "not held"}] at the end"
+    return $text
+}
+
 # ---------------------------------------------------------------- bench
 
 proc logic::main {} {
@@ -520,6 +580,12 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         }
         sweep_all {
             exit [expr {[logic::sweep [lindex $argv 1] [file normalize [lindex $argv 2]] [lindex $argv 3]] != 0}]
+        }
+        relock {
+            logic::relock_child {*}[lrange $argv 1 3]
+        }
+        relock_all {
+            exit [logic::relock_corner [lindex $argv 1] [file normalize [lindex $argv 2]] [lindex $argv 3]]
         }
         default {
             logic::main

@@ -5,6 +5,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root lib model.tcl]
 source [file join $root lib noise.tcl]
+source [file join $root lib logic_bench.tcl]
 source [file join $root assembly assemble.tcl]
 
 # ---------------------------------------------------------------- settings
@@ -39,6 +40,9 @@ set lms_wait      560
 set lms_cycles    5200
 set lms_step      50e-12
 set word_cycles   8192
+set relock_write  30000
+set relock_cycles 20000
+set relock_bound  20e-12
 set check_label   2/3+1.2MHz
 set check_offset  1.02
 set check_warm    256
@@ -390,6 +394,42 @@ if {[catch {
 set jitter_random [expr {[dict get $noise jitter_random_ps] * 1e-12}]
 set jitter_rms [expr {hypot([dict get $jitter_worst jitter_s], $jitter_random)}]
 
+# ---------------------------------------------------------------- relock and cold start
+# The event-driven loop of the logic bench runs the whole logic from reset
+# with this run's own fit, the transient model being far too slow for the
+# 64 windows of lock qualification. Each run cold-starts at one end of the
+# range, and 30,000 cycles in the word steps 1 % towards the middle.
+# Relock ends when lock is declared at the new word, 64 clean windows
+# after the write, and the phase figure ends when the error stays within
+# 20 ps.
+if {[catch {
+    set relock_figures [dict create vdd $vdd \
+        band_fmin_low $band_low band_fmax_low $band_high \
+        icp_ua [expr {$icp * 1e6}] balance_ps [expr {[dict get $pump offset] * 1e12}] \
+        r1_kohm [expr {$r1 / 1e3}] c1_pf [expr {$c1 * 1e12}] c2_pf [expr {$c2 * 1e12}] \
+        dtc_coarse_ps [expr {$t_coarse * 1e12}] dtc_fine_ps [expr {$t_fine * 1e12}] \
+        trim_step_ps [expr {$trim_step * 1e12}]]
+    foreach {name band} [list fmin $band_low fmax $band_high] {
+        foreach end {low high} {
+            dict set relock_figures f_${name}_${end}_ghz [expr {[dict get $vco $band $end frequency] / 1e9}]
+            dict set relock_figures kvco_${name}_${end}_mhz_v [expr {[dict get $vco $band $end gain] / 1e6}]
+        }
+    }
+    set relock_runs {}
+    foreach step [logic_bench::relock_steps $f_ref] {
+        lassign $step name word_from word_to
+        set result [logic_bench::relock [file join $directory relock $name] $relock_figures $word_from $word_to \
+            $relock_write $relock_cycles $relock_bound [dict create phase 90]]
+        set cpu [expr {$cpu + [dict get $result cpu]}]
+        dict set result name $name
+        lappend relock_runs $result
+    }
+    set relock_worst [logic_bench::relock_worst $relock_runs]
+} message]} {
+    puts stderr "model: relock: $message"
+    exit 1
+}
+
 # Reference cycles of the transient model runs over their CPU time.
 set loop_cycles [expr {$settle_cycles + $lms_cycles + $check_warm + $check_cycles}]
 set loop_cpu [expr {[dict get $run cpu] + [dict get $lms cpu] + [dict get $check_run cpu]}]
@@ -467,6 +507,24 @@ dict for {name value} [dict get $noise jitter] {
 }
 puts [format "vco_1mhz_dbc = %.2f" [dict get $noise vco_1mhz_dbc]]
 puts [format "noise_cpu_s = %.0f" [dict get $noise cpu]]
+foreach run $relock_runs {
+    set name [dict get $run name]
+    foreach {key figure} {cold_start cold_start relock relock settle relock_settle} {
+        if {[dict get $run $key] ne ""} {
+            puts [format "%s_%s_us = %.2f" $figure $name [expr {[dict get $run $key] * 1e6}]]
+        }
+    }
+    puts [format "relock_band_%s = %d" $name [dict get $run band_after]]
+    puts [format "relock_cpu_%s_s = %.0f" $name [dict get $run cpu]]
+}
+# A figure that a run did not reach is left out, so its row fails.
+foreach {key figure} {cold_start cold_start_us relock relock_us settle relock_settle_us} {
+    if {[dict get $relock_worst $key] eq ""} {
+        puts "# $figure not reached within the run"
+    } else {
+        puts [format "%s = %.2f" $figure [expr {[dict get $relock_worst $key] * 1e6}]]
+    }
+}
 puts [format "cycles_per_cpu_s = %.2f" [expr {$loop_cycles / $loop_cpu}]]
 puts [format "evaluation_cpu_s = %.1f" $evaluation]
 puts [format "cpu_s = %.0f" $cpu]

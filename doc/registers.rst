@@ -194,6 +194,10 @@ follows through its map on the same edge. With a manual band, or before
 any search has landed, the word only restarts the lock wait. A word
 written during the preset or the search restarts the preset.
 
+Every word write clears the lock detector, so lock is declared again only
+after 64 clean windows at the new word (131 us). A slipped window in the
+meantime restarts the count and does not preset the filter.
+
 The ILFD band is round(slope x VCO band + offset), limited to 0 to 15.
 
 6. Refused writes

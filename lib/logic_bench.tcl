@@ -84,7 +84,7 @@ proc logic_bench::deck {path settings} {
     # start half a cycle before their first rising edge, because an
     # XSPICE oscillator started elsewhere in its cycle could stay stuck at
     # its first level, and the reset ends in the reference's low half.
-    set reset [expr {1.25 * $period}]
+    set reset [logic_bench::reset_time $f_ref]
     puts $deck "Vrst   rst_level 0 PWL(0 1 1e-9 1 1.05e-9 0 $reset 0 [expr {$reset + 50e-12}] 1)"
     puts $deck "Arst   \[rst_level\] \[rst_n\] logic_in"
     puts $deck "Vfixed ref_control 0 [format %.12g [expr {$f_ref / 1e9}]]"
@@ -638,6 +638,232 @@ proc logic_bench::run {directory settings} {
         dict set result edges [logic_bench::vcd_edges [file join $directory events.vcd] [dict get $settings events]]
     }
     return $result
+}
+
+# ---------------------------------------------------------------- relock and cold start
+
+# Reset rises this long after the start of a run, 1.25 reference periods
+# in, and the logic sees it released halfway up its 50 ps edge.
+proc logic_bench::reset_time {f_ref} {
+    return [expr {1.25 / $f_ref}]
+}
+
+proc logic_bench::release_time {f_ref} {
+    return [expr {[logic_bench::reset_time $f_ref] + 25e-12}]
+}
+
+# Bus writes of the logic's trace as a list of {time address data}, time in
+# s. A write line that does not parse fails.
+proc logic_bench::writes {text} {
+    set result {}
+    foreach line [split $text "\n"] {
+        set line [string trimright $line "\r "]
+        if {![regexp {synth_ctrl_full_cosim: \d+ ps write } $line]} {
+            continue
+        }
+        if {![regexp {synth_ctrl_full_cosim: (\d+) ps write ([0-9a-f]) ([0-9a-f]{4})$} $line -> time address data]} {
+            error "logic_bench: write line '[string range $line [string first synth_ctrl_full_cosim: $line] end]' does not parse"
+        }
+        lappend result [list [expr {$time * 1e-12}] [expr {"0x$address"}] [expr {"0x$data"}]]
+    }
+    return $result
+}
+
+# Time of the write that completes a word (the upper half) at or after
+# start. None fails.
+proc logic_bench::word_time {writes start} {
+    foreach write $writes {
+        lassign $write time address
+        if {$address == 1 && $time >= $start} {
+            return $time
+        }
+    }
+    error "logic_bench: no word write after [format %.4g $start] s"
+}
+
+# Lock as the status bit shows it from start on: the first trace time with
+# the bit clear, and the first time after that with it set (empty when
+# never). A trace that holds nothing from start on fails.
+proc logic_bench::lock_from {trace start} {
+    set dropped ""
+    set declared ""
+    set seen 0
+    foreach line $trace {
+        set time [dict get $line time]
+        if {$time < $start} {
+            continue
+        }
+        incr seen
+        set locked [expr {[dict get $line status] & 1}]
+        if {$dropped eq ""} {
+            if {!$locked} {
+                set dropped $time
+            }
+        } elseif {$locked} {
+            set declared $time
+            break
+        }
+    }
+    if {!$seen} {
+        error "logic_bench: no trace line after [format %.4g $start] s"
+    }
+    return [list $dropped $declared]
+}
+
+# Phase error of each refd edge as {time error}: the nearest fb edge less
+# the refd edge, in s. Either list empty fails.
+proc logic_bench::phase_errors {refd fb} {
+    if {![llength $refd] || ![llength $fb]} {
+        error "logic_bench: [llength $refd] refd edges and [llength $fb] fb edges, none to pair"
+    }
+    set result {}
+    set index 0
+    set last [expr {[llength $fb] - 1}]
+    foreach edge $refd {
+        while {$index < $last && abs([lindex $fb [expr {$index + 1}]] - $edge) <= abs([lindex $fb $index] - $edge)} {
+            incr index
+        }
+        lappend result [list $edge [expr {[lindex $fb $index] - $edge}]]
+    }
+    return $result
+}
+
+# Time from start until the phase error stays within bound to the end of
+# the errors. The run must go on at least tail edges inside the bound, or
+# it never settled. No edge after start fails.
+proc logic_bench::settle_time {errors start bound {tail 256}} {
+    model::check_positive {bound} [list $bound]
+    set first ""
+    set inside 0
+    set seen 0
+    foreach pair $errors {
+        lassign $pair time error
+        if {$time < $start} {
+            continue
+        }
+        if {![model::is_number $error]} {
+            error "logic_bench: phase error '$error' at $time s is not a number"
+        }
+        incr seen
+        if {abs($error) > $bound} {
+            set first ""
+            set inside 0
+        } else {
+            if {$first eq ""} {
+                set first $time
+            }
+            incr inside
+        }
+    }
+    if {!$seen} {
+        error "logic_bench: no phase error after [format %.4g $start] s"
+    }
+    if {$inside < $tail} {
+        error [format "logic_bench: the phase error was not within %.3g ps for the last %d edges (only %d)" \
+            [expr {$bound * 1e12}] $tail $inside]
+    }
+    return [expr {$first - $start}]
+}
+
+# Cold start at word_from and, after write_cycles, a word step to word_to
+# in one run, with calibration on from the start. The loop takes the
+# corner's figures at word_from, and extra settings (the sampler offset,
+# the start phase) go on top. Returns the cold start from reset release to
+# lock, the relock from the word write to lock at the new word, the time
+# until the phase error stays within bound after the write, the bands and
+# the CPU seconds. A figure that the run did not reach is empty.
+proc logic_bench::relock {directory figures word_from word_to write_cycles relock_cycles {bound 20e-12} {extra {}}} {
+    set f_ref 125e6
+    set target [expr {6.0 * (4.0 + $word_from / 16777216.0) * $f_ref}]
+    set settings [logic_bench::corner_settings $figures $target]
+    set t_coarse [dict get $settings t_coarse]
+    set gain [expr {round([logic_bench::ideal_gain $word_from $t_coarse])}]
+    set ratio [expr {round([logic_bench::ideal_ratio $t_coarse [dict get $settings t_fine]])}]
+    set registers [concat [logic_bench::word_writes $word_from] \
+        [list [format "7 %04x" $gain] [format "8 %04x" $ratio] "2 0003" "wait $write_cycles"] \
+        [logic_bench::word_writes $word_to]]
+    set run [logic_bench::run $directory [dict merge $settings $extra [dict create \
+        registers $registers cycles [expr {$write_cycles + $relock_cycles}] events {refd fb}]]]
+
+    set trace [dict get $run trace]
+    set channel [open [file join $directory loop.log] r]
+    set text [read $channel]
+    close $channel
+    set release [logic_bench::release_time $f_ref]
+    set written [logic_bench::word_time [logic_bench::writes $text] [expr {$release + 8 / $f_ref}]]
+
+    # cold start
+    lassign [logic_bench::lock_from $trace $release] -> cold
+    if {$cold ne "" && $cold > $written} {
+        set cold ""
+    }
+    set before ""
+    foreach line $trace {
+        if {[dict get $line time] < $written} {
+            set before $line
+        }
+    }
+
+    if {$before eq "" || !([dict get $before status] & 1)} {
+        error "logic_bench: the loop was not in lock at the word write, [format %.1f [expr {$written * 1e6}]] us in"
+    }
+
+    # relock
+    lassign [logic_bench::lock_from $trace $written] dropped relock
+    if {$dropped eq ""} {
+        error "logic_bench: lock was never dropped after the word change at [format %.1f [expr {$written * 1e6}]] us"
+    }
+    set errors [logic_bench::phase_errors [dict get $run edges refd] [dict get $run edges fb]]
+    if {[catch {logic_bench::settle_time $errors $written $bound} settle]} {
+        set settle ""
+    }
+    set after [lindex $trace end]
+    return [dict create \
+        cold_start [expr {$cold eq "" ? "" : $cold - $release}] \
+        relock [expr {$relock eq "" ? "" : $relock - $written}] \
+        settle $settle write $written \
+        band_before [expr {$before eq "" ? "" : [dict get $before vco]}] band_after [dict get $after vco] \
+        locked_at_end [expr {[dict get $after status] & 1}] cpu [dict get $run cpu]]
+}
+
+# The two steps of 1 % (DR-11): up from alpha 0.600 and down from 0.824,
+# as {name word_from word_to}.
+proc logic_bench::relock_steps {{f_ref 125e6}} {
+    set result {}
+    foreach {name word_from scale} {up_from_0600 10066330 1.01 down_from_0824 13824426 0.99} {
+        set target [expr {6.0 * (4.0 + $word_from / 16777216.0) * $f_ref * $scale}]
+        lappend result [list $name $word_from [logic_bench::word $target $f_ref]]
+    }
+    return $result
+}
+
+# Longest cold start, relock and settling time over the runs' results. A
+# figure that any run did not reach is empty, and so is its worst. No
+# result fails.
+proc logic_bench::relock_worst {results} {
+    if {![llength $results]} {
+        error "logic_bench: no relock result to judge"
+    }
+    set worst [dict create]
+    foreach name {cold_start relock settle} {
+        set value 0.0
+        foreach result $results {
+            if {![dict exists $result $name]} {
+                error "logic_bench: a relock result gives no $name"
+            }
+            set figure [dict get $result $name]
+            if {$figure eq ""} {
+                set value ""
+                break
+            }
+            if {![model::is_number $figure]} {
+                error "logic_bench: a relock result gives $name = '$figure'"
+            }
+            set value [expr {max($value, $figure)}]
+        }
+        dict set worst $name $value
+    }
+    return $worst
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -297,4 +297,148 @@ test phase-seeded {a run's start phase depends on its name alone} -body {
     list [expr {$first == $again}] [expr {$first != $other}] [expr {$first >= 0 && $first < 360}]
 } -result {1 1 1}
 
+
+# ---------------------------------------------------------------- relock and cold start
+
+set relock_log "synth_ctrl_full_cosim: 5 register writes from registers.txt
+ Reference value :  1.0e-08synth_ctrl_full_cosim: 18025 ps write 0 f7cf
+synth_ctrl_full_cosim: 26025 ps write 1 00b3
+synth_ctrl_full_cosim: 34025 ps write 2 0003
+synth_ctrl_full_cosim: 40000 ps state 1 locked 0 status 0000 gain 2920 ratio 10888 trim 8 vco 16 ilfd 8
+synth_ctrl_full_cosim: 240064025 ps write 0 9d05
+synth_ctrl_full_cosim: 240072025 ps write 1 00a5
+"
+
+test writes-known {write lines give time, address and data, other lines left out} -body {
+    lmap write [logic_bench::writes $relock_log] {
+        lassign $write time address data
+        format "%.6g %d %04x" $time $address $data
+    }
+} -result {{1.8025e-08 0 f7cf} {2.6025e-08 1 00b3} {3.4025e-08 2 0003} {0.000240064 0 9d05} {0.000240072 1 00a5}}
+
+test writes-garbled {a write line with an unknown bit fails} -body {
+    logic_bench::writes "synth_ctrl_full_cosim: 26025 ps write 1 00x3\n"
+} -returnCodes error -match glob -result {*'synth_ctrl_full_cosim: 26025 ps write 1 00x3' does not parse*}
+
+test word-time-known {the upper half of a word completes it, from start on} -body {
+    set writes [logic_bench::writes $relock_log]
+    list [format %.6g [logic_bench::word_time $writes 0]] [format %.6g [logic_bench::word_time $writes 1e-6]]
+} -result {2.6025e-08 0.000240072}
+
+test word-time-none {no word write after start fails} -body {
+    logic_bench::word_time [logic_bench::writes $relock_log] 1e-3
+} -returnCodes error -match glob -result {*no word write*}
+
+proc status_trace {pairs} {
+    lmap {time status} $pairs {dict create time $time status $status}
+}
+
+test lock-from-known {the first clear line after start, then the first set line} -body {
+    logic_bench::lock_from [status_trace {1e-6 0x10 2e-6 0x11 3e-6 0x10 4e-6 0x08 5e-6 0x19 6e-6 0x10}] 2.5e-6
+} -result {3e-6 5e-6}
+
+test lock-from-held {a bit set before any clear line is not a new lock} -body {
+    logic_bench::lock_from [status_trace {1e-6 0x01 2e-6 0x01 3e-6 0x00}] 0
+} -result {3e-6 {}}
+
+test lock-from-never {a lock bit that never sets gives no declaration} -body {
+    logic_bench::lock_from [status_trace {1e-6 0x08 2e-6 0x10}] 0
+} -result {1e-6 {}}
+
+test lock-from-empty {a trace that ends before start fails} -body {
+    logic_bench::lock_from [status_trace {1e-6 0x01}] 2e-6
+} -returnCodes error -match glob -result {*no trace line*}
+
+test phase-errors-known {each refd edge takes the nearest fb edge, with the error's sign} -body {
+    lmap pair [logic_bench::phase_errors {0 8e-9 16e-9} {-3e-9 1e-12 8.005e-9 15.99e-9 24e-9}] {
+        format %.3g [expr {[lindex $pair 1] * 1e12}]
+    }
+} -result {1 5 -10}
+
+test phase-errors-missing-fb {a missing fb edge pairs with the nearer neighbour} -body {
+    lmap pair [logic_bench::phase_errors {0 8e-9 16e-9} {1e-12 15.99e-9}] {
+        format %.4g [expr {[lindex $pair 1] * 1e12}]
+    }
+} -result {1 7990 -10}
+
+test phase-errors-empty {no fb edge fails} -body {
+    logic_bench::phase_errors {0 8e-9} {}
+} -returnCodes error -match glob -result {*0 fb edges*}
+
+proc error_list {errors {period 8e-9}} {
+    set result {}
+    set time 0.0
+    foreach error $errors {
+        lappend result [list $time [expr {$error * 1e-12}]]
+        set time [expr {$time + $period}]
+    }
+    return $result
+}
+
+test settle-time-known {time from start to the first edge of the last run inside the bound} -body {
+    set errors [error_list [concat {900 -40 25 -19 12 21 -15} [lrepeat 8 5]]]
+    format %.3g [logic_bench::settle_time $errors 8e-9 20e-12 4]
+} -result 4e-08
+
+test settle-time-bound {half the bound moves the settling point} -body {
+    set errors [error_list [concat {900 -40 25 -19 12 21 -15} [lrepeat 8 5]]]
+    format %.3g [logic_bench::settle_time $errors 8e-9 10e-12 4]
+} -result 4.8e-08
+
+test settle-time-sign {a negative error outside the bound counts as a positive one} -body {
+    set errors [error_list [concat {900 -40 25 -19 12 -21 -15} [lrepeat 8 -5]]]
+    format %.3g [logic_bench::settle_time $errors 8e-9 20e-12 4]
+} -result 4e-08
+
+test settle-time-unsettled {an error outside the bound at the end fails} -body {
+    logic_bench::settle_time [error_list [concat [lrepeat 8 5] 30]] 0 20e-12 4
+} -returnCodes error -match glob -result {*not within 20 ps for the last 4 edges (only 0)*}
+
+test settle-time-short-tail {too few edges inside the bound fail} -body {
+    logic_bench::settle_time [error_list {30 5 5}] 0 20e-12 4
+} -returnCodes error -match glob -result {*(only 2)*}
+
+test settle-time-garbled {an error that is not a number fails} -body {
+    logic_bench::settle_time [list {0 5e-12} {8e-9 nan} {16e-9 5e-12}] 0 20e-12 1
+} -returnCodes error -match glob -result {*'nan'*not a number*}
+
+test settle-time-none {no edge after start fails} -body {
+    logic_bench::settle_time [error_list {5 5}] 1e-6 20e-12 1
+} -returnCodes error -match glob -result {*no phase error*}
+
+test relock-steps {one percent up from alpha 0.600 and down from 0.824} -body {
+    lmap step [logic_bench::relock_steps] {
+        lassign $step name from to
+        list $name [format %.4f [expr {(4.0 + $to / 16777216.0) / (4.0 + $from / 16777216.0)}]]
+    }
+} -result {{up_from_0600 1.0100} {down_from_0824 0.9900}}
+
+test relock-worst {the longest of each figure, in both orders} -body {
+    set first [dict create cold_start 210e-6 relock 131e-6 settle 5e-6]
+    set second [dict create cold_start 215e-6 relock 130e-6 settle 0.6e-6]
+    lmap results [list [list $first $second] [list $second $first]] {
+        dict map {name value} [logic_bench::relock_worst $results] {format %.4g [expr {$value * 1e6}]}
+    }
+} -result {{cold_start 215 relock 131 settle 5} {cold_start 215 relock 131 settle 5}}
+
+test relock-worst-unreached {a figure that one run did not reach has no worst} -body {
+    set first [dict create cold_start 210e-6 relock "" settle 5e-6]
+    set second [dict create cold_start 215e-6 relock 130e-6 settle 0.6e-6]
+    list [dict get [logic_bench::relock_worst [list $second $first]] relock] \
+        [dict get [logic_bench::relock_worst [list $first $second]] relock]
+} -result {{} {}}
+
+test relock-worst-garbled {a figure that is not a number fails} -body {
+    logic_bench::relock_worst [list [dict create cold_start 210e-6 relock 131us settle 5e-6]]
+} -returnCodes error -match glob -result {*relock = '131us'*}
+
+test relock-worst-missing {a result without a figure, or no result, fails} -body {
+    list [catch {logic_bench::relock_worst [list [dict create cold_start 210e-6 settle 5e-6]]} message] $message \
+        [catch {logic_bench::relock_worst {}} message] $message
+} -result {1 {logic_bench: a relock result gives no relock} 1 {logic_bench: no relock result to judge}}
+
+test release-time {reset is released 1.25 reference periods and half its edge in} -body {
+    format %.5g [logic_bench::release_time 125e6]
+} -result 1.0025e-08
+
 cleanupTests
