@@ -475,11 +475,7 @@ proc logic::sweep {corner directory jobs} {
 # ---------------------------------------------------------------- relock at a corner
 
 # The relock runs of the model bench, with the corner's figures file in
-# place of the model bench's own fit: the cold start lands and locks by
-# 30,000 cycles, and 20,000 more hold the 64 windows of a relock.
-set logic::relock_write  30000
-set logic::relock_cycles 20000
-
+# place of the model bench's own fit.
 proc logic::relock_child {name directory corner} {
     set folder [file join [file normalize $directory] $name]
     set step [lsearch -inline -index 0 [logic_bench::relock_steps] $name]
@@ -488,7 +484,7 @@ proc logic::relock_child {name directory corner} {
     }
     lassign $step -> word_from word_to
     set result [logic_bench::relock $folder [logic::figures $corner] $word_from $word_to \
-        $logic::relock_write $logic::relock_cycles 20e-12 [dict create phase [logic::phase "$corner $name"]]]
+        $logic_bench::relock_write $logic_bench::relock_cycles 20e-12 [dict create phase [logic::phase "$corner $name"]]]
     set channel [open [file join $folder result.txt] w]
     puts $channel $result
     close $channel

@@ -40,8 +40,6 @@ set lms_wait      560
 set lms_cycles    5200
 set lms_step      50e-12
 set word_cycles   8192
-set relock_write  30000
-set relock_cycles 20000
 set relock_bound  20e-12
 set check_label   2/3+1.2MHz
 set check_offset  1.02
@@ -419,7 +417,7 @@ if {[catch {
     foreach step [logic_bench::relock_steps $f_ref] {
         lassign $step name word_from word_to
         set result [logic_bench::relock [file join $directory relock $name] $relock_figures $word_from $word_to \
-            $relock_write $relock_cycles $relock_bound [dict create phase 90]]
+            $logic_bench::relock_write $logic_bench::relock_cycles $relock_bound [dict create phase 90]]
         set cpu [expr {$cpu + [dict get $result cpu]}]
         dict set result name $name
         lappend relock_runs $result

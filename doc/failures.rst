@@ -1157,6 +1157,18 @@ to the transistor loop, come last.
    and a manual band that reaches the new word locks 16,387 cycles after
    the write (64 windows). The fix is logic only and holds at every corner.
 
+8.33 Relock flag 131 us after a word step (``relock``)
+   The model bench now runs a cold start and a 1 % word step in the
+   event-driven loop with the whole logic, up from alpha 0.600 and down
+   from 0.824. Relock is read from the word write to lock declared at the
+   new word. Since a word change clears the lock detector (8.32), that
+   takes the 64 clean windows of the qualification, 131.28 us at typical,
+   slow and fast against the row's 8 us. The phase error stays within
+   20 ps after 5.11 us at typical, 8.34 us at slow and 8.37 us at fast
+   (the worse of the two steps, both from the step up). The tail is the
+   filter's zero near 57 kHz slewing C1. Not mended. Cold start to lock
+   took 210.77 us at every corner.
+
 9. Whole loop
 =============
 

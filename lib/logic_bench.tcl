@@ -826,6 +826,12 @@ proc logic_bench::relock {directory figures word_from word_to write_cycles reloc
         locked_at_end [expr {[dict get $after status] & 1}] cpu [dict get $run cpu]]
 }
 
+# The cold start lands and locks by 30,000 cycles at every corner, where
+# the word is stepped, and 20,000 cycles more hold the 64 windows of a
+# relock with 28 us to spare.
+set logic_bench::relock_write  30000
+set logic_bench::relock_cycles 20000
+
 # The two steps of 1 % (DR-11): up from alpha 0.600 and down from 0.824,
 # as {name word_from word_to}.
 proc logic_bench::relock_steps {{f_ref 125e6}} {
