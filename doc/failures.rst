@@ -1163,11 +1163,13 @@ to the transistor loop, come last.
    from 0.824. Relock is read from the word write to lock declared at the
    new word. Since a word change clears the lock detector (8.32), that
    takes the 64 clean windows of the qualification, 131.28 us at typical,
-   slow and fast against the row's 8 us. The phase error stays within
-   20 ps after 5.11 us at typical, 8.34 us at slow and 8.37 us at fast
-   (the worse of the two steps, both from the step up). The tail is the
-   filter's zero near 57 kHz slewing C1. Not mended. Cold start to lock
-   took 210.77 us at every corner.
+   slow and fast against the row's 8 us (typical from the model bench,
+   slow and fast from the same runs on each corner's fitted figures in
+   ``make logic-relock``). The phase error stays within 20 ps after
+   5.11 us at typical, 8.34 us at slow and 8.37 us at fast (the worse of
+   the two steps, both from the step up). The tail is the filter's zero
+   near 57 kHz slewing C1. Not mended. Cold start to lock took 210.77 us at
+   every corner.
 
 9. Whole loop
 =============

@@ -6,7 +6,7 @@ LOGIC_JOBS    ?= 3
 FIGURES_FROM  ?=
 LOGIC_CORNERS := typ:1.20 slow:1.14 fast:1.26
 
-.PHONY: logic logic-figures logic-sweep
+.PHONY: logic logic-figures logic-sweep logic-relock
 
 logic: rtl models
 	signoff sim signoff/synth.toml logic --at jobs=$(LOGIC_JOBS)
@@ -37,4 +37,15 @@ logic-sweep: rtl models
 	@mkdir -p build/logic_sweep
 	@status=0; for corner in slow fast; do \
 	    tclsh benches/logic.tcl sweep_all $$corner build/logic_sweep/$$corner $(LOGIC_JOBS) || status=1; \
+	done; exit $$status
+
+# The model bench's cold start and 1 % word steps at each corner, on the
+# corner's figures file, printed and kept in build/logic_relock/CORNER.txt.
+logic-relock: rtl models
+	@mkdir -p build/logic_relock
+	@status=0; for pair in $(LOGIC_CORNERS); do \
+	    corner=$${pair%%:*}; \
+	    tclsh benches/logic.tcl relock_all $$corner build/logic_relock/$$corner $(LOGIC_JOBS) \
+	        > build/logic_relock/$$corner.txt || status=1; \
+	    cat build/logic_relock/$$corner.txt; \
 	done; exit $$status
