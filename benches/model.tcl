@@ -393,13 +393,10 @@ set jitter_random [expr {[dict get $noise jitter_random_ps] * 1e-12}]
 set jitter_rms [expr {hypot([dict get $jitter_worst jitter_s], $jitter_random)}]
 
 # ---------------------------------------------------------------- relock and cold start
-# The event-driven loop of the logic bench runs the whole logic from reset
-# with this run's own fit, the transient model being far too slow for the
-# 64 windows of lock qualification. Each run cold-starts at one end of the
-# range, and 30,000 cycles in the word steps 1 % towards the middle.
-# Relock ends when lock is declared at the new word, 64 clean windows
-# after the write, and the phase figure ends when the error stays within
-# 20 ps.
+# These run in the logic bench's event-driven loop on this run's own fit,
+# because the transient model is far too slow for 64 windows of lock
+# qualification. Each run cold-starts at one end of the range and steps
+# the word 1 % inwards after 30,000 cycles.
 if {[catch {
     set relock_figures [dict create vdd $vdd \
         band_fmin_low $band_low band_fmax_low $band_high \
