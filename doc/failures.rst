@@ -1207,6 +1207,32 @@ to the transistor loop, come last.
    run alone on the old and new logic. They pass on both with the same
    bands and vtune, and the cold starts land and lock 0.3 us later (80.0
    and 211.1 us). The rest of the logic bench was not run.
+8.34 Lock kept over a word change (CR-9)
+   With a manual band, or before any landing, a word change took the
+   sequencer from lock to acquisition, where the lock detector stays
+   enabled, so its state survived and lock was declared again on the next
+   edge. With the feedback then stopped, the first slipped window preset
+   the filter. A word change now clears the lock detector. In the RTL
+   testbench (CONTROL 0x0005, lock, word 0xC00000, feedback stopped) the
+   lock bit read 1 and the filter was preset within 257 cycles before the
+   change. After it, lock stays clear and no preset comes over 100 windows,
+   and a manual band that reaches the new word locks 16,387 cycles after
+   the write (64 windows). The fix is logic only and holds at every corner.
+
+8.35 Relock flag 131 us after a word step (``relock``)
+   The model bench now runs a cold start and a 1 % word step in the
+   event-driven loop with the whole logic, up from alpha 0.600 and down
+   from 0.824. The flag is read from the word write to lock declared at the
+   new word. Since a word change clears the lock detector (8.34), the
+   flag takes the 64 clean windows of the qualification, 131.28 us at
+   typical, slow and fast (``relock_flag_us``). The row reads the phase
+   relock of DR-11 (``relock_us``), the time after which the phase error
+   stays within 20 ps: 5.11 us at typical, 8.34 us at slow and 8.37 us at
+   fast against 8 us (the worse of the two steps, both from the step up;
+   typical from the model bench, slow and fast from the same runs on each
+   corner's fitted figures in ``make logic-relock``). The tail is the
+   filter's zero near 57 kHz slewing C1. Not mended. Cold start to lock took 210.77 us at
+   every corner.
 
 9. Whole loop
 =============
