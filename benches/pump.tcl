@@ -24,10 +24,10 @@ set warm        2
 set coarse      {-60e-12 -20e-12 0 20e-12 60e-12}
 set spur_warm   1
 set spur_cycles 2
-set search_code 8
-set trim_codes  {0 7 8 15}
-set bracket     64e-12
-set bisections  10
+set search_code 16
+set trim_codes  {0 15 16 31}
+set bracket     128e-12
+set bisections  11
 set fine        10p
 set tune_swing  0.05
 set cells_file  [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
@@ -174,7 +174,7 @@ Rfb      fb_source fb  50
 Cfb      fb       0    10f
 
 * ---------------------------------------------------------------- phase detector
-Xpfd     vddt 0 refd fb up upb dn dnb early pre_t trim0 trim1 trim2 trim3 pfd
+Xpfd     vddt 0 refd fb up upb dn dnb early pre_t trim0 trim1 trim2 trim3 trim4 pfd
 Xbuffert pre_t preset_source vddt 0 sg13g2_buf_1
 Cpret    pre_t    0    5f
 [trim_lines [list [list $search_code 0]]]
@@ -238,7 +238,7 @@ wrdata [file join $directory $title.dat] v(outp) v(outn)
 proc trim_lines {codes} {
     global first_edge period timing_rail edge
     set text ""
-    for {set bit 0} {$bit < 4} {incr bit} {
+    for {set bit 0} {$bit < 5} {incr bit} {
         set level [expr {(([lindex $codes 0 0] >> $bit) & 1) * $timing_rail}]
         set points [list 0 $level]
         foreach entry [lrange $codes 1 end] {
@@ -291,7 +291,7 @@ Vfb      fb_source 0   [clock $feedbacks [expr {$period / 2}]]
 Rfb      fb_source fb  50
 Cfb      fb       0    10f
 [trim_lines $codes]
-Xpfd     vddt 0 refd fb up upb dn dnb early pre trim0 trim1 trim2 trim3 pfd
+Xpfd     vddt 0 refd fb up upb dn dnb early pre trim0 trim1 trim2 trim3 trim4 pfd
 Cup      up       0    15f
 Cupb     upb      0    15f
 Cdn      dn       0    15f
@@ -545,13 +545,13 @@ proc bisect {codes tag} {
 
 set first_pass [bisect $trim_codes first]
 if {[catch {pump::nearest_code [dict get [pump::trim_figures [dict get $first_pass early] \
-        [dict get $first_pass late] $balance] centres] $balance} estimate]} {
+        [dict get $first_pass late] $balance] centres] $balance 31} estimate]} {
     puts stderr "pump: sampler trim: $estimate"
     exit 1
 }
 set extra {}
 foreach code [list [expr {$estimate - 1}] $estimate [expr {$estimate + 1}]] {
-    if {$code >= 0 && $code <= 15 && $code ni $trim_codes} {
+    if {$code >= 0 && $code <= 31 && $code ni $trim_codes} {
         lappend extra $code
     }
 }
@@ -631,7 +631,7 @@ foreach {tag tune} $tune_levels pair $currents {
 puts [format "current_mismatch_pct = %.2f" [pump::current_mismatch $currents]]
 puts [format "early_hysteresis_ps = %.3f" [expr {[dict get $trim hysteresis] * 1e12}]]
 puts [format "early_code0_ps = %.2f" [expr {[dict get $centres 0] * 1e12}]]
-puts [format "early_code15_ps = %.2f" [expr {[dict get $centres 15] * 1e12}]]
+puts [format "early_code31_ps = %.2f" [expr {[dict get $centres 31] * 1e12}]]
 puts [format "trim_span_ps = %.2f" [expr {[dict get $trim span] * 1e12}]]
 puts [format "trim_step_ps = %.2f" [expr {[dict get $trim step] * 1e12}]]
 puts [format "trim_code = %d" [dict get $trim nearest]]

@@ -2,7 +2,7 @@
 * pfd.sp   tristate phase detector and trimmed sense-amplifier sampler
 * ----------------------------------------------------------------------------
 
-.subckt pfd vddt vss refd fb up upb dn dnb early pre trim0 trim1 trim2 trim3
+.subckt pfd vddt vss refd fb up upb dn dnb early pre trim0 trim1 trim2 trim3 trim4
 
 * ---------------------------------------------------------------- input buffers
 * Equal buffers, each with one flip-flop clock on its output, give both
@@ -95,10 +95,12 @@ XCt0     clock_t  bottom0  cap_cmim      w=1.2u l=1.2u                         ;
 XCt1     clock_t  bottom1  cap_cmim      w=1.2u l=2.4u
 XCt2     clock_t  bottom2  cap_cmim      w=2.4u l=2.4u
 XCt3     clock_t  bottom3  cap_cmim      w=2.4u l=4.8u
+XCt4     clock_t  bottom4  cap_cmim      w=4.8u l=4.8u
 XMst0    bottom0  trim0    vss      vss  sg13_lv_nmos w=0.5u  l=0.13u          ; switch widths follow the loads, one time constant
 XMst1    bottom1  trim1    vss      vss  sg13_lv_nmos w=1.0u  l=0.13u
 XMst2    bottom2  trim2    vss      vss  sg13_lv_nmos w=2.0u  l=0.13u
 XMst3    bottom3  trim3    vss      vss  sg13_lv_nmos w=4.0u  l=0.13u
+XMst4    bottom4  trim4    vss      vss  sg13_lv_nmos w=8.0u  l=0.13u
 XMsce    clock_b  clock_t  vss      vss  sg13_lv_nmos w=0.74u l=0.13u          ; minimum stage behind the trim node
 XMscf    clock_b  clock_t  vddt     vddt sg13_lv_pmos w=1.12u l=0.13u
 XMscg    clock    clock_b  vss      vss  sg13_lv_nmos w=1.0u  l=0.13u          ; drives the latch tail and four precharge gates
@@ -111,7 +113,7 @@ XMsda    data_a   fb       vss      vss  sg13_lv_nmos w=0.42u l=0.13u          ;
 XMsdb    data_a   fb       vddt     vddt sg13_lv_pmos w=0.42u l=0.13u
 XMsdc    data_t   data_a   vss      vss  sg13_lv_nmos w=3.0u  l=0.13u ng=3
 XMsdd    data_t   data_a   vddt     vddt sg13_lv_pmos w=6.0u  l=0.13u ng=3
-XCdt     data_t   vss      cap_cmim      w=2.4u l=4.8u                         ; mid-range trim load, so the paths match near code 8
+XCdt     data_t   vss      cap_cmim      w=4.8u l=4.8u                         ; mid-range trim load, so the paths match near code 16
 XMsde    data_b   data_t   vss      vss  sg13_lv_nmos w=0.74u l=0.13u          ; as in the clock path
 XMsdf    data_b   data_t   vddt     vddt sg13_lv_pmos w=1.12u l=0.13u
 XMsdg    data     data_b   vss      vss  sg13_lv_nmos w=1.0u  l=0.13u
@@ -173,6 +175,7 @@ XMpca    bottom0  pre      vss      vss  sg13_lv_nmos w=0.15u l=0.13u          ;
 XMpcb    bottom1  pre      vss      vss  sg13_lv_nmos w=0.15u l=0.13u
 XMpcc    bottom2  pre      vss      vss  sg13_lv_nmos w=0.15u l=0.13u
 XMpcd    bottom3  pre      vss      vss  sg13_lv_nmos w=0.15u l=0.13u
+XMpci    bottom4  pre      vss      vss  sg13_lv_nmos w=0.15u l=0.13u
 XMpce    upq_n    pre      vss      vss  sg13_lv_nmos w=0.15u l=0.13u          ; set stacks, both gates low in preset
 XMpcf    dnq_n    pre      vss      vss  sg13_lv_nmos w=0.15u l=0.13u
 XMpcg    clear_p  armed    vddt     vddt sg13_lv_pmos w=0.15u l=0.13u          ; OAI stack, upb and dnb high in preset
