@@ -14,6 +14,8 @@ set netlist     $env(SIGNOFF_NETLIST)
 set timing_rail 1.0
 set reference   125e6
 set period      [expr {1.0 / $reference}]
+set rail_start  0.2e-9
+set rail_on     1.2e-9
 set release     2.5e-9
 set first_edge  5e-9
 set pulse       1.5e-9
@@ -84,6 +86,16 @@ proc simulate {name text} {
         exit 1
     }
     set cpu [expr {$cpu + [pump::read_cpu $times]}]
+}
+
+# The detector's own runs raise the timing rail from zero, so that their
+# operating point is solved with the detector unpowered. At slow and -40
+# degrees C the preset state at full rail was reached on some solver paths
+# only. The pump runs keep the rail, because an unpowered detector asserts
+# dn at the pump and the operating point then leaves vtune near ground.
+proc rail_source {} {
+    global rail_start rail_on timing_rail
+    return "pwl(0 0 $rail_start 0 $rail_on $timing_rail)"
 }
 
 # Piecewise-linear clock of real edges, high for width after each edge.
@@ -177,7 +189,7 @@ Cfb      fb       0    10f
 Xpfd     vddt 0 refd fb up upb dn dnb early pre_t trim0 trim1 trim2 trim3 trim4 pfd
 Xbuffert pre_t preset_source vddt 0 sg13g2_buf_1
 Cpret    pre_t    0    5f
-[trim_lines [list [list $search_code 0]]]
+[trim_lines [list [list $search_code 0]] 0]
 Cup      up       0    10f
 Cupb     upb      0    10f
 Cdn      dn       0    10f
@@ -233,14 +245,19 @@ wrdata [file join $directory $title.dat] v(outp) v(outn)
 .end"
 }
 
-# Trim lines from 50 ohm sources at vddt levels. Each entry is a code and
-# the cycle from which it holds, set 3 ns before that reference edge.
-proc trim_lines {codes} {
-    global first_edge period timing_rail edge
+# Trim lines from 50 ohm sources at vddt levels, rising with the rail where
+# it rises. Each entry is a code and the cycle from which it holds, set 3 ns
+# before that reference edge.
+proc trim_lines {codes {rising 1}} {
+    global first_edge period timing_rail edge rail_start rail_on
     set text ""
     for {set bit 0} {$bit < 5} {incr bit} {
         set level [expr {(([lindex $codes 0 0] >> $bit) & 1) * $timing_rail}]
-        set points [list 0 $level]
+        if {$rising} {
+            set points [list 0 0 $rail_start 0 $rail_on $level]
+        } else {
+            set points [list 0 $level 1e-9 $level]
+        }
         foreach entry [lrange $codes 1 end] {
             lassign $entry code cycle
             set next [expr {(($code >> $bit) & 1) * $timing_rail}]
@@ -249,9 +266,6 @@ proc trim_lines {codes} {
                 lappend points $time $level [expr {$time + $edge}] $next
                 set level $next
             }
-        }
-        if {[llength $points] == 2} {
-            lappend points 1e-9 $level
         }
         append text "Vtrim$bit   trim${bit}_source 0 pwl([join [lmap value $points {format %.10g $value}]])\n"
         append text "Rtrim$bit   trim${bit}_source trim$bit 50\nCtrim$bit   trim$bit 0 5f\n"
@@ -265,7 +279,7 @@ proc trim_lines {codes} {
 # because at 20 ps the decision moved with the step's history by up to
 # 2.3 ps and showed as hysteresis.
 proc sampler_deck {title cycles} {
-    global header netlist timing_rail pulse period directory release fine
+    global header netlist timing_rail pulse period directory release fine rail_start rail_on
     set offsets [lmap cycle $cycles {lindex $cycle 1}]
     set codes {}
     set k 0
@@ -280,8 +294,8 @@ proc sampler_deck {title cycles} {
 .include $netlist
 .options method=trap
 
-Vtiming  vddt     0    $timing_rail
-Vpreset  pre_source 0  pwl(0 $timing_rail $release $timing_rail [expr {$release + 50e-12}] 0)
+Vtiming  vddt     0    [rail_source]
+Vpreset  pre_source 0  pwl(0 0 $rail_start 0 $rail_on $timing_rail $release $timing_rail [expr {$release + 50e-12}] 0)
 Rpreset  pre_source pre 50
 Cpre     pre      0    5f
 Vref     ref_source 0  [clock $references $pulse]
@@ -545,7 +559,7 @@ proc bisect {codes tag} {
 
 set first_pass [bisect $trim_codes first]
 if {[catch {pump::nearest_code [dict get [pump::trim_figures [dict get $first_pass early] \
-        [dict get $first_pass late] $balance] centres] $balance 31} estimate]} {
+        [dict get $first_pass late] $balance] centres] $balance} estimate]} {
     puts stderr "pump: sampler trim: $estimate"
     exit 1
 }
@@ -631,7 +645,11 @@ foreach {tag tune} $tune_levels pair $currents {
 puts [format "current_mismatch_pct = %.2f" [pump::current_mismatch $currents]]
 puts [format "early_hysteresis_ps = %.3f" [expr {[dict get $trim hysteresis] * 1e12}]]
 puts [format "early_code0_ps = %.2f" [expr {[dict get $centres 0] * 1e12}]]
-puts [format "early_code31_ps = %.2f" [expr {[dict get $centres 31] * 1e12}]]
+foreach code {15 16 31} {
+    puts [format "early_code%d_ps = %.2f" $code [expr {[dict get $centres $code] * 1e12}]]
+}
+puts [format "trim_low_ps = %.2f" [expr {[dict get $trim low] * 1e12}]]
+puts [format "trim_high_ps = %.2f" [expr {[dict get $trim high] * 1e12}]]
 puts [format "trim_span_ps = %.2f" [expr {[dict get $trim span] * 1e12}]]
 puts [format "trim_step_ps = %.2f" [expr {[dict get $trim step] * 1e12}]]
 puts [format "trim_code = %d" [dict get $trim nearest]]

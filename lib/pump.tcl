@@ -210,7 +210,7 @@ proc pump::halve {low high decision} {
 # Trim code whose decision point lies nearest target, interpolated over the
 # measured codes. points maps code to decision point and must rise with
 # the code.
-proc pump::nearest_code {points target {top 15}} {
+proc pump::nearest_code {points target {top 31}} {
     if {[dict size $points] < 2} {
         error "pump: [dict size $points] trim codes give no line"
     }
@@ -237,9 +237,14 @@ proc pump::nearest_code {points target {top 15}} {
 # both dicts of code to offset. from_early follows a decision with fb first.
 # Returns a dict: the centre of each code, the worst hysteresis (signed,
 # positive where the sampler holds its last decision), the code nearest
-# target with its distance, the span from the lowest to the highest code
-# and the largest step between adjacent measured codes.
+# target with its distance, the span from the lowest to the highest code,
+# the reach below and above target (low and high, negative where target
+# lies beyond that end) and the largest step between adjacent measured
+# codes.
 proc pump::trim_figures {from_early from_late target} {
+    if {![pump::is_number $target]} {
+        error "pump: target '$target' is not a number"
+    }
     if {[lsort [dict keys $from_early]] ne [lsort [dict keys $from_late]]} {
         error "pump: codes approached from each side differ"
     }
@@ -276,7 +281,8 @@ proc pump::trim_figures {from_early from_late target} {
     }
     return [dict create centres $centres hysteresis $hysteresis nearest $nearest \
         distance [expr {[dict get $centres $nearest] - $target}] \
-        span [expr {[lindex $values end] - [lindex $values 0]}] step $step]
+        span [expr {[lindex $values end] - [lindex $values 0]}] step $step \
+        low [expr {$target - [lindex $values 0]}] high [expr {[lindex $values end] - $target}]]
 }
 
 # ---------------------------------------------------------------- currents

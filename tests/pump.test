@@ -175,6 +175,11 @@ test nearest-ends {a target past either end takes that end} -body {
     list [pump::nearest_code {0 -30 15 30} -50] [pump::nearest_code {0 -30 15 30} 50]
 } -result {0 15}
 
+test nearest-five-bit {an interpolated code is held to 31 unless another top is given} -body {
+    list [pump::nearest_code {0 -45 31 48} 0] [pump::nearest_code {0 -45 31 48} 60] \
+        [pump::nearest_code {0 -45 31 48} 40] [pump::nearest_code {0 -45 31 48} 40 15]
+} -result {15 31 28 15}
+
 test nearest-falling {decision points that fall with the code are refused} -body {
     pump::nearest_code {0 30 15 -30} 0
 } -returnCodes error -match glob -result {*not strictly rising*}
@@ -233,6 +238,36 @@ test trim-not-monotonic {a trim whose decision falls at a code is refused} -body
     dict set late 8 -10e-12
     pump::trim_figures $early $late 0
 } -returnCodes error -match glob -result {*not strictly rising*}
+
+# Decision points 3 ps a code from -45 ps at the five-bit trim's ends and
+# middle, with the balance at 2 ps.
+proc reach_case {} {
+    set points [dict create]
+    foreach code {0 15 16 31} {
+        dict set points $code [expr {-45e-12 + 3e-12 * $code}]
+    }
+    return $points
+}
+
+test trim-reach {reach below and above the balance of a known trim} -body {
+    set points [reach_case]
+    set trim [pump::trim_figures $points $points 2e-12]
+    list [near [dict get $trim low] 47e-12 1e-16] [near [dict get $trim high] 46e-12 1e-16] \
+        [near [dict get $trim span] 93e-12 1e-16] [dict get $trim nearest]
+} -result {1 1 1 16}
+
+test trim-reach-beyond {a balance beyond an end gives a negative reach on that side only} -body {
+    set points [reach_case]
+    set below [pump::trim_figures $points $points -50e-12]
+    set above [pump::trim_figures $points $points 60e-12]
+    list [near [dict get $below low] -5e-12 1e-16] [near [dict get $below high] 98e-12 1e-16] \
+        [near [dict get $above low] 105e-12 1e-16] [near [dict get $above high] -12e-12 1e-16]
+} -result {1 1 1 1}
+
+test trim-reach-garbled {a balance that is no number is refused} -body {
+    set points [reach_case]
+    pump::trim_figures $points $points 2e-12x
+} -returnCodes error -match glob -result {*target '2e-12x' is not a number*}
 
 test trim-sides {codes missing from one side are refused} -body {
     pump::trim_figures {0 -1e-12 15 1e-12} {0 -1e-12} 0
