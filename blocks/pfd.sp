@@ -83,37 +83,55 @@ XMdlyc   reset    delay    vss      vss  sg13_lv_nmos w=0.74u l=0.13u
 XMdlyd   reset    delay    vddt     vddt sg13_lv_pmos w=1.12u l=0.13u
 
 * ---------------------------------------------------------------- sampler clock
-* The driver charges its node through the switched loads. Each load is a MIM
-* capacitor whose bottom plate a switch ties to vss, so an enabled load sees
-* the full swing and the switch's threshold never enters the step. A
-* disabled load leaves only its switch's junction in series.
+* Each trim load is an NMOS gate on the driver's node, its source and drain
+* joined and driven by an inverter from the trim line. An enabled load
+* (channel at vss) inverts once the node passes its threshold, and a
+* disabled one (channel at vddt) never does. The load only counts above the
+* threshold, so the step shrinks where the threshold rises, which offsets
+* part of the slower driver at the slow corners. A MIM bank here gave 2.2
+* times the span at slow and -40 degrees C that it gave at fast, 125
+* degrees C, and these loads give 1.6 times.
 XMsca    clock_a  refd     vss      vss  sg13_lv_nmos w=0.55u l=0.13u          ; same input load on refd as on fb
 XMscb    clock_a  refd     vddt     vddt sg13_lv_pmos w=0.84u l=0.13u
 XMscc    clock_t  clock_a  vss      vss  sg13_lv_nmos w=3.0u  l=0.13u ng=3
-XMscd    clock_t  clock_a  vddt     vddt sg13_lv_pmos w=6.0u  l=0.13u ng=3     ; about 3 ps a least-bit step at typical
-XCt0     clock_t  bottom0  cap_cmim      w=1.2u l=1.2u                         ; about 2 fF, least bit
-XCt1     clock_t  bottom1  cap_cmim      w=1.2u l=2.4u
-XCt2     clock_t  bottom2  cap_cmim      w=2.4u l=2.4u
-XCt3     clock_t  bottom3  cap_cmim      w=2.4u l=4.8u
-XCt4     clock_t  bottom4  cap_cmim      w=4.8u l=4.8u
-XMst0    bottom0  trim0    vss      vss  sg13_lv_nmos w=0.5u  l=0.13u          ; switch widths follow the loads, one time constant
-XMst1    bottom1  trim1    vss      vss  sg13_lv_nmos w=1.0u  l=0.13u
-XMst2    bottom2  trim2    vss      vss  sg13_lv_nmos w=2.0u  l=0.13u
-XMst3    bottom3  trim3    vss      vss  sg13_lv_nmos w=4.0u  l=0.13u
-XMst4    bottom4  trim4    vss      vss  sg13_lv_nmos w=8.0u  l=0.13u
+XMscd    clock_t  clock_a  vddt     vddt sg13_lv_pmos w=6.0u  l=0.13u ng=3
+
+* trim loads
+XMtl0    channel0 clock_t  channel0 vss  sg13_lv_nmos w=1.6u l=0.5u ng=1       ; 1.6 um fingers, 0.5 um long
+XMtl1    channel1 clock_t  channel1 vss  sg13_lv_nmos w=3.2u l=0.5u ng=2
+XMtl2    channel2 clock_t  channel2 vss  sg13_lv_nmos w=6.24u l=0.5u ng=4      ; widths trimmed from binary to measured equal steps
+XMtl3    channel3 clock_t  channel3 vss  sg13_lv_nmos w=11.68u l=0.5u ng=8
+XMtl4    channel4 clock_t  channel4 vss  sg13_lv_nmos w=22.88u l=0.5u ng=16
+
+* channel drivers
+XMtd0a   channel0 trim0    vss      vss  sg13_lv_nmos w=0.48u l=0.13u          ; sinks the inversion charge
+XMtd0b   channel0 trim0    vddt     vddt sg13_lv_pmos w=0.67u l=0.13u          ; holds a disabled channel, which the gate otherwise lifts
+XMtd1a   channel1 trim1    vss      vss  sg13_lv_nmos w=0.8u l=0.13u
+XMtd1b   channel1 trim1    vddt     vddt sg13_lv_pmos w=0.96u l=0.13u
+XMtd2a   channel2 trim2    vss      vss  sg13_lv_nmos w=1.6u l=0.13u
+XMtd2b   channel2 trim2    vddt     vddt sg13_lv_pmos w=1.92u l=0.13u
+XMtd3a   channel3 trim3    vss      vss  sg13_lv_nmos w=3.2u l=0.13u
+XMtd3b   channel3 trim3    vddt     vddt sg13_lv_pmos w=3.84u l=0.13u
+XMtd4a   channel4 trim4    vss      vss  sg13_lv_nmos w=6.4u l=0.13u
+XMtd4b   channel4 trim4    vddt     vddt sg13_lv_pmos w=7.68u l=0.13u
+
 XMsce    clock_b  clock_t  vss      vss  sg13_lv_nmos w=0.74u l=0.13u          ; minimum stage behind the trim node
 XMscf    clock_b  clock_t  vddt     vddt sg13_lv_pmos w=1.12u l=0.13u
 XMscg    clock    clock_b  vss      vss  sg13_lv_nmos w=1.0u  l=0.13u          ; drives the latch tail and four precharge gates
 XMsch    clock    clock_b  vddt     vddt sg13_lv_pmos w=2.0u  l=0.13u
 
 * ---------------------------------------------------------------- sampler data
-* fb reaches the latch through as many gates as refd, with a fixed load in
+* fb reaches the latch through as many gates as refd, with fixed loads in
 * place of the trim, so that the two paths track over corners.
 XMsda    data_a   fb       vss      vss  sg13_lv_nmos w=0.42u l=0.13u          ; input load of the kit sampler that fb carried before
 XMsdb    data_a   fb       vddt     vddt sg13_lv_pmos w=0.42u l=0.13u
 XMsdc    data_t   data_a   vss      vss  sg13_lv_nmos w=3.0u  l=0.13u ng=3
 XMsdd    data_t   data_a   vddt     vddt sg13_lv_pmos w=6.0u  l=0.13u ng=3
-XCdt     data_t   vss      cap_cmim      w=4.8u l=4.8u                         ; mid-range trim load, so the paths match near code 16
+XMdl0    vss      data_t   vss      vss  sg13_lv_nmos w=1.6u l=0.5u ng=1       ; trim loads fixed at code 9, which centres the reach over corners
+XMdl1    vddt     data_t   vddt     vss  sg13_lv_nmos w=3.2u l=0.5u ng=2
+XMdl2    vddt     data_t   vddt     vss  sg13_lv_nmos w=6.24u l=0.5u ng=4
+XMdl3    vss      data_t   vss      vss  sg13_lv_nmos w=11.68u l=0.5u ng=8
+XMdl4    vddt     data_t   vddt     vss  sg13_lv_nmos w=22.88u l=0.5u ng=16
 XMsde    data_b   data_t   vss      vss  sg13_lv_nmos w=0.74u l=0.13u          ; as in the clock path
 XMsdf    data_b   data_t   vddt     vddt sg13_lv_pmos w=1.12u l=0.13u
 XMsdg    data     data_b   vss      vss  sg13_lv_nmos w=1.0u  l=0.13u
@@ -171,11 +189,6 @@ XMsrj    early    held_b   vddt     vddt sg13_lv_pmos w=1.12u l=0.13u
 * 1e-15 S, so a node held only by off devices left the operating point
 * without a usable DC path. While pre is asserted, minimum devices tie each
 * such node to a rail, and in operation they are off.
-XMpca    bottom0  pre      vss      vss  sg13_lv_nmos w=0.15u l=0.13u          ; disabled trim plates
-XMpcb    bottom1  pre      vss      vss  sg13_lv_nmos w=0.15u l=0.13u
-XMpcc    bottom2  pre      vss      vss  sg13_lv_nmos w=0.15u l=0.13u
-XMpcd    bottom3  pre      vss      vss  sg13_lv_nmos w=0.15u l=0.13u
-XMpci    bottom4  pre      vss      vss  sg13_lv_nmos w=0.15u l=0.13u
 XMpce    upq_n    pre      vss      vss  sg13_lv_nmos w=0.15u l=0.13u          ; set stacks, both gates low in preset
 XMpcf    dnq_n    pre      vss      vss  sg13_lv_nmos w=0.15u l=0.13u
 XMpcg    clear_p  armed    vddt     vddt sg13_lv_pmos w=0.15u l=0.13u          ; OAI stack, upb and dnb high in preset
