@@ -99,7 +99,7 @@ XMscd    clock_t  clock_a  vddt     vddt sg13_lv_pmos w=6.0u  l=0.13u ng=3
 * trim loads
 XMtl0    channel0 clock_t  channel0 vss  sg13_lv_nmos w=1.6u l=0.5u ng=1       ; 1.6 um fingers, 0.5 um long
 XMtl1    channel1 clock_t  channel1 vss  sg13_lv_nmos w=3.2u l=0.5u ng=2
-XMtl2    channel2 clock_t  channel2 vss  sg13_lv_nmos w=6.24u l=0.5u ng=4      ; widths trimmed from binary to measured equal steps
+XMtl2    channel2 clock_t  channel2 vss  sg13_lv_nmos w=6.24u l=0.5u ng=4      ; bits 2 to 4 narrowed from binary after steps measured on 1 um units
 XMtl3    channel3 clock_t  channel3 vss  sg13_lv_nmos w=11.68u l=0.5u ng=8
 XMtl4    channel4 clock_t  channel4 vss  sg13_lv_nmos w=22.88u l=0.5u ng=16
 

@@ -934,6 +934,132 @@ to the transistor loop, come last.
    cpu_s                   245.7        242.0        234.1
    ======================  ===========  ===========  ===========
 
+7.22 No operating point for the detector's own runs at slow and -40 degrees C (CR-6)
+   With the first five-bit netlist, the pump bench at slow and -40 degrees C
+   passed its search and spur runs and then stopped in its first sampler
+   run, which holds the detector alone. Dynamic gmin, true gmin and source
+   stepping failed, every node ended as NaN, and ngspice named node pre.
+   That run's deck, solved at each whole degree from -46 to -34 degrees C,
+   failed at 5 of 13 temperatures, and with the four-bit detector at 1 of
+   13. A 10 GOhm resistor to ground on any one of reset, armed, clear,
+   clear_n or delay gave an operating point at all 13, and so did resistors
+   on every node of the input buffers and flip-flops together. Each of these
+   nodes is driven by a transistor that is on in the preset state, and no
+   node of the detector lacks a DC path there, so the cause lies on the
+   solver's path through the reset loop and not in the circuit, as in 7.21.
+   No resistor was kept.
+
+   The detector's own runs now raise vddt from zero between 0.2 and 1.2 ns,
+   and pre and the trim lines, each from its 50 Ohm source, rise with it.
+   The operating point is then solved with the detector unpowered. The
+   following table lists, for each deck, the temperatures from -46 to -34
+   degrees C at which the operating point was reached (y) or not (n).
+
+   ================================  ===================================
+   Deck                              -46 ... -34 degrees C in 1 K steps
+   ================================  ===================================
+   Detector alone, four-bit          y y n y y y y y y y y y y
+   Detector alone, five-bit          y n n n n y n y y y y y y
+   Detector alone, rail from zero    y y y y y y y y y y y y y
+   Search run, rail at 1.0 V         n y y n y n y y n y n y y
+   Search run, detector rail ramped  y y y y y y y y y y y y y
+   Detector of 7.23, rail from zero  y y y y y y y y y y y y y
+   Search run of 7.23, rail 1.0 V    n y n y y y y y y y y y y
+   ================================  ===================================
+
+   The pump runs (search and spur) still start with vddt at 1.0 V. With the
+   rail ramped there, the unpowered detector holds dnb low, the pump sinks
+   current at the operating point and vtune sits at 0.05 V when the preset
+   ends, and at slow the search run's charge then did not cross zero within
+   +-60 ps. Raising vdd with vddt left the bandgap unstarted for the whole
+   58 ns of the search run. The pump runs' operating point at slow and -40
+   degrees C therefore still depends on the solver's path (2 of 13 fail with
+   the detector of 7.23), although the bench's run at -40 degrees C reaches
+   it. The pump bench now runs to its figures at slow and -40 degrees C
+   (7.23 gives them).
+
+7.23 Sampler trim short of +-40 ps at the fast corners (CR-7, attempt 1)
+   The four-bit MIM trim spanned -22.62 to 23.06 ps at typical (7.20), and
+   at fast, 125 degrees C and 1.14 V the pump bench left it at its limit
+   code 15, with the pump's balance at 14.31 ps. A fifth MIM load of 16
+   least bits first extended the same bank, with the data path's fixed load
+   raised to match code 16. The pump bench gave the following figures for
+   that form, where low and high are the reach below and above the balance.
+
+   ===================  =======  =======  ===============  ===============
+   Figure               Typical  Fast     Fast, 125 C,     Slow, -40 C
+                                          1.14 V
+   ===================  =======  =======  ===============  ===============
+   early_code0_ps       -39.81   -25.56   -31.56           -51.81
+   early_code31_ps      43.19    31.06    22.56            70.50
+   static_offset_ps     1.55     1.39     14.31            3.25
+   trim_low_ps          41.36    26.95    45.87            55.07
+   trim_high_ps         41.64    29.67    8.25             67.25
+   trim_span_ps         83.00    56.62    54.12            122.31
+   trim_step_ps         2.81     2.00     1.88             4.00
+   ===================  =======  =======  ===============  ===============
+
+   Two causes left the fast corners short. First, the span at slow and -40
+   degrees C was 2.3 times the span at fast, 125 degrees C. A hand deck of
+   the detector alone, timing the clock node against the data node at codes
+   0 and 31, gave 2.2 times. With a 5 kOhm rppd between the driver and the
+   loads, the ramp on the trim node varied 1.5 times between those corners
+   and the whole path 2.0 times. The inverter behind the trim node adds the
+   rest, because its delay grows with the ramp's slope more at the slow
+   corner. A falling ramp with PMOS switches to vddt gave 2.1 times. Neither
+   was kept. Second, the decision point moves against the balance over
+   corners. In that form the bench's decision points lie 19 ps above the
+   hand deck's clock-to-data skews at typical, 16 ps at fast, 7 ps at fast,
+   125 degrees C and 37 ps at slow, -40 degrees C, and the balance at the
+   crossing lies 13 ps above the one at fast. The two fast corners, which
+   have the shortest span, therefore need their reach about 21 ps apart.
+
+   The trim loads are now NMOS gates on the trim node, each with its channel
+   tied by an inverter from its trim line to vss (enabled) or vddt
+   (disabled). A disabled load never inverts. An enabled one counts only
+   above its threshold, so its share of the ramp shrinks where the threshold
+   rises, and the span ratio of the hand deck fell to 1.6 (1.7 in the
+   bench). The unit is 1.6 um by 0.5 um. Bits 2 to 4 have 3.9, 7.3 and 14.3
+   units, because on 1 um units the binary widths gave a step of 4.7 ps at
+   the carry into bit 4 against 2.9 ps at code 0 (typical). The inverters'
+   PMOS devices scale with the loads, since a weak one let the gate lift a
+   disabled channel. The data path carries the same five loads fixed at code
+   9, which places the reach between the two fast corners. The preset clamps
+   of the MIM plates went with the MIM loads.
+
+   The following table gives the pump bench's figures with these loads.
+
+   ===================  =======  =======  =======  ===============  ===========
+   Figure               Typical  Slow     Fast     Fast, 125 C,     Slow,
+                                                   1.14 V           -40 C
+   ===================  =======  =======  =======  ===============  ===========
+   early_code0_ps       -54.88   -68.69   -44.25   -50.75           -61.62
+   early_code15_ps      15.06    15.31    11.69    1.94             30.00
+   early_code16_ps      17.44    18.06    13.81    4.19             32.63
+   early_code31_ps      81.19    94.81    65.75    55.19            114.56
+   static_offset_ps     1.55     2.68     1.39     14.31            3.29
+   trim_low_ps          56.43    71.36    45.64    65.06            64.92
+   trim_high_ps         79.64    92.14    64.36    40.87            111.27
+   trim_span_ps         136.06   163.50   110.00   105.94           176.19
+   trim_step_ps         4.56     5.75     3.50     3.88             5.88
+   trim_code            12       13       12       19               11
+   early_hysteresis_ps  0.125    0.25     0.125    0.125            0.625
+   ref_spur_dbc         -86.45   -82.14   -82.72   -79.50           -95.34
+   cpu_s                440.7    442.1    468.6    473.1            457.3
+   ===================  =======  =======  =======  ===============  ===========
+
+   The reach is at least 40 ps on both sides at every corner, least above
+   the balance at fast, 125 degrees C and 1.14 V. The step is still missed.
+   It lies at or below 3.5 ps only at fast and reaches 5.88 ps at slow and
+   -40 degrees C. With 32 codes, a span of about 106 ps at the fast corners
+   sets a least bit near 3.4 ps there, and the slow corners then have 1.6 to
+   1.7 times that. A smaller step needs a trim whose span follows the corner
+   less, or a pump balance and latch delay that move less over corners. The
+   steps are also uneven, 2.1 to 5.9 ps at typical in the hand deck, because
+   the widths were set on 1 um units. The detector draws about 20 uA more at
+   125 MHz (0.61 against 0.44 pC a reference cycle at typical, hand deck
+   with both inputs aligned).
+
 8. Logic and behavioural models
 ===============================
 
