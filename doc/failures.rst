@@ -1056,9 +1056,10 @@ to the transistor loop, come last.
    1.7 times that. A smaller step needs a trim whose span follows the corner
    less, or a pump balance and latch delay that move less over corners. The
    steps are also uneven, 2.1 to 5.9 ps at typical in the hand deck, because
-   the widths were set on 1 um units. The detector draws about 20 uA more at
-   125 MHz (0.61 against 0.44 pC a reference cycle at typical, hand deck
-   with both inputs aligned).
+   the widths were set on 1 um units. Halving the hand deck's time step from
+   5 to 2.5 ps moved codes 0 and 31 by less than 0.1 ps (typical). The
+   detector draws about 20 uA more at 125 MHz (0.61 against 0.44 pC a
+   reference cycle at typical, hand deck with both inputs aligned).
 
 8. Logic and behavioural models
 ===============================
