@@ -88,9 +88,9 @@ XMdlyd   reset    delay    vddt     vddt sg13_lv_pmos w=1.12u l=0.13u
 * (channel at vss) inverts once the node passes its threshold, and a
 * disabled one (channel at vddt) never does. The load only counts above the
 * threshold, so the step shrinks where the threshold rises, which offsets
-* part of the slower driver at the slow corners. A MIM bank here gave 2.2
+* part of the slower driver at the slow corners. A MIM bank here gave 2.3
 * times the span at slow and -40 degrees C that it gave at fast, 125
-* degrees C, and these loads give 1.6 times.
+* degrees C, and these loads give 1.7 times.
 XMsca    clock_a  refd     vss      vss  sg13_lv_nmos w=0.55u l=0.13u          ; same input load on refd as on fb
 XMscb    clock_a  refd     vddt     vddt sg13_lv_pmos w=0.84u l=0.13u
 XMscc    clock_t  clock_a  vss      vss  sg13_lv_nmos w=3.0u  l=0.13u ng=3
