@@ -23,7 +23,7 @@ module calibration (
     input  logic [8:0]  trim_tolerance,
     output logic [15:0] gain,
     output logic [15:0] ratio,
-    output logic [3:0]  trim,
+    output logic [4:0]  trim,
     output logic        trim_settled,
     output logic        failed
 );
@@ -132,24 +132,34 @@ module calibration (
     // A higher trim delays the sampler's clock, so early is high more often.
     // A trim that steps back across the balance point is taken as settled,
     // because a trim step can be coarser than the spread of the phase error.
+    localparam logic [4:0] TRIM_MIN = 5'd0;
+    localparam logic [4:0] TRIM_MID = 5'd16;
+    localparam logic [4:0] TRIM_MAX = 5'd31;
+
     logic [9:0]  window_cycle;
     logic [10:0] highs;
     logic [10:0] highs_now;
+    logic        window_end;
+    logic        ask_down;
+    logic        ask_up;
     logic        last_up;
     logic        stepped;
 
-    assign highs_now = highs + 11'(early_sync[1]);
+    assign highs_now  = highs + 11'(early_sync[1]);
+    assign window_end = window_cycle == 10'd1023;
+    assign ask_down   = highs_now > 11'd512 + 11'(trim_tolerance);
+    assign ask_up     = highs_now + 11'(trim_tolerance) < 11'd512;
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
-            trim         <= 4'd8;
+            trim         <= TRIM_MID;
             trim_settled <= 1'b0;
             window_cycle <= '0;
             highs        <= '0;
             last_up      <= 1'b0;
             stepped      <= 1'b0;
         end else if (trim_load) begin
-            trim         <= load_value[3:0];
+            trim         <= load_value[4:0];
             trim_settled <= 1'b0;
             window_cycle <= '0;
             highs        <= '0;
@@ -166,20 +176,20 @@ module calibration (
         end else begin
             window_cycle <= window_cycle + 10'd1;
             highs        <= highs_now;
-            if (window_cycle == 10'd1023) begin
+            if (window_end) begin
                 highs <= '0;
-                if (highs_now > 11'd512 + 11'(trim_tolerance)) begin
+                if (ask_down) begin
                     trim_settled <= stepped && last_up;
                     last_up      <= 1'b0;
                     stepped      <= 1'b1;
-                    if (trim != 4'd0)
-                        trim <= trim - 4'd1;
-                end else if (highs_now + 11'(trim_tolerance) < 11'd512) begin
+                    if (trim != TRIM_MIN)
+                        trim <= trim - 5'd1;
+                end else if (ask_up) begin
                     trim_settled <= stepped && !last_up;
                     last_up      <= 1'b1;
                     stepped      <= 1'b1;
-                    if (trim != 4'd15)
-                        trim <= trim + 4'd1;
+                    if (trim != TRIM_MAX)
+                        trim <= trim + 5'd1;
                 end else begin
                     trim_settled <= 1'b1;
                 end
@@ -188,25 +198,31 @@ module calibration (
     end
 
     // ---------------------------------------------------------------- failure
-    // A coefficient or the trim that sits at a limit for 1024 updates fails
-    // the calibration. Sign-LMS pressed against a limit still steps off it
-    // now and then, so a coefficient within 16 LSB of its limit counts as
-    // sitting there. The counts clear while calibration is off, so that the
+    // A coefficient that sits at a limit for 1024 updates fails the
+    // calibration. Sign-LMS pressed against a limit still steps off it now
+    // and then, so a coefficient within 16 LSB of its limit counts as
+    // sitting there. The trim fails only when it asks to step beyond its
+    // range at the end of two consecutive windows. Time spent at a limit
+    // is no measure for the trim, because a trim that dithers between the
+    // last two codes visits the limit for a whole window at a time and is
+    // settled. The counts clear while calibration is off, so that the
     // sticky status bit can be cleared.
     logic [10:0] gain_at_limit;
     logic [10:0] ratio_at_limit;
-    logic [10:0] trim_at_limit;
+    logic [1:0]  trim_beyond;
     logic        gain_near_limit;
     logic        ratio_near_limit;
+    logic        trim_asks_beyond;
 
     assign gain_near_limit  = gain <= GAIN_MIN + 16'd16 || gain >= GAIN_MAX - 16'd16;
     assign ratio_near_limit = ratio <= RATIO_MIN + 16'd16 || ratio >= RATIO_MAX - 16'd16;
+    assign trim_asks_beyond = (ask_down && trim == TRIM_MIN) || (ask_up && trim == TRIM_MAX);
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
             gain_at_limit  <= '0;
             ratio_at_limit <= '0;
-            trim_at_limit  <= '0;
+            trim_beyond    <= '0;
         end else begin
             if (gain_load || !run)
                 gain_at_limit <= '0;
@@ -220,15 +236,16 @@ module calibration (
                 ratio_at_limit <= ratio_near_limit
                                   ? ratio_at_limit + 11'(!ratio_at_limit[10]) : '0;
 
-            if (!run || manual_trim)
-                trim_at_limit <= '0;
-            else if (trim == 4'd0 || trim == 4'd15)
-                trim_at_limit <= trim_at_limit + 11'(!trim_at_limit[10]);
-            else
-                trim_at_limit <= '0;
+            if (trim_load || !run || manual_trim)
+                trim_beyond <= '0;
+            else if (window_end)
+                trim_beyond <= trim_asks_beyond ? trim_beyond + 2'(!trim_beyond[1]) : '0;
         end
     end
 
-    assign failed = gain_at_limit[10] || ratio_at_limit[10] || trim_at_limit[10];
+    // failure causes
+    assign failed = gain_at_limit[10]
+                 || ratio_at_limit[10]
+                 || trim_beyond[1];
 
 endmodule

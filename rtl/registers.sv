@@ -45,7 +45,7 @@ module registers (
     input  logic [3:0]        ilfd_band,
     input  logic [15:0]       gain,
     input  logic [15:0]       ratio,
-    input  logic [3:0]        trim,
+    input  logic [4:0]        trim,
     input  logic [4:0]        landing_band,
     input  logic [12:0]       landing_count,
     input  logic signed [9:0] band_step
@@ -98,7 +98,7 @@ module registers (
         (bus_address == MAP_OFFSET)     ? 1'b1 :
         (bus_address == GAIN)           ? bus_write_data >= 16'd2048 && bus_write_data <= 16'd4096 :
         (bus_address == RATIO)          ? bus_write_data >= 16'd8192 && bus_write_data <= 16'd16384 :
-        (bus_address == TRIM)           ? bus_write_data < 16'h0010 :
+        (bus_address == TRIM)           ? bus_write_data < 16'h0020 :
         (bus_address == STEPS)          ? 1'b1 :
         (bus_address == TRIM_TOLERANCE) ? bus_write_data < 16'h0200 :
                                           1'b0;
@@ -191,7 +191,7 @@ module registers (
         (bus_address == MAP_OFFSET)     ? map_offset :
         (bus_address == GAIN)           ? gain :
         (bus_address == RATIO)          ? ratio :
-        (bus_address == TRIM)           ? {12'd0, trim} :
+        (bus_address == TRIM)           ? {11'd0, trim} :
         (bus_address == STEPS)          ? {ratio_step, gain_step} :
         (bus_address == TRIM_TOLERANCE) ? {7'd0, trim_tolerance} :
         (bus_address == BANDS)          ? {4'd0, ilfd_band, 3'd0, vco_band} :

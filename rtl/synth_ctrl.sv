@@ -20,7 +20,7 @@ module synth_ctrl (
     output logic [4:0]  vco_band,
     output logic [3:0]  ilfd_band,
     output logic        pre,
-    output logic [3:0]  trim
+    output logic [4:0]  trim
 );
 
     localparam logic [2:0] IDLE    = 3'd0;

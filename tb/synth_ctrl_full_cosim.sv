@@ -29,7 +29,7 @@ module synth_ctrl_full_cosim (
     output logic [4:0] vco_band,
     output logic [3:0] ilfd_band,
     output logic       pre,
-    output logic [3:0] trim
+    output logic [4:0] trim
 );
 
     logic [3:0]  bus_address    = '0;
@@ -181,7 +181,7 @@ module synth_ctrl_full_cosim (
     logic [2:0]  traced_state;
     logic        traced_locked;
     logic [15:0] traced_status;
-    logic [3:0]  traced_trim;
+    logic [4:0]  traced_trim;
     logic [8:0]  traced_bands;
     int          cycle = 0;
 

@@ -18,7 +18,7 @@ module synth_ctrl_full_cosim_tb;
     logic [4:0] vco_band;
     logic [3:0] ilfd_band;
     logic       pre;
-    logic [3:0] trim;
+    logic [4:0] trim;
 
     int failures = 0;
     int checks   = 0;
@@ -38,11 +38,11 @@ module synth_ctrl_full_cosim_tb;
     initial begin
         int file;
 
-        // manual bands 7 and 11, trim 3, start with both bands manual, and
+        // manual bands 7 and 11, trim 19, start with both bands manual, and
         // bands 5 and 12 after 400 more cycles, then lock forced
         file = $fopen("registers.txt", "w");
         $fdisplay(file, "4 0b07");
-        $fdisplay(file, "9 0003");
+        $fdisplay(file, "9 0013");
         $fdisplay(file, "2 000d");
         $fdisplay(file, "wait 400");
         $fdisplay(file, "4 0c05");
@@ -53,7 +53,7 @@ module synth_ctrl_full_cosim_tb;
         check(pre === 1'b1, "preset not asserted in reset");
         rst_n = 1'b1;
         repeat (8) @(negedge ref_clk);
-        check(vco_band == 5'd7 && ilfd_band == 4'd11 && trim == 4'd3,
+        check(vco_band == 5'd7 && ilfd_band == 4'd11 && trim == 5'd19,
               $sformatf("bands %0d and %0d, trim %0d after the writes", vco_band, ilfd_band, trim));
         check(pre === 1'b1 && cc == 4'd0 && cf == 6'd0, "preset or code 0 missing after start");
         repeat (300) @(negedge ref_clk);
@@ -82,7 +82,7 @@ module synth_ctrl_full_cosim_tb;
         check(pre === 1'b1 && vco_band == 5'd16, "reset in mid-list not taken");
         rst_n = 1'b1;
         repeat (8) @(negedge ref_clk);
-        check(vco_band == 5'd7 && ilfd_band == 4'd11 && trim == 4'd3,
+        check(vco_band == 5'd7 && ilfd_band == 4'd11 && trim == 5'd19,
               $sformatf("bands %0d and %0d, trim %0d after the second release", vco_band, ilfd_band, trim));
 
         $display("synth_ctrl_full_cosim_tb: %0d checks, %0d failed", checks, failures);

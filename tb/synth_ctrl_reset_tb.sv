@@ -7,7 +7,7 @@
 module synth_ctrl_reset_tb;
 
     localparam int PERIOD = 8000;
-    localparam int WIDTH  = 41;
+    localparam int WIDTH  = 42;
 
     logic        ref_clk        = 1'b0;
     logic        rst_n          = 1'b0;
@@ -23,7 +23,7 @@ module synth_ctrl_reset_tb;
     logic [4:0]  vco_band;
     logic [3:0]  ilfd_band;
     logic        pre;
-    logic [3:0]  trim;
+    logic [4:0]  trim;
 
     synth_ctrl dut (.*);
 
@@ -40,18 +40,18 @@ module synth_ctrl_reset_tb;
 
     initial begin
         for (int i = 0; i < 16; i++)
-            names[25 + i] = $sformatf("bus_read_data[%0d]", i);
-        names[24] = "mc";
+            names[26 + i] = $sformatf("bus_read_data[%0d]", i);
+        names[25] = "mc";
         for (int i = 0; i < 4; i++)
-            names[20 + i] = $sformatf("cc[%0d]", i);
+            names[21 + i] = $sformatf("cc[%0d]", i);
         for (int i = 0; i < 6; i++)
-            names[14 + i] = $sformatf("cf[%0d]", i);
+            names[15 + i] = $sformatf("cf[%0d]", i);
         for (int i = 0; i < 5; i++)
-            names[9 + i] = $sformatf("vco_band[%0d]", i);
+            names[10 + i] = $sformatf("vco_band[%0d]", i);
         for (int i = 0; i < 4; i++)
-            names[5 + i] = $sformatf("ilfd_band[%0d]", i);
-        names[4] = "pre";
-        for (int i = 0; i < 4; i++)
+            names[6 + i] = $sformatf("ilfd_band[%0d]", i);
+        names[5] = "pre";
+        for (int i = 0; i < 5; i++)
             names[i] = $sformatf("trim[%0d]", i);
     end
 

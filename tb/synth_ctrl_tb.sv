@@ -57,7 +57,7 @@ module synth_ctrl_tb;
     logic [4:0]  vco_band;
     logic [3:0]  ilfd_band;
     logic        pre;
-    logic [3:0]  trim;
+    logic [4:0]  trim;
 
     int failures = 0;
     int checks   = 0;
@@ -189,6 +189,20 @@ module synth_ctrl_tb;
     real noise          = 6.0;
     real loop_offset    = 0.0;
 
+    // Forced decisions for the trim cases. early is high in highs_below of
+    // every ten cycles below trim forced_code and in highs_at of ten from
+    // that code up, whatever the phase error.
+    bit  forced_early   = 1'b0;
+    int  forced_code    = 31;
+    int  highs_below    = 4;
+    int  highs_at       = 6;
+    int  forced_cycle   = 0;
+
+    function automatic bit forced_decision();
+        forced_cycle = (forced_cycle + 1) % 10;
+        return forced_cycle < ((trim >= forced_code) ? highs_at : highs_below);
+    endfunction
+
     logic [23:0] presented_residue = '0;
     logic [23:0] latched_residue   = '0;
     logic [3:0]  latched_cc        = '0;
@@ -210,8 +224,11 @@ module synth_ctrl_tb;
             - (1.0 - real'(latched_residue) / SCALE) * t_out - loop_offset
             + noise * real'($random(seed) % 1000) / 1000.0;
         loop_offset = loop_offset + 0.05 * e;
-        threshold = sampler_offset - (real'(trim) - 8.0) * trim_step;
-        early <= #(3000.0) (e > threshold);
+        threshold = sampler_offset - (real'(trim) - 16.0) * trim_step;
+        if (forced_early)
+            early <= #(3000.0) forced_decision();
+        else
+            early <= #(3000.0) (e > threshold);
     end
 
     // ---------------------------------------------------------------- band map monitor
@@ -351,7 +368,7 @@ module synth_ctrl_tb;
         read(RATIO, value);
         check(value == 16'd14592, "default ratio");
         read(TRIM, value);
-        check(value == 16'd8, "default trim");
+        check(value == 16'd16, "default trim");
         check(pre === 1'b1, "preset asserted after reset");
 
         // good writes, each field at both ends
@@ -361,7 +378,7 @@ module synth_ctrl_tb;
         accept(GAIN, 16'd4096, "gain at its upper limit");
         accept(RATIO, 16'd8192, "ratio at its lower limit");
         accept(RATIO, 16'd16384, "ratio at its upper limit");
-        accept(TRIM, 16'd15, "trim at full scale");
+        accept(TRIM, 16'd31, "trim at full scale");
         accept(TRIM_TOLERANCE, 16'd511, "tolerance at full scale");
         accept(STEPS, 16'h0810, "steps");
         write_word(24'd10066330);
@@ -397,7 +414,7 @@ module synth_ctrl_tb;
         refuse(GAIN, 16'd4097, "gain above its range");
         refuse(RATIO, 16'd8191, "ratio below its range");
         refuse(RATIO, 16'd16385, "ratio above its range");
-        refuse(TRIM, 16'd16, "trim 16");
+        refuse(TRIM, 16'd32, "trim 32");
         refuse(TRIM_TOLERANCE, 16'd512, "tolerance 512");
     endtask
 
@@ -674,6 +691,88 @@ module synth_ctrl_tb;
         fine_ps   = coarse_ps / 57.0;
     endtask
 
+    // ---------------------------------------------------------------- trim limits
+    // CR-10. A balance between the last two codes dithers the trim across
+    // them, a whole window at the limit each time, and must read settled
+    // with no failure. A balance beyond the range must fail once the trim
+    // has asked past its limit at the end of two consecutive windows.
+    task automatic trim_run(input int below, input int at, input int code, input string name);
+        forced_early = 1'b1;
+        highs_below  = below;
+        highs_at     = at;
+        forced_code  = code;
+        vco_step     = 18.0e6;
+        settle_manual(16'h0);
+        wait_state(LOCKED_STATE, 100 * 256, name);
+        write(CONTROL, START | MANUAL_BAND | CALIBRATE | MANUAL_COEFF);
+    endtask
+
+    task automatic trim_dither(input int below, input int at, input int code, input int low,
+                               input string name);
+        logic [15:0] value;
+        int          raised, visits, outside;
+        logic [4:0]  previous;
+
+        trim_run(below, at, code, name);
+        raised  = 0;
+        visits  = 0;
+        outside = 0;
+        previous = trim;
+        for (int n = 0; n < 40 * 1024; n++) begin
+            @(posedge ref_clk);
+            raised += dut.calibration_failed;
+            if (n >= 20 * 1024) begin
+                outside += (trim != low && trim != low + 1);
+                visits  += (trim != previous);
+            end
+            previous = trim;
+        end
+        read(STATUS, value);
+        check(raised == 0 && value[1] == 1'b0,
+              $sformatf("%s: failure raised for %0d cycles, status %h", name, raised, value));
+        check(value[4] == 1'b1, $sformatf("%s: trim not settled, status %h", name, value));
+        check(outside == 0 && visits >= 10,
+              $sformatf("%s: trim left codes %0d and %0d for %0d cycles, %0d steps", name, low,
+                        low + 1, outside, visits));
+        check(dut.state == LOCKED_STATE, $sformatf("%s: lock lost", name));
+        $display("trim %-34s trim %0d status %h, %0d steps in 20 windows", name, trim, value,
+                 visits);
+        forced_early = 1'b0;
+    endtask
+
+    task automatic trim_beyond(input int highs, input int limit, input string name);
+        logic [15:0] value;
+        int          count;
+
+        trim_run(highs, highs, 31, name);
+        count = 0;
+        while (trim != limit && count < 20 * 1024) begin
+            @(posedge ref_clk);
+            count++;
+        end
+        check(trim == limit, $sformatf("%s: trim %0d, never reached %0d", name, trim, limit));
+        cycles(1024 + 8);
+        read(STATUS, value);
+        check(value[1] == 1'b0, $sformatf("%s: failure after one window at the limit", name));
+        cycles(1024);
+        read(STATUS, value);
+        check(value[1] == 1'b1, $sformatf("%s: no failure after two windows at the limit", name));
+        check(value[4] == 1'b0, $sformatf("%s: trim reads settled, status %h", name, value));
+        check(trim == limit, $sformatf("%s: trim %0d left its limit", name, trim));
+        $display("trim %-34s trim %0d status %h", name, trim, value);
+        forced_early = 1'b0;
+        write(CONTROL, START | MANUAL_BAND);
+        write(STATUS, 16'h0002);
+    endtask
+
+    task automatic test_trim();
+        map_watch = 1'b1;
+        trim_dither(4, 6, 31, 30, "balance between codes 30 and 31");
+        trim_dither(4, 6, 1, 0, "balance between codes 0 and 1");
+        trim_beyond(4, 31, "balance beyond code 31");
+        trim_beyond(6, 0, "balance below code 0");
+    endtask
+
     // ---------------------------------------------------------------- sequence
     initial begin
         test_registers();
@@ -692,6 +791,7 @@ module synth_ctrl_tb;
         test_lock();
         test_word_steps();
         test_calibration();
+        test_trim();
 
         $display("synth_ctrl_tb: %0d checks, %0d failed", checks, failures);
         if (failures != 0 || checks == 0)
