@@ -243,7 +243,7 @@ proc assembly::build {bias_map} {
     }
     assembly::block xdtc dtc $connections
     set connections {vddt vddt vss vss refd refd fb fb up up upb upb dn dn dnb dnb early early pre pre_t}
-    for {set k 0} {$k < 4} {incr k} {
+    for {set k 0} {$k < 5} {incr k} {
         dict set connections trim$k trim$k
     }
     assembly::block xpfd pfd $connections
@@ -276,10 +276,12 @@ proc assembly::build {bias_map} {
         }
     }
     foreach net {en pre_b pre_t mc_b} { assembly::load $net control }
-    for {set k 0} {$k < 5} {incr k} { assembly::load vband$k control }
+    for {set k 0} {$k < 5} {incr k} {
+        assembly::load vband$k control
+        assembly::load trim$k control
+    }
     for {set k 0} {$k < 4} {incr k} {
         assembly::load iband$k control
-        assembly::load trim$k control
         assembly::load cc_b$k control
     }
     for {set k 0} {$k < 6} {incr k} { assembly::load cf_b$k control }
@@ -293,7 +295,7 @@ proc assembly::top_ports {} {
     for {set k 0} {$k < 4} {incr k} { lappend ports cc$k }
     for {set k 0} {$k < 6} {incr k} { lappend ports cf$k }
     lappend ports mc fb early
-    for {set k 0} {$k < 4} {incr k} { lappend ports trim$k }
+    for {set k 0} {$k < 5} {incr k} { lappend ports trim$k }
     for {set lane 0} {$lane < 4} {incr lane} {
         foreach phase {p0 p90 p180 p270} { lappend ports lane${lane}_$phase }
     }

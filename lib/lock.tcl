@@ -199,7 +199,7 @@ proc lock::write_run {run} {
     # the pump's balance at typical, until the logic steps it. A whole-loop
     # point costs about 8 ms of Newton iteration, so the run is held to the
     # 5 ps step by a looser reltol and the KLU solver.
-    set defaults [dict create osdi "" includes {} phase_old 0.7e-9 trim_code 8 ilfd_ic {1.25 1.15} \
+    set defaults [dict create osdi "" includes {} phase_old 0.7e-9 trim_code 16 ilfd_ic {1.25 1.15} \
         finish "" image [file join [dict get $run root] build rtl synth_ctrl.vvp] \
         solver ".options method=trap klu reltol=1e-2" start_bands {"" ""}]
     set run [dict merge $defaults $run]
@@ -251,7 +251,7 @@ proc lock::write_run {run} {
             puts $channel "R$name$bit $name${bit}_source $name$bit 50"
         }
     }
-    foreach bit {0 1 2 3} value [lock::bits $trim_code 4] {
+    foreach bit {0 1 2 3 4} value [lock::bits $trim_code 5] {
         puts $channel "Vtrim$bit trim${bit}_source 0 [expr {$value * $vddt}]"
         puts $channel "Rtrim$bit trim${bit}_source trim$bit 50"
     }
@@ -262,7 +262,7 @@ proc lock::write_run {run} {
         foreach phase {p0 p90 p180 p270} { lappend lanes lane${lane}_$phase }
     }
     puts $channel "Xsynth vdd 0 ref en pre vband0 vband1 vband2 vband3 vband4 iband0 iband1 iband2 iband3"
-    puts $channel "+ cc0 cc1 cc2 cc3 cf0 cf1 cf2 cf3 cf4 cf5 mc fb early trim0 trim1 trim2 trim3 [join $lanes] synth"
+    puts $channel "+ cc0 cc1 cc2 cc3 cf0 cf1 cf2 cf3 cf4 cf5 mc fb early trim0 trim1 trim2 trim3 trim4 [join $lanes] synth"
     puts $channel "Xlogic 0 ref rst_n mc cc0 cc1 cc2 cc3 cf0 cf1 cf2 cf3 cf4 cf5 synth_ctrl_logic v_high=$vddt"
     foreach net $lanes {
         puts $channel "XCload_$net $net 0 cap_cmim w=10u l=10u"

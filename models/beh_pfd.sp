@@ -9,8 +9,8 @@
 * clear and input low a moment ago) and stays up while its flip-flop is set,
 * so that only the common reset is timed by the logic. pre holds both
 * flip-flops in reset, as in the block. early is high when the fb edge came
-* before refd + t_offset + (trim - 8) x trim_step, and swings to vddt.
-.subckt beh_pfd vddt vss refd fb up upb dn dnb early pre trim0 trim1 trim2 trim3
+* before refd + t_offset + (trim - 16) x trim_step, and swings to vddt.
+.subckt beh_pfd vddt vss refd fb up upb dn dnb early pre trim0 trim1 trim2 trim3 trim4
 + v_logic=0.5 t_flop=20p t_reset=100p t_arm=100p t_disarm=50p t_edge=30p
 + r_out=100 t_offset=0 trim_step=3p t_wait=0.2n
 
@@ -37,7 +37,7 @@ Alevel [armed_up up_state armed_dn dn_state]
 +      [armed_up_level up_level armed_dn_level dn_level] level_bridge
 Nsteer vddt vss refd fb armed_up_level up_level armed_dn_level dn_level up upb dn dnb steer
 
-Nearly vddt vss refd fb trim0 trim1 trim2 trim3 early sampler
+Nearly vddt vss refd fb trim0 trim1 trim2 trim3 trim4 early sampler
 
 * ---------------------------------------------------------------- models
 .model logic_bridge adc_bridge in_low={v_logic} in_high={v_logic} rise_delay=1p fall_delay=1p

@@ -14,7 +14,7 @@
 * event, so the harness gives pre the reset level at the operating point.
 .subckt synth_ctrl_full_logic vss ref rst_n fb early mc cc0 cc1 cc2 cc3
 + cf0 cf1 cf2 cf3 cf4 cf5 vb0 vb1 vb2 vb3 vb4 ib0 ib1 ib2 ib3 pre
-+ trim0 trim1 trim2 trim3
++ trim0 trim1 trim2 trim3 trim4
 + v_logic=0.5 v_high=1.0 v_band=1.2 t_edge=50p
 
 Ain    [%vd(ref vss) %vd(rst_n vss) %vd(fb vss) %vd(early vss)]
@@ -23,15 +23,15 @@ Ain    [%vd(ref vss) %vd(rst_n vss) %vd(fb vss) %vd(early vss)]
 Alogic [ref_in rst_in fb_in early_in]
 +      [mc_out cc3_out cc2_out cc1_out cc0_out cf5_out cf4_out cf3_out cf2_out cf1_out cf0_out
 +       vb4_out vb3_out vb2_out vb1_out vb0_out ib3_out ib2_out ib1_out ib0_out pre_out
-+       trim3_out trim2_out trim1_out trim0_out]
++       trim4_out trim3_out trim2_out trim1_out trim0_out]
 +      synth_ctrl_full_vvp
 
 * ---------------------------------------------------------------- codes
 Aout   [mc_out cc0_out cc1_out cc2_out cc3_out cf0_out cf1_out cf2_out cf3_out cf4_out cf5_out
-+       trim0_out trim1_out trim2_out trim3_out]
++       trim0_out trim1_out trim2_out trim3_out trim4_out]
 +      [mc_drive cc0_drive cc1_drive cc2_drive cc3_drive
 +       cf0_drive cf1_drive cf2_drive cf3_drive cf4_drive cf5_drive
-+       trim0_drive trim1_drive trim2_drive trim3_drive] out_bridge
++       trim0_drive trim1_drive trim2_drive trim3_drive trim4_drive] out_bridge
 
 Rmc    mc_drive    mc    50
 Rcc0   cc0_drive   cc0   50
@@ -48,6 +48,7 @@ Rtrim0 trim0_drive trim0 50
 Rtrim1 trim1_drive trim1 50
 Rtrim2 trim2_drive trim2 50
 Rtrim3 trim3_drive trim3 50
+Rtrim4 trim4_drive trim4 50
 
 * ---------------------------------------------------------------- bands and preset
 Areset rst_in reset_in inverter

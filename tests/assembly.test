@@ -140,16 +140,16 @@ test static-direct {static lines run from the top-level ports straight to their 
         [net_of $top xbandgap en] [net_of $top xldo_t en] [net_of $top xpfd pre]
 } -result {vband3 iband2 trim1 en en pre_t}
 
-test top-trim-ports {the top level carries the four trim lines after early} -body {
+test top-trim-ports {the top level carries the five trim lines after early} -body {
     set ports [assembly::top_ports]
     set at [lsearch -exact $ports early]
-    lrange $ports [expr {$at + 1}] [expr {$at + 4}]
-} -result {trim0 trim1 trim2 trim3}
+    lrange $ports [expr {$at + 1}] [expr {$at + 6}]
+} -result {trim0 trim1 trim2 trim3 trim4 lane0_p0}
 
 test static-loaded {every static line keeps its wire load} -body {
     top_level
     set missing {}
-    foreach net {en vband0 vband4 iband0 iband3 trim0 trim3} {
+    foreach net {en vband0 vband4 iband0 iband3 trim0 trim4} {
         if {[lsearch -glob $assembly::lines "Cwire_$net *"] < 0} {
             lappend missing $net
         }
