@@ -131,7 +131,7 @@ proc write_deck {path delay stop} {
     puts $deck "\n* ---------------------------------------------------------------- blocks"
     puts $deck "Xlogic 0 ref rst_n mc cc0 cc1 cc2 cc3 cf0 cf1 cf2 cf3 cf4 cf5 synth_ctrl_logic v_high=$vddt"
     puts $deck "Xdtc   vddt 0 ref cc0 cc1 cc2 cc3 cf0 cf1 cf2 cf3 cf4 cf5 refd beh_dtc t_coarse=$t_coarse t_fine=$t_fine"
-    puts $deck "Xpfd   vddt 0 refd fb up upb dn dnb early 0 0 0 0 vddt beh_pfd"
+    puts $deck "Xpfd   vddt 0 refd fb up upb dn dnb early 0 0 0 0 0 vddt beh_pfd"
     puts $deck "Xcp    vdd 0 vbg up upb dn dnb vtune beh_cp"
     puts $deck "Xlpf   vdd 0 vtune pre beh_lpf"
     puts $deck "Xvco   vdd 0 vtune band0 band1 band2 band3 band4 vco_p vco_n vco_tap vco_ib beh_vco"

@@ -166,7 +166,7 @@ foreach port [regexp -all -inline {\S+} $pfd_ports] {
         refd    { lappend nets refd }
         fb      { lappend nets fb }
         pre     { lappend nets vddt }
-        trim0 - trim1 - trim2 - trim3 { lappend nets 0 }
+        trim0 - trim1 - trim2 - trim3 - trim4 { lappend nets 0 }
         up - upb - dn - dnb - early {
             lappend nets $port
             lappend lines "C$port    $port 0 10f"

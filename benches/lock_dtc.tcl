@@ -87,7 +87,7 @@ proc lock_dtc::measure {directory} {
     set nets {}
     foreach port [assembly::ports $path $cell] {
         lappend nets [dict get {vddt vddt vss 0 refd refd fb 0 pre vddt up up upb upb dn dn dnb dnb
-            early early trim0 0 trim1 0 trim2 0 trim3 0} $port]
+            early early trim0 0 trim1 0 trim2 0 trim3 0 trim4 0} $port]
     }
     puts $channel "Xpfd [join $nets] $cell"
     puts $channel "Cwire refd 0 5f"

@@ -302,7 +302,7 @@ proc logic::word_steps {directory {first 16000} {interval 2500}} {
 proc logic::bad_writes {directory} {
     set settings [logic::loop typ $logic::word_reset]
     set refused {"1 0100" "0 0000" "1 0099" "1 00d3" "2 0080" "3 0001" "3 0008" "4 1000" "4 0020"
-        "7 07ff" "7 1001" "8 1fff" "8 4001" "9 0010" "b 0200" "c 1234" "d 0000" "e ffff" "f 0001"}
+        "7 07ff" "7 1001" "8 1fff" "8 4001" "9 0020" "b 0200" "c 1234" "d 0000" "e ffff" "f 0001"}
     set registers [concat [logic::coefficient_writes [dict get $settings gain] [dict get $settings ratio]] \
         [list [format "4 %04x" [dict get $settings band]] "2 0005" "wait 1500" dump] \
         $refused [list dump "3 0004" dump "a 2020" dump]]

@@ -33,7 +33,7 @@ set tune_high     [expr {$vdd - 0.3}]
 set tune_mid      [expr {0.5 * $vdd}]
 set delta         0.04
 set settle_cycles 750
-set trim_codes    {0 8 15}
+set trim_codes    {0 16 31}
 set lms_offset    1.03
 set lms_wait      560
 set lms_cycles    5200
@@ -163,7 +163,7 @@ if {[catch {
     set sampler [model::sampler $directory $header $netlist $vddt $trim_codes]
     set cpu [expr {$cpu + [dict get $sampler cpu]}]
     lassign [model::sampler_terms [dict get $sampler centres]] t_offset trim_step
-    set trim_start [pump::nearest_code [dict get $sampler centres] [dict get $pump offset]]
+    set trim_start [pump::nearest_code [dict get $sampler centres] [dict get $pump offset] 31]
 
     # The lock bench's DTC run takes ten codes, four of which set its mean
     # steps, so the fine boundaries at coarse code 7 and the even coarse
@@ -427,11 +427,11 @@ puts [format "lock_err_ps = %.3f" [expr {abs([dict get $settled worst]) * 1e12}]
 puts [format "lock_mean_ps = %.3f" [expr {[dict get $settled mean] * 1e12}]]
 puts [format "settle_us = %.3f" [expr {[dict get $settled time] * 1e6}]]
 puts [format "early_code0_ps = %.3f" [expr {[dict get $sampler centres 0] * 1e12}]]
-puts [format "early_code8_ps = %.3f" [expr {[dict get $sampler centres 8] * 1e12}]]
-puts [format "early_code15_ps = %.3f" [expr {[dict get $sampler centres 15] * 1e12}]]
+puts [format "early_code16_ps = %.3f" [expr {[dict get $sampler centres 16] * 1e12}]]
+puts [format "early_code31_ps = %.3f" [expr {[dict get $sampler centres 31] * 1e12}]]
 puts [format "trim_step_ps = %.3f" [expr {$trim_step * 1e12}]]
 puts [format "trim_nearest = %d" $trim_start]
-puts [format "early_distance_ps = %.3f" [expr {($t_offset + ($trim_start - 8) * $trim_step - [dict get $pump offset]) * 1e12}]]
+puts [format "early_distance_ps = %.3f" [expr {($t_offset + ($trim_start - 16) * $trim_step - [dict get $pump offset]) * 1e12}]]
 lassign [model::table_figures $table] coarse_inl carry_error fine_span
 puts [format "dtc_coarse_inl_ps = %.3f" [expr {$coarse_inl * 1e12}]]
 puts [format "dtc_carry_error_ps = %.3f" [expr {$carry_error * 1e12}]]

@@ -63,11 +63,11 @@ proc pfd_ports {} {
         error "rail: blocks/pfd.sp has no .subckt pfd line"
     }
     set ports [regexp -all -inline {\S+} $ports]
-    set known {vddt vss refd fb up upb dn dnb early pre trim0 trim1 trim2 trim3}
+    set known {vddt vss refd fb up upb dn dnb early pre trim0 trim1 trim2 trim3 trim4}
     if {$ports ne $known} {
         error "rail: pfd ports are '$ports', not '$known'"
     }
-    return "vddt 0 refd fb up upb dn dnb early 0 0 0 0 0"
+    return "vddt 0 refd fb up upb dn dnb early 0 0 0 0 0 0"
 }
 
 # mc as the logic drives it, each level of the repeated pattern set mc_lag

@@ -20,7 +20,7 @@ proc logic_bench::defaults {} {
         band_ref 16  band_step 16e6  f_hold 0  phase 0 \
         icp 200e-6  offset 0  r1 26e3  c1 108e-12  c2 1.4e-12 \
         t_zero 0.3e-9  t_coarse 150e-12  t_fine 3e-12 \
-        t_offset 0  trim_step 3.06e-12 \
+        t_offset 0  trim_step 3e-12 \
         registers {}  cycles 1000  step 1e-9  sample 100e-9  events {}]
 }
 
@@ -42,7 +42,7 @@ proc logic_bench::deck {path settings} {
         model::check_positive $name [set $name]
     }
     set wait 200e-12
-    if {$wait + $t_offset - 8 * $trim_step <= 0 || $wait + $t_offset + 7 * $trim_step <= 0} {
+    if {$wait + $t_offset - 16 * $trim_step <= 0 || $wait + $t_offset + 15 * $trim_step <= 0} {
         error "logic_bench: a sampler offset of $t_offset s leaves no delay to the decision"
     }
 
@@ -95,7 +95,7 @@ proc logic_bench::deck {path settings} {
     puts $deck "\n* ---------------------------------------------------------------- logic"
     puts $deck "Alogic \[ref rst_n fb early\]"
     puts $deck "+      \[mc cc3 cc2 cc1 cc0 cf5 cf4 cf3 cf2 cf1 cf0 vb4_d vb3_d vb2_d vb1_d vb0_d"
-    puts $deck "+       ib3 ib2 ib1 ib0 pre_d trim3 trim2 trim1 trim0\] synth_ctrl_full_vvp"
+    puts $deck "+       ib3 ib2 ib1 ib0 pre_d trim4 trim3 trim2 trim1 trim0\] synth_ctrl_full_vvp"
     puts $deck "Areset rst_n in_reset invert"
     puts $deck "Apreor \[pre_d in_reset\] pre_any any"
     puts $deck "Aband  \[vb0_d vb1_d vb2_d vb3_d vb4_d pre_any\] \[vb0 vb1 vb2 vb3 vb4 pre_unit\] level_out"
@@ -245,7 +245,7 @@ proc logic_bench::dtc {deck t_zero t_coarse t_fine} {
 
 # Tristate phase detector with a 100 ps reset, cleared by pre. The sampler
 # takes fb, delayed by wait, on refd delayed by wait + t_offset +
-# (trim - 8) x trim_step, so early is high when fb rose before refd plus
+# (trim - 16) x trim_step, so early is high when fb rose before refd plus
 # the offset. Both paths pass the same gates.
 proc logic_bench::pfd {deck wait t_offset trim_step} {
     puts $deck "Ahigh  high tie"
@@ -256,19 +256,19 @@ proc logic_bench::pfd {deck wait t_offset trim_step} {
     puts $deck ".model reset_delay d_and rise_delay=100e-12 fall_delay=20e-12"
     puts $deck "Aclear \[both pre_any\] clear any"
     set taps {}
-    for {set code 0} {$code < 16} {incr code} {
+    for {set code 0} {$code < 32} {incr code} {
         set inputs {}
-        for {set bit 0} {$bit < 4} {incr bit} {
+        for {set bit 0} {$bit < 5} {incr bit} {
             lappend inputs [expr {($code >> $bit) & 1 ? "trim$bit" : "trim${bit}_n"}]
         }
         puts $deck "Atsel$code \[$inputs\] tsel$code gate"
         puts $deck "Atand$code \[refd tsel$code\] tgate$code gate"
         puts $deck "Atdel$code tgate$code tdel$code tap$code"
-        set delay [format %.6g [expr {$wait + $t_offset + ($code - 8) * $trim_step}]]
+        set delay [format %.6g [expr {$wait + $t_offset + ($code - 16) * $trim_step}]]
         puts $deck ".model tap$code d_buffer rise_delay=$delay fall_delay=$delay"
         lappend taps tdel$code
     }
-    for {set bit 0} {$bit < 4} {incr bit} {
+    for {set bit 0} {$bit < 5} {incr bit} {
         puts $deck "Atrimn$bit trim$bit trim${bit}_n invert"
     }
     puts $deck "Ator   \[$taps\] sample_clock any"

@@ -332,7 +332,7 @@ proc model::loop_defaults {} {
 # logic runs instead, from the register writes (and waits) in registers,
 # and drives the preset, the bands and the sampler trim itself. The clock
 # model then moves band_step a band code from band_ref, and the sampler
-# decides t_offset + (trim - 8) x trim_step after refd. clock holds more
+# decides t_offset + (trim - 16) x trim_step after refd. clock holds more
 # parameters of the clock model, and saves the vectors written to loop.dat.
 proc model::loop_deck {path settings delay stop} {
     variable root
@@ -397,13 +397,13 @@ proc model::loop_deck {path settings delay stop} {
     if {$logic eq "fixed"} {
         puts $deck "Xlogic 0 ref rst_n mc cc0 cc1 cc2 cc3 cf0 cf1 cf2 cf3 cf4 cf5 synth_ctrl_logic v_high=$vddt"
         set bands "0 0 0 0 0"
-        set trims "0 0 0 vddt"
+        set trims "0 0 0 0 vddt"
     } else {
         puts $deck "Xlogic 0 ref rst_n fb early mc cc0 cc1 cc2 cc3 cf0 cf1 cf2 cf3 cf4 cf5"
-        puts $deck "+      vb0 vb1 vb2 vb3 vb4 ib0 ib1 ib2 ib3 pre trim0 trim1 trim2 trim3"
+        puts $deck "+      vb0 vb1 vb2 vb3 vb4 ib0 ib1 ib2 ib3 pre trim0 trim1 trim2 trim3 trim4"
         puts $deck "+      synth_ctrl_full_logic v_high=$vddt v_band=$vdd"
         set bands "vb0 vb1 vb2 vb3 vb4"
-        set trims "trim0 trim1 trim2 trim3"
+        set trims "trim0 trim1 trim2 trim3 trim4"
     }
     puts $deck "Xdtc   vddt 0 ref cc0 cc1 cc2 cc3 cf0 cf1 cf2 cf3 cf4 cf5 refd beh_dtc t_coarse=$t_coarse t_fine=$t_fine"
     puts $deck "Xpfd   vddt 0 refd fb up upb dn dnb early pre $trims beh_pfd"
@@ -421,7 +421,7 @@ proc model::loop_deck {path settings delay stop} {
         puts $deck "Cwire_$node $node 0 $value"
     }
     if {$logic eq "full"} {
-        foreach node {vb0 vb1 vb2 vb3 vb4 ib0 ib1 ib2 ib3 trim0 trim1 trim2 trim3} {
+        foreach node {vb0 vb1 vb2 vb3 vb4 ib0 ib1 ib2 ib3 trim0 trim1 trim2 trim3 trim4} {
             puts $deck "Cwire_$node $node 0 5f"
         }
     }
@@ -856,7 +856,7 @@ proc model::lock_comparison {directory header netlist vdd band settings transist
 # 20 ps the decision followed the step's history, so the cycles are 5 ns
 # long to keep the run short. Returns a dict of centres (code to offset,
 # fb less refd) and the CPU seconds.
-proc model::sampler {directory header netlist vddt codes {rounds 8} {bracket 64e-12} {period 5e-9}} {
+proc model::sampler {directory header netlist vddt codes {rounds 9} {bracket 128e-12} {period 5e-9}} {
     set first 4e-9
     set pulse 1.5e-9
     set edge 50e-12
@@ -893,7 +893,7 @@ proc model::sampler {directory header netlist vddt codes {rounds 8} {bracket 64e
             lappend sources "pwl([join [lmap value $points {format %.10g $value}]])"
         }
         set trims ""
-        for {set bit 0} {$bit < 4} {incr bit} {
+        for {set bit 0} {$bit < 5} {incr bit} {
             set level [expr {(([lindex $cycles 0 0] >> $bit) & 1) * $vddt}]
             set points [list 0 $level]
             set k 0
@@ -933,7 +933,7 @@ Vfb      fb_source 0   [lindex $sources 1]
 Rfb      fb_source fb  50
 Cfb      fb       0    10f
 $trims
-Xpfd     vddt 0 refd fb up upb dn dnb early pre trim0 trim1 trim2 trim3 pfd
+Xpfd     vddt 0 refd fb up upb dn dnb early pre trim0 trim1 trim2 trim3 trim4 pfd
 Cup      up       0    15f
 Cupb     upb      0    15f
 Cdn      dn       0    15f
@@ -981,10 +981,10 @@ wrdata [file join $directory $name.dat] v(early)
     return [dict create centres $centres cpu $cpu]
 }
 
-# Decision offset at trim 8 and the mean trim step from the centres of a
-# trim_figures dict, which must hold codes 0, 8 and 15.
+# Decision offset at trim 16 and the mean trim step from the centres of a
+# trim_figures dict, which must hold codes 0, 16 and 31.
 proc model::sampler_terms {centres} {
-    foreach code {0 8 15} {
+    foreach code {0 16 31} {
         if {![dict exists $centres $code]} {
             error "model: the sampler was not measured at trim $code"
         }
@@ -992,11 +992,11 @@ proc model::sampler_terms {centres} {
             error "model: the sampler centre at trim $code is '[dict get $centres $code]'"
         }
     }
-    set step [expr {([dict get $centres 15] - [dict get $centres 0]) / 15.0}]
+    set step [expr {([dict get $centres 31] - [dict get $centres 0]) / 31.0}]
     if {$step <= 0} {
         error [format "model: the sampler moves %.3f ps a trim code, not later with the code" [expr {$step * 1e12}]]
     }
-    return [list [dict get $centres 8] $step]
+    return [list [dict get $centres 16] $step]
 }
 
 # ---------------------------------------------------------------- word set

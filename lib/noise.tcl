@@ -808,7 +808,7 @@ Rref     ref_source ref 50
     append text "
 * ---------------------------------------------------------------- DTC and phase detector
 Xdtc     vddt 0 ref [join $names] refd dtc
-Xpfd     vddt 0 refd 0 up upb dn dnb early vddt 0 0 0 0 pfd
+Xpfd     vddt 0 refd 0 up upb dn dnb early vddt 0 0 0 0 0 pfd
 Cwire    refd     0    5f
 "
     return $text
@@ -1003,7 +1003,7 @@ Crefd    refd     0    5f
 Vfb      fb_source 0   [lindex $clocks 1]
 Rfb      fb_source fb  50
 Cfb      fb       0    10f
-Xpfd     vddt 0 refd fb up upb dn dnb early pre_t 0 0 0 0 pfd
+Xpfd     vddt 0 refd fb up upb dn dnb early pre_t 0 0 0 0 0 pfd
 Vpret    pret_source 0 pwl(0 $vddt 2.5e-9 $vddt 2.55e-9 0)
 Rpret    pret_source pre_t 50
 Cpret    pre_t    0    5f

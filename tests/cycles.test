@@ -353,7 +353,7 @@ test write-run-finish {a run with a finish stops that long after the release} -b
     set run [dict create title "cycles test" deck [file join $folder cycles.sp] directory $folder \
         root /project osdi "" header h.sp netlist n.sp kit_cells k.sp synth s.sp includes {} \
         image i.vvp vdd 1.2 vddt 1.0 f_ref 125e6 phase_old 0.7e-9 vco_band 14 ilfd_band 7 \
-        trim_code 8 ilfd_ic {1.15 1.25} step 5e-12 stop 44.2e-9 end 300e-9 error 100e-12 \
+        trim_code 16 ilfd_ic {1.15 1.25} step 5e-12 stop 44.2e-9 end 300e-9 error 100e-12 \
         t_coarse 150e-12 t_fine 2.5e-12 open_vectors {v(ref) v(fb)} closed_vectors {v(fb)} \
         finish 89e-9]
     lock::write_run $run
@@ -384,12 +384,44 @@ test write-run-start-bands {bands that differ at the operating point switch 0.1 
         [regexp {Viband2 iband2_source 0 1.14\n} $text] [regexp {Viband0 iband0_source 0 0.0\n} $text]
 } -result {1 1 1 1 1 1} -cleanup {removeDirectory cycles_deck}
 
+proc trim_levels {code} {
+    set folder [makeDirectory cycles_trim]
+    set run [dict create title "trim test" deck [file join $folder trim.sp] directory $folder \
+        root /project header h.sp netlist n.sp kit_cells k.sp synth s.sp vdd 1.2 vddt 0.9 \
+        f_ref 125e6 vco_band 14 ilfd_band 7 step 5e-12 stop 44.2e-9 end 300e-9 error 100e-12 \
+        t_coarse 150e-12 t_fine 2.5e-12 open_vectors {v(ref)} closed_vectors {v(fb)} finish ""]
+    if {$code ne ""} {
+        dict set run trim_code $code
+    }
+    lock::write_run $run
+    set channel [open [file join $folder trim.sp] r]
+    set text [read $channel]
+    close $channel
+    removeDirectory cycles_trim
+    set levels {}
+    foreach bit {0 1 2 3 4} {
+        if {![regexp "\nVtrim$bit trim${bit}_source 0 (\\S+)\n" $text -> level]} {
+            return "no trim$bit"
+        }
+        lappend levels $level
+    }
+    list $levels [regexp {early trim0 trim1 trim2 trim3 trim4 lane0_p0} $text]
+}
+
+test write-run-trim-default {the trim starts at the middle code 16, trim4 the MSB at vddt} -body {
+    trim_levels ""
+} -result {{0.0 0.0 0.0 0.0 0.9} 1}
+
+test write-run-trim-code {code 19 sets trim0, trim1 and trim4} -body {
+    trim_levels 19
+} -result {{0.9 0.9 0.0 0.0 0.9} 1}
+
 test write-run-to-end {a run without a finish sets no second stop} -body {
     set folder [makeDirectory cycles_deck]
     set run [dict create title "lock test" deck [file join $folder lock.sp] directory $folder \
         root /project osdi "" header h.sp netlist n.sp kit_cells k.sp synth s.sp includes {} \
         image i.vvp vdd 1.2 vddt 1.0 f_ref 125e6 phase_old 0.7e-9 vco_band 14 ilfd_band 7 \
-        trim_code 8 ilfd_ic {1.25 1.15} step 5e-12 stop 44.2e-9 end 300e-9 error 100e-12 \
+        trim_code 16 ilfd_ic {1.25 1.15} step 5e-12 stop 44.2e-9 end 300e-9 error 100e-12 \
         t_coarse 150e-12 t_fine 2.5e-12 open_vectors {v(ref) v(fb)} closed_vectors {v(fb)} \
         finish ""]
     lock::write_run $run

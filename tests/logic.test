@@ -297,4 +297,61 @@ test phase-seeded {a run's start phase depends on its name alone} -body {
     list [expr {$first == $again}] [expr {$first != $other}] [expr {$first >= 0 && $first < 360}]
 } -result {1 1 1}
 
+# ---------------------------------------------------------------- sampler trim
+
+proc pfd_lines {t_offset trim_step} {
+    set folder [makeDirectory logic_pfd]
+    set path [file join $folder pfd.sp]
+    set channel [open $path w]
+    logic_bench::pfd $channel 200e-12 $t_offset $trim_step
+    close $channel
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    removeDirectory logic_pfd
+    return $text
+}
+
+test pfd-taps {codes 0, 16 and 31 sit 48 ps before, at and 45 ps after wait plus offset} -body {
+    set text [pfd_lines 5e-12 3e-12]
+    lmap code {0 16 31} {
+        regexp "\n\\.model tap$code d_buffer rise_delay=(\\S+) " $text -> delay
+        format %.1f [expr {$delay * 1e12}]
+    }
+} -result {157.0 205.0 250.0}
+
+test pfd-select {trim4 is the most significant line, every code has its own tap} -body {
+    set text [pfd_lines 0 3e-12]
+    list [regexp {Atsel16 \[trim0_n trim1_n trim2_n trim3_n trim4\] tsel16 gate} $text] \
+        [regexp {Atsel31 \[trim0 trim1 trim2 trim3 trim4\] tsel31 gate} $text] \
+        [regexp -all {\nAtdel\d+ } $text] [regexp -all {\nAtrimn\d } $text]
+} -result {1 1 32 5}
+
+proc deck_text {settings} {
+    set folder [makeDirectory logic_deck]
+    set path [file join $folder loop.sp]
+    catch {logic_bench::deck $path $settings} message
+    set text ""
+    if {[file exists $path]} {
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+    }
+    removeDirectory logic_deck
+    list $message $text
+}
+
+test deck-trim-lines {the image drives five trim lines, trim4 first as its MSB} -body {
+    lassign [deck_text {trim_step 3e-12}] message text
+    regexp {pre_d trim4 trim3 trim2 trim1 trim0\] synth_ctrl_full_vvp} $text
+} -result 1
+
+test deck-trim-reach {an offset that leaves code 0 no delay fails, 16 codes below the middle} -body {
+    lindex [deck_text {t_offset -160e-12 trim_step 3e-12}] 0
+} -match glob -result {*leaves no delay to the decision*}
+
+test deck-trim-step {a trim step of zero fails} -body {
+    lindex [deck_text {trim_step 0}] 0
+} -match glob -result {*trim_step*}
+
 cleanupTests

@@ -505,23 +505,25 @@ test convergence-garbled {a row that is no trace row fails} -body {
 } -returnCodes error -match glob -result {*not a trace row*}
 
 test registers {the calibration registers split the word and force lock after the wait} -body {
-    model::calibration_registers 11793743 20 3740 11800 8 600
-} -result {{0 F54F} {1 00B3} {4 0014} {7 0E9C} {8 2E18} {9 0008} {2 000F} {wait 600} lock}
+    model::calibration_registers 11793743 20 3740 11800 16 600
+} -result {{0 F54F} {1 00B3} {4 0014} {7 0E9C} {8 2E18} {9 0010} {2 000F} {wait 600} lock}
 
-test sampler-terms {offset at trim 8 and the mean step come from the centres} -body {
-    lassign [model::sampler_terms {0 -20e-12 8 4e-12 15 25e-12}] offset step
+test sampler-terms {offset at trim 16 and the mean step come from the centres} -body {
+    lassign [model::sampler_terms {0 -44e-12 16 4e-12 31 49e-12}] offset step
     list [near $offset 4e-12 1e-18] [near $step 3e-12 1e-18]
 } -result {1 1}
 
 test sampler-terms-reversed {a trim that moves the decision earlier fails} -body {
-    model::sampler_terms {0 25e-12 8 4e-12 15 -20e-12}
+    model::sampler_terms {0 49e-12 16 4e-12 31 -44e-12}
 } -returnCodes error -match glob -result {*not later with the code*}
 
-test sampler-terms-missing {centres without trim 8 fail} -body {
-    model::sampler_terms {0 -20e-12 15 25e-12}
-} -returnCodes error -match glob -result {*not measured at trim 8*}
+test sampler-terms-missing {centres of the 4-bit trim, without trim 16, fail} -body {
+    model::sampler_terms {0 -20e-12 8 4e-12 15 25e-12}
+} -returnCodes error -match glob -result {*not measured at trim 16*}
 
-cleanupTests
+test sampler-terms-garbled {a centre that is no number fails} -body {
+    model::sampler_terms {0 -44e-12 16 x 31 49e-12}
+} -returnCodes error -match glob -result {*centre at trim 16 is 'x'*}
 
 # ---------------------------------------------------------------- sampler model
 
@@ -533,7 +535,7 @@ proc sampler_decision {t_offset trim offset} {
     file mkdir $folder
     set osdi [file join $build osdi early_sampler.osdi]
     set start [expr {2.0e-9 + $offset}]
-    set bits [lmap bit {0 1 2 3} {expr {(($trim >> $bit) & 1) ? "vddt" : "0"}}]
+    set bits [lmap bit {0 1 2 3 4} {expr {(($trim >> $bit) & 1) ? "vddt" : "0"}}]
     set channel [open [file join $folder sampler.sp] w]
     puts $channel "sampler decision
 .control
@@ -564,14 +566,21 @@ meas tran decision find v(early) at=7n
 }
 
 test sampler-zero {fb 2 ps before refd is early, 2 ps after is not} -body {
-    list [sampler_decision 0 8 -2e-12] [sampler_decision 0 8 2e-12]
+    list [sampler_decision 0 16 -2e-12] [sampler_decision 0 16 2e-12]
 } -result {1 0}
 
 test sampler-offset {a 5 ps offset moves the decision by 5 ps} -body {
-    list [sampler_decision 5e-12 8 3e-12] [sampler_decision 5e-12 8 7e-12]
+    list [sampler_decision 5e-12 16 3e-12] [sampler_decision 5e-12 16 7e-12]
 } -result {1 0}
 
-test sampler-trim {trim 11 moves the decision 9 ps later, trim 4 12 ps earlier} -body {
-    list [sampler_decision 0 11 7e-12] [sampler_decision 0 11 11e-12] \
-        [sampler_decision 0 4 -14e-12] [sampler_decision 0 4 -10e-12]
+test sampler-trim {trim 19 moves the decision 9 ps later, trim 12 12 ps earlier} -body {
+    list [sampler_decision 0 19 7e-12] [sampler_decision 0 19 11e-12] \
+        [sampler_decision 0 12 -14e-12] [sampler_decision 0 12 -10e-12]
 } -result {1 0 1 0}
+
+test sampler-trim-ends {trim 31 moves the decision 45 ps later, trim 0 48 ps earlier} -body {
+    list [sampler_decision 0 31 43e-12] [sampler_decision 0 31 47e-12] \
+        [sampler_decision 0 0 -50e-12] [sampler_decision 0 0 -46e-12]
+} -result {1 0 1 0}
+
+cleanupTests
