@@ -147,18 +147,24 @@ proc logic::cold {directory corner word {cycles 36000}} {
 }
 
 # Gain loaded at scale times its ideal value with the sampler t_offset from
-# the pump's balance, lock forced once the loop has settled. Passes when the
-# gain over the last 2048 cycles lies within 2 % of its ideal value, with
-# the calibration-failed bit clear and lock held.
-proc logic::gain {directory scale t_offset {cycles 12000}} {
+# the pump's balance, lock forced once the loop has settled, and the trim
+# written to trim first unless it is empty. Passes when the gain over the
+# last 2048 cycles lies within 2 % of its ideal value, with the
+# calibration-failed bit clear and lock held. The result also gives the
+# trim codes read over the last 4096 cycles.
+proc logic::gain {directory scale t_offset {cycles 12000} {trim ""}} {
     set settings [logic::loop typ $logic::word_reset]
     set ideal [logic_bench::ideal_gain $logic::word_reset [dict get $settings t_coarse]]
-    set registers [concat [logic::coefficient_writes [expr {round($scale * $ideal)}] [dict get $settings ratio]] \
-        [list [format "4 %04x" [dict get $settings band]] "2 0007" "wait 1200" lock]]
+    set registers [logic::coefficient_writes [expr {round($scale * $ideal)}] [dict get $settings ratio]]
+    if {$trim ne ""} {
+        lappend registers [format "9 %04x" $trim]
+    }
+    lappend registers [format "4 %04x" [dict get $settings band]] "2 0007" "wait 1200" lock
     set run [logic_bench::run $directory [dict merge $settings [dict create \
         registers $registers cycles $cycles t_offset $t_offset phase [logic::phase "typ [file tail $directory]"]]]]
     set trace [dict get $run trace]
     set worst [logic_bench::settle $trace [expr {[dict get $run stop] - [logic::cycles_s 2048]}] $ideal]
+    set trims [logic_bench::trims $trace [expr {[dict get $run stop] - [logic::cycles_s 4096]}]]
     lassign [logic_bench::bit_times $trace 1] failed
     set last [lindex $trace end]
     set pass [expr {abs($worst) <= 2.0 && $failed eq "" && ([dict get $last status] & 1)}]
@@ -166,7 +172,25 @@ proc logic::gain {directory scale t_offset {cycles 12000}} {
         $worst $ideal [dict get $last gain] [dict get $last trim]]
     append text ", calibration failed [expr {$failed eq "" ? "never" : [format "at %.1f us" [expr {$failed * 1e6}]]}]"
     append text ", lock [expr {[dict get $last status] & 1 ? "held" : "lost"}]"
-    return [dict create pass $pass text $text worst $worst cpu [dict get $run cpu]]
+    return [dict create pass $pass text $text worst $worst trims $trims cpu [dict get $run cpu]]
+}
+
+# CR-10: the sampler's balance set halfway between trim codes 30 and 31 at
+# typical, the trim written to 28 so that it reaches them early. Passes
+# when the gain case passes and the trim reads only codes 30 and 31 over
+# the last 4096 cycles.
+proc logic::trim_dither {directory {cycles 12000}} {
+    set figures [logic::figures typ]
+    set step [expr {[dict get $figures trim_step_ps] * 1e-12}]
+    set t_offset [expr {[dict get $figures balance_ps] * 1e-12 - 14.5 * $step}]
+    set result [logic::gain $directory 1.0 $t_offset $cycles 28]
+    set trims [dict get $result trims]
+    dict set result pass [expr {[dict get $result pass] && [llength $trims]
+        && [llength [lsearch -all -inline -not -regexp $trims {^3[01]$}]] == 0}]
+    dict set result text [format "offset %.2f ps, trim codes %s over the last 4096 cycles, %s" \
+        [expr {$t_offset * 1e12}] [join $trims ", "] [dict get $result text]]
+    dict unset result worst
+    return $result
 }
 
 # A DTC whose full range is 16/18 of the output period, so the gain would
@@ -341,10 +365,11 @@ proc logic::case_list {} {
         cold_alpha_0600     {cold typ 10066330}
         cold_alpha_0824     {cold typ 13824426}
         cold_alpha_2_3      {cold typ 11184811}
-        gain_0p8_plus_30ps  {gain 0.8 30e-12}
-        gain_1p2_minus_30ps {gain 1.2 -30e-12}
+        gain_0p8_plus_30ps  {gain 0.8 30e-12 20000}
+        gain_1p2_minus_30ps {gain 1.2 -30e-12 20000}
         gain_0p8_plus_5ps   {gain 0.8 5e-12}
         gain_1p2_minus_5ps  {gain 1.2 -5e-12}
+        trim_dither_30_31   {trim_dither}
         short_dtc_range     {short_range}
         off_0p01_pct        {off_frequency 1e-4 110}
         off_0p05_pct        {off_frequency -5e-4 80}

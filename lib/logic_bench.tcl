@@ -594,6 +594,25 @@ proc logic_bench::settle {trace start ideal {count 4}} {
     return $worst
 }
 
+# Trim codes read from start on, in rising order: the code standing at start
+# (from the last line before it) and every code of a later line. A trace
+# without a line at or before start fails.
+proc logic_bench::trims {trace start} {
+    set standing ""
+    set codes {}
+    foreach line $trace {
+        if {[dict get $line time] <= $start} {
+            set standing [dict get $line trim]
+        } else {
+            lappend codes [dict get $line trim]
+        }
+    }
+    if {$standing eq ""} {
+        error "logic_bench: no trace line at or before [format %.3g $start] s gives the trim"
+    }
+    return [lsort -integer -unique [concat $standing $codes]]
+}
+
 # Status bit from the trace: the times at which it was first seen set and
 # last seen clear (empty when never).
 proc logic_bench::bit_times {trace bit} {

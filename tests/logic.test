@@ -89,6 +89,22 @@ test bit-times {first set and last clear of a status bit} -body {
     }
 } -result {{1.23e-05 1.639e-05} {1.434e-05 1.23e-05} {never 1.639e-05}}
 
+test trims-known {the standing code and every later one, from a logged trace} -body {
+    set trace [logic_bench::trace [text_of logic_trace_good.log]]
+    list [logic_bench::trims $trace 5e-6] [logic_bench::trims $trace 13e-6]
+} -result {{7 8} 7}
+
+test trims-order {codes come back in rising order whichever is read first} -body {
+    set up [lmap {time trim} {1e-6 30 2e-6 31 3e-6 30 4e-6 29} {dict create time $time trim $trim}]
+    set down [lmap {time trim} {1e-6 31 2e-6 30 3e-6 31 4e-6 29} {dict create time $time trim $trim}]
+    list [logic_bench::trims $up 2.5e-6] [logic_bench::trims $down 2.5e-6] \
+        [logic_bench::trims $up 3.5e-6] [logic_bench::trims $down 3.5e-6]
+} -result {{29 30 31} {29 30 31} {29 30} {29 31}}
+
+test trims-no-standing {a start before the first line fails} -body {
+    logic_bench::trims [logic_bench::trace [text_of logic_trace_good.log]] 1e-8
+} -returnCodes error -match glob -result {*no trace line at or before*}
+
 # ---------------------------------------------------------------- register dumps
 
 test dumps-good {two dumps of 15 registers, the second with the refused bit} -body {
