@@ -1145,6 +1145,35 @@ to the transistor loop, come last.
    the fault stage took 21 minutes and CI's wall time rose past 75 minutes.
    Not mended.
 
+8.32 Sampler offset beyond the trim's reach (``logic_bench``, attempt 2)
+   The trim became 5 bits with the middle code 16 where code 8 was, and
+   the logic bench's sampler became 32 taps of 3.03 ps (the typical step
+   of the 4-bit circuit, until the figures are refitted on the new
+   phase detector), so the trim spans -48.5 to +45.5 ps. The first run
+   failed 1 of 14 cases. With -30 ps the gain ended 3.10 % high, because
+   the trim walked 10 codes at one window of 1024 cycles a code and was
+   still walking (code 25) when the 12000-cycle run ended, and the LMS
+   holds its coefficients while the trim is unsettled. The two 30 ps
+   cases now run 20000 cycles. Their gains then settled at +0.19 % (trim
+   6) and +0.09 % (trim 26), and every case passed at typical. The
+   bench has no corners, so no other corner was run.
+
+8.33 Calibration failure while the trim dithers at its limit (CR-10)
+   A trim whose balance lay between its last two codes stepped onto the
+   limit code for one window at a time, and the count of cycles at a limit
+   reached 1024 as it stepped off, so the sticky failure bit set while the
+   trim read settled. The trim's failure test is now a request to step
+   beyond its range at the end of two consecutive windows, and the trim no
+   longer has an at-limit count. In the RTL testbench, with ``early`` high
+   in 4 of 10 cycles at trims up to 30 and 6 of 10 at 31, the old test
+   raised the failure for 12 cycles (status 0x0413) and the new test
+   raised none (status 0x0411, settled), and likewise between codes 0 and
+   1. A balance beyond code 31 (or below code 0) fails after the second
+   window at the limit and not after the first. In the logic bench, with
+   the balance halfway between codes 30 and 31, the old test failed the
+   calibration at 42.4 us, and the new test did not fail while the trim
+   dithered between the two codes, one window at 31 each time.
+
 9. Whole loop
 =============
 
