@@ -1151,12 +1151,12 @@ to the transistor loop, come last.
    of the 4-bit circuit, until the figures are refitted on the new
    phase detector), so the trim spans -48.5 to +45.5 ps. The first run
    failed 1 of 14 cases. With -30 ps the gain ended 3.10 % high, because
-   the trim walked 10 codes at one window of 1024 cycles a code and was
-   still walking (code 25) when the 12000-cycle run ended, and the LMS
-   holds its coefficients while the trim is unsettled. The two 30 ps
-   cases now run 20000 cycles. Their gains then settled at +0.19 % (trim
-   6) and +0.09 % (trim 26), and every case passed at typical. The
-   bench has no corners, so no other corner was run.
+   the trim steps one code a window of 1024 cycles and still read 25 on
+   its way to 26 when the 12000-cycle run ended, and the LMS holds its
+   coefficients while the trim is unsettled. The two 30 ps cases now run
+   20000 cycles. Their gains then settled at +0.19 % (trim 6) and
+   +0.09 % (trim 26), and all 15 cases passed, the dither case of 8.33
+   among them. The bench has no corners.
 
 8.33 Calibration failure while the trim dithers at its limit (CR-10)
    A trim whose balance lay between its last two codes stepped onto the

@@ -201,12 +201,11 @@ module calibration (
     // A coefficient that sits at a limit for 1024 updates fails the
     // calibration. Sign-LMS pressed against a limit still steps off it now
     // and then, so a coefficient within 16 LSB of its limit counts as
-    // sitting there. The trim fails only when it asks to step beyond its
-    // range at the end of two consecutive windows. Time spent at a limit
-    // is no measure for the trim, because a trim that dithers between the
-    // last two codes visits the limit for a whole window at a time and is
-    // settled. The counts clear while calibration is off, so that the
-    // sticky status bit can be cleared.
+    // sitting there. The trim fails only when it asks to step past its range
+    // at the end of two consecutive windows. Time at a limit is no test for
+    // the trim, because one that dithers between its last two codes sits on
+    // the limit for a whole window at a time and is settled. The counts
+    // clear while calibration is off, so that the sticky bit can be cleared.
     logic [10:0] gain_at_limit;
     logic [10:0] ratio_at_limit;
     logic [1:0]  trim_beyond;
