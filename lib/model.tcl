@@ -687,7 +687,7 @@ Rfb      fb_source fb  50
 Cfb      fb       0    10f
 
 * ---------------------------------------------------------------- detector, pump and filter
-Xpfd     vddt 0 refd fb up upb dn dnb early pre_t 0 0 0 0 pfd
+Xpfd     vddt 0 refd fb up upb dn dnb early pre_t 0 0 0 0 0 pfd
 Vpret    pret_source 0 pwl(0 $vddt $release $vddt [expr {$release + 50e-12}] 0)
 Rpret    pret_source pre_t 50
 Cpret    pre_t    0    5f
