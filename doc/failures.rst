@@ -1361,6 +1361,35 @@ to the transistor loop, come last.
    filter's zero near 57 kHz slewing C1. Not mended. Cold start to lock took 210.77 us at
    every corner.
 
+8.36 Sampler offset beyond the trim's reach (``logic_bench``, attempt 2)
+   The trim became 5 bits with the middle code 16 where code 8 was, and
+   the logic bench's sampler became 32 taps of 3.03 ps (the typical step
+   of the 4-bit circuit, until the figures are refitted on the new
+   phase detector), so the trim spans -48.5 to +45.5 ps. The first run
+   failed 1 of 14 cases. With -30 ps the gain ended 3.10 % high, because
+   the trim steps one code a window of 1024 cycles and still read 25 on
+   its way to 26 when the 12000-cycle run ended, and the LMS holds its
+   coefficients while the trim is unsettled. The two 30 ps cases now run
+   20000 cycles. Their gains then settled at +0.19 % (trim 6) and
+   +0.09 % (trim 26), and all 15 cases passed, the dither case of 8.33
+   among them. The bench has no corners.
+
+8.37 Calibration failure while the trim dithers at its limit (CR-10)
+   A trim whose balance lay between its last two codes stepped onto the
+   limit code for one window at a time, and the count of cycles at a limit
+   reached 1024 as it stepped off, so the sticky failure bit set while the
+   trim read settled. The trim's failure test is now a request to step
+   beyond its range at the end of two consecutive windows, and the trim no
+   longer has an at-limit count. In the RTL testbench, with ``early`` high
+   in 4 of 10 cycles at trims up to 30 and 6 of 10 at 31, the old test
+   raised the failure for 12 cycles (status 0x0413) and the new test
+   raised none (status 0x0411, settled), and likewise between codes 0 and
+   1. A balance beyond code 31 (or below code 0) fails after the second
+   window at the limit and not after the first. In the logic bench, with
+   the balance halfway between codes 30 and 31, the old test failed the
+   calibration at 42.4 us, and the new test did not fail while the trim
+   dithered between the two codes, one window at 31 each time.
+
 9. Whole loop
 =============
 

@@ -89,6 +89,22 @@ test bit-times {first set and last clear of a status bit} -body {
     }
 } -result {{1.23e-05 1.639e-05} {1.434e-05 1.23e-05} {never 1.639e-05}}
 
+test trims-known {the standing code and every later one, from a logged trace} -body {
+    set trace [logic_bench::trace [text_of logic_trace_good.log]]
+    list [logic_bench::trims $trace 5e-6] [logic_bench::trims $trace 13e-6]
+} -result {{7 8} 7}
+
+test trims-order {codes come back in rising order whichever is read first} -body {
+    set up [lmap {time trim} {1e-6 30 2e-6 31 3e-6 30 4e-6 29} {dict create time $time trim $trim}]
+    set down [lmap {time trim} {1e-6 31 2e-6 30 3e-6 31 4e-6 29} {dict create time $time trim $trim}]
+    list [logic_bench::trims $up 2.5e-6] [logic_bench::trims $down 2.5e-6] \
+        [logic_bench::trims $up 3.5e-6] [logic_bench::trims $down 3.5e-6]
+} -result {{29 30 31} {29 30 31} {29 30} {29 31}}
+
+test trims-no-standing {a start before the first line fails} -body {
+    logic_bench::trims [logic_bench::trace [text_of logic_trace_good.log]] 1e-8
+} -returnCodes error -match glob -result {*no trace line at or before*}
+
 # ---------------------------------------------------------------- register dumps
 
 test dumps-good {two dumps of 15 registers, the second with the refused bit} -body {
@@ -440,5 +456,61 @@ test relock-worst-missing {a result without a figure, or no result, fails} -body
 test release-time {reset is released 1.25 reference periods and half its edge in} -body {
     format %.5g [logic_bench::release_time 125e6]
 } -result 1.0025e-08
+# ---------------------------------------------------------------- sampler trim
+
+proc pfd_lines {t_offset trim_step} {
+    set folder [makeDirectory logic_pfd]
+    set path [file join $folder pfd.sp]
+    set channel [open $path w]
+    logic_bench::pfd $channel 200e-12 $t_offset $trim_step
+    close $channel
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    removeDirectory logic_pfd
+    return $text
+}
+
+test pfd-taps {codes 0, 16 and 31 sit 48 ps before, at and 45 ps after wait plus offset} -body {
+    set text [pfd_lines 5e-12 3e-12]
+    lmap code {0 16 31} {
+        regexp "\n\\.model tap$code d_buffer rise_delay=(\\S+) " $text -> delay
+        format %.1f [expr {$delay * 1e12}]
+    }
+} -result {157.0 205.0 250.0}
+
+test pfd-select {trim4 is the most significant line, every code has its own tap} -body {
+    set text [pfd_lines 0 3e-12]
+    list [regexp {Atsel16 \[trim0_n trim1_n trim2_n trim3_n trim4\] tsel16 gate} $text] \
+        [regexp {Atsel31 \[trim0 trim1 trim2 trim3 trim4\] tsel31 gate} $text] \
+        [regexp -all {\nAtdel\d+ } $text] [regexp -all {\nAtrimn\d } $text]
+} -result {1 1 32 5}
+
+proc deck_text {settings} {
+    set folder [makeDirectory logic_deck]
+    set path [file join $folder loop.sp]
+    catch {logic_bench::deck $path $settings} message
+    set text ""
+    if {[file exists $path]} {
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+    }
+    removeDirectory logic_deck
+    list $message $text
+}
+
+test deck-trim-lines {the image drives five trim lines, trim4 first as its MSB} -body {
+    lassign [deck_text {trim_step 3e-12}] message text
+    regexp {pre_d trim4 trim3 trim2 trim1 trim0\] synth_ctrl_full_vvp} $text
+} -result 1
+
+test deck-trim-reach {an offset that leaves code 0 no delay fails, 16 codes below the middle} -body {
+    lindex [deck_text {t_offset -160e-12 trim_step 3e-12}] 0
+} -match glob -result {*leaves no delay to the decision*}
+
+test deck-trim-step {a trim step of zero fails} -body {
+    lindex [deck_text {trim_step 0}] 0
+} -match glob -result {*trim_step*}
 
 cleanupTests
