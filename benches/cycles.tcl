@@ -143,12 +143,14 @@ if {[catch {lock_dtc::measure $directory} steps]} {
 }
 set t_coarse [dict get $steps t_coarse]
 set t_fine [dict get $steps t_fine]
+set dtc_table [model::measured_table [list [dict get $steps delays]] 7]
 
 # ---------------------------------------------------------------- decks
 set open_vectors {v(ref) v(xsynth.refd) v(fb) v(xsynth.ip) v(xsynth.in) v(xsynth.vddt) v(xsynth.vtune)
     v(xsynth.vco_p) v(xsynth.vco_n) v(xsynth.ilfd_p) v(xsynth.ilfd_n)}
-set closed_vectors {v(ref) v(xsynth.refd) v(fb) v(xsynth.ip) v(xsynth.in) v(mc) i(v.xsynth.vpump)
-    i(vsupply) v(vdd) v(xsynth.vtune) v(xsynth.vddt)}
+set code_lines {cc0 cc1 cc2 cc3 cf0 cf1 cf2 cf3 cf4 cf5}
+set closed_vectors [concat {v(ref) v(xsynth.refd) v(fb) v(xsynth.ip) v(xsynth.in) v(mc) i(v.xsynth.vpump)
+    i(vsupply) v(vdd) v(xsynth.vtune) v(xsynth.vddt)} [lmap line $code_lines {string cat v( $line )}]]
 foreach name $runs {
     set folder [file join $directory run_$name]
     file mkdir $folder
@@ -173,6 +175,7 @@ foreach name $runs {
         error          $error \
         t_coarse       $t_coarse \
         t_fine         $t_fine \
+        coarse_per_volt [dict get $steps coarse_per_volt] \
         open_vectors   $open_vectors \
         closed_vectors $closed_vectors \
         solver         $solver \
@@ -234,12 +237,24 @@ foreach name $runs {
         set power [lock::mean_power $times [dict get $table v(vdd)] [dict get $table i(vsupply)] \
             [lindex $errors 0 0] [lindex $errors end 0]]
 
-        # The model runs from this run's own start error and settings.
+        # codes that the logic applied to each cycle
+        set applied [model::applied_codes $times [lmap line $code_lines {dict get $table v($line)}] \
+            [measure::crossings $times [dict get $table v(ref)] [expr {0.5 * $vddt}] rise] \
+            [lmap cycle $judged {lindex $cycle 0}] [expr {0.5 * $vddt}]]
+
+        # The model runs from this run's own start error and settings, with
+        # the DTC table scaled to the loop's rail as the placement scaled
+        # the gain.
+        set scale [dict get $run scale]
         set transistor [lmap cycle $errors {list [expr {[lindex $cycle 0] - $release}] [expr {-[lindex $cycle 1]}]}]
         set settings [dict create vdd $vdd vddt $vddt f_ref $f_ref word [dict get $run word] \
-            gain [dict get $run gain] ratio [dict get $run ratio] t_coarse $t_coarse t_fine $t_fine]
+            gain [dict get $run gain] ratio [dict get $run ratio] \
+            t_coarse [expr {$t_coarse * $scale}] t_fine [expr {$t_fine * $scale}] \
+            table [model::scale_table $dtc_table $scale] codes 1]
         set comparison [model::lock_comparison [file join $folder model] [dict get $options -header] \
             [dict get $options -netlist] $vdd $vco_band $settings $transistor]
+        set model_codes [lrange [dict get $comparison codes] 0 [llength $judged]-1]
+        set differences [llength [lsearch -all -exact -not [lmap a $applied b $model_codes {expr {$a eq $b}}] 1]]
         set cpu [expr {$cpu + [dict get $comparison cpu]}]
         set balance [dict get $comparison fitted offset]
         set signs [lock::judge_signs $judged $charges $balance $sign_band]
@@ -253,17 +268,22 @@ foreach name $runs {
         counted    $counted \
         signs      $signs \
         power      $power \
+        scale      $scale \
+        codes      $applied \
+        model_codes $model_codes \
+        differences $differences \
         comparison $comparison]
 
     set channel [open [file join $folder cycles.txt] w]
-    puts $channel "# cycle  time_ns  error_ps  count  modulus  charge_fc  sign  model_error_ps"
+    puts $channel "# cycle  time_ns  error_ps  count  modulus  charge_fc  sign  cc  cf  model_error_ps  model_cc  model_cf"
     set index 0
     foreach cycle $judged count [dict get $counted counts] modulus [dict get $counted moduli] \
-            charge $charges sign [dict get $signs signs] \
+            charge $charges sign [dict get $signs signs] code $applied model_code $model_codes \
             model [lrange [dict get $comparison cycles] 0 [llength $judged]-1] {
-        puts $channel [format "%7d  %7.3f  %8.3f  %5d  %7d  %9.3f  %4d  %14.3f" $index \
+        puts $channel [format "%7d  %7.3f  %8.3f  %5d  %7d  %9.3f  %4d  %2d  %2d  %14.3f  %8d  %8d" $index \
             [expr {([lindex $cycle 0] - $release) * 1e9}] [expr {-[lindex $cycle 1] * 1e12}] \
-            $count $modulus [expr {$charge * 1e15}] $sign [expr {[lindex $model 1] * 1e12}]]
+            $count $modulus [expr {$charge * 1e15}] $sign {*}$code [expr {[lindex $model 1] * 1e12}] \
+            {*}$model_code]
         incr index
     }
     close $channel
@@ -277,6 +297,8 @@ foreach name $runs {
     puts [format "count_errors_%s = %d" $name [llength [dict get $result counted errors]]]
     puts [format "sign_errors_%s = %d" $name [llength [dict get $result signs wrong]]]
     puts [format "step_error_%s_pct = %.2f" $name [dict get $result comparison step_error_pct]]
+    puts [format "code_differences_%s = %d" $name [dict get $result differences]]
+    puts [format "dtc_rail_scale_%s = %.5f" $name [dict get $result scale]]
     puts [format "power_%s_mw = %.3f" $name [expr {[dict get $result power] * 1e3}]]
 }
 
@@ -290,13 +312,14 @@ if {[llength $runs] == 2} {
 }
 
 # The worse of the runs gives each figure.
-set worst [dict create count_errors 0 sign_errors 0 step_error_pct 0.0 power_mw 0.0]
+set worst [dict create count_errors 0 sign_errors 0 step_error_pct 0.0 power_mw 0.0 code_differences 0]
 dict for {name result} $results {
     foreach {figure value} [list \
             count_errors [llength [dict get $result counted errors]] \
             sign_errors [llength [dict get $result signs wrong]] \
             step_error_pct [dict get $result comparison step_error_pct] \
-            power_mw [expr {[dict get $result power] * 1e3}]] {
+            power_mw [expr {[dict get $result power] * 1e3}] \
+            code_differences [dict get $result differences]] {
         dict set worst $figure [expr {max([dict get $worst $figure], $value)}]
     }
 }
@@ -305,6 +328,9 @@ puts [format "count_errors = %d" [dict get $worst count_errors]]
 puts [format "sign_errors = %d" [dict get $worst sign_errors]]
 puts [format "step_error_pct = %.2f" [dict get $worst step_error_pct]]
 puts [format "power_mw = %.3f" [dict get $worst power_mw]]
+puts [format "code_differences = %d" [dict get $worst code_differences]]
+puts [format "dtc_coarse_ps = %.3f" [expr {$t_coarse * 1e12}]]
+puts [format "dtc_coarse_inl_ps = %.3f" [expr {[lindex [model::table_figures $dtc_table] 0] * 1e12}]]
 puts [format "model_kvco_mhz_v = %.2f" [expr {[dict get $fitted kvco] / 1e6}]]
 puts [format "model_icp_ua = %.2f" [expr {[dict get $fitted icp] * 1e6}]]
 puts [format "model_balance_ps = %.2f" [expr {[dict get $fitted offset] * 1e12}]]

@@ -85,8 +85,8 @@ if {[catch {
 }
 
 # ---------------------------------------------------------------- DTC steps
-# The preset gain and ratio come from a short run of the DTC alone on its
-# regulator, at codes along both segments.
+# The preset gain and ratio and the model's table come from a run of the
+# DTC alone on a stiff rail.
 source [file join $root benches lock_dtc.tcl]
 if {[catch {lock_dtc::measure $directory} steps]} {
     puts stderr "lock: DTC steps: $steps"
@@ -124,6 +124,7 @@ lock::write_run [dict create \
     error         $error \
     t_coarse      $t_coarse \
     t_fine        $t_fine \
+    coarse_per_volt $coarse_per_volt \
     open_vectors  {v(ref) v(xsynth.refd) v(fb) v(xsynth.ip) v(xsynth.in) v(xsynth.vddt) v(xsynth.vtune)} \
     closed_vectors {v(ref) v(xsynth.refd) v(fb) v(xsynth.vtune) i(vsupply) v(xsynth.vddt) v(xsynth.xlpf.zero)}]
 
@@ -176,15 +177,18 @@ close $channel
 
 # ---------------------------------------------------------------- model comparison
 # The fitted model runs from the measured start error with the run's word,
-# gain, ratio and DTC steps, and with the VCO gain, pump and filter
-# characterised here at the corner.
+# gain and ratio, the DTC table scaled to the loop's rail as the placement
+# scaled the gain, and the VCO gain, pump and filter characterised here at
+# the corner.
 set transistor {}
 foreach cycle $errors {
     lappend transistor [list [expr {[lindex $cycle 0] - $release}] [expr {-[lindex $cycle 1]}]]
 }
 if {[catch {
+    set scale [dict get $run scale]
+    set dtc_table [model::scale_table [model::measured_table [list $delays] 7] $scale]
     set settings [dict create vdd $vdd vddt $vddt f_ref $f_ref word $word gain $gain ratio $ratio \
-        t_coarse $t_coarse t_fine $t_fine]
+        t_coarse [expr {$t_coarse * $scale}] t_fine [expr {$t_fine * $scale}] table $dtc_table]
     set comparison [model::lock_comparison [file join $directory model] [dict get $options -header] \
         [dict get $options -netlist] $vdd $vco_band $settings $transistor]
     set cpu [expr {$cpu + [dict get $comparison cpu]}]
@@ -200,6 +204,10 @@ if {[catch {
 }
 set fitted [dict get $comparison fitted]
 puts [format "step_error_pct = %.2f" [dict get $comparison step_error_pct]]
+puts [format "dtc_coarse_ps = %.3f" [expr {$t_coarse * 1e12}]]
+puts [format "dtc_rail_scale = %.5f" $scale]
+puts [format "gain = %d" $gain]
+puts [format "ratio = %d" $ratio]
 puts [format "model_start_error_ps = %.3f" [expr {[dict get $comparison start] * 1e12}]]
 puts [format "model_kvco_mhz_v = %.2f" [expr {[dict get $fitted kvco] / 1e6}]]
 puts [format "model_icp_ua = %.2f" [expr {[dict get $fitted icp] * 1e6}]]

@@ -165,22 +165,12 @@ if {[catch {
     lassign [model::sampler_terms [dict get $sampler centres]] t_offset trim_step
     set trim_start [pump::nearest_code [dict get $sampler centres] [dict get $pump offset]]
 
-    # The lock bench's DTC run takes ten codes, four of which set its mean
-    # steps, so the fine boundaries at coarse code 7 and the even coarse
-    # codes take a run each.
+    # The DTC's code table comes from the steps deck of the whole-loop runs.
     source [file join $root benches lock_dtc.tcl]
-    set runs_dtc {}
-    foreach {name codes} {
-        dtc_fine   {{0 0} {15 0} {7 0} {7 63} {7 15} {7 16} {7 31} {7 32} {7 47} {7 48}}
-        dtc_coarse {{0 0} {15 0} {7 0} {7 63} {2 0} {4 0} {6 0} {9 0} {11 0} {13 0}}
-    } {
-        file mkdir [file join $directory $name]
-        assembly::kit_cells [file join $directory $name kit_cells.sp] $netlist
-        set lock_dtc::codes $codes
-        lappend runs_dtc [lock_dtc::measure [file join $directory $name]]
-    }
-    set dtc [lindex $runs_dtc 0]
-    set table [model::measured_table [lmap run $runs_dtc {dict get $run delays}] 7]
+    file mkdir [file join $directory dtc_steps]
+    assembly::kit_cells [file join $directory dtc_steps kit_cells.sp] $netlist
+    set dtc [lock_dtc::measure [file join $directory dtc_steps]]
+    set table [model::measured_table [list [dict get $dtc delays]] 7]
 } message]} {
     puts stderr "model: characterisation: $message"
     exit 1
@@ -230,7 +220,7 @@ if {[catch {
     set settings [dict create \
         f_ref $f_ref vdd $vdd vddt $vddt f_mid $f_mid v_mid $tune_mid kvco $kvco k2 $k2 k3 $k3 \
         icp $icp offset [dict get $pump offset] r1 $r1 c1 $c1 c2 $c2 \
-        t_coarse $t_coarse t_fine $t_fine word $word \
+        t_coarse $t_coarse t_fine $t_fine table $table word $word \
         gain [expr {round($t_out / $t_coarse * 256)}] ratio [expr {round($t_coarse / $t_fine * 256)}] \
         start 100e-12 cycles $settle_cycles step $loop_step]
     set run [model::run_loop [file join $directory loop] $settings]
@@ -301,9 +291,9 @@ set evaluation [clock microseconds]
 if {[catch {
     set loop_figures [model::open_loop $icp $r1 $c1 $c2 $kvco [expr {$f_mid / $f_ref}] $f_ref]
     set corner [expr {2 * acos(-1) * [dict get $loop_figures bw_hz] / $f_ref}]
-    # the discrete-time LMS against the logic's own, on the linear DTC of the run
+    # the discrete-time LMS against the logic's own, on the table of the run
     lassign [model::lms_emulate $word [expr {round($gain_fit * $lms_offset)}] [expr {round($ratio_fit)}] \
-        [model::linear_table $t_coarse $t_fine] $t_out $word_cycles 16 16 $corner] emulated_gain emulated_ratio
+        $table $t_out $word_cycles 16 16 $corner] emulated_gain emulated_ratio
 
     set words [model::word_set $f_ref]
     set spur_worst ""
@@ -346,7 +336,7 @@ set cpu [expr {$cpu + $evaluation}]
 # the tone stands well clear of the run's numerical floor. The lane timing
 # of each cycle is the DTC error less the PFD error, with the accumulator's
 # cycle found from the smoothness of the result, and the evaluation takes
-# the same cycles through the linear DTC of the model.
+# the same cycles through the model's DTC table.
 if {[catch {
     set check_word [dict get [dict create {*}[concat {*}$words]] $check_label]
     set f_check [expr {6.0 * (4.0 + $check_word / 16777216.0) * $f_ref}]
@@ -358,11 +348,11 @@ if {[catch {
     set check_run [model::run_loop [file join $directory check] $check_settings]
     set cpu [expr {$cpu + [dict get $check_run cpu]}]
     set pfd [lmap cycle [lrange [dict get $check_run cycles] $check_warm end] {lindex $cycle 1}]
-    set linear [model::dtc_errors $check_word $check_gain $check_ratio [model::linear_table $t_coarse $t_fine] \
+    set evaluated [model::dtc_errors $check_word $check_gain $check_ratio $table \
         $t_check [expr {2 * $check_warm + $check_cycles + 64}]]
-    lassign [model::lane_deviation [lrange $linear $check_warm end] $pfd 64] shift deviations
+    lassign [model::lane_deviation [lrange $evaluated $check_warm end] $pfd 64] shift deviations
     set measured [model::lane_figures $deviations $f_ref [expr {$f_check / 6.0}] {}]
-    set predicted [model::lane_figures [lrange $linear [expr {$check_warm + $shift}] \
+    set predicted [model::lane_figures [lrange $evaluated [expr {$check_warm + $shift}] \
         [expr {$check_warm + $shift + $check_cycles - 1}]] $f_ref [expr {$f_check / 6.0}] \
         [list model::closed_loop $icp $r1 $c1 $c2 $kvco [expr {$f_check / $f_ref}] $f_ref]]
 } message]} {
@@ -435,6 +425,8 @@ puts [format "early_distance_ps = %.3f" [expr {($t_offset + ($trim_start - 8) * 
 lassign [model::table_figures $table] coarse_inl carry_error fine_span
 puts [format "dtc_coarse_inl_ps = %.3f" [expr {$coarse_inl * 1e12}]]
 puts [format "dtc_carry_error_ps = %.3f" [expr {$carry_error * 1e12}]]
+puts [format "dtc_repeat_spread_ps = %.3f" [expr {[dict get $dtc spread] * 1e12}]]
+puts [format "dtc_coarse_ps_per_mv = %.4f" [expr {[dict get $dtc coarse_per_volt] * 1e9}]]
 puts [format "dtc_fine_span = %.3f" $fine_span]
 puts [format "lms_gain = %.1f" $lms_gain]
 puts [format "lms_gain_fit = %.1f" $gain_fit]

@@ -188,7 +188,8 @@ proc lock::bits {value count} {
 # and then closes. The run dict holds the paths (deck, directory, root,
 # header, netlist, kit_cells, synth and the logic's image), the models'
 # files, osdi lines, the supplies and reference, the bands and trim, the
-# ILFD's starting levels, the step, stop and end, the error, the DTC steps,
+# ILFD's starting levels, the step, stop and end, the error, the DTC steps
+# on the rail vddt and the change of the coarse step with the rail,
 # the vectors of open.dat and closed.dat, the solver's options line, the
 # VCO and ILFD bands of the operating point (start_bands, switched to the
 # run's bands 0.1 ns into the run, empty to start on them), and finish, a
@@ -309,7 +310,7 @@ proc lock::write_run {run} {
 
     set channel [open [file join $directory place.in] w]
     puts $channel [list stop $stop f_ref $f_ref vddt $vddt phase $phase_old error $error \
-        t_coarse $t_coarse t_fine $t_fine]
+        t_coarse $t_coarse t_fine $t_fine coarse_per_volt $coarse_per_volt]
     close $channel
     foreach name {open.dat closed.dat place.raw place.log settings.txt} {
         file delete -force [file join $directory $name]

@@ -323,7 +323,7 @@ proc model::loop_defaults {} {
         start 100e-12  preset 10  cycles 60  step 10e-12 \
         logic fixed  registers {}  trace 1 \
         band_ref 0  band_step 0  t_offset 0  trim_step 3e-12 \
-        clock {}  saves {v(refd) v(fb)}]
+        clock {}  saves {v(refd) v(fb)}  table {}  codes 0]
 }
 
 # Writes the loop deck. The reference is delayed by delay, the logic
@@ -334,6 +334,9 @@ proc model::loop_defaults {} {
 # model then moves band_step a band code from band_ref, and the sampler
 # decides t_offset + (trim - 8) x trim_step after refd. clock holds more
 # parameters of the clock model, and saves the vectors written to loop.dat.
+# A table (as model::dtc_lookup reads it) gives the DTC the measured delays
+# of every code in place of the line of t_coarse and t_fine, and codes
+# writes the reference and the code lines to codes.dat.
 proc model::loop_deck {path settings delay stop} {
     variable root
     dict with settings {}
@@ -406,6 +409,20 @@ proc model::loop_deck {path settings delay stop} {
         set trims "trim0 trim1 trim2 trim3"
     }
     puts $deck "Xdtc   vddt 0 ref cc0 cc1 cc2 cc3 cf0 cf1 cf2 cf3 cf4 cf5 refd beh_dtc t_coarse=$t_coarse t_fine=$t_fine"
+    if {[llength $table]} {
+        lassign [model::table_departures $table $t_coarse $t_fine] coarse_departures fine_departures
+        set entries {}
+        foreach prefix {c f} values [list $coarse_departures $fine_departures] {
+            set code 0
+            foreach value $values {
+                lappend entries [format "%s%d=%.6e" $prefix $code $value]
+                incr code
+            }
+        }
+        for {set first 0} {$first < [llength $entries]} {incr first 8} {
+            puts $deck "+      [join [lrange $entries $first $first+7]]"
+        }
+    }
     puts $deck "Xpfd   vddt 0 refd fb up upb dn dnb early pre $trims beh_pfd"
     puts $deck "+      t_offset=$t_offset trim_step=$trim_step"
     puts $deck "Xcp    vdd 0 vbg up upb dn dnb vtune beh_cp r_set=[expr {$vbg / $icp}]"
@@ -429,11 +446,15 @@ proc model::loop_deck {path settings delay stop} {
     puts $deck "\n.options method=trap"
     puts $deck ".control"
     puts $deck "set num_threads=1"
-    puts $deck "save $saves"
+    set code_vectors {v(ref) v(cc0) v(cc1) v(cc2) v(cc3) v(cf0) v(cf1) v(cf2) v(cf3) v(cf4) v(cf5)}
+    puts $deck "save [concat $saves [expr {$codes ? $code_vectors : {}}]]"
     puts $deck "tran 10p $stop 0 $step"
     puts $deck "set wr_singlescale"
     puts $deck "set wr_vecnames"
     puts $deck "wrdata [file join [file dirname $path] loop.dat] $saves"
+    if {$codes} {
+        puts $deck "wrdata [file join [file dirname $path] codes.dat] $code_vectors"
+    }
     puts $deck ".endc"
     puts $deck ".end"
     close $deck
@@ -461,10 +482,11 @@ proc model::loop_cycles {path release stop period} {
 }
 
 # Runs the loop from a start error and returns a dict of its cycles, the
-# measured start error and the CPU seconds. Short preset runs first place
-# the reference so that the first refd edge after the release meets its
-# fb edge with the wanted error, then the run goes on for the given count
-# of reference cycles.
+# measured start error and the CPU seconds, and with codes set, the code
+# {cc cf} applied to each cycle. Short preset runs first place the
+# reference so that the first refd edge after the release meets its fb
+# edge with the wanted error, then the run goes on for the given count of
+# reference cycles.
 proc model::run_loop {directory settings} {
     set settings [dict merge [model::loop_defaults] $settings]
     foreach name {word gain ratio} {
@@ -510,7 +532,17 @@ proc model::run_loop {directory settings} {
         error "model: the run gave [llength $cycles] cycles, not [dict get $settings cycles]"
     }
     set cycles [lrange $cycles 0 [dict get $settings cycles]-1]
-    return [dict create cycles $cycles start [lindex $cycles 0 1] cpu $cpu]
+    set result [dict create cycles $cycles start [lindex $cycles 0 1] cpu $cpu]
+    if {[dict get $settings codes]} {
+        set table [measure::read_table [file join $directory codes.dat]]
+        set times [dict get $table time]
+        set level [expr {0.5 * [dict get $settings vddt]}]
+        set bits [lmap name {cc0 cc1 cc2 cc3 cf0 cf1 cf2 cf3 cf4 cf5} {dict get $table v($name)}]
+        set refd [lmap cycle $cycles {expr {[lindex $cycle 0] + $release}}]
+        dict set result codes [model::applied_codes $times $bits \
+            [measure::crossings $times [dict get $table v(ref)] $level rise] $refd $level]
+    }
+    return $result
 }
 
 # The logic must have taken its settings, or the loop ran without it.
@@ -823,9 +855,10 @@ proc model::characterise_lock {directory header netlist vdd band tune {delta 0.0
 
 # Runs the model of the lock run from its start error for as many cycles as
 # the transistors gave, and returns a dict of the step error in percent,
-# the model's cycles, its start error and the CPU seconds. The loop
-# settings hold the lock run's word, gain, ratio and DTC steps, transistor
-# its {time error} pairs with the error refd less fb.
+# the model's cycles, its start error, the codes it applied (with codes
+# set) and the CPU seconds. The loop settings hold the lock run's word,
+# gain, ratio, DTC steps and table, transistor its {time error} pairs with
+# the error refd less fb.
 proc model::lock_comparison {directory header netlist vdd band settings transistor} {
     file mkdir $directory
     set tune [expr {0.5 * $vdd}]
@@ -841,6 +874,7 @@ proc model::lock_comparison {directory header netlist vdd band settings transist
     return [dict create \
         step_error_pct [model::step_error_pct $transistor [dict get $run cycles]] \
         cycles [dict get $run cycles] start [dict get $run start] fitted $fitted \
+        codes [expr {[dict exists $run codes] ? [dict get $run codes] : {}}] \
         cpu [expr {[dict get $fitted cpu] + [dict get $run cpu]}]]
 }
 
@@ -1615,4 +1649,99 @@ proc model::table_figures {table} {
         }
     }
     return [list $inl $carry [expr {[lindex $fine 63] / $slope}]]
+}
+
+# Departures of a table's delays from the line of t_coarse and t_fine, both
+# counted from code 0: a list of the 16 coarse and a list of the 64 fine
+# departures.
+proc model::table_departures {table t_coarse t_fine} {
+    model::check_positive {t_coarse t_fine} [list $t_coarse $t_fine]
+    lassign [model::dtc_lookup $table] coarse fine
+    set base [lindex $coarse 0]
+    set coarse_departures {}
+    set code 0
+    foreach delay $coarse {
+        lappend coarse_departures [expr {$delay - $base - $code * $t_coarse}]
+        incr code
+    }
+    set fine_departures {}
+    set code 0
+    foreach delay $fine {
+        lappend fine_departures [expr {$delay - $code * $t_fine}]
+        incr code
+    }
+    return [list $coarse_departures $fine_departures]
+}
+
+# A table whose delays from code 0 are scaled by scale, as the DTC's steps
+# follow its rail.
+proc model::scale_table {table scale} {
+    model::check_positive {scale} [list $scale]
+    lassign [model::dtc_lookup $table] coarse
+    set base [lindex $coarse 0]
+    set points [lsort -integer -index 0 [dict get $table fine]]
+    set fine_base [lindex $points 0 1]
+    dict create \
+        coarse [lmap delay $coarse {expr {$base + ($delay - $base) * $scale}}] \
+        fine [lmap point $points {list [lindex $point 0] [expr {$fine_base + ([lindex $point 1] - $fine_base) * $scale}]}]
+}
+
+# Code {cc cf} that the DTC applied at each refd edge: the levels of the
+# code lines (bits, cc0 to cc3 then cf0 to cf5, sampled at times) guard
+# before the last reference edge ahead of that refd edge, because the code
+# latched after one edge serves the next.
+proc model::applied_codes {times bits ref_edges refd_edges level {guard 0.2e-9}} {
+    if {[llength $bits] != 10} {
+        error "model: [llength $bits] code lines, not 10"
+    }
+    foreach values $bits {
+        if {[llength $values] != [llength $times]} {
+            error "model: a code line holds [llength $values] samples for [llength $times] times"
+        }
+    }
+    set result {}
+    foreach edge $refd_edges {
+        set reference ""
+        foreach candidate $ref_edges {
+            if {$candidate >= $edge} {
+                break
+            }
+            set reference $candidate
+        }
+        if {$reference eq ""} {
+            error "model: no reference edge before the refd edge at $edge"
+        }
+        set index [model::last_sample $times [expr {$reference - $guard}]]
+        set coarse 0
+        set fine 0
+        foreach values $bits weight {1 2 4 8 1 2 4 8 16 32} part {c c c c f f f f f f} {
+            set value [lindex $values $index]
+            if {![string is double -strict $value]} {
+                error "model: code level '$value' is not a number"
+            }
+            if {$value > $level} {
+                incr [expr {$part eq "c" ? "coarse" : "fine"}] $weight
+            }
+        }
+        lappend result [list $coarse $fine]
+    }
+    return $result
+}
+
+# Index of the last of the ascending times at or before time.
+proc model::last_sample {times time} {
+    if {![llength $times] || [lindex $times 0] > $time} {
+        error "model: no sample at or before $time"
+    }
+    set low 0
+    set high [expr {[llength $times] - 1}]
+    while {$low < $high} {
+        set middle [expr {($low + $high + 1) / 2}]
+        if {[lindex $times $middle] <= $time} {
+            set low $middle
+        } else {
+            set high [expr {$middle - 1}]
+        }
+    }
+    return $low
 }

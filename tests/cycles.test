@@ -354,7 +354,7 @@ test write-run-finish {a run with a finish stops that long after the release} -b
         root /project osdi "" header h.sp netlist n.sp kit_cells k.sp synth s.sp includes {} \
         image i.vvp vdd 1.2 vddt 1.0 f_ref 125e6 phase_old 0.7e-9 vco_band 14 ilfd_band 7 \
         trim_code 8 ilfd_ic {1.15 1.25} step 5e-12 stop 44.2e-9 end 300e-9 error 100e-12 \
-        t_coarse 150e-12 t_fine 2.5e-12 open_vectors {v(ref) v(fb)} closed_vectors {v(fb)} \
+        t_coarse 150e-12 t_fine 2.5e-12 coarse_per_volt 0.5e-9 open_vectors {v(ref) v(fb)} closed_vectors {v(fb)} \
         finish 89e-9]
     lock::write_run $run
     set channel [open [file join $folder cycles.sp] r]
@@ -363,15 +363,16 @@ test write-run-finish {a run with a finish stops that long after the release} -b
     list [regexp {v\(xsynth.ilfd_p\)=1.15 v\(xsynth.ilfd_n\)=1.25} $text] \
         [regexp {let finish = release \+ 89e-9\n.*setplot \$lockplot\nstop when time = \$finish\nresume} $text] \
         [regexp {Vvband1 vband1_source 0 1.2} $text] [regexp {Vvband0 vband0_source 0 0} $text] \
-        [file exists [file join $folder place.in]]
-} -result {1 1 1 1 1} -cleanup {removeDirectory cycles_deck}
+        [file exists [file join $folder place.in]] \
+        [dict get [tcltest::viewFile place.in $folder] coarse_per_volt]
+} -result {1 1 1 1 1 0.5e-9} -cleanup {removeDirectory cycles_deck}
 
 test write-run-start-bands {bands that differ at the operating point switch 0.1 ns in} -body {
     set folder [makeDirectory cycles_deck]
     set run [dict create title "cycles test" deck [file join $folder cycles.sp] directory $folder \
         root /project header h.sp netlist n.sp kit_cells k.sp synth s.sp vdd 1.14 vddt 1.0 \
         f_ref 125e6 vco_band 7 ilfd_band 4 start_bands {14 6} step 5e-12 stop 60e-9 end 300e-9 \
-        error 100e-12 t_coarse 150e-12 t_fine 2.5e-12 open_vectors {v(ref)} closed_vectors {v(fb)} \
+        error 100e-12 t_coarse 150e-12 t_fine 2.5e-12 coarse_per_volt 0.5e-9 open_vectors {v(ref)} closed_vectors {v(fb)} \
         finish 89e-9]
     lock::write_run $run
     set channel [open [file join $folder cycles.sp] r]
@@ -390,7 +391,7 @@ test write-run-to-end {a run without a finish sets no second stop} -body {
         root /project osdi "" header h.sp netlist n.sp kit_cells k.sp synth s.sp includes {} \
         image i.vvp vdd 1.2 vddt 1.0 f_ref 125e6 phase_old 0.7e-9 vco_band 14 ilfd_band 7 \
         trim_code 8 ilfd_ic {1.25 1.15} step 5e-12 stop 44.2e-9 end 300e-9 error 100e-12 \
-        t_coarse 150e-12 t_fine 2.5e-12 open_vectors {v(ref) v(fb)} closed_vectors {v(fb)} \
+        t_coarse 150e-12 t_fine 2.5e-12 coarse_per_volt 0.5e-9 open_vectors {v(ref) v(fb)} closed_vectors {v(fb)} \
         finish ""]
     lock::write_run $run
     set channel [open [file join $folder lock.sp] r]

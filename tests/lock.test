@@ -8,6 +8,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. lib measure.tcl]
 source [file join $here .. lib loop.tcl]
 source [file join $here .. lib lock.tcl]
+source [file join $here .. benches lock_dtc.tcl]
 
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
@@ -164,5 +165,36 @@ test options-unknown {an unknown option fails} -body {
 test options-no-dir {a run folder that is neither given nor set fails} -body {
     lock::parse_options lock $bench_defaults {-step_ps 5}
 } -returnCodes error -result {lock: -dir is not given and signoff has not set it}
+
+
+# ---------------------------------------------------------------- DTC steps
+
+test code-delays {each code takes the delay of its own edge, repeats their mean} -body {
+    lassign [lock_dtc::code_delays {{0 0} {15 0} {0 0}} {10e-9 18e-9 26e-9} \
+        {5e-9 11.2e-9 21.5e-9 27.2006e-9} 8e-9 1e-12] delays spread
+    list [lmap {code delay} $delays {list $code [format %.4f [expr {$delay * 1e9}]]}] \
+        [format %.2f [expr {$spread * 1e12}]]
+} -result {{{{0 0} 1.2003} {{15 0} 3.5000}} 0.60}
+
+test code-delays-spread {repeats 2 ps apart fail in either order} -body {
+    set results {}
+    foreach refd {{11.2e-9 21.5e-9 27.202e-9} {11.202e-9 21.5e-9 27.2e-9}} {
+        lappend results [catch {lock_dtc::code_delays {{0 0} {15 0} {0 0}} {10e-9 18e-9 26e-9} $refd 8e-9 1e-12} message]
+        lappend results [string match {*moved by 2.00 ps*} $message]
+    }
+    set results
+} -result {1 1 1 1}
+
+test code-delays-missed {a reference edge without its refd edge within a period fails} -body {
+    lock_dtc::code_delays {{0 0} {15 0}} {10e-9 18e-9} {11.2e-9 26.5e-9} 8e-9 1e-12
+} -returnCodes error -match glob -result {*no refd edge within a period*}
+
+test code-delays-count {fewer edges than codes fail} -body {
+    lock_dtc::code_delays {{0 0} {15 0}} {10e-9} {11.2e-9} 8e-9 1e-12
+} -returnCodes error -match glob -result {*1 reference edges for 2 codes*}
+
+test code-delays-garbled {a code that is not two integers fails} -body {
+    lock_dtc::code_delays {{0 x}} {10e-9} {11.2e-9} 8e-9 1e-12
+} -returnCodes error -match glob -result {*is not a coarse and a fine code*}
 
 cleanupTests

@@ -303,6 +303,97 @@ test table-figures {a bowed coarse code and a long carry into code 32 are read w
     list [format %.2f [expr {$inl * 1e12}]] [format %.2f [expr {$carry * 1e12}]] [format %.2f $span]
 } -result {-3.00 4.00 1.26}
 
+test table-departures {a bowed table departs from its line by the bow, a line by nothing} -body {
+    set coarse [lmap code {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {expr {1.2e-9 + $code * 150e-12 + ($code == 2 ? 10e-12 : 0)}}]
+    set table [dict create coarse $coarse fine {{7 1.5e-9} {0 1.0e-9} {63 1.189e-9}}]
+    lassign [model::table_departures $table 150e-12 3e-12] bowed fine
+    lassign [model::table_departures [model::linear_table 150e-12 3e-12] 150e-12 3e-12] flat flat_fine
+    list [format %.2f [expr {[lindex $bowed 2] * 1e12}]] [near [lindex $bowed 3] 0 1e-15] \
+        [format %.2f [expr {[lindex $fine 7] * 1e12}]] [near [lindex $fine 63] 0 1e-15] \
+        [llength $bowed] [llength $fine] [expr {max(abs([tcl::mathfunc::max {*}$flat]), abs([tcl::mathfunc::min {*}$flat]),
+            abs([tcl::mathfunc::max {*}$flat_fine]), abs([tcl::mathfunc::min {*}$flat_fine])) < 1e-18}]
+} -result {10.00 1 479.00 1 16 64 1}
+
+test table-departures-slope {a line steeper than the table's gives departures falling with the code} -body {
+    lassign [model::table_departures [model::linear_table 150e-12 3e-12] 153e-12 3e-12] coarse
+    list [format %.2f [expr {[lindex $coarse 1] * 1e12}]] [format %.2f [expr {[lindex $coarse 15] * 1e12}]]
+} -result {-3.00 -45.00}
+
+test table-departures-garbled {a table with a coarse delay that is no number fails} -body {
+    model::table_departures [dict create coarse [lrepeat 16 x] fine {{0 0} {63 1e-10}}] 150e-12 3e-12
+} -returnCodes error -match glob -result {*is not a number*}
+
+test scale-table {delays from code 0 scale, code 0 stays} -body {
+    set table [dict create coarse [lmap code {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {expr {1e-9 + $code * 100e-12}}] \
+        fine {{63 1.3e-9} {0 1.1e-9}}]
+    set scaled [model::scale_table $table 1.02]
+    list [format %.1f [expr {[lindex [dict get $scaled coarse] 0] * 1e12}]] \
+        [format %.1f [expr {[lindex [dict get $scaled coarse] 15] * 1e12}]] \
+        [lmap point [dict get $scaled fine] {format "%d %.1f" [lindex $point 0] [expr {[lindex $point 1] * 1e12}]}]
+} -result {1000.0 2530.0 {{0 1100.0} {63 1304.0}}}
+
+test scale-table-negative {a scale of zero or less fails} -body {
+    model::scale_table [model::linear_table 150e-12 3e-12] 0
+} -returnCodes error -match glob -result {*positive*}
+
+# Code lines sampled every 1 ns with reference edges at 8 and 16 ns: code
+# 3 40 up to 9 ns, then 12 5, then 15 63 from 17 ns.
+proc code_lines {} {
+    set times {}
+    set bits [lrepeat 10 {}]
+    for {set n 0} {$n <= 24} {incr n} {
+        lappend times [expr {$n * 1e-9}]
+        set code [expr {$n <= 9 ? {3 40} : ($n <= 17 ? {12 5} : {15 63})}]
+        lassign $code coarse fine
+        for {set bit 0} {$bit < 10} {incr bit} {
+            set value [expr {$bit < 4 ? ($coarse >> $bit) & 1 : ($fine >> ($bit - 4)) & 1}]
+            lset bits $bit end+1 [expr {$value * 1.0}]
+        }
+    }
+    list $times $bits
+}
+
+test applied-codes {each refd edge takes the code held before the reference edge ahead of it} -body {
+    lassign [code_lines] times bits
+    model::applied_codes $times $bits {0.5e-9 8e-9 16e-9} {9.6e-9 17.9e-9 2e-9} 0.5
+} -result {{3 40} {12 5} {3 40}}
+
+test applied-codes-order {the code follows the reference edge, not the refd edge's own time} -body {
+    lassign [code_lines] times bits
+    # refd edges at 10.5 and 18.5 ns fall after the code changed, yet take
+    # the codes latched for their reference edges
+    model::applied_codes $times $bits {8e-9 16e-9} {18.5e-9 10.5e-9} 0.5
+} -result {{12 5} {3 40}}
+
+test applied-codes-no-reference {a refd edge before every reference edge fails} -body {
+    lassign [code_lines] times bits
+    model::applied_codes $times $bits {8e-9 16e-9} {5e-9} 0.5
+} -returnCodes error -match glob -result {*no reference edge*}
+
+test applied-codes-lines {nine code lines fail} -body {
+    lassign [code_lines] times bits
+    model::applied_codes $times [lrange $bits 0 8] {8e-9} {9e-9} 0.5
+} -returnCodes error -match glob -result {*9 code lines*}
+
+test applied-codes-garbled {a code level that is no number fails} -body {
+    lassign [code_lines] times bits
+    lset bits 4 7 high
+    model::applied_codes $times $bits {8e-9} {9e-9} 0.5
+} -returnCodes error -match glob -result {*not a number*}
+
+test loop-deck-table {a table gives the DTC its departures, a line none} -body {
+    set folder [makeDirectory model_deck]
+    set coarse [lmap code {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {expr {1.2e-9 + $code * 150e-12 + ($code == 2 ? 10e-12 : 0)}}]
+    set settings [dict merge [model::loop_defaults] [dict create word 100 gain 3000 ratio 12000 \
+        t_coarse 150e-12 t_fine 3e-12 table [dict create coarse $coarse fine {{0 0} {63 189e-12}}] codes 1]]
+    model::loop_deck [file join $folder table.sp] $settings 5e-9 100e-9
+    model::loop_deck [file join $folder line.sp] [dict merge $settings {table {} codes 0}] 5e-9 100e-9
+    set text [tcltest::viewFile table.sp $folder]
+    set line [tcltest::viewFile line.sp $folder]
+    list [regexp {\+ +c0=0.000000e\+00 c1=[-0-9.e+]+ c2=1.000000e-11 } $text] [regexp {f63=} $text] \
+        [regexp {wrdata \S+codes.dat v\(ref\) v\(cc0\)} $text] [regexp {f63=|codes.dat} $line]
+} -result {1 1 1 0} -cleanup {removeDirectory model_deck}
+
 
 # ---------------------------------------------------------------- sign-LMS
 
