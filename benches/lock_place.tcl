@@ -62,15 +62,11 @@ if {[catch {
     set word [expr {round($alpha * 16777216)}]
 
     # The steps deck runs on a stiff rail at vddt, and the loop's timing
-    # regulator settles a few mV away from it (1.7 mV above at typical).
+    # regulator settles a few mV away from it (1.5 mV above at typical).
     # The coarse step follows the rail, so the gain is taken at the loop's
-    # own rail over the last 16 ns. The fine step is taken to scale with it,
-    # which leaves the ratio as measured.
+    # own rail over the last 16 ns.
     set rail [pump::mean_current $times [dict get $table v(xsynth.vddt)] [expr {$stop - 16e-9}] $stop]
-    set t_coarse_loop [expr {$t_coarse + $coarse_per_volt * ($rail - $vddt)}]
-    set scale [expr {$t_coarse_loop / $t_coarse}]
-    set gain [expr {round($t_out / $t_coarse_loop * 256)}]
-    set ratio [expr {round($t_coarse / $t_fine * 256)}]
+    lassign [lock::run_gain $t_out $t_coarse $t_fine $coarse_per_volt $rail $vddt] gain ratio scale
 
     # ---------------------------------------------------------------- DTC at code 0
     set level [expr {0.5 * $vddt}]
@@ -117,7 +113,7 @@ puts $channel "\t[dict get $plan release]"
 close $channel
 
 foreach {name value} [list t_out $t_out f_vco $f_vco alpha $alpha word $word gain $gain ratio $ratio \
-        rail $rail t_coarse_loop $t_coarse_loop scale $scale t0 $t0 last_fb [lindex $fb_edges end]] {
+        rail $rail scale $scale t0 $t0 last_fb [lindex $fb_edges end]] {
     puts $log "$name $value"
 }
 dict for {name value} $plan {

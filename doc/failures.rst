@@ -631,6 +631,30 @@ to the transistor loop, come last.
    plan's 2 ps per mV (-4.85 ps per mV at typical before). The chain's
    stages still set it, and they were not changed.
 
+6.12 Code table bowed by the steps deck's regulator
+   The model's code table, taken in the DTC steps deck of the whole-loop
+   runs, departed from its coarse line by 26.1, 68.8 and -12.1 ps
+   (typical, slow, fast), while the ``dtc`` bench read 1.24, -1.21 and
+   -0.82 ps. The steps deck ran the DTC on the timing regulator for 88 ns
+   from an operating point at which the DTC is idle. Once the DTC
+   switched, vddt fell from 1.005 V to 0.995 V by 56 ns and rose to
+   1.007 V by 136 ns, and it still rang at 200 ns (hand run at typical
+   with vddt written at each edge). At about 2.5 ps per mV at code 0, the
+   codes taken in the sag read up to 26 ps late against codes 0 and 15,
+   which were taken before it. The same deck on a stiff 1.0 V rail (2 Ohm
+   behind 8 pF, as in the ``dtc`` bench) read every coarse code within
+   0.8 ps of its line, so the circuit is not the cause. The steps deck
+   now runs on that stiff rail, which rises from zero before three edges
+   at code 0. It takes every coarse code, seven fine codes at coarse
+   code 7 and code 0 once more at the end, whose two readings must agree
+   within 1 ps, and then codes 0 and 15 with the rail 10 mV higher to give
+   the coarse step's rail slope. The table now departs from its line by
+   -0.86, -1.05 and -0.81 ps and its segment boundaries by -0.09, -0.08
+   and -0.04 ps (typical, slow, fast, hand runs on this revision's
+   netlist, 261 to 279 CPU s each), and the two readings of code 0 agree
+   within 0.02 ps. The regulator's slow ringing under the DTC's load is
+   left to the regulator (1.10).
+
 7. Phase detector, pump and filter
 ==================================
 

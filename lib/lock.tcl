@@ -96,6 +96,27 @@ proc lock::drift {errors {count 32}} {
     return [expr {($tail - $head) / $quarter}]
 }
 
+# ---------------------------------------------------------------- gain and ratio
+
+# Fixed gain and ratio of a run (8 fractional bits each) for an output
+# period t_out, from DTC steps t_coarse and t_fine measured on a rail at
+# vddt, with the coarse step moved to the loop's rail by coarse_per_volt.
+# The fine step is taken to scale with the coarse one, so the ratio stays.
+# Returns the gain, the ratio and the coarse step's scale.
+proc lock::run_gain {t_out t_coarse t_fine coarse_per_volt rail vddt} {
+    foreach name {t_out t_coarse t_fine coarse_per_volt rail vddt} {
+        if {![string is double -strict [set $name]]} {
+            error "lock: $name '[set $name]' is not a number"
+        }
+    }
+    set t_loop [expr {$t_coarse + $coarse_per_volt * ($rail - $vddt)}]
+    if {$t_loop <= 0 || $t_fine <= 0 || $t_out <= 0} {
+        error "lock: steps of [expr {$t_loop * 1e12}] and [expr {$t_fine * 1e12}] ps give no gain"
+    }
+    return [list [expr {round($t_out / $t_loop * 256)}] [expr {round($t_coarse / $t_fine * 256)}] \
+        [expr {$t_loop / $t_coarse}]]
+}
+
 # ---------------------------------------------------------------- start check
 
 # Fails unless the measured start error lies within tolerance of the

@@ -167,6 +167,25 @@ test options-no-dir {a run folder that is neither given nor set fails} -body {
 } -returnCodes error -result {lock: -dir is not given and signoff has not set it}
 
 
+# ---------------------------------------------------------------- gain and ratio
+
+test run-gain-nominal {on the steps' own rail the gain is t_out over t_coarse} -body {
+    lock::run_gain 1.7e-9 150e-12 3e-12 -0.25e-9 1.0 1.0
+} -result {2901 12800 1.0}
+
+test run-gain-rail {a rail 2 mV high shortens the step by 0.5 ps and raises the gain} -body {
+    lassign [lock::run_gain 1.7e-9 150e-12 3e-12 -0.25e-9 1.002 1.0] gain ratio scale
+    list $gain $ratio [format %.5f $scale]
+} -result {2911 12800 0.99667}
+
+test run-gain-low {a rail 2 mV low lowers the gain by as much} -body {
+    lindex [lock::run_gain 1.7e-9 150e-12 3e-12 -0.25e-9 0.998 1.0] 0
+} -result 2892
+
+test run-gain-garbled {a rail that is no number fails} -body {
+    lock::run_gain 1.7e-9 150e-12 3e-12 -0.25e-9 {} 1.0
+} -returnCodes error -match glob -result {*rail*not a number*}
+
 # ---------------------------------------------------------------- DTC steps
 
 test code-delays {each code takes the delay of its own edge, repeats their mean} -body {
