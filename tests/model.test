@@ -381,6 +381,15 @@ test applied-codes-garbled {a code level that is no number fails} -body {
     model::applied_codes $times $bits {8e-9} {9e-9} 0.5
 } -returnCodes error -match glob -result {*not a number*}
 
+test last-sample {the last time at or before a time, at both ends} -body {
+    list [model::last_sample {0 1 2 3} 2.5] [model::last_sample {0 1 2 3} 2] [model::last_sample {0 1 2 3} 0] \
+        [model::last_sample {0 1 2 3} 9]
+} -result {2 2 0 3}
+
+test last-sample-before {a time before the first sample fails} -body {
+    model::last_sample {1 2 3} 0.5
+} -returnCodes error -match glob -result {*no sample at or before*}
+
 test loop-deck-table {a table gives the DTC its departures, a line none} -body {
     set folder [makeDirectory model_deck]
     set coarse [lmap code {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {expr {1.2e-9 + $code * 150e-12 + ($code == 2 ? 10e-12 : 0)}}]
