@@ -323,7 +323,7 @@ proc model::loop_defaults {} {
         start 100e-12  preset 10  cycles 60  step 10e-12 \
         logic fixed  registers {}  trace 1 \
         band_ref 0  band_step 0  t_offset 0  trim_step 3e-12 \
-        clock {}  saves {v(refd) v(fb)}  table {}  codes 0]
+        clock {}  saves {v(refd) v(fb)}  table {}  codes 0  reset_at_release 0]
 }
 
 # Writes the loop deck. The reference is delayed by delay, the logic
@@ -336,13 +336,15 @@ proc model::loop_defaults {} {
 # parameters of the clock model, and saves the vectors written to loop.dat.
 # A table (as model::dtc_lookup reads it) gives the DTC the measured delays
 # of every code in place of the line of t_coarse and t_fine, and codes
-# writes the reference and the code lines to codes.dat.
+# writes the reference and the code lines to codes.dat. With
+# reset_at_release the fixed logic leaves reset at the release, as in the
+# whole transistor loop, so that both accumulators start together.
 proc model::loop_deck {path settings delay stop} {
     variable root
     dict with settings {}
     set period [expr {1.0 / $f_ref}]
-    set reset [expr {$delay + 0.5 * $period}]
     set release [expr {$delay + ($preset + 0.5) * $period}]
+    set reset [expr {$reset_at_release && $logic eq "fixed" ? $release : $delay + 0.5 * $period}]
     set high [expr {0.5 * $period - 50e-12}]
     set osdi [file join $root build osdi]
     set image [file join $root build rtl synth_ctrl.vvp]
@@ -869,7 +871,7 @@ proc model::lock_comparison {directory header netlist vdd band settings transist
         vdd $vdd v_mid $tune f_mid [expr {6.0 * (4.0 + $word / 16777216.0) * $f_ref}] \
         kvco [dict get $fitted kvco] icp [dict get $fitted icp] offset [dict get $fitted offset] \
         r1 [dict get $fitted r1] c1 [dict get $fitted c1] c2 [dict get $fitted c2] \
-        start [lindex $transistor 0 1] cycles [llength $transistor]]]
+        start [lindex $transistor 0 1] cycles [llength $transistor] reset_at_release 1]]
     set run [model::run_loop [file join $directory loop] $settings]
     return [dict create \
         step_error_pct [model::step_error_pct $transistor [dict get $run cycles]] \

@@ -390,6 +390,16 @@ test last-sample-before {a time before the first sample fails} -body {
     model::last_sample {1 2 3} 0.5
 } -returnCodes error -match glob -result {*no sample at or before*}
 
+test loop-deck-reset {the fixed logic leaves reset at the release only when asked} -body {
+    set folder [makeDirectory model_deck]
+    set settings [dict merge [model::loop_defaults] [dict create word 100 gain 3000 ratio 12000]]
+    set early [model::loop_deck [file join $folder early.sp] $settings 5e-9 100e-9]
+    set late [model::loop_deck [file join $folder late.sp] [dict merge $settings {reset_at_release 1}] 5e-9 100e-9]
+    list [format %.2f [expr {$early * 1e9}]] [format %.2f [expr {$late * 1e9}]] \
+        [regexp {Vrst   rst_source 0 PWL\(0 0 9\.0+1e-9 0 } [tcltest::viewFile early.sp $folder]] \
+        [regexp {Vrst   rst_source 0 PWL\(0 0 8\.90+2e-8 0 } [tcltest::viewFile late.sp $folder]]
+} -result {89.00 89.00 1 1} -cleanup {removeDirectory model_deck}
+
 test loop-deck-table {a table gives the DTC its departures, a line none} -body {
     set folder [makeDirectory model_deck]
     set coarse [lmap code {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {expr {1.2e-9 + $code * 150e-12 + ($code == 2 ? 10e-12 : 0)}}]
