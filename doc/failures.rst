@@ -1327,3 +1327,44 @@ bench), from its first run on a clean clone to the present one.
    when held). It was not
    found in this revision. The plot in ``doc/lock_transient.png`` is of
    this run.
+
+9.15 Ten cycles against the model (``model_agreement``, attempt 2)
+   The pattern of 9.13 came from the run's fixed gain and not from the
+   DTC's code table. The steps deck that gave the gain took its codes
+   during the regulator's sag (6.12), and the DTC of the loop stepped
+   about 1.7 % less than the gain assumed, while the model's linear DTC
+   stepped exactly as the gain assumed, so only the transistors showed
+   the sawtooth. The gain is now taken from the steps deck on its stiff
+   rail, with the coarse step moved to the loop's own rail (the mean of
+   vddt over the open loop's last 16 ns, at -0.259, -0.299 and
+   -0.209 ps per mV of rail, typical, slow, fast). The model's DTC
+   carries the measured table of every code, scaled to the same rail, in
+   the ten-cycle run and in every other loop run of the model. The cycles
+   bench now writes the code (cc, cf) that the logic applied to each
+   cycle beside the code that the model applied, and prints
+   ``code_differences``. In the first run with the table the codes
+   differed on all ten cycles, because the model's logic left reset at
+   the start of the preset and its accumulator ran ten cycles ahead of
+   the transistors'. In the comparison runs it now leaves reset at the
+   release, as in the transistor loop. RESULTS_CYCLES
+
+9.16 Lock run with the gain at the loop's rail (``lock_transistors`` and ``model_agreement_lock``, attempt 2)
+   The sawtooth of 9.14 had the same cause as 9.15. The DTC steps deck
+   took code 0 at its third edge and code 15 at its seventh, in the sag of
+   its regulator, and read a mean coarse step of 150.94 ps, where the DTC
+   steps 148.89 ps on a stiff 1.0 V rail and 148.36 ps at the loop's rail
+   (1.0021 V). The gain of 2869 was 1.7 % below the 2919 that the loop
+   needs. With the gain and ratio (2919 and 11340 against 2869 and 11784)
+   from 6.12 and 9.15, the lock run at typical read 34.269 ps over its
+   last 32 cycles (47.514 ps before), with a start of 103.648 ps, a drift
+   of -0.994 ps and 2402 CPU s. The sawtooth is gone, and the error
+   changes by 1 to 3 ps from cycle to cycle. The error now falls smoothly
+   through zero near 0.15 us, overshoots to -34.3 ps near 0.3 us and
+   returns only to -23.5 ps by the end of the run, while the fitted model
+   overshoots to -7.7 ps and settles near -2 ps. That run's comparison,
+   with the model's accumulator still ten cycles ahead, read 26.49 %
+   (38.9 % before). RESULTS_LOCK The remaining miss of both rows is the
+   transistor loop's deeper overshoot and slow tail, which the fitted
+   pump, filter and VCO gain do not give. The pump's unequal up and down
+   currents (9.14) and the tail of C1 (9.6) are the suspects. It was not
+   mended in this revision.
