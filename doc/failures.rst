@@ -652,8 +652,12 @@ to the transistor loop, come last.
    -0.86, -1.05 and -0.81 ps and its segment boundaries by -0.09, -0.08
    and -0.04 ps (typical, slow, fast, hand runs on this revision's
    netlist, 261 to 279 CPU s each), and the two readings of code 0 agree
-   within 0.02 ps. The regulator's slow ringing under the DTC's load is
-   left to the regulator (1.10).
+   within 0.02 ps. The model bench, which takes its table from this deck,
+   reads ``dtc_coarse_inl_ps`` -0.860 and ``dtc_carry_error_ps`` -0.089 at
+   typical, and its worst word's deterministic jitter falls from 5.45 to
+   0.54 ps and its worst spur from -36.93 to -57.51 dBc (1007 CPU s, slow
+   and fast not run). The regulator's slow ringing under the DTC's load
+   is left to the regulator (1.10).
 
 7. Phase detector, pump and filter
 ==================================
@@ -1346,7 +1350,12 @@ bench), from its first run on a clean clone to the present one.
    differed on all ten cycles, because the model's logic left reset at
    the start of the preset and its accumulator ran ten cycles ahead of
    the transistors'. In the comparison runs it now leaves reset at the
-   release, as in the transistor loop. RESULTS_CYCLES
+   release, as in the transistor loop. The ten-cycle runs now read 11.29,
+   13.36 and 13.72 % (typical as the worse of runs a and b, slow, fast)
+   against 20 %, with the same code on every cycle in both, no count or
+   sign error, and 1736, 1167 and 1070 CPU s (51.55, 58.02 and 8.87 %
+   before). The first typical run with the table, with the accumulators
+   apart, read 12.72 %.
 
 9.16 Lock run with the gain at the loop's rail (``lock_transistors`` and ``model_agreement_lock``, attempt 2)
    The sawtooth of 9.14 had the same cause as 9.15. The DTC steps deck
@@ -1363,8 +1372,9 @@ bench), from its first run on a clean clone to the present one.
    returns only to -23.5 ps by the end of the run, while the fitted model
    overshoots to -7.7 ps and settles near -2 ps. That run's comparison,
    with the model's accumulator still ten cycles ahead, read 26.49 %
-   (38.9 % before). RESULTS_LOCK The remaining miss of both rows is the
-   transistor loop's deeper overshoot and slow tail, which the fitted
-   pump, filter and VCO gain do not give. The pump's unequal up and down
-   currents (9.14) and the tail of C1 (9.6) are the suspects. It was not
-   mended in this revision.
+   (38.9 % before). Run again by hand on the same trajectory with both
+   accumulators starting together, the comparison reads 25.79 %. The
+   remaining miss of both rows is the transistor loop's deeper overshoot
+   and slow tail, which the fitted pump, filter and VCO gain do not give.
+   The pump's unequal up and down currents (9.14) and the tail of C1 (9.6)
+   are the suspects. It was not mended in this revision.
