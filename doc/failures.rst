@@ -1376,5 +1376,11 @@ bench), from its first run on a clean clone to the present one.
    accumulators starting together, the comparison reads 25.79 %. The
    remaining miss of both rows is the transistor loop's deeper overshoot
    and slow tail, which the fitted pump, filter and VCO gain do not give.
-   The pump's unequal up and down currents (9.14) and the tail of C1 (9.6)
-   are the suspects. It was not mended in this revision.
+   Over the run's last 160 ns vtune averages 0.6053 V while the C1 node
+   sits at 0.5995 V and still rises, so about 0.22 uA still flows into C1
+   through R1, which the pump draws from about 10 ps of error. The loop
+   needs vtune about 5 mV above the preset at which the open loop set the
+   word (3.4 mV in 9.6), and the model's VCO, which runs exactly at the
+   word's frequency at mid-rail, does not. The cause of that shift and the
+   pump's unequal up and down currents (9.14) are the suspects. Neither
+   was mended in this revision.
