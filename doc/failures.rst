@@ -631,6 +631,34 @@ to the transistor loop, come last.
    plan's 2 ps per mV (-4.85 ps per mV at typical before). The chain's
    stages still set it, and they were not changed.
 
+6.12 Code table bowed by the steps deck's regulator
+   The model's code table, taken in the DTC steps deck of the whole-loop
+   runs, departed from its coarse line by 26.1, 68.8 and -12.1 ps
+   (typical, slow, fast), while the ``dtc`` bench read 1.24, -1.21 and
+   -0.82 ps. The steps deck ran the DTC on the timing regulator for 88 ns
+   from an operating point at which the DTC is idle. Once the DTC
+   switched, vddt fell from 1.005 V to 0.995 V by 56 ns and rose to
+   1.007 V by 136 ns, and it still rang at 200 ns (hand run at typical
+   with vddt written at each edge). At about 2.5 ps per mV at code 0, the
+   codes taken in the sag read up to 26 ps late against codes 0 and 15,
+   which were taken before it. The same deck on a stiff 1.0 V rail (2 Ohm
+   behind 8 pF, as in the ``dtc`` bench) read every coarse code within
+   0.8 ps of its line, so the circuit is not the cause. The steps deck
+   now runs on that stiff rail, which rises from zero before three edges
+   at code 0. It takes every coarse code, seven fine codes at coarse
+   code 7 and code 0 once more at the end, whose two readings must agree
+   within 1 ps, and then codes 0 and 15 with the rail 10 mV higher to give
+   the coarse step's rail slope. The table now departs from its line by
+   -0.86, -1.05 and -0.81 ps and its segment boundaries by -0.09, -0.08
+   and -0.04 ps (typical, slow, fast, hand runs on this revision's
+   netlist, 261 to 279 CPU s each), and the two readings of code 0 agree
+   within 0.02 ps. The model bench, which takes its table from this deck,
+   reads ``dtc_coarse_inl_ps`` -0.860 and ``dtc_carry_error_ps`` -0.089 at
+   typical, and its worst word's deterministic jitter falls from 5.45 to
+   0.54 ps and its worst spur from -36.93 to -57.51 dBc (1007 CPU s, slow
+   and fast not run). The regulator's slow ringing under the DTC's load
+   is left to the regulator (1.10).
+
 7. Phase detector, pump and filter
 ==================================
 
@@ -1548,3 +1576,56 @@ bench), from its first run on a clean clone to the present one.
    when held). It was not
    found in this revision. The plot in ``doc/lock_transient.png`` is of
    this run.
+
+9.15 Ten cycles against the model (``model_agreement``, attempt 2)
+   The pattern of 9.13 came from the run's fixed gain and not from the
+   DTC's code table. The steps deck that gave the gain took its codes
+   during the regulator's sag (6.12), and the DTC of the loop stepped
+   about 1.7 % less than the gain assumed, while the model's linear DTC
+   stepped exactly as the gain assumed, so only the transistors showed
+   the sawtooth. The gain is now taken from the steps deck on its stiff
+   rail, with the coarse step moved to the loop's own rail (the mean of
+   vddt over the open loop's last 16 ns, at -0.259, -0.299 and
+   -0.209 ps per mV of rail, typical, slow, fast). The model's DTC
+   carries the measured table of every code, scaled to the same rail, in
+   the ten-cycle run and in every other loop run of the model. The cycles
+   bench now writes the code (cc, cf) that the logic applied to each
+   cycle beside the code that the model applied, and prints
+   ``code_differences``. In the first run with the table the codes
+   differed on all ten cycles, because the model's logic left reset at
+   the start of the preset and its accumulator ran ten cycles ahead of
+   the transistors'. In the comparison runs it now leaves reset at the
+   release, as in the transistor loop. The ten-cycle runs now read 11.29,
+   13.36 and 13.72 % (typical as the worse of runs a and b, slow, fast)
+   against 20 %, with the same code on every cycle in both, no count or
+   sign error, and 1736, 1167 and 1070 CPU s (51.55, 58.02 and 8.87 %
+   before). The first typical run with the table, with the accumulators
+   apart, read 12.72 %.
+
+9.16 Lock run with the gain at the loop's rail (``lock_transistors`` and ``model_agreement_lock``, attempt 2)
+   The sawtooth of 9.14 had the same cause as 9.15. The DTC steps deck
+   took code 0 at its third edge and code 15 at its seventh, in the sag of
+   its regulator, and read a mean coarse step of 150.94 ps, where the DTC
+   steps 148.89 ps on a stiff 1.0 V rail and 148.36 ps at the loop's rail
+   (1.0021 V). The gain of 2869 was 1.7 % below the 2919 that the loop
+   needs. With the gain and ratio (2919 and 11340 against 2869 and 11784)
+   from 6.12 and 9.15, the lock run at typical read 34.269 ps over its
+   last 32 cycles (47.514 ps before), with a start of 103.648 ps, a drift
+   of -0.994 ps and 2402 CPU s. The sawtooth is gone, and the error
+   changes by 1 to 3 ps from cycle to cycle. The error now falls smoothly
+   through zero near 0.15 us, overshoots to -34.3 ps near 0.3 us and
+   returns only to -23.5 ps by the end of the run, while the fitted model
+   overshoots to -7.7 ps and settles near -2 ps. That run's comparison,
+   with the model's accumulator still ten cycles ahead, read 26.49 %
+   (38.9 % before). Run again by hand on the same trajectory with both
+   accumulators starting together, the comparison reads 25.79 %. The
+   remaining miss of both rows is the transistor loop's deeper overshoot
+   and slow tail, which the fitted pump, filter and VCO gain do not give.
+   Over the run's last 160 ns vtune averages 0.6053 V while the C1 node
+   sits at 0.5995 V and still rises, so about 0.22 uA still flows into C1
+   through R1, which the pump draws from about 10 ps of error. The loop
+   needs vtune about 5 mV above the preset at which the open loop set the
+   word (3.4 mV in 9.6), and the model's VCO, which runs exactly at the
+   word's frequency at mid-rail, does not. The cause of that shift and the
+   pump's unequal up and down currents (9.14) are the suspects. Neither
+   was mended in this revision.

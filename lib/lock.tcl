@@ -96,6 +96,27 @@ proc lock::drift {errors {count 32}} {
     return [expr {($tail - $head) / $quarter}]
 }
 
+# ---------------------------------------------------------------- gain and ratio
+
+# Fixed gain and ratio of a run (8 fractional bits each) for an output
+# period t_out, from DTC steps t_coarse and t_fine measured on a rail at
+# vddt, with the coarse step moved to the loop's rail by coarse_per_volt.
+# The fine step is taken to scale with the coarse one, so the ratio stays.
+# Returns the gain, the ratio and the coarse step's scale.
+proc lock::run_gain {t_out t_coarse t_fine coarse_per_volt rail vddt} {
+    foreach name {t_out t_coarse t_fine coarse_per_volt rail vddt} {
+        if {![string is double -strict [set $name]]} {
+            error "lock: $name '[set $name]' is not a number"
+        }
+    }
+    set t_loop [expr {$t_coarse + $coarse_per_volt * ($rail - $vddt)}]
+    if {$t_loop <= 0 || $t_fine <= 0 || $t_out <= 0} {
+        error "lock: steps of [expr {$t_loop * 1e12}] and [expr {$t_fine * 1e12}] ps give no gain"
+    }
+    return [list [expr {round($t_out / $t_loop * 256)}] [expr {round($t_coarse / $t_fine * 256)}] \
+        [expr {$t_loop / $t_coarse}]]
+}
+
 # ---------------------------------------------------------------- start check
 
 # Fails unless the measured start error lies within tolerance of the
@@ -188,7 +209,8 @@ proc lock::bits {value count} {
 # and then closes. The run dict holds the paths (deck, directory, root,
 # header, netlist, kit_cells, synth and the logic's image), the models'
 # files, osdi lines, the supplies and reference, the bands and trim, the
-# ILFD's starting levels, the step, stop and end, the error, the DTC steps,
+# ILFD's starting levels, the step, stop and end, the error, the DTC steps
+# on the rail vddt and the change of the coarse step with the rail,
 # the vectors of open.dat and closed.dat, the solver's options line, the
 # VCO and ILFD bands of the operating point (start_bands, switched to the
 # run's bands 0.1 ns into the run, empty to start on them), and finish, a
@@ -309,7 +331,7 @@ proc lock::write_run {run} {
 
     set channel [open [file join $directory place.in] w]
     puts $channel [list stop $stop f_ref $f_ref vddt $vddt phase $phase_old error $error \
-        t_coarse $t_coarse t_fine $t_fine]
+        t_coarse $t_coarse t_fine $t_fine coarse_per_volt $coarse_per_volt]
     close $channel
     foreach name {open.dat closed.dat place.raw place.log settings.txt} {
         file delete -force [file join $directory $name]
