@@ -217,8 +217,8 @@ proc lock::bits {value count} {
 # time after the release at which the run ends early (empty to run to the
 # end).
 proc lock::write_run {run} {
-    # The sampler's trim sits at the code that the pump bench finds nearest
-    # the pump's balance at typical, until the logic steps it. A whole-loop
+    # The sampler's trim sits at its middle code. The run holds the
+    # calibration fixed, so no decision of the sampler is used. A whole-loop
     # point costs about 8 ms of Newton iteration, so the run is held to the
     # 5 ps step by a looser reltol and the KLU solver.
     set defaults [dict create osdi "" includes {} phase_old 0.7e-9 trim_code 16 ilfd_ic {1.25 1.15} \

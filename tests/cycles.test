@@ -390,7 +390,7 @@ proc trim_levels {code} {
     set run [dict create title "trim test" deck [file join $folder trim.sp] directory $folder \
         root /project header h.sp netlist n.sp kit_cells k.sp synth s.sp vdd 1.2 vddt 0.9 \
         f_ref 125e6 vco_band 14 ilfd_band 7 step 5e-12 stop 44.2e-9 end 300e-9 error 100e-12 \
-        t_coarse 150e-12 t_fine 2.5e-12 open_vectors {v(ref)} closed_vectors {v(fb)} finish ""]
+        t_coarse 150e-12 t_fine 2.5e-12 coarse_per_volt 0.5e-9 open_vectors {v(ref)} closed_vectors {v(fb)} finish ""]
     if {$code ne ""} {
         dict set run trim_code $code
     }
