@@ -233,7 +233,11 @@ if {[catch {
         puts $channel [format "%.3f %.3f" [expr {[lindex $cycle 0] * 1e9}] [expr {[lindex $cycle 1] * 1e12}]]
     }
     close $channel
-    set settled [model::settle [dict get $run cycles]]
+
+    # The DTC's fine steps leave a fractional pattern of about 2 ps either
+    # way, whose 8-cycle means wander by up to 1 ps, so drift is judged on
+    # 16-cycle means 48 cycles apart and the worst error over 64 cycles.
+    set settled [model::settle [dict get $run cycles] 8 2e-12 64]
 } message]} {
     puts stderr "model: settling run: $message"
     exit 1
