@@ -39,6 +39,8 @@ set lms_wait      560
 set lms_cycles    5200
 set lms_step      50e-12
 set word_cycles   8192
+set table_cycles  65536
+set table_step    2
 set check_label   2/3+1.2MHz
 set check_offset  1.02
 set check_warm    256
@@ -289,10 +291,11 @@ if {[catch {
 }
 
 # ---------------------------------------------------------------- spur and jitter over the word set
-# Each word runs the logic's sign-LMS in discrete time on the measured DTC
-# table from the LMS run's gain, scaled to the word's output period, and
-# its ratio. The DTC error of each cycle at the mean coefficients then
-# passes the fitted closed loop to the lane clock. The loop is taken with
+# Each word runs the logic's sign-LMS with its correction table in discrete
+# time on the measured DTC table, from the LMS run's gain, scaled to the
+# word's output period, its ratio and an empty table. The DTC error of
+# each cycle at the mean coefficients and entries then passes the fitted
+# closed loop to the lane clock. The loop is taken with
 # the loop band's mid-rail gain, where its bandwidth is widest.
 # The images of the error above half the reference frequency pass the loop
 # more than 40 dB down and are left out. The evaluation's CPU time is its
@@ -308,23 +311,32 @@ if {[catch {
     set words [model::word_set $f_ref]
     set spur_worst ""
     set jitter_worst ""
+    set table_settled 0
     set channel [open [file join $directory words.txt] w]
-    puts $channel "label word alpha gain ratio spur_dbc spur_mhz jitter_ps"
+    puts $channel "label word alpha gain ratio spur_dbc spur_mhz jitter_ps settled entries"
     foreach entry $words {
         lassign $entry label word_entry
         set f_word [expr {6.0 * (4.0 + $word_entry / 16777216.0) * $f_ref}]
         set t_word [expr {6.0 / $f_word}]
-        lassign [model::lms_emulate $word_entry [expr {round($lms_gain * $t_word / $t_out)}] \
-            [expr {round($lms_ratio)}] $table $t_word $word_cycles 16 16 $corner] gain_word ratio_word
+        set gain_start [expr {round($lms_gain * $t_word / $t_out)}]
+        lassign [model::lms_emulate $word_entry $gain_start [expr {round($lms_ratio)}] $table $t_word \
+            $table_cycles 16 16 $corner $table_step] gain_word ratio_word entries settled
         set gain_word [expr {round($gain_word)}]
         set ratio_word [expr {round($ratio_word)}]
-        set errors [model::dtc_errors $word_entry $gain_word $ratio_word $table $t_word $word_cycles]
+        set entries [lmap value $entries {expr {round($value)}}]
+        set errors [model::dtc_errors $word_entry $gain_word $ratio_word $table $t_word $word_cycles 0 $entries]
         set figures [model::lane_figures $errors $f_ref [expr {$f_word / 6.0}] \
             [list model::closed_loop $icp $r1 $c1 $c2 $kvco [expr {$f_word / $f_ref}] $f_ref]]
-        set figures [dict merge $figures [dict create label $label word $word_entry]]
-        puts $channel [format "%-14s %8d %.6f %5d %5d %8.2f %7.3f %7.3f" $label $word_entry \
+        set figures [dict merge $figures [dict create label $label word $word_entry t_word $t_word \
+            gain_start $gain_start entries $entries settled $settled \
+            line_after [model::peak_magnitude $errors]]]
+        if {$settled > $table_settled} {
+            set table_settled $settled
+        }
+        puts $channel [format "%-14s %8d %.6f %5d %5d %8.2f %7.3f %7.3f %6d %s" $label $word_entry \
             [expr {$word_entry / 16777216.0}] $gain_word $ratio_word [dict get $figures spur_dbc] \
-            [expr {[dict get $figures spur_hz] / 1e6}] [expr {[dict get $figures jitter_s] * 1e12}]]
+            [expr {[dict get $figures spur_hz] / 1e6}] [expr {[dict get $figures jitter_s] * 1e12}] \
+            $settled [join $entries ,]]
         if {$spur_worst eq "" || [dict get $figures spur_dbc] > [dict get $spur_worst spur_dbc]} {
             set spur_worst $figures
         }
@@ -333,6 +345,15 @@ if {[catch {
         }
     }
     close $channel
+
+    # The worst word once more without the table, for the DTC's departure
+    # from the line that the coefficients alone leave.
+    lassign [model::lms_emulate [dict get $jitter_worst word] [dict get $jitter_worst gain_start] \
+        [expr {round($lms_ratio)}] $table [dict get $jitter_worst t_word] $table_cycles 16 16 $corner 0] \
+        gain_plain ratio_plain
+    set errors_plain [model::dtc_errors [dict get $jitter_worst word] [expr {round($gain_plain)}] \
+        [expr {round($ratio_plain)}] $table [dict get $jitter_worst t_word] $word_cycles]
+    set line_before [model::peak_magnitude $errors_plain]
 } message]} {
     puts stderr "model: word set: $message"
     exit 1
@@ -453,6 +474,9 @@ puts [format "frac_spur_alpha = %.6f" [expr {[dict get $spur_worst word] / 16777
 puts [format "frac_spur_mhz = %.3f" [expr {[dict get $spur_worst spur_hz] / 1e6}]]
 puts [format "jitter_det_ps = %.3f" [expr {[dict get $jitter_worst jitter_s] * 1e12}]]
 puts [format "jitter_det_alpha = %.6f" [expr {[dict get $jitter_worst word] / 16777216.0}]]
+puts [format "dtc_line_before_ps = %.3f" [expr {$line_before * 1e12}]]
+puts [format "dtc_line_after_ps = %.3f" [expr {[dict get $jitter_worst line_after] * 1e12}]]
+puts [format "table_converge_us = %.2f" [expr {$table_settled / $f_ref * 1e6}]]
 puts [format "word_count = %d" [llength $words]]
 puts [format "spur_check_alpha = %.6f" [expr {$check_word / 16777216.0}]]
 puts [format "spur_check_transient_dbc = %.2f" [dict get $measured spur_dbc]]

@@ -1101,6 +1101,61 @@ proc model::dtc_code {residue gain ratio} {
     return [list $whole $fine 0]
 }
 
+# Code of one residue with the correction table, as the logic forms it:
+# the plain code of model::dtc_code in sixteenths of a fine code, the sum
+# of the entries chosen by its mux A tap, mux B tap and fine segment added
+# there and rounded half up, and a fine code pushed past 63 (by a positive
+# sum) or below 0 carried into or borrowed from the coarse code at the
+# ratio. entries holds 12 integers in sixteenths of a fine code (A by
+# cc[1:0], B by cc[3:2], segments by cf[5:4]); an empty list is a table
+# of zeros. Returns cc, cf, 1 where the code saturated, the three entry
+# indices and the fine half used by the ratio's update.
+proc model::dtc_corrected {residue gain ratio {entries {}}} {
+    set remaining [expr {(16777216 - $residue) >> 8}]
+    set delay [expr {$remaining * $gain}]
+    set whole [expr {$delay >> 24}]
+    set fraction [expr {($delay >> 8) & 0xFFFF}]
+    set sixteenths [expr {($fraction * $ratio) >> 20}]
+    set rounded [expr {($sixteenths + 8) >> 4}]
+    set over [expr {$whole > 15}]
+    set coarse [expr {$over ? 15 : $whole}]
+    set fine [expr {($over || $rounded > 63) ? 63 : $rounded}]
+    set a [expr {$coarse & 3}]
+    set b [expr {4 + ($coarse >> 2)}]
+    set s [expr {8 + ($fine >> 4)}]
+    set fine_high [expr {$fine * 512 >= $ratio}]
+    set correction 0
+    if {[llength $entries]} {
+        set correction [expr {[lindex $entries $a] + [lindex $entries $b] + [lindex $entries $s]}]
+    }
+    set moved [expr {($sixteenths + $correction + 8) >> 4}]
+    set saturated 0
+    if {$over} {
+        lassign {15 63} cc cf
+    } elseif {$correction > 0 && $moved > 63} {
+        if {$coarse == 15} {
+            lassign {15 63} cc cf
+        } else {
+            set cc [expr {$coarse + 1}]
+            set cf [expr {min(max(($sixteenths + $correction - ($ratio >> 4) + 8) >> 4, 0), 63)}]
+        }
+    } elseif {$moved < 0} {
+        if {$coarse == 0} {
+            lassign {0 0 1} cc cf saturated
+        } else {
+            set cc [expr {$coarse - 1}]
+            set cf [expr {min(max(($sixteenths + $correction + ($ratio >> 4) + 8) >> 4, 0), 63)}]
+        }
+    } else {
+        set cc $coarse
+        set cf [expr {min($moved, 63)}]
+    }
+    if {$cc == 15 && $cf == 63} {
+        set saturated 1
+    }
+    return [list $cc $cf $saturated $a $b $s $fine_high]
+}
+
 # Delay of every code from a table dict: coarse, the delays at fine code 0
 # of coarse codes 0 to 15, and fine, {code delay} pairs of the fine bank at
 # one coarse code, which must begin at code 0 and end at 63. Fine codes
@@ -1158,15 +1213,17 @@ proc model::linear_table {t_coarse t_fine} {
 # DTC error of each reference cycle from the accumulator's first edge: the
 # table's delay less (1 - r) t_out, with the mean over the cycles taken
 # off. The accumulator starts at start and adds the word on every edge.
-proc model::dtc_errors {word gain ratio table t_out count {start 0}} {
+# entries is a correction table as model::dtc_corrected takes it.
+proc model::dtc_errors {word gain ratio table t_out count {start 0} {entries {}}} {
     lassign [model::dtc_lookup $table] coarse fine
+    model::check_entries $entries
     set base [lindex $coarse 0]
     set residue $start
     set errors {}
     set sum 0.0
     for {set n 0} {$n < $count} {incr n} {
         set residue [expr {($residue + $word) & 0xFFFFFF}]
-        lassign [model::dtc_code $residue $gain $ratio] cc cf
+        lassign [model::dtc_corrected $residue $gain $ratio $entries] cc cf
         set error [expr {[lindex $coarse $cc] + [lindex $fine $cf] - $base - (1.0 - $residue / 16777216.0) * $t_out}]
         lappend errors $error
         set sum [expr {$sum + $error}]
@@ -1175,19 +1232,47 @@ proc model::dtc_errors {word gain ratio table t_out count {start 0}} {
     return [lmap error $errors {expr {$error - $mean}}]
 }
 
-# Sign-LMS of gain and ratio on a table, with the logic's update rules and
-# limits and its sixteenths of an LSB (steps of 16 are one LSB an update).
-# The sampler decides on the DTC error less its own low-pass at corner
-# (per cycle), which stands for the loop tracking the slow part, with the
-# trim settled at the error's median. Saturated codes make no update.
-# Returns the mean gain and ratio over the second half of the updates.
-proc model::lms_emulate {word gain ratio table t_out count {gain_step 16} {ratio_step 16} {corner 0.037}} {
+# A correction table is empty or holds 12 integers inside the logic's
+# limits of -1024 and 1023 sixteenths.
+proc model::check_entries {entries} {
+    if {![llength $entries]} {
+        return
+    }
+    if {[llength $entries] != 12} {
+        error "model: the correction table holds [llength $entries] entries, not 12"
+    }
+    foreach entry $entries {
+        if {![string is integer -strict $entry] || $entry < -1024 || $entry > 1023} {
+            error "model: correction entry '$entry' is not an integer from -1024 to 1023"
+        }
+    }
+}
+
+# Sign-LMS of gain, ratio and correction table on a DTC table, with the
+# logic's update rules and limits. Gain and ratio carry sixteenths of an
+# LSB (steps of 16 are one LSB an update), the entries are in sixteenths
+# of a fine code and move by table_step on the updates that use them (the
+# segments' on one update in eight), entries 0, 4, 6, 8 and 10 are held at
+# zero, and a coefficient within 16 LSB of a limit holds the table, all as
+# in the logic. A table_step of 0 leaves the entries where they start. The sampler
+# decides on the DTC error less its own low-pass at corner (per cycle),
+# which stands for the loop tracking the slow part, with the trim settled
+# at the error's median. Saturated codes make no update.
+# Returns the mean gain and ratio over the second half of the updates,
+# the entries' means over it, and the updates after which every entry
+# stayed within one fine code of its mean, read every 64 updates.
+proc model::lms_emulate {word gain ratio table t_out count {gain_step 16} {ratio_step 16} {corner 0.037}
+        {table_step 2} {entries {}}} {
     lassign [model::dtc_lookup $table] coarse fine
-    foreach name {word gain ratio count} {
+    foreach name {word gain ratio count table_step} {
         if {![string is integer -strict [set $name]]} {
             error "model: the LMS needs an integer $name, not '[set $name]'"
         }
     }
+    if {![llength $entries]} {
+        set entries [lrepeat 12 0]
+    }
+    model::check_entries $entries
     set base [lindex $coarse 0]
     set gain_sixteenths [expr {$gain * 16}]
     set ratio_sixteenths [expr {$ratio * 16}]
@@ -1195,12 +1280,15 @@ proc model::lms_emulate {word gain ratio table t_out count {gain_step 16} {ratio
     set low ""
     set gain_sum 0.0
     set ratio_sum 0.0
+    set entry_sums [lrepeat 12 0.0]
     set averaged 0
+    set updates 0
+    set snapshots {}
     for {set n 0} {$n < $count} {incr n} {
         set residue [expr {($residue + $word) & 0xFFFFFF}]
         set g [expr {$gain_sixteenths >> 4}]
         set q [expr {$ratio_sixteenths >> 4}]
-        lassign [model::dtc_code $residue $g $q] cc cf saturated
+        lassign [model::dtc_corrected $residue $g $q $entries] cc cf saturated a b s fine_high
         set error [expr {[lindex $coarse $cc] + [lindex $fine $cf] - $base - (1.0 - $residue / 16777216.0) * $t_out}]
         if {$low eq ""} {
             set low $error
@@ -1209,19 +1297,69 @@ proc model::lms_emulate {word gain ratio table t_out count {gain_step 16} {ratio
         set low [expr {$low + $corner * ($error - $low)}]
         if {!$saturated} {
             set residue_high [expr {$residue >= 8388608}]
-            set fine_high [expr {$cf * 512 >= $q}]
             set gain_sixteenths [expr {$gain_sixteenths + ($early == $residue_high ? $gain_step : -$gain_step)}]
             set ratio_sixteenths [expr {$ratio_sixteenths + ($early != $fine_high ? $ratio_step : -$ratio_step)}]
             set gain_sixteenths [expr {min(max($gain_sixteenths, 2048 * 16), 4096 * 16)}]
             set ratio_sixteenths [expr {min(max($ratio_sixteenths, 8192 * 16), 16384 * 16)}]
+            if {$g > 2064 && $g < 4080 && $q > 8208 && $q < 16368} {
+                set step [expr {$early ? -$table_step : $table_step}]
+                set used [expr {$updates % 8 ? [list $a $b] : [list $a $b $s]}]
+                foreach index $used {
+                    lset entries $index [expr {min(max([lindex $entries $index] + $step, -1024), 1023)}]
+                }
+                foreach index {0 4 6 8 10} {
+                    lset entries $index 0
+                }
+                incr updates
+            }
+        }
+        if {$n % 64 == 63} {
+            lappend snapshots $entries
         }
         if {2 * $n >= $count} {
             set gain_sum [expr {$gain_sum + $gain_sixteenths / 16.0}]
             set ratio_sum [expr {$ratio_sum + $ratio_sixteenths / 16.0}]
+            set entry_sums [lmap sum $entry_sums entry $entries {expr {$sum + $entry}}]
             incr averaged
         }
     }
-    return [list [expr {$gain_sum / $averaged}] [expr {$ratio_sum / $averaged}]]
+    set means [lmap sum $entry_sums {expr {$sum / $averaged}}]
+    set settled [model::settled_updates $snapshots $means 64]
+    return [list [expr {$gain_sum / $averaged}] [expr {$ratio_sum / $averaged}] $means $settled]
+}
+
+# Updates after which every entry of the snapshots, taken every so many
+# updates, stays within tolerance sixteenths of its final mean: the end of
+# the last snapshot that leaves the band, or 0 when none does.
+proc model::settled_updates {snapshots means every {tolerance 16}} {
+    set index [llength $snapshots]
+    foreach snapshot [lreverse $snapshots] {
+        if {[llength $snapshot] != [llength $means]} {
+            error "model: a table snapshot holds [llength $snapshot] entries, not [llength $means]"
+        }
+        foreach entry $snapshot mean $means {
+            if {abs($entry - $mean) > $tolerance} {
+                return [expr {$index * $every}]
+            }
+        }
+        incr index -1
+    }
+    return 0
+}
+
+# Largest magnitude in a list of numbers.
+proc model::peak_magnitude {values} {
+    if {![llength $values]} {
+        error "model: no values to take a peak of"
+    }
+    set peak 0.0
+    foreach value $values {
+        if {![model::is_number $value]} {
+            error "model: '$value' is not a number"
+        }
+        set peak [expr {max($peak, abs(double($value)))}]
+    }
+    return $peak
 }
 
 # ---------------------------------------------------------------- spectrum

@@ -2,7 +2,7 @@
 # rtl.mk   control logic images for d_cosim and their testbenches
 # ----------------------------------------------------------------------------
 
-RTL_SOURCES := rtl/accumulator.sv rtl/dtc_code.sv rtl/fb_counter.sv rtl/band_search.sv \
+RTL_SOURCES := rtl/accumulator.sv rtl/dtc_code.sv rtl/dtc_table.sv rtl/fb_counter.sv rtl/band_search.sv \
                rtl/band_step.sv rtl/band_map.sv rtl/lock_detect.sv rtl/calibration.sv \
                rtl/registers.sv rtl/sequencer.sv rtl/synth_ctrl.sv
 IVERILOG    := iverilog -g2012 -Wall
@@ -26,7 +26,8 @@ build/rtl/synth_ctrl_tb.vvp: $(RTL_SOURCES) tb/synth_ctrl_tb.sv
 	mkdir -p $(@D)
 	$(IVERILOG) -s synth_ctrl_tb -o $@ $^
 
-build/rtl/synth_ctrl_cosim_tb.vvp: $(RTL_SOURCES) tb/synth_ctrl_cosim.sv tb/synth_ctrl_cosim_tb.sv
+build/rtl/synth_ctrl_cosim_tb.vvp: $(RTL_SOURCES) tb/dtc_code_reference.sv tb/synth_ctrl_cosim.sv \
+		tb/synth_ctrl_cosim_tb.sv
 	mkdir -p $(@D)
 	$(IVERILOG) -s synth_ctrl_cosim_tb -o $@ $^
 
@@ -35,12 +36,17 @@ build/rtl/synth_ctrl_full_cosim_tb.vvp: $(RTL_SOURCES) tb/synth_ctrl_full_cosim.
 	mkdir -p $(@D)
 	$(IVERILOG) -s synth_ctrl_full_cosim_tb -o $@ $^
 
+build/rtl/dtc_table_tb.vvp: $(RTL_SOURCES) tb/dtc_code_reference.sv tb/dtc_table_tb.sv
+	mkdir -p $(@D)
+	$(IVERILOG) -s dtc_table_tb -o $@ $^
+
 # The image testbenches write settings.txt and registers.txt, so they run in
 # a folder of their own. The lock bench reads the image's settings lines from
 # its log, so their wording is checked here too.
 rtl-test: build/rtl/synth_ctrl_tb.vvp build/rtl/synth_ctrl_cosim_tb.vvp \
-		build/rtl/synth_ctrl_full_cosim_tb.vvp
+		build/rtl/synth_ctrl_full_cosim_tb.vvp build/rtl/dtc_table_tb.vvp
 	vvp -n build/rtl/synth_ctrl_tb.vvp
+	vvp -n build/rtl/dtc_table_tb.vvp
 	rm -rf $(COSIM_CHECK)
 	mkdir -p $(COSIM_CHECK)
 	set -o pipefail; cd $(COSIM_CHECK) && vvp -n ../synth_ctrl_cosim_tb.vvp \

@@ -1,40 +1,153 @@
 // ----------------------------------------------------------------------------
-// dtc_code.sv   DTC coarse and fine code from the residue
+// dtc_code.sv   pipelined DTC code with table correction
 // ----------------------------------------------------------------------------
 
 `timescale 1ps / 1ps
 
-// D = (1 - r) x gain coarse steps, cc = floor(D), cf = round(frac(D) x ratio).
-// A delay of 16 coarse steps or more saturates the whole code at full scale.
+// D = (1 - r) x gain coarse steps, cc = floor(D), cf = round(frac(D) x ratio),
+// then the table's correction is added in fine codes. The sum at the input
+// leaves on the output register two edges after the next, so that neither
+// multiplier shares a period with the other or with the table.
 module dtc_code (
-    input  logic [23:0] residue,
-    input  logic [15:0] gain,
-    input  logic [15:0] ratio,
-    output logic [3:0]  coarse,
-    output logic [5:0]  fine
+    input  logic               ref_clk,
+    input  logic               rst_n,
+    input  logic               carry_in,
+    input  logic [23:0]        residue_in,
+    input  logic [15:0]        gain,
+    input  logic [15:0]        ratio,
+    input  logic signed [12:0] correction,
+    output logic               carry,
+    output logic [23:0]        residue,
+    output logic [1:0]         index_a,
+    output logic [1:0]         index_b,
+    output logic [1:0]         index_segment,
+    output logic [3:0]         coarse,
+    output logic [5:0]         fine,
+    output logic               fine_high,
+    output logic               saturated
 );
 
+    // ---------------------------------------------------------------- stage 1
+    // (1 - r) x gain, 24 fractional bits
     logic [16:0] remaining;
-    logic [32:0] delay;
-    logic [8:0]  whole;
-    logic [15:0] fraction;
-    logic [32:0] fine_product;
-    logic [8:0]  fine_rounded;
+    logic [32:0] product;
+    logic        carry_1;
+    logic [23:0] residue_1;
+    logic [8:0]  whole_1;
+    logic [15:0] fraction_1;
+    logic [15:0] ratio_1;
 
-    // 1 - r, 16 fractional bits
-    assign remaining = 17'((25'h100_0000 - {1'b0, residue}) >> 8);
+    assign remaining = 17'((25'h100_0000 - {1'b0, residue_in}) >> 8);
+    assign product   = 33'(remaining) * 33'(gain);
 
-    // delay in coarse steps, 24 fractional bits
-    assign delay    = 33'(remaining) * 33'(gain);
-    assign whole    = delay[32:24];
-    assign fraction = delay[23:8];
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            carry_1    <= 1'b0;
+            residue_1  <= '0;
+            whole_1    <= '0;
+            fraction_1 <= '0;
+            ratio_1    <= 16'd14592;
+        end else begin
+            carry_1    <= carry_in;
+            residue_1  <= residue_in;
+            whole_1    <= product[32:24];
+            fraction_1 <= product[23:8];
+            ratio_1    <= ratio;
+        end
+    end
 
-    // fine code, rounded half up
-    assign fine_product = 33'(fraction) * 33'(ratio);
-    assign fine_rounded = 9'((fine_product + 33'h80_0000) >> 24);
+    // ---------------------------------------------------------------- stage 2
+    // fine part x ratio, kept in sixteenths of a fine code
+    logic [31:0] fine_product;
+    logic [11:0] fine_sixteenths;
+    logic [8:0]  whole_2;
+    logic [15:0] ratio_2;
 
-    // saturation
-    assign coarse = (whole > 9'd15) ? 4'd15 : whole[3:0];
-    assign fine   = (whole > 9'd15 || fine_rounded > 9'd63) ? 6'd63 : fine_rounded[5:0];
+    assign fine_product = 32'(fraction_1) * 32'(ratio_1);
+
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            carry           <= 1'b0;
+            residue         <= '0;
+            whole_2         <= '0;
+            fine_sixteenths <= '0;
+            ratio_2         <= 16'd14592;
+        end else begin
+            carry           <= carry_1;
+            residue         <= residue_1;
+            whole_2         <= whole_1;
+            fine_sixteenths <= 12'(fine_product >> 20);
+            ratio_2         <= ratio_1;
+        end
+    end
+
+    // ---------------------------------------------------------------- uncorrected code
+    // Rounding the sixteenths gives exactly the rounding of the full product,
+    // because the dropped bits lie below the half-code point.
+    logic [8:0] fine_rounded;
+    logic       whole_over;
+    logic [3:0] coarse_plain;
+    logic [5:0] fine_plain;
+
+    assign fine_rounded = 9'((13'(fine_sixteenths) + 13'd8) >> 4);
+    assign whole_over   = whole_2 > 9'd15;
+    assign coarse_plain = whole_over ? 4'd15 : whole_2[3:0];
+    assign fine_plain   = (whole_over || fine_rounded > 9'd63) ? 6'd63 : fine_rounded[5:0];
+
+    assign index_a       = coarse_plain[1:0];
+    assign index_b       = coarse_plain[3:2];
+    assign index_segment = fine_plain[5:4];
+    assign fine_high     = {1'b0, fine_plain, 9'd0} >= ratio_2;
+
+    // ---------------------------------------------------------------- correction
+    // The correction moves the fine code, and a fine code pushed past 63 or
+    // below 0 carries into or borrows from the coarse code at the ratio. A
+    // fine code that saturates without a positive correction stays at 63 as
+    // in the plain code, so that an empty table changes nothing.
+    logic signed [14:0] adjusted;
+    logic signed [14:0] carried;
+    logic signed [14:0] borrowed;
+    logic signed [10:0] rounded;
+    logic signed [10:0] rounded_carried;
+    logic signed [10:0] rounded_borrowed;
+    logic               carry_up;
+    logic               borrow;
+
+    assign adjusted = 15'(fine_sixteenths) + 15'(correction);
+    assign carried  = adjusted - 15'(ratio_2 >> 4);
+    assign borrowed = adjusted + 15'(ratio_2 >> 4);
+
+    assign rounded          = 11'((adjusted + 15'sd8) >>> 4);
+    assign rounded_carried  = 11'((carried + 15'sd8) >>> 4);
+    assign rounded_borrowed = 11'((borrowed + 15'sd8) >>> 4);
+
+    assign carry_up = correction > 13'sd0 && rounded > 11'sd63;
+    assign borrow   = rounded < 11'sd0;
+
+    logic [5:0] fine_carried;
+    logic [5:0] fine_borrowed;
+    logic [5:0] fine_kept;
+
+    assign fine_carried  = (rounded_carried < 11'sd0) ? 6'd0 :
+                           (rounded_carried > 11'sd63) ? 6'd63 : 6'(rounded_carried);
+    assign fine_borrowed = (rounded_borrowed < 11'sd0) ? 6'd0 :
+                           (rounded_borrowed > 11'sd63) ? 6'd63 : 6'(rounded_borrowed);
+    assign fine_kept     = (rounded > 11'sd63) ? 6'd63 : 6'(rounded);
+
+    assign coarse = whole_over                          ? 4'd15 :
+                    carry_up && coarse_plain == 4'd15   ? 4'd15 :
+                    carry_up                            ? coarse_plain + 4'd1 :
+                    borrow && coarse_plain == 4'd0      ? 4'd0 :
+                    borrow                              ? coarse_plain - 4'd1 :
+                                                          coarse_plain;
+
+    assign fine = whole_over                        ? 6'd63 :
+                  carry_up && coarse_plain == 4'd15 ? 6'd63 :
+                  carry_up                          ? fine_carried :
+                  borrow && coarse_plain == 4'd0    ? 6'd0 :
+                  borrow                            ? fine_borrowed :
+                                                      fine_kept;
+
+    assign saturated = (coarse == 4'd15 && fine == 6'd63) || (borrow && coarse_plain == 4'd0);
 
 endmodule

@@ -48,7 +48,12 @@ module registers (
     input  logic [3:0]        trim,
     input  logic [4:0]        landing_band,
     input  logic [12:0]       landing_count,
-    input  logic signed [9:0] band_step
+    input  logic signed [9:0] band_step,
+
+    // ---------------------------------------------------------------- correction table
+    output logic              table_select,
+    output logic              table_write,
+    input  logic [15:0]       table_read
 );
 
     // ---------------------------------------------------------------- map
@@ -67,6 +72,7 @@ module registers (
     localparam logic [3:0] BANDS          = 4'd12;
     localparam logic [3:0] LANDING_COUNT  = 4'd13;
     localparam logic [3:0] LANDING        = 4'd14;
+    localparam logic [3:0] TABLE          = 4'd15;
 
     // words nearest alpha 0.600 and 0.824
     localparam logic [23:0] WORD_MIN = 24'd10066330;
@@ -101,6 +107,8 @@ module registers (
         (bus_address == TRIM)           ? bus_write_data < 16'h0010 :
         (bus_address == STEPS)          ? 1'b1 :
         (bus_address == TRIM_TOLERANCE) ? bus_write_data < 16'h0200 :
+        (bus_address == TABLE)          ? bus_write_data[15:12] < 4'd12
+                                          && (bus_write_data[11] || bus_write_data[10:0] == '0) :
                                           1'b0;
 
     assign refused_now = bus_write && !accepted;
@@ -166,6 +174,11 @@ module registers (
     assign ratio_load = write && bus_address == RATIO;
     assign trim_load  = write && bus_address == TRIM;
 
+    // TABLE selects the entry in [15:12] and, with bit 11 set, writes the
+    // signed value in [10:0] to it. A select alone must carry a zero value.
+    assign table_select = write && bus_address == TABLE;
+    assign table_write  = write && bus_address == TABLE && bus_write_data[11];
+
     assign start               = control[0];
     assign calibration_enable  = control[1];
     assign manual_band         = control[2];
@@ -197,6 +210,7 @@ module registers (
         (bus_address == BANDS)          ? {4'd0, ilfd_band, 3'd0, vco_band} :
         (bus_address == LANDING_COUNT)  ? {3'd0, landing_count} :
         (bus_address == LANDING)        ? {landing_band, 1'b0, band_step} :
+        (bus_address == TABLE)          ? table_read :
                                           16'd0;
 
 endmodule

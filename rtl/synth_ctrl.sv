@@ -51,6 +51,10 @@ module synth_ctrl (
     logic [8:0]        trim_tolerance;
     logic              locked;
     logic              calibration_failed;
+    logic              coefficients_failed;
+    logic              table_select;
+    logic              table_write;
+    logic [15:0]       table_read;
     logic              have_landing;
     logic              trim_settled;
     logic [2:0]        state;
@@ -98,7 +102,10 @@ module synth_ctrl (
         .trim                (trim),
         .landing_band        (landing_band),
         .landing_count       (landing_count),
-        .band_step           (band_step)
+        .band_step           (band_step),
+        .table_select        (table_select),
+        .table_write         (table_write),
+        .table_read          (table_read)
     );
 
     // ---------------------------------------------------------------- feedback count
@@ -216,31 +223,54 @@ module synth_ctrl (
     end
 
     // ---------------------------------------------------------------- accumulator
-    logic        carry;
-    logic [23:0] residue;
+    // The accumulator runs two edges ahead of the code that it sets, and
+    // its carry and residue pass through the code's pipeline to stay with
+    // it. After reset the first two edges repeat the reset code, as if reset
+    // had been released two edges later.
+    logic        carry_ahead;
+    logic [23:0] residue_ahead;
 
     accumulator accumulator (
         .ref_clk (ref_clk),
         .rst_n   (rst_n),
         .word    (word),
-        .carry   (carry),
-        .residue (residue)
+        .carry   (carry_ahead),
+        .residue (residue_ahead)
     );
 
     // ---------------------------------------------------------------- DTC code
-    logic [3:0] coarse;
-    logic [5:0] fine;
-    logic       hold;
-    logic       residue_high;
-    logic       fine_high;
-    logic       saturated;
+    logic               carry;
+    logic [23:0]        residue;
+    logic [3:0]         coarse;
+    logic [5:0]         fine;
+    logic [1:0]         index_a;
+    logic [1:0]         index_b;
+    logic [1:0]         index_segment;
+    logic signed [12:0] correction;
+    logic               fine_above_half;
+    logic               code_saturated;
+    logic               hold;
+    logic               residue_high;
+    logic               fine_high;
+    logic               saturated;
 
     dtc_code dtc_code (
-        .residue (residue),
-        .gain    (gain),
-        .ratio   (ratio),
-        .coarse  (coarse),
-        .fine    (fine)
+        .ref_clk       (ref_clk),
+        .rst_n         (rst_n),
+        .carry_in      (carry_ahead),
+        .residue_in    (residue_ahead),
+        .gain          (gain),
+        .ratio         (ratio),
+        .correction    (correction),
+        .carry         (carry),
+        .residue       (residue),
+        .index_a       (index_a),
+        .index_b       (index_b),
+        .index_segment (index_segment),
+        .coarse        (coarse),
+        .fine          (fine),
+        .fine_high     (fine_above_half),
+        .saturated     (code_saturated)
     );
 
     assign hold = state == PRESET || state == SEARCH;
@@ -260,11 +290,39 @@ module synth_ctrl (
             cc           <= hold ? 4'd0 : coarse;
             cf           <= hold ? 6'd0 : fine;
             residue_high <= residue[23];
-            fine_high    <= {1'b0, fine, 9'd0} >= ratio;
-            saturated    <= coarse == 4'd15 && fine == 6'd63;
+            fine_high    <= fine_above_half;
+            saturated    <= code_saturated;
             pre          <= (state == IDLE) ? preset : hold;
         end
     end
+
+    // ---------------------------------------------------------------- correction table
+    // near a limit as the calibration counts it
+    logic table_failed;
+    logic coefficient_at_limit;
+
+    assign coefficient_at_limit = gain <= 16'd2064 || gain >= 16'd4080
+                                  || ratio <= 16'd8208 || ratio >= 16'd16368;
+
+    dtc_table dtc_table (
+        .ref_clk             (ref_clk),
+        .rst_n               (rst_n),
+        .run                 (state == LOCKED && calibration_enable),
+        .trim_settled        (trim_settled),
+        .manual_coefficients (manual_coefficients),
+        .coefficient_at_limit (coefficient_at_limit),
+        .early               (early),
+        .index_a             (index_a),
+        .index_b             (index_b),
+        .index_segment       (index_segment),
+        .saturated           (code_saturated),
+        .select_write        (table_select),
+        .entry_write         (table_write),
+        .write_data          (bus_write_data),
+        .correction          (correction),
+        .read_data           (table_read),
+        .failed              (table_failed)
+    );
 
     // ---------------------------------------------------------------- calibration
     calibration calibration (
@@ -288,7 +346,9 @@ module synth_ctrl (
         .ratio               (ratio),
         .trim                (trim),
         .trim_settled        (trim_settled),
-        .failed              (calibration_failed)
+        .failed              (coefficients_failed)
     );
+
+    assign calibration_failed = coefficients_failed || table_failed;
 
 endmodule

@@ -314,7 +314,7 @@ test lms-converges {the gain converges to t_out / t_coarse from either side} -bo
     set results {}
     foreach scale {1.03 0.97} {
         lassign [model::lms_emulate 11238498 [expr {round($ideal_gain * $scale)}] [expr {round($ideal_ratio)}] \
-            $table $t_out 8192] gain ratio
+            $table $t_out 8192 16 16 0.037 0] gain ratio
         lappend results [near $gain $ideal_gain 2] [near $ratio $ideal_ratio 20]
     }
     set results
@@ -323,13 +323,118 @@ test lms-converges {the gain converges to t_out / t_coarse from either side} -bo
 test lms-ratio {the ratio converges to t_coarse / t_fine from 5 % high} -body {
     set t_out [expr {6.0 / 3.5e9}]
     set table [model::linear_table 120e-12 2.6e-12]
-    lassign [model::lms_emulate 11238498 3657 [expr {round(120 / 2.6 * 256 * 1.05)}] $table $t_out 8192] gain ratio
+    lassign [model::lms_emulate 11238498 3657 [expr {round(120 / 2.6 * 256 * 1.05)}] $table $t_out 8192 16 16 0.037 0] \
+        gain ratio
     near $ratio [expr {120 / 2.6 * 256}] 40
 } -result 1
 
 test lms-garbled {a gain that is no integer fails} -body {
     model::lms_emulate 11238498 3657.5 11815 [model::linear_table 120e-12 2.6e-12] 1.7e-9 100
 } -returnCodes error -match glob -result {*integer gain*}
+
+# ---------------------------------------------------------------- correction table
+
+# A DTC of 150 ps and 150/57 ps steps with a bow on mux A, mux B and the
+# fine segments that is zero on the pinned entries 0, 4, 6, 8 and 10.
+proc bowed_table {} {
+    set t_coarse 150e-12
+    set t_fine [expr {150e-12 / 57}]
+    set bow_a {0 5e-12 8e-12 3e-12}
+    set bow_b {0 12e-12 0 0}
+    set bow_segment {0 4e-12 0 3e-12}
+    set coarse {}
+    for {set code 0} {$code < 16} {incr code} {
+        lappend coarse [expr {$code * $t_coarse + [lindex $bow_a [expr {$code & 3}]] + [lindex $bow_b [expr {$code >> 2}]]}]
+    }
+    set fine {}
+    for {set code 0} {$code < 64} {incr code} {
+        lappend fine [list $code [expr {$code * $t_fine + [lindex $bow_segment [expr {$code >> 4}]]}]]
+    }
+    list [dict create coarse $coarse fine $fine] [lmap bow [concat $bow_a $bow_b $bow_segment] {expr {-$bow / $t_fine * 16}}]
+}
+
+test dtc-corrected-empty {an empty table gives the plain code} -body {
+    lmap residue {0 8388608 12582912 5632} {
+        expr {[lrange [model::dtc_corrected $residue 3840 14592] 0 2] eq [model::dtc_code $residue 3840 14592]}
+    }
+} -result {1 1 1 1}
+
+test dtc-corrected-carry {ten fine codes on mux A tap 3 carry code 3/55 into 4/8} -body {
+    set entries [lrepeat 12 0]
+    lset entries 3 160
+    list [model::dtc_code 12342537 3840 14592] [model::dtc_corrected 12342537 3840 14592 $entries]
+} -result {{3 55 0} {4 8 0 3 4 11 1}}
+
+test dtc-corrected-borrow {four fine codes off mux A tap 1 borrow code 5/2 into 4/55} -body {
+    set entries [lrepeat 12 0]
+    lset entries 1 -64
+    list [model::dtc_code 11145566 3840 14592] [model::dtc_corrected 11145566 3840 14592 $entries]
+} -result {{5 2 0} {4 55 0 1 5 8 0}}
+
+test dtc-corrected-sum {the three entries add in sixteenths before rounding} -body {
+    set entries [lrepeat 12 0]
+    lset entries 1 -40
+    lset entries 5 16
+    lset entries 8 8
+    lrange [model::dtc_corrected 11145566 3840 14592 $entries] 0 1
+} -result {5 1}
+
+test lms-table-bow {a bowed DTC is learnt within one fine code, the gain within one LSB} -body {
+    lassign [bowed_table] table known
+    set alpha 0.824
+    set t_out [expr {1.0 / ((4 + $alpha) * 125e6)}]
+    set ideal [expr {$t_out / 150e-12 * 256}]
+    lassign [model::lms_emulate [expr {round($alpha * 16777216)}] [expr {round($ideal * 1.03)}] 14592 $table $t_out \
+        65536 16 16 0.037 2] gain ratio entries settled
+    list [near $gain $ideal 1] [lmap entry $entries expected $known {near $entry $expected 16}] [expr {$settled < 65536}]
+} -result {1 {1 1 1 1 1 1 1 1 1 1 1 1} 1}
+
+test lms-table-linear {a straight DTC leaves the table near zero} -body {
+    set t_out [expr {6.0 / 3.5e9}]
+    lassign [model::lms_emulate 11238498 3657 11815 [model::linear_table 120e-12 2.6e-12] $t_out 8192] gain ratio entries
+    lmap entry $entries {near $entry 0 16}
+} -result {1 1 1 1 1 1 1 1 1 1 1 1}
+
+test lms-table-held {a table step of 0 keeps the entries given} -body {
+    set t_out [expr {6.0 / 3.5e9}]
+    set start {0 3 -2 5 0 7 0 0 0 -9 0 1}
+    lassign [model::lms_emulate 11238498 3657 11815 [model::linear_table 120e-12 2.6e-12] $t_out 256 16 16 0.037 0 \
+        $start] gain ratio entries
+    lmap entry $entries {expr {round($entry)}}
+} -result {0 3 -2 5 0 7 0 0 0 -9 0 1}
+
+test table-entries-short {a table of 11 entries fails} -body {
+    model::dtc_errors 11238498 3657 11815 [model::linear_table 120e-12 2.6e-12] 1.7e-9 16 0 [lrepeat 11 0]
+} -returnCodes error -match glob -result {*11 entries, not 12*}
+
+test table-entries-garbled {an entry that is no integer fails} -body {
+    model::lms_emulate 11238498 3657 11815 [model::linear_table 120e-12 2.6e-12] 1.7e-9 16 16 16 0.037 2 \
+        [concat [lrepeat 11 0] 1.5]
+} -returnCodes error -match glob -result {*entry '1.5' is not an integer*}
+
+test table-entries-limit {an entry beyond the logic's limit fails} -body {
+    model::dtc_errors 11238498 3657 11815 [model::linear_table 120e-12 2.6e-12] 1.7e-9 16 0 [concat [lrepeat 11 0] 1024]
+} -returnCodes error -match glob -result {*entry '1024'*}
+
+test settled-updates {the last snapshot outside the band sets the time, in either order} -body {
+    set means {0 0}
+    set early {{40 0} {0 0} {0 0} {0 0}}
+    set late {{0 0} {0 0} {0 -40} {0 0}}
+    list [model::settled_updates $early $means 64] [model::settled_updates $late $means 64] \
+        [model::settled_updates {{0 0} {5 -5}} $means 64]
+} -result {64 192 0}
+
+test settled-updates-garbled {a snapshot of the wrong length fails} -body {
+    model::settled_updates {{0 0} {1 2 3}} {0 0} 64
+} -returnCodes error -match glob -result {*holds 3 entries, not 2*}
+
+test peak-magnitude {the largest magnitude is found with its sign in either place} -body {
+    list [model::peak_magnitude {1 -3 2}] [model::peak_magnitude {2 -3 1}] [model::peak_magnitude {-1 3 -2}]
+} -result {3.0 3.0 3.0}
+
+test peak-magnitude-garbled {a value that is no number fails, and so does an empty list} -body {
+    list [catch {model::peak_magnitude {1 x 2}}] [catch {model::peak_magnitude {}}]
+} -result {1 1}
 
 # ---------------------------------------------------------------- spectrum and lane figures
 
