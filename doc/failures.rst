@@ -1145,6 +1145,50 @@ to the transistor loop, come last.
    the fault stage took 21 minutes and CI's wall time rose past 75 minutes.
    Not mended.
 
+8.32 Table pinned at a code met a few times in a thousand
+   The correction table first pinned the mux B entry and the segment of
+   the longest code in use, taken as the largest index met since
+   calibration started. In the testbench a gain that rose from 3057 to 3076
+   on the first updates met code 12 once, so the pin moved to B entry 3,
+   which codes 12.0 to 12.02 reach in 0.2 % of cycles. The free entries and
+   the gain then drifted together (gain 3077 against 2830 after 120,000
+   edges, B entry 2 at -505 sixteenths). Entries 6 and 10 (codes 8 to 11,
+   fine codes 32 to 47) are now pinned, which every gain and ratio inside
+   the architecture's DTC range reaches in at least one cycle in ten. The
+   entries then ended within one fine code of the known values at alpha
+   0.824.
+
+8.33 Table holding the line the gain could not
+   With a DTC too fast for the gain field (the testbench's gain-limit case)
+   the free entries took up the part of the straight line above the pinned
+   entries, and the gain stepped off its limit to 4094. The table now holds
+   while a coefficient is within 16 LSB of a limit, where the calibration
+   counts it as sitting at the limit, and the gain stays at 4096.
+
+8.34 Ratio overtaken by the segment entries
+   A ratio LSB moves a fine code by at most 0.06 sixteenths, while a
+   segment entry moved 2 sixteenths on each update that used it, so the
+   segment entries took up a ratio error faster than the ratio could
+   follow. In the logic testbench the ratio ended at 58.2 and 60.2 against
+   57 with sampler offsets of +5 and -30 ps. The segment entries now step on
+   one update in eight, and all four calibration cases end within 0.8 % of
+   57.
+
+8.35 DTC code over the period after the first split (CR-8)
+   The code was first split into two stages behind the accumulator. A quick
+   Yosys mapping to the kit's slow library, timed with OpenSTA at 8 ns with
+   a 5 % derate and no wires, left -2.41 ns on the first stage (the
+   subtraction 1 - r in front of the 17 x 16 multiplier) and -0.99 ns on
+   the table's stage (saturation flag taken from the finished code, and the
+   carry and borrow sums behind the kept one). 1 - r now has a stage of its
+   own, the gain and ratio are copied into the code's first stage, the
+   multiplier takes 13 gain bits and shifts r = 0 in place of a
+   seventeenth row, the three sums run side by side and the flag comes
+   from the uncorrected code. The slack is then +0.01 ns on the first
+   stage, +0.89 ns on the second and +0.85 ns on the table's stage. The
+   same mapping puts the logic's worst path (-8.14 ns) in the feedback
+   count's Gray decoding, outside the code.
+
 9. Whole loop
 =============
 

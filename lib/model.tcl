@@ -1106,7 +1106,7 @@ proc model::dtc_code {residue gain ratio} {
 # of the entries chosen by its mux A tap, mux B tap and fine segment added
 # there and rounded half up, and a fine code pushed past 63 (by a positive
 # sum) or below 0 carried into or borrowed from the coarse code at the
-# ratio. entries holds 12 integers in sixteenths of a fine code (A by
+# ratio. The segment is read from the fine part before rounding. entries holds 12 integers in sixteenths of a fine code (A by
 # cc[1:0], B by cc[3:2], segments by cf[5:4]); an empty list is a table
 # of zeros. Returns cc, cf, 1 where the code saturated, the three entry
 # indices and the fine half used by the ratio's update.
@@ -1122,14 +1122,14 @@ proc model::dtc_corrected {residue gain ratio {entries {}}} {
     set fine [expr {($over || $rounded > 63) ? 63 : $rounded}]
     set a [expr {$coarse & 3}]
     set b [expr {4 + ($coarse >> 2)}]
-    set s [expr {8 + ($fine >> 4)}]
+    set s [expr {8 + (($over || $sixteenths >= 1024) ? 3 : ($sixteenths >> 8) & 3)}]
     set fine_high [expr {$fine * 512 >= $ratio}]
     set correction 0
     if {[llength $entries]} {
         set correction [expr {[lindex $entries $a] + [lindex $entries $b] + [lindex $entries $s]}]
     }
     set moved [expr {($sixteenths + $correction + 8) >> 4}]
-    set saturated 0
+    set saturated [expr {$over || ($coarse == 15 && $moved > 62) || ($coarse == 0 && $moved < 0)}]
     if {$over} {
         lassign {15 63} cc cf
     } elseif {$correction > 0 && $moved > 63} {
@@ -1141,7 +1141,7 @@ proc model::dtc_corrected {residue gain ratio {entries {}}} {
         }
     } elseif {$moved < 0} {
         if {$coarse == 0} {
-            lassign {0 0 1} cc cf saturated
+            lassign {0 0} cc cf
         } else {
             set cc [expr {$coarse - 1}]
             set cf [expr {min(max(($sixteenths + $correction + ($ratio >> 4) + 8) >> 4, 0), 63)}]
@@ -1149,9 +1149,6 @@ proc model::dtc_corrected {residue gain ratio {entries {}}} {
     } else {
         set cc $coarse
         set cf [expr {min($moved, 63)}]
-    }
-    if {$cc == 15 && $cf == 63} {
-        set saturated 1
     }
     return [list $cc $cf $saturated $a $b $s $fine_high]
 }

@@ -15,6 +15,8 @@ module dtc_table (
     input  logic               manual_coefficients,
     input  logic               coefficient_at_limit,
     input  logic               early,
+    input  logic [1:0]         lookup_a,
+    input  logic [1:0]         lookup_b,
     input  logic [1:0]         index_a,
     input  logic [1:0]         index_b,
     input  logic [1:0]         index_segment,
@@ -22,7 +24,8 @@ module dtc_table (
     input  logic               select_write,
     input  logic               entry_write,
     input  logic [15:0]        write_data,
-    output logic signed [12:0] correction,
+    output logic signed [11:0] coarse_correction,
+    output logic signed [10:0] segment_correction,
     output logic [15:0]        read_data,
     output logic               failed
 );
@@ -36,8 +39,10 @@ module dtc_table (
     logic [3:0]         select;
 
     // ---------------------------------------------------------------- lookup
-    assign correction = 13'(entry[{2'd0, index_a}]) + 13'(entry[{2'd1, index_b}])
-                        + 13'(entry[{2'd2, index_segment}]);
+    // The coarse code's entries are read a cycle before the segment's, so
+    // an update between the two reads can mix old and new entries once.
+    assign coarse_correction  = 12'(entry[{2'd0, lookup_a}]) + 12'(entry[{2'd1, lookup_b}]);
+    assign segment_correction = entry[{2'd2, index_segment}];
 
     // ---------------------------------------------------------------- alignment
     // As in the calibration: the entries used by the code leaving on edge n

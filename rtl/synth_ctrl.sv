@@ -223,10 +223,10 @@ module synth_ctrl (
     end
 
     // ---------------------------------------------------------------- accumulator
-    // The accumulator runs two edges ahead of the code that it sets, and
+    // The accumulator runs three edges ahead of the code that it sets, and
     // its carry and residue pass through the code's pipeline to stay with
-    // it. After reset the first two edges repeat the reset code, as if reset
-    // had been released two edges later.
+    // it. After reset the first three edges repeat the reset code, as if
+    // reset had been released three edges later.
     logic        carry_ahead;
     logic [23:0] residue_ahead;
 
@@ -246,7 +246,10 @@ module synth_ctrl (
     logic [1:0]         index_a;
     logic [1:0]         index_b;
     logic [1:0]         index_segment;
-    logic signed [12:0] correction;
+    logic [1:0]         lookup_a;
+    logic [1:0]         lookup_b;
+    logic signed [11:0] coarse_correction;
+    logic signed [10:0] segment_correction;
     logic               fine_above_half;
     logic               code_saturated;
     logic               hold;
@@ -255,22 +258,25 @@ module synth_ctrl (
     logic               saturated;
 
     dtc_code dtc_code (
-        .ref_clk       (ref_clk),
-        .rst_n         (rst_n),
-        .carry_in      (carry_ahead),
-        .residue_in    (residue_ahead),
-        .gain          (gain),
-        .ratio         (ratio),
-        .correction    (correction),
-        .carry         (carry),
-        .residue       (residue),
-        .index_a       (index_a),
-        .index_b       (index_b),
-        .index_segment (index_segment),
-        .coarse        (coarse),
-        .fine          (fine),
-        .fine_high     (fine_above_half),
-        .saturated     (code_saturated)
+        .ref_clk            (ref_clk),
+        .rst_n              (rst_n),
+        .carry_in           (carry_ahead),
+        .residue_in         (residue_ahead),
+        .gain               (gain),
+        .ratio              (ratio),
+        .lookup_a           (lookup_a),
+        .lookup_b           (lookup_b),
+        .coarse_correction  (coarse_correction),
+        .segment_correction (segment_correction),
+        .carry              (carry),
+        .residue            (residue),
+        .index_a            (index_a),
+        .index_b            (index_b),
+        .index_segment      (index_segment),
+        .coarse             (coarse),
+        .fine               (fine),
+        .fine_high          (fine_above_half),
+        .saturated          (code_saturated)
     );
 
     assign hold = state == PRESET || state == SEARCH;
@@ -305,23 +311,26 @@ module synth_ctrl (
                                   || ratio <= 16'd8208 || ratio >= 16'd16368;
 
     dtc_table dtc_table (
-        .ref_clk             (ref_clk),
-        .rst_n               (rst_n),
-        .run                 (state == LOCKED && calibration_enable),
-        .trim_settled        (trim_settled),
-        .manual_coefficients (manual_coefficients),
+        .ref_clk              (ref_clk),
+        .rst_n                (rst_n),
+        .run                  (state == LOCKED && calibration_enable),
+        .trim_settled         (trim_settled),
+        .manual_coefficients  (manual_coefficients),
         .coefficient_at_limit (coefficient_at_limit),
-        .early               (early),
-        .index_a             (index_a),
-        .index_b             (index_b),
-        .index_segment       (index_segment),
-        .saturated           (code_saturated),
-        .select_write        (table_select),
-        .entry_write         (table_write),
-        .write_data          (bus_write_data),
-        .correction          (correction),
-        .read_data           (table_read),
-        .failed              (table_failed)
+        .early                (early),
+        .lookup_a             (lookup_a),
+        .lookup_b             (lookup_b),
+        .index_a              (index_a),
+        .index_b              (index_b),
+        .index_segment        (index_segment),
+        .saturated            (code_saturated),
+        .select_write         (table_select),
+        .entry_write          (table_write),
+        .write_data           (bus_write_data),
+        .coarse_correction    (coarse_correction),
+        .segment_correction   (segment_correction),
+        .read_data            (table_read),
+        .failed               (table_failed)
     );
 
     // ---------------------------------------------------------------- calibration

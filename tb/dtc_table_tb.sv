@@ -36,7 +36,7 @@ module dtc_table_tb;
     logic [23:0]        plain_word = 24'd10066330;
     logic [15:0]        plain_gain = 16'd3840;
     logic [15:0]        plain_ratio = 16'd14592;
-    logic signed [12:0] plain_correction = '0;
+    logic signed [10:0] plain_correction = '0;
     logic               plain_carry_ahead;
     logic [23:0]        plain_residue_ahead;
     logic               piped_carry;
@@ -54,29 +54,33 @@ module dtc_table_tb;
     );
 
     dtc_code piped (
-        .ref_clk       (ref_clk),
-        .rst_n         (rst_n),
-        .carry_in      (plain_carry_ahead),
-        .residue_in    (plain_residue_ahead),
-        .gain          (plain_gain),
-        .ratio         (plain_ratio),
-        .correction    (plain_correction),
-        .carry         (piped_carry),
-        .residue       (piped_residue),
-        .index_a       (),
-        .index_b       (),
-        .index_segment (),
-        .coarse        (piped_coarse),
-        .fine          (piped_fine),
-        .fine_high     (),
-        .saturated     (piped_saturated)
+        .ref_clk            (ref_clk),
+        .rst_n              (rst_n),
+        .carry_in           (plain_carry_ahead),
+        .residue_in         (plain_residue_ahead),
+        .gain               (plain_gain),
+        .ratio              (plain_ratio),
+        .lookup_a           (),
+        .lookup_b           (),
+        .coarse_correction  (12'sd0),
+        .segment_correction (plain_correction),
+        .carry              (piped_carry),
+        .residue            (piped_residue),
+        .index_a            (),
+        .index_b            (),
+        .index_segment      (),
+        .coarse             (piped_coarse),
+        .fine               (piped_fine),
+        .fine_high          (),
+        .saturated          (piped_saturated)
     );
 
-    // The reference takes the same sums two edges later, with the gain and
-    // ratio that the pipeline sampled, and its reset released two edges late.
-    logic [1:0]  release_pipe;
-    logic [15:0] gain_pipe [2];
-    logic [15:0] ratio_pipe [2];
+    // The reference takes the same sums three edges later, with the gain and
+    // ratio that the pipeline sampled, and its reset released three edges
+    // late.
+    logic [2:0]  release_pipe;
+    logic [15:0] gain_pipe [3];
+    logic [15:0] ratio_pipe [3];
     logic        reference_carry;
     logic [23:0] reference_residue;
     logic [3:0]  reference_coarse;
@@ -86,19 +90,21 @@ module dtc_table_tb;
         if (!rst_n)
             release_pipe <= '0;
         else
-            release_pipe <= {release_pipe[0], 1'b1};
+            release_pipe <= {release_pipe[1:0], 1'b1};
     end
 
     always_ff @(posedge ref_clk) begin
         gain_pipe[0]  <= plain_gain;
         gain_pipe[1]  <= gain_pipe[0];
+        gain_pipe[2]  <= gain_pipe[1];
         ratio_pipe[0] <= plain_ratio;
         ratio_pipe[1] <= ratio_pipe[0];
+        ratio_pipe[2] <= ratio_pipe[1];
     end
 
     accumulator reference_accumulator (
         .ref_clk (ref_clk),
-        .rst_n   (release_pipe[1]),
+        .rst_n   (release_pipe[2]),
         .word    (plain_word),
         .carry   (reference_carry),
         .residue (reference_residue)
@@ -106,8 +112,8 @@ module dtc_table_tb;
 
     dtc_code_reference reference (
         .residue (reference_residue),
-        .gain    (gain_pipe[1]),
-        .ratio   (ratio_pipe[1]),
+        .gain    (gain_pipe[2]),
+        .ratio   (ratio_pipe[2]),
         .coarse  (reference_coarse),
         .fine    (reference_fine)
     );
@@ -126,8 +132,8 @@ module dtc_table_tb;
                                                           piped_residue};
     end
 
-    always_ff @(posedge ref_clk or negedge release_pipe[1]) begin
-        if (!release_pipe[1])
+    always_ff @(posedge ref_clk or negedge release_pipe[2]) begin
+        if (!release_pipe[2])
             {reference_mc, reference_cc, reference_cf, reference_sum} <= '0;
         else
             {reference_mc, reference_cc, reference_cf, reference_sum} <= {reference_carry,
@@ -203,8 +209,9 @@ module dtc_table_tb;
                  carries, mismatches);
     endtask
 
-    // The corrected code against the written rule, one random correction an
-    // edge, read between the pipeline's last register and the output.
+    // The corrected code against the written rule, with one random
+    // correction an edge on the segment input, which is added after the
+    // pipeline's last register.
     task automatic compare_corrected(input int edges);
         int     coarse, fine, mismatches, carried, borrowed;
         longint correction;
@@ -214,10 +221,10 @@ module dtc_table_tb;
         borrowed   = 0;
         for (int n = 0; n < edges; n++) begin
             @(negedge ref_clk);
-            correction       = longint'($random(seed) % 1200);
-            plain_correction = 13'(correction);
+            correction       = longint'($random(seed) % 1024);
+            plain_correction = 11'(correction);
             #1;
-            corrected_code(longint'(piped.residue), longint'(gain_pipe[1]), longint'(ratio_pipe[1]),
+            corrected_code(longint'(piped.residue), longint'(gain_pipe[2]), longint'(ratio_pipe[2]),
                            correction, coarse, fine);
             if (piped_coarse != coarse[3:0] || piped_fine != fine[5:0]) begin
                 mismatches++;
@@ -252,7 +259,10 @@ module dtc_table_tb;
     logic [1:0]         index_a;
     logic [1:0]         index_b;
     logic [1:0]         index_segment;
-    logic signed [12:0] correction;
+    logic [1:0]         lookup_a;
+    logic [1:0]         lookup_b;
+    logic signed [11:0] coarse_correction;
+    logic signed [10:0] segment_correction;
     logic               fine_above_half;
     logic               code_saturated;
     logic [15:0]        gain;
@@ -279,22 +289,25 @@ module dtc_table_tb;
     );
 
     dtc_code dtc_code (
-        .ref_clk       (ref_clk),
-        .rst_n         (rst_n),
-        .carry_in      (carry_ahead),
-        .residue_in    (residue_ahead),
-        .gain          (gain),
-        .ratio         (ratio),
-        .correction    (correction),
-        .carry         (carry),
-        .residue       (residue),
-        .index_a       (index_a),
-        .index_b       (index_b),
-        .index_segment (index_segment),
-        .coarse        (coarse),
-        .fine          (fine),
-        .fine_high     (fine_above_half),
-        .saturated     (code_saturated)
+        .ref_clk            (ref_clk),
+        .rst_n              (rst_n),
+        .carry_in           (carry_ahead),
+        .residue_in         (residue_ahead),
+        .gain               (gain),
+        .ratio              (ratio),
+        .lookup_a           (lookup_a),
+        .lookup_b           (lookup_b),
+        .coarse_correction  (coarse_correction),
+        .segment_correction (segment_correction),
+        .carry              (carry),
+        .residue            (residue),
+        .index_a            (index_a),
+        .index_b            (index_b),
+        .index_segment      (index_segment),
+        .coarse             (coarse),
+        .fine               (fine),
+        .fine_high          (fine_above_half),
+        .saturated          (code_saturated)
     );
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
@@ -314,23 +327,26 @@ module dtc_table_tb;
     end
 
     dtc_table dtc_table (
-        .ref_clk             (ref_clk),
-        .rst_n               (rst_n),
-        .run                 (run),
-        .trim_settled        (trim_settled),
-        .manual_coefficients (1'b0),
+        .ref_clk              (ref_clk),
+        .rst_n                (rst_n),
+        .run                  (run),
+        .trim_settled         (trim_settled),
+        .manual_coefficients  (1'b0),
         .coefficient_at_limit (1'b0),
-        .early               (early),
-        .index_a             (index_a),
-        .index_b             (index_b),
-        .index_segment       (index_segment),
-        .saturated           (code_saturated),
-        .select_write        (select_write),
-        .entry_write         (entry_write),
-        .write_data          (write_data),
-        .correction          (correction),
-        .read_data           (read_data),
-        .failed              (table_failed)
+        .early                (early),
+        .lookup_a             (lookup_a),
+        .lookup_b             (lookup_b),
+        .index_a              (index_a),
+        .index_b              (index_b),
+        .index_segment        (index_segment),
+        .saturated            (code_saturated),
+        .select_write         (select_write),
+        .entry_write          (entry_write),
+        .write_data           (write_data),
+        .coarse_correction    (coarse_correction),
+        .segment_correction   (segment_correction),
+        .read_data            (read_data),
+        .failed               (table_failed)
     );
 
     calibration calibration (

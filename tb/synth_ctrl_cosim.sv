@@ -22,8 +22,32 @@ module synth_ctrl_cosim (
     // calibration), and the settings are forced onto its word and
     // coefficient registers, so that they hold through reset and apply from
     // the first reference edge after it, which no bus write could do.
+    // The logic forms the DTC code three edges ahead of its use, so its
+    // first three edges after reset would repeat the reset code. Three
+    // 40 ps clock pulses in the reference's low half after the release flush
+    // that pipeline, so that the first reference edge leaves the first sum,
+    // as the benches expect of a loop closed straight from reset. A
+    // reference edge inside the 120 ps of pulses stops the run.
+    logic flush = 1'b0;
+    logic logic_clk;
+
+    assign logic_clk = ref_clk | flush;
+
+    always @(posedge rst_n) begin
+        if (ref_clk)
+            @(negedge ref_clk);
+        repeat (3) begin
+            #20 flush = 1'b1;
+            #20 flush = 1'b0;
+        end
+    end
+
+    always @(posedge ref_clk)
+        if (flush)
+            $fatal(1, "synth_ctrl_cosim: reference edge during the pipeline flush");
+
     synth_ctrl synth_ctrl (
-        .ref_clk        (ref_clk),
+        .ref_clk        (logic_clk),
         .rst_n          (rst_n),
         .fb             (1'b0),
         .early          (1'b0),

@@ -5,9 +5,7 @@
 `timescale 1ps / 1ps
 
 // The control logic as it stood before the sequencer and the register block:
-// fixed word, gain and ratio, accumulator and code only. Its code is formed
-// in one cycle, so its reset is released two edges after the image's to
-// match the image's pipeline.
+// fixed word, gain and ratio, accumulator and code only.
 module synth_ctrl_reference (
     input  logic        ref_clk,
     input  logic        rst_n,
@@ -23,18 +21,10 @@ module synth_ctrl_reference (
     logic [23:0] residue;
     logic [3:0]  coarse;
     logic [5:0]  fine;
-    logic [1:0]  release_pipe;
-
-    always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n)
-            release_pipe <= '0;
-        else
-            release_pipe <= {release_pipe[0], 1'b1};
-    end
 
     accumulator accumulator (
         .ref_clk (ref_clk),
-        .rst_n   (release_pipe[1]),
+        .rst_n   (rst_n),
         .word    (word),
         .carry   (carry),
         .residue (residue)
@@ -48,8 +38,8 @@ module synth_ctrl_reference (
         .fine    (fine)
     );
 
-    always_ff @(posedge ref_clk or negedge release_pipe[1]) begin
-        if (!release_pipe[1]) begin
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
             mc <= 1'b0;
             cc <= '0;
             cf <= '0;
