@@ -293,7 +293,7 @@ if {[catch {
 # ---------------------------------------------------------------- spur and jitter over the word set
 # Each word runs the logic's sign-LMS with its correction table in discrete
 # time on the measured DTC table, from the LMS run's gain, scaled to the
-# word's output period, its ratio and an empty table. The DTC error of
+# word's output period, its ratio and the trained table. The DTC error of
 # each cycle at the mean coefficients and entries then passes the fitted
 # closed loop to the lane clock. The loop is taken with
 # the loop band's mid-rail gain, where its bandwidth is widest.
@@ -308,19 +308,29 @@ if {[catch {
     lassign [model::lms_emulate $word [expr {round($gain_fit * $lms_offset)}] [expr {round($ratio_fit)}] \
         [model::linear_table $t_coarse $t_fine] $t_out $word_cycles 16 16 $corner] emulated_gain emulated_ratio
 
+    # The table is trained once from empty at the loop's word, whose codes
+    # sweep the whole range quickly, and every word then goes on from it, as
+    # the logic keeps its table across a word change. Near a fraction of a
+    # small denominator the codes visited move slowly, the loop follows
+    # their error, and the table could not be learnt there from empty.
+    lassign [model::lms_emulate $word [expr {round($lms_gain)}] [expr {round($lms_ratio)}] $table $t_out \
+        $table_cycles 16 16 $corner $table_step] gain_trained ratio_trained trained table_updates
+    set trained [lmap value $trained {expr {round($value)}}]
+
     set words [model::word_set $f_ref]
     set spur_worst ""
     set jitter_worst ""
-    set table_settled 0
     set channel [open [file join $directory words.txt] w]
-    puts $channel "label word alpha gain ratio spur_dbc spur_mhz jitter_ps settled entries"
+    puts $channel "label word alpha gain ratio spur_dbc spur_mhz jitter_ps entries"
+    puts $channel [format "%-14s %8d %.6f %5s %5s %8s %7s %7s %s" trained $word [expr {$word / 16777216.0}] \
+        - - - - - [join $trained ,]]
     foreach entry $words {
         lassign $entry label word_entry
         set f_word [expr {6.0 * (4.0 + $word_entry / 16777216.0) * $f_ref}]
         set t_word [expr {6.0 / $f_word}]
         set gain_start [expr {round($lms_gain * $t_word / $t_out)}]
         lassign [model::lms_emulate $word_entry $gain_start [expr {round($lms_ratio)}] $table $t_word \
-            $table_cycles 16 16 $corner $table_step] gain_word ratio_word entries settled
+            $table_cycles 16 16 $corner $table_step $trained] gain_word ratio_word entries
         set gain_word [expr {round($gain_word)}]
         set ratio_word [expr {round($ratio_word)}]
         set entries [lmap value $entries {expr {round($value)}}]
@@ -328,15 +338,11 @@ if {[catch {
         set figures [model::lane_figures $errors $f_ref [expr {$f_word / 6.0}] \
             [list model::closed_loop $icp $r1 $c1 $c2 $kvco [expr {$f_word / $f_ref}] $f_ref]]
         set figures [dict merge $figures [dict create label $label word $word_entry t_word $t_word \
-            gain_start $gain_start entries $entries settled $settled \
-            line_after [model::peak_magnitude $errors]]]
-        if {$settled > $table_settled} {
-            set table_settled $settled
-        }
-        puts $channel [format "%-14s %8d %.6f %5d %5d %8.2f %7.3f %7.3f %6d %s" $label $word_entry \
+            gain_start $gain_start entries $entries line_after [model::peak_magnitude $errors]]]
+        puts $channel [format "%-14s %8d %.6f %5d %5d %8.2f %7.3f %7.3f %s" $label $word_entry \
             [expr {$word_entry / 16777216.0}] $gain_word $ratio_word [dict get $figures spur_dbc] \
             [expr {[dict get $figures spur_hz] / 1e6}] [expr {[dict get $figures jitter_s] * 1e12}] \
-            $settled [join $entries ,]]
+            [join $entries ,]]
         if {$spur_worst eq "" || [dict get $figures spur_dbc] > [dict get $spur_worst spur_dbc]} {
             set spur_worst $figures
         }
@@ -476,7 +482,7 @@ puts [format "jitter_det_ps = %.3f" [expr {[dict get $jitter_worst jitter_s] * 1
 puts [format "jitter_det_alpha = %.6f" [expr {[dict get $jitter_worst word] / 16777216.0}]]
 puts [format "dtc_line_before_ps = %.3f" [expr {$line_before * 1e12}]]
 puts [format "dtc_line_after_ps = %.3f" [expr {[dict get $jitter_worst line_after] * 1e12}]]
-puts [format "table_converge_us = %.2f" [expr {$table_settled / $f_ref * 1e6}]]
+puts [format "table_converge_us = %.2f" [expr {$table_updates / $f_ref * 1e6}]]
 puts [format "word_count = %d" [llength $words]]
 puts [format "spur_check_alpha = %.6f" [expr {$check_word / 16777216.0}]]
 puts [format "spur_check_transient_dbc = %.2f" [dict get $measured spur_dbc]]

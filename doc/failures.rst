@@ -1186,8 +1186,35 @@ to the transistor loop, come last.
    seventeenth row, the three sums run side by side and the flag comes
    from the uncorrected code. The slack is then +0.01 ns on the first
    stage, +0.89 ns on the second and +0.85 ns on the table's stage. The
-   same mapping puts the logic's worst path (-8.14 ns) in the feedback
-   count's Gray decoding, outside the code.
+   same mapping puts the logic's worst path (-8.14 ns) behind the feedback
+   count's Gray synchroniser, outside the code.
+
+8.36 Segment entry 3 short of its known value at alpha 0.6003
+   In the table testbench (a behavioural DTC with a known bow and a known
+   straight part) every entry ends within one fine code of its known value
+   at alpha 0.824, and the gain within 0.5 LSB at both words. At alpha
+   0.6003 segment entry 3 ends at -0.6 sixteenths against -18.2, and the
+   ratio 1.5 % low. The entries are chosen by the uncorrected code, while
+   the DTC takes the bow of the code applied. The mux A and B corrections
+   (down to -7.6 fine codes in this case) move codes 48 to 55 into segment
+   2, whose bow is zero, and the ratio takes up part of what remains. Not
+   mended. The exact word 3/5 (alpha 0.600) sets five codes only, too few
+   to fix twelve entries, so the testbench takes the low end of the range
+   at 0.6003.
+
+8.37 Model loop out of step after reset with the pipelined code
+   The model's LMS run stopped at 29 ns with two feedback edges in one
+   reference period. With the code formed ahead, the first edges after
+   reset repeat the reset code (no carry, code 0) while the VCO runs at
+   the word, and the loop closed straight from reset slips. Both d_cosim
+   wrappers now give the logic three 40 ps clock pulses in the reference's
+   low half after the release, which flush the pipeline, so that the
+   image leaves the first sum on the first reference edge as the
+   single-cycle logic did. The image then matches the single-cycle
+   reference edge for edge from reset in ``synth_ctrl_cosim_tb``. In
+   silicon the start-up sequence holds the DTC at code 0 through the
+   preset and the band search, so the pipeline fills long before the code
+   is used.
 
 9. Whole loop
 =============

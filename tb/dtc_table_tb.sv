@@ -246,6 +246,8 @@ module dtc_table_tb;
     // ================================================================ trained table
     logic [23:0]        word = 24'd10066330;
     logic               run = 1'b0;
+    logic               manual = 1'b0;
+    logic               at_limit = 1'b0;
     logic               early = 1'b0;
     logic               gain_load = 1'b0;
     logic               ratio_load = 1'b0;
@@ -331,8 +333,8 @@ module dtc_table_tb;
         .rst_n                (rst_n),
         .run                  (run),
         .trim_settled         (trim_settled),
-        .manual_coefficients  (1'b0),
-        .coefficient_at_limit (1'b0),
+        .manual_coefficients  (manual),
+        .coefficient_at_limit (at_limit),
         .early                (early),
         .lookup_a             (lookup_a),
         .lookup_b             (lookup_b),
@@ -462,6 +464,66 @@ module dtc_table_tb;
         check(!table_failed && !coefficients_failed, $sformatf("%s: calibration failed", name));
     endtask
 
+    // The entries must not move over 2000 edges while the hold is set
+    // (mode 0 the manual coefficients, mode 1 a coefficient at its limit).
+    logic signed [10:0] entries_held [12];
+
+    task automatic held(input string name, input int mode);
+        int moved;
+
+        @(negedge ref_clk);
+        if (mode == 0)
+            manual = 1'b1;
+        else
+            at_limit = 1'b1;
+        repeat (4) @(negedge ref_clk);
+        for (int index = 0; index < 12; index++)
+            entries_held[index] = dtc_table.entry[index];
+        repeat (2000) @(negedge ref_clk);
+        moved = 0;
+        for (int index = 0; index < 12; index++)
+            moved += dtc_table.entry[index] != entries_held[index];
+        check(moved == 0, $sformatf("%s: %0d entries moved while held", name, moved));
+        manual   = 1'b0;
+        at_limit = 1'b0;
+        $display("held %-26s %0d entries moved", name, moved);
+    endtask
+
+    // B entry 3 is never reached at alpha 0.824, so it stays where it is
+    // written. Written within one fine code of the upper limit, it fails the
+    // calibration after 1024 updates and not before, and the count clears
+    // when calibration stops.
+    task automatic limit_failure();
+        int updates;
+
+        @(negedge ref_clk);
+        write_data   = {4'd7, 1'b1, 11'sd1010};
+        select_write = 1'b1;
+        entry_write  = 1'b1;
+        @(negedge ref_clk);
+        select_write = 1'b0;
+        entry_write  = 1'b0;
+        updates = 0;
+        while (updates < 1000) begin
+            @(posedge ref_clk);
+            updates += dtc_table.update;
+        end
+        @(negedge ref_clk);
+        check(!table_failed, $sformatf("failure raised after %0d updates at the limit", updates));
+        while (updates < 1100) begin
+            @(posedge ref_clk);
+            updates += dtc_table.update;
+        end
+        @(negedge ref_clk);
+        check(table_failed, $sformatf("no failure after %0d updates at the limit", updates));
+        check(dtc_table.entry[7] == 11'sd1010, "B entry 3 moved");
+        run = 1'b0;
+        @(negedge ref_clk);
+        @(negedge ref_clk);
+        check(!table_failed, "failure not cleared with calibration stopped");
+        $display("limit failure after 1024 updates, cleared when stopped");
+    endtask
+
     // ================================================================ sequence
     initial begin
         logic signed [10:0] value;
@@ -518,6 +580,11 @@ module dtc_table_tb;
         // taken at the word set's 0.6003.
         train("alpha_0.6003", 0.6003, 400000, 100000);
         train("alpha_0.824", 0.824, 100000, 40000);
+
+        // holds, then the failure of an entry left at its limit
+        held("manual coefficients", 0);
+        held("coefficient at its limit", 1);
+        limit_failure();
 
         $display("dtc_table_tb: %0d checks, %0d failed", checks, failures);
         if (failures != 0 || checks == 0)
