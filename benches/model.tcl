@@ -293,7 +293,7 @@ if {[catch {
 # ---------------------------------------------------------------- spur and jitter over the word set
 # Each word runs the logic's sign-LMS with its correction table in discrete
 # time on the measured DTC table, from the LMS run's gain, scaled to the
-# word's output period, its ratio and the trained table. The DTC error of
+# word's output period, its ratio and the trained table, held. The DTC error of
 # each cycle at the mean coefficients and entries then passes the fitted
 # closed loop to the lane clock. The loop is taken with
 # the loop band's mid-rail gain, where its bandwidth is widest.
@@ -309,10 +309,11 @@ if {[catch {
         [model::linear_table $t_coarse $t_fine] $t_out $word_cycles 16 16 $corner] emulated_gain emulated_ratio
 
     # The table is trained once from empty at the loop's word, whose codes
-    # sweep the whole range quickly, and every word then goes on from it, as
-    # the logic keeps its table across a word change. Near a fraction of a
-    # small denominator the codes visited move slowly, the loop follows
-    # their error, and the table could not be learnt there from empty.
+    # sweep the whole range quickly, and then held through its hold bit for
+    # every word, while gain and ratio go on. Near a fraction of a small
+    # denominator the codes in use move slowly, the loop follows their
+    # error, and a table that went on learning there drifted (12.44 ps of
+    # jitter beside 2/3 at typical).
     lassign [model::lms_emulate $word [expr {round($lms_gain)}] [expr {round($lms_ratio)}] $table $t_out \
         $table_cycles 16 16 $corner $table_step] gain_trained ratio_trained trained table_updates
     set trained [lmap value $trained {expr {round($value)}}]
@@ -330,7 +331,7 @@ if {[catch {
         set t_word [expr {6.0 / $f_word}]
         set gain_start [expr {round($lms_gain * $t_word / $t_out)}]
         lassign [model::lms_emulate $word_entry $gain_start [expr {round($lms_ratio)}] $table $t_word \
-            $table_cycles 16 16 $corner $table_step $trained] gain_word ratio_word entries
+            $table_cycles 16 16 $corner 0 $trained] gain_word ratio_word entries
         set gain_word [expr {round($gain_word)}]
         set ratio_word [expr {round($ratio_word)}]
         set entries [lmap value $entries {expr {round($value)}}]
@@ -353,7 +354,10 @@ if {[catch {
     close $channel
 
     # The worst word once more without the table, for the DTC's departure
-    # from the line that the coefficients alone leave.
+    # from the line that the coefficients alone leave. Both departures are
+    # peaks of the DTC error over the worst word's cycles, so over the codes
+    # in use there, each against the line of its own trained gain and ratio
+    # with the mean taken off.
     lassign [model::lms_emulate [dict get $jitter_worst word] [dict get $jitter_worst gain_start] \
         [expr {round($lms_ratio)}] $table [dict get $jitter_worst t_word] $table_cycles 16 16 $corner 0] \
         gain_plain ratio_plain

@@ -46,7 +46,6 @@ build/rtl/dtc_table_tb.vvp: $(RTL_SOURCES) tb/dtc_code_reference.sv tb/dtc_table
 rtl-test: build/rtl/synth_ctrl_tb.vvp build/rtl/synth_ctrl_cosim_tb.vvp \
 		build/rtl/synth_ctrl_full_cosim_tb.vvp build/rtl/dtc_table_tb.vvp
 	vvp -n build/rtl/synth_ctrl_tb.vvp
-	vvp -n build/rtl/dtc_table_tb.vvp
 	rm -rf $(COSIM_CHECK)
 	mkdir -p $(COSIM_CHECK)
 	set -o pipefail; cd $(COSIM_CHECK) && vvp -n ../synth_ctrl_cosim_tb.vvp \
@@ -57,6 +56,7 @@ rtl-test: build/rtl/synth_ctrl_tb.vvp build/rtl/synth_ctrl_cosim_tb.vvp \
 	grep -qx "synth_ctrl_cosim: word 13824426 gain 3584 ratio 15104 from settings.txt" \
 		$(COSIM_CHECK)/settings.log
 	cd $(COSIM_CHECK) && vvp -n ../synth_ctrl_full_cosim_tb.vvp +registers=1
+	vvp -n build/rtl/dtc_table_tb.vvp
 
 # ---------------------------------------------------------------- reset test
 logic-reset:

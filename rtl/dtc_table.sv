@@ -37,6 +37,7 @@ module dtc_table (
 
     logic signed [10:0] entry [12];
     logic [3:0]         select;
+    logic               hold;
 
     // ---------------------------------------------------------------- lookup
     // The coarse code's entries are read a cycle before the segment's, so
@@ -76,7 +77,10 @@ module dtc_table (
     // 31 are in use at every gain and ratio inside their limits.
     //
     // A coefficient near its limit holds the table, which would otherwise
-    // take up the straight line that the coefficient cannot. The segments
+    // take up the straight line that the coefficient cannot. Software can
+    // hold it too, once it is trained at a word whose codes sweep the range
+    // quickly: near a fraction of small denominator the codes in use move
+    // slowly, the loop follows their error, and the entries drift. The segments
     // step on one update in eight, because a ratio LSB moves a fine code by
     // less than a sixteenth and the ratio must stay the faster of the two.
     logic       update;
@@ -87,7 +91,7 @@ module dtc_table (
     logic [1:0] used_segment;
 
     assign update = run && trim_settled && !manual_coefficients && !coefficient_at_limit
-                    && !saturated_pipe[3];
+                    && !hold && !saturated_pipe[3];
     assign segment_turn = update_count == 3'd0;
     assign {used_segment, used_b, used_a} = used_pipe[3];
 
@@ -108,12 +112,15 @@ module dtc_table (
                 entry[index] <= '0;
             select       <= '0;
             update_count <= '0;
+            hold         <= 1'b0;
         end else begin
             if (update)
                 update_count <= update_count + 3'd1;
 
             if (select_write)
                 select <= write_data[15:12];
+            if (select_write && write_data[15:12] == 4'd15)
+                hold <= write_data[0];
 
             if (entry_write) begin
                 entry[write_data[15:12]] <= write_data[10:0];
@@ -131,7 +138,7 @@ module dtc_table (
         end
     end
 
-    assign read_data = {select, 1'b0, entry[select]};
+    assign read_data = (select == 4'd15) ? {4'd15, 11'd0, hold} : {select, 1'b0, entry[select]};
 
     // ---------------------------------------------------------------- failure
     // Any entry within one fine code of a limit for 1024 updates fails the

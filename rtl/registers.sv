@@ -107,8 +107,10 @@ module registers (
         (bus_address == TRIM)           ? bus_write_data < 16'h0010 :
         (bus_address == STEPS)          ? 1'b1 :
         (bus_address == TRIM_TOLERANCE) ? bus_write_data < 16'h0200 :
-        (bus_address == TABLE)          ? bus_write_data[15:12] < 4'd12
-                                          && (bus_write_data[11] || bus_write_data[10:0] == '0) :
+        (bus_address == TABLE)          ? (bus_write_data[15:12] < 4'd12
+                                           && (bus_write_data[11] || bus_write_data[10:0] == '0))
+                                          || (bus_write_data[15:12] == 4'd15
+                                              && bus_write_data[11:1] == '0) :
                                           1'b0;
 
     assign refused_now = bus_write && !accepted;
@@ -176,6 +178,7 @@ module registers (
 
     // TABLE selects the entry in [15:12] and, with bit 11 set, writes the
     // signed value in [10:0] to it. A select alone must carry a zero value.
+    // Index 15 selects the hold bit, written and read in bit 0.
     assign table_select = write && bus_address == TABLE;
     assign table_write  = write && bus_address == TABLE && bus_write_data[11];
 

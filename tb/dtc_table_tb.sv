@@ -465,8 +465,18 @@ module dtc_table_tb;
     endtask
 
     // The entries must not move over 2000 edges while the hold is set
-    // (mode 0 the manual coefficients, mode 1 a coefficient at its limit).
+    // (mode 0 the manual coefficients, mode 1 a coefficient at its limit,
+    // mode 2 the table's own hold bit, written and read back at index 15).
     logic signed [10:0] entries_held [12];
+
+    task automatic table_hold(input logic value);
+        @(negedge ref_clk);
+        write_data   = {4'd15, 11'd0, value};
+        select_write = 1'b1;
+        @(negedge ref_clk);
+        select_write = 1'b0;
+        check(read_data == {4'd15, 11'd0, value}, $sformatf("hold reads %h", read_data));
+    endtask
 
     task automatic held(input string name, input int mode);
         int moved;
@@ -474,8 +484,10 @@ module dtc_table_tb;
         @(negedge ref_clk);
         if (mode == 0)
             manual = 1'b1;
-        else
+        else if (mode == 1)
             at_limit = 1'b1;
+        else
+            table_hold(1'b1);
         repeat (4) @(negedge ref_clk);
         for (int index = 0; index < 12; index++)
             entries_held[index] = dtc_table.entry[index];
@@ -486,6 +498,8 @@ module dtc_table_tb;
         check(moved == 0, $sformatf("%s: %0d entries moved while held", name, moved));
         manual   = 1'b0;
         at_limit = 1'b0;
+        if (mode == 2)
+            table_hold(1'b0);
         $display("held %-26s %0d entries moved", name, moved);
     endtask
 
@@ -584,6 +598,7 @@ module dtc_table_tb;
         // holds, then the failure of an entry left at its limit
         held("manual coefficients", 0);
         held("coefficient at its limit", 1);
+        held("table hold bit", 2);
         limit_failure();
 
         $display("dtc_table_tb: %0d checks, %0d failed", checks, failures);
