@@ -1216,6 +1216,27 @@ to the transistor loop, come last.
    preset and the band search, so the pipeline fills long before the code
    is used.
 
+8.38 DTC bow left after calibration (``frac_spur`` and ``jitter``, attempt 2)
+   Before this attempt the rows read 5.482, 11.284 and 0.995 ps of jitter
+   and -36.93, -32.59 and -55.67 dBc at typical, slow and fast, with the
+   coarse line of the model's measured table bowed by 26.1 ps at typical.
+   The logic now carries the correction table of rule 4 (an entry for each
+   tap of mux A and mux B and for each fine segment, in sixteenths of a
+   fine code, added to the fine code with a carry or borrow at the ratio),
+   and the model's LMS emulation carries the same table. Trained from
+   empty at the loop's word, the table settled in 471 us at typical. Left
+   to go on learning at every word of the set, it drifted near 2/3, where
+   the codes in use move slowly and the loop follows their error: 12.457 ps
+   and -31.92 dBc at typical. Held after training, as the hold bit allows,
+   it brought the words beside 2/3 to 2.6 ps, but the ratio then drifted
+   to 8750 against 10888 beside 9/11, which gives 6.437 ps of jitter and
+   -35.80 dBc at typical (alpha 0.8184). The departure of the worst word's
+   DTC error from its line reads 29.88 ps without the table and 32.02 ps
+   with it, so the table does not yet remove the bow there. Slow and fast
+   were not run. The next attempt is to hold the coefficients with the
+   table at words whose codes move slowly, or to train the table over a
+   sweep of words.
+
 9. Whole loop
 =============
 
