@@ -69,20 +69,21 @@ module dtc_table (
     // ---------------------------------------------------------------- update
     // Early high means the reference left late, so the used entries step
     // down. Entries 0, 4 and 8 sit under the shortest code and hold the
-    // offset of each part at zero. Entries 5 and 9 hold the gain's line
+    // offset of each part at zero. Entries 6 and 10 hold the gain's line
     // (through mux B) and the ratio's line (through the segments) at zero.
     // They are pinned in place of the entries of the longest code, because
-    // at some corners the longest code is met in a few cycles in a thousand,
-    // too rarely to hold the line, while codes 4 to 7 and fine codes 16 to
-    // 31 are in use at every gain and ratio inside their limits.
+    // the longest code can be met in a few cycles in a thousand, too rarely
+    // to hold the line, while codes 8 to 11 and fine codes 32 to 47 are met
+    // in at least one cycle in ten over the DTC's range at every corner.
     //
     // A coefficient near its limit holds the table, which would otherwise
     // take up the straight line that the coefficient cannot. Software can
-    // hold it too, once it is trained at a word whose codes sweep the range
-    // quickly: near a fraction of small denominator the codes in use move
-    // slowly, the loop follows their error, and the entries drift. The segments
-    // step on one update in eight, because a ratio LSB moves a fine code by
-    // less than a sixteenth and the ratio must stay the faster of the two.
+    // hold it too (index 15 of TABLE), once it is trained at a word whose
+    // codes sweep the range quickly. Near a fraction of small denominator
+    // the codes in use move slowly, the loop follows their error, and the
+    // entries drift. The segments step on one update in eight, because a
+    // ratio LSB moves a fine code by less than a sixteenth and the ratio
+    // must stay the faster of the two.
     logic       update;
     logic       segment_turn;
     logic [2:0] update_count;
