@@ -1232,8 +1232,10 @@ to the transistor loop, come last.
    to 8750 against 10888 beside 9/11, which gives 6.437 ps of jitter and
    -35.80 dBc at typical (alpha 0.8184). The departure of the worst word's
    DTC error from its line reads 29.88 ps without the table and 32.02 ps
-   with it, so the table does not yet remove the bow there. Slow and fast
-   were not run. The next attempt is to hold the coefficients with the
+   with it, so the table does not yet remove the bow there. At slow (bow
+   68.8 ps) the same run gives 8.069 ps and -35.06 dBc beside 2/3 (alpha
+   0.6675), with departures of 32.53 ps before the table and 46.91 ps after
+   it, and the table settled in 369 us. Fast was not run. The next attempt is to hold the coefficients with the
    table at words whose codes move slowly, or to train the table over a
    sweep of words.
 
