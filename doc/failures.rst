@@ -1235,7 +1235,10 @@ to the transistor loop, come last.
    with it, so the table does not yet remove the bow there. At slow (bow
    68.8 ps) the same run gives 8.069 ps and -35.06 dBc beside 2/3 (alpha
    0.6675), with departures of 32.53 ps before the table and 46.91 ps after
-   it, and the table settled in 369 us. Fast was not run. The next attempt is to hold the coefficients with the
+   it, and the table settled in 369 us. At fast the model stopped in its
+   LMS run with the trim not settled (status 0401, trim 5 at 41 us, gain
+   and ratio not moving), so fast gave no figures. Its cause was not found
+   in this attempt. The next attempt is to hold the coefficients with the
    table at words whose codes move slowly, or to train the table over a
    sweep of words.
 
