@@ -41,6 +41,8 @@ set lms_cycles    5200
 set lms_step      50e-12
 set word_cycles   8192
 set relock_bound  20e-12
+set table_cycles  65536
+set table_step    2
 set check_label   2/3+1.2MHz
 set check_offset  1.02
 set check_warm    256
@@ -285,10 +287,11 @@ if {[catch {
 }
 
 # ---------------------------------------------------------------- spur and jitter over the word set
-# Each word runs the logic's sign-LMS in discrete time on the measured DTC
-# table from the LMS run's gain, scaled to the word's output period, and
-# its ratio. The DTC error of each cycle at the mean coefficients then
-# passes the fitted closed loop to the lane clock. The loop is taken with
+# Each word runs the logic's sign-LMS with its correction table in discrete
+# time on the measured DTC table, from the LMS run's gain, scaled to the
+# word's output period, its ratio and the trained table, held. The DTC error of
+# each cycle at the mean coefficients and entries then passes the fitted
+# closed loop to the lane clock. The loop is taken with
 # the loop band's mid-rail gain, where its bandwidth is widest.
 # The images of the error above half the reference frequency pass the loop
 # more than 40 dB down and are left out. The evaluation's CPU time is its
@@ -301,26 +304,42 @@ if {[catch {
     lassign [model::lms_emulate $word [expr {round($gain_fit * $lms_offset)}] [expr {round($ratio_fit)}] \
         $table $t_out $word_cycles 16 16 $corner] emulated_gain emulated_ratio
 
+    # The table is trained once from empty at the loop's word, whose codes
+    # sweep the whole range quickly, and then held through its hold bit for
+    # every word, while gain and ratio go on. Near a fraction of a small
+    # denominator the codes in use move slowly, the loop follows their
+    # error, and a table that went on learning there drifted (12.44 ps of
+    # jitter beside 2/3 at typical).
+    lassign [model::lms_emulate $word [expr {round($lms_gain)}] [expr {round($lms_ratio)}] $table $t_out \
+        $table_cycles 16 16 $corner $table_step] gain_trained ratio_trained trained table_updates
+    set trained [lmap value $trained {expr {round($value)}}]
+
     set words [model::word_set $f_ref]
     set spur_worst ""
     set jitter_worst ""
     set channel [open [file join $directory words.txt] w]
-    puts $channel "label word alpha gain ratio spur_dbc spur_mhz jitter_ps"
+    puts $channel "label word alpha gain ratio spur_dbc spur_mhz jitter_ps entries"
+    puts $channel [format "%-14s %8d %.6f %5s %5s %8s %7s %7s %s" trained $word [expr {$word / 16777216.0}] \
+        - - - - - [join $trained ,]]
     foreach entry $words {
         lassign $entry label word_entry
         set f_word [expr {6.0 * (4.0 + $word_entry / 16777216.0) * $f_ref}]
         set t_word [expr {6.0 / $f_word}]
-        lassign [model::lms_emulate $word_entry [expr {round($lms_gain * $t_word / $t_out)}] \
-            [expr {round($lms_ratio)}] $table $t_word $word_cycles 16 16 $corner] gain_word ratio_word
+        set gain_start [expr {round($lms_gain * $t_word / $t_out)}]
+        lassign [model::lms_emulate $word_entry $gain_start [expr {round($lms_ratio)}] $table $t_word \
+            $table_cycles 16 16 $corner 0 $trained] gain_word ratio_word entries
         set gain_word [expr {round($gain_word)}]
         set ratio_word [expr {round($ratio_word)}]
-        set errors [model::dtc_errors $word_entry $gain_word $ratio_word $table $t_word $word_cycles]
+        set entries [lmap value $entries {expr {round($value)}}]
+        set errors [model::dtc_errors $word_entry $gain_word $ratio_word $table $t_word $word_cycles 0 $entries]
         set figures [model::lane_figures $errors $f_ref [expr {$f_word / 6.0}] \
             [list model::closed_loop $icp $r1 $c1 $c2 $kvco [expr {$f_word / $f_ref}] $f_ref]]
-        set figures [dict merge $figures [dict create label $label word $word_entry]]
-        puts $channel [format "%-14s %8d %.6f %5d %5d %8.2f %7.3f %7.3f" $label $word_entry \
+        set figures [dict merge $figures [dict create label $label word $word_entry t_word $t_word \
+            gain_start $gain_start entries $entries line_after [model::peak_magnitude $errors]]]
+        puts $channel [format "%-14s %8d %.6f %5d %5d %8.2f %7.3f %7.3f %s" $label $word_entry \
             [expr {$word_entry / 16777216.0}] $gain_word $ratio_word [dict get $figures spur_dbc] \
-            [expr {[dict get $figures spur_hz] / 1e6}] [expr {[dict get $figures jitter_s] * 1e12}]]
+            [expr {[dict get $figures spur_hz] / 1e6}] [expr {[dict get $figures jitter_s] * 1e12}] \
+            [join $entries ,]]
         if {$spur_worst eq "" || [dict get $figures spur_dbc] > [dict get $spur_worst spur_dbc]} {
             set spur_worst $figures
         }
@@ -329,6 +348,18 @@ if {[catch {
         }
     }
     close $channel
+
+    # The worst word once more without the table, for the DTC's departure
+    # from the line that the coefficients alone leave. Both departures are
+    # peaks of the DTC error over the worst word's cycles, so over the codes
+    # in use there, each against the line of its own trained gain and ratio
+    # with the mean taken off.
+    lassign [model::lms_emulate [dict get $jitter_worst word] [dict get $jitter_worst gain_start] \
+        [expr {round($lms_ratio)}] $table [dict get $jitter_worst t_word] $table_cycles 16 16 $corner 0] \
+        gain_plain ratio_plain
+    set errors_plain [model::dtc_errors [dict get $jitter_worst word] [expr {round($gain_plain)}] \
+        [expr {round($ratio_plain)}] $table [dict get $jitter_worst t_word] $word_cycles]
+    set line_before [model::peak_magnitude $errors_plain]
 } message]} {
     puts stderr "model: word set: $message"
     exit 1
@@ -484,6 +515,9 @@ puts [format "frac_spur_alpha = %.6f" [expr {[dict get $spur_worst word] / 16777
 puts [format "frac_spur_mhz = %.3f" [expr {[dict get $spur_worst spur_hz] / 1e6}]]
 puts [format "jitter_det_ps = %.3f" [expr {[dict get $jitter_worst jitter_s] * 1e12}]]
 puts [format "jitter_det_alpha = %.6f" [expr {[dict get $jitter_worst word] / 16777216.0}]]
+puts [format "dtc_line_before_ps = %.3f" [expr {$line_before * 1e12}]]
+puts [format "dtc_line_after_ps = %.3f" [expr {[dict get $jitter_worst line_after] * 1e12}]]
+puts [format "table_converge_us = %.2f" [expr {$table_updates / $f_ref * 1e6}]]
 puts [format "word_count = %d" [llength $words]]
 puts [format "spur_check_alpha = %.6f" [expr {$check_word / 16777216.0}]]
 puts [format "spur_check_transient_dbc = %.2f" [dict get $measured spur_dbc]]

@@ -1399,7 +1399,7 @@ to the transistor loop, come last.
    its way to 26 when the 12000-cycle run ended, and the LMS holds its
    coefficients while the trim is unsettled. The two 30 ps cases now run
    20000 cycles. Their gains then settled at +0.19 % (trim 6) and
-   +0.09 % (trim 26), and all 15 cases passed, the dither case of 8.33
+   +0.09 % (trim 26), and all 15 cases passed, the dither case of 8.37
    among them. The bench has no corners.
 
 8.37 Calibration failure while the trim dithers at its limit (CR-10)
@@ -1417,6 +1417,103 @@ to the transistor loop, come last.
    the balance halfway between codes 30 and 31, the old test failed the
    calibration at 42.4 us, and the new test did not fail while the trim
    dithered between the two codes, one window at 31 each time.
+
+8.38 Table pinned at a code met a few times in a thousand
+   The correction table first pinned the mux B entry and the segment of
+   the longest code in use, taken as the largest index met since
+   calibration started. In the testbench a gain that rose from 3057 to 3076
+   on the first updates met code 12 once, so the pin moved to B entry 3,
+   which codes 12.0 to 12.02 reach in 0.2 % of cycles. The free entries and
+   the gain then drifted together (gain 3077 against 2830 after 120,000
+   edges, B entry 2 at -505 sixteenths). Entries 6 and 10 (codes 8 to 11,
+   fine codes 32 to 47) are now pinned, which every gain and ratio inside
+   the architecture's DTC range reaches in at least one cycle in ten. The
+   entries then ended within one fine code of the known values at alpha
+   0.824.
+
+8.39 Table holding the line the gain could not
+   With a DTC too fast for the gain field (the testbench's gain-limit case)
+   the free entries took up the part of the straight line above the pinned
+   entries, and the gain stepped off its limit to 4094. The table now holds
+   while a coefficient is within 16 LSB of a limit, where the calibration
+   counts it as sitting at the limit, and the gain stays at 4096.
+
+8.40 Ratio overtaken by the segment entries
+   A ratio LSB moves a fine code by at most 0.06 sixteenths, while a
+   segment entry moved 2 sixteenths on each update that used it, so the
+   segment entries took up a ratio error faster than the ratio could
+   follow. In the logic testbench the ratio ended at 58.2 and 60.2 against
+   57 with sampler offsets of +5 and -30 ps. The segment entries now step on
+   one update in eight, and all four calibration cases end within 0.8 % of
+   57.
+
+8.41 DTC code over the period after the first split (CR-8)
+   The code was first split into two stages behind the accumulator. A quick
+   Yosys mapping to the kit's slow library, timed with OpenSTA at 8 ns with
+   a 5 % derate and no wires, left -2.41 ns on the first stage (the
+   subtraction 1 - r in front of the 17 x 16 multiplier) and -0.99 ns on
+   the table's stage (saturation flag taken from the finished code, and the
+   carry and borrow sums behind the kept one). 1 - r now has a stage of its
+   own, the gain and ratio are copied into the code's first stage, the
+   multiplier takes 13 gain bits and shifts r = 0 in place of a
+   seventeenth row, the three sums run side by side and the flag comes
+   from the uncorrected code. The slack is then +0.01 ns on the first
+   stage, +0.89 ns on the second and +0.85 ns on the table's stage. The
+   same mapping puts the logic's worst path (-8.14 ns) behind the feedback
+   count's Gray synchroniser, outside the code.
+
+8.42 Segment entry 3 short of its known value at alpha 0.6003
+   In the table testbench (a behavioural DTC with a known bow and a known
+   straight part) every entry ends within one fine code of its known value
+   at alpha 0.824, and the gain within 0.5 LSB at both words. At alpha
+   0.6003 segment entry 3 ends at -0.6 sixteenths against -18.2, and the
+   ratio 1.5 % low. The entries are chosen by the uncorrected code, while
+   the DTC takes the bow of the code applied. The mux A and B corrections
+   (down to -7.6 fine codes in this case) move codes 48 to 55 into segment
+   2, whose bow is zero, and the ratio takes up part of what remains. Not
+   mended. The exact word 3/5 (alpha 0.600) sets five codes only, too few
+   to fix twelve entries, so the testbench takes the low end of the range
+   at 0.6003.
+
+8.43 Model loop out of step after reset with the pipelined code
+   The model's LMS run stopped at 29 ns with two feedback edges in one
+   reference period. With the code formed ahead, the first edges after
+   reset repeat the reset code (no carry, code 0) while the VCO runs at
+   the word, and the loop closed straight from reset slips. Both d_cosim
+   wrappers now give the logic three 40 ps clock pulses in the reference's
+   low half after the release, which flush the pipeline, so that the
+   image leaves the first sum on the first reference edge as the
+   single-cycle logic did. The image then matches the single-cycle
+   reference edge for edge from reset in ``synth_ctrl_cosim_tb``. In
+   silicon the start-up sequence holds the DTC at code 0 through the
+   preset and the band search, so the pipeline fills long before the code
+   is used.
+
+8.44 DTC bow left after calibration (``frac_spur`` and ``jitter``, attempt 2)
+   Before this attempt the rows read 5.482, 11.284 and 0.995 ps of jitter
+   and -36.93, -32.59 and -55.67 dBc at typical, slow and fast, with the
+   coarse line of the model's measured table bowed by 26.1 ps at typical.
+   The logic now carries the correction table of rule 4 (an entry for each
+   tap of mux A and mux B and for each fine segment, in sixteenths of a
+   fine code, added to the fine code with a carry or borrow at the ratio),
+   and the model's LMS emulation carries the same table. Trained from
+   empty at the loop's word, the table settled in 471 us at typical. Left
+   to go on learning at every word of the set, it drifted near 2/3, where
+   the codes in use move slowly and the loop follows their error: 12.457 ps
+   and -31.92 dBc at typical. Held after training, as the hold bit allows,
+   it brought the words beside 2/3 to 2.6 ps, but the ratio then drifted
+   to 8750 against 10888 beside 9/11, which gives 6.437 ps of jitter and
+   -35.80 dBc at typical (alpha 0.8184). The departure of the worst word's
+   DTC error from its line reads 29.88 ps without the table and 32.02 ps
+   with it, so the table does not yet remove the bow there. At slow (bow
+   68.8 ps) the same run gives 8.069 ps and -35.06 dBc beside 2/3 (alpha
+   0.6675), with departures of 32.53 ps before the table and 46.91 ps after
+   it, and the table settled in 369 us. At fast the model stopped in its
+   LMS run with the trim not settled (status 0401, trim 5 at 41 us, gain
+   and ratio not moving), so fast gave no figures. Its cause was not found
+   in this attempt. The next attempt is to hold the coefficients with the
+   table at words whose codes move slowly, or to train the table over a
+   sweep of words.
 
 9. Whole loop
 =============

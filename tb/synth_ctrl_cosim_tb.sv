@@ -30,7 +30,7 @@ module synth_ctrl_reference (
         .residue (residue)
     );
 
-    dtc_code dtc_code (
+    dtc_code_reference dtc_code (
         .residue (residue),
         .gain    (gain),
         .ratio   (ratio),
