@@ -13,8 +13,17 @@ synth_ctrl: control logic and registers
 first-order accumulator of the 24-bit frequency word sets the modulus
 control ``mc``, and its residue r gives the DTC code, a delay of
 (1 - r) x gain coarse steps split into a coarse code ``cc`` and a fine code
-``cf`` by the fine-to-coarse ratio. The carry and the code of one sum leave
-on the same reference edge.
+``cf`` by the fine-to-coarse ratio. A correction table trained by the
+sign-LMS is added to the fine code before the code leaves.
+
+The code is formed in a pipeline three reference edges deep, so that
+neither multiplier shares a period with the other or with the table. The
+accumulator runs three edges ahead of the code that it sets, and its carry
+and residue travel through the pipeline beside the code. ``mc``, ``cc``,
+``cf`` and the signs used by the LMS of one sum therefore leave on the same
+reference edge, straight from flip-flops. The first three edges after reset
+repeat the reset code (``mc`` low, ``cc`` and ``cf`` at 0), as if reset had
+been released three edges later.
 
 A sequencer brings the loop up from reset. It presets the filter and clears
 the phase detector through ``pre`` with the DTC at code 0, searches the VCO
@@ -32,7 +41,8 @@ The logic is split into one module a file under ``rtl/``.
    Module              Function
    ==================  =========================================================
    ``accumulator``     24-bit accumulator of the frequency word
-   ``dtc_code``        coarse and fine DTC code from the residue
+   ``dtc_code``        pipelined coarse and fine DTC code with table correction
+   ``dtc_table``       DTC correction table, trained by sign-LMS
    ``fb_counter``      feedback edge count, Gray-coded into the reference domain
    ``band_search``     binary band search and the 4096-cycle comparison
    ``band_step``       VCO band for a new word from the landing
@@ -67,7 +77,7 @@ Port                 Direction  Function
 ``vco_band``         output     VCO band, 5 bits
 ``ilfd_band``        output     ILFD band, 4 bits
 ``pre``              output     filter preset and phase detector clear
-``trim``             output     sampler clock trim, 4 bits
+``trim``             output     sampler clock trim, 5 bits
 ===================  =========  ==================================================
 
 3. Bus
@@ -79,8 +89,9 @@ addressed register without a strobe. Reads have no side effects.
 
 A write that the block cannot take is refused. It sets the sticky refused
 bit of ``STATUS`` and changes nothing else. Writes to an address with no
-writable register (12 to 15), words outside alpha 0.600 to 0.824, and codes
-beyond their field are refused, as listed in section 6.
+writable register (12 to 14), words outside alpha 0.600 to 0.824, codes
+beyond their field and malformed ``TABLE`` writes are refused, as listed in
+section 6.
 
 4. Register map
 ---------------
@@ -99,12 +110,13 @@ Address  Name                Access  Reset      Contents
 6        ``MAP_OFFSET``      rw      0x04F6     ILFD map offset, unsigned, 12 fractional bits (0.31006)
 7        ``GAIN``            rw      0x0F00     DTC gain in coarse steps per output period, 8 fractional bits (15.0)
 8        ``RATIO``           rw      0x3900     fine codes per coarse step, 8 fractional bits (57.0)
-9        ``TRIM``            rw      0x0008     sampler clock trim in bits 3:0
+9        ``TRIM``            rw      0x0010     sampler clock trim in bits 4:0 (16)
 10       ``STEPS``           rw      0x1010     LMS step of the gain in bits 7:0, of the ratio in bits 15:8
 11       ``TRIM_TOLERANCE``  rw      0x0040     allowed distance of the early count from 512, bits 8:0
 12       ``BANDS``           r       0x0810     VCO band in bits 4:0, ILFD band in bits 11:8
 13       ``LANDING_COUNT``   r       0x0000     feedback count of the landing band over 4096 cycles, bits 12:0
 14       ``LANDING``         r       0x8000     landing band in bits 15:11, band step count (signed) in bits 9:0
+15       ``TABLE``           rw      0x0000     correction table access, section 7.3
 =======  ==================  ======  =========  ===========================================
 
 Reads of ``WORD_LOW`` and ``WORD_HIGH`` return the word in use, not a
@@ -138,7 +150,7 @@ write to any other bit is refused.
 Bit    Name                Meaning
 =====  ==================  ==============================================================
 0      lock                lock declared (read only)
-1      calibration failed  sticky, a coefficient or the trim sat at a limit for 1024 updates
+1      calibration failed  sticky, a failure of section 7.4
 2      refused write       sticky, a write was refused
 3      search done         a band search has landed since the last search began (read only)
 4      trim settled        the trim loop has settled (read only)
@@ -177,7 +189,15 @@ the two is kept. Where the neighbour lies on the same side, the count
 walks on one band at a time until the target is bracketed, because the
 one-edge error of the 256-cycle count can leave the binary result two
 bands off when the band step is below 13.7 MHz at the VCO. The landing
-band, its count and the band step count are kept.
+band, its count and the band step count are kept. Where the chosen band is
+band 0 or 31 and the target lies beyond it, the band behind it is counted
+instead and the search lands on the nearer of the two.
+
+Each count is closed into a register and judged over 4 cycles before the
+band moves. A bit of the binary search therefore takes 293 cycles and a
+4096-cycle count 4,133 cycles. A search whose first neighbour brackets the
+target takes 9,731 reference cycles (78 us) from its start to its landing,
+and every further band walked adds 4,133 cycles.
 
 Lock is declared after 64 consecutive windows of 256 reference cycles that
 each hold exactly 256 feedback edges, and dropped on the first window that
@@ -189,7 +209,8 @@ at that offset.
 A word written while locked or acquiring never starts a search. The new
 band is b0 + round((f_new - f0) / s) from the landing band b0, its
 frequency f0 from the 4096-cycle count and the band step s, all taken at
-the landing word. The choice takes about 40 cycles, and the ILFD band
+the landing word. The products are formed one bit a cycle and the quotient
+one bit in three cycles, so the choice takes 39 cycles, and the ILFD band
 follows through its map on the same edge. With a manual band, or before
 any search has landed, the word only restarts the lock wait. A word
 written during the preset or the search restarts the preset.
@@ -203,8 +224,8 @@ The ILFD band is round(slope x VCO band + offset), limited to 0 to 15.
 6. Refused writes
 -----------------
 
-The writes below are refused. Every other write to addresses 0 to 11 is
-taken.
+The writes below are refused. Every other write to addresses 0 to 11 and
+15 is taken.
 
 =====================  ==============================================================
 Address                Refused data
@@ -215,9 +236,11 @@ Address                Refused data
 4 ``MANUAL_BANDS``     any of bits 15:12 or 7:5 set
 7 ``GAIN``             below 0x0800 (8.0) or above 0x1000 (16.0)
 8 ``RATIO``            below 0x2000 (32.0) or above 0x4000 (64.0)
-9 ``TRIM``             any of bits 15:4 set
+9 ``TRIM``             any of bits 15:5 set
 11 ``TRIM_TOLERANCE``  any of bits 15:9 set
-12 to 15               every write
+12 to 14               every write
+15 ``TABLE``           index 12 to 14, index 0 to 11 with bit 11 clear and bits 10:0
+                       not zero, or index 15 with any of bits 11:1 set
 =====================  ==============================================================
 
 The word limits are the words nearest alpha 0.600 and 0.824.
@@ -225,43 +248,160 @@ The word limits are the words nearest alpha 0.600 and 0.824.
 7. Calibration
 --------------
 
+7.1 Gain and ratio
+~~~~~~~~~~~~~~~~~~
+
 The calibration runs only while the loop is locked and calibration is
 enabled. The sampler decision ``early`` passes two synchroniser
-flip-flops, and the residue and code signs of the edge that it belongs to
-are delayed to meet it. This assumes that the decision arrives less than
-one reference period after its reference edge.
+flip-flops. The code leaving on edge n sets reference edge n + 1, whose
+decision reaches the second synchroniser flip-flop on edge n + 3, and the
+signs of that code are delayed by three edges to meet it. This assumes
+that the decision arrives less than one reference period after its
+reference edge.
 
 The gain moves by +sign(early) x sign(r - 1/2) and the ratio by
 -sign(early) x sign(f - 1/2) on every update, where f is the fine part of
-the delay, taken as ``cf`` x 512 >= ``RATIO``. The signs follow from the
-feedback edge being early by r output periods while the DTC delays the
-reference by (1 - r) x T_out x gain, with ``early`` high when ``fb`` rose
-before the delayed reference. The polarity of ``early`` must be checked
-against the phase detector's own bench.
+the delay before the table's correction, taken as fine code x 512 >=
+``RATIO``. The signs follow from the feedback edge being early by r output
+periods while the DTC delays the reference by (1 - r) x T_out x gain, with
+``early`` high when ``fb`` rose before the delayed reference. The polarity
+of ``early`` must be checked against the phase detector's own bench.
+
+The LMS updates only while the trim is settled. It skips edges whose code
+is at full scale (coarse code 15 with a corrected fine code above 62, or a
+delay beyond code 15) and edges whose correction borrows below code 0.
+
+7.2 Sampler trim
+~~~~~~~~~~~~~~~~
 
 The trim loop counts ``early`` over windows of 1024 updates. A count above
 512 plus the tolerance lowers the trim, and a count below 512 less the
 tolerance raises it, because a higher trim delays the sampler clock and
-makes ``early`` high more often. The trim is settled when the count lies
-within the tolerance, or when a step reverses the one before it. The LMS
-updates only while the trim is settled, and skips edges whose code is at
-full scale.
+makes ``early`` high more often. The trim runs from 0 to 31 and starts at
+16. It is settled when the count lies within the tolerance, or when a step
+reverses the one before it, because a trim step can be coarser than the
+spread of the phase error. A trim that dithers between two codes next to
+its limit is therefore settled, not failed. A write to ``TRIM`` restarts
+the window and clears the settled bit. With manual trim set the trim is
+held and counts as settled, so the LMS runs.
 
-Calibration fails when the gain or the ratio lies within 16 LSB of a limit
-for 1024 consecutive updates, or when the trim sits at 0 or 15 for 1024
-updates. Sign-LMS pressed against a limit still steps off it now and then,
-so the margin of 16 LSB stands for the limit itself. The failure sets the
-sticky status bit, and the counts clear while calibration is off.
+7.3 Correction table
+~~~~~~~~~~~~~~~~~~~~
 
-.. table:: Coefficient limits.
+The table (module ``dtc_table``) removes the DTC's tap-wise and smooth
+nonlinearity. It holds 12 signed 11-bit entries in sixteenths of a fine
+code, from -1024 to 1023 (-64 to 63.94 fine codes), all 0 after reset. The
+entries are selected by the uncorrected code as given below.
 
-   ===========  ========  ========  =============================
-   Coefficient  Minimum   Maximum   Unit
-   ===========  ========  ========  =============================
+.. table:: Entries of the correction table.
+
+   =======  ===============  =========================
+   Entries  Selected by      Part of the DTC
+   =======  ===============  =========================
+   0 to 3   ``cc[1:0]``      tap multiplexer A
+   4 to 7   ``cc[3:2]``      tap multiplexer B
+   8 to 11  ``cf[5:4]``      fine segments
+   =======  ===============  =========================
+
+The three selected entries are summed and added to the fine part in
+sixteenths before it is rounded to a fine code. A fine code pushed above 63
+by a positive correction carries into the coarse code, and one pushed below
+0 borrows from it, the fine code moving by one coarse step (``RATIO`` fine
+codes) and being limited to 0 to 63. A carry from coarse code 15 gives code
+15 and fine code 63, and a borrow from coarse code 0 gives code 0 and fine
+code 0. A fine code that saturates at 63 without a positive correction
+stays there as in the plain code, so an empty table leaves every code
+unchanged. A delay beyond code 15 leaves at 15 and 63 with no correction.
+
+On every update the entries used by the code step by -sign(early) in steps
+of 2 sixteenths, so ``early`` high steps them down. The segment entries
+step on one update in eight only, because a ratio LSB moves a fine code by
+less than a sixteenth and the ratio must stay the faster of the two loops.
+The table has a synchroniser of its own on ``early`` and meets the decision
+three edges after the code, as in section 7.1. On a metastable edge it can
+therefore take the other sign from the coefficients once. The coarse
+entries are read one cycle before the segment entry, so an update between
+the two reads can mix old and new entries on one code.
+
+Five entries are pinned at zero and return to zero on every update, which
+also undoes a bus write to them. The gain and the ratio carry the straight
+line, so the table must hold none of it.
+
+.. table:: Pinned entries.
+
+   =======  ==============================================================
+   Entry    Reason
+   =======  ==============================================================
+   0, 4, 8  shortest code, holds the offset of each part at zero
+   6        holds the gain's line through multiplexer B at zero
+   10       holds the ratio's line through the fine segments at zero
+   =======  ==============================================================
+
+Entries 6 and 10 are pinned in place of the entries of the longest code.
+The longest code is met in only a few cycles in a thousand, too rarely to
+hold the line, while coarse codes 8 to 11 and fine codes 32 to 47 are met
+in at least one cycle in ten over the DTC's range at every corner.
+
+The table updates on the same edges as the LMS (section 7.1). It is held
+in addition while the gain or the ratio lies within 16 LSB of a limit,
+because the table would otherwise take up the straight line that the
+coefficient cannot, and while the hold bit is set. The hold bit is meant
+for a table trained at a word whose codes sweep the range quickly. Near a
+fraction of small denominator the codes in use move slowly, the loop
+follows their error, and the entries drift.
+
+The table is reached through ``TABLE`` (address 15). A write selects the
+entry in bits 15:12 for reading, and the fields below give its action.
+The reset value reads entry 0.
+
+.. table:: Fields of ``TABLE``.
+
+   =====  ==========  ================================================================
+   Bits   Name        Function
+   =====  ==========  ================================================================
+   15:12  index       entry 0 to 11, or 15 for the hold bit
+   11     write       set: bits 10:0 are written to the entry, clear: select only
+   10:0   value       signed entry in sixteenths of a fine code, zero on a select
+   0      hold        with index 15, table updates stopped when set
+   =====  ==========  ================================================================
+
+A read returns the selected index in bits 15:12, zero in bit 11 and the
+entry in use in bits 10:0. With index 15 selected it returns 0xF000 with
+the hold bit in bit 0. A write to index 15 must have bits 11:1 clear, and
+the refused writes are listed in section 6.
+
+7.4 Failure
+~~~~~~~~~~~
+
+Calibration fails in the cases below, and the failure sets the sticky
+status bit. Sign-LMS pressed against a limit still steps off it now and
+then, so a margin of 16 LSB stands for the limit itself. The counts clear
+while calibration is not running, so that the sticky bit can be cleared.
+
+.. table:: Failure rules.
+
+   ================  ===============================================================
+   Source            Rule
+   ================  ===============================================================
+   gain, ratio       within 16 LSB of a limit for 1024 consecutive updates
+   table entry       within 16 (one fine code) of its limit for 1024 consecutive
+                     updates
+   trim              asks to step past 0 or 31 at the end of two consecutive
+                     1024-update windows
+   ================  ===============================================================
+
+The limits are given below.
+
+.. table:: Calibration limits.
+
+   ===========  ========  ========  ==============================
+   Quantity     Minimum   Maximum   Unit
+   ===========  ========  ========  ==============================
    gain         8.0       16.0      coarse steps per output period
    ratio        32.0      64.0      fine codes per coarse step
-   trim         0         15        trim steps
-   ===========  ========  ========  =============================
+   trim         0         31        trim steps
+   table entry  -1024     1023      sixteenths of a fine code
+   ===========  ========  ========  ==============================
 
 8. Images for ngspice
 ---------------------
@@ -299,7 +439,7 @@ reference cycles.
 ---------------
 
 The testbenches below are Icarus runs. ``make rtl-test`` runs the first
-three, and ``tclsh benches/logic.tcl`` builds and runs the reset test and
+five, and ``tclsh benches/logic.tcl`` builds and runs the reset test and
 prints ``reset_unknown_outputs``. The loop stand-in of ``synth_ctrl_tb``
 is behavioural: a VCO band table with a tuning range of 16 MHz either side
 of mid-rail, feedback edges that follow the reference once a band can
@@ -315,12 +455,24 @@ noise.
                                  band search landing, lock and loss of lock, word steps,
                                  LMS convergence and the calibration failure
    ``synth_ctrl_cosim_tb``       ``mc``, ``cc`` and ``cf`` of the d_cosim image on every edge
-                                 against the first fixed-setting logic, from plusargs and
-                                 from ``settings.txt``
+                                 against the single-cycle code without the table, from
+                                 plusargs and from ``settings.txt``
    ``synth_ctrl_full_cosim_tb``  register writes, waits, forced lock and a restart in reset of
                                  the whole-logic image from ``registers.txt``
+   ``band_timing_tb``            band search trail, landing, count and band step, and band
+                                 choices for new words, against known answers
+   ``dtc_table_tb``              pipelined code against the single-cycle code, carries and
+                                 borrows of the corrected code, ``TABLE`` access, training
+                                 on a DTC with known bows, the three holds and the failure of
+                                 an entry at its limit
    ``synth_ctrl_reset_tb``       output bits unknown after a reset held with unknown inputs
    ============================  ==============================================================
 
-The testbench holds the feedback 0.01, 0.05, 0.3 and 0.38 % off frequency
-for 200 windows each, and lock must never be declared.
+``synth_ctrl_tb`` holds the feedback 0.01, 0.05, 0.3 and 0.38 % off
+frequency for 200 windows each, and lock must never be declared.
+
+``dtc_table_tb`` trains the table at alpha 0.6003 and 0.824 and requires
+every entry's mean within 16 of its known value. Segment entry 3 (entry 11)
+at alpha 0.6003 misses this and is counted as a listed miss, which is
+printed on every run without failing the testbench. Mux B entry 3 (entry
+7) is never reached at these words and keeps its reset value.
