@@ -161,8 +161,8 @@ Bit    Name                Meaning
 --------------------
 
 While ``start`` is clear the logic idles. The accumulator and the DTC code
-run from the first reference edge after reset with the word, gain and ratio
-in the registers, ``pre`` follows the preset bit and the bands come from
+run from reset with the word, gain and ratio in the registers, the first
+real code leaving on the fourth reference edge, ``pre`` follows the preset bit and the bands come from
 the registers or the map. This is the manual state for bring-up and for
 the transistor benches.
 
@@ -181,7 +181,8 @@ Value  State      ``pre``               DTC code     Leaves
 =====  =========  ====================  ===========  ====================================================
 
 The band search sets each bit of the 5-bit band from the most significant
-down, after 32 settling cycles, and keeps it while the band counts 256 or
+down, after 33 settling cycles (32 and one for the count's decode
+register), and keeps it while the band counts 256 or
 more feedback edges in 256 reference cycles. The chosen band is then
 counted over 4096 cycles, and the count tells on which side of the target
 it lies. Its neighbour on the other side is counted too, and the nearer of
@@ -367,8 +368,8 @@ The reset value reads entry 0.
 
 A read returns the selected index in bits 15:12, zero in bit 11 and the
 entry in use in bits 10:0. With index 15 selected it returns 0xF000 with
-the hold bit in bit 0. A write to index 15 must have bits 11:1 clear, and
-the refused writes are listed in section 6.
+the hold bit in bit 0. The writes that ``TABLE`` refuses are listed in
+section 6.
 
 7.4 Failure
 ~~~~~~~~~~~
