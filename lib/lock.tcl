@@ -299,6 +299,11 @@ proc lock::write_run {run} {
     puts $channel ".ic v(xsynth.vco_p)=0.56 v(xsynth.vco_n)=0.52 v(xsynth.ilfd_p)=$ilfd_p v(xsynth.ilfd_n)=$ilfd_n"
     puts $channel ".ic v(xsynth.qp)=1.03 v(xsynth.qn)=0.97"
     puts $channel ".ic v(xsynth.up)=0 v(xsynth.dn)=0"
+
+    # The detector's reset loop starts as the preset holds it. Left to
+    # gmin and source stepping, the whole loop found no operating point
+    # at slow with the five-bit detector.
+    puts $channel ".ic v(xsynth.xpfd.reset)=$vddt v(xsynth.xpfd.clear)=$vddt v(xsynth.xpfd.delay)=0 v(xsynth.xpfd.armed)=0"
     puts $channel $solver
 
     puts $channel "\n* ---------------------------------------------------------------- run"
