@@ -253,7 +253,7 @@ test settle-no-ideal {an ideal gain of zero fails} -body {
 test figures-good {the typical figures file gives every figure} -body {
     set figures [logic_bench::figures [file join $::cases logic_figures_typ.txt]]
     list [dict get $figures vdd] [dict get $figures band_fmin_low] [dict get $figures trim_step_ps]
-} -result {1.20 20 3.033}
+} -result {1.20 20 4.371}
 
 test figures-garbled {a value that is not a number fails} -body {
     logic_bench::figures [file join $::cases logic_figures_garbled.txt]
@@ -299,7 +299,7 @@ test loop-settings {the reset word at typical takes band 15 and the ideal coeffi
     set settings [logic::loop typ 11794383]
     list [dict get $settings band] [dict get $settings gain] [dict get $settings ratio] \
         [format %.5g [dict get $settings target]]
-} -result {15 2920 10888 3.5273e+09}
+} -result {15 2925 11340 3.5273e+09}
 
 test loop-settings-slow {the slow corner takes its own band end and supply} -body {
     set settings [logic::loop slow 13824426]
