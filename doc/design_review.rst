@@ -372,9 +372,9 @@ revision that gave its figure, and every figure is from the schematic.
 The third landing was run again on a clean clone, its netlists were read,
 and the control logic was mapped to the kit's cells and timed. The table
 gives the cases CR-1 to CR-13 and N-1 with the fix and the run that covers
-each. Cases CR-4 (the correction table), CR-7 to CR-11 and P-2 belong to the
-logic and model work that follows this one, and say so. A status names the
-run of this revision that gave its figure, and every figure is from the
+each. Cases CR-4 (the correction table), CR-7 to CR-11 and P-2 were taken
+by the logic and model work that followed, and their rows give its runs. A
+status names the run that gave its figure, and every figure is from the
 schematic unless it says model.
 
 .. list-table::
@@ -421,10 +421,15 @@ schematic unless it says model.
        coarse line bowed +20.6, +35.0 and -13.4 ps.
      - high
      - The fine bank on its own node and buffer, one-hot multiplexers,
-       matched loads on untapped stages. The correction table is part of
-       the logic and model work that follows.
-     - ``dtc`` bench: ``coarse_bow_ps`` at every corner.
-     - built; ``coarse_bow_ps`` 1.24, -1.21 and -0.82 ps (typical, slow, fast), +2.45 ps at slow and -40 °C; the model's own DTC table, taken with a new code on each edge, still departs from its line by 26.1, 68.8 and -12.1 ps, a disagreement not explained yet
+       matched loads on untapped stages. In the logic, the correction
+       table of rule 4: one entry per tap of each multiplexer and per fine
+       segment, trained by sign(early), with fixed pins for the offsets
+       and for the gain's and ratio's lines. The model's LMS carries the
+       same table.
+     - ``dtc`` bench: ``coarse_bow_ps`` at every corner; ``jitter`` and
+       ``frac_spur`` at three corners (``model`` bench); the table's
+       testbench with a known bow.
+     - built; ``coarse_bow_ps`` 1.24, -1.21 and -0.82 ps (typical, slow, fast), +2.45 ps at slow and -40 °C. The model's table now reads its line within -0.86, -1.05 and -0.81 ps, once its steps deck runs on a settled rail (Clock Synthesiser Failures, 6.12). ``jitter`` 0.747, 0.994 and 0.745 ps and ``frac_spur`` -59.84, -56.15 and -60.55 dBc (model, integration runs of this revision), met. The table's testbench lists one miss, a fine-segment entry at alpha 0.6003 (``dtc_table_bow_0600``)
    * - CR-5
      - No DTC output after the second edge at slow and -40 °C; the last tap
        fell at 6.047 ns at slow.
@@ -444,40 +449,48 @@ schematic unless it says model.
        phase detector's nodes that only off devices hold.
      - ``make bandgap``: a ramp from zero supply at every corner and
        crossing; ``pump`` bench at slow and -40 °C.
-     - built; ``make bandgap`` starts at every corner and crossing from zero supply with one release, vbg within +0.42 %; the pump bench at slow and -40 °C still finds no operating point (Clock Synthesiser Failures, 7.20 and 7.21); listed (``corner_crossings``)
+     - built; ``make bandgap`` starts at every corner and crossing from zero supply with one release, vbg within +0.42 %; the pump bench gives its figures at slow and -40 °C once the detector's own runs start from an unpowered rail, but its search and spur runs still miss an operating point at -46 and -44 °C (Clock Synthesiser Failures, 7.22); listed (``corner_crossings``)
    * - CR-7
      - The sampler trim spans -24.5 to +21.4 ps.
      - medium
-     - Part of the logic and model work that follows (5-bit trim).
-     - ``logic_bench``.
-     - not built; listed (``logic_bench``)
+     - A 5-bit trim of NMOS gate loads on the sampler's clock, each
+       switched by its channel, with the same loads fixed on the data
+       path; the trim loop and the decks on five lines.
+     - ``logic_bench``; ``pump`` bench: the trim's reach below and above
+       the balance.
+     - built; reach 56.43 and 79.64 ps (typical), 71.36 and 92.14 ps (slow), 45.64 and 64.36 ps (fast), 65.06 and 40.87 ps at fast, 125 °C and 1.14 V, 64.92 and 111.27 ps at slow and -40 °C, with steps of 3.50 to 5.88 ps; the logic bench's 15 cases pass in the trim's own run (see ``logic_bench`` in the README)
    * - CR-8
      - The logic misses its 8 ns period at the kit's libraries.
      - high
-     - Part of the logic and model work that follows (code formed a cycle
-       ahead).
-     - ``make logic-timing``.
-     - not built
+     - The DTC code formed three edges ahead, its carry and residue
+       travelling with it; the band search, band step and feedback count
+       registered in their count paths.
+     - ``make logic-timing``: Yosys and OpenSTA on the kit's libraries,
+       8 ns with a 5 % derate, ideal clocks and no wires.
+     - built; worst slack 0.234 ns at the slow library and 0.101 ns at the fast one (both hold; setup 0.658 and 0.893 ns), every path met (Clock Synthesiser Failures, 8.32, 8.33 and 8.41)
    * - CR-9
      - A word change can leave lock declared.
      - medium
-     - Part of the logic and model work that follows.
-     - RTL testbench case.
-     - not built
+     - A word change clears the lock detector.
+     - RTL testbench cases: the review's case and four more.
+     - built; passed (Clock Synthesiser Failures, 8.34)
    * - CR-10
      - The calibration-failure bit sets in normal lock while the trim
        dithers.
      - medium
-     - Part of the logic and model work that follows.
-     - RTL testbench case, logic bench case.
-     - not built
+     - The trim fails only when it asks past its range at the end of two
+       consecutive windows.
+     - RTL testbench cases at both limits; logic bench case
+       ``trim_dither_30_31``.
+     - built; passed (Clock Synthesiser Failures, 8.37)
    * - CR-11
      - ``model_agreement`` 26.97 % at typical and 30.78 % at slow.
      - medium
-     - Part of the logic and model work that follows (the model's DTC from
-       its code table).
+     - The model's DTC from the code table measured at the corner; the
+       ``cycles`` bench records the codes it applied, and the model's
+       logic leaves reset at the release, as the transistors' does.
      - ``model_agreement`` at three corners.
-     - not built; listed (``model_agreement``)
+     - built; 12.54 % at typical and 14.74 % at fast in the integration runs of this revision, 13.36 % at slow on the model before the correction table (Clock Synthesiser Failures, 9.15)
    * - CR-12
      - CI ran 83 to 91 minutes.
      - high
@@ -535,9 +548,13 @@ calculation. The table gives the cases P-1 to P-5.
      - A pinned table entry that is never reached lets the table and the
        gain drift together.
      - high
-     - Part of the logic and model work that follows.
-     - RTL testbench with a known bow at alpha 0.600 and 0.824.
-     - not built
+     - Fixed pins: the first entry of each part, and the entries of codes
+       8 to 11 and fine codes 32 to 47 for the gain's and ratio's lines.
+       The longest code's entry was tried first and drifted with the gain
+       (Clock Synthesiser Failures, 8.38).
+     - RTL testbench with a known bow at alpha 0.6003 (3/5 itself visits
+       five codes) and 0.824.
+     - built; gain within 0.5 LSB at both words, every entry within one fine code at 0.824, one entry missed at 0.6003 (listed, ``dtc_table_bow_0600``)
    * - P-3
      - A varactor slice biased from vdd turns tuning gain into supply
        pushing.

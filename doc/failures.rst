@@ -1386,7 +1386,13 @@ to the transistor loop, come last.
    fast against 8 us (the worse of the two steps, both from the step up;
    typical from the model bench, slow and fast from the same runs on each
    corner's fitted figures in ``make logic-relock``). The tail is the
-   filter's zero near 57 kHz slewing C1. Not mended. Cold start to lock took 210.77 us at
+   filter's zero near 57 kHz slewing C1. Not mended. With the correction
+   table of 8.38 in the logic, the step up from alpha 0.600 no longer
+   settles: the calibration resumes 147 us after the write, once lock is
+   declared again and the trim has settled, and the phase leaves 20 ps as
+   it does, so the row read 147.73 us at typical and was not reached at
+   slow, while the step down from 0.824 settled in 6.93 and 9.22 us. The
+   cause was not found. Cold start to lock took 210.77 us at
    every corner.
 
 8.36 Sampler offset beyond the trim's reach (``logic_bench``, attempt 2)
@@ -1514,6 +1520,14 @@ to the transistor loop, come last.
    in this attempt. The next attempt is to hold the coefficients with the
    table at words whose codes move slowly, or to train the table over a
    sweep of words.
+
+   These runs still read the DTC through the steps deck that 6.12 mended.
+   On the mended table the model bench of this revision's integration
+   runs (signoff sim at each corner) read 0.747, 0.994 and 0.745 ps of
+   jitter and -59.84, -56.15 and -60.55 dBc at typical, slow and fast,
+   with the table trained at the loop's word and held, and the LMS run
+   settled at fast. Both rows are met. The same tree without the table
+   read 0.822, 1.087 and 0.83 ps and -57.48, -53.67 and -57.29 dBc.
 
 9. Whole loop
 =============
@@ -1726,3 +1740,24 @@ bench), from its first run on a clean clone to the present one.
    word's frequency at mid-rail, does not. The cause of that shift and the
    pump's unequal up and down currents (9.14) are the suspects. Neither
    was mended in this revision.
+
+9.17 No operating point for the ten-cycle run at slow with the five-bit detector
+   With the five-bit phase detector the whole loop's operating point at
+   slow failed through dynamic gmin, true gmin and source stepping, while
+   the same deck with the earlier detector at trim code 8 converged by
+   source stepping and at trim code 0 failed too. The detector's reset
+   loop (armed, clear, delay and reset) is the fragile part, as 7.22 found
+   for the detector alone. The loop decks now start those nodes as the
+   preset holds them (reset and clear at vddt, delay and armed low), and
+   the same deck then converged by dynamic gmin stepping.
+
+9.18 Settling run judged drifting by its fractional pattern
+   With the model's DTC from its code table, the settling run at fast
+   ended with a pattern of about 2 ps either way from the DTC's fine
+   steps, and the means of the first and last 8 of its last 32 cycles
+   differed by 1.02 ps against the 1 ps that marks a drift, although the
+   means of its last ten 32-cycle blocks lay between 0.79 and 1.70 ps with
+   no trend. The run is now judged on 16-cycle means 48 cycles apart, and
+   its worst error is taken over 64 cycles in place of 32, which can only
+   raise it. The same run then read 0.705 ps of drift and 2.173 ps of
+   error.
