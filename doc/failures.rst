@@ -1390,9 +1390,9 @@ to the transistor loop, come last.
    table of 8.38 in the logic, the step up from alpha 0.600 no longer
    settles: the calibration resumes 147 us after the write, once lock is
    declared again and the trim has settled, and the phase leaves 20 ps as
-   it does, so the row read 147.73 us at typical and was not reached at
-   slow, while the step down from 0.824 settled in 6.93 and 9.22 us. The
-   cause was not found. Cold start to lock took 210.77 us at
+   it does, so the row read 147.73 us at typical and 154.72 us at fast
+   and was not reached at slow, while the step down from 0.824 settled in
+   6.93, 9.22 and 1.56 us. The cause was not found. Cold start to lock took 210.77 us at
    every corner.
 
 8.36 Sampler offset beyond the trim's reach (``logic_bench``, attempt 2)
