@@ -15,7 +15,7 @@ Every block is a hand-written SPICE subcircuit in `blocks/`, the logic is System
 
 ## Results
 
-The table gives every row of the specification at each corner. A figure comes from the sign-off run of this revision's circuits and benches (`signoff run signoff/synth.toml`, the last step of `make check`, run through `.ci/run` on a clean clone of commit b2b68a2; later commits change only the pending list, the documents and the lock plot's scale). Block and transistor-loop figures are from the schematic (transistors with estimated wire loads; no block is drawn or extracted yet), model figures come from the fitted phase-domain model (`model` bench), whose parameters are measured on the schematic at the same corner, and the logic bench's figure comes from its event-driven copy of that model with each corner's fitted figures. The corners are typical (tt, 1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C, passives wcs) and fast (ff, 1.26 V, -40 °C, passives bcs). A row marked pending stands on `signoff/pending` with its reason; stretch rows are printed and gate nothing.
+The table gives every row of the specification at each corner. Block figures come from the sign-off run of the previous revision (`.ci/run` on a clean clone of commit b2b68a2), because no block changed since except the phase detector, which sits in the `pump` bench and loads the DTC in the `dtc` bench (not rerun on it). The `pump` bench's figures, like those of the `model`, `cycles`, `lock` and `logic` benches, come from the integration runs of this revision: each bench through `signoff sim` at one corner on a clean clone of commit fd345a4 (the `cycles` bench at slow on af875f4, the `logic` bench and `make lock` on eac6c87, the `pump` bench on 5115fa3, whose circuits are the same). Block and transistor-loop figures are from the schematic (transistors with estimated wire loads; no block is drawn or extracted yet), model figures come from the fitted phase-domain model (`model` bench), whose parameters are measured on the schematic at the same corner, and the logic bench's figure comes from its event-driven copy of that model with each corner's fitted figures. The corners are typical (tt, 1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C, passives wcs) and fast (ff, 1.26 V, -40 °C, passives bcs). A row marked pending stands on `signoff/pending` with its reason; stretch rows are printed and gate nothing.
 
 | Row | Limit | Typical | Slow | Fast | Source | Status |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -29,36 +29,38 @@ The table gives every row of the specification at each corner. A figure comes fr
 | dtc_step | at most 10 ps | 3.831 | 3.832 | 3.599 | `dtc` bench | met |
 | iq_error | at most 2 deg, worst of 12 mismatch samples | 0.995 | 1.325 | 0.834 | `iq` bench | met |
 | ref_spur | at most -42 dBc | -86.45 | -82.14 | -82.72 | `pump` bench | met |
-| lock_transistors | at most 20 ps, typical | 47.514 | | | `lock` bench | pending: sawtooth around -27 ps after the close |
-| model_agreement_lock | at most 20 %, typical | 38.9 | | | `lock` bench against the model | pending: same sawtooth, not in the model |
+| lock_transistors | at most 20 ps, typical | 34.444 | | | `lock` bench | pending: overshoot and slow tail after the close |
+| model_agreement_lock | at most 20 %, typical | 25.88 | | | `lock` bench against the model | pending: the model lacks the overshoot and tail |
 | phase_margin | at least 55 deg | 65.56 | 60.55 | 67.21 | `model` bench | met |
 | bandwidth | 1.125 to 1.875 MHz | 1.2681 | 1.3866 | 1.0196 | `model` bench | pending: missed at fast, lowest band in use at vtune 0.3 V |
-| lock_settling | at most 20 ps | 2.368 | 3.958 | 1.815 | `model` bench | met |
-| jitter | at most 2 ps | 5.482 | 11.284 | 0.995 | `model` bench (estimate) | pending: missed at typical and slow, DTC nonlinearity |
-| frac_spur | at most -40 dBc | -36.93 | -32.59 | -55.67 | `model` bench | pending: missed at typical and slow |
+| lock_settling | at most 20 ps | 2.333 | 4.310 | 2.173 | `model` bench | met |
+| jitter | at most 2 ps | 0.747 | 0.994 | 0.745 | `model` bench (estimate) | met |
+| frac_spur | at most -40 dBc | -59.84 | -56.15 | -60.55 | `model` bench | met |
 | ripple_jitter | at most 5 ps | | | | `model` bench | pending: not built |
-| relock | at most 8 us | | | | `model` bench | stretch, not built |
-| cold_start | no limit | | | | `model` bench | stretch, not printed (cold starts run in the `logic` bench) |
+| relock | at most 8 us | 147.73 | not reached | 154.72 | `model` bench (event-driven loop) | stretch, missed |
+| cold_start | no limit | 211.05 | 211.05 | 213.10 | `model` bench (event-driven loop) | stretch |
 | lock_count | 0 | 0 | 0 | 0 | `cycles` bench | met |
 | lock_sign | 0 | 0 | 0 | 0 | `cycles` bench | met |
-| model_agreement | at most 20 % | 51.55 | 58.02 | 8.87 | `cycles` bench against the model | pending: missed at typical and slow |
-| power | at most 45 mW, typical | 23.320 | | | `cycles` bench | met |
+| model_agreement | at most 20 % | 12.54 | 13.01 | 14.74 | `cycles` bench against the model | met |
+| power | at most 45 mW, typical | 23.350 | | | `cycles` bench | met |
 | logic_reset | 0 | 0 | | | `logic` bench | met |
-| logic_bench | 0 | 2 | | | `logic` bench around the event-driven model | pending: the two ±30 ps sampler-offset cases fail |
+| logic_bench | 0 | 0 | | | `logic` bench around the event-driven model | met |
 | flow_violations | 0 | | | | flow script | pending: not built |
-| flow_slack_slow | at least 0 ns | | | | flow script | pending: not built |
-| flow_slack_fast | at least 0 ns | | | | flow script | pending: not built |
+| flow_slack_slow | at least 0 ns | | | | flow script | pending: not built (`make logic-timing` 0.234 ns, no wires) |
+| flow_slack_fast | at least 0 ns | | | | flow script | pending: not built (`make logic-timing` 0.101 ns, no wires) |
 | bringup | 0 | | | | bring-up code | pending: not built |
 
 The model's bandwidth and phase margin are the worst of four cases: the bands that hold 3.45 and 3.62 GHz, each at vtune 0.3 V and vdd - 0.3 V, with the VCO's local gain there. With the four-slice varactor the local gain at those points lies between 42.2 and 67.2 MHz/V, and the bandwidth row is met at typical and slow. At fast it reads 1.0196 MHz at the lowest band in use with vtune 0.3 V, where the local gain is 42.2 MHz/V and the model's pump current 187 uA. The pump's currents match within 1.5 % over the window at every corner (`pump` bench), but the model's dynamic measurement reads 170.8 uA up and 204.1 uA down at fast, against 212.6 uA for the pump before CR-2.
 
-The model's spur and jitter rows run the whole control logic in the model loop with its calibration: the gain starts 3 % off, and the sign-LMS and the sampler trim converge with the status clear at every corner. The word set of 39 words (both sides of 3/5, 2/3, 3/4 and 4/5 with the tone at 0.3 and 1.2 MHz, words near j/10, j/11 and j/16, and a fixed random set) is then evaluated in discrete time with the DTC's code table measured at the corner and the converged coefficients, through the fitted closed loop, and one transient run of the model beside 2/3 checks the evaluation. The `dtc` bench reads the coarse line of the DTC of this revision straight within 1.24 ps (`coarse_bow_ps`, each code held from its own operating point), but the code table that the model bench measures in the DTC steps deck, with its regulator and a new code on each reference edge, departs from its coarse line by 26.1, 68.8 and -12.1 ps (typical, slow, fast, `dtc_coarse_inl_ps`, against +20.6, +35.0 and -13.4 ps with the DTC before it), and its fine steps at the segment boundaries miss the mean fine step by -9.2, 8.7 and -1.3 ps (`dtc_carry_error_ps`). The two measurements disagree and the cause was not found. The worst word's deterministic jitter is 5.45 ps beside 4/5 at typical and 11.27 ps at alpha 0.6003 at slow, worse at slow than before (6.13 ps), and the correction table of the plan's rule 4 is not built yet. The random part is an estimate from a short noise budget (`lib/noise.tcl`, `tools/noise_budget.py`): 0.62, 0.65 and 0.64 ps rms (typical, slow, fast) from 10 kHz to 100 MHz, and `doc/phase_noise.png` (`make noise-plot`, before this revision's blocks) shows it by source at typical. The two add in power.
+The model's spur and jitter rows run the whole control logic in the model loop with its calibration: the gain starts 3 % off, and the sign-LMS, the correction table and the sampler trim converge with the status clear at every corner. The word set of 39 words (both sides of 3/5, 2/3, 3/4 and 4/5 with the tone at 0.3 and 1.2 MHz, words near j/10, j/11 and j/16, and a fixed random set) is then evaluated in discrete time with the DTC's code table measured at the corner, the converged coefficients and the table trained at the loop's word and held, through the fitted closed loop, and one transient run of the model beside 2/3 checks the evaluation. The code table is taken in the DTC steps deck on a settled rail, and its coarse line is straight within -0.86, -1.06 and -0.81 ps (typical, slow, fast, `dtc_coarse_inl_ps`), in agreement with the `dtc` bench. Before this revision the deck ran the DTC on the timing regulator while it settled, and the table's apparent bow of 26.1 and 68.8 ps at typical and slow set the jitter rows (Clock Synthesiser Failures, 6.12). The random part is an estimate from a short noise budget (`lib/noise.tcl`, `tools/noise_budget.py`): 0.62, 0.65 and 0.64 ps rms (typical, slow, fast) from 10 kHz to 100 MHz, and `doc/phase_noise.png` (`make noise-plot`, before the previous revision's blocks) shows it by source at typical. The two add in power.
 
-The ten-cycle rows come from the `cycles` bench, which runs the whole transistor loop for ten reference cycles from a 100 ps placed error at every corner, twice at typical with the ILFD in two lock states two VCO periods apart. The open loop before the placement runs to 100.2 ns, while the timing regulator settles. Both typical runs must start within 10 ps of each other and of the intended error and give the same correction signs. A sign error is a cycle whose net pump charge has the wrong sign for its PFD error less the pump's balance, and a cycle within 2 ps of the balance counts as an error. The model misses the transistors' pattern at typical and slow by 51.55 and 58.02 %, against 26.97 and 30.78 % with the DTC before this revision, because the model's DTC is linear and the transistor DTC's departure from its line is not in it.
+The relock and cold-start rows run the whole logic around the event-driven copy of the model with the corner's fitted figures: a cold start, then a 1 % word step up from alpha 0.600 and down from 0.824. Relock is the time until the phase error stays within 20 ps (DR-11), and the lock flag comes 131.43 to 133.48 us after the write, because a word change clears the lock detector. The step down settles in 6.93, 9.22 and 1.56 us, but after the step up the calibration resumes about 147 us after the write, and the phase then leaves 20 ps, a behaviour not explained yet (Clock Synthesiser Failures, 8.35).
 
-The `logic` bench closes the whole control logic's loops around an event-driven copy of the fitted model (an XSPICE oscillator that follows vtune and the band, the DMD's state machine, gates and selected delays for the phase detector, sampler and DTC, and the analog filter). Its 14 cases are cold starts at alpha 0.600, 0.824 and 2/3, calibration from gains of 0.8 and 1.2 with ±5 and ±30 ps of sampler offset, a DTC range too short for the word, the loop held 0.01, 0.05, 0.3 and 0.38 % off frequency, four word steps from a landing at slow, and refused writes. The two ±30 ps cases fail, because the 4-bit trim does not reach them. The bench carries each corner's fitted figures in `tests/cases/logic_figures_*.txt`, written by `make logic-figures` from the model and pump benches of this revision, run through `signoff sim` before the sign-off run.
+The ten-cycle rows come from the `cycles` bench, which runs the whole transistor loop for ten reference cycles from a 100 ps placed error at every corner, twice at typical with the ILFD in two lock states two VCO periods apart. The open loop before the placement runs to 100.2 ns, while the timing regulator settles. Both typical runs must start within 10 ps of each other and of the intended error and give the same correction signs. A sign error is a cycle whose net pump charge has the wrong sign for its PFD error less the pump's balance, and a cycle within 2 ps of the balance counts as an error. The model's DTC carries the code table measured at the corner, the bench records the code that the DTC applied in each cycle, and the model applies the same codes (no code differs at any corner); the model's logic leaves reset at the release, as the transistors' does.
 
-The lock bench runs its open loop to 100.2 ns, places the reference 100 ps from the measured feedback edge, and measured a start error of 103.648 ps and a drift of -0.068 ps over its last 32 cycles. After the close its error follows a sawtooth of about 8 ps a cycle that jumps back every fourth cycle around a mean of about -27 ps, which the model does not show, so both lock rows miss (Clock Synthesiser Failures, 9.14). `doc/lock_transient.png`, made by `tools/lock_plot.tcl` from the sign-off run's lock folder, plots the PFD error of each of its reference cycles beside the fitted model's trajectory from the same start. The pump's up and down currents match within -0.91, -1.49 and 0.81 % over vtune 0.3 V, 0.6 V and vdd - 0.3 V (typical, slow, fast), and the sampler of the phase detector decides within -0.862, -1.175 and 0.799 ps of the pump's balance at its best trim code, with 0.125 ps of hysteresis at typical (`pump` bench). The ILFD report figures are the locking range at the centre code with 0 and 20 fF at node `a`, with and without the L3 feedback path (stretch rows, no limit). A lock edge is the injection frequency at which the divider slips, taken from chirps at two rates and corrected to zero chirp rate:
+The `logic` bench closes the whole control logic's loops around an event-driven copy of the fitted model (an XSPICE oscillator that follows vtune and the band, the DMD's state machine, gates and selected delays for the phase detector, sampler and DTC, and the analog filter). Its 15 cases are cold starts at alpha 0.600, 0.824 and 2/3, calibration from gains of 0.8 and 1.2 with ±5 and ±30 ps of sampler offset, a balance between trim codes 30 and 31, a DTC range too short for the word, the loop held 0.01, 0.05, 0.3 and 0.38 % off frequency, four word steps from a landing at slow, and refused writes. All pass with the five-bit trim. The bench carries each corner's fitted figures in `tests/cases/logic_figures_*.txt`, written by `make logic-figures` from the model and pump benches of this revision, run through `signoff sim` before the sign-off run.
+
+The lock bench runs its open loop to 100.2 ns, places the reference 100 ps from the measured feedback edge, and takes the run's gain at the loop's own rail. After the close its error falls through zero, overshoots to about -34 ps and returns slowly with C1, because the loop needs vtune about 5 mV above the preset at which the word was set, which the model does not, so both lock rows miss (Clock Synthesiser Failures, 9.16). `doc/lock_transient.png`, made by `tools/lock_plot.tcl` from the lock folder of `make lock`, plots the PFD error of each of its reference cycles beside the fitted model's trajectory from the same start. The pump's up and down currents match within -0.91, -1.49 and 0.81 % over vtune 0.3 V, 0.6 V and vdd - 0.3 V (typical, slow, fast), and the sampler of the phase detector decides within -0.176, 1.512 and -0.45 ps of the pump's balance at its best trim code (12, 13 and 12), with 0.125 ps of hysteresis at typical. Its five-bit trim reaches 56.43 and 79.64 ps below and above the balance at typical, 71.36 and 92.14 ps at slow and 45.64 and 64.36 ps at fast, in steps of 4.56, 5.75 and 3.50 ps (`pump` bench). The ILFD report figures are the locking range at the centre code with 0 and 20 fF at node `a`, with and without the L3 feedback path (stretch rows, no limit). A lock edge is the injection frequency at which the divider slips, taken from chirps at two rates and corrected to zero chirp rate:
 
 | Figure | Typical | Slow | Fast |
 | --- | --- | --- | --- |
@@ -74,8 +76,11 @@ These runs were made outside CI, on the schematic. The first group ran on the ci
 | Bandgap start from zero supply, three corners and both crossings, 10 us and 1 ms ramps | `make bandgap` | every case starts with one release and no gmin or source stepping; vbg 0.5975 to 0.6025 V (worst +0.42 %, slow and -40 °C), settled within 1 % in 48.2 to 71.7 us (10 us ramp), injector current after release about 1 pA |
 | Regulators at three corners, two crossings and two passive crossings | `make ldo` | worst rejection of vddt up to 2 MHz 48.2, 50.9 and 48.8 dB (typical, slow, fast), 65.2 and 54.7 dB at the crossings, 53.4 and 44.7 dB with best- and worst-case passives; of vddl up to 20 MHz 28.1, 27.9 and 28.4 dB, 28.8, 29.0, 32.6 and 25.4 dB; outputs 0.9909 to 1.0088 V; smallest loop margin 46.5° (fast, 10 mA). Its settling in the loop is not measured (Clock Synthesiser Failures, 1.10) |
 | ILFD band map | `make ilfd-map` | slope 0.364, offset 0.31, worst margin 2.75 % over the three corners, fitted on the VCO before the four-slice varactor; the sign-off run's tracking with the present VCO is 2.94, 2.19 and 2.77 % |
-| Crossings | each bench through `signoff sim` with the settings of `make crossings`, the benches in parallel at low priority | slow and -40 °C: `vco` 3.1377 to 3.7251 GHz, overlap 53.6 %; `ilfd` range 8.21 %, tracking 2.56 %; `iq` 1.278°; `dtc` 3.3190 ns, largest step 3.469 ps, last tap at 5.538 ns; `pump` finds no operating point (listed). Fast, 125 °C and 1.14 V: `vco` 3.3891 to 3.9444 GHz, overlap 57.6 %; `ilfd` range 5.74 % and tracking -0.55 % (both missed; 7.76 and 0.95 % with the VCO before the four-slice varactor); `iq` 1.253°; `dtc` 1.8986 ns, largest step 3.711 ps; `pump` reference spur -79.50 dBc, up and down within 1.79 %, trim at its limit code 15 (static offset 14.31 ps). Listed as `corner_crossings` |
-| Main job on a machine without gnuplot | `make lock` on a clean clone (commit 2913bfb, before this revision's blocks) after `gnuplot-nox` was removed | installed `gnuplot-nox` before the run, ran the loop (lock_err_ps 12.719) and wrote the plot |
+| Crossings | each bench through `signoff sim` with the settings of `make crossings`, the benches in parallel at low priority | slow and -40 °C: `vco` 3.1377 to 3.7251 GHz, overlap 53.6 %; `ilfd` range 8.21 %, tracking 2.56 %; `iq` 1.278°; `dtc` 3.3190 ns, largest step 3.469 ps, last tap at 5.538 ns; `pump` found no operating point on the previous detector, and gives its figures on the five-bit one (spur -95.34 dBc, trim reach 64.92 and 111.27 ps), though its search and spur runs still miss an operating point at -46 and -44 °C (listed). Fast, 125 °C and 1.14 V: `vco` 3.3891 to 3.9444 GHz, overlap 57.6 %; `ilfd` range 5.74 % and tracking -0.55 % (both missed; 7.76 and 0.95 % with the VCO before the four-slice varactor); `iq` 1.253°; `dtc` 1.8986 ns, largest step 3.711 ps; `pump` reference spur -79.50 dBc, up and down within 1.79 %, trim at its limit code 15 on the previous detector and at code 19 on the five-bit one (reach 65.06 and 40.87 ps). Listed as `corner_crossings` |
+| Main job on a machine without gnuplot | `make lock` on a clean clone (commit 2913bfb, two revisions back) after `gnuplot-nox` was removed | installed `gnuplot-nox` before the run, ran the loop (lock_err_ps 12.719) and wrote the plot |
+| Main job | `make lock` on a clean clone of commit eac6c87 | MAKELOCK |
+| Logic timing | `make logic-timing` (also part of `make test`) | Yosys maps `synth_ctrl` to the kit's cells (843 flip-flops), OpenSTA times it at 8 ns with a 5 % derate, ideal clocks and no wires: worst slack 0.234 ns at the slow library (hold; setup 0.658 ns), 0.148 ns at typical and 0.101 ns at fast, every path met |
+| Relock and cold start at each corner's fitted figures | `make logic-relock` | run on the logic before the correction table: relock within 20 ps in 5.11, 8.34 and 8.37 us, lock flag 131.28 us, cold start 210.77 us (typical, slow, fast) |
 
 These ran on the previous revision and were not repeated on this one:
 
@@ -101,7 +106,7 @@ The tests, which build everything, run the project's own tests and then `signoff
 
 The project needs `signoff`, the sign-off command installed on the machine (read `signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list `signoff/pending`, which `make check` prints together with each bench's CPU time. It also needs ngspice 45 with OpenVAF, Icarus Verilog and the IHP kit under `$PDK_ROOT`, which are on the machine, and the Debian packages that `.ci/run` installs (`make lock` and `make noise-plot` also use `gnuplot-nox` for their plots, and install it before their runs where it is missing), and Python 3 with numpy for the noise budget (the machine's `$PYTHON_EXE`, or Debian's `python3-numpy`, which `.ci/run` installs where it is missing).
 
-Longer runs are make targets outside CI. `make lock-full` runs the whole transistor loop on to 1.25 us after the close, and `make lock-half-step` repeats the lock run at a 2.5 ps step. `make model-corners` runs the model bench at every corner and `make model-half-step` repeats it at a 5 ps step. `make ldo`, `make bandgap`, `make lanebuf-push` and `make dmd-check` are the regulator, bandgap start-up, lane-buffer pushing and DMD checks, `make ilfd-map` refits the ILFD band map from the `ilfd` bench at three corners, `make crossings` runs block benches at the crossings of the operating range, and `make dr1-check` is the behavioural DTC-sign check. `make logic-sweep` runs the band search sweep of DR-8 around the event-driven model at slow and fast, `make logic-figures` rewrites the logic bench's fitted figures from a sign-off run, and `make noise-plot` runs the model bench at typical and plots the phase noise by source. `make rtl-test` runs the control logic's own testbenches in Icarus, and is part of `make check`.
+Longer runs are make targets outside CI. `make lock-full` runs the whole transistor loop on to 1.25 us after the close, and `make lock-half-step` repeats the lock run at a 2.5 ps step. `make model-corners` runs the model bench at every corner and `make model-half-step` repeats it at a 5 ps step. `make ldo`, `make bandgap`, `make lanebuf-push` and `make dmd-check` are the regulator, bandgap start-up, lane-buffer pushing and DMD checks, `make ilfd-map` refits the ILFD band map from the `ilfd` bench at three corners, `make crossings` runs block benches at the crossings of the operating range, and `make dr1-check` is the behavioural DTC-sign check. `make logic-sweep` runs the band search sweep of DR-8 around the event-driven model at slow and fast, `make logic-relock` the relock and cold start at each corner's fitted figures, `make logic-figures` rewrites the logic bench's fitted figures from a sign-off run, and `make noise-plot` runs the model bench at typical and plots the phase noise by source. `make rtl-test` runs the control logic's own testbenches in Icarus, and `make logic-timing` maps the logic to the kit's cells with Yosys and times it with OpenSTA at the slow, typical and fast libraries; both are part of `make check`. The correction table's testbench prints one listed miss (`dtc_table_bow_0600` on the pending list) without failing.
 
 The whole of `.ci/run` took 36 min 19 s of wall time on 8 cores in its last run (commit b2b68a2, a clean clone with an empty HOME, beside block benches run at low priority for the crossings), against the 60 minutes aimed at. The locked table lists its rows longest bench first, so the lock bench starts at once and its 1838 CPU seconds set the end of the rows at 34 minutes, and the planted DTC-sign fault, aimed at the RTL testbench's code cases, took 87 s. CPU time of each bench in that run: cycles 2847 s (1366 s at typical, two runs), model 2252 s, lock 1838 s, ilfd 1831 s, pump 791 s, dtc 782 s, vco 744 s, iq 715 s (36 runs) and logic 362 s. That run ended SIGNOFF FAIL on the two lock rows, which were then put on the pending list with no other change to the design or the benches, and `.ci/run` on a clean clone of commit 932ad96 then took 34 min 53 s and ended SIGNOFF OPEN with the same figures (lock 1816 s, cycles 2953 s, fault 94 s).
 
@@ -121,7 +126,7 @@ The ILFD's lock edge is the injection frequency at which the divider slips, its 
 
 The model's spur and jitter over the word set are evaluated in discrete time from the DTC's measured code table, the converged coefficients and the fitted closed loop, not by a transient run of every word, which would cost several CPU hours a corner. One transient run of the model at a word beside 2/3 checks the evaluation at every corner. The logic bench runs around an event-driven copy of the fitted model rather than the transient model, because a cold start with the 131 us lock qualification costs about 21 CPU minutes on the transient model and 1.5 on the event-driven one.
 
-The sampler's clock trim reaches -24.5 to +21.4 ps at typical (4-bit MIM trim, 3.06 ps steps), short of the ±30 ps of sampler offset that the logic bench's two calibration cases ask for. A wider trim is the next attempt (Clock Synthesiser Failures, 8.30).
+The sampler's clock trim has five bits of NMOS gate loads, and its steps are 3.50 to 5.88 ps over the corners and crossings, coarser than the 3 ps of the four-bit trim, because the pump's balance moves by 21 ps between the two fast corners and the span must cover both (Clock Synthesiser Failures, 7.23). The correction table holds fixed pins for the offsets and for the gain's and ratio's lines, not the entry of the longest code in use, which drifted with the gain when a transient made a rarely used code the longest (Clock Synthesiser Failures, 8.38).
 
 ## Documents
 
