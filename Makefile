@@ -32,10 +32,12 @@ check: test
 
 # ---------------------------------------------------------------- main job
 # The whole transistor loop settling at the typical corner, with its plot.
-# The plot's tools are checked before the 30-minute run starts.
+# The plot's tools are checked before the 30-minute run starts. A missed
+# row still gets its plot, and the target then fails with the run.
 lock: plot-tools rtl models
-	signoff sim signoff/synth.toml lock --corner typ
-	tclsh tools/lock_plot.tcl build/signoff/synth.sim.lock/spec/lock/typ doc/lock_transient.png
+	@signoff sim signoff/synth.toml lock --corner typ; status=$$?; \
+	tclsh tools/lock_plot.tcl build/signoff/synth.sim.lock/spec/lock/typ doc/lock_transient.png || exit 1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -429,7 +429,7 @@ schematic unless it says model.
      - ``dtc`` bench: ``coarse_bow_ps`` at every corner; ``jitter`` and
        ``frac_spur`` at three corners (``model`` bench); the table's
        testbench with a known bow.
-     - built; ``coarse_bow_ps`` 1.24, -1.21 and -0.82 ps (typical, slow, fast), +2.45 ps at slow and -40 °C. The model's table now reads its line within -0.86, -1.05 and -0.81 ps, once its steps deck runs on a settled rail (Clock Synthesiser Failures, 6.12). ``jitter`` 0.747, 0.994 and 0.745 ps and ``frac_spur`` -59.84, -56.15 and -60.55 dBc (model, integration runs of this revision), met. The table's testbench lists one miss, a fine-segment entry at alpha 0.6003 (``dtc_table_bow_0600``)
+     - built; ``coarse_bow_ps`` 1.24, -1.21 and -0.82 ps (typical, slow, fast), +2.45 ps at slow and -40 °C. The model's table now reads its line within -0.86, -1.05 and -0.81 ps, once its steps deck runs on a settled rail (Clock Synthesiser Failures, 6.12). ``jitter`` 0.747, 0.994 and 0.745 ps and ``frac_spur`` -59.84, -56.15 and -60.55 dBc (model, sign-off run of this revision), met. The table's testbench lists one miss, a fine-segment entry at alpha 0.6003 (``dtc_table_bow_0600``)
    * - CR-5
      - No DTC output after the second edge at slow and -40 °C; the last tap
        fell at 6.047 ns at slow.
@@ -458,7 +458,7 @@ schematic unless it says model.
        path; the trim loop and the decks on five lines.
      - ``logic_bench``; ``pump`` bench: the trim's reach below and above
        the balance.
-     - built; reach 56.43 and 79.64 ps (typical), 71.36 and 92.14 ps (slow), 45.64 and 64.36 ps (fast), 65.06 and 40.87 ps at fast, 125 °C and 1.14 V, 64.92 and 111.27 ps at slow and -40 °C, with steps of 3.50 to 5.88 ps; the logic bench's 15 cases pass in the trim's own run (see ``logic_bench`` in the README)
+     - built; reach 56.43 and 79.64 ps (typical), 71.36 and 92.14 ps (slow), 45.64 and 64.36 ps (fast), 65.06 and 40.87 ps at fast, 125 °C and 1.14 V, 64.92 and 111.27 ps at slow and -40 °C, with steps of 3.50 to 5.88 ps; the logic bench's 15 cases pass (sign-off run)
    * - CR-8
      - The logic misses its 8 ns period at the kit's libraries.
      - high
@@ -490,7 +490,7 @@ schematic unless it says model.
        ``cycles`` bench records the codes it applied, and the model's
        logic leaves reset at the release, as the transistors' does.
      - ``model_agreement`` at three corners.
-     - built; 12.54 % at typical and 14.74 % at fast in the integration runs of this revision, 13.36 % at slow on the model before the correction table (Clock Synthesiser Failures, 9.15)
+     - built; 12.55, 13.01 and 14.69 % (typical, slow, fast) in the sign-off run of this revision, met (Clock Synthesiser Failures, 9.15)
    * - CR-12
      - CI ran 83 to 91 minutes.
      - high
@@ -515,7 +515,7 @@ schematic unless it says model.
      - The target checks gnuplot first and installs Debian's
        ``gnuplot-nox`` where it is missing, before the run starts.
      - ``make lock`` on a clean clone after gnuplot was removed.
-     - built; passed: ``make lock`` on a clean clone with gnuplot removed installed it, ran the loop and wrote the plot (on the circuits before this revision's blocks merged)
+     - built; passed: ``make lock`` on a clean clone with gnuplot removed installed it, ran the loop and wrote the plot (on the circuits before the blocks of CR-1 to CR-13 merged). On a clean clone of this revision the loop missed its rows and the target stopped before the plot; it now plots first and then fails with the run (Clock Synthesiser Failures, 9.19), not yet rerun whole
 
 6. Findings of the review of the changed plan
 =============================================

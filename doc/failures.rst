@@ -1529,6 +1529,14 @@ to the transistor loop, come last.
    settled at fast. Both rows are met. The same tree without the table
    read 0.822, 1.087 and 0.83 ps and -57.48, -53.67 and -57.29 dBc.
 
+8.45 DTC-sign fault no longer applied to the pipelined code
+   The planted DTC-sign fault is a patch on the code's first stage, and
+   once the code was pipelined (8.41) the patch no longer applied, so the
+   fault would have failed to run at the end of CI. ``git apply --check``
+   showed it before the whole of CI ran, and the patch was rewritten for
+   the pipelined stage. Applied to a copy, it makes ``make rtl-test``
+   fail on the code cases' coarse steps, as before.
+
 9. Whole loop
 =============
 
@@ -1761,3 +1769,11 @@ bench), from its first run on a clean clone to the present one.
    its worst error is taken over 64 cycles in place of 32, which can only
    raise it. The same run then read 0.705 ps of drift and 2.173 ps of
    error.
+
+9.19 Main job stopped before its plot on a missed row
+   On a clean clone of this revision ``make lock`` ran the loop (34.443
+   ps, 26.08 %) and stopped before its plot, because ``signoff sim`` ends
+   with an error when a row misses and make then skips the plot. The
+   target now makes the plot from the run's folder whatever the rows
+   give, and then fails with the run's status. The plot of that run was
+   made with the same command. The changed target was not run whole.

@@ -15,7 +15,7 @@ Every block is a hand-written SPICE subcircuit in `blocks/`, the logic is System
 
 ## Results
 
-The table gives every row of the specification at each corner. Block figures come from the sign-off run of the previous revision (`.ci/run` on a clean clone of commit b2b68a2), because no block changed since except the phase detector, which sits in the `pump` bench and loads the DTC in the `dtc` bench (not rerun on it). The `pump` bench's figures, like those of the `model`, `cycles`, `lock` and `logic` benches, come from the integration runs of this revision: each bench through `signoff sim` at one corner on a clean clone of commit fd345a4 (the `cycles` bench at slow on af875f4, the `logic` bench and `make lock` on eac6c87, the `pump` bench on 5115fa3, whose circuits are the same). Block and transistor-loop figures are from the schematic (transistors with estimated wire loads; no block is drawn or extracted yet), model figures come from the fitted phase-domain model (`model` bench), whose parameters are measured on the schematic at the same corner, and the logic bench's figure comes from its event-driven copy of that model with each corner's fitted figures. The corners are typical (tt, 1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C, passives wcs) and fast (ff, 1.26 V, -40 °C, passives bcs). A row marked pending stands on `signoff/pending` with its reason; stretch rows are printed and gate nothing.
+The table gives every row of the specification at each corner. A figure comes from the sign-off run of this revision's circuits and benches (`signoff run signoff/synth.toml`, the last step of `make check`, run through `.ci/run` on a clean clone of commit 5eead43; later commits change only the documents and the pending list's text). Block and transistor-loop figures are from the schematic (transistors with estimated wire loads; no block is drawn or extracted yet), model figures come from the fitted phase-domain model (`model` bench), whose parameters are measured on the schematic at the same corner, and the logic bench's figure comes from its event-driven copy of that model with each corner's fitted figures. The corners are typical (tt, 1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C, passives wcs) and fast (ff, 1.26 V, -40 °C, passives bcs). A row marked pending stands on `signoff/pending` with its reason; stretch rows are printed and gate nothing.
 
 | Row | Limit | Typical | Slow | Fast | Source | Status |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -25,12 +25,12 @@ The table gives every row of the specification at each corner. Block figures com
 | ilfd_tracking | at least 0 % | 2.94 | 2.19 | 2.77 | `ilfd` bench | met |
 | ilfd_range | at least 6 % | 10.03 | 7.43 | 11.15 | `ilfd` bench | met |
 | ilfd_range_wide | at least 10 % | 10.03 | 7.43 | 11.15 | `ilfd` bench | stretch, missed at slow |
-| dtc_range | at least 1.8 ns | 2.4540 | 2.9756 | 2.0197 | `dtc` bench | met |
+| dtc_range | at least 1.8 ns | 2.4542 | 2.9758 | 2.0199 | `dtc` bench | met |
 | dtc_step | at most 10 ps | 3.831 | 3.832 | 3.599 | `dtc` bench | met |
 | iq_error | at most 2 deg, worst of 12 mismatch samples | 0.995 | 1.325 | 0.834 | `iq` bench | met |
 | ref_spur | at most -42 dBc | -86.45 | -82.14 | -82.72 | `pump` bench | met |
-| lock_transistors | at most 20 ps, typical | 34.444 | | | `lock` bench | pending: overshoot and slow tail after the close |
-| model_agreement_lock | at most 20 %, typical | 25.88 | | | `lock` bench against the model | pending: the model lacks the overshoot and tail |
+| lock_transistors | at most 20 ps, typical | 34.443 | | | `lock` bench | pending: overshoot and slow tail after the close |
+| model_agreement_lock | at most 20 %, typical | 26.08 | | | `lock` bench against the model | pending: the model lacks the overshoot and tail |
 | phase_margin | at least 55 deg | 65.56 | 60.55 | 67.21 | `model` bench | met |
 | bandwidth | 1.125 to 1.875 MHz | 1.2681 | 1.3866 | 1.0196 | `model` bench | pending: missed at fast, lowest band in use at vtune 0.3 V |
 | lock_settling | at most 20 ps | 2.333 | 4.310 | 2.173 | `model` bench | met |
@@ -41,7 +41,7 @@ The table gives every row of the specification at each corner. Block figures com
 | cold_start | no limit | 211.05 | 211.05 | 213.10 | `model` bench (event-driven loop) | stretch |
 | lock_count | 0 | 0 | 0 | 0 | `cycles` bench | met |
 | lock_sign | 0 | 0 | 0 | 0 | `cycles` bench | met |
-| model_agreement | at most 20 % | 12.54 | 13.01 | 14.74 | `cycles` bench against the model | met |
+| model_agreement | at most 20 % | 12.55 | 13.01 | 14.69 | `cycles` bench against the model | met |
 | power | at most 45 mW, typical | 23.350 | | | `cycles` bench | met |
 | logic_reset | 0 | 0 | | | `logic` bench | met |
 | logic_bench | 0 | 0 | | | `logic` bench around the event-driven model | met |
@@ -78,7 +78,7 @@ These runs were made outside CI, on the schematic. The first group ran on the ci
 | ILFD band map | `make ilfd-map` | slope 0.364, offset 0.31, worst margin 2.75 % over the three corners, fitted on the VCO before the four-slice varactor; the sign-off run's tracking with the present VCO is 2.94, 2.19 and 2.77 % |
 | Crossings | each bench through `signoff sim` with the settings of `make crossings`, the benches in parallel at low priority | slow and -40 °C: `vco` 3.1377 to 3.7251 GHz, overlap 53.6 %; `ilfd` range 8.21 %, tracking 2.56 %; `iq` 1.278°; `dtc` 3.3190 ns, largest step 3.469 ps, last tap at 5.538 ns; `pump` found no operating point on the previous detector, and gives its figures on the five-bit one (spur -95.34 dBc, trim reach 64.92 and 111.27 ps), though its search and spur runs still miss an operating point at -46 and -44 °C (listed). Fast, 125 °C and 1.14 V: `vco` 3.3891 to 3.9444 GHz, overlap 57.6 %; `ilfd` range 5.74 % and tracking -0.55 % (both missed; 7.76 and 0.95 % with the VCO before the four-slice varactor); `iq` 1.253°; `dtc` 1.8986 ns, largest step 3.711 ps; `pump` reference spur -79.50 dBc, up and down within 1.79 %, trim at its limit code 15 on the previous detector and at code 19 on the five-bit one (reach 65.06 and 40.87 ps). Listed as `corner_crossings` |
 | Main job on a machine without gnuplot | `make lock` on a clean clone (commit 2913bfb, two revisions back) after `gnuplot-nox` was removed | installed `gnuplot-nox` before the run, ran the loop (lock_err_ps 12.719) and wrote the plot |
-| Main job | `make lock` on a clean clone of commit eac6c87 | MAKELOCK |
+| Main job | `make lock` on a clean clone of commit eac6c87 | ran the loop (lock_err_ps 34.443, model agreement 26.08 %) and then stopped before its plot, because the missed rows ended the run with an error; the target now makes the plot whatever the rows give and then fails with the run (Clock Synthesiser Failures, 9.19), and `doc/lock_transient.png` was made by the same plot command from that run's folder |
 | Logic timing | `make logic-timing` (also part of `make test`) | Yosys maps `synth_ctrl` to the kit's cells (843 flip-flops), OpenSTA times it at 8 ns with a 5 % derate, ideal clocks and no wires: worst slack 0.234 ns at the slow library (hold; setup 0.658 ns), 0.148 ns at typical and 0.101 ns at fast, every path met |
 | Relock and cold start at each corner's fitted figures | `make logic-relock` | run on the logic before the correction table: relock within 20 ps in 5.11, 8.34 and 8.37 us, lock flag 131.28 us, cold start 210.77 us (typical, slow, fast) |
 
@@ -108,7 +108,7 @@ The project needs `signoff`, the sign-off command installed on the machine (read
 
 Longer runs are make targets outside CI. `make lock-full` runs the whole transistor loop on to 1.25 us after the close, and `make lock-half-step` repeats the lock run at a 2.5 ps step. `make model-corners` runs the model bench at every corner and `make model-half-step` repeats it at a 5 ps step. `make ldo`, `make bandgap`, `make lanebuf-push` and `make dmd-check` are the regulator, bandgap start-up, lane-buffer pushing and DMD checks, `make ilfd-map` refits the ILFD band map from the `ilfd` bench at three corners, `make crossings` runs block benches at the crossings of the operating range, and `make dr1-check` is the behavioural DTC-sign check. `make logic-sweep` runs the band search sweep of DR-8 around the event-driven model at slow and fast, `make logic-relock` the relock and cold start at each corner's fitted figures, `make logic-figures` rewrites the logic bench's fitted figures from a sign-off run, and `make noise-plot` runs the model bench at typical and plots the phase noise by source. `make rtl-test` runs the control logic's own testbenches in Icarus, and `make logic-timing` maps the logic to the kit's cells with Yosys and times it with OpenSTA at the slow, typical and fast libraries; both are part of `make check`. The correction table's testbench prints one listed miss (`dtc_table_bow_0600` on the pending list) without failing.
 
-The whole of `.ci/run` took 36 min 19 s of wall time on 8 cores in its last run (commit b2b68a2, a clean clone with an empty HOME, beside block benches run at low priority for the crossings), against the 60 minutes aimed at. The locked table lists its rows longest bench first, so the lock bench starts at once and its 1838 CPU seconds set the end of the rows at 34 minutes, and the planted DTC-sign fault, aimed at the RTL testbench's code cases, took 87 s. CPU time of each bench in that run: cycles 2847 s (1366 s at typical, two runs), model 2252 s, lock 1838 s, ilfd 1831 s, pump 791 s, dtc 782 s, vco 744 s, iq 715 s (36 runs) and logic 362 s. That run ended SIGNOFF FAIL on the two lock rows, which were then put on the pending list with no other change to the design or the benches, and `.ci/run` on a clean clone of commit 932ad96 then took 34 min 53 s and ended SIGNOFF OPEN with the same figures (lock 1816 s, cycles 2953 s, fault 94 s).
+The whole of `.ci/run` took 51 min 53 s of wall time on 8 cores in its last run (commit 5eead43, a clean clone with an empty HOME), against the 60 minutes aimed at, with a `make lock` run beside it at low priority. It ended SIGNOFF OPEN with 19 of 27 spec items passed and every failure on the pending list. The locked table lists its rows longest bench first, so the lock bench starts at once, and its 2500 CPU seconds set the end of the rows. The planted DTC-sign fault, aimed at the RTL testbenches, took 225 s. CPU time of each bench in that run: cycles 3990 s (1828 s at typical, two runs), model 3403 s, lock 2500 s, ilfd 2047 s, pump 1552 s, dtc 928 s, vco 909 s, iq 777 s (36 runs) and logic 497 s.
 
 ## Deviations
 
