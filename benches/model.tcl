@@ -405,7 +405,8 @@ if {abs($check_difference) > $check_limit} {
 
 # ---------------------------------------------------------------- random jitter
 # The noise budget at the loop band gives the random part, an estimate,
-# which adds in power to the worst word's deterministic jitter.
+# which adds in power to the worst deterministic jitter, of the word set
+# or of the runs with calibration running.
 if {[catch {
     set noise [noise::budget [file join $directory noise] $header $netlist $vdd [dict create \
         icp $icp r1 $r1 c1 $c1 c2 $c2 kvco $kvco ratio [expr {$f_mid / $f_ref}] f_ref $f_ref band $band_loop]]
@@ -415,7 +416,6 @@ if {[catch {
     exit 1
 }
 set jitter_random [expr {[dict get $noise jitter_random_ps] * 1e-12}]
-set jitter_rms [expr {hypot([dict get $jitter_worst jitter_s], $jitter_random)}]
 
 # ---------------------------------------------------------------- relock and cold start
 # These run in the logic bench's event-driven loop on this run's own fit,
@@ -449,6 +449,32 @@ if {[catch {
     puts stderr "model: relock: $message"
     exit 1
 }
+
+# ---------------------------------------------------------------- calibration running
+# Cold starts at three words with calibration running and every other
+# register at its reset value, in the same event-driven loop, with the
+# DTC's code table and the sampler's offset and trim step of this corner.
+# The lane clock is taken over 131 us from 400 us after the release.
+if {[catch {
+    set running_runs {}
+    foreach {name word_running} [logic_bench::calibration_words] {
+        set result [logic_bench::calibrating [file join $directory running $name] $relock_figures $word_running \
+            $logic_bench::calibration_start $logic_bench::calibration_count \
+            [dict create table $table t_offset $t_offset phase [expr {45.0 * [llength $running_runs]}]]]
+        set cpu [expr {$cpu + [dict get $result cpu]}]
+        dict set result name $name
+        lappend running_runs $result
+    }
+    set running_worst [logic_bench::calibration_worst $running_runs]
+} message]} {
+    puts stderr "model: calibration running: $message"
+    exit 1
+}
+set jitter_running [dict get $running_worst jitter_s]
+
+# The spur and jitter rows take the worse of the word set and the runs.
+set spur_figure [expr {max([dict get $spur_worst spur_dbc], [dict get $running_worst spur_dbc])}]
+set jitter_rms [expr {hypot(max([dict get $jitter_worst jitter_s], $jitter_running), $jitter_random)}]
 
 # Reference cycles of the transient model runs over their CPU time.
 set loop_cycles [expr {$settle_cycles + $lms_cycles + $check_warm + $check_cycles}]
@@ -510,7 +536,8 @@ puts [format "lms_converge_cycles = %.0f" [expr {([dict get $converged time] - $
 puts [format "lms_pfd_mean_ps = %.3f" [expr {$lms_mean * 1e12}]]
 puts [format "lms_emulated_gain = %.1f" $emulated_gain]
 puts [format "lms_emulated_ratio = %.1f" $emulated_ratio]
-puts [format "frac_spur_dbc = %.2f" [dict get $spur_worst spur_dbc]]
+puts [format "frac_spur_dbc = %.2f" $spur_figure]
+puts [format "frac_spur_words_dbc = %.2f" [dict get $spur_worst spur_dbc]]
 puts [format "frac_spur_alpha = %.6f" [expr {[dict get $spur_worst word] / 16777216.0}]]
 puts [format "frac_spur_mhz = %.3f" [expr {[dict get $spur_worst spur_hz] / 1e6}]]
 puts [format "jitter_det_ps = %.3f" [expr {[dict get $jitter_worst jitter_s] * 1e12}]]
@@ -526,6 +553,7 @@ puts [format "spur_check_db = %.2f" $check_difference]
 puts [format "spur_check_mhz = %.3f" [expr {[dict get $measured spur_hz] / 1e6}]]
 puts [format "spur_check_shift = %d" $shift]
 puts [format "jitter_rms_ps = %.3f" [expr {$jitter_rms * 1e12}]]
+puts [format "jitter_running_ps = %.3f" [expr {$jitter_running * 1e12}]]
 puts [format "jitter_random_ps = %.3f" [expr {$jitter_random * 1e12}]]
 dict for {name value} [dict get $noise jitter] {
     puts [format "jitter_%s_ps = %.4f" $name $value]
@@ -550,6 +578,23 @@ foreach {key figure} {cold_start cold_start_us relock relock_flag_us settle relo
         puts [format "%s = %.2f" $figure [expr {[dict get $relock_worst $key] * 1e6}]]
     }
 }
+foreach run $running_runs {
+    set name [dict get $run name]
+    puts [format "cal_spur_%s_dbc = %.2f" $name [dict get $run spur_dbc]]
+    puts [format "cal_spur_%s_khz = %.1f" $name [expr {[dict get $run spur_hz] / 1e3}]]
+    puts [format "cal_jitter_%s_ps = %.3f" $name [expr {[dict get $run jitter_s] * 1e12}]]
+    puts [format "cal_status_%s = %d" $name [dict get $run status]]
+    puts [format "cal_failed_%s = %d" $name [expr {[dict get $run failed] ne ""}]]
+    puts [format "cal_held_%s = %d" $name [dict get $run held]]
+    foreach key {gain ratio trim} {
+        puts [format "cal_%s_%s = %d" $key $name [dict get $run $key]]
+    }
+    puts [format "cal_trim_codes_%s = %d" $name [llength [dict get $run trims]]]
+    puts [format "cal_cpu_%s_s = %.0f" $name [dict get $run cpu]]
+}
+puts [format "cal_spur_dbc = %.2f" [dict get $running_worst spur_dbc]]
+puts [format "cal_spur_khz = %.1f" [expr {[dict get $running_worst spur_hz] / 1e3}]]
+puts [format "cal_failures = %d" [dict get $running_worst failures]]
 puts [format "cycles_per_cpu_s = %.2f" [expr {$loop_cycles / $loop_cpu}]]
 puts [format "evaluation_cpu_s = %.1f" $evaluation]
 puts [format "cpu_s = %.0f" $cpu]

@@ -109,7 +109,7 @@ Address  Name                Access  Reset      Contents
 5        ``MAP_SLOPE``       rw      0x05D3     ILFD map slope, unsigned, 12 fractional bits (0.36401)
 6        ``MAP_OFFSET``      rw      0x04F6     ILFD map offset, unsigned, 12 fractional bits (0.31006)
 7        ``GAIN``            rw      0x0F00     DTC gain in coarse steps per output period, 8 fractional bits (15.0)
-8        ``RATIO``           rw      0x3900     fine codes per coarse step, 8 fractional bits (57.0)
+8        ``RATIO``           rw      0x2C40     fine codes per coarse step, 8 fractional bits (44.25)
 9        ``TRIM``            rw      0x0010     sampler clock trim in bits 4:0 (16)
 10       ``STEPS``           rw      0x1010     LMS step of the gain in bits 7:0, of the ratio in bits 15:8
 11       ``TRIM_TOLERANCE``  rw      0x0040     allowed distance of the early count from 512, bits 8:0
@@ -272,19 +272,44 @@ The LMS updates only while the trim is settled. It skips edges whose code
 is at full scale (coarse code 15 with a corrected fine code above 62, or a
 delay beyond code 15) and edges whose correction borrows below code 0.
 
+The updates are balanced in ``early``. Updates taken with ``early`` high
+may outnumber those taken with ``early`` low by at most 15, either way, and
+an edge that would pass that bound makes no update. The count clears while
+calibration is not running and on a write to ``GAIN`` or ``RATIO``. A
+sampler threshold away from the loop's mean phase error biases ``early``,
+and the loop itself takes up any shift common to the DTC's delays, so a
+plain sign-LMS integrates that bias wherever its regressor's sign is
+unbalanced, for as long as the bias lasts. Paired with a decision of the
+other sign, the bias cancels, while a burst of one sign after a step of
+the error still passes whole.
+
+The ratio's reset value is the typical DTC's ratio. Near a word whose
+residues slide slowly past a fraction of small denominator, the fine parts
+of every code in use move together and the ratio is hardly observed, so it
+stays close to the value that it starts from.
+
 7.2 Sampler trim
 ~~~~~~~~~~~~~~~~
 
-The trim loop counts ``early`` over windows of 1024 updates. A count above
-512 plus the tolerance lowers the trim, and a count below 512 less the
-tolerance raises it, because a higher trim delays the sampler clock and
-makes ``early`` high more often. The trim runs from 0 to 31 and starts at
-16. It is settled when the count lies within the tolerance, or when a step
-reverses the one before it, because a trim step can be coarser than the
-spread of the phase error. A trim that dithers between two codes next to
-its limit is therefore settled, not failed. A write to ``TRIM`` restarts
-the window and clears the settled bit. With manual trim set the trim is
-held and counts as settled, so the LMS runs.
+The trim loop counts ``early`` over windows of 1024 reference cycles. A
+count above 512 plus the tolerance lowers the trim, and a count below 512
+less the tolerance raises it, because a higher trim delays the sampler
+clock and makes ``early`` high more often. The trim runs from 0 to 31 and
+starts at 16. It is settled when the count lies within the tolerance, or
+when a step reverses the one before it, because a trim step can be coarser
+than the spread of the phase error. The third reversal in a row does not
+step. It holds the trim at the code in use, settled, until calibration
+stops or ``TRIM`` is written, so a balance between two codes, also next to
+a limit, ends settled on one of them and not failed. A single reversal is
+not held, because one made while the gain is still far off is followed by
+steps the same way once the LMS has converged. A held trim does not follow
+a later drift of the balance, and a restart of calibration trims again.
+
+Left to dither, the trim moved the sampler threshold by one step every
+window, the LMS followed the threshold, and the lane clock carried a line
+at 61 kHz of up to -35 dBc. A write to ``TRIM`` restarts the window and
+clears the settled bit. With manual trim set the trim is held and counts
+as settled, so the LMS runs.
 
 7.3 Correction table
 ~~~~~~~~~~~~~~~~~~~~
@@ -316,8 +341,12 @@ unchanged. A delay beyond code 15 leaves at 15 and 63 with no correction.
 
 On every update the entries used by the code step by -sign(early) in steps
 of 2 sixteenths, so ``early`` high steps them down. The segment entries
-step on one update in eight only, because a ratio LSB moves a fine code by
-less than a sixteenth and the ratio must stay the faster of the two loops.
+step on one update in eight only (updates 0 and 9 of every 16), because a
+ratio LSB moves a fine code by less than a sixteenth and the ratio must
+stay the faster of the two loops. The table's updates are balanced in
+``early`` as in section 7.1, with a count of its own, so they tend to
+alternate in sign, and an even and an odd update keep the segments'
+steps from taking one sign only.
 The table has a synchroniser of its own on ``early`` and meets the decision
 three edges after the code, as in section 7.1. On a metastable edge it can
 therefore take the other sign from the coefficients once. The coarse
@@ -388,7 +417,7 @@ while calibration is not running, so that the sticky bit can be cleared.
    table entry       within 16 (one fine code) of its limit for 1024 consecutive
                      updates
    trim              asks to step past 0 or 31 at the end of two consecutive
-                     1024-update windows
+                     1024-cycle windows
    ================  ===============================================================
 
 The limits are given below.

@@ -12,14 +12,16 @@ source [file join $logic_bench::root lib measure.tcl]
 
 # Loop settings of the event-driven model. Frequencies in Hz, times in s,
 # currents in A. f_hold above zero holds the VCO there whatever vtune and
-# the band, and phase is the start phase of the I clock in degrees.
+# the band, and phase is the start phase of the I clock in degrees. A DTC
+# table (as model::dtc_lookup reads it) replaces the steps t_coarse and
+# t_fine in the DTC's delays, and an empty one leaves them linear.
 proc logic_bench::defaults {} {
     return [dict create \
         f_ref 125e6  vdd 1.2 \
         f_mid 3.5e9  v_mid 0.6  window 0.3  kvco 60e6  k2 0  k3 0 \
         band_ref 16  band_step 16e6  f_hold 0  phase 0 \
         icp 200e-6  offset 0  r1 26e3  c1 108e-12  c2 1.4e-12 \
-        t_zero 0.3e-9  t_coarse 150e-12  t_fine 3e-12 \
+        t_zero 0.3e-9  t_coarse 150e-12  t_fine 3e-12  table {} \
         t_offset 0  trim_step 3e-12 \
         registers {}  cycles 1000  step 1e-9  sample 100e-9  events {}]
 }
@@ -114,7 +116,7 @@ proc logic_bench::deck {path settings} {
     logic_bench::dmd $deck
 
     puts $deck "\n* ---------------------------------------------------------------- DTC"
-    logic_bench::dtc $deck $t_zero $t_coarse $t_fine
+    logic_bench::dtc $deck $t_zero $t_coarse $t_fine $table
 
     puts $deck "\n* ---------------------------------------------------------------- phase detector and sampler"
     logic_bench::pfd $deck $wait $t_offset $trim_step
@@ -200,8 +202,15 @@ proc logic_bench::dmd {deck} {
 
 # DTC: a 1.5 ns pulse from the reference passes one of 16 coarse delays and
 # one of 64 fine delays, chosen by the code latched on the falling output
-# edge. Only the chosen branch switches.
-proc logic_bench::dtc {deck t_zero t_coarse t_fine} {
+# edge. Only the chosen branch switches. The delays are the steps' lines,
+# or a measured table's delays counted from code 0.
+proc logic_bench::dtc {deck t_zero t_coarse t_fine {table {}}} {
+    if {[llength $table]} {
+        lassign [model::dtc_lookup $table] coarse_delays fine_delays
+    } else {
+        lassign [model::dtc_lookup [model::linear_table $t_coarse $t_fine]] coarse_delays fine_delays
+    }
+    set base [lindex $coarse_delays 0]
     puts $deck "Ashape ref ref_late shaper"
     puts $deck ".model shaper d_buffer rise_delay=1.5e-9 fall_delay=1.5e-9"
     puts $deck "Ashapen ref_late ref_late_n invert"
@@ -222,7 +231,7 @@ proc logic_bench::dtc {deck t_zero t_coarse t_fine} {
         puts $deck "Acsel$code \[$inputs\] csel$code gate"
         puts $deck "Acand$code \[pulse csel$code\] cgate$code gate"
         puts $deck "Acdel$code cgate$code cdel$code coarse$code"
-        set delay [format %.6g [expr {1e-12 + $code * $t_coarse}]]
+        set delay [format %.6g [expr {1e-12 + [lindex $coarse_delays $code] - $base}]]
         puts $deck ".model coarse$code d_buffer rise_delay=$delay fall_delay=$delay"
         lappend coarse cdel$code
     }
@@ -236,7 +245,7 @@ proc logic_bench::dtc {deck t_zero t_coarse t_fine} {
         puts $deck "Afsel$code \[$inputs\] fsel$code gate"
         puts $deck "Afand$code \[coarse_out fsel$code\] fgate$code gate"
         puts $deck "Afdel$code fgate$code fdel$code fine$code"
-        set delay [format %.6g [expr {$t_zero + $code * $t_fine}]]
+        set delay [format %.6g [expr {$t_zero + [lindex $fine_delays $code]}]]
         puts $deck ".model fine$code d_buffer rise_delay=$delay fall_delay=$delay"
         lappend fine fdel$code
     }
@@ -844,6 +853,142 @@ proc logic_bench::relock {directory figures word_from word_to write_cycles reloc
         band_before [expr {$before eq "" ? "" : [dict get $before vco]}] band_after [dict get $after vco] \
         locked_at_end [expr {[dict get $after status] & 1}] cpu [dict get $run cpu]]
 }
+
+# ---------------------------------------------------------------- lane clock with calibration running
+
+# Time deviation of the lane clock at count feedback edges from start on:
+# each edge less the first, less its whole number of output periods
+# t_out, with the least-squares line taken off (a frequency error and a
+# slow drift are no spectral line). Successive edges must lie 4 or 5
+# output periods apart, as the DMD divides, or the edges or t_out are
+# wrong. Fewer edges than count fail.
+proc logic_bench::lane_deviations {edges t_out start count} {
+    model::check_positive {t_out count} [list $t_out $count]
+    set taken {}
+    foreach edge $edges {
+        if {![model::is_number $edge]} {
+            error "logic_bench: feedback edge '$edge' is not a number"
+        }
+        if {$edge >= $start} {
+            lappend taken $edge
+            if {[llength $taken] == $count} {
+                break
+            }
+        }
+    }
+    if {[llength $taken] < $count} {
+        error "logic_bench: [llength $taken] feedback edges after [format %.4g $start] s, not $count"
+    }
+    set first [lindex $taken 0]
+    set periods {}
+    set deviations {}
+    set previous 0
+    foreach edge $taken {
+        set whole [expr {round(($edge - $first) / $t_out)}]
+        if {[llength $periods] && ($whole - $previous < 4 || $whole - $previous > 5)} {
+            error [format "logic_bench: feedback edges %.6g and %.6g s lie %d output periods apart" \
+                $previous_edge $edge [expr {$whole - $previous}]]
+        }
+        lappend periods $whole
+        lappend deviations [expr {$edge - $first - $whole * $t_out}]
+        set previous $whole
+        set previous_edge $edge
+    }
+
+    # least-squares line over the output periods
+    set n [llength $deviations]
+    set mean_period [expr {[tcl::mathop::+ {*}$periods] / double($n)}]
+    set mean [expr {[tcl::mathop::+ {*}$deviations] / double($n)}]
+    set covariance 0.0
+    set variance 0.0
+    foreach whole $periods value $deviations {
+        set covariance [expr {$covariance + ($whole - $mean_period) * ($value - $mean)}]
+        set variance [expr {$variance + ($whole - $mean_period) ** 2}]
+    }
+    set slope [expr {$covariance / $variance}]
+    set result {}
+    foreach whole $periods value $deviations {
+        lappend result [expr {$value - $mean - $slope * ($whole - $mean_period)}]
+    }
+    return $result
+}
+
+# Cold start at a word with calibration running and every other register
+# at its reset value, as bring-up leaves it: the word, then CONTROL 0x0003.
+# The lane clock's worst spectral line and its deterministic jitter are
+# taken over count reference cycles from start after the release, with
+# the DTC's table and the sampler's offset of the corner in extra. Returns
+# the lane figures, the lock and failure times (empty when never), the
+# status, gain, ratio and trim at the end, the trim codes read from start
+# on and the CPU seconds.
+proc logic_bench::calibrating {directory figures word start count {extra {}}} {
+    set f_ref 125e6
+    set target [expr {6.0 * (4.0 + $word / 16777216.0) * $f_ref}]
+    set settings [dict merge [logic_bench::corner_settings $figures $target] $extra]
+    set registers [concat [logic_bench::word_writes $word] {"2 0003"}]
+    set release [logic_bench::release_time $f_ref]
+    set cycles [expr {int(ceil(($release + $start) * $f_ref)) + $count + 16}]
+    set run [logic_bench::run $directory [dict merge $settings [dict create \
+        registers $registers cycles $cycles events {fb}]]]
+
+    set trace [dict get $run trace]
+    lassign [logic_bench::bit_times $trace 0] locked cleared
+    lassign [logic_bench::bit_times $trace 1] failed
+    set t_out [expr {1.0 / ((4.0 + $word / 16777216.0) * $f_ref)}]
+    set deviations [logic_bench::lane_deviations [dict get $run edges fb] $t_out [expr {$release + $start}] $count]
+    set lane [model::lane_figures $deviations $f_ref [expr {1.0 / $t_out}] {}]
+    set last [lindex $trace end]
+    return [dict merge $lane [dict create \
+        lock [expr {$locked eq "" ? "" : $locked - $release}] \
+        held [expr {$locked ne "" && $cleared < $locked}] \
+        failed [expr {$failed eq "" ? "" : $failed - $release}] \
+        status [dict get $last status] gain [dict get $last gain] ratio [dict get $last ratio] \
+        trim [dict get $last trim] trims [logic_bench::trims $trace [expr {$release + $start}]] \
+        cpu [dict get $run cpu]]]
+}
+
+# Worst of the calibration runs' results: the run with the strongest
+# line (its name, spur_dbc and spur_hz), the largest deterministic jitter
+# and the count of runs whose calibration failed or whose lock was not
+# held. No result, or one without these figures, fails.
+proc logic_bench::calibration_worst {results} {
+    if {![llength $results]} {
+        error "logic_bench: no calibration run to judge"
+    }
+    set worst ""
+    set jitter 0.0
+    set failures 0
+    foreach result $results {
+        foreach key {name spur_dbc spur_hz jitter_s failed held} {
+            if {![dict exists $result $key]} {
+                error "logic_bench: a calibration run gives no $key"
+            }
+        }
+        foreach key {spur_dbc spur_hz jitter_s} {
+            if {![model::is_number [dict get $result $key]]} {
+                error "logic_bench: a calibration run gives $key = '[dict get $result $key]'"
+            }
+        }
+        if {$worst eq "" || [dict get $result spur_dbc] > [dict get $worst spur_dbc]} {
+            set worst $result
+        }
+        set jitter [expr {max($jitter, [dict get $result jitter_s])}]
+        if {[dict get $result failed] ne "" || ![dict get $result held]} {
+            incr failures
+        }
+    }
+    return [dict create name [dict get $worst name] spur_dbc [dict get $worst spur_dbc] \
+        spur_hz [dict get $worst spur_hz] jitter_s $jitter failures $failures]
+}
+
+# The three words of the calibration runs (alpha 0.6003, 0.7030 and
+# 0.8003), as {name word}, and the runs' window: 131 us of lane clock from
+# 400 us after the release, well after lock at about 211 us.
+proc logic_bench::calibration_words {} {
+    return {0600 10071362 0703 11794383 0800 13426805}
+}
+set logic_bench::calibration_start 400e-6
+set logic_bench::calibration_count 16384
 
 # The cold start lands and locks by 30,000 cycles at every corner, where
 # the word is stepped, and 20,000 cycles more hold the 64 windows of a

@@ -1287,7 +1287,10 @@ proc model::check_entries {entries} {
 # of a fine code and move by table_step on the updates that use them (the
 # segments' on one update in eight), entries 0, 4, 6, 8 and 10 are held at
 # zero, and a coefficient within 16 LSB of a limit holds the table, all as
-# in the logic. A table_step of 0 leaves the entries where they start. The sampler
+# in the logic. As there, the updates taken with the decision high may
+# outnumber the others by at most 15 either way, counted apart for the
+# coefficients and the table, and the segments step on updates 0 and 9 of
+# every 16. A table_step of 0 leaves the entries where they start. The sampler
 # decides on the DTC error less its own low-pass at corner (per cycle),
 # which stands for the loop tracking the slow part, with the trim settled
 # at the error's median. Saturated codes make no update.
@@ -1316,6 +1319,8 @@ proc model::lms_emulate {word gain ratio table t_out count {gain_step 16} {ratio
     set entry_sums [lrepeat 12 0.0]
     set averaged 0
     set updates 0
+    set excess 0
+    set table_excess 0
     set snapshots {}
     for {set n 0} {$n < $count} {incr n} {
         set residue [expr {($residue + $word) & 0xFFFFFF}]
@@ -1328,15 +1333,19 @@ proc model::lms_emulate {word gain ratio table t_out count {gain_step 16} {ratio
         }
         set early [expr {$error > $low}]
         set low [expr {$low + $corner * ($error - $low)}]
-        if {!$saturated} {
+        if {!$saturated && ($early ? $excess < 15 : $excess > -15)} {
+            incr excess [expr {$early ? 1 : -1}]
             set residue_high [expr {$residue >= 8388608}]
             set gain_sixteenths [expr {$gain_sixteenths + ($early == $residue_high ? $gain_step : -$gain_step)}]
             set ratio_sixteenths [expr {$ratio_sixteenths + ($early != $fine_high ? $ratio_step : -$ratio_step)}]
             set gain_sixteenths [expr {min(max($gain_sixteenths, 2048 * 16), 4096 * 16)}]
             set ratio_sixteenths [expr {min(max($ratio_sixteenths, 8192 * 16), 16384 * 16)}]
-            if {$g > 2064 && $g < 4080 && $q > 8208 && $q < 16368} {
+        }
+        if {!$saturated && $g > 2064 && $g < 4080 && $q > 8208 && $q < 16368} {
+            if {$early ? $table_excess < 15 : $table_excess > -15} {
+                incr table_excess [expr {$early ? 1 : -1}]
                 set step [expr {$early ? -$table_step : $table_step}]
-                set used [expr {$updates % 8 ? [list $a $b] : [list $a $b $s]}]
+                set used [expr {$updates % 16 == 0 || $updates % 16 == 9 ? [list $a $b $s] : [list $a $b]}]
                 foreach index $used {
                     lset entries $index [expr {min(max([lindex $entries $index] + $step, -1024), 1023)}]
                 }

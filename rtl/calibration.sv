@@ -67,13 +67,32 @@ module calibration (
     // late (early high) for r < 1/2: the gain moves by +sign(early) sign(r - 1/2).
     // The fine stage adds f x ratio fine steps, so a ratio too high leaves
     // early high for f > 1/2: the ratio moves by -sign(early) sign(f - 1/2).
-    logic update;
-    logic gain_up;
-    logic ratio_up;
+    logic              eligible;
+    logic              update;
+    logic signed [4:0] excess;
+    logic              gain_up;
+    logic              ratio_up;
 
-    assign update   = run && trim_settled && !manual_coefficients && !saturated_pipe[2];
+    assign eligible = run && trim_settled && !manual_coefficients && !saturated_pipe[2];
+    assign update   = eligible && (early_sync[1] ? excess < 5'sd15 : excess > -5'sd15);
     assign gain_up  = early_sync[1] == residue_pipe[2];
     assign ratio_up = early_sync[1] != fine_pipe[2];
+
+    // ---------------------------------------------------------------- balance
+    // The updates taken with early high may outnumber those taken with
+    // early low by 15 at most, either way. A sampler threshold off the
+    // loop's mean error biases early, and the loop takes up any common
+    // shift of the DTC's delays, so plain sign-LMS integrates that bias
+    // wherever its regressor's sign is unbalanced. Bursts of one sign after
+    // a step of the error still pass whole.
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n)
+            excess <= '0;
+        else if (!run || gain_load || ratio_load)
+            excess <= '0;
+        else if (update)
+            excess <= early_sync[1] ? excess + 5'sd1 : excess - 5'sd1;
+    end
 
     // ---------------------------------------------------------------- coefficients
     // Four bits below the coefficient's own LSB carry steps smaller than one LSB.
@@ -91,7 +110,11 @@ module calibration (
         if (!rst_n) begin
             gain           <= 16'd3840;
             gain_fraction  <= '0;
-            ratio          <= 16'd14592;
+            // Near a word whose residues slide slowly past a fraction of
+            // small denominator, the fine parts of every code in use move
+            // together and the ratio is barely observed, so it stays close
+            // to where it starts: the typical DTC's 44.25 fine codes.
+            ratio          <= 16'd11328;
             ratio_fraction <= '0;
         end else begin
             if (gain_load) begin
@@ -130,8 +153,13 @@ module calibration (
 
     // ---------------------------------------------------------------- sampler trim
     // A higher trim delays the sampler's clock, so early is high more often.
-    // A trim that steps back across the balance point is taken as settled,
-    // because a trim step can be coarser than the spread of the phase error.
+    // A trim step can be coarser than the spread of the phase error, so a
+    // step that reverses the one before it settles the trim. The third
+    // reversal in a row holds whichever of the two codes left its window's
+    // count nearer 512, until calibration restarts or the trim is written. Left to dither between two codes, the trim
+    // moved the threshold every window and put a 61 kHz line on the lane
+    // clock. A single reversal is not held, because one made while the LMS
+    // is still far off is followed by further steps the same way.
     localparam logic [4:0] TRIM_MIN = 5'd0;
     localparam logic [4:0] TRIM_MID = 5'd16;
     localparam logic [4:0] TRIM_MAX = 5'd31;
@@ -144,11 +172,20 @@ module calibration (
     logic        ask_up;
     logic        last_up;
     logic        stepped;
+    logic        reverses;
+    logic [1:0]  reversals;
+    logic        held;
+    logic        hold_here;
+    logic [9:0]  distance;
+    logic [9:0]  last_distance;
 
     assign highs_now  = highs + 11'(early_sync[1]);
     assign window_end = window_cycle == 10'd1023;
     assign ask_down   = highs_now > 11'd512 + 11'(trim_tolerance);
     assign ask_up     = highs_now + 11'(trim_tolerance) < 11'd512;
+    assign reverses   = stepped && (ask_down ? last_up : ask_up && !last_up);
+    assign distance   = 10'(highs_now >= 11'd512 ? highs_now - 11'd512 : 11'd512 - highs_now);
+    assign hold_here  = distance <= last_distance;
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -158,17 +195,24 @@ module calibration (
             highs        <= '0;
             last_up      <= 1'b0;
             stepped      <= 1'b0;
+            reversals    <= '0;
+            held         <= 1'b0;
+            last_distance <= '0;
         end else if (trim_load) begin
             trim         <= load_value[4:0];
             trim_settled <= 1'b0;
             window_cycle <= '0;
             highs        <= '0;
             stepped      <= 1'b0;
+            reversals    <= '0;
+            held         <= 1'b0;
         end else if (!run) begin
             trim_settled <= 1'b0;
             window_cycle <= '0;
             highs        <= '0;
             stepped      <= 1'b0;
+            reversals    <= '0;
+            held         <= 1'b0;
         end else if (manual_trim) begin
             trim_settled <= 1'b1;
             window_cycle <= '0;
@@ -176,22 +220,30 @@ module calibration (
         end else begin
             window_cycle <= window_cycle + 10'd1;
             highs        <= highs_now;
-            if (window_end) begin
+            if (window_end)
                 highs <= '0;
-                if (ask_down) begin
-                    trim_settled <= stepped && last_up;
-                    last_up      <= 1'b0;
-                    stepped      <= 1'b1;
+            if (window_end && !held) begin
+                trim_settled  <= reverses || !(ask_down || ask_up);
+                last_distance <= distance;
+                if (reverses)
+                    reversals <= reversals + 2'd1;
+                else if (ask_down || ask_up)
+                    reversals <= '0;
+
+                if (reverses && reversals == 2'd2 && hold_here) begin
+                    held <= 1'b1;
+                end else if (ask_down) begin
+                    held    <= reverses && reversals == 2'd2;
+                    last_up <= 1'b0;
+                    stepped <= 1'b1;
                     if (trim != TRIM_MIN)
                         trim <= trim - 5'd1;
                 end else if (ask_up) begin
-                    trim_settled <= stepped && !last_up;
-                    last_up      <= 1'b1;
-                    stepped      <= 1'b1;
+                    held    <= reverses && reversals == 2'd2;
+                    last_up <= 1'b1;
+                    stepped <= 1'b1;
                     if (trim != TRIM_MAX)
                         trim <= trim + 5'd1;
-                end else begin
-                    trim_settled <= 1'b1;
                 end
             end
         end

@@ -45,7 +45,7 @@ module dtc_code (
             residue_0   <= '0;
             remaining_0 <= '0;
             gain_0      <= 13'd3840;
-            ratio_0     <= 16'd14592;
+            ratio_0     <= 16'd11328;
         end else begin
             carry_0     <= carry_in;
             residue_0   <= residue_in;
@@ -76,7 +76,7 @@ module dtc_code (
             residue_1  <= '0;
             whole_1    <= '0;
             fraction_1 <= '0;
-            ratio_1    <= 16'd14592;
+            ratio_1    <= 16'd11328;
         end else begin
             carry_1    <= carry_0;
             residue_1  <= residue_0;
@@ -109,7 +109,7 @@ module dtc_code (
             whole_over          <= 1'b0;
             coarse_plain        <= '0;
             fine_sixteenths     <= '0;
-            ratio_2             <= 16'd14592;
+            ratio_2             <= 16'd11328;
             coarse_correction_2 <= '0;
         end else begin
             carry               <= carry_1;

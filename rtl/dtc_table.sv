@@ -83,17 +83,21 @@ module dtc_table (
     // the codes in use move slowly, the loop follows their error, and the
     // entries drift. The segments step on one update in eight, because a
     // ratio LSB moves a fine code by less than a sixteenth and the ratio
-    // must stay the faster of the two.
-    logic       update;
-    logic       segment_turn;
-    logic [2:0] update_count;
-    logic [1:0] used_a;
-    logic [1:0] used_b;
-    logic [1:0] used_segment;
+    // must stay the faster of the two. The updates are balanced in early as
+    // the coefficients' are, so they tend to alternate in sign, and the
+    // segments take updates 0 and 9 of every 16, one even and one odd.
+    logic              update;
+    logic signed [4:0] excess;
+    logic              segment_turn;
+    logic [3:0]        update_count;
+    logic [1:0]        used_a;
+    logic [1:0]        used_b;
+    logic [1:0]        used_segment;
 
     assign update = run && trim_settled && !manual_coefficients && !coefficient_at_limit
-                    && !hold && !saturated_pipe[3];
-    assign segment_turn = update_count == 3'd0;
+                    && !hold && !saturated_pipe[3]
+                    && (early_sync[1] ? excess < 5'sd15 : excess > -5'sd15);
+    assign segment_turn = update_count == 4'd0 || update_count == 4'd9;
     assign {used_segment, used_b, used_a} = used_pipe[3];
 
     function automatic logic signed [10:0] stepped(input logic signed [10:0] value, input logic down);
@@ -114,9 +118,14 @@ module dtc_table (
             select       <= '0;
             update_count <= '0;
             hold         <= 1'b0;
+            excess       <= '0;
         end else begin
+            if (!run)
+                excess <= '0;
+            else if (update)
+                excess <= early_sync[1] ? excess + 5'sd1 : excess - 5'sd1;
             if (update)
-                update_count <= update_count + 3'd1;
+                update_count <= update_count + 4'd1;
 
             if (select_write)
                 select <= write_data[15:12];

@@ -366,7 +366,7 @@ module synth_ctrl_tb;
         read(GAIN, value);
         check(value == 16'd3840, "default gain");
         read(RATIO, value);
-        check(value == 16'd14592, "default ratio");
+        check(value == 16'd11328, "default ratio");
         read(TRIM, value);
         check(value == 16'd16, "default trim");
         check(pre === 1'b1, "preset asserted after reset");
@@ -806,10 +806,10 @@ module synth_ctrl_tb;
     endtask
 
     // ---------------------------------------------------------------- trim limits
-    // CR-10. A balance between the last two codes dithers the trim across
-    // them, a whole window at the limit each time, and must read settled
-    // with no failure. A balance beyond the range must fail once the trim
-    // has asked past its limit at the end of two consecutive windows.
+    // CR-10. A balance between the last two codes must leave the trim
+    // settled and held on one of them with no failure. A balance beyond the
+    // range must fail once the trim has asked past its limit at the end of
+    // two consecutive windows.
     task automatic trim_run(input int below, input int at, input int code, input string name);
         forced_early = 1'b1;
         highs_below  = below;
@@ -845,7 +845,7 @@ module synth_ctrl_tb;
         check(raised == 0 && value[1] == 1'b0,
               $sformatf("%s: failure raised for %0d cycles, status %h", name, raised, value));
         check(value[4] == 1'b1, $sformatf("%s: trim not settled, status %h", name, value));
-        check(outside == 0 && visits >= 10,
+        check(outside == 0 && visits == 0,
               $sformatf("%s: trim left codes %0d and %0d for %0d cycles, %0d steps", name, low,
                         low + 1, outside, visits));
         check(dut.state == LOCKED_STATE, $sformatf("%s: lock lost", name));

@@ -513,4 +513,127 @@ test deck-trim-step {a trim step of zero fails} -body {
     lindex [deck_text {trim_step 0}] 0
 } -match glob -result {*trim_step*}
 
+test deck-dtc-linear {without a table the DTC's delays follow its two steps} -body {
+    lassign [deck_text {t_coarse 150e-12 t_fine 3e-12 t_zero 0.3e-9}] message text
+    list [regexp {model coarse3 d_buffer rise_delay=4.51e-10 } $text] [regexp {model fine10 d_buffer rise_delay=3.3e-10 } $text]
+} -result {1 1}
+
+test deck-dtc-table {a table's delays, counted from code 0, replace the steps} -body {
+    set coarse [lmap code {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {expr {2e-9 + $code * 150e-12 + ($code == 3 ? 10e-12 : 0)}}]
+    set table [dict create coarse $coarse fine {{0 1e-9} {10 1.04e-9} {63 1.2e-9}}]
+    lassign [deck_text [dict create t_coarse 1e-12 t_fine 1e-12 t_zero 0.3e-9 table $table]] message text
+    list [regexp {model coarse3 d_buffer rise_delay=4.61e-10 } $text] [regexp {model fine10 d_buffer rise_delay=3.4e-10 } $text] \
+        [regexp {model fine5 d_buffer rise_delay=3.2e-10 } $text]
+} -result {1 1 1}
+
+test deck-dtc-table-short {a table without 16 coarse delays fails} -body {
+    lindex [deck_text [dict create table {coarse {0 1e-10} fine {{0 0} {63 2e-10}}}]] 0
+} -match glob -result {*2 coarse delays, not 16*}
+
+# ---------------------------------------------------------------- lane clock
+
+# Feedback edges of a loop at alpha 0.6 (4, 5, 5, 4, 5 output periods), each
+# moved by its deviation in s.
+proc feedback_edges {deviations {t_out 0}} {
+    if {$t_out == 0} {
+        set t_out [expr {1.0 / (4.6 * 125e6)}]
+    }
+    set edges {}
+    set whole 0
+    set index 0
+    foreach deviation $deviations {
+        lappend edges [expr {1e-6 + $whole * $t_out + $deviation}]
+        incr whole [lindex {4 5 5 4 5} [expr {$index % 5}]]
+        incr index
+    }
+    return $edges
+}
+
+proc tone {count amplitude cycles} {
+    set result {}
+    for {set n 0} {$n < $count} {incr n} {
+        lappend result [expr {$amplitude * sin(2 * acos(-1) * $cycles * $n / $count)}]
+    }
+    return $result
+}
+
+test lane-tone-known {a 5 ps tone at 1.22 MHz on the lane clock reads -40.9 dBc there} -body {
+    set t_out [expr {1.0 / (4.6 * 125e6)}]
+    set deviations [logic_bench::lane_deviations [feedback_edges [tone 1024 5e-12 10]] $t_out 0 1024]
+    set figures [model::lane_figures $deviations 125e6 [expr {1.0 / $t_out}] {}]
+    list [format %.1f [dict get $figures spur_dbc]] [format %.3f [expr {[dict get $figures spur_hz] / 1e6}]]
+} -result {-40.9 1.221}
+
+test lane-tone-half {half the tone reads 6 dB lower} -body {
+    set t_out [expr {1.0 / (4.6 * 125e6)}]
+    set deviations [logic_bench::lane_deviations [feedback_edges [tone 1024 2.5e-12 10]] $t_out 0 1024]
+    format %.1f [dict get [model::lane_figures $deviations 125e6 [expr {1.0 / $t_out}] {}] spur_dbc]
+} -result -46.9
+
+test lane-late-edge {an edge 3 ps late reads 3 ps above the others} -body {
+    set t_out [expr {1.0 / (4.6 * 125e6)}]
+    set deviations [lrepeat 64 0.0]
+    lset deviations 20 3e-12
+    set result [logic_bench::lane_deviations [feedback_edges $deviations] $t_out 0 64]
+    format %.2f [expr {([lindex $result 20] - [lindex $result 19]) * 1e12}]
+} -result 3.00
+
+test lane-trend {a frequency error of 1 ppm leaves no deviation} -body {
+    set t_out [expr {1.0 / (4.6 * 125e6)}]
+    set deviations [logic_bench::lane_deviations [feedback_edges [lrepeat 256 0.0] [expr {$t_out * 1.000001}]] $t_out 0 256]
+    expr {[model::peak_magnitude $deviations] < 1e-16}
+} -result 1
+
+test lane-from-start {edges before start are left out} -body {
+    set t_out [expr {1.0 / (4.6 * 125e6)}]
+    llength [logic_bench::lane_deviations [feedback_edges [lrepeat 100 0.0]] $t_out 1.1e-6 64]
+} -result 64
+
+test lane-missing-edge {a missing edge leaves two divisions between edges and fails} -body {
+    set t_out [expr {1.0 / (4.6 * 125e6)}]
+    set edges [feedback_edges [lrepeat 64 0.0]]
+    logic_bench::lane_deviations [lreplace $edges 30 30] $t_out 0 63
+} -returnCodes error -match glob -result {*9 output periods apart*}
+
+test lane-too-few {fewer edges than asked fail} -body {
+    logic_bench::lane_deviations [feedback_edges [lrepeat 10 0.0]] 1.7e-9 0 16
+} -returnCodes error -match glob -result {*10 feedback edges*not 16*}
+
+test lane-garbled {an edge that is not a number fails} -body {
+    logic_bench::lane_deviations {0 7e-9 x 2.1e-8} 1.7e-9 0 4
+} -returnCodes error -match glob -result {*'x' is not a number*}
+
+# ---------------------------------------------------------------- calibration runs
+
+proc calibration_run {name spur jitter {failed ""} {held 1}} {
+    dict create name $name spur_dbc $spur spur_hz 61e3 jitter_s $jitter failed $failed held $held
+}
+
+test calibration-worst-first {the strongest line and the largest jitter, the worst run first} -body {
+    set worst [logic_bench::calibration_worst [list [calibration_run 0600 -35.0 1e-12] [calibration_run 0703 -50.0 3e-12]]]
+    list [dict get $worst name] [dict get $worst spur_dbc] [dict get $worst jitter_s] [dict get $worst failures]
+} -result {0600 -35.0 3e-12 0}
+
+test calibration-worst-last {the same worst with the runs in the other order} -body {
+    set worst [logic_bench::calibration_worst [list [calibration_run 0703 -50.0 3e-12] [calibration_run 0600 -35.0 1e-12]]]
+    list [dict get $worst name] [dict get $worst spur_dbc] [dict get $worst jitter_s]
+} -result {0600 -35.0 3e-12}
+
+test calibration-failures {a failed calibration and a lost lock each count} -body {
+    dict get [logic_bench::calibration_worst [list [calibration_run a -60 1e-12 2.5e-4] \
+        [calibration_run b -60 1e-12 "" 0] [calibration_run c -60 1e-12]]] failures
+} -result 2
+
+test calibration-empty {no run fails} -body {
+    logic_bench::calibration_worst {}
+} -returnCodes error -match glob -result {*no calibration run*}
+
+test calibration-garbled {a run without its line fails} -body {
+    logic_bench::calibration_worst [list [dict remove [calibration_run a -60 1e-12] spur_dbc]]
+} -returnCodes error -match glob -result {*gives no spur_dbc*}
+
+test calibration-words {the three words are alpha 0.6003, 0.7030 and 0.8003} -body {
+    lmap {name word} [logic_bench::calibration_words] {format %.4f [expr {$word / 16777216.0}]}
+} -result {0.6003 0.7030 0.8003}
+
 cleanupTests
