@@ -508,6 +508,14 @@ schematic unless it says model.
      - ``make ldo`` at the three corners, both crossings and both passive
        crossings; ``dtc`` bench ``supply_ps_per_mv``.
      - built; the regulators meet 43 dB up to 2 MHz on vddt and 23 dB up to 20 MHz on vddl at every corner and crossing (worst 44.7 and 25.4 dB, fast with worst-case passives), but settle over about 60 ns in the loop, so the open loop of the lock and ten-cycle runs now runs to 100.2 ns; the DTC still moves -4.5, -6.0 and -3.1 ps per mV of vddt
+   * - CR-14
+     - Calibration running from cold puts a 61 kHz line of -36 dBc on the
+       lane clock, and fails at slow.
+     - high
+     - LMS updates balanced in ``early``, trim held after three
+       reversals, ratio reset 44.25.
+     - ``frac_spur_running``
+     - built; -42.56 dBc worst (slow, model)
    * - N-1
      - ``make lock`` stopped at its plot on a machine without gnuplot,
        after its 33-minute run.

@@ -1537,6 +1537,73 @@ to the transistor loop, come last.
    the pipelined stage. Applied to a copy, it makes ``make rtl-test``
    fail on the code cases' coarse steps, as before.
 
+8.46 Lines of the running calibration (``frac_spur`` and ``jitter``, attempt 3)
+   The word set of 8.44 is evaluated with the trim fixed and the
+   coefficients at their means, so it saw no line made by the calibration
+   itself. The model bench now also starts the event-driven loop cold at
+   alpha 0.6003, 0.7030 and 0.8003 with calibration running and every
+   other register at reset, with the DTC's code table and the sampler's
+   offset and trim step of the corner, and takes the lane clock over
+   131 us from 400 us after the release. On the logic before this note it
+   read -36.96, -39.34 and -39.61 dBc at typical and -37.14, -37.18 and
+   -36.36 dBc at fast, each line at 45 to 61 kHz, and at slow -54.01 and
+   -46.29 dBc at 0.7030 and 0.8003 while at 0.6003 the calibration failed
+   (-12.13 dBc at 191 kHz). With the steps of the model bench's fit in
+   place of the code table the same runs read -35.9 to -37.7 dBc at
+   typical.
+
+   There were two causes. The trim dithered between two codes, a window
+   of 1024 cycles each, and the sign-LMS followed the threshold: the gain
+   moved by about 38 LSB each window (61 kHz), and the table with it. And
+   a threshold off the loop's mean error biases ``early``, while the loop
+   itself takes up any shift common to the DTC's delays, so the LMS
+   integrated the bias wherever its regressor's sign was unbalanced. At
+   slow near 3/5 the codes in use lie two coarse steps apart with the
+   same fine part, and the ratio and mux A entries 1 and 3 ran to their
+   limits.
+
+   The fix has four parts. Updates taken with ``early`` high may outnumber
+   those taken with it low by 15 at most, for the coefficients and for
+   the table apart. The third reversal of the trim in a row holds it at
+   whichever of its two codes left the count nearer 512. The segment
+   entries step on updates 0 and 9 of every 16, because balanced updates
+   tend to alternate in sign. ``RATIO`` resets to 44.25, the typical DTC's
+   ratio, in place of 57.0, because at such words the ratio is hardly
+   observed and stays near its start. Runs on the way, all at the three
+   corners with the code table except where said:
+
+   - strictly alternating updates, trim left to dither, steps in place of
+     the table: -58.2 to -60.3 dBc at typical and -60.4 to -68.4 dBc at
+     fast, but at slow the ratio kept its reset value at 0.6003 and 0.8003
+     (-35.4 dBc at 191 kHz both);
+   - at most 15 of one sign, trim left to dither, steps in place of the
+     table: -49.4 to -54.2 dBc at typical and fast, still at 61 kHz, from
+     the 30 updates of one sign taken at each trim step;
+   - the same with the trim held once settled: the trim settled at code
+     16 in its first window, while the gain was still 30 % off, and held
+     there 18 ps from the balance, so the balanced LMS starved and the
+     ratio stayed at its reset value (-52.6 dBc at typical, 0.7030);
+   - the trim held at its first reversal: in the RTL testbench with
+     30 ps of sampler offset a reversal made while the gain was 20 % off
+     held the trim two codes short, and the ratio missed its 2 % bound;
+   - the trim held at the third reversal on the code in use, ratio reset
+     44.25: -40.34 dBc at slow and 0.6003 (trim 12, 4.2 ps below the
+     balance, where code 13 lay 1.0 ps above it);
+   - the ratio reset at 57.0, the trim held at its first reversal: the
+     ratio ended at 54.96 and the line at -37.1 dBc there.
+
+   The model bench of commit 0e84834 (signoff sim at each corner) reads
+   -59.63, -42.56 and -58.93 dBc for the running calibration, with the
+   status clear and the trim on one code in every run, and the spur row
+   -59.48, -42.56 and -58.80 dBc. The worst line is at slow and 0.6003, at
+   374 kHz, where the ratio still rises from 44.25 towards the fitted
+   48.1 at about 2.7 LSB a microsecond through the window (11686 of 12322
+   at its end) and reaches it only about 750 us after the start. Its
+   sawtooth gives 3.58 ps of deterministic jitter, so the jitter row reads
+   1.308, 3.637 and 1.324 ps and misses at slow. The relock row, whose
+   step up had not settled since 8.38 because the trim's windows resumed
+   after the word step, now reads 6.47, 10.47 and 1.66 us.
+
 9. Whole loop
 =============
 

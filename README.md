@@ -15,7 +15,7 @@ Every block is a hand-written SPICE subcircuit in `blocks/`, the logic is System
 
 ## Results
 
-The table gives every row of the specification at each corner. A figure comes from the sign-off run of this revision's circuits and benches (`signoff run signoff/synth.toml`, the last step of `make check`, run through `.ci/run` on a clean clone of commit 5eead43; later commits change only the documents and the pending list's text). Block and transistor-loop figures are from the schematic (transistors with estimated wire loads; no block is drawn or extracted yet), model figures come from the fitted phase-domain model (`model` bench), whose parameters are measured on the schematic at the same corner, and the logic bench's figure comes from its event-driven copy of that model with each corner's fitted figures. The corners are typical (tt, 1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C, passives wcs) and fast (ff, 1.26 V, -40 °C, passives bcs). A row marked pending stands on `signoff/pending` with its reason; stretch rows are printed and gate nothing.
+The table gives every row of the specification at each corner. A figure comes from the sign-off run of commit 5eead43 (`signoff run signoff/synth.toml`, the last step of `make check`, run through `.ci/run` on a clean clone), except the rows of the `model` and `logic` benches, which come from `signoff sim` runs of those benches at each corner on commit 0e84834, whose calibration logic changed. Its circuits are those of 5eead43. Block and transistor-loop figures are from the schematic (transistors with estimated wire loads; no block is drawn or extracted yet), model figures come from the fitted phase-domain model (`model` bench), whose parameters are measured on the schematic at the same corner, and the logic bench's figure comes from its event-driven copy of that model with each corner's fitted figures. The corners are typical (tt, 1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C, passives wcs) and fast (ff, 1.26 V, -40 °C, passives bcs). A row marked pending stands on `signoff/pending` with its reason; stretch rows are printed and gate nothing.
 
 | Row | Limit | Typical | Slow | Fast | Source | Status |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -34,10 +34,12 @@ The table gives every row of the specification at each corner. A figure comes fr
 | phase_margin | at least 55 deg | 65.56 | 60.55 | 67.21 | `model` bench | met |
 | bandwidth | 1.125 to 1.875 MHz | 1.2681 | 1.3866 | 1.0196 | `model` bench | pending: missed at fast, lowest band in use at vtune 0.3 V |
 | lock_settling | at most 20 ps | 2.333 | 4.310 | 2.173 | `model` bench | met |
-| jitter | at most 2 ps | 0.747 | 0.994 | 0.745 | `model` bench (estimate) | met |
-| frac_spur | at most -40 dBc | -59.84 | -56.15 | -60.55 | `model` bench | met |
+| jitter | at most 2 ps | 1.308 | 3.637 | 1.324 | `model` bench (estimate) | pending: missed at slow, where the ratio is still converging at alpha 0.6003 |
+| frac_spur | at most -40 dBc | -59.48 | -42.56 | -58.80 | `model` bench | met |
+| frac_spur_running | at most -40 dBc | -59.63 | -42.56 | -58.93 | `model` bench (event-driven loop) | met |
+| calibration_running | 0 | 0 | 0 | 0 | `model` bench (event-driven loop) | met |
 | ripple_jitter | at most 5 ps | | | | `model` bench | pending: not built |
-| relock | at most 8 us | 147.73 | not reached | 154.72 | `model` bench (event-driven loop) | stretch, missed |
+| relock | at most 8 us | 6.47 | 10.47 | 1.66 | `model` bench (event-driven loop) | stretch, missed at slow |
 | cold_start | no limit | 211.05 | 211.05 | 213.10 | `model` bench (event-driven loop) | stretch |
 | lock_count | 0 | 0 | 0 | 0 | `cycles` bench | met |
 | lock_sign | 0 | 0 | 0 | 0 | `cycles` bench | met |
@@ -52,9 +54,9 @@ The table gives every row of the specification at each corner. A figure comes fr
 
 The model's bandwidth and phase margin are the worst of four cases: the bands that hold 3.45 and 3.62 GHz, each at vtune 0.3 V and vdd - 0.3 V, with the VCO's local gain there. With the four-slice varactor the local gain at those points lies between 42.2 and 67.2 MHz/V, and the bandwidth row is met at typical and slow. At fast it reads 1.0196 MHz at the lowest band in use with vtune 0.3 V, where the local gain is 42.2 MHz/V and the model's pump current 187 uA. The pump's currents match within 1.5 % over the window at every corner (`pump` bench), but the model's dynamic measurement reads 170.8 uA up and 204.1 uA down at fast, against 212.6 uA for the pump before CR-2.
 
-The model's spur and jitter rows run the whole control logic in the model loop with its calibration: the gain starts 3 % off, and the sign-LMS, the correction table and the sampler trim converge with the status clear at every corner. The word set of 39 words (both sides of 3/5, 2/3, 3/4 and 4/5 with the tone at 0.3 and 1.2 MHz, words near j/10, j/11 and j/16, and a fixed random set) is then evaluated in discrete time with the DTC's code table measured at the corner, the converged coefficients and the table trained at the loop's word and held, through the fitted closed loop, and one transient run of the model beside 2/3 checks the evaluation. The code table is taken in the DTC steps deck on a settled rail, and its coarse line is straight within -0.86, -1.06 and -0.81 ps (typical, slow, fast, `dtc_coarse_inl_ps`), in agreement with the `dtc` bench. Before this revision the deck ran the DTC on the timing regulator while it settled, and the table's apparent bow of 26.1 and 68.8 ps at typical and slow set the jitter rows (Clock Synthesiser Failures, 6.12). The random part is an estimate from a short noise budget (`lib/noise.tcl`, `tools/noise_budget.py`): 0.62, 0.65 and 0.64 ps rms (typical, slow, fast) from 10 kHz to 100 MHz, and `doc/phase_noise.png` (`make noise-plot`, before the previous revision's blocks) shows it by source at typical. The two add in power.
+The spur and jitter rows take the worse of two evaluations. In the first, the model runs the whole control logic in the model loop with its calibration: the gain starts 3 % off, and the sign-LMS, the correction table and the sampler trim converge with the status clear at every corner. The word set of 39 words (both sides of 3/5, 2/3, 3/4 and 4/5 with the tone at 0.3 and 1.2 MHz, words near j/10, j/11 and j/16, and a fixed random set) is then evaluated in discrete time with the DTC's code table measured at the corner, the converged coefficients and the table trained at the loop's word and held, through the fitted closed loop, and one transient run of the model beside 2/3 checks the evaluation. The code table is taken in the DTC steps deck on a settled rail, and its coarse line is straight within -0.86, -1.06 and -0.81 ps (typical, slow, fast, `dtc_coarse_inl_ps`), in agreement with the `dtc` bench. Before this revision the deck ran the DTC on the timing regulator while it settled, and the table's apparent bow of 26.1 and 68.8 ps at typical and slow set the jitter rows (Clock Synthesiser Failures, 6.12). In the second, the event-driven copy of the model (below) starts cold at alpha 0.6003, 0.7030 and 0.8003 with calibration running and every other register at its reset value, with the DTC's code table and the sampler's offset and trim step measured at the corner, and the lane clock is taken over 131 us from 400 us after the release. Its worst lines are -59.63, -42.56 and -58.93 dBc (typical, slow, fast, rows `frac_spur_running` and `frac_spur`), and its deterministic jitter 1.15, 3.58 and 1.16 ps, with the calibration-failed bit clear and lock held in every run (`calibration_running`). At slow and alpha 0.6003 the fine parts of every code in use move together, so the ratio is hardly observed: in that window it is still rising from its reset value of 44.25 towards the fitted 48.1 at about 2.7 LSB a microsecond, and its sawtooth sets both the line at 374 kHz and the jitter row's miss there (Clock Synthesiser Failures, 8.46). The random part is an estimate from a short noise budget (`lib/noise.tcl`, `tools/noise_budget.py`): 0.62, 0.65 and 0.64 ps rms (typical, slow, fast) from 10 kHz to 100 MHz, and `doc/phase_noise.png` (`make noise-plot`, before the previous revision's blocks) shows it by source at typical. The two add in power.
 
-The relock and cold-start rows run the whole logic around the event-driven copy of the model with the corner's fitted figures: a cold start, then a 1 % word step up from alpha 0.600 and down from 0.824. Relock is the time until the phase error stays within 20 ps (DR-11), and the lock flag comes 131.43 to 133.48 us after the write, because a word change clears the lock detector. The step down settles in 6.93, 9.22 and 1.56 us, but after the step up the calibration resumes about 147 us after the write, and the phase then leaves 20 ps, a behaviour not explained yet (Clock Synthesiser Failures, 8.35).
+The relock and cold-start rows run the whole logic around the event-driven copy of the model with the corner's fitted figures: a cold start, then a 1 % word step up from alpha 0.600 and down from 0.824. Relock is the time until the phase error stays within 20 ps (DR-11), and the lock flag comes 131.43 to 133.48 us after the write, because a word change clears the lock detector. The step up settles in 6.47, 10.47 and 0.58 us and the step down in 4.16, 7.58 and 1.66 us (typical, slow, fast). Before the trim was held, the trim's windows resumed about 147 us after the write and the phase left 20 ps as the trim stepped (Clock Synthesiser Failures, 8.35 and 8.46).
 
 The ten-cycle rows come from the `cycles` bench, which runs the whole transistor loop for ten reference cycles from a 100 ps placed error at every corner, twice at typical with the ILFD in two lock states two VCO periods apart. The open loop before the placement runs to 100.2 ns, while the timing regulator settles. Both typical runs must start within 10 ps of each other and of the intended error and give the same correction signs. A sign error is a cycle whose net pump charge has the wrong sign for its PFD error less the pump's balance, and a cycle within 2 ps of the balance counts as an error. The model's DTC carries the code table measured at the corner, the bench records the code that the DTC applied in each cycle, and the model applies the same codes (no code differs at any corner); the model's logic leaves reset at the release, as the transistors' does.
 
