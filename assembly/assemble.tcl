@@ -118,6 +118,14 @@ proc assembly::coil {name a b kind} {
         [list l=$coil(${kind}_l) q=10 f=$coil(${kind}_f) cp=$coil(${kind}_cp)]
 }
 
+# Instance line of a coil for a bench that places it outside the
+# assembly, with the table's values and its substrate on ground.
+proc assembly::coil_line {name a b kind} {
+    variable coil
+    return [format "X%-8s %-8s %-8s 0 coil_pi l=%s q=10 f=%s cp=%s" $name $a $b \
+        $coil(${kind}_l) $coil(${kind}_f) $coil(${kind}_cp)]
+}
+
 proc assembly::load {net kind} {
     variable lines
     variable wire

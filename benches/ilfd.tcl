@@ -7,6 +7,7 @@ source [file join $root lib measure.tcl]
 source [file join $root lib vco.tcl]
 source [file join $root lib ilfd.tcl]
 source [file join $root lib ilfd_map.tcl]
+source [file join $root assembly assemble.tcl]
 
 # With the argument map and a corner (typ, slow or fast) the bench measures
 # every divider code near the target range at that corner and writes them
@@ -226,22 +227,23 @@ C$pin   $pin 0 20f\n"
     return $text
 }
 
-# Divider under test with its coils. Variant nofb leaves out L3, and
-# common_node is the capacitance added at node a.
+# Divider under test with its coils, from the assembly's table so that
+# they load the divider as the top level does. Variant nofb leaves out L3,
+# and common_node is the capacitance added at node a.
 proc divider {code variant common_node} {
     set text "* ---------------------------------------------------------------- divider
 Vcore    vdd_ilfd 0 {vdd}
 [bit_sources iband 4 $code]
 Xilfd    vdd_ilfd 0 injp injn outp outn vdd_ilfd a b iband0 iband1 iband2 iband3 ib_ilfd ilfd
-Xtankp   outp     vdd_ilfd 0 coil_pi l=6n q=10 f=1.18g cp=70f
-Xtankn   vdd_ilfd outn     0 coil_pi l=6n q=10 f=1.18g cp=70f
+[assembly::coil_line tankp outp vdd_ilfd ilfd]
+[assembly::coil_line tankn vdd_ilfd outn ilfd]
 Coutp    outp     0    10f
 Coutn    outn     0    10f\n"
     # Without L3 node b hangs on C1 alone, and at slow and -40 C the
     # operating point then needed gmin stepping and 110 s a run. 1 GOhm
     # gives it a DC path.
     if {$variant ne "nofb"} {
-        append text "XL3      a        b    0 coil_pi l=27n q=10 f=2.36g cp=30f\n"
+        append text "[assembly::coil_line L3 a b l3]\n"
     } else {
         append text "Rfloat   b        0    1g\n"
     }
@@ -307,8 +309,8 @@ XCtune   vtune 0 cap_cmim w=24.5u l=24.5u
 Cvtune   vtune 0 20f
 [bit_sources vband 5 0]
 Xvco     vdd 0 vtune vband0 vband1 vband2 vband3 vband4 injp injn ctap ib_vco vco
-Xcoilp   injp ctap 0 coil_pi l=1n q=10 f=3.5g cp=40f
-Xcoiln   ctap injn 0 coil_pi l=1n q=10 f=3.5g cp=40f
+[assembly::coil_line coilp injp ctap vco]
+[assembly::coil_line coiln ctap injn vco]
 Cinjp    injp 0 15f
 Cinjn    injn 0 15f
 [bias_copies {ib_vco ib_ilfd}]

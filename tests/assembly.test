@@ -157,4 +157,31 @@ test static-loaded {every static line keeps its wire load} -body {
     set missing
 } -result {}
 
+# ---------------------------------------------------------------- coils of the benches
+
+test coil-line-table {a bench's coil line carries the table's inductance, frequency and end capacitance} -body {
+    assembly::coil_line L3 a b l3
+} -result {XL3       a        b        0 coil_pi l=27n q=10 f=2.36g cp=60f}
+
+test coil-line-follows {a changed table entry changes the line} -body {
+    set kept $assembly::coil(ilfd_cp)
+    set assembly::coil(ilfd_cp) 70f
+    set line [assembly::coil_line tankp outp vdd ilfd]
+    set assembly::coil(ilfd_cp) $kept
+    regexp {cp=70f$} $line
+} -result 1
+
+test coil-line-unknown {a coil kind the table lacks fails} -body {
+    assembly::coil_line x a b nokind
+} -returnCodes error -match glob -result {*nokind_l*}
+
+# The ILFD bench loads the divider with the top level's coils. A coil typed
+# into the bench with its own values would let the two drift apart.
+test ilfd-bench-coils {every coil of the ILFD bench comes from the assembly's table} -body {
+    set channel [open [file join $here .. benches ilfd.tcl] r]
+    set text [read $channel]
+    close $channel
+    list [regexp -all {coil_pi\s+l=} $text] [regexp -all {assembly::coil_line \S+ \S+ \S+ (ilfd|l3|vco)\]} $text]
+} -result {0 5}
+
 cleanupTests
