@@ -20,10 +20,14 @@ namespace eval assembly {
 # ---------------------------------------------------------------- coils
 
 # Inductance of each half of a tank coil, tank frequency and end capacitance
+#
+# L3 with its end capacitance at node b, C1 and the M3 gate sets the ILFD's
+# feedback resonance near 2.4 GHz. Retune L3 with any change to either coil
+# value (Clock Synthesiser Failures, 3.11).
 array set assembly::coil {
     vco_l    1n      vco_f    3.5g    vco_cp   40f
     ilfd_l   6n      ilfd_f   1.18g   ilfd_cp  100f
-    l3_l     27n     l3_f     2.36g   l3_cp    60f
+    l3_l     23n     l3_f     2.36g   l3_cp    60f
 }
 
 # ---------------------------------------------------------------- wire loads

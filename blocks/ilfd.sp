@@ -2,7 +2,7 @@
 * ilfd.sp   divide-by-3 injection-locked divider, 2f0 feedback
 * ----------------------------------------------------------------------------
 
-* The tank coil (6 nH each half, outp-ctap-outn) and L3 (27 nH, a to b) are
+* The tank coil (6 nH each half, outp-ctap-outn) and L3 (23 nH, a to b) are
 * placed outside the block. ctap must be tied to vdd outside, and XCctap
 * returns the tank current locally.
 *
@@ -12,12 +12,14 @@
 * oscillated on its own at the fast corner (2.9 GHz common mode, divider
 * pulled to half of it).
 *
-* L3 with C1 and the M3 gate resonates at 2.37 to 2.43 GHz at the bias
-* point, just above 2f0 at the top of the range. With C1 at 1.2 pF and the
-* earlier 60 um M3 (resonance at 2.33 GHz) the lock phase wandered by up to
-* 30 degrees peak to peak at about 100 MHz in the lower codes. C1 is kept
-* at 0.29 pF for the 90 um M3, because a C1 retuned to 2.57 GHz divides the
-* gate swing and left 6.1 % of range at slow.
+* L3 with its 60 fF at node b, C1 and the M3 gate resonates at 2.36 to
+* 2.39 GHz at the bias point (slow to fast), near 2f0 at the top of the
+* range. With the resonance well below 2f0 the feedback path also runs in a
+* second mode under injection, the gate at the resonance and the outputs at
+* the injection frequency less it, and the lock phase swings at the
+* difference between the resonance and 2f0. L3 sets the resonance, because
+* a smaller C1 divides the gate swing and costs range, and a larger C1 on a
+* smaller L3 gave the divider a second lock state at fast.
 .subckt ilfd vdd vss injp injn outp outn ctap a b band0 band1 band2 band3 ib
 
 * ---------------------------------------------------------------- bias

@@ -396,6 +396,86 @@ to the transistor loop, come last.
    about 115 CPU s against 4 s, and the run passed the 30 minutes that
    signoff allows the bench. The bench now holds node b with 1 GOhm in those runs.
 
+3.11 Phase beat with the top level's coils (``ilfd_range``, ``ilfd_tracking``)
+   The ``ilfd`` bench now loads the divider with the coils of the
+   assembly's table, whose ends carry 100 fF on the tank halves and 60 fF
+   on L3, against 70 and 30 fF in the bench before. At fast, codes 6 to 9
+   were then not locked at the start of their chirps, and the bench read a
+   range of 0 % and a tracking margin of -100 %. The divider held its mean
+   phase, but the phase swung by 0.09 output cycles peak to peak with a
+   period of about 5 ns, where the lock test allows 0.05 cycles over 5 ns.
+
+   The 60 fF at node b pulled the resonance of L3 with C1 and the M3 gate
+   from 2.41 to 2.21 GHz at fast (small signal, at the bias point), while
+   2f0 at the free-running centres of codes 6 to 9 lies at 2.34 to
+   2.42 GHz. Under injection the feedback path then also ran in a second
+   mode. With the injection held at 3.624 GHz on code 6, the M3 gate
+   carried 0.115 V at 2.20 GHz against 0.052 V at 2f0, and the outputs
+   carried 0.21 V at 1.42 GHz, the injection frequency less the gate tone.
+   The lock phase swung at the difference between the gate tone and 2f0.
+   The free-running divider showed no tone at the resonance. With 30 fF at
+   node b and 60 fF at node a the phase moved by 0.008 cycles over 5 ns,
+   and with 20 fF more at node a it still swung by 0.097 cycles.
+
+   L3 is now 23 nH with the same 60 fF at each end, which puts the
+   resonance at 2.36, 2.375 and 2.39 GHz (slow, typical, fast), and C1
+   stays at 0.29 pF. Over the last 5 ns before each chirp at fast the phase
+   now moves by at most 0.016 cycles. The free-running centre of every code
+   follows the resonance and moved up by 0.6 % at slow, 1.3 % at typical
+   and 1.6 % at fast, and the lock edges at slow and typical by 1.1 to
+   2.1 %. This widens the tracking margin at slow, where the upper edges
+   bind, while the lower edges bind at typical and fast. The band map was
+   not refitted. The ranges stay below those of the last sign-off run with the
+   lighter coils (7.43 % at slow), because the transimpedance from node a
+   to the M3 gate at its peak is 249 Ohm at fast with 23 nH and 60 fF,
+   against 307 Ohm with 27 nH and 30 fF. Hand chirps on code 3 at slow
+   (3e15 Hz/s, uncorrected) gave 8.21 % against 8.92 %, and with the tank's
+   ends at 70 fF the same chirps gave 8.28 %.
+
+   These were tried first (``range_min`` and ``track_margin`` in percent):
+
+   - C1 at 0.18 pF with 27 nH (2.41 GHz at fast) gave 9.11 and 2.30 at
+     fast, against 10.38 and 2.82 with 23 nH, because the smaller C1 takes
+     the transimpedance to the gate down to 183 Ohm. It was left out.
+   - L3 at 22 nH (2.445 GHz at fast) gave 9.22 and 2.69 at typical, 6.59
+     and 1.65 at slow, 10.45 and 2.46 at fast, and 6.85 and 0.77 at fast,
+     125 °C and 1.14 V. Its worst range and worst margin both lie below
+     those of 23 nH.
+   - L3 at 21 nH with C1 at 0.41 pF, and at 20 nH with C1 at 0.46 pF,
+     raised the transimpedance to 299 and 308 Ohm and gave 10.91 and 3.12,
+     and 11.12 and 3.02, at fast. On code 6 (and code 7 at 20 nH) the
+     half-rate chirp started halfway to the edge stayed locked 67 to
+     92 MHz past the full-rate slip (down to 3.38 GHz on code 6), so the
+     divider held a second lock state. Both were left out.
+   - L3 at 18 nH with C1 at 0.67 pF left codes 10 and 11 unlocked at the
+     start of their chirps at fast, and the divider drew 8.42 mW.
+
+   The ``ilfd`` bench gave the figures below with 27 nH and with 23 nH
+   (percent, power in mW). The crossings are at 1.14 V and were run with
+   23 nH only.
+
+   ================  ============  ============  ============  ============  ============
+   Figure            Typical       Slow          Fast          Slow, -40 C   Fast, 125 C
+   ================  ============  ============  ============  ============  ============
+   range_min         9.20, 9.17    6.81, 6.69    0, 10.38      -, 7.32       -, 6.81
+   track_margin      1.93, 3.04    0.15, 1.32    -100, 2.82    -, 1.49       -, 1.09
+   range_cs0         9.30, 9.22    6.83, 6.75    0, 10.64      -, 7.41       -, 7.15
+   range_cs20        9.32, 9.20    6.85, 6.75    9.56, 10.64   -, 7.41       -, 7.16
+   range_nofb_cs0    1.40, 1.40    1.34, 1.34    1.43, 1.43    -, 1.36       -, 1.50
+   range_nofb_cs20   1.39, 1.39    1.33, 1.33    1.42, 1.42    -, 1.30       -, 1.50
+   power             5.31, 5.30    5.04, 5.06    6.21, 5.68    -, 4.09       -, 6.24
+   ================  ============  ============  ============  ============  ============
+
+   Both rows are met at every corner and crossing, including fast, 125 °C
+   and 1.14 V, which missed them with the lighter coils (5.74 and
+   -0.55 %). For every code in use the slips of the two chirp rates lay
+   within 0.55 % of each other, so no second lock state was seen.
+
+   The decks of the ``vco`` bench, the model's measurements and the noise
+   budget hold the same L3. The ``vco`` bench's band edges moved by at most
+   0.5 MHz (fmin 3.2724, 3.1377 and 3.4096 GHz, fmax 3.8384, 3.7020 and
+   3.9785 GHz at typical, slow and fast).
+
 4. Divider and lane buffers
 ===========================
 

@@ -608,7 +608,7 @@ Coutn    outn     0    15f
 Xilfd     vdd 0 outp outn divider_p divider_n vdd divider_a divider_b iband0 iband1 iband2 iband3 ib_ilfd ilfd
 Xtankp    divider_p vdd       0 coil_pi l=6n  q=10 f=1.18g cp=100f
 Xtankn    vdd       divider_n 0 coil_pi l=6n  q=10 f=1.18g cp=100f
-XL3       divider_a divider_b 0 coil_pi l=27n q=10 f=2.36g cp=60f
+XL3       divider_a divider_b 0 coil_pi l=23n q=10 f=2.36g cp=60f
 Cdividerp divider_p 0    10f
 Cdividern divider_n 0    10f"
     for {set bit 0} {$bit < 5} {incr bit} {

@@ -161,7 +161,7 @@ test static-loaded {every static line keeps its wire load} -body {
 
 test coil-line-table {a bench's coil line carries the table's inductance, frequency and end capacitance} -body {
     assembly::coil_line L3 a b l3
-} -result {XL3       a        b        0 coil_pi l=27n q=10 f=2.36g cp=60f}
+} -result {XL3       a        b        0 coil_pi l=23n q=10 f=2.36g cp=60f}
 
 test coil-line-follows {a changed table entry changes the line} -body {
     set kept $assembly::coil(ilfd_cp)
