@@ -20,10 +20,14 @@ namespace eval assembly {
 # ---------------------------------------------------------------- coils
 
 # Inductance of each half of a tank coil, tank frequency and end capacitance
+#
+# L3 with its end capacitance at node b, C1 and the M3 gate sets the ILFD's
+# feedback resonance near 2.4 GHz. Retune L3 with any change to either coil
+# value (Clock Synthesiser Failures, 3.11).
 array set assembly::coil {
     vco_l    1n      vco_f    3.5g    vco_cp   40f
     ilfd_l   6n      ilfd_f   1.18g   ilfd_cp  100f
-    l3_l     27n     l3_f     2.36g   l3_cp    60f
+    l3_l     23n     l3_f     2.36g   l3_cp    60f
 }
 
 # ---------------------------------------------------------------- wire loads
@@ -116,6 +120,14 @@ proc assembly::coil {name a b kind} {
     variable coil
     assembly::place $name coil_pi [file join $root models coil_pi.sp] [dict create a $a b $b sub vss] \
         [list l=$coil(${kind}_l) q=10 f=$coil(${kind}_f) cp=$coil(${kind}_cp)]
+}
+
+# Instance line of a coil for a bench that places it outside the
+# assembly, with the table's values and its substrate on ground.
+proc assembly::coil_line {name a b kind} {
+    variable coil
+    return [format "X%-8s %-8s %-8s 0 coil_pi l=%s q=10 f=%s cp=%s" $name $a $b \
+        $coil(${kind}_l) $coil(${kind}_f) $coil(${kind}_cp)]
 }
 
 proc assembly::load {net kind} {
