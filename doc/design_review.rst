@@ -415,7 +415,7 @@ schematic unless it says model.
        cell's own copy of ib, M3 at 90 um; band map refitted
        (``make ilfd-map``, slope 0.364 and offset 0.31).
      - ``ilfd`` bench at three corners and at both crossings.
-     - built; range 10.03, 7.43 and 11.15 % and tracking 2.94, 2.19 and 2.77 % (typical, slow, fast) with the VCO of this revision; 8.25 and 7.76 % at the two crossings on the VCO before it (the crossings run below gives the present VCO)
+     - built; with the top level's coils and L3 at 23 nH, range 9.17, 6.69 and 10.38 % and tracking 3.04, 1.32 and 2.82 % (typical, slow, fast), 7.32 and 6.81 % of range at the two crossings
    * - CR-4 (circuit)
      - The first coarse steps ran 160.8 ps against a 150.5 ps mean, and the
        coarse line bowed +20.6, +35.0 and -13.4 ps.
@@ -516,6 +516,13 @@ schematic unless it says model.
        reversals, ratio reset 44.25.
      - ``frac_spur_running``
      - built; -42.56 dBc worst (slow, model)
+   * - CR-15
+     - The ``ilfd`` bench loaded the divider with lighter coils than the
+       top level; with the top level's, fast read 0 % of range.
+     - high
+     - Bench coils from the assembly's table; L3 at 23 nH.
+     - ``ilfd`` bench, ``tests/assembly.test``
+     - built; 6.69 % worst (slow)
    * - N-1
      - ``make lock`` stopped at its plot on a machine without gnuplot,
        after its 33-minute run.

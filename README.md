@@ -15,16 +15,16 @@ Every block is a hand-written SPICE subcircuit in `blocks/`, the logic is System
 
 ## Results
 
-The table gives every row of the specification at each corner. A figure comes from the sign-off run of commit 5eead43 (`signoff run signoff/synth.toml`, the last step of `make check`, run through `.ci/run` on a clean clone), except the rows of the `model` and `logic` benches, which come from `signoff sim` runs of those benches at each corner on commit 0e84834, whose calibration logic changed. Its circuits are those of 5eead43. Block and transistor-loop figures are from the schematic (transistors with estimated wire loads; no block is drawn or extracted yet), model figures come from the fitted phase-domain model (`model` bench), whose parameters are measured on the schematic at the same corner, and the logic bench's figure comes from its event-driven copy of that model with each corner's fitted figures. The corners are typical (tt, 1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C, passives wcs) and fast (ff, 1.26 V, -40 °C, passives bcs). A row marked pending stands on `signoff/pending` with its reason; stretch rows are printed and gate nothing.
+The table gives every row of the specification at each corner. A figure comes from the sign-off run of commit 5eead43 (`signoff run signoff/synth.toml`, the last step of `make check`, run through `.ci/run` on a clean clone), except the rows of the `model` and `logic` benches, which come from `signoff sim` runs of those benches at each corner on commit 0e84834, whose calibration logic changed (its circuits are those of 5eead43), and the rows of the `vco` and `ilfd` benches, which come from `signoff sim` runs at each corner on commit 873143d, whose L3 coil is 23 nH. The other rows were not rerun with that coil. Block and transistor-loop figures are from the schematic (transistors with estimated wire loads; no block is drawn or extracted yet), model figures come from the fitted phase-domain model (`model` bench), whose parameters are measured on the schematic at the same corner, and the logic bench's figure comes from its event-driven copy of that model with each corner's fitted figures. The corners are typical (tt, 1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C, passives wcs) and fast (ff, 1.26 V, -40 °C, passives bcs). A row marked pending stands on `signoff/pending` with its reason; stretch rows are printed and gate nothing.
 
 | Row | Limit | Typical | Slow | Fast | Source | Status |
 | --- | --- | --- | --- | --- | --- | --- |
-| vco_fmin | at most 3.45 GHz | 3.2719 | 3.1376 | 3.4095 | `vco` bench | met |
-| vco_fmax | at least 3.62 GHz | 3.8387 | 3.7023 | 3.9789 | `vco` bench | met |
-| vco_overlap | at least 25 % | 57.7 | 48.0 | 64.2 | `vco` bench | met |
-| ilfd_tracking | at least 0 % | 2.94 | 2.19 | 2.77 | `ilfd` bench | met |
-| ilfd_range | at least 6 % | 10.03 | 7.43 | 11.15 | `ilfd` bench | met |
-| ilfd_range_wide | at least 10 % | 10.03 | 7.43 | 11.15 | `ilfd` bench | stretch, missed at slow |
+| vco_fmin | at most 3.45 GHz | 3.2724 | 3.1377 | 3.4096 | `vco` bench | met |
+| vco_fmax | at least 3.62 GHz | 3.8384 | 3.7020 | 3.9785 | `vco` bench | met |
+| vco_overlap | at least 25 % | 57.3 | 48.0 | 64.4 | `vco` bench | met |
+| ilfd_tracking | at least 0 % | 3.04 | 1.32 | 2.82 | `ilfd` bench | met |
+| ilfd_range | at least 6 % | 9.17 | 6.69 | 10.38 | `ilfd` bench | met |
+| ilfd_range_wide | at least 10 % | 9.17 | 6.69 | 10.38 | `ilfd` bench | stretch, missed at typical and slow |
 | dtc_range | at least 1.8 ns | 2.4542 | 2.9758 | 2.0199 | `dtc` bench | met |
 | dtc_step | at most 10 ps | 3.831 | 3.832 | 3.599 | `dtc` bench | met |
 | iq_error | at most 2 deg, worst of 12 mismatch samples | 0.995 | 1.325 | 0.834 | `iq` bench | met |
@@ -66,10 +66,10 @@ The lock bench runs its open loop to 100.2 ns, places the reference 100 ps from 
 
 | Figure | Typical | Slow | Fast |
 | --- | --- | --- | --- |
-| ilfd_range_cs0 (%) | 10.11 | 7.51 | 11.59 |
-| ilfd_range_cs20 (%) | 10.11 | 7.50 | 11.57 |
-| ilfd_range_nofb_cs0 (%) | 1.37 | 1.49 | 1.42 |
-| ilfd_range_nofb_cs20 (%) | 1.38 | 1.33 | 1.42 |
+| ilfd_range_cs0 (%) | 9.22 | 6.75 | 10.64 |
+| ilfd_range_cs20 (%) | 9.20 | 6.75 | 10.64 |
+| ilfd_range_nofb_cs0 (%) | 1.40 | 1.34 | 1.43 |
+| ilfd_range_nofb_cs20 (%) | 1.39 | 1.33 | 1.42 |
 
 These runs were made outside CI, on the schematic. The first group ran on the circuits of this revision:
 
@@ -77,8 +77,8 @@ These runs were made outside CI, on the schematic. The first group ran on the ci
 | --- | --- | --- |
 | Bandgap start from zero supply, three corners and both crossings, 10 us and 1 ms ramps | `make bandgap` | every case starts with one release and no gmin or source stepping; vbg 0.5975 to 0.6025 V (worst +0.42 %, slow and -40 °C), settled within 1 % in 48.2 to 71.7 us (10 us ramp), injector current after release about 1 pA |
 | Regulators at three corners, two crossings and two passive crossings | `make ldo` | worst rejection of vddt up to 2 MHz 48.2, 50.9 and 48.8 dB (typical, slow, fast), 65.2 and 54.7 dB at the crossings, 53.4 and 44.7 dB with best- and worst-case passives; of vddl up to 20 MHz 28.1, 27.9 and 28.4 dB, 28.8, 29.0, 32.6 and 25.4 dB; outputs 0.9909 to 1.0088 V; smallest loop margin 46.5° (fast, 10 mA). Its settling in the loop is not measured (Clock Synthesiser Failures, 1.10) |
-| ILFD band map | `make ilfd-map` | slope 0.364, offset 0.31, worst margin 2.75 % over the three corners, fitted on the VCO before the four-slice varactor; the sign-off run's tracking with the present VCO is 2.94, 2.19 and 2.77 % |
-| Crossings | each bench through `signoff sim` with the settings of `make crossings`, the benches in parallel at low priority | slow and -40 °C: `vco` 3.1377 to 3.7251 GHz, overlap 53.6 %; `ilfd` range 8.21 %, tracking 2.56 %; `iq` 1.278°; `dtc` 3.3190 ns, largest step 3.469 ps, last tap at 5.538 ns; `pump` found no operating point on the previous detector, and gives its figures on the five-bit one (spur -95.34 dBc, trim reach 64.92 and 111.27 ps), though its search and spur runs still miss an operating point at -46 and -44 °C (listed). Fast, 125 °C and 1.14 V: `vco` 3.3891 to 3.9444 GHz, overlap 57.6 %; `ilfd` range 5.74 % and tracking -0.55 % (both missed; 7.76 and 0.95 % with the VCO before the four-slice varactor); `iq` 1.253°; `dtc` 1.8986 ns, largest step 3.711 ps; `pump` reference spur -79.50 dBc, up and down within 1.79 %, trim at its limit code 15 on the previous detector and at code 19 on the five-bit one (reach 65.06 and 40.87 ps). Listed as `corner_crossings` |
+| ILFD band map | `make ilfd-map` | slope 0.364, offset 0.31, worst margin 2.75 % over the three corners, fitted on the VCO before the four-slice varactor and with lighter coils in the `ilfd` bench than the top level's; not refitted, because the upper lock edges bind at slow and the lower ones at typical and fast; tracking with the present VCO and L3 is 3.04, 1.32 and 2.82 % |
+| Crossings | each bench through `signoff sim` with the settings of `make crossings`, the benches in parallel at low priority | slow and -40 °C: `vco` 3.1377 to 3.7251 GHz, overlap 53.6 %; `ilfd` range 7.32 %, tracking 1.49 % (L3 at 23 nH, commit 873143d); `iq` 1.278°; `dtc` 3.3190 ns, largest step 3.469 ps, last tap at 5.538 ns; `pump` found no operating point on the previous detector, and gives its figures on the five-bit one (spur -95.34 dBc, trim reach 64.92 and 111.27 ps), though its search and spur runs still miss an operating point at -46 and -44 °C (listed). Fast, 125 °C and 1.14 V: `vco` 3.3891 to 3.9444 GHz, overlap 57.6 %; `ilfd` range 6.81 % and tracking 1.09 % (L3 at 23 nH, commit 873143d; 5.74 and -0.55 % with the 27 nH coil and the bench's lighter coils); `iq` 1.253°; `dtc` 1.8986 ns, largest step 3.711 ps; `pump` reference spur -79.50 dBc, up and down within 1.79 %, trim at its limit code 15 on the previous detector and at code 19 on the five-bit one (reach 65.06 and 40.87 ps). Listed as `corner_crossings` |
 | Main job on a machine without gnuplot | `make lock` on a clean clone (commit 2913bfb, two revisions back) after `gnuplot-nox` was removed | installed `gnuplot-nox` before the run, ran the loop (lock_err_ps 12.719) and wrote the plot |
 | Main job | `make lock` on a clean clone of commit eac6c87 | ran the loop (lock_err_ps 34.443, model agreement 26.08 %) and then stopped before its plot, because the missed rows ended the run with an error; the target now makes the plot whatever the rows give and then fails with the run (Clock Synthesiser Failures, 9.19), and `doc/lock_transient.png` was made by the same plot command from that run's folder |
 | Logic timing | `make logic-timing` (also part of `make test`) | Yosys maps `synth_ctrl` to the kit's cells (843 flip-flops), OpenSTA times it at 8 ns with a 5 % derate, ideal clocks and no wires: worst slack 0.234 ns at the slow library (hold; setup 0.658 ns), 0.148 ns at typical and 0.101 ns at fast, every path met |
