@@ -397,7 +397,7 @@ schematic unless it says model.
      - ``vco`` bench: local gain and supply pushing at vtune 0.3, 0.45,
        0.6, 0.75 V and vdd - 0.3 V in every band in use; ``bandwidth`` at
        three corners (``model`` bench).
-     - built; local gain 47.3 to 80.8, 50.9 to 79.7 and 46.3 to 83.5 MHz/V (typical, slow, fast, listed as ``vco_gain_spread``); ``bandwidth`` 1.2681 and 1.3866 MHz at typical and slow, met, and 1.0196 MHz at fast, listed (``bandwidth``, attempt 2)
+     - built; local gain 47.3 to 80.8, 50.9 to 79.7 and 46.3 to 83.5 MHz/V (typical, slow, fast, listed as ``vco_gain_spread``); ``bandwidth`` (open-loop unity-gain frequency at the window ends) 1.2681 and 1.3866 MHz at typical and slow, met, and 1.0196 MHz at fast, listed (``bandwidth``, attempt 2)
    * - CR-2
      - At slow the up source and cascode leave saturation at vtune 0.9 V
        and the down mirror at 0.3 V; up and down differ by 11.6 %.

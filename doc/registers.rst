@@ -113,11 +113,15 @@ Address  Name                Access  Reset      Contents
 9        ``TRIM``            rw      0x0010     sampler clock trim in bits 4:0 (16)
 10       ``STEPS``           rw      0x1010     LMS step of the gain in bits 7:0, of the ratio in bits 15:8
 11       ``TRIM_TOLERANCE``  rw      0x0040     allowed distance of the early count from 512, bits 8:0
-12       ``BANDS``           r       0x0810     VCO band in bits 4:0, ILFD band in bits 11:8
+12       ``BANDS``           r       0x0610     VCO band in bits 4:0, ILFD band in bits 11:8
 13       ``LANDING_COUNT``   r       0x0000     feedback count of the landing band over 4096 cycles, bits 12:0
 14       ``LANDING``         r       0x8000     landing band in bits 15:11, band step count (signed) in bits 9:0
 15       ``TABLE``           rw      0x0000     correction table access, section 7.3
 =======  ==================  ======  =========  ===========================================
+
+``BANDS`` reads 0x0810 only while reset is held. From the first reference
+edge after the release its ILFD field follows the map of VCO band 16
+(round(0.36401 x 16 + 0.31006) = 6), so the register reads 0x0610 from then on.
 
 Reads of ``WORD_LOW`` and ``WORD_HIGH`` return the word in use, not a
 lower half waiting for its upper half. A write to ``GAIN``, ``RATIO`` or

@@ -32,7 +32,7 @@ The table gives every row of the specification at each corner. A figure comes fr
 | lock_transistors | at most 20 ps, typical | 34.443 | | | `lock` bench | pending: overshoot and slow tail after the close |
 | model_agreement_lock | at most 20 %, typical | 26.08 | | | `lock` bench against the model | pending: the model lacks the overshoot and tail |
 | phase_margin | at least 55 deg | 65.56 | 60.55 | 67.21 | `model` bench | met |
-| bandwidth | 1.125 to 1.875 MHz | 1.2681 | 1.3866 | 1.0196 | `model` bench | pending: missed at fast, lowest band in use at vtune 0.3 V |
+| bandwidth (open-loop unity-gain frequency) | 1.125 to 1.875 MHz | 1.2681 | 1.3866 | 1.0196 | `model` bench | pending: missed at fast, lowest band in use at vtune 0.3 V |
 | lock_settling | at most 20 ps | 2.333 | 4.310 | 2.173 | `model` bench | met |
 | jitter | at most 2 ps | 1.308 | 3.637 | 1.324 | `model` bench (estimate) | pending: missed at slow, where the ratio is still converging at alpha 0.6003 |
 | frac_spur | at most -40 dBc | -59.48 | -42.56 | -58.80 | `model` bench | met |
@@ -52,7 +52,7 @@ The table gives every row of the specification at each corner. A figure comes fr
 | flow_slack_fast | at least 0 ns | | | | flow script | pending: not built (`make logic-timing` 0.101 ns, no wires) |
 | bringup | 0 | | | | bring-up code | pending: not built |
 
-The model's bandwidth and phase margin are the worst of four cases: the bands that hold 3.45 and 3.62 GHz, each at vtune 0.3 V and vdd - 0.3 V, with the VCO's local gain there. With the four-slice varactor the local gain at those points lies between 42.2 and 67.2 MHz/V, and the bandwidth row is met at typical and slow. At fast it reads 1.0196 MHz at the lowest band in use with vtune 0.3 V, where the local gain is 42.2 MHz/V and the model's pump current 187 uA. The pump's currents match within 1.5 % over the window at every corner (`pump` bench), but the model's dynamic measurement reads 170.8 uA up and 204.1 uA down at fast, against 212.6 uA for the pump before CR-2.
+The bandwidth row is the open-loop unity-gain frequency of the fitted loop, not the closed loop's -3 dB frequency, which lies about 1.5 times higher. It and the phase margin are taken at the window ends, the bands that hold 3.45 and 3.62 GHz each at vtune 0.3 V and vdd - 0.3 V, with the VCO's local gain there. The band search leaves the loop near vdd/2, where the local gain is highest (up to 80.8 MHz/V at typical) and the bandwidth widest, and the bandwidth there is not evaluated. With the four-slice varactor the local gain at those points lies between 42.2 and 67.2 MHz/V, and the bandwidth row is met at typical and slow. At fast it reads 1.0196 MHz at the lowest band in use with vtune 0.3 V, where the local gain is 42.2 MHz/V and the model's pump current 187 uA. The pump's currents match within 1.5 % over the window at every corner (`pump` bench), but the model's dynamic measurement reads 170.8 uA up and 204.1 uA down at fast, against 212.6 uA for the pump before CR-2.
 
 The spur and jitter rows take the worse of two evaluations. In the first, the model runs the whole control logic in the model loop with its calibration: the gain starts 3 % off, and the sign-LMS, the correction table and the sampler trim converge with the status clear at every corner. The word set of 39 words (both sides of 3/5, 2/3, 3/4 and 4/5 with the tone at 0.3 and 1.2 MHz, words near j/10, j/11 and j/16, and a fixed random set) is then evaluated in discrete time with the DTC's code table measured at the corner, the converged coefficients and the table trained at the loop's word and held, through the fitted closed loop, and one transient run of the model beside 2/3 checks the evaluation. The code table is taken in the DTC steps deck on a settled rail, and its coarse line is straight within -0.86, -1.06 and -0.81 ps (typical, slow, fast, `dtc_coarse_inl_ps`), in agreement with the `dtc` bench. Before this revision the deck ran the DTC on the timing regulator while it settled, and the table's apparent bow of 26.1 and 68.8 ps at typical and slow set the jitter rows (Clock Synthesiser Failures, 6.12). In the second, the event-driven copy of the model (below) starts cold at alpha 0.6003, 0.7030 and 0.8003 with calibration running and every other register at its reset value, with the DTC's code table and the sampler's offset and trim step measured at the corner, and the lane clock is taken over 131 us from 400 us after the release. Its worst lines are -59.63, -42.56 and -58.93 dBc (typical, slow, fast, rows `frac_spur_running` and `frac_spur`), and its deterministic jitter 1.15, 3.58 and 1.16 ps, with the calibration-failed bit clear and lock held in every run (`calibration_running`). At slow and alpha 0.6003 the fine parts of every code in use move together, so the ratio is hardly observed: in that window it is still rising from its reset value of 44.25 towards the fitted 48.1 at about 2.7 LSB a microsecond, and its sawtooth sets both the line at 374 kHz and the jitter row's miss there (Clock Synthesiser Failures, 8.46). The random part is an estimate from a short noise budget (`lib/noise.tcl`, `tools/noise_budget.py`): 0.62, 0.65 and 0.64 ps rms (typical, slow, fast) from 10 kHz to 100 MHz, and `doc/phase_noise.png` (`make noise-plot`, before the previous revision's blocks) shows it by source at typical. The two add in power.
 
