@@ -105,7 +105,7 @@ proc write_deck {path delay stop} {
     }
     puts $deck ""
     puts $deck ".model synth_ctrl_vvp d_cosim simulation=\"ivlng\" delay=300p"
-    puts $deck "+ sim_args=\[\"$image\" \"+word=$word\" \"+gain=$gain_word\" \"+ratio=$ratio_word\"\]"
+    puts $deck "+ sim_args=\[\"[measure::cosim_image [file dirname $path] $image]\" \"+word=$word\" \"+gain=$gain_word\" \"+ratio=$ratio_word\"\]"
 
     puts $deck "\n* ---------------------------------------------------------------- supplies"
     puts $deck "Vvdd   vdd  0 $vdd"
@@ -218,7 +218,7 @@ proc simulate {name delay stop} {
     if {![regexp "synth_ctrl_cosim: word $word gain $gain_word ratio $ratio_word" $text]} {
         error "$name: the logic did not take its settings, see $log"
     }
-    foreach pattern {{timestep too small} {singular matrix} {d_cosim failed} {Error: }} {
+    foreach pattern {{timestep too small} {singular matrix} {d_cosim failed} {Error: } {Unable to open input file}} {
         if {[string first $pattern $text] >= 0} {
             error "$name: '$pattern' in $log"
         }

@@ -1202,7 +1202,13 @@ to the transistor loop, come last.
    Icarus could not open its image, and the run went on with the DTC and
    the divider's control held. The lock bench now fails unless the log
    shows the logic taking the placed word, gain and ratio, as the
-   behavioural loop bench already did.
+   behavioural loop bench already did. A later clean-clone run under such
+   a folder showed that a run without its image can also sleep for ever:
+   of 400 short logic-bench runs with a missing image, 47 stopped with
+   both of ngspice's threads waiting on each other, and none of 400 with
+   the image did. Every deck now links the image into its own folder and
+   names it there without a path, so a copy under any folder runs its
+   logic, and a log that says the image did not open is an error.
 
 8.7 Calibration failure never raised
    Sign-LMS pressed against a limit still steps off it now and then, which

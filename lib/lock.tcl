@@ -182,7 +182,7 @@ proc lock::ngspice {deck log} {
     set text [read $channel]
     close $channel
     foreach line [split $text "\n"] {
-        if {[regexp {^\s*Error|simulation aborted|Simulation interrupted} $line]} {
+        if {[regexp {^\s*Error|simulation aborted|Simulation interrupted|Unable to open input file} $line]} {
             error "ngspice: $line (see $log)"
         }
     }
@@ -238,7 +238,7 @@ proc lock::write_run {run} {
     }
     puts $channel ".include [file join $root models synth_ctrl_logic.sp]"
     puts $channel ".model synth_ctrl_vvp d_cosim simulation=\"ivlng\" delay=300p"
-    puts $channel "+ sim_args=\[\"$image\" \"+word=10066330\" \"+gain=3840\" \"+ratio=14592\" \"+settings=1\"\]"
+    puts $channel "+ sim_args=\[\"[measure::cosim_image [file dirname $deck] $image]\" \"+word=10066330\" \"+gain=3840\" \"+ratio=14592\" \"+settings=1\"\]"
 
     puts $channel "\n* ---------------------------------------------------------------- supply"
     puts $channel "Vsupply supply 0 $vdd"
@@ -365,9 +365,8 @@ proc lock::read_run {directory log} {
         }
     }
 
-    # The logic must have run with the placed settings. ngspice lowers the
-    # case of the image path in sim_args, so a run folder under a path with
-    # capitals runs without logic and must not give a figure.
+    # The logic must have run with the placed settings: a run whose image
+    # did not open goes on without logic and must not give a figure.
     set channel [open $log r]
     set text [read $channel]
     close $channel

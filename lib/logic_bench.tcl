@@ -77,7 +77,7 @@ proc logic_bench::deck {path settings} {
     puts $deck "pre_osdi [file join $root build osdi preset_switch.osdi]"
     puts $deck ".endc"
     puts $deck ".model synth_ctrl_full_vvp d_cosim simulation=\"ivlng\" delay=300p"
-    puts $deck "+ sim_args=\[\"$image\" \"+registers=1\" \"+trace=1\"\]"
+    puts $deck "+ sim_args=\[\"[measure::cosim_image [file dirname $path] $image]\" \"+registers=1\" \"+trace=1\"\]"
 
     puts $deck "\n* ---------------------------------------------------------------- supplies and reset"
     puts $deck "Vvdd   vdd  0 $vdd"

@@ -205,3 +205,20 @@ proc measure::run_deck {directory name fault_check} {
     close $channel
     return [list $text [expr {$user + $system}]]
 }
+
+# ngspice lowercases a netlist outside its control section, and with it the
+# path of a d_cosim image, so an image under a folder named in capitals would
+# not open. The image is linked into the deck's folder, where the deck runs,
+# and the deck names it there without a path. Returns that name. A missing
+# image leaves a link to nothing, and the run's log then says that the image
+# did not open, which the benches take as a failure.
+proc measure::cosim_image {folder image} {
+    set name [file tail $image]
+    if {$name ne [string tolower $name]} {
+        error "measure: the co-simulation image $name must be named in lower case"
+    }
+    set link [file join $folder $name]
+    file delete -force $link
+    exec ln -s [file normalize $image] $link
+    return $name
+}

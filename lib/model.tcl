@@ -250,7 +250,7 @@ proc model::ngspice {deck log} {
     set text [read $channel]
     close $channel
     foreach line [split $text "\n"] {
-        if {[regexp -nocase {^\s*error|simulation aborted|simulation interrupted|timestep too small|d_cosim failed} $line]} {
+        if {[regexp -nocase {^\s*error|simulation aborted|simulation interrupted|timestep too small|d_cosim failed|unable to open input file} $line]} {
             error "model: ngspice: $line (see $log)"
         }
     }
@@ -370,7 +370,7 @@ proc model::loop_deck {path settings delay stop} {
     }
     if {$logic eq "fixed"} {
         puts $deck ".model synth_ctrl_vvp d_cosim simulation=\"ivlng\" delay=300p"
-        puts $deck "+ sim_args=\[\"$image\" \"+word=$word\" \"+gain=$gain\" \"+ratio=$ratio\"\]"
+        puts $deck "+ sim_args=\[\"[measure::cosim_image [file dirname $path] $image]\" \"+word=$word\" \"+gain=$gain\" \"+ratio=$ratio\"\]"
     } else {
         set channel [open [file join [file dirname $path] registers.txt] w]
         foreach line $registers {
@@ -378,7 +378,7 @@ proc model::loop_deck {path settings delay stop} {
         }
         close $channel
         puts $deck ".model synth_ctrl_full_vvp d_cosim simulation=\"ivlng\" delay=300p"
-        puts $deck "+ sim_args=\[\"$full_image\" \"+registers=1\" \"+trace=$trace\"\]"
+        puts $deck "+ sim_args=\[\"[measure::cosim_image [file dirname $path] $full_image]\" \"+registers=1\" \"+trace=$trace\"\]"
     }
     puts $deck ".model clock_core phase_clock f_mid=$f_mid v_mid=$v_mid kvco=$kvco k2=$k2 k3=$k3"
     puts $deck "+ band_ref=$band_ref band_step=$band_step $clock"

@@ -159,4 +159,19 @@ test line-departure-short {one value draws no line} -body {
     measure::line_departure {1.0}
 } -returnCodes error -match glob -result {*fewer than two values*}
 
+test cosim-image-link {the image is linked into a folder named in capitals} -body {
+    set folder [makeDirectory Cosim_Run]
+    set image [makeFile "image" synth_ctrl.vvp]
+    set name [measure::cosim_image $folder $image]
+    set channel [open [file join $folder $name] r]
+    set text [string trim [read $channel]]
+    close $channel
+    removeDirectory Cosim_Run
+    list $name $text
+} -result {synth_ctrl.vvp image}
+
+test cosim-image-capitals {an image named in capitals cannot be named in a deck} -body {
+    measure::cosim_image [temporaryDirectory] [makeFile "image" Synth.vvp]
+} -returnCodes error -match glob -result {*must be named in lower case*}
+
 cleanupTests
