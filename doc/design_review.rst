@@ -132,9 +132,11 @@ the covering test exists and what it showed in the last run.
      - medium
      - Direct band step by round(delta f / s).
      - Model at +1 % and -1 % steps at three corners.
-     - part built: the band step is in the logic, and the logic bench steps
-       the word four times from a landing at slow; the model's relock run is
-       not built (listed)
+     - built: the band step is in the logic, and the logic bench steps
+       the word four times from a landing at slow; the model's relock run
+       steps up from alpha 0.600 and down from 0.824 and settles in 6.47,
+       13.04 and 8.16 us at worst (typical, slow, fast; stretch row
+       ``relock``, missed at slow and fast, listed as ``relock_model``)
    * - DR-12
      - A 1,100-transistor loop for 1.5 to 2 us and bisected ILFD edges take
        over an hour a corner.
@@ -397,7 +399,7 @@ schematic unless it says model.
      - ``vco`` bench: local gain and supply pushing at vtune 0.3, 0.45,
        0.6, 0.75 V and vdd - 0.3 V in every band in use; ``bandwidth`` at
        three corners (``model`` bench).
-     - built; local gain 47.3 to 80.8, 50.9 to 79.7 and 46.3 to 83.5 MHz/V (typical, slow, fast, listed as ``vco_gain_spread``); ``bandwidth`` (open-loop unity-gain frequency at the window ends) 1.2681 and 1.3866 MHz at typical and slow, met, and 1.0196 MHz at fast, listed (``bandwidth``, attempt 2)
+     - built; local gain 46.0 to 80.1, 50.9 to 79.6 and 46.5 to 83.1 MHz/V (typical, slow, fast, listed as ``vco_gain_spread``); ``bandwidth`` (open-loop unity-gain frequency at the window ends) 1.2669, 1.6107 and 1.1945 MHz (typical, slow, fast), met
    * - CR-2
      - At slow the up source and cascode leave saturation at vtune 0.9 V
        and the down mirror at 0.3 V; up and down differ by 11.6 %.
@@ -429,7 +431,7 @@ schematic unless it says model.
      - ``dtc`` bench: ``coarse_bow_ps`` at every corner; ``jitter`` and
        ``frac_spur`` at three corners (``model`` bench); the table's
        testbench with a known bow.
-     - built; ``coarse_bow_ps`` 1.24, -1.21 and -0.82 ps (typical, slow, fast), +2.45 ps at slow and -40 °C. The model's table now reads its line within -0.86, -1.05 and -0.81 ps, once its steps deck runs on a settled rail (Clock Synthesiser Failures, 6.12). ``jitter`` 0.747, 0.994 and 0.745 ps and ``frac_spur`` -59.84, -56.15 and -60.55 dBc (model, sign-off run of this revision), met. The table's testbench lists one miss, a fine-segment entry at alpha 0.6003 (``dtc_table_bow_0600``)
+     - built; ``coarse_bow_ps`` 1.24, -1.21 and -0.82 ps (typical, slow, fast), +2.45 ps at slow and -40 °C. The model's table now reads its line within -0.85, -1.06 and -0.81 ps, once its steps deck runs on a settled rail (Clock Synthesiser Failures, 6.12). ``frac_spur`` -59.62, -43.39 and -57.94 dBc, met, and ``jitter`` 1.218, 3.756 and 1.136 ps, missed at slow and listed (model with the calibration running, sign-off run of this revision). The table's testbench lists one miss, a fine-segment entry at alpha 0.6003 (``dtc_table_bow_0600``)
    * - CR-5
      - No DTC output after the second edge at slow and -40 °C; the last tap
        fell at 6.047 ns at slow.
@@ -467,7 +469,7 @@ schematic unless it says model.
        registered in their count paths.
      - ``make logic-timing``: Yosys and OpenSTA on the kit's libraries,
        8 ns with a 5 % derate, ideal clocks and no wires.
-     - built; worst slack 0.234 ns at the slow library and 0.101 ns at the fast one (both hold; setup 0.658 and 0.893 ns), every path met (Clock Synthesiser Failures, 8.32, 8.33 and 8.41)
+     - built; worst slack 0.233 ns at the slow library and 0.101 ns at the fast one (both hold; setup 0.677 and 0.893 ns), every path met (Clock Synthesiser Failures, 8.32, 8.33 and 8.41)
    * - CR-9
      - A word change can leave lock declared.
      - medium
@@ -490,7 +492,7 @@ schematic unless it says model.
        ``cycles`` bench records the codes it applied, and the model's
        logic leaves reset at the release, as the transistors' does.
      - ``model_agreement`` at three corners.
-     - built; 12.55, 13.01 and 14.69 % (typical, slow, fast) in the sign-off run of this revision, met (Clock Synthesiser Failures, 9.15)
+     - built; 12.62, 13.60 and 14.03 % (typical, slow, fast) in the sign-off run of this revision, met (Clock Synthesiser Failures, 9.15)
    * - CR-12
      - CI ran 83 to 91 minutes.
      - high
@@ -515,7 +517,7 @@ schematic unless it says model.
      - LMS updates balanced in ``early``, trim held after three
        reversals, ratio reset 44.25.
      - ``frac_spur_running``
-     - built; -42.56 dBc worst (slow, model)
+     - built; -43.39 dBc worst (slow, model, calibration running)
    * - CR-15
      - The ``ilfd`` bench loaded the divider with lighter coils than the
        top level; with the top level's, fast read 0 % of range.
@@ -577,13 +579,13 @@ calculation. The table gives the cases P-1 to P-5.
      - Every slice's gate bias filtered near 10 kHz (2 MOhm and 7.2 pF),
        and the VCO tail on 1 um devices.
      - ``vco`` bench: supply pushing at each window point.
-     - built; pushing 7.99, 7.86 and 12.44 MHz/V at its worst (typical, slow, fast) against the plan's 1.2 MHz/V, set by the tail; listed (``vco_pushing``)
+     - built; pushing 7.95, 7.85 and 12.23 MHz/V at its worst (typical, slow, fast) against the plan's 1.2 MHz/V, set by the tail; listed (``vco_pushing``)
    * - P-4
      - The gain row could pass while the bandwidth fails.
      - high
      - The bandwidth is judged on the product by the model.
      - ``bandwidth`` at three corners.
-     - built; ``bandwidth`` met at typical and slow, missed at fast (1.0196 MHz)
+     - built; ``bandwidth`` met at every corner (lowest 1.1945 MHz, fast)
    * - P-5
      - 40 dB of rejection with 6.5 ps per mV does not close the timing
        rail's line.

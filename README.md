@@ -15,7 +15,7 @@ Every block is a hand-written SPICE subcircuit in `blocks/`, the logic is System
 
 ## Results
 
-The table gives every row of the specification at each corner. A figure comes from the sign-off run of commit 5eead43 (`signoff run signoff/synth.toml`, the last step of `make check`, run through `.ci/run` on a clean clone), except the rows of the `model` and `logic` benches, which come from `signoff sim` runs of those benches at each corner on commit 0e84834, whose calibration logic changed (its circuits are those of 5eead43), and the rows of the `vco` and `ilfd` benches, which come from `signoff sim` runs at each corner on commit 873143d, whose L3 coil is 23 nH. The other rows were not rerun with that coil. Block and transistor-loop figures are from the schematic (transistors with estimated wire loads; no block is drawn or extracted yet), model figures come from the fitted phase-domain model (`model` bench), whose parameters are measured on the schematic at the same corner, and the logic bench's figure comes from its event-driven copy of that model with each corner's fitted figures. The corners are typical (tt, 1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C, passives wcs) and fast (ff, 1.26 V, -40 °C, passives bcs). A row marked pending stands on `signoff/pending` with its reason; stretch rows are printed and gate nothing.
+The table gives every row of the specification at each corner. A figure comes from the sign-off run of commit eff8cd2 (`signoff run signoff/synth.toml`, the last step of `make check`, run through `.ci/run` on a clean clone), the first with the ILFD's L3 coil at 23 nH in every bench and with the calibration logic of this revision. Block and transistor-loop figures are from the schematic (transistors with estimated wire loads; no block is drawn or extracted yet), model figures come from the fitted phase-domain model (`model` bench), whose parameters are measured on the schematic at the same corner, and the logic bench's figure comes from its event-driven copy of that model with each corner's fitted figures. The corners are typical (tt, 1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C, passives wcs) and fast (ff, 1.26 V, -40 °C, passives bcs). A row marked pending stands on `signoff/pending` with its reason; stretch rows are printed and gate nothing.
 
 | Row | Limit | Typical | Slow | Fast | Source | Status |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -29,34 +29,34 @@ The table gives every row of the specification at each corner. A figure comes fr
 | dtc_step | at most 10 ps | 3.831 | 3.832 | 3.599 | `dtc` bench | met |
 | iq_error | at most 2 deg, worst of 12 mismatch samples | 0.995 | 1.325 | 0.834 | `iq` bench | met |
 | ref_spur | at most -42 dBc | -86.45 | -82.14 | -82.72 | `pump` bench | met |
-| lock_transistors | at most 20 ps, typical | 34.443 | | | `lock` bench | pending: overshoot and slow tail after the close |
-| model_agreement_lock | at most 20 %, typical | 26.08 | | | `lock` bench against the model | pending: the model lacks the overshoot and tail |
-| phase_margin | at least 55 deg | 65.56 | 60.55 | 67.21 | `model` bench | met |
-| bandwidth (open-loop unity-gain frequency) | 1.125 to 1.875 MHz | 1.2681 | 1.3866 | 1.0196 | `model` bench | pending: missed at fast, lowest band in use at vtune 0.3 V |
-| lock_settling | at most 20 ps | 2.333 | 4.310 | 2.173 | `model` bench | met |
-| jitter | at most 2 ps | 1.308 | 3.637 | 1.324 | `model` bench (estimate) | pending: missed at slow, where the ratio is still converging at alpha 0.6003 |
-| frac_spur | at most -40 dBc | -59.48 | -42.56 | -58.80 | `model` bench | met |
-| frac_spur_running | at most -40 dBc | -59.63 | -42.56 | -58.93 | `model` bench (event-driven loop) | met |
+| lock_transistors | at most 20 ps, typical | 34.686 | | | `lock` bench | pending: overshoot and slow tail after the close |
+| model_agreement_lock | at most 20 %, typical | 26.22 | | | `lock` bench against the model | pending: the model lacks the overshoot and tail |
+| phase_margin | at least 55 deg | 65.56 | 60.56 | 67.34 | `model` bench | met |
+| bandwidth (open-loop unity-gain frequency) | 1.125 to 1.875 MHz | 1.2669 | 1.6107 | 1.1945 | `model` bench | met at the window ends |
+| lock_settling | at most 20 ps | 2.528 | 4.144 | 2.967 | `model` bench | met |
+| jitter | at most 2 ps | 1.218 | 3.756 | 1.136 | `model` bench (estimate) | pending: missed at slow, where the ratio is still converging at alpha 0.6003 |
+| frac_spur | at most -40 dBc | -59.62 | -43.39 | -57.94 | `model` bench | met |
+| frac_spur_running | at most -40 dBc | -61.88 | -43.39 | -60.01 | `model` bench (event-driven loop) | met |
 | calibration_running | 0 | 0 | 0 | 0 | `model` bench (event-driven loop) | met |
 | ripple_jitter | at most 5 ps | | | | `model` bench | pending: not built |
-| relock | at most 8 us | 6.47 | 10.47 | 1.66 | `model` bench (event-driven loop) | stretch, missed at slow |
-| cold_start | no limit | 211.05 | 211.05 | 213.10 | `model` bench (event-driven loop) | stretch |
+| relock | at most 8 us | 6.47 | 13.04 | 8.16 | `model` bench (event-driven loop) | stretch, missed at slow and fast |
+| cold_start | no limit | 211.05 | 211.05 | 211.05 | `model` bench (event-driven loop) | stretch |
 | lock_count | 0 | 0 | 0 | 0 | `cycles` bench | met |
 | lock_sign | 0 | 0 | 0 | 0 | `cycles` bench | met |
-| model_agreement | at most 20 % | 12.55 | 13.01 | 14.69 | `cycles` bench against the model | met |
-| power | at most 45 mW, typical | 23.350 | | | `cycles` bench | met |
+| model_agreement | at most 20 % | 12.62 | 13.60 | 14.03 | `cycles` bench against the model | met |
+| power | at most 45 mW, typical | 23.388 | | | `cycles` bench | met |
 | logic_reset | 0 | 0 | | | `logic` bench | met |
 | logic_bench | 0 | 0 | | | `logic` bench around the event-driven model | met |
 | flow_violations | 0 | | | | flow script | pending: not built |
-| flow_slack_slow | at least 0 ns | | | | flow script | pending: not built (`make logic-timing` 0.234 ns, no wires) |
+| flow_slack_slow | at least 0 ns | | | | flow script | pending: not built (`make logic-timing` 0.233 ns, no wires) |
 | flow_slack_fast | at least 0 ns | | | | flow script | pending: not built (`make logic-timing` 0.101 ns, no wires) |
 | bringup | 0 | | | | bring-up code | pending: not built |
 
-The bandwidth row is the open-loop unity-gain frequency of the fitted loop, not the closed loop's -3 dB frequency, which lies about 1.5 times higher. It and the phase margin are taken at the window ends, the bands that hold 3.45 and 3.62 GHz each at vtune 0.3 V and vdd - 0.3 V, with the VCO's local gain there. The band search leaves the loop near vdd/2, where the local gain is highest (up to 80.8 MHz/V at typical) and the bandwidth widest, and the bandwidth there is not evaluated. With the four-slice varactor the local gain at those points lies between 42.2 and 67.2 MHz/V, and the bandwidth row is met at typical and slow. At fast it reads 1.0196 MHz at the lowest band in use with vtune 0.3 V, where the local gain is 42.2 MHz/V and the model's pump current 187 uA. The pump's currents match within 1.5 % over the window at every corner (`pump` bench), but the model's dynamic measurement reads 170.8 uA up and 204.1 uA down at fast, against 212.6 uA for the pump before CR-2.
+The bandwidth row is the open-loop unity-gain frequency of the fitted loop, not the closed loop's -3 dB frequency, which lies about 1.5 times higher. It and the phase margin are taken at the window ends, the bands that hold 3.45 and 3.62 GHz each at vtune 0.3 V and vdd - 0.3 V, with the VCO's local gain there. The band search leaves the loop near vdd/2, where the local gain is highest (up to 80.1 MHz/V at typical, `vco` bench) and the bandwidth widest, and the bandwidth there is not evaluated. The local gain at the window ends lies between 49.33 and 66.62 MHz/V, and the bandwidth row is met at every corner: its lowest figure is 1.1945 MHz at fast, at the lowest band in use with vtune 0.3 V, where the local gain is 49.91 MHz/V and the model's pump current 187 uA, and its highest 1.6107 MHz at slow, at the top band in use with vtune 0.3 V. The pump's currents match within 1.5 % over the window at every corner (`pump` bench), but the model's dynamic measurement reads 170.7 uA up and 204.1 uA down at fast.
 
-The spur and jitter rows take the worse of two evaluations. In the first, the model runs the whole control logic in the model loop with its calibration: the gain starts 3 % off, and the sign-LMS, the correction table and the sampler trim converge with the status clear at every corner. The word set of 39 words (both sides of 3/5, 2/3, 3/4 and 4/5 with the tone at 0.3 and 1.2 MHz, words near j/10, j/11 and j/16, and a fixed random set) is then evaluated in discrete time with the DTC's code table measured at the corner, the converged coefficients and the table trained at the loop's word and held, through the fitted closed loop, and one transient run of the model beside 2/3 checks the evaluation. The code table is taken in the DTC steps deck on a settled rail, and its coarse line is straight within -0.86, -1.06 and -0.81 ps (typical, slow, fast, `dtc_coarse_inl_ps`), in agreement with the `dtc` bench. Before this revision the deck ran the DTC on the timing regulator while it settled, and the table's apparent bow of 26.1 and 68.8 ps at typical and slow set the jitter rows (Clock Synthesiser Failures, 6.12). In the second, the event-driven copy of the model (below) starts cold at alpha 0.6003, 0.7030 and 0.8003 with calibration running and every other register at its reset value, with the DTC's code table and the sampler's offset and trim step measured at the corner, and the lane clock is taken over 131 us from 400 us after the release. Its worst lines are -59.63, -42.56 and -58.93 dBc (typical, slow, fast, rows `frac_spur_running` and `frac_spur`), and its deterministic jitter 1.15, 3.58 and 1.16 ps, with the calibration-failed bit clear and lock held in every run (`calibration_running`). At slow and alpha 0.6003 the fine parts of every code in use move together, so the ratio is hardly observed: in that window it is still rising from its reset value of 44.25 towards the fitted 48.1 at about 2.7 LSB a microsecond, and its sawtooth sets both the line at 374 kHz and the jitter row's miss there (Clock Synthesiser Failures, 8.46). The random part is an estimate from a short noise budget (`lib/noise.tcl`, `tools/noise_budget.py`): 0.62, 0.65 and 0.64 ps rms (typical, slow, fast) from 10 kHz to 100 MHz, and `doc/phase_noise.png` (`make noise-plot`, before the previous revision's blocks) shows it by source at typical. The two add in power.
+The spur and jitter rows take the worse of two evaluations. In the first, the model runs the whole control logic in the model loop with its calibration: the gain starts 3 % off, and the sign-LMS, the correction table and the sampler trim converge with the status clear at every corner. The word set of 39 words (both sides of 3/5, 2/3, 3/4 and 4/5 with the tone at 0.3 and 1.2 MHz, words near j/10, j/11 and j/16, and a fixed random set) is then evaluated in discrete time with the DTC's code table measured at the corner, the converged coefficients and the table trained at the loop's word and held, through the fitted closed loop, and one transient run of the model beside 2/3 checks the evaluation. The code table is taken in the DTC steps deck on a settled rail, and its coarse line is straight within -0.86, -1.06 and -0.81 ps (typical, slow, fast, `dtc_coarse_inl_ps`), in agreement with the `dtc` bench. Before this revision the deck ran the DTC on the timing regulator while it settled, and the table's apparent bow of 26.1 and 68.8 ps at typical and slow set the jitter rows (Clock Synthesiser Failures, 6.12). In the second, the event-driven copy of the model (below) starts cold at alpha 0.6003, 0.7030 and 0.8003 with calibration running and every other register at its reset value, with the DTC's code table and the sampler's offset and trim step measured at the corner, and the lane clock is taken over 131 us from 400 us after the release. Its worst lines are -61.88, -43.39 and -60.01 dBc (typical, slow, fast, row `frac_spur_running`, and row `frac_spur` at slow), and its deterministic jitter 1.05, 3.70 and 0.96 ps, with the calibration-failed bit clear and lock held in every run (`calibration_running`). At slow and alpha 0.6003 the fine parts of every code in use move together, so the ratio is hardly observed: in that window it is still rising from its reset value of 44.25 towards the fitted 48.3 (45.9 at the window's end), and its sawtooth sets both the line at 374 kHz and the jitter row's miss there (Clock Synthesiser Failures, 8.46). The random part is an estimate from a short noise budget (`lib/noise.tcl`, `tools/noise_budget.py`): 0.62, 0.64 and 0.61 ps rms (typical, slow, fast) from 10 kHz to 100 MHz, and `doc/phase_noise.png` (`make noise-plot`, before the previous revision's blocks) shows it by source at typical. The two add in power.
 
-The relock and cold-start rows run the whole logic around the event-driven copy of the model with the corner's fitted figures: a cold start, then a 1 % word step up from alpha 0.600 and down from 0.824. Relock is the time until the phase error stays within 20 ps (DR-11), and the lock flag comes 131.43 to 133.48 us after the write, because a word change clears the lock detector. The step up settles in 6.47, 10.47 and 0.58 us and the step down in 4.16, 7.58 and 1.66 us (typical, slow, fast). Before the trim was held, the trim's windows resumed about 147 us after the write and the phase left 20 ps as the trim stepped (Clock Synthesiser Failures, 8.35 and 8.46).
+The relock and cold-start rows run the whole logic around the event-driven copy of the model with the corner's fitted figures: a cold start, then a 1 % word step up from alpha 0.600 and down from 0.824. Relock is the time until the phase error stays within 20 ps (DR-11), and the lock flag comes 131.43 to 133.48 us after the write, because a word change clears the lock detector. The step up settles in 6.47, 13.04 and 8.16 us and the step down in 4.01, 7.65 and 1.59 us (typical, slow, fast). Before the trim was held, the trim's windows resumed about 147 us after the write and the phase left 20 ps as the trim stepped (Clock Synthesiser Failures, 8.35 and 8.46).
 
 The ten-cycle rows come from the `cycles` bench, which runs the whole transistor loop for ten reference cycles from a 100 ps placed error at every corner, twice at typical with the ILFD in two lock states two VCO periods apart. The open loop before the placement runs to 100.2 ns, while the timing regulator settles. Both typical runs must start within 10 ps of each other and of the intended error and give the same correction signs. A sign error is a cycle whose net pump charge has the wrong sign for its PFD error less the pump's balance, and a cycle within 2 ps of the balance counts as an error. The model's DTC carries the code table measured at the corner, the bench records the code that the DTC applied in each cycle, and the model applies the same codes (no code differs at any corner); the model's logic leaves reset at the release, as the transistors' does.
 
@@ -81,7 +81,7 @@ These runs were made outside CI, on the schematic. The first group ran on the ci
 | Crossings | each bench through `signoff sim` with the settings of `make crossings`, the benches in parallel at low priority | slow and -40 °C: `vco` 3.1377 to 3.7251 GHz, overlap 53.6 %; `ilfd` range 7.32 %, tracking 1.49 % (L3 at 23 nH, commit 873143d); `iq` 1.278°; `dtc` 3.3190 ns, largest step 3.469 ps, last tap at 5.538 ns; `pump` found no operating point on the previous detector, and gives its figures on the five-bit one (spur -95.34 dBc, trim reach 64.92 and 111.27 ps), though its search and spur runs still miss an operating point at -46 and -44 °C (listed). Fast, 125 °C and 1.14 V: `vco` 3.3891 to 3.9444 GHz, overlap 57.6 %; `ilfd` range 6.81 % and tracking 1.09 % (L3 at 23 nH, commit 873143d; 5.74 and -0.55 % with the 27 nH coil and the bench's lighter coils); `iq` 1.253°; `dtc` 1.8986 ns, largest step 3.711 ps; `pump` reference spur -79.50 dBc, up and down within 1.79 %, trim at its limit code 15 on the previous detector and at code 19 on the five-bit one (reach 65.06 and 40.87 ps). Listed as `corner_crossings` |
 | Main job on a machine without gnuplot | `make lock` on a clean clone (commit 2913bfb, two revisions back) after `gnuplot-nox` was removed | installed `gnuplot-nox` before the run, ran the loop (lock_err_ps 12.719) and wrote the plot |
 | Main job | `make lock` on a clean clone of commit eac6c87 | ran the loop (lock_err_ps 34.443, model agreement 26.08 %) and then stopped before its plot, because the missed rows ended the run with an error; the target now makes the plot whatever the rows give and then fails with the run (Clock Synthesiser Failures, 9.19), and `doc/lock_transient.png` was made by the same plot command from that run's folder |
-| Logic timing | `make logic-timing` (also part of `make test`) | Yosys maps `synth_ctrl` to the kit's cells (843 flip-flops), OpenSTA times it at 8 ns with a 5 % derate, ideal clocks and no wires: worst slack 0.234 ns at the slow library (hold; setup 0.658 ns), 0.148 ns at typical and 0.101 ns at fast, every path met |
+| Logic timing | `make logic-timing` (also part of `make test`) | Yosys maps `synth_ctrl` to the kit's cells (843 flip-flops), OpenSTA times it at 8 ns with a 5 % derate, ideal clocks and no wires: worst slack 0.233 ns at the slow library (hold; setup 0.677 ns), 0.147 ns at typical and 0.101 ns at fast, every path met |
 | Relock and cold start at each corner's fitted figures | `make logic-relock` | run on the logic before the correction table: relock within 20 ps in 5.11, 8.34 and 8.37 us, lock flag 131.28 us, cold start 210.77 us (typical, slow, fast) |
 
 These ran on the previous revision and were not repeated on this one:
@@ -110,11 +110,11 @@ The project needs `signoff`, the sign-off command installed on the machine (read
 
 Longer runs are make targets outside CI. `make lock-full` runs the whole transistor loop on to 1.25 us after the close, and `make lock-half-step` repeats the lock run at a 2.5 ps step. `make model-corners` runs the model bench at every corner and `make model-half-step` repeats it at a 5 ps step. `make ldo`, `make bandgap`, `make lanebuf-push` and `make dmd-check` are the regulator, bandgap start-up, lane-buffer pushing and DMD checks, `make ilfd-map` refits the ILFD band map from the `ilfd` bench at three corners, `make crossings` runs block benches at the crossings of the operating range, and `make dr1-check` is the behavioural DTC-sign check. `make logic-sweep` runs the band search sweep of DR-8 around the event-driven model at slow and fast, `make logic-relock` the relock and cold start at each corner's fitted figures, `make logic-figures` rewrites the logic bench's fitted figures from a sign-off run, and `make noise-plot` runs the model bench at typical and plots the phase noise by source. `make rtl-test` runs the control logic's own testbenches in Icarus, and `make logic-timing` maps the logic to the kit's cells with Yosys and times it with OpenSTA at the slow, typical and fast libraries; both are part of `make check`. The correction table's testbench prints one listed miss (`dtc_table_bow_0600` on the pending list) without failing.
 
-The whole of `.ci/run` took 51 min 53 s of wall time on 8 cores in its last run (commit 5eead43, a clean clone with an empty HOME), against the 60 minutes aimed at, with a `make lock` run beside it at low priority. It ended SIGNOFF OPEN with 19 of 27 spec items passed and every failure on the pending list. The locked table lists its rows longest bench first, so the lock bench starts at once, and its 2500 CPU seconds set the end of the rows. The planted DTC-sign fault, aimed at the RTL testbenches, took 225 s. CPU time of each bench in that run: cycles 3990 s (1828 s at typical, two runs), model 3403 s, lock 2500 s, ilfd 2047 s, pump 1552 s, dtc 928 s, vco 909 s, iq 777 s (36 runs) and logic 497 s.
+The whole of `.ci/run` took 75 min 49 s of wall time on 8 cores in its last run (commit eff8cd2, a clean clone with an empty HOME), over the 60 minutes aimed at. It ended SIGNOFF OPEN with 21 of 29 spec items passed and every failure on the pending list. The locked table lists its rows longest bench first, so the lock bench starts at once; its DTC steps deck and then its one whole-loop run of 3751 CPU seconds, which cannot be split, set the end of the rows. The planted DTC-sign fault, aimed at the RTL testbenches, took 288 s. CPU time of each bench in that run: cycles 7137 s (3280 s at typical, two runs), model 7053 s, lock 3751 s, ilfd 3239 s, pump 2090 s, dtc 1632 s, iq 1403 s (36 runs), vco 1316 s and logic 675 s. Every bench took more than in the run of commit 5eead43 (51 min 53 s, lock 2500 s), the iq, dtc and pump benches too, whose decks did not change (1.3 to 1.8 times), so part of the rise is the machine's; how much of the lock bench's comes from L3 at 23 nH was not measured apart.
 
 ## Deviations
 
-The VCO's varactor is an `sg13_lv_nmos` in inversion with its channel on vtune, because the kit's accumulation varactor (`svaricap`) stops a transient above 50 °C. It is split into four slices whose gates are AC coupled to the tank and biased at 0.40, 0.55, 0.75 and 1.00 of vdd from an rhigh ladder, each tap filtered near 10 kHz, so that the capacitance steps of the slices spread over the tuning window (Clock Synthesiser Failures, 2.11). A slice biased at vdd still peaks near vtune 0.7 V, so the local gain in the middle of the window reaches 1.5 times its value at the ends (47.3 to 80.8 MHz/V at typical against the plan's 44 to 66), and the supply pushing is set by the tail (7.9 to 12.4 MHz/V against the plan's 1.2). Both stand on the pending list.
+The VCO's varactor is an `sg13_lv_nmos` in inversion with its channel on vtune, because the kit's accumulation varactor (`svaricap`) stops a transient above 50 °C. It is split into four slices whose gates are AC coupled to the tank and biased at 0.40, 0.55, 0.75 and 1.00 of vdd from an rhigh ladder, each tap filtered near 10 kHz, so that the capacitance steps of the slices spread over the tuning window (Clock Synthesiser Failures, 2.11). A slice biased at vdd still peaks near vtune 0.7 V, so the local gain in the middle of the window reaches 1.5 to 1.6 times its value at the ends (46.0 to 80.1 MHz/V at typical against the plan's 44 to 66), and the supply pushing is set by the tail (7.9 to 12.2 MHz/V against the plan's 1.2). Both stand on the pending list.
 
 The loop filter's R1 is 26 kOhm and its C1 108 pF, against the planned 22 kOhm and 18 pF (Clock Synthesiser Failures, 7.6 and 9.6). With 18 pF a 100 ps phase step overshoots by 17 to 20 ps inside the lock run's window, and the larger C1 takes the overshoot and the integral path's tail down in proportion, at the cost of about 270 um square of MIM and a slower final settling. The VCO port and the pump's replica input add about 0.7 pF to the filter's own 0.7 pF of C2.
 
